@@ -1,0 +1,340 @@
+"""Cell driver: a cell source file in, the cell's GDS, abutment array and extracted netlists out.
+
+A cell is one module cells/<name>/<name>.py that declares
+  NAME, PORTS (subcircuit port order), SIZES (the one sizing dict),
+  devices(sizes) -> {instance: etile.devices.Device},
+  plan(devs: {instance: DeviceGds}, sizes) -> Plan
+and nothing else is needed for the next cell.
+
+build(name, run):
+  1. devices.generate(): one GDS per distinct device (KLayout, SG13_dev PCells);
+  2. the Plan is written as Magic Tcl: `gds readonly true`, `gds read` each
+     device GDS, `getcell` each device at its place, paint the wiring, label
+     the ports (Magic ports; in GDS text on <metal>/25 and pins on <metal>/2),
+     set FIXED_BBOX to the template outline, `gds write`;
+  3. prBoundary 189/0 (the template outline) is added to the GDS with the
+     klayout module; the result is <run>/<name>.gds;
+  4. the abutment array (extract.py is separate) is built from that GDS;
+  5. extract.extract() reads the GDS back into Magic with `gds flatglob` on
+     the device cells, labels each npn13G2 with `Nx=<n>^`, and writes the
+     parasitic and the LVS netlists.
+
+Template (numbers in um; origin 0,0 at the lower left of every cell):
+  row height         20.16 (etile.template.TEMPLATE.row_h; 42 x 0.48 = 48 x 0.42)
+  cell width         a multiple of 0.48 (TEMPLATE.site_w)
+  VEE rail           TopMetal1, 2.40 wide, centred on the bottom edge y = 0
+                     (y -1.20 .. 1.20), full cell width
+  VCC rail           TopMetal1, 2.40 wide, centred on the top edge y = 20.16
+                     (y 18.96 .. 21.36), full cell width; rows are mirrored (MX)
+                     in pairs so a VCC rail (and a VEE rail) is shared by two rows
+  rail via stacks    Metal1..Metal5 and TopVia1 centred 0.55 inside the edge
+                     (y 0.55 for VEE, 19.61 for VCC), tile 0.62
+  VT track           Metal3, 0.50 wide, centred at y = 17.22 (41 x 0.42),
+                     full cell width, so VT joins along a row
+  signal pins        Metal2 vertical stripes 0.30 wide centred on Metal2
+                     tracks x = 0.24 + k * 0.48, kept >= 1.5 from the row edges
+  substrate ties     ptap1 0.78 x 0.78 at y 0.30 .. 1.08 along the VEE edge,
+                     at both ends of the cell and at least every 20 um between
+                     (LU.b: N+ Activ in PWell within 20 um of a pSD tie),
+                     each tied to the VEE rail by its via stack
+  device keep-out    device bounding boxes >= 0.60 from the left and right
+                     edges and from each other
+"""
+from __future__ import annotations
+
+import importlib.util
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import REPO, EtileError
+from . import devices as devmod
+from . import magic
+from .rundir import write_atomic
+from .template import TEMPLATE
+
+GRID = TEMPLATE.grid
+VIA_TILE = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29, "via5": 0.62}
+PAD = {1: 0.48, 2: 0.48, 3: 0.48, 4: 0.48, 5: 0.62}
+# Magic layer names to GDS (layer, datatype) of the drawing, for readers of the GDS.
+GDS_LAYER = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0),
+             "metal5": (67, 0), "metal6": (126, 0)}
+PR_BOUNDARY = (189, 0)
+
+# Template positions (see the module docstring).
+RAIL_W = 2.40
+RAIL_STACK_IN = 0.55
+VT_Y = 17.22
+VT_W = 0.50
+TAP_Y = 0.30
+EDGE = 0.60
+
+
+def snap(v: float) -> float:
+    return round(round(v / GRID) * GRID, 4)
+
+
+def snap_up(v: float, step: float) -> float:
+    return round(math.ceil(round(v / step, 6)) * step, 4)
+
+
+def track(x: float) -> float:
+    """Nearest Metal2 track centre (0.24 + k * 0.48)."""
+    w = TEMPLATE.site_w
+    return round(round((x - w / 2) / w) * w + w / 2, 4)
+
+
+# Magic orientation names; '90' is a clockwise quarter turn as in Magic (GDS R270).
+ORIENT = {
+    "0": lambda x, y: (x, y),
+    "90": lambda x, y: (y, -x),
+    "180": lambda x, y: (-x, -y),
+    "270": lambda x, y: (-y, x),
+}
+
+
+def _tbox(b, orient, dx, dy):
+    (x1, y1), (x2, y2) = ORIENT[orient](b[0], b[1]), ORIENT[orient](b[2], b[3])
+    return (snap(min(x1, x2) + dx), snap(min(y1, y2) + dy), snap(max(x1, x2) + dx), snap(max(y1, y2) + dy))
+
+
+def footprint(dev, orient="0"):
+    """Bounding box of a device turned by orient, about its origin."""
+    return _tbox(dev.bbox, orient, 0, 0)
+
+
+@dataclass
+class Placed:
+    inst: str
+    dev: devmod.DeviceGds
+    x: float
+    y: float
+    orient: str = "0"
+
+    def box(self, b):
+        return _tbox(b, self.orient, self.x, self.y)
+
+    @property
+    def bbox(self):
+        return self.box(self.dev.bbox)
+
+    def pin(self, name):
+        """(magic layer, absolute box) of a terminal."""
+        layer, b = self.dev.pins[name]
+        return layer, self.box(b)
+
+    def pbox(self, name):
+        return self.pin(name)[1]
+
+
+@dataclass
+class Rect:
+    layer: str
+    box: tuple
+
+
+@dataclass
+class Port:
+    name: str
+    layer: str
+    box: tuple
+
+
+@dataclass
+class Plan:
+    """Everything the Magic script draws for one cell (um)."""
+    name: str
+    width: float
+    height: float
+    places: list = field(default_factory=list)
+    rects: list = field(default_factory=list)
+    ports: list = field(default_factory=list)
+    nx_labels: list = field(default_factory=list)   # (x, y, Nx)
+    net_labels: list = field(default_factory=list)  # (name, magic layer, x, y): extraction only
+
+    def place(self, inst, dev, x, y, orient="0") -> Placed:
+        p = Placed(inst, dev, snap(x), snap(y), orient)
+        self.places.append(p)
+        if dev.device.pcell == "npn13G2":
+            e = p.box(dev.emitters[0])
+            self.nx_labels.append((snap(e[2] + 0.15), snap((e[1] + e[3]) / 2), dev.device.param("Nx")))
+        return p
+
+    def rect(self, layer, x1, y1, x2, y2):
+        b = (snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        if b[0] == b[2] or b[1] == b[3]:
+            raise EtileError(f"{self.name}: empty {layer} rectangle {b}")
+        self.rects.append(Rect(layer, b))
+        return b
+
+    def square(self, layer, cx, cy, size):
+        return self.rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    def stack(self, cx, cy, lo: int, hi: int):
+        """Metal pads lo..min(hi,5) and the vias from metal lo up to metal hi, centred at cx, cy."""
+        for m in range(lo, min(hi, 5) + 1):
+            self.square(f"metal{m}", cx, cy, PAD[m])
+        for m in range(lo, hi):
+            self.square(f"via{m}", cx, cy, VIA_TILE[f"via{m}"])
+
+    def net_label(self, name, layer, x, y):
+        """Name an internal net in the extracted netlists (not written to the GDS)."""
+        self.net_labels.append((name, layer, snap(x), snap(y)))
+
+    def port(self, name, layer, x1, y1, x2, y2):
+        self.ports.append(Port(name, layer, (snap(x1), snap(y1), snap(x2), snap(y2))))
+
+    # Template parts shared by every cell.
+    def rails(self):
+        w, h = self.width, self.height
+        self.rect("metal6", 0, -RAIL_W / 2, w, RAIL_W / 2)
+        self.rect("metal6", 0, h - RAIL_W / 2, w, h + RAIL_W / 2)
+        self.rect("metal3", 0, VT_Y - VT_W / 2, w, VT_Y + VT_W / 2)
+        self.port("VCC", "metal6", 0, h - RAIL_W / 2, w, h)
+        self.port("VEE", "metal6", 0, 0, w, RAIL_W / 2)
+        self.port("VT", "metal3", 0, VT_Y - VT_W / 2, w, VT_Y + VT_W / 2)
+
+    def vcc(self, cx):
+        """A stack from Metal1 at cx up to the VCC rail."""
+        self.stack(cx, self.height - RAIL_STACK_IN, 1, 6)
+        return self.height - RAIL_STACK_IN
+
+    def vee(self, cx):
+        self.stack(cx, RAIL_STACK_IN, 1, 6)
+        return RAIL_STACK_IN
+
+
+# ---------------------------------------------------------------- cell modules
+
+def load_cell(name: str, root: Path | None = None):
+    path = Path(root or REPO / "cells") / name / f"{name}.py"
+    if not path.is_file():
+        raise EtileError(f"cell source not found: {path}")
+    spec = importlib.util.spec_from_file_location(f"etile_cell_{name}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    for attr in ("NAME", "PORTS", "SIZES", "devices", "plan"):
+        if not hasattr(mod, attr):
+            raise EtileError(f"cell source {path} does not define {attr}")
+    return mod
+
+
+# ---------------------------------------------------------------- Magic script
+
+def _um(v: float) -> str:
+    return f"{v:.4f}".rstrip("0").rstrip(".") + "um"
+
+
+def _box(b) -> str:
+    return "box " + " ".join(_um(v) for v in b)
+
+
+ORIENT_TCL = {"0": "", "90": " 90", "180": " 180", "270": " 270"}
+
+
+def magic_build_tcl(plan: Plan, gds_out: Path) -> str:
+    lines = [f"# {plan.name}: written by etile.cell from cells/{plan.name}/{plan.name}.py",
+             "gds readonly true"]
+    seen = []
+    for p in plan.places:
+        if p.dev.gds not in seen:
+            seen.append(p.dev.gds)
+            lines.append(f"gds read {p.dev.gds}")
+    lines.append(f"load {plan.name} -silent")
+    lines.append("box 0 0 0 0")
+    for p in plan.places:
+        lines.append(f"getcell {p.dev.cell}{ORIENT_TCL[p.orient]} child 0 0 parent {_um(p.x)} {_um(p.y)}")
+        lines.append(f"identify {p.inst}")
+    lines.append("select clear")
+    for r in plan.rects:
+        lines.append(f"{_box(r.box)}\npaint {r.layer}")
+    for i, port in enumerate(plan.ports, 1):
+        lines.append(f"{_box(port.box)}\nlabel {port.name} c {port.layer}\nport make {i}")
+    lines.append(f"box 0 0 {_um(plan.width)} {_um(plan.height)}")
+    lines.append("property FIXED_BBOX [box values]")
+    lines.append(f"gds write {gds_out}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- GDS post steps
+
+def add_boundary(src: Path, dst: Path, top: str, width: float, height: float) -> Path:
+    """Copy src to dst with the template outline on prBoundary 189/0 in top."""
+    ly = kdb.Layout()
+    ly.read(str(src))
+    cell = ly.cell(top)
+    if cell is None:
+        raise EtileError(f"{src} has no cell {top}")
+    li = ly.layer(*PR_BOUNDARY)
+    cell.shapes(li).insert(kdb.DBox(0, 0, width, height))
+    opt = kdb.SaveLayoutOptions()
+    opt.write_context_info = False
+    ly.write(str(dst), opt)
+    return dst
+
+
+def build_array(gds: Path, top: str, width: float, height: float, out: Path,
+                cols: int = 3, rows: int = 2) -> tuple[Path, str]:
+    """cols cells side by side, rows rows; odd rows mirrored (MX) so rails are shared."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise EtileError(f"{gds} has no cell {top}")
+    name = f"{top}_array"
+    arr = ly.create_cell(name)
+    for r in range(rows):
+        for c in range(cols):
+            if r % 2 == 0:
+                t = kdb.DCplxTrans(1, 0, False, c * width, r * height)
+            else:
+                t = kdb.DCplxTrans(1, 0, True, c * width, (r + 1) * height)
+            arr.insert(kdb.DCellInstArray(cell.cell_index(), t))
+    opt = kdb.SaveLayoutOptions()
+    opt.write_context_info = False
+    ly.write(str(out), opt)
+    return out, name
+
+
+# ---------------------------------------------------------------- build
+
+def make_plan(name: str, run: Path, sizes: dict | None = None, root: Path | None = None):
+    mod = load_cell(name, root)
+    sizes = sizes if sizes is not None else mod.SIZES
+    insts = mod.devices(sizes)
+    gds = devmod.generate(insts.values(), run)
+    by_inst = {i: gds[d.key] for i, d in insts.items()}
+    plan = mod.plan(by_inst, sizes)
+    if plan.name != mod.NAME:
+        raise EtileError(f"cell {name}: plan named {plan.name}")
+    if abs(plan.width / TEMPLATE.site_w - round(plan.width / TEMPLATE.site_w)) > 1e-6:
+        raise EtileError(f"cell {name}: width {plan.width} is not a multiple of {TEMPLATE.site_w}")
+    return mod, plan
+
+
+def write_layout(plan: Plan, run: Path, rc: Path) -> Path:
+    """Magic build run for plan; returns <run>/<name>.gds with prBoundary 189/0."""
+    run = Path(run).resolve()
+    raw = run / f"{plan.name}_magic.gds"
+    script = write_atomic(run / f"{plan.name}_build.tcl", magic.wrap_script(magic_build_tcl(plan, raw)))
+    magic.run(script, rc, cwd=run)
+    if not raw.is_file():
+        raise EtileError(f"magic wrote no {raw}")
+    return add_boundary(raw, run / f"{plan.name}.gds", plan.name, plan.width, plan.height)
+
+
+def build(name: str, run: Path, sizes: dict | None = None) -> dict:
+    """Layout, abutment array and extraction of cell `name` in run folder `run`."""
+    from . import extract
+    run = Path(run).resolve()
+    run.mkdir(parents=True, exist_ok=True)
+    mod, plan = make_plan(name, run, sizes)
+    rc = magic.setup(run)
+    gds = write_layout(plan, run, rc)
+    array_gds, array_top = build_array(gds, plan.name, plan.width, plan.height, run / f"{plan.name}_array.gds")
+    ext = extract.extract(gds, plan, run, rc, ports=mod.PORTS)
+    return {"gds": gds, "top": plan.name, "array_gds": array_gds, "array_top": array_top,
+            "ext_spice": ext["pex"], "lvs_spice": ext["lvs"], "plan": plan, "magicrc": rc,
+            "width": plan.width, "height": plan.height}

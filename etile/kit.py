@@ -1,0 +1,71 @@
+"""The process kit and the tools: paths, environment, presence checks.
+
+Every tool run goes through env() so that PDK names the kit we use (the
+shell's PDK names another kit) and every ngspice run gets one thread.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+from pathlib import Path
+
+from . import KitError
+from . import spec
+
+TOOLS = ("magic", "netgen", "klayout", "ngspice")
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_name(name: str | None = None) -> str:
+    return name or spec.load()["process"]["kit"]
+
+
+def kit_root(name: str | None = None) -> Path:
+    """The kit's folder; a kit that is not under PDK_ROOT (such as 'nokit') is an error."""
+    name = kit_name(name)
+    root = pdk_root() / name
+    if not (root / "libs.tech").is_dir():
+        raise KitError(f"process kit '{name}' not found under PDK_ROOT={pdk_root()}")
+    return root
+
+
+def kit_file(key: str, name: str | None = None) -> Path:
+    """A kit file named in section process (magic_tech, drc, lvs_klayout, netgen_setup, io_lef)."""
+    rel = spec.load()["process"][key]
+    p = kit_root(name) / rel
+    if not p.is_file():
+        raise KitError(f"kit file missing: {p} (specification process.{key})")
+    return p
+
+
+def python_exe() -> str:
+    """The Python that has the klayout module, for the kit's run_drc.py and run_lvs.py."""
+    exe = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
+    if not Path(exe).exists():
+        raise KitError(f"PYTHON_EXE {exe} not found (it must have the klayout module)")
+    return exe
+
+
+def env(name: str | None = None) -> dict[str, str]:
+    """Environment for every kit tool: PDK set to our kit, one thread a run."""
+    root = kit_root(name)
+    e = dict(os.environ)
+    e.update(
+        PDK=root.name,
+        PDK_ROOT=str(root.parent),
+        KLAYOUT_PATH=str(root / "libs.tech" / "klayout"),
+        OMP_NUM_THREADS="1",
+        OPENBLAS_NUM_THREADS="1",
+        TMPDIR=e.get("TMPDIR", "/tmp") if len(e.get("TMPDIR", "/tmp")) < 40 else "/tmp",
+    )
+    e.setdefault("HOME", "/tmp")
+    return e
+
+
+def require_tools(tools=TOOLS) -> None:
+    missing = [t for t in tools if shutil.which(t) is None]
+    if missing:
+        raise KitError("tools missing from PATH: " + ", ".join(missing))

@@ -1,0 +1,225 @@
+"""Layout flow of fpd_ef: device GDS, patched Magic tech, Magic layout, DRC, extraction, damage.
+
+Tests without the 'flow' marker read only files; 'flow' tests run KLayout,
+Magic and the kit's DRC deck in build/h1-test-layout*.
+"""
+from __future__ import annotations
+
+import collections
+import shutil
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+import yaml
+
+from etile import EtileError, KitError, ReportError
+from etile import cell, drc, extract, magic, rundir, spec
+from etile.template import TEMPLATE
+
+FPD = cell.load_cell("fpd_ef")
+
+
+# ------------------------------------------------------------------ report parsing
+
+LYRDB = """<?xml version='1.0' encoding='utf-8'?>
+<report-database>
+ <categories><category><name>M1.b</name></category></categories>
+ <cells><cell><name>t</name></cell></cells>
+ <items>
+{items}
+ </items>
+</report-database>
+"""
+ITEM = "  <item><category>'{rule}'</category><cell>t</cell><values/></item>"
+
+
+def _lyrdb(tmp_path, rules, text=None):
+    p = tmp_path / "r.lyrdb"
+    p.write_text(text if text is not None else LYRDB.format(items="\n".join(ITEM.format(rule=r) for r in rules)))
+    return p
+
+
+def test_lyrdb_counts_items_by_rule(tmp_path):
+    count, by_rule = drc.parse_lyrdb(_lyrdb(tmp_path, ["M1.b", "M1.b", "V1.c1"]))
+    assert count == 3
+    assert by_rule == {"M1.b": 2, "V1.c1": 1}
+
+
+def test_lyrdb_clean_is_zero(tmp_path):
+    assert drc.parse_lyrdb(_lyrdb(tmp_path, [])) == (0, {})
+
+
+@pytest.mark.parametrize("text", ["", "   \n", "<report-database><items>", "not xml at all",
+                                  "<report-database><categories/></report-database>"])
+def test_lyrdb_empty_truncated_or_garbled_is_an_error(tmp_path, text):
+    with pytest.raises(ReportError):
+        drc.parse_lyrdb(_lyrdb(tmp_path, [], text=text))
+
+
+def test_lyrdb_truncated_real_report_is_an_error(tmp_path):
+    full = LYRDB.format(items=ITEM.format(rule="M1.b"))
+    with pytest.raises(ReportError):
+        drc.parse_lyrdb(_lyrdb(tmp_path, [], text=full[: len(full) // 2]))
+
+
+def test_lyrdb_missing_is_an_error(tmp_path):
+    with pytest.raises(ReportError):
+        drc.parse_lyrdb(tmp_path / "none.lyrdb")
+
+
+# ------------------------------------------------------------------ Magic tech patch
+
+def test_patch_changes_only_the_stated_lines(tmp_path):
+    magic.prepare_tech(tmp_path)
+    got = collections.Counter(magic.changed_lines(tmp_path))
+    want = collections.Counter(magic.patch_changes())
+    assert got == want
+    added = [c.text.split() for c in want if c.sign == "+"]
+    assert ["gec,*m1", "gec,*m1"] in added
+    npn = [c.text for c in want if c.sign == "+" and "npn13g2 npn gec" in c.text]
+    assert len(npn) == 2 and all("w1=le l1=we" in t for t in npn)
+    # the kit's own file is untouched
+    assert "gec,*m1" not in magic.kit_tech().read_text()
+
+
+def test_patch_header_gives_a_reason_per_change():
+    head = [ln for ln in magic.PATCH.read_text().splitlines() if ln.startswith("#")]
+    text = "\n".join(head)
+    assert "gec" in text and "#994" in text
+    assert "w1=le l1=we" in text and "#1010" in text
+
+
+def test_missing_magic_tech_is_a_kit_error(tmp_path, monkeypatch):
+    data = yaml.safe_load(spec.spec_path().read_text())
+    data["process"]["magic_tech"] = "libs.tech/magic/no-such.tech"
+    bad = tmp_path / "spec.yaml"
+    bad.write_text(yaml.safe_dump(data))
+    monkeypatch.setenv("ETILE_SPEC", str(bad))
+    with pytest.raises(KitError, match="no-such.tech"):
+        magic.prepare_tech(tmp_path / "run")
+
+
+def test_magic_tcl_error_is_raised(tmp_path):
+    rc = magic.setup(tmp_path)
+    script = tmp_path / "bad.tcl"
+    script.write_text(magic.wrap_script("load t -silent\nno_such_command 1 2\n"))
+    with pytest.raises(EtileError):
+        magic.run(script, rc)
+
+
+# ------------------------------------------------------------------ the cell source
+
+def test_sizes_are_one_dict_and_devices_follow_it():
+    devs = FPD.devices(FPD.SIZES)
+    assert devs["Q1"].param("Nx") == FPD.SIZES["Q1"]["Nx"]
+    assert devs["R2"].param("l") == FPD.SIZES["R2"]["l"]
+    assert all(d.param("le") == "0.9u" and d.param("we") == "0.07u"
+               for k, d in devs.items() if d.pcell == "npn13G2")
+    assert FPD.PORTS[:5] == ["X", "OUT", "VCC", "VT", "VEE"]
+
+
+# ------------------------------------------------------------------ flow
+
+@pytest.fixture(scope="module")
+def built():
+    run = rundir.run_dir("h1-test-layout")
+    return run, cell.build("fpd_ef", run)
+
+
+def _texts(gds, top):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    out = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for s in c.shapes(li).each():
+            if s.is_text():
+                out[s.text.string] = (info.layer, info.datatype)
+    return ly, c, out
+
+
+@pytest.mark.flow
+@pytest.mark.xdist_group("h1_layout")
+def test_gds_ports_outline_and_template(built):
+    run, b = built
+    ly, c, texts = _texts(b["gds"], b["top"])
+    assert texts["X"] == (10, 25) and texts["OUT"] == (10, 25)
+    assert texts["VCC"] == (126, 25) and texts["VEE"] == (126, 25)
+    assert texts["VT"] == (30, 25)
+    bound = [s.dbox for s in c.shapes(ly.layer(189, 0)).each()]
+    assert bound == [kdb.DBox(0, 0, b["width"], b["height"])]
+    assert b["height"] == TEMPLATE.row_h
+    assert abs(b["width"] / TEMPLATE.site_w - round(b["width"] / TEMPLATE.site_w)) < 1e-9
+
+
+@pytest.mark.flow
+@pytest.mark.xdist_group("h1_layout")
+def test_extracted_devices_match_schematic(built):
+    run, b = built
+    for netlist in (b["lvs_spice"], b["ext_spice"]):
+        assert extract.subckt_ports(netlist, "fpd_ef") == FPD.LAYOUT_PORTS
+        devs = extract.devices_in(netlist)
+        got = collections.Counter((d["type"], d["Nx"]) for d in devs)
+        want = collections.Counter()
+        for inst, (pcell, _) in FPD.SCHEMATIC.items():
+            want[(pcell.lower(), FPD.SIZES[inst].get("Nx"))] += 1
+        assert got == want
+        for d in devs:
+            if d["type"] == "npn13g2":
+                assert extract.si(d["params"]["le"]) == pytest.approx(0.9e-6)
+                assert extract.si(d["params"]["we"]) == pytest.approx(0.07e-6)
+        # every terminal on its schematic net (internal nets are labelled Y and NB)
+        got_nets = sorted((d["type"], tuple(d["nodes"][:3]) if d["type"] == "npn13g2"
+                           else tuple(sorted(d["nodes"][:2]))) for d in devs)
+        want_nets = sorted((p.lower(), (t["C"], t["B"], t["E"]) if p == "npn13G2"
+                            else tuple(sorted((t["A"], t["B"])))) for p, t in FPD.SCHEMATIC.values())
+        assert got_nets == want_nets
+
+
+@pytest.mark.flow
+@pytest.mark.xdist_group("h1_layout")
+def test_parasitic_netlist_has_capacitances(built):
+    run, b = built
+    text = Path(b["ext_spice"]).read_text()
+    assert any(ln.startswith("C") for ln in text.splitlines())
+    assert not any(ln.startswith("C") for ln in Path(b["lvs_spice"]).read_text().splitlines())
+
+
+@pytest.mark.flow
+@pytest.mark.xdist_group("h1_layout")
+@pytest.mark.proves("ci.drc")
+def test_drc_zero_on_cell_and_array(built):
+    run, b = built
+    r = drc.run(b["gds"], b["top"], run)
+    assert r.count == 0, r.by_rule
+    a = drc.run(b["array_gds"], b["array_top"], run)
+    assert a.count == 0, a.by_rule
+    ly = kdb.Layout()
+    ly.read(str(b["array_gds"]))
+    insts = list(ly.cell(b["array_top"]).each_inst())
+    assert len(insts) >= 6 and any(i.dcplx_trans.is_mirror() for i in insts)
+
+
+@pytest.mark.flow
+@pytest.mark.xdist_group("h1_layout")
+@pytest.mark.proves("damage.spacing_below_rule")
+def test_spacing_damage_is_caught_by_drc(built):
+    run, b = built
+    before = Path(b["gds"]).read_bytes()
+    d = drc.damage_spacing(b["gds"], b["top"], run / "fpd_ef_damaged_spacing.gds")
+    assert Path(b["gds"]).read_bytes() == before
+    assert d["gap_before_um"] >= d["rule_um"] > d["gap_after_um"]
+    r = drc.run(d["gds"], b["top"], run / "damaged_spacing")
+    assert r.count >= 1
+    assert "M1.b" in r.by_rule
+
+
+@pytest.mark.flow
+def test_drc_on_a_garbled_gds_is_an_error(tmp_path):
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02\x00\x03garbage")
+    run = rundir.run_dir("h1-test-drc-garbled")
+    with pytest.raises(ReportError):
+        drc.run(bad, "fpd_ef", run)

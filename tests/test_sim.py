@@ -1,0 +1,478 @@
+"""Unit tests of etile.netlist and etile.sim: parsing, measuring and judging
+on synthetic data.  No tool is run; a made-up kit model folder stands in
+for the kit's parameter lists."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import pytest
+
+from etile import ReportError, netlist, sim, spec
+
+SCHEMATIC = """\
+* test schematic
+.subckt fpd_ef X OUT VCC VT VEE SUB
+Q1 Y X OUT SUB npn13G2 le=0.9u we=0.07u Nx=2
+Q2 OUT NB VT SUB npn13G2 le=0.9u we=0.07u Nx=2
+QD1 Y Y NB SUB npn13G2 le=0.9u we=0.07u Nx=1
+R1 VCC Y SUB rsil w=1.5u l=37.5u
+R2 NB VT SUB rppd w=1u
++ l=15.2u
+.ends fpd_ef
+"""
+
+# Magic-like: lower-case model, other names, extra parameters, unscaled
+# lengths under .option scale, a parasitic capacitor, ports in another order.
+EXTRACTED = """\
+.option scale=1e-6
+.subckt fpd_ef VCC VT OUT X VEE VSUBS
+X0 a_10_20# a_3_4# VT VSUBS npn13g2 w1=0.07 l1=0.9 a1=0.063 p1=1.94 Nx=2
+X1 a_7_7# X OUT VSUBS npn13g2 le=0.9 we=0.07 Nx=2
+X2 a_7_7# a_7_7# a_3_4# VSUBS npn13g2 le=0.9 we=0.07 Nx=1
+X3 VCC a_7_7# VSUBS rsil w=1.5 l=37.5
+X4 VT a_3_4# VSUBS rppd w=1 l=15.2
+R5 OUT a_10_20# 0.01
+C0 OUT VSUBS 2.5f
+.ends
+"""
+
+
+@pytest.fixture()
+def fake_kit(tmp_path: Path) -> Path:
+    m = tmp_path / "libs.tech" / "ngspice" / "models"
+    m.mkdir(parents=True)
+    (m / "sg13g2_hbt_mod.lib").write_text(
+        ".subckt npn13G2 c b e bn\n.param Nx=1 dtemp=0\n+Ny=1 le=0.96e-6 we=0.12e-6\n"
+        "Qx c b e bn mod\n.ends npn13G2\n")
+    (m / "resistors_mod.lib").write_text(
+        ".subckt rsil 1 2 bn\n.param w=0.5e-6 l=0.5e-6 b=0 m=1\nN1 1 bn 2 x\n.ends rsil\n"
+        ".subckt rppd 1 2 bn\n.param w=0.5e-6 l=0.5e-6 b=0 ps=0.18e-6 m=1\nN1 1 bn 2 x\n.ends rppd\n"
+        ".subckt ptap1 1 2\n.param R=262.8 w=0.78e-6 l=0.78e-6\nR1 1 2 R=R\n.ends ptap1\n")
+    return tmp_path
+
+
+# ------------------------------------------------------------------ netlist
+
+def test_parse_number():
+    assert netlist.parse_number("0.9u") == pytest.approx(0.9e-6)
+    assert netlist.parse_number("70n") == pytest.approx(70e-9)
+    assert netlist.parse_number("1.5meg") == pytest.approx(1.5e6)
+    assert netlist.parse_number("2um") == pytest.approx(2e-6)
+    assert netlist.parse_number("3") == 3.0
+    for bad in ("abc", "1.2.3", "", "1x"):
+        with pytest.raises(ReportError):
+            netlist.parse_number(bad)
+
+
+def test_parse_schematic_and_roles():
+    subs = netlist.parse(SCHEMATIC)
+    s = subs["fpd_ef"]
+    assert s.ports == ["X", "OUT", "VCC", "VT", "VEE", "SUB"]
+    assert [d.kind for d in s.devices] == ["npn", "npn", "npn", "res", "res"]
+    assert s.devices[4].params["l"] == "15.2u"          # continuation line joined
+    r = netlist.fpd_roles(s)
+    assert (r.q1, r.q2, r.d1, r.r1, r.r2, r.y, r.nb) == ("Q1", "Q2", "QD1", "R1", "R2", "Y", "NB")
+
+
+def test_roles_found_by_connection_not_name():
+    s = netlist.parse(EXTRACTED)["fpd_ef"]
+    r = netlist.fpd_roles(s)
+    assert (r.q1, r.q2, r.d1, r.r1, r.r2) == ("X1", "X0", "X2", "X3", "X4")
+    assert r.ports["sub"] == "VSUBS"
+
+
+def test_roles_missing_or_doubled_device_is_an_error():
+    no_d1 = SCHEMATIC.replace("QD1 Y Y NB", "QD1 Y NB NB")        # D1 not diode-connected
+    with pytest.raises(ReportError, match="D1"):
+        netlist.fpd_roles(netlist.parse(no_d1)["fpd_ef"])
+    two_q2 = SCHEMATIC.replace(".ends", "Q3 OUT NB VT SUB npn13G2 le=0.9u we=0.07u Nx=2\n.ends")
+    with pytest.raises(ReportError, match="Q2"):
+        netlist.fpd_roles(netlist.parse(two_q2)["fpd_ef"])
+    bad_port = SCHEMATIC.replace("X OUT VCC VT VEE SUB", "X OUT VCC VT VEE SUB EXTRA")
+    with pytest.raises(ReportError, match="EXTRA"):
+        netlist.fpd_roles(netlist.parse(bad_port)["fpd_ef"])
+
+
+@pytest.mark.parametrize("text", [
+    "Q1 a b c d npn13G2\n.subckt a x\nQ2 a b c d npn13G2\n.ends\n",   # inside and outside
+    ".subckt a x\nQ1 a b c npn13G2\n.ends\n",                  # 3 nodes
+    ".subckt a x\nR1 a b rsil w=1u\n.ends\n",                  # 2 nodes for rsil
+    ".subckt a x\nQ1 a b c d npn13G2\n",                       # no .ends
+    ".subckt a x\nM1 a b c d nmos\n.ends\n",                   # unknown device
+    ".subckt a x\nR1 a b 10q\n.ends\n",                        # garbled value
+])
+def test_parse_garbled(text):
+    with pytest.raises(ReportError):
+        netlist.parse(text)
+
+
+def test_convert_schematic(fake_kit):
+    c = netlist.convert(SCHEMATIC, "fpd_ef", fake_kit)
+    t = c.text
+    assert "XQ1 s_i_c_q1 x out sub npn13G2 le=9e-07 we=7e-08 Nx=2" in t
+    assert "XQD1 y y s_i_d1 sub npn13G2" in t and "Nx=1" in t
+    assert "vs_i_c_q2 out s_i_c_q2 0" in t
+    assert "vs_i_r1 vcc s_i_r1 0" in t and "XR1 s_i_r1 y sub rsil w=1.5e-06 l=3.75e-05" in t
+    assert "vs_i_r2 nb s_i_r2 0" in t
+    assert "vs_i_d1 s_i_d1 nb 0" in t
+    assert c.dropped == []
+    assert c.nodes["q2_e"] == "vt" and c.nodes["y"] == "y" and c.nodes["nb"] == "nb"
+    assert set(c.sense) == {"i_c_q1", "i_c_q2", "i_d1", "i_r1", "i_r2"}
+
+
+def test_convert_extracted(fake_kit):
+    c = netlist.convert(EXTRACTED, "fpd_ef", fake_kit)
+    t = c.text
+    # lower-case model written the kit's way, lengths scaled to metres
+    assert "X1 s_i_c_q1 x out vsubs npn13G2 le=9e-07 we=7e-08 Nx=2" in t
+    assert "XX3 s_i_r1 n_a_7_7_ vsubs rsil w=1.5e-06 l=3.75e-05" in t or \
+           "XX3 s_i_r1" in t
+    # Q2's collector is the far side of the small wire resistor, sensed there
+    assert "vs_i_c_q2 n_a_10_20_ s_i_c_q2 0" in t
+    assert "RR5 out n_a_10_20_ 0.01" in t and "CC0 out vsubs 2.5f" in t
+    # parameters the kit subckt does not declare are dropped and listed
+    assert sorted(c.dropped) == sorted(["X0: w1=0.07", "X0: l1=0.9", "X0: a1=0.063", "X0: p1=1.94"])
+    assert c.ports == ["vcc", "vt", "out", "x", "vee", "vsubs"]
+    assert c.port_of["sub"] == "vsubs"
+
+
+def test_convert_refuses_unscaled_microns(fake_kit):
+    text = EXTRACTED.replace(".option scale=1e-6\n", "")
+    with pytest.raises(ReportError, match="not a length"):
+        netlist.convert(text, "fpd_ef", fake_kit)
+
+
+def test_convert_refuses_fractional_nx(fake_kit):
+    with pytest.raises(ReportError, match="Nx"):
+        netlist.convert(SCHEMATIC.replace("Nx=1", "Nx=1.5"), "fpd_ef", fake_kit)
+
+
+def test_convert_missing_cell(fake_kit):
+    with pytest.raises(ReportError, match="no .subckt"):
+        netlist.convert(SCHEMATIC, "other", fake_kit)
+
+
+def test_tap_lines_pass_to_the_kit_subckt(fake_kit):
+    text = SCHEMATIC.replace(".ends", "R3 SUB VEE ptap1 A=1e-12 P=4e-6\n.ends")
+    c = netlist.convert(text, "fpd_ef", fake_kit)
+    assert "XR3 sub vee ptap1" in c.text
+    assert "R3: a=1e-12" in c.dropped
+
+
+# ---------------------------------------------------------- parsing outputs
+
+def test_parse_prints():
+    text = "junk\nm_high_i_ef = 2.069e-03\nm_low_i_ef = 2.05e-03\nother = 1\n"
+    v = sim.parse_prints(text, ["m_high_i_ef", "m_low_i_ef"])
+    assert v == {"m_high_i_ef": 2.069e-3, "m_low_i_ef": 2.05e-3}
+
+
+@pytest.mark.parametrize("text", [
+    "m_a = 1.0\n",                         # m_b missing
+    "m_a = 1.0\nm_b = nan\n",              # not finite
+    "m_a = 1.0\nm_b = 2\nm_b = 3\n",       # twice
+    "",                                    # empty log
+])
+def test_parse_prints_refuses(text):
+    with pytest.raises(ReportError):
+        sim.parse_prints(text, ["m_a", "m_b"])
+
+
+def test_check_log():
+    assert sim.check_log("Circuit: x\nNote: fine\nWarning: vce_max exceeded\n") == ""
+    assert "Timestep too small" in sim.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-10\n")
+    assert sim.check_log("Error: unknown subckt: npn13g2\n")
+    assert sim.check_log("Error on line 3 : x1 a b c\n")
+
+
+def _wr(tmp_path, text):
+    p = tmp_path / "w.txt"
+    p.write_text(text)
+    return p
+
+
+def test_read_wrdata(tmp_path):
+    p = _wr(tmp_path, " time v(x) v(pad)\n0 1 2\n1e-12 1.5 2.5\n2e-12 2 3\n")
+    c = sim.read_wrdata(p, ["v(x)", "v(pad)"])
+    assert c["v(pad)"] == [2, 2.5, 3]
+    with pytest.raises(ReportError):
+        sim.read_wrdata(_wr(tmp_path, " time v(x)\n0 1\n1 2\n2 3\n"), ["v(x)", "v(pad)"])
+    with pytest.raises(ReportError):
+        sim.read_wrdata(_wr(tmp_path, " time v(x) v(pad)\n0 1 2\n1 2\n2 3 4\n"), ["v(x)", "v(pad)"])
+    with pytest.raises(ReportError):
+        sim.read_wrdata(_wr(tmp_path, " time v(x) v(pad)\n0 1 2\n1 x 2\n2 3 4\n"), ["v(x)", "v(pad)"])
+    with pytest.raises(ReportError):
+        sim.read_wrdata(_wr(tmp_path, " time v(x) v(pad)\n"), ["v(x)", "v(pad)"])
+    with pytest.raises(ReportError):
+        sim.read_wrdata(tmp_path / "none.txt", ["v(x)"])
+
+
+# ------------------------------------------------------------------ formula
+
+def _dc_state(i_ef=2.0e-3, i_r1=2.2e-3, i_r2=0.2e-3, v_r1=0.4, vbe2=0.88, vd1=0.82):
+    return {"i_ef": i_ef, "i_r1": i_r1, "i_r2": i_r2, "v_r1": v_r1, "v_r2": vbe2,
+            "vbe2": vbe2, "vd1": vd1, "v_cc_vt": v_r1 + vbe2 + vd1}
+
+
+def test_i_ef_figures():
+    d = _dc_state()
+    f = sim.i_ef_figures(d)
+    assert f["r1"] == pytest.approx(0.4 / 2.2e-3)
+    assert f["r2"] == pytest.approx(0.88 / 0.2e-3)
+    assert f["i_ef_formula"] == pytest.approx(2.0e-3)
+    assert f["i_ef_rel_err"] == pytest.approx(0.0, abs=1e-12)
+    f = sim.i_ef_figures(_dc_state(i_ef=2.1e-3))
+    assert f["i_ef_rel_err"] == pytest.approx(0.05)
+    # the numerator comes from the rails and the diode drops, not from V_R1:
+    # 10 mV lost elsewhere (a wire, a fault) shows as a formula error
+    d2 = dict(d, v_cc_vt=d["v_cc_vt"] + 0.011)
+    f = sim.i_ef_figures(d2)
+    assert f["i_ef_formula"] == pytest.approx(2.0e-3 + 0.011 / (0.4 / 2.2e-3))
+    assert f["i_ef_rel_err"] < -0.02
+    with pytest.raises(ReportError):
+        sim.i_ef_figures({k: v for k, v in d.items() if k != "vbe2"})
+    with pytest.raises(ReportError):
+        sim.i_ef_figures(_dc_state(i_r2=0.0))
+
+
+# ------------------------------------------------------------------ judging
+
+def _corner(err_hi=0.0, err_lo=0.0, vce=(0.5, 1.2, 0.8)):
+    st = lambda e: {"i_ef_rel_err": e, "vce_q1": vce[0], "vce_q2": vce[1], "vce_d1": vce[2]}  # noqa: E731
+    return {"high": st(err_hi), "low": st(err_lo)}
+
+
+def test_judge_i_ef_limit_and_worst():
+    lim = spec.limit("i_ef_formula_rel")
+    just_in, just_out = lim * (1 - 1e-6), lim * (1 + 1e-6)
+    assert sim.judge_i_ef({"typ": _corner(just_in), "slow": _corner(-just_in)}).ok
+    # one corner past the limit fails, in either position and sign
+    for bad in (just_out, -just_out):
+        v = sim.judge_i_ef({"typ": _corner(0.001), "slow": _corner(err_lo=bad)})
+        assert not v.ok and v.where == "slow/low" and v.worst == pytest.approx(abs(bad))
+        v = sim.judge_i_ef({"typ": _corner(err_hi=bad), "slow": _corner(0.001)})
+        assert not v.ok and v.where == "typ/high"
+    # the worst is the larger of unequal values, whichever order they come in
+    v = sim.judge_i_ef({"typ": _corner(0.01, 0.02), "slow": _corner(0.03, 0.001)})
+    assert v.worst == pytest.approx(0.03) and v.where == "slow/high"
+    v = sim.judge_i_ef({"typ": _corner(0.03, 0.001), "slow": _corner(0.01, 0.02)})
+    assert v.worst == pytest.approx(0.03) and v.where == "typ/high"
+    v = sim.judge_i_ef({"typ": _corner(0.001, -0.04)})
+    assert v.worst == pytest.approx(0.04) and v.where == "typ/low"
+
+
+def test_judge_i_ef_missing_value():
+    with pytest.raises(ReportError):
+        sim.judge_i_ef({"typ": {"high": {"i_ef_rel_err": 0.0}}})
+    with pytest.raises(ReportError):
+        sim.judge_i_ef({"typ": {"high": {"i_ef_rel_err": math.nan}, "low": {"i_ef_rel_err": 0.0}}})
+    with pytest.raises(ReportError):
+        sim.judge_i_ef({})
+
+
+def test_judge_vce_limit_and_largest():
+    lim = spec.limit("vce_dc_max_v")
+    assert sim.judge_vce({"typ": _corner(vce=(0.5, lim, 0.8))}).ok
+    for dev in range(3):
+        vce = [0.5, 1.0, 0.8]
+        vce[dev] = lim + 1e-6
+        for order in (("typ", "slow"), ("slow", "typ")):
+            res = {order[0]: _corner(vce=tuple(vce)), order[1]: _corner()}
+            v = sim.judge_vce(res)
+            assert not v.ok and v.where.startswith(order[0]) and v.where.endswith(sim.VCE_KEYS[dev])
+    v = sim.judge_vce({"typ": _corner(vce=(0.5, 1.3, 0.8)), "slow": _corner(vce=(1.4, 1.0, 0.7))})
+    assert v.worst == pytest.approx(1.4) and v.where == "slow/high/vce_q1"
+    v = sim.judge_vce({"typ": _corner(vce=(1.4, 1.0, 0.7)), "slow": _corner(vce=(0.5, 1.3, 0.8))})
+    assert v.worst == pytest.approx(1.4) and v.where == "typ/high/vce_q1"
+    # a reversed device (negative VCE) fails even far below the limit
+    assert not sim.judge_vce({"typ": _corner(vce=(-0.1, 1.0, 0.7))}).ok
+
+
+def _tr(eye, settled=None, margin=150.0, rise=5.0, fall=4.0):
+    return {"swing_eye_mv": eye, "swing_settled_mv": settled if settled is not None else eye + 5,
+            "margin_left_mv": margin, "rise_delay_ps": rise, "fall_delay_ps": fall}
+
+
+def test_judge_swing():
+    lim = spec.limit("swing_pad_single_ended_min_mv")
+    stated = sim.STATED_SWING_PAD_MV
+    assert stated >= lim
+    assert sim.judge_swing({"typ": _tr(stated), "slow": _tr(stated + 50)}).ok
+    for order in (("typ", "slow"), ("slow", "typ")):
+        v = sim.judge_swing({order[0]: _tr(stated - 0.01), order[1]: _tr(stated + 50)})
+        assert not v.ok and v.where == f"{order[0]}/swing_eye_mv"
+        assert v.worst == pytest.approx(stated - 0.01)
+    # settled swing below the stated one fails too
+    assert not sim.judge_swing({"typ": _tr(stated + 10, settled=stated - 1)}).ok
+    # a stated swing below the specification's minimum fails whatever is measured
+    assert not sim.judge_swing({"typ": _tr(1000)}, stated_mv=lim - 1)
+    assert sim.judge_swing({"typ": _tr(lim)}, stated_mv=lim).ok
+
+
+def test_judge_ringing_and_delays():
+    assert sim.judge_ringing({"typ": _tr(300, margin=1.0), "slow": _tr(300, margin=100)}).ok
+    for order in (("typ", "slow"), ("slow", "typ")):
+        v = sim.judge_ringing({order[0]: _tr(300, margin=-0.1), order[1]: _tr(300, margin=100)})
+        assert not v.ok and v.where == order[0]
+        v = sim.judge_ringing({order[0]: _tr(300, margin=20), order[1]: _tr(300, margin=90)})
+        assert v.ok and v.worst == 20 and v.where == order[0]
+    ui = 1000.0 / sim.RATE_GBPS
+    assert sim.judge_delays({"typ": _tr(300, rise=ui - 0.01, fall=1)}).ok
+    for order in (("typ", "slow"), ("slow", "typ")):
+        v = sim.judge_delays({order[0]: _tr(300, rise=3, fall=ui), order[1]: _tr(300, rise=4, fall=5)})
+        assert not v.ok and v.where == f"{order[0]}/fall_delay_ps"
+        v = sim.judge_delays({order[0]: _tr(300, rise=math.inf), order[1]: _tr(300)})
+        assert not v.ok
+
+
+# ---------------------------------------------------------------- measuring
+
+def test_pwl_pattern_times_are_whole_tenths():
+    src, edges = sim.pwl_pattern("0011010", 10.0, 10.0, 2.9, 3.3, lead_ps=200.0)
+    assert src.startswith("pwl(0.0p 2.9")
+    for tok in src[4:-1].split()[::2]:
+        t = float(tok[:-1])
+        assert abs(t * 10 - round(t * 10)) < 1e-9
+    assert [d for _, d, _ in edges] == [1, -1, 1, -1]
+    assert edges[0] == (pytest.approx(400.0 + 12.5 / 2), 1, 400.0)
+    with pytest.raises(ValueError):
+        sim.pwl_pattern("01x", 10.0, 10.0, 0, 1)
+
+
+def _synthetic(pattern, rate, delay_r, delay_f, v_lo=2.0, v_hi=2.4, ring=0.03, tau=3.0,
+               lead=200.0, step=0.5, decay=15.0):
+    """A pad waveform: each edge a step delayed past X's 50 % point, smoothed
+    with time constant tau, plus a decaying cosine of amplitude ring."""
+    _, edges = sim.pwl_pattern(pattern, rate, 10.0, 0.0, 1.0, lead_ps=lead)
+    tend = lead + len(pattern) * 1000.0 / rate
+    t = [i * step for i in range(int(tend / step) + 1)]
+    v = []
+    for ti in t:
+        val = v_lo
+        for tx, d, _ in edges:
+            dl = delay_r if d > 0 else delay_f
+            # step through 50 % at tx + dl: smooth tanh edge
+            s = 0.5 * (1 + math.tanh((ti - tx - dl) / tau))
+            val += d * (v_hi - v_lo) * s
+            dt = ti - tx - dl - 3 * tau
+            if dt > 0:
+                val += d * ring * math.exp(-dt / decay) * math.cos(2 * math.pi * dt / 40.0) * min(1.0, dt / tau)
+        v.append(val)
+    return t, v, edges
+
+
+def test_measure_tran_synthetic():
+    pattern = "0000111100001000011110101100"
+    t, v, edges = _synthetic(pattern, 10.0, delay_r=6.0, delay_f=4.0)
+    m = sim.measure_tran(t, v, edges, pattern, 10.0)
+    assert m["rise_delay_ps"] == pytest.approx(6.0, abs=0.05)
+    assert m["fall_delay_ps"] == pytest.approx(4.0, abs=0.05)
+    # tanh edge: 20-80 % time = 2 tau atanh(0.6), plus a little of the ringing
+    assert m["rise_time_ps"] == pytest.approx(2 * 3.0 * math.atanh(0.6), rel=0.15)
+    assert m["fall_time_ps"] == pytest.approx(2 * 3.0 * math.atanh(0.6), rel=0.15)
+    assert m["swing_settled_mv"] == pytest.approx(400.0, abs=2.0)
+    assert m["swing_eye_mv"] == pytest.approx(400.0, abs=5.0)
+    # the cosine overshoots by about ring, then swings back by less (it decays)
+    assert 15 < m["overshoot_mv"] < 31 and 15 < m["undershoot_mv"] < 31
+    assert 3 < m["ringing_mv"] < m["overshoot_mv"]
+    assert m["margin_left_mv"] == pytest.approx(m["noise_margin_mv"] - m["ringing_mv"])
+
+
+def test_measure_tran_rise_fall_not_swapped():
+    pattern = "0000111100001000011110101100"
+    t, v, edges = _synthetic(pattern, 10.0, delay_r=3.0, delay_f=9.0, ring=0.0)
+    m = sim.measure_tran(t, v, edges, pattern, 10.0)
+    assert m["rise_delay_ps"] == pytest.approx(3.0, abs=0.05)
+    assert m["fall_delay_ps"] == pytest.approx(9.0, abs=0.05)
+
+
+def test_measure_tran_stuck_output_is_infinite_delay():
+    pattern = "0000111100001000011110101100"
+    t, _, edges = _synthetic(pattern, 10.0, 5.0, 5.0)
+    flat = [2.0 + 0.4 * (ti > 700) for ti in t]      # one step, then stuck high
+    m = sim.measure_tran(t, flat, edges, pattern, 10.0)
+    assert m["fall_delay_ps"] == math.inf
+    assert not sim.judge_delays({"typ": m}).ok
+
+
+def test_measure_tran_large_ringing_leaves_no_margin():
+    pattern = "0000111100001000011110101100"
+    t, v, edges = _synthetic(pattern, 10.0, 5.0, 5.0, ring=0.5, decay=60.0)
+    m = sim.measure_tran(t, v, edges, pattern, 10.0)
+    assert m["ringing_mv"] > m["noise_margin_mv"] and m["margin_left_mv"] < 0
+    assert not sim.judge_ringing({"typ": m}).ok
+
+
+def test_measure_tran_refuses_bad_input():
+    pattern = "0000111100001000011110101100"
+    t, v, edges = _synthetic(pattern, 10.0, 5.0, 5.0)
+    with pytest.raises(ReportError):
+        sim.measure_tran(t[:5], v[:5], edges, pattern, 10.0)
+    with pytest.raises(ReportError):
+        sim.measure_tran(t, v[:-1], edges, pattern, 10.0)
+    with pytest.raises(ReportError):
+        sim.measure_tran(t, v, [], pattern, 10.0)
+
+
+# ------------------------------------------------------------------ compare
+
+FIGS = {
+    "dc.typ.high": {"i_ef": 2.07e-3, "vce_q2": 1.217, "r1": 178.7, "r2": 3975.0},
+    "tran.typ": {"swing_eye_mv": 396.0, "rise_delay_ps": 3.0, "fall_delay_ps": 6.2,
+                 "overshoot_mv": 35.7, "undershoot_mv": 53.0, "ringing_mv": 16.0,
+                 "margin_left_mv": 183.0},
+}
+
+
+def _copy(f):
+    return {k: dict(v) for k, v in f.items()}
+
+
+def test_compare_equal_and_small_changes_pass():
+    assert all(r[3] for r in sim.compare(FIGS, FIGS))
+    b = _copy(FIGS)
+    b["dc.typ.high"]["i_ef"] *= 1.01
+    b["tran.typ"]["rise_delay_ps"] *= 1.15
+    b["tran.typ"]["swing_eye_mv"] -= 20
+    assert all(r[3] for r in sim.compare(b, FIGS))
+
+
+@pytest.mark.parametrize("group,key", [
+    ("dc.typ.high", "i_ef"), ("dc.typ.high", "vce_q2"), ("dc.typ.high", "r1"),
+    ("tran.typ", "swing_eye_mv"), ("tran.typ", "rise_delay_ps"), ("tran.typ", "fall_delay_ps"),
+    ("tran.typ", "overshoot_mv"),
+])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_compare_catches_factor_two(group, key, factor):
+    b = _copy(FIGS)
+    b[group][key] *= factor
+    bad = [r for r in sim.compare(b, FIGS) if not r[3]]
+    assert any(r[0] == f"{group}.{key}" for r in bad)
+    bad = [r for r in sim.compare(FIGS, b) if not r[3]]
+    assert any(r[0] == f"{group}.{key}" for r in bad)
+
+
+def test_compare_catches_swapped_rise_fall():
+    b = _copy(FIGS)
+    b["tran.typ"]["rise_delay_ps"], b["tran.typ"]["fall_delay_ps"] = 6.2, 3.0
+    bad = {r[0] for r in sim.compare(b, FIGS) if not r[3]}
+    assert "tran.typ.rise_minus_fall_ps" in bad
+    assert "tran.typ.rise_delay_ps" in bad and "tran.typ.fall_delay_ps" in bad
+
+
+def test_compare_missing_figure_fails():
+    b = _copy(FIGS)
+    del b["tran.typ"]["ringing_mv"]
+    bad = [r for r in sim.compare(b, FIGS) if not r[3]]
+    assert [r[0] for r in bad] == ["tran.typ.ringing_mv"]
+
+
+def test_convert_bare_top_cell(fake_kit):
+    """Magic's ext2spice without a .subckt wrapper: ports found by net name."""
+    body = EXTRACTED.split("\n", 2)[2].replace(".ends\n", "")
+    text = ".option scale=1e-6\n" + body + "C9 VEE VSUBS 1f  **FLOATING\n"
+    c = netlist.convert(text, "fpd_ef", fake_kit)
+    assert "CC9 vee vsubs 1f\n" in c.text
+    assert c.text.startswith(".subckt fpd_ef x out vcc vt vee vsubs\n")
+    assert any("no .subckt line" in n for n in c.notes)

@@ -1,0 +1,92 @@
+"""The specification is read, not restated; every id is proven or listed as unmet."""
+import os
+import subprocess
+import sys
+
+import pytest
+import yaml
+
+from etile import EtileError, KitError, REPO, citime, spec, template, unmet
+
+
+def _proves_in_tests():
+    """Ids named by @pytest.mark.proves(...) on test functions in tests/ (read from the sources,
+    so the answer does not depend on which tests this run selected)."""
+    import ast
+    ids = set()
+    for f in sorted((REPO / "tests").glob("test_*.py")):
+        for node in ast.walk(ast.parse(f.read_text())):
+            if isinstance(node, (ast.FunctionDef, ast.ClassDef)):
+                for d in node.decorator_list:
+                    call = d if isinstance(d, ast.Call) else None
+                    if call and getattr(call.func, "attr", "") == "proves":
+                        ids.update(a.value for a in call.args if isinstance(a, ast.Constant))
+            if isinstance(node, ast.Assign) and any(getattr(t, "id", "") == "pytestmark" for t in node.targets):
+                for c in ast.walk(node.value):
+                    if isinstance(c, ast.Call) and getattr(c.func, "attr", "") == "proves":
+                        ids.update(a.value for a in c.args if isinstance(a, ast.Constant))
+    return ids
+
+
+def test_every_spec_id_is_proven_or_unmet():
+    proven = _proves_in_tests()
+    listed = unmet.ids()
+    all_ids = set(spec.all_ids())
+    neither = sorted(all_ids - proven - listed)
+    both = sorted(proven & listed)
+    assert not neither, f"specification ids neither proven by a test nor on unmet.yaml: {neither}"
+    assert not both, f"ids both proven by a test and on unmet.yaml: {both}"
+    assert not unmet.unknown_ids(), f"unmet.yaml rows naming no specification id: {unmet.unknown_ids()}"
+    assert not (proven - all_ids), f"'proves' markers naming no specification id: {sorted(proven - all_ids)}"
+
+
+def test_unmet_list_garbled_is_an_error(tmp_path):
+    bad = tmp_path / "unmet.yaml"
+    bad.write_text("unmet:\n  - {id: cell.rpd_ef}\n")
+    with pytest.raises(EtileError):
+        unmet.load(bad)
+    with pytest.raises(EtileError):
+        unmet.load(tmp_path / "none.yaml")
+
+
+def test_unmet_list_prints():
+    out = subprocess.run([sys.executable, "-m", "etile.unmet"], cwd=REPO, capture_output=True, text=True)
+    assert out.returncode == 0 and "UNMET LIST" in out.stdout
+
+
+def test_missing_or_garbled_spec_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("ETILE_SPEC", str(tmp_path / "none.yaml"))
+    with pytest.raises(EtileError):
+        spec.load()
+    g = tmp_path / "g.yaml"
+    g.write_text("title: x\nlimits: {}\n")
+    monkeypatch.setenv("ETILE_SPEC", str(g))
+    with pytest.raises(EtileError):
+        spec.load()
+
+
+def test_nokit_is_refused():
+    name = spec.load()["process"]["wrong_kit_test_name"]
+    with pytest.raises(KitError, match=name):
+        template.column_width(kit_name=name)
+
+
+def test_column_width_read_from_the_kit_lef():
+    w, h = template.pad_size()
+    assert w > 0 and h > 0
+
+
+def test_lef_without_the_pad_macro_is_refused(tmp_path):
+    lef = tmp_path / "io.lef"
+    lef.write_text("VERSION 5.8 ;\nMACRO other\n  SIZE 10 BY 10 ;\nEND other\nEND LIBRARY\n")
+    with pytest.raises(KitError, match=spec.load()["process"]["io_pad_cell"]):
+        template.pad_size(lef=lef)
+
+
+@pytest.mark.proves("ci.time")
+def test_ci_time_judge_both_sides():
+    lim = spec.limit("ci_minutes_max")
+    assert citime.judge(0, lim * 60 - 1)[0]
+    assert not citime.judge(0, lim * 60 + 1)[0]
+    with pytest.raises(EtileError):
+        citime.judge(10, 0)
