@@ -11,7 +11,8 @@ build(name, run):
   2. the Plan is written as Magic Tcl: `gds readonly true`, `gds read` each
      device GDS, `getcell` each device at its place, paint the wiring, label
      the ports (Magic ports; in GDS text on <metal>/25 and pins on <metal>/2),
-     set FIXED_BBOX to the template outline, `gds write`;
+     `gds write` (no FIXED_BBOX: after `gds read` Magic wrote it at twice
+     its size, so the outline is added in step 3 instead);
   3. prBoundary 189/0 (the template outline) is added to the GDS with the
      klayout module; the result is <run>/<name>.gds;
   4. the abutment array (extract.py is separate) is built from that GDS;
@@ -252,8 +253,6 @@ def magic_build_tcl(plan: Plan, gds_out: Path) -> str:
         lines.append(f"{_box(r.box)}\npaint {r.layer}")
     for i, port in enumerate(plan.ports, 1):
         lines.append(f"{_box(port.box)}\nlabel {port.name} c {port.layer}\nport make {i}")
-    lines.append(f"box 0 0 {_um(plan.width)} {_um(plan.height)}")
-    lines.append("property FIXED_BBOX [box values]")
     lines.append(f"gds write {gds_out}")
     return "\n".join(lines) + "\n"
 
@@ -325,12 +324,13 @@ def write_layout(plan: Plan, run: Path, rc: Path) -> Path:
     return add_boundary(raw, run / f"{plan.name}.gds", plan.name, plan.width, plan.height)
 
 
-def build(name: str, run: Path, sizes: dict | None = None) -> dict:
-    """Layout, abutment array and extraction of cell `name` in run folder `run`."""
+def build(name: str, run: Path, sizes: dict | None = None, root: Path | None = None) -> dict:
+    """Layout, abutment array and extraction of cell `name` in run folder `run`
+    (from cells/<name>/<name>.py, or from <root>/<name>/<name>.py: a copy)."""
     from . import extract
     run = Path(run).resolve()
     run.mkdir(parents=True, exist_ok=True)
-    mod, plan = make_plan(name, run, sizes)
+    mod, plan = make_plan(name, run, sizes, root)
     rc = magic.setup(run)
     gds = write_layout(plan, run, rc)
     array_gds, array_top = build_array(gds, plan.name, plan.width, plan.height, run / f"{plan.name}_array.gds")

@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ReportError
-from . import kit
+from . import kit, spec
 
 
 @dataclass
@@ -32,6 +32,13 @@ class DrcResult:
     @property
     def clean(self) -> bool:
         return self.count == 0
+
+
+def judge(count: int) -> bool:
+    """The DRC gate: a report's error count against limits.drc_errors_max."""
+    if not isinstance(count, int) or count < 0:
+        raise ReportError(f"DRC error count {count!r} is not a count")
+    return count <= spec.limit("drc_errors_max")
 
 
 def rule_value(name: str) -> float:

@@ -14,6 +14,7 @@ from __future__ import annotations
 
 import datetime
 import json
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -22,7 +23,7 @@ from pathlib import Path
 
 from . import REPO, EtileError
 from . import cell as cellmod
-from . import drc, lef, lvs_klayout, lvs_netgen, nokitcell, sim, spec
+from . import drc, lef, lvs_klayout, lvs_netgen, nokitcell, sim, spec, template
 from . import netlist as netmod
 from .rundir import run_dir, write_atomic
 
@@ -67,7 +68,9 @@ def git_describe() -> str:
     try:
         rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True,
                              text=True, timeout=20).stdout.strip() or "no commit"
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=REPO,
+        # the views a build writes (LEF, report) do not count as changes to the sources
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                ":(exclude)cells/*/*.lef", ":(exclude)cells/*/*.report.md"], cwd=REPO,
                                capture_output=True, text=True, timeout=20).stdout.strip()
     except (OSError, subprocess.SubprocessError):
         return "unknown (git not available)"
@@ -77,6 +80,7 @@ def git_describe() -> str:
 def sign_off(name: str, run: Path, with_sim: bool = True) -> dict:
     run = Path(run)
     steps: list[Step] = []
+    column = template.column_width()          # read from the kit's IO LEF; stops on a bad kit or LEF
     built = cellmod.build(name, run)
     gds, top = built["gds"], built["top"]
     sch = schematic(name)
@@ -91,11 +95,14 @@ def sign_off(name: str, run: Path, with_sim: bool = True) -> dict:
                            getattr(mod, "PORTS", None))
         r_drc, r_arr, r_klvs, r_nlvs = f_drc.result(), f_arr.result(), f_klvs.result(), f_nlvs.result()
 
-    dmax = spec.limit("drc_errors_max")
-    steps.append(Step("drc.cell", r_drc.count <= dmax, f"{r_drc.count} errors {r_drc.by_rule}"))
-    steps.append(Step("drc.array", r_arr.count <= dmax, f"{r_arr.count} errors {r_arr.by_rule}"))
+    steps.append(Step("drc.cell", drc.judge(r_drc.count), f"{r_drc.count} errors {r_drc.by_rule}"))
+    steps.append(Step("drc.array", drc.judge(r_arr.count), f"{r_arr.count} errors {r_arr.by_rule}"))
     steps.append(Step("lvs.klayout", r_klvs.match, "; ".join(r_klvs.details[-3:])))
     steps.append(Step("lvs.netgen", r_nlvs.match, "; ".join(r_nlvs.details[-3:])))
+
+    steps.append(Step("template.column", built["width"] <= column,
+                      f"cell width {built['width']:.2f} within the tile column {column:.2f} "
+                      f"(process.io_pad_cell's width in process.io_lef)"))
 
     ext_dev = device_table(Path(built["ext_spice"]).read_text(), top)
     sch_dev = device_table(sch.read_text(), top)
@@ -125,6 +132,82 @@ def sign_off(name: str, run: Path, with_sim: bool = True) -> dict:
         figures = {"extracted": ext, "schematic": ref}
     return {"name": name, "run": str(run), "built": built, "steps": steps, "figures": figures,
             "lef": new_lef, "drc": (r_drc, r_arr), "lvs": (r_klvs, r_nlvs)}
+
+
+def patched_copy(name: str, patch: Path, run: Path) -> Path:
+    """Copy cells/<name>/ into <run>/src/ and apply `patch` there (patch -p1
+    --fuzz=0); returns the copy's root for cell.build(root=...). A patch that
+    does not apply exactly is an error."""
+    patch = Path(patch)
+    if not patch.is_file():
+        raise EtileError(f"patch not found: {patch}")
+    root = Path(run) / "src"
+    if root.exists():
+        shutil.rmtree(root)
+    shutil.copytree(cell_dir(name), root / name)
+    r = subprocess.run(["patch", "-p1", "--fuzz=0", "--no-backup-if-mismatch", "-d", str(root)],
+                       stdin=patch.open(), capture_output=True, text=True, timeout=60)
+    if r.returncode != 0:
+        raise EtileError(f"patch {patch.name} does not apply to {cell_dir(name)}: {r.stdout}{r.stderr}")
+    if (root / name / f"{name}.py").read_text() == (cell_dir(name) / f"{name}.py").read_text():
+        raise EtileError(f"patch {patch.name} changed nothing in {name}.py")
+    return root
+
+
+def damaged(name: str, patch: Path, run: Path, with_sim: bool = False) -> dict:
+    """Build a patched copy of a cell and run both LVS tools (and, with_sim, the
+    DC and transient tests) on it against the unchanged schematic."""
+    run = Path(run)
+    root = patched_copy(name, patch, run)
+    built = cellmod.build(name, run, root=root)
+    mod = cellmod.load_cell(name, root)
+    sch = schematic(name)
+    with ThreadPoolExecutor(2) as ex:
+        fk = ex.submit(lvs_klayout.run, built["gds"], built["top"], sch, run / "lvs",
+                       mod.PORTS, built["lvs_spice"])
+        fn = ex.submit(lvs_netgen.run, built["lvs_spice"], sch, built["top"], run / "lvs", mod.PORTS)
+        k, n = fk.result(), fn.result()
+    out = {"patch": Path(patch).name, "built": built, "klayout": k, "netgen": n}
+    if with_sim:
+        out["verdicts"] = fault_verdicts(Path(built["ext_spice"]), name, run.name)
+    return out
+
+
+def fault_verdicts(netlist_file: Path, name: str, tag: str) -> dict[str, str]:
+    """Each DC and transient verdict on a damaged copy, as a short string. A test
+    that cannot be evaluated on the copy (ngspice stops, a current is not
+    positive) is a FAIL with the first line of its reason."""
+    out: dict[str, str] = {}
+    parts = {"dc": (sim.dc_test, {"i_ef_formula": sim.judge_i_ef, "vce_dc": sim.judge_vce}),
+             "tran": (sim.tran_test, {"swing_pad": sim.judge_swing, "ringing": sim.judge_ringing,
+                                      "delays": sim.judge_delays})}
+    for part, (fn, judges) in parts.items():
+        try:
+            res = {c: fn(netlist_file, c, name, run_name=f"{tag}-{part}") for c in ("typ", "slow")}
+        except EtileError as e:
+            why = str(e).strip().splitlines()[0].replace(str(REPO) + "/", "")[:160]
+            for k in judges:
+                out[k] = f"FAIL (not evaluated: {why})"
+            continue
+        for k, judge in judges.items():
+            try:
+                v = judge(res)
+                out[k] = f"{'pass' if v.ok else 'FAIL'} (worst {v.worst:.4g} at {v.where})"
+            except EtileError as e:
+                out[k] = f"FAIL (not evaluated: {str(e).splitlines()[0].replace(str(REPO) + '/', '')[:160]})"
+    return out
+
+
+def fault_rows(results: list[dict]) -> list[str]:
+    """Markdown rows: patch, both LVS verdicts, the DC and transient verdicts beside them."""
+    rows = ["| fault (patch) | KLayout LVS | netgen LVS | DC and transient verdicts on the extracted copy |",
+            "|---|---|---|---|"]
+    for r in results:
+        v = r.get("verdicts")
+        sims = "; ".join(f"{k} {x}" for k, x in v.items()) if v else "not simulated"
+        rows.append(f"| {r['patch']} | {'match' if r['klayout'].match else 'mismatch'} | "
+                    f"{'match' if r['netgen'].match else 'mismatch'} | {sims.replace('|', '/')} |")
+    return rows
 
 
 def report(res: dict, command: str) -> str:
@@ -159,13 +242,22 @@ def report(res: dict, command: str) -> str:
 
 def main(argv: list[str]) -> int:
     import argparse
+    import os
     ap = argparse.ArgumentParser(prog="python -m etile")
+    ap.add_argument("--kit", help="process kit under PDK_ROOT (default: the specification's process.kit)")
     sub = ap.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("build", help="build and sign off cells; write their LEF and report")
     b.add_argument("cells", nargs="+")
     l = sub.add_parser("lef", help="regenerate the committed LEF of cells")
     l.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
+    if a.kit:
+        os.environ["ETILE_KIT"] = a.kit
+    try:
+        template.column_width()   # the kit and its IO LEF first: nothing is built on a bad kit
+    except EtileError as e:
+        print(f"etile: {e}", file=sys.stderr)
+        return 2
     ok = True
     for name in a.cells:
         if a.cmd == "lef":
@@ -181,7 +273,21 @@ def main(argv: list[str]) -> int:
         for s in res["steps"]:
             if s.name == "lef.equal":
                 s.ok, s.detail = True, "written to cells/ by this build"
+        patches = sorted((REPO / "tests" / "cases" / name).glob("fault.*.patch"))
+        with ThreadPoolExecutor(2) as ex:
+            faults = list(ex.map(lambda pt: damaged(name, pt, run_dir(f"main-{name}-{pt.stem}"), with_sim=True),
+                                 patches))
+        for f in faults:
+            caught = not f["klayout"].match and not f["netgen"].match
+            res["steps"].append(Step(f"planted.{Path(f['patch']).stem}", caught,
+                                     "fails LVS in both tools" if caught else "NOT caught by LVS"))
         text = report(res, f"make {name}")
+        if faults:
+            text += "\n".join(["", "## Planted faults", "",
+                               f"Patches tests/cases/{name}/fault.*.patch applied to copies of the cell's source "
+                               "(deliberate test bugs), each built, compared by both LVS tools with the unchanged "
+                               "schematic, and simulated at typ and slow on its extraction.", ""]
+                              + fault_rows(faults)) + "\n"
         write_atomic(cell_dir(name) / f"{name}.report.md", text)
         for s in res["steps"]:
             print(f"{'PASS' if s.ok else 'FAIL'} {name} {s.name}: {s.detail}")

@@ -20,7 +20,8 @@ def pdk_root() -> Path:
 
 
 def kit_name(name: str | None = None) -> str:
-    return name or spec.load()["process"]["kit"]
+    """The kit to use: `name`, else ETILE_KIT (set by `python -m etile --kit`), else the specification's."""
+    return name or os.environ.get("ETILE_KIT") or spec.load()["process"]["kit"]
 
 
 def kit_root(name: str | None = None) -> Path:

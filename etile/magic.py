@@ -31,7 +31,7 @@ ERROR_PATTERNS = (
     re.compile(r"invalid command name"),
     re.compile(r"wrong # args"),
     re.compile(r"Couldn't find|could not open|Cannot open", re.I),
-    re.compile(r"Box must be present|already a port|Exactly one label|Use \"port <name>"),
+    re.compile(r"isn't unique|Box must be present|already a port|Exactly one label|Use \"port <name>"),
     re.compile(r"^" + TCL_ERROR),
 )
 

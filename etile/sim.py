@@ -66,11 +66,20 @@ class Corner:
 
 def corner(name: str) -> Corner:
     c = spec.corner(name)
-    for key in ("hbt", "res", "temp_c", "supply_scale"):
+    for key in ("hbt", "res", "mos", "dio", "temp_c", "supply_scale", "rc"):
         if key not in c:
             raise ReportError(f"specification corner {name} has no {key}")
-    return Corner(name, c["hbt"], c["res"], c.get("mos", "mos_tt"), c.get("dio", "dio_tt"),
+    if c["rc"] not in RC_SETS:
+        raise ReportError(f"specification corner {name}: parasitic set {c['rc']!r} is not one this "
+                          f"flow extracts ({sorted(RC_SETS)})")
+    return Corner(name, c["hbt"], c["res"], c["mos"], c["dio"],
                   float(c["temp_c"]), float(c["supply_scale"]))
+
+
+# The parasitic (RC) sets this flow can extract, by the specification's name.
+# Magic with the kit's tech (patched copy) holds one RC set, so every corner
+# that names magic_nominal simulates the same extracted netlist.
+RC_SETS = {"magic_nominal": "Magic extraction, kit tech (patched copy), ext2spice cthresh 0"}
 
 
 def rails(c: Corner) -> dict[str, float]:
@@ -202,7 +211,7 @@ DC_QUANTITIES = ("i_ef", "i_r1", "i_r2", "i_c_q1", "i_d1", "v_r1", "v_r2", "vbe2
 
 
 def dc_test(netlist_file: Path, corner_name: str, cell: str = CELL,
-            run_name: str = "h2-dc") -> dict:
+            run_name: str = "sim-dc") -> dict:
     """DC test of fpd_ef at one corner, X high and X low.
 
     Returns {'corner', 'rails', 'high': {...}, 'low': {...}} where each state
@@ -499,7 +508,7 @@ def _runs(pattern: str) -> list[tuple[str, int, int]]:
 
 
 def tran_test(netlist_file: Path, corner_name: str, cell: str = CELL,
-              run_name: str = "h2-tran", pattern: str = PATTERN,
+              run_name: str = "sim-tran", pattern: str = PATTERN,
               rate_gbps: float = RATE_GBPS) -> dict:
     """fpd_ef OUT into the kit's sg13g2_IOPadAnalog netlist, X driven by pattern."""
     c = corner(corner_name)
@@ -741,7 +750,7 @@ def compare(figures_a: dict, figures_b: dict) -> list[tuple[str, float, float, b
 # ---------------------------------------------------------------- the runner
 
 def run_all(netlist_file: Path, cell: str = CELL, corners=("typ", "slow"),
-            tag: str = "h2") -> dict:
+            tag: str = "sim") -> dict:
     """DC and transient tests at each corner, with the verdicts."""
     dc = {c: dc_test(netlist_file, c, cell, run_name=f"{tag}-dc") for c in corners}
     tr = {c: tran_test(netlist_file, c, cell, run_name=f"{tag}-tran") for c in corners}
@@ -778,7 +787,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="fpd_ef DC and transient tests at typ and slow")
     ap.add_argument("netlist", nargs="?", default=str(REPO / "cells" / CELL / f"{CELL}.spice"))
     ap.add_argument("--cell", default=CELL)
-    ap.add_argument("--tag", default="h2")
+    ap.add_argument("--tag", default="sim")
     ap.add_argument("--corners", nargs="+", default=["typ", "slow"])
     ap.add_argument("--compare", help="a figures JSON (e.g. from the schematic) to compare with")
     a = ap.parse_args(argv)

@@ -36,7 +36,7 @@ def step(res, name):
 @pytest.mark.proves("cell.fpd_ef", "ci.rebuild")
 def test_rebuilt_from_source_and_every_step_ran(signed):
     names = [s.name for s in signed["steps"]]
-    for want in ("drc.cell", "drc.array", "lvs.klayout", "lvs.netgen", "extract.devices",
+    for want in ("template.column", "drc.cell", "drc.array", "lvs.klayout", "lvs.netgen", "extract.devices",
                  "lef.check", "lef.equal", "no_kit_cell", "sim.i_ef_formula", "sim.vce_dc",
                  "sim.swing_pad", "sim.ringing", "sim.delays", "sim.compare"):
         assert want in names, f"step {want} did not run"

@@ -1,12 +1,11 @@
 """Layout flow of fpd_ef: device GDS, patched Magic tech, Magic layout, DRC, extraction, damage.
 
 Tests without the 'flow' marker read only files; 'flow' tests run KLayout,
-Magic and the kit's DRC deck in build/h1-test-layout*.
+Magic and the kit's DRC deck in build/ci-layout*.
 """
 from __future__ import annotations
 
 import collections
-import shutil
 from pathlib import Path
 
 import klayout.db as kdb
@@ -123,7 +122,7 @@ def test_sizes_are_one_dict_and_devices_follow_it():
 
 @pytest.fixture(scope="module")
 def built():
-    run = rundir.run_dir("h1-test-layout")
+    run = rundir.run_dir("ci-layout")
     return run, cell.build("fpd_ef", run)
 
 
@@ -141,7 +140,7 @@ def _texts(gds, top):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("h1_layout")
+@pytest.mark.xdist_group("layout")
 def test_gds_ports_outline_and_template(built):
     run, b = built
     ly, c, texts = _texts(b["gds"], b["top"])
@@ -150,36 +149,61 @@ def test_gds_ports_outline_and_template(built):
     assert texts["VT"] == (30, 25)
     bound = [s.dbox for s in c.shapes(ly.layer(189, 0)).each()]
     assert bound == [kdb.DBox(0, 0, b["width"], b["height"])]
+    for li in ly.layer_indexes():
+        if ly.get_info(li).layer == 189:
+            assert c.dbbox_per_layer(li) == kdb.DBox(0, 0, b["width"], b["height"])
     assert b["height"] == TEMPLATE.row_h
     assert abs(b["width"] / TEMPLATE.site_w - round(b["width"] / TEMPLATE.site_w)) < 1e-9
 
 
+def _schematic_devices():
+    """(model, nets, params) of the hand-written schematic cells/fpd_ef/fpd_ef.spice."""
+    sch = Path(__file__).resolve().parent.parent / "cells" / "fpd_ef" / "fpd_ef.spice"
+    out = []
+    for d in extract.devices_in(sch):
+        if d["type"] in ("ptap1", "ntap1"):    # tap devices: KLayout LVS only, not extracted by Magic
+            continue
+        if d["type"] == "npn13g2":
+            out.append(("npn13g2", tuple(d["nodes"][:3]), d["Nx"], extract.si(d["params"]["le"]),
+                        extract.si(d["params"]["we"])))
+        else:
+            out.append((d["type"], tuple(sorted(d["nodes"][:2])), None, extract.si(d["params"]["w"]),
+                        extract.si(d["params"]["l"])))
+    return sorted(out)
+
+
+def _extracted(netlist):
+    out = []
+    for d in extract.devices_in(netlist):
+        assert d["nodes"][-1] == "VEE"           # bulk: substrate, tied to VEE by the ptap1 ties
+        if d["type"] == "npn13g2":
+            out.append(("npn13g2", tuple(d["nodes"][:3]), d["Nx"], extract.si(d["params"]["le"]),
+                        extract.si(d["params"]["we"])))
+        else:
+            out.append((d["type"], tuple(sorted(d["nodes"][:2])), None, extract.si(d["params"]["w"]),
+                        extract.si(d["params"]["l"])))
+    return sorted(out)
+
+
 @pytest.mark.flow
-@pytest.mark.xdist_group("h1_layout")
+@pytest.mark.xdist_group("layout")
 def test_extracted_devices_match_schematic(built):
+    """Type, Nx, le/we or w/l and every terminal's net (internal nets labelled Y and NB)."""
     run, b = built
+    taps = [p for p in b["plan"].places if p.dev.device.pcell == "ptap1"]
+    sch = Path(__file__).resolve().parent.parent / "cells" / "fpd_ef" / "fpd_ef.spice"
+    assert len(taps) == sum(1 for d in extract.devices_in(sch) if d["type"] == "ptap1")
+    want = _schematic_devices()
     for netlist in (b["lvs_spice"], b["ext_spice"]):
         assert extract.subckt_ports(netlist, "fpd_ef") == FPD.LAYOUT_PORTS
-        devs = extract.devices_in(netlist)
-        got = collections.Counter((d["type"], d["Nx"]) for d in devs)
-        want = collections.Counter()
-        for inst, (pcell, _) in FPD.SCHEMATIC.items():
-            want[(pcell.lower(), FPD.SIZES[inst].get("Nx"))] += 1
-        assert got == want
-        for d in devs:
-            if d["type"] == "npn13g2":
-                assert extract.si(d["params"]["le"]) == pytest.approx(0.9e-6)
-                assert extract.si(d["params"]["we"]) == pytest.approx(0.07e-6)
-        # every terminal on its schematic net (internal nets are labelled Y and NB)
-        got_nets = sorted((d["type"], tuple(d["nodes"][:3]) if d["type"] == "npn13g2"
-                           else tuple(sorted(d["nodes"][:2]))) for d in devs)
-        want_nets = sorted((p.lower(), (t["C"], t["B"], t["E"]) if p == "npn13G2"
-                            else tuple(sorted((t["A"], t["B"])))) for p, t in FPD.SCHEMATIC.values())
-        assert got_nets == want_nets
+        got = _extracted(netlist)
+        assert [g[:3] for g in got] == [w[:3] for w in want]
+        for g, w in zip(got, want):
+            assert g[3:] == pytest.approx(w[3:], rel=1e-6)
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("h1_layout")
+@pytest.mark.xdist_group("layout")
 def test_parasitic_netlist_has_capacitances(built):
     run, b = built
     text = Path(b["ext_spice"]).read_text()
@@ -188,7 +212,7 @@ def test_parasitic_netlist_has_capacitances(built):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("h1_layout")
+@pytest.mark.xdist_group("layout")
 @pytest.mark.proves("ci.drc")
 def test_drc_zero_on_cell_and_array(built):
     run, b = built
@@ -203,7 +227,7 @@ def test_drc_zero_on_cell_and_array(built):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("h1_layout")
+@pytest.mark.xdist_group("layout")
 @pytest.mark.proves("damage.spacing_below_rule")
 def test_spacing_damage_is_caught_by_drc(built):
     run, b = built
@@ -220,6 +244,6 @@ def test_spacing_damage_is_caught_by_drc(built):
 def test_drc_on_a_garbled_gds_is_an_error(tmp_path):
     bad = tmp_path / "bad.gds"
     bad.write_bytes(b"\x00\x06\x00\x02\x00\x03garbage")
-    run = rundir.run_dir("h1-test-drc-garbled")
+    run = rundir.run_dir("ci-layout-drc-garbled")
     with pytest.raises(ReportError):
         drc.run(bad, "fpd_ef", run)

@@ -248,7 +248,7 @@ def probe():
     import lvs_probe
     from etile import kit, rundir
     kit.require_tools(("magic", "netgen", "klayout"))
-    run = rundir.run_dir("h3-lvs-flow")
+    run = rundir.run_dir("ci-lvs-probe")
     gds = lvs_probe.make_gds(run)
     spice = lvs_probe.extract(run, gds)
     return run, gds, spice, lvs_probe.PORTS

@@ -29,6 +29,7 @@ from etile.template import TEMPLATE
 NAME = "fpd_ef"
 PORTS = ["X", "OUT", "VCC", "VT", "VEE", "SUB"]
 LAYOUT_PORTS = ["X", "OUT", "VCC", "VT", "VEE"]
+PIN_DIRECTIONS = {"X": "INPUT", "OUT": "OUTPUT"}   # LEF; the rails are INOUT power/ground
 
 # The one sizing dict. npn13G2 le/we stay 0.9u/0.07u (the only values the
 # LVS deck knows); devices are sized by Nx only.
@@ -40,32 +41,14 @@ SIZES = {
     "R2": {"w": "1u", "l": "15.2u"},
     "TAP": {"w": "0.78u", "l": "0.78u"},
 }
-# Sizing reasoning (simulation owner; figures from `python -m etile.sim`,
-# ngspice 45, kit models, schematic cells/fpd_ef/fpd_ef.spice):
-#   Rails VEE 0, VT 1.2 V (the core VDD), VCC 3.3 V (the IO VDD): no extra
-#   rail, and VCC - VT = 2.1 V as in Shin section III.  Input from a CML
-#   stage loaded from VCC: X_high = VCC, X_low = VCC - 0.4 V.
-#   R1 rsil w=1.5u l=37.5u: 178.7 ohm (typ, simulated V/I) for I_EF about
-#   2 mA; I_R1 is 2.29 mA typ and the PCell's current limit is w * 2 mA/um,
-#   so w = 1u (2.0 mA) is too narrow and 1.5u (3.0 mA) leaves 30 %.
-#   R2 rppd w=1u l=15.2u: 3975 ohm typ, I_R2 = VBE2/R2 = 0.22 mA, so
-#   I_R2/I_R1 = 0.096 (the paper's 0.1, context only); rppd limit
-#   w * 1.2 mA/um is far away.
-#   Q1, Q2 Nx=2 (about 1 mA per emitter at I_EF 2.07 mA typ, 1.59 mA slow);
-#   D1 Nx=1 at 0.22 mA.  Worst DC VCE 1.22 V (Q2, X high, typ); Q1 has the
-#   least, 0.33 V at slow with X high, because its VBC equals the drop on R1.
-#   I_EF against the section II formula: worst 1.8e-4 relative.  Into the
-#   sg13g2_IOPadAnalog netlist at 10 Gb/s: pad swing >= 370 mV (stated
-#   300 mV), delays <= 5.4 ps, ringing <= 16 mV against a 190 mV margin.
-
-# Devices in the schematic: instance -> (pcell, {terminal: net}); used by tests.
-SCHEMATIC = {
-    "Q1": ("npn13G2", {"C": "Y", "B": "X", "E": "OUT"}),
-    "Q2": ("npn13G2", {"C": "OUT", "B": "NB", "E": "VT"}),
-    "D1": ("npn13G2", {"C": "Y", "B": "Y", "E": "NB"}),
-    "R1": ("rsil", {"A": "Y", "B": "VCC"}),
-    "R2": ("rppd", {"A": "VT", "B": "NB"}),
-}
+# Sizing reasoning (to be filled in by the simulation owner):
+#   Layout facts: the PCells' own values are R1 rsil w=1.5u l=37.5u -> r=180
+#   ohm, R2 rppd w=1u l=15.2u -> r=3998 ohm (the r= text the PCell writes).
+#   The brief's first R1 (rsil w=1u l=3u) is only 29.8 ohm by the PCell;
+#   rsil w=1u needs l=24u for about 175 ohm. R1 and R2 here are the values in
+#   cells/fpd_ef/fpd_ef.spice. The layout follows any sizes: the resistors lie
+#   horizontally, so their length sets the cell width (R1 37.5u -> 39.84 um).
+#   ...
 
 GAP = 0.60      # device bounding box to device bounding box
 Y_NPN = 4.60    # bottom of the npn row's bounding boxes
@@ -121,8 +104,8 @@ def plan(d, sizes=SIZES) -> Plan:
         raise ValueError(f"{NAME}: R1 row top {R1.bbox[3]} reaches the VT track at {VT_Y}")
 
     # Substrate ties along the VEE edge: both ends and the middle, each with a VEE stack.
-    for tx in (EDGE, (W - tap.width) / 2, W - EDGE - tap.width):
-        t = p.place("TAP", tap, snap(tx - tap.bbox[0]), TAP_Y - tap.bbox[1])
+    for i, tx in enumerate((EDGE, (W - tap.width) / 2, W - EDGE - tap.width), 1):
+        t = p.place(f"TAP{i}", tap, snap(tx - tap.bbox[0]), TAP_Y - tap.bbox[1])
         tb = t.pbox("T")
         cx = snap((tb[0] + tb[2]) / 2)
         p.vee(cx)
@@ -133,6 +116,8 @@ def plan(d, sizes=SIZES) -> Plan:
     a1 = R1.pbox("A")
     c_d1, c_q1 = D1.pbox("C"), Q1.pbox("C")
     p.rect("metal1", a1[0], yy - M1W / 2, c_q1[2], yy + M1W / 2)
+    if R2.bbox[0] < a1[2] + GAP:
+        raise ValueError(f"{NAME}: R2 reaches the Y riser at x {a1[2]}")
     p.rect("metal1", a1[0], yy - M1W / 2, a1[2], a1[3])                   # riser from R1 A
     p.rect("metal1", c_d1[0], c_d1[1], c_d1[2], yy)                       # D1 collector up
     p.rect("metal1", c_q1[0], c_q1[1], c_q1[2], yy)                       # Q1 collector up
