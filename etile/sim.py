@@ -12,9 +12,9 @@ specification's section corners.  A missing or garbled output raises
 etile.ReportError; nothing is ever read as a silent zero.
 
 Test conditions (stated here, and in the report):
-  rails    VEE = 0 V, VT = 1.2 V, VCC = 3.3 V at typ; every rail above VEE
+  rails    VEE = 0 V, VT = 1.3 V, VCC = 3.3 V at typ; every rail above VEE
            times the corner's supply_scale.  The pad's IOVDD is VCC's 3.3 V
-           rail and its VDD the 1.2 V core rail (the same value as VT).
+           rail and its VDD the 1.2 V core rail.
   input X  as from a CML stage whose load resistors hang from VCC:
            X_high = VCC, X_low = VCC - SWING_IN (SWING_IN = 0.4 V, scaled
            with the supplies).  Driven by an ideal source.
@@ -37,7 +37,7 @@ from . import ReportError, kit, netlist, rundir, spec
 # ---------------------------------------------------------------- conditions
 
 VCC_V = 3.3
-VT_V = 1.2
+VT_V = 1.3
 VEE_V = 0.0
 IOVDD_V = 3.3          # the pad's IO rail (same rail as VCC)
 VDD_V = 1.2            # the pad's core rail

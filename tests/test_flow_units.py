@@ -11,7 +11,7 @@ SCH = flow.schematic("fpd_ef").read_text()
 # Magic's extracted form of the same devices (lower-case model, X lines, VEE for the substrate)
 EXT = """.subckt fpd_ef X OUT VCC VT VEE
 X0 Y Y NB VEE npn13g2 we=70n le=0.9u Nx=1
-X1 Y VCC VEE rsil l=37.5u w=1.5u
+X1 Y VCC VEE rsil l=29.5u w=1.5u
 X2 VT NB VEE rppd l=15.2u w=1u
 X3 Y X OUT VEE npn13g2 we=70n le=0.9u Nx=2
 X4 OUT NB VT VEE npn13g2 we=70n le=0.9u Nx=2
@@ -27,7 +27,7 @@ def test_device_table_equal_for_schematic_and_extraction():
 @pytest.mark.parametrize("change", [
     ("X3 Y X OUT VEE npn13g2 we=70n le=0.9u Nx=2", "X3 Y X OUT VEE npn13g2 we=70n le=0.9u Nx=3"),
     ("X0 Y Y NB VEE npn13g2 we=70n le=0.9u Nx=1", "X0 Y Y NB VEE npn13g2 we=70n le=0.9u"),
-    ("X1 Y VCC VEE rsil l=37.5u w=1.5u\n", ""),
+    ("X1 Y VCC VEE rsil l=29.5u w=1.5u\n", ""),
     ("X2 VT NB VEE rppd", "X2 VT NB VEE rsil"),
 ])
 def test_device_table_catches_one_device_off(change):

@@ -12,7 +12,7 @@ MACRO fpd_ef
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN fpd_ef 0 0 ;
-  SIZE 39.840 BY 20.160 ;
+  SIZE 32.160 BY 20.160 ;
   SYMMETRY X ;
   SITE etile_row ;
   PIN OUT
@@ -34,7 +34,7 @@ MACRO fpd_ef
     SHAPE ABUTMENT ;
     PORT
       LAYER TopMetal1 ;
-        RECT 0.000 18.960 39.840 21.360 ;
+        RECT 0.000 18.960 32.160 21.360 ;
     END
   END VCC
   PIN VEE
@@ -43,7 +43,7 @@ MACRO fpd_ef
     SHAPE ABUTMENT ;
     PORT
       LAYER TopMetal1 ;
-        RECT 0.000 -1.200 39.840 1.200 ;
+        RECT 0.000 -1.200 32.160 1.200 ;
     END
   END VEE
   PIN VT
@@ -52,11 +52,11 @@ MACRO fpd_ef
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 16.970 39.840 17.470 ;
+        RECT 0.000 16.970 32.160 17.470 ;
+        RECT 15.230 12.770 15.710 13.250 ;
+        RECT 15.270 13.250 15.670 16.970 ;
         RECT 21.085 7.690 21.565 8.170 ;
         RECT 21.125 8.170 21.525 16.970 ;
-        RECT 22.910 12.770 23.390 13.250 ;
-        RECT 22.950 13.250 23.350 16.970 ;
     END
   END VT
   PIN X
@@ -83,56 +83,56 @@ MACRO fpd_ef
       RECT 10.900 7.145 11.600 8.700 ;
       RECT 12.040 5.920 12.440 6.670 ;
       RECT 12.750 7.145 13.450 8.700 ;
+      RECT 15.230 12.770 15.710 13.250 ;
+      RECT 15.320 12.530 15.620 12.770 ;
+      RECT 15.320 13.250 15.620 13.490 ;
+      RECT 15.830 0.420 16.330 1.020 ;
+      RECT 15.840 0.310 16.320 0.420 ;
       RECT 16.320 8.950 23.175 9.390 ;
       RECT 19.425 6.670 23.225 6.910 ;
-      RECT 19.670 0.420 20.170 1.020 ;
-      RECT 19.680 0.310 20.160 0.420 ;
       RECT 20.050 7.145 20.750 8.700 ;
       RECT 21.085 4.860 21.565 5.340 ;
       RECT 21.125 5.340 21.525 6.670 ;
       RECT 21.900 7.145 22.600 8.700 ;
-      RECT 22.910 12.770 23.390 13.250 ;
-      RECT 23.000 12.530 23.300 12.770 ;
-      RECT 23.000 13.250 23.300 13.490 ;
-      RECT 38.570 0.420 39.070 1.020 ;
-      RECT 38.580 0.310 39.060 0.420 ;
-      RECT 38.590 19.370 39.070 19.850 ;
-      RECT 38.670 12.770 39.150 13.250 ;
-      RECT 38.700 14.510 38.960 19.370 ;
-      RECT 38.760 12.530 39.060 12.770 ;
-      RECT 38.760 13.250 39.060 13.490 ;
+      RECT 30.590 19.370 31.070 19.850 ;
+      RECT 30.700 14.510 30.960 19.370 ;
+      RECT 30.890 0.420 31.390 1.020 ;
+      RECT 30.900 0.310 31.380 0.420 ;
+      RECT 30.990 12.770 31.470 13.250 ;
+      RECT 31.080 12.530 31.380 12.770 ;
+      RECT 31.080 13.250 31.380 13.490 ;
     LAYER Metal2 ;
       RECT 0.780 0.310 1.260 0.790 ;
       RECT 3.025 7.145 4.875 8.700 ;
+      RECT 15.230 12.770 15.710 13.250 ;
+      RECT 15.840 0.310 16.320 0.790 ;
       RECT 19.475 7.145 23.175 8.700 ;
-      RECT 19.680 0.310 20.160 0.790 ;
       RECT 21.085 4.860 21.565 5.340 ;
-      RECT 22.910 12.770 23.390 13.250 ;
-      RECT 38.580 0.310 39.060 0.790 ;
-      RECT 38.590 19.370 39.070 19.850 ;
-      RECT 38.670 12.770 39.150 13.250 ;
+      RECT 30.590 19.370 31.070 19.850 ;
+      RECT 30.900 0.310 31.380 0.790 ;
+      RECT 30.990 12.770 31.470 13.250 ;
     LAYER Metal3 ;
       RECT 0.780 0.310 1.260 0.790 ;
       RECT 3.710 7.690 4.190 8.170 ;
-      RECT 3.750 4.900 38.710 5.300 ;
+      RECT 3.750 4.900 31.030 5.300 ;
       RECT 3.750 5.300 4.150 7.690 ;
-      RECT 19.680 0.310 20.160 0.790 ;
+      RECT 15.840 0.310 16.320 0.790 ;
       RECT 21.085 4.860 21.565 4.900 ;
       RECT 21.085 5.300 21.565 5.340 ;
-      RECT 38.580 0.310 39.060 0.790 ;
-      RECT 38.590 19.370 39.070 19.850 ;
-      RECT 38.670 12.770 39.150 13.250 ;
-      RECT 38.710 4.900 39.110 12.770 ;
+      RECT 30.590 19.370 31.070 19.850 ;
+      RECT 30.900 0.310 31.380 0.790 ;
+      RECT 30.990 12.770 31.470 13.250 ;
+      RECT 31.030 4.900 31.430 12.770 ;
     LAYER Metal4 ;
       RECT 0.780 0.310 1.260 0.790 ;
-      RECT 19.680 0.310 20.160 0.790 ;
-      RECT 38.580 0.310 39.060 0.790 ;
-      RECT 38.590 19.370 39.070 19.850 ;
+      RECT 15.840 0.310 16.320 0.790 ;
+      RECT 30.590 19.370 31.070 19.850 ;
+      RECT 30.900 0.310 31.380 0.790 ;
     LAYER Metal5 ;
       RECT 0.710 0.240 1.330 0.860 ;
-      RECT 19.610 0.240 20.230 0.860 ;
-      RECT 38.510 0.240 39.130 0.860 ;
-      RECT 38.520 19.300 39.140 19.920 ;
+      RECT 15.770 0.240 16.390 0.860 ;
+      RECT 30.520 19.300 31.140 19.920 ;
+      RECT 30.830 0.240 31.450 0.860 ;
   END
 END fpd_ef
 

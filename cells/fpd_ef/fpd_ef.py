@@ -37,18 +37,30 @@ SIZES = {
     "Q1": {"Nx": 2},
     "Q2": {"Nx": 2},
     "D1": {"Nx": 1},
-    "R1": {"w": "1.5u", "l": "37.5u"},
+    "R1": {"w": "1.5u", "l": "29.5u"},
     "R2": {"w": "1u", "l": "15.2u"},
     "TAP": {"w": "0.78u", "l": "0.78u"},
 }
-# Sizing reasoning (to be filled in by the simulation owner):
-#   Layout facts: the PCells' own values are R1 rsil w=1.5u l=37.5u -> r=180
-#   ohm, R2 rppd w=1u l=15.2u -> r=3998 ohm (the r= text the PCell writes).
-#   The brief's first R1 (rsil w=1u l=3u) is only 29.8 ohm by the PCell;
-#   rsil w=1u needs l=24u for about 175 ohm. R1 and R2 here are the values in
-#   cells/fpd_ef/fpd_ef.spice. The layout follows any sizes: the resistors lie
-#   horizontally, so their length sets the cell width (R1 37.5u -> 39.84 um).
-#   ...
+# Sizing reasoning (rails and input as stated in etile/sim.py: VEE 0, VT 1.3 V,
+# VCC 3.3 V, X high = VCC, X low = VCC - 0.4 V; figures from ngspice 45 on
+# the schematic with the kit's models, `python -m etile.sim`, 2026-12-17):
+#   I_EF about 2 mA (typ) so that OUT slews into the sg13g2_IOPadAnalog
+#   netlist (about 0.15 to 0.25 pF) in a few ps: Q1 and Q2 at Nx = 2 run
+#   about 1 mA per emitter, inside the model's stated range (ic below
+#   3 mA per emitter); D1 carries only I_R2 and is Nx = 1.
+#   R1 (rsil): its drop is VCC - VT - VBE2 - VD1, about 0.31 V (typ) and 0.37 V
+#   (slow, 125 C); for I_R1 about 2.2 mA, R1 about 142 ohm: w = 1.5u l = 29.5u
+#   (141.9 ohm simulated at typ). The PCell's current rating is w x 2 mA/um,
+#   so w = 1u (2.0 mA) would be too narrow and 1.5u (3.0 mA) leaves 27 %.
+#   R2 (rppd): I_R2 = VBE2/R2; R2 = 3975 ohm (w = 1u l = 15.2u) gives
+#   I_R2/I_R1 = 0.10, the ratio the paper's section III found fastest
+#   (context only; the specification's I_R2/I_R1 sweep is not built yet).
+#   VT = 1.3 V rather than 1.2 V: Q1's base-collector voltage in DC equals the
+#   drop on R1, so Q1's VCE (X high) is VBE2 + VD1 + VBE1 - (VCC - VT); at
+#   VT = 1.2 V it was 0.33 V at slow, below the 0.4 V where the kit's model
+#   header states the npn13G2 model valid; at 1.3 V it is 0.43 V (slow) and
+#   Q2's largest VCE falls from 1.22 V to 1.12 V.
+#   The resistors lie horizontally, so R1's length sets the cell width.
 
 GAP = 0.60      # device bounding box to device bounding box
 Y_NPN = 4.60    # bottom of the npn row's bounding boxes

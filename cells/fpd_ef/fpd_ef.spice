@@ -27,7 +27,7 @@
 Q1 Y X OUT SUB npn13G2 le=0.9u we=0.07u Nx=2
 Q2 OUT NB VT SUB npn13G2 le=0.9u we=0.07u Nx=2
 QD1 Y Y NB SUB npn13G2 le=0.9u we=0.07u Nx=1
-R1 VCC Y SUB rsil w=1.5u l=37.5u
+R1 VCC Y SUB rsil w=1.5u l=29.5u
 R2 NB VT SUB rppd w=1u l=15.2u
 RT1 VEE SUB ptap1 A=0.6084p P=3.12u
 RT2 VEE SUB ptap1 A=0.6084p P=3.12u
