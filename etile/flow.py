@@ -68,8 +68,9 @@ def git_describe() -> str:
     try:
         rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True,
                              text=True, timeout=20).stdout.strip() or "no commit"
-        # the views a build writes (LEF, report) do not count as changes to the sources
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+        # only the sources a build reads count; the views it writes (LEF, report) do not
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                "etile", "tech", "cells", "tests/cases", "Makefile", "pyproject.toml",
                                 ":(exclude)cells/*/*.lef", ":(exclude)cells/*/*.report.md"], cwd=REPO,
                                capture_output=True, text=True, timeout=20).stdout.strip()
     except (OSError, subprocess.SubprocessError):
