@@ -90,24 +90,36 @@ All numbers in um; each cell's origin is its lower left corner.
 
 ### Supplies and VT
 
-VEE = 0 V (the substrate), VT = 1.2 V, VCC = 3.3 V (VCC - VT = 2.1 V, as in
-section III of "A Self-Biased Feedback-Controlled Pull-Down Emitter
-Follower"). VT is the pad ring's core VDD value and VCC its IOVDD value. At
-the slow corner every rail above VEE is scaled by the specification's
+VEE = 0 V (the substrate), VT = 1.3 V, VCC = 3.3 V (VCC - VT = 2.0 V; the
+paper's section III used 2.1 V). VCC is the pad ring's IOVDD value. VT sits
+0.1 V above the 1.2 V core rail on a rail of its own: at 1.2 V, Q1's DC VCE
+at the slow corner (X high) was 0.33 V, below the 0.4 V from which the kit's
+model file (sg13g2_hbt_mod.lib, its header) states the npn13G2 model valid.
+At the slow corner every rail above VEE is scaled by the specification's
 supply_scale. The DC VCE of every npn13G2 of fpd_ef at typ and slow, with X
-held high and low, stands in `cells/fpd_ef/fpd_ef.report.md` (a run of
-`make fpd_ef`); each is within the specification's limits.vce_dc_max_v:
+held high and low, each within the specification's limits.vce_dc_max_v:
 
-VCE_TABLE
+Run: `make fpd_ef`, 2026-12-17 19:18 UTC, commit c3282ef (ngspice 45 on the
+Magic-extracted netlist; the hand-written schematic gives the same DC values).
+
+| corner | X | VCE Q1 (V) | VCE Q2 (V) | VCE D1 (V) |
+|---|---|---|---|---|
+| typ | high | 0.568 | 1.121 | 0.815 |
+| typ | low | 0.967 | 0.725 | 0.815 |
+| slow | high | 0.429 | 1.096 | 0.727 |
+| slow | low | 0.808 | 0.720 | 0.727 |
+
+The largest is Q2's 1.121 V (typ, X high); the least is Q1's 0.429 V (slow,
+X high), whose base-collector voltage is the drop across R1.
 
 ## fpd_ef: the self-biased feedback-controlled pull-down emitter follower
 
 Circuit as in section II of the paper: Q1 (follower, C=Y B=X E=OUT), Q2
 (pull-down, C=OUT B=NB E=VT), R1 (rsil, VCC to Y), R2 (rppd, NB to VT), D1
 (a diode-connected npn13G2, anode Y, cathode NB). D2, the optional clamp, is
-not built: at the stated input swing Q1 stays out of saturation in DC (its
-least VCE is in the table above), and the clamp would add a device on node Y,
-whose capacitance slows the feedback. Sizes and the reasoning behind them are
+not built: Q1 keeps the least DC VCE shown in the table above, and the
+transient's overshoot and ringing stand in the table below; a run with the
+clamp was not made, so whether it would help is not known. Sizes and the reasoning behind them are
 in the SIZES block of `cells/fpd_ef/fpd_ef.py`.
 
 Stated test conditions (`etile/sim.py`): X from an ideal source at the
@@ -115,12 +127,30 @@ levels of a CML stage whose load hangs from VCC (X high = VCC, X low =
 VCC - 0.4 V); the DC test holds X high and then low; the transient drives X
 with a fixed 28-bit pattern at 10 Gb/s with edges whose 10-90 % time is the
 specification's sdc.input_transition_ps, OUT loaded by the kit's
-sg13g2_IOPadAnalog SPICE netlist (IOVDD 3.3 V, VDD 1.2 V).
+sg13g2_IOPadAnalog SPICE netlist (IOVDD 3.3 V, VDD 1.2 V, both scaled with
+the corner).
 
 **Stated swing at the pad: 300 mV single-ended** (the specification's
 minimum is limits.swing_pad_single_ended_min_mv).
 
-FIGURES
+Figures of the run above (`make fpd_ef`, 2026-12-17 19:18 UTC, commit
+c3282ef, extracted netlist; the whole table, with the schematic's figures
+beside, is in `cells/fpd_ef/fpd_ef.report.md`):
+
+| corner | I_EF sim / formula, X high (mA) | worst rel. error | pad swing eye (mV) | delay rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
+|---|---|---|---|---|---|---|
+| typ | 1.9718 / 1.9719 | 7.5e-5 | 395.7 | 2.98 / 3.08 | 27.3 / 55.3 | 10.9 vs 199.8 |
+| slow | 1.6026 / 1.6029 | 1.7e-4 | 368.4 | 5.04 / 5.91 | 30.7 / 64.4 | 12.9 vs 189.8 |
+
+I_EF is Q2's collector current; the formula of section II is fed with the
+simulated VBE2, VD1 and the resistors' simulated values (V/I) at the same
+operating point. The ringing is judged as in section III of the paper, by
+the margin it leaves to the next gate's threshold (half the swing): the
+specification sets no number for it, so the gate is that margin stays above
+zero. Each figure is compared with the same bench on the hand-written
+schematic (`etile.sim.compare`: DC within 2 %, delays and edge times within
+20 % or 1 ps, swing within 10 %, overshoot and ringing within 40 % or 10 mV),
+which catches a factor of 2 and a swapped rise and fall.
 
 ## Notes on the kit's tools
 
