@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import os
 import shutil
+import tempfile
 from pathlib import Path
 
 from . import KitError
@@ -51,7 +52,10 @@ def python_exe() -> str:
 
 
 def env(name: str | None = None) -> dict[str, str]:
-    """Environment for every kit tool: PDK set to our kit, one thread a run."""
+    """Environment for every kit tool: PDK set to our kit, one thread a run,
+    and a temporary folder of its own: the kit's SG13_dev PCell library writes
+    and then deletes fixed-name files (<module>_pre.py) in the temporary
+    folder each time KLayout starts, so runs that share one race each other."""
     root = kit_root(name)
     e = dict(os.environ)
     e.update(
@@ -60,7 +64,7 @@ def env(name: str | None = None) -> dict[str, str]:
         KLAYOUT_PATH=str(root / "libs.tech" / "klayout"),
         OMP_NUM_THREADS="1",
         OPENBLAS_NUM_THREADS="1",
-        TMPDIR=e.get("TMPDIR", "/tmp") if len(e.get("TMPDIR", "/tmp")) < 40 else "/tmp",
+        TMPDIR=tempfile.mkdtemp(prefix="etile-", dir="/tmp"),
     )
     e.setdefault("HOME", "/tmp")
     return e
