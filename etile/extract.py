@@ -14,6 +14,7 @@ import re
 from pathlib import Path
 
 from . import EtileError
+from .netlist import logical_lines
 from . import magic
 from .rundir import write_atomic
 
@@ -64,17 +65,7 @@ def extract(gds: Path, plan, run: Path, rc: Path, ports) -> dict:
 
 
 def _lines(spice: Path) -> list[str]:
-    """Netlist lines with '+' continuations joined, comments dropped."""
-    out: list[str] = []
-    for raw in Path(spice).read_text().splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
+    return logical_lines(Path(spice).read_text(), strict=False)
 
 
 def subckt_ports(spice: Path, top: str) -> list[str]:

@@ -19,6 +19,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import EtileError, ReportError
+from .netlist import logical_lines
 
 WRAP_SUFFIX = "__ports"
 
@@ -35,22 +36,6 @@ class LvsResult:
 
     def __bool__(self) -> bool:          # so that `assert run(...)` reads naturally
         return self.match
-
-
-def logical_lines(text: str) -> list[str]:
-    """SPICE lines with '+' continuations joined; comments and blanks dropped."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise ReportError(f"continuation line with nothing to continue: {raw!r}")
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
 
 
 def subckt_ports(text: str, cell: str, source: str = "<netlist>") -> list[str]:

@@ -80,7 +80,10 @@ class Subckt:
     scale: float | None = None          # from ".option scale=" in the file
 
 
-def _logical_lines(text: str) -> list[str]:
+def logical_lines(text: str, strict: bool = True) -> list[str]:
+    """SPICE lines with '+' continuations joined; blanks, comment lines and inline
+    comments dropped. strict: a '+' line with nothing before it is an error
+    (kit model files are read with strict=False, where such a line is skipped)."""
     out: list[str] = []
     for raw in text.splitlines():
         line = raw.rstrip()
@@ -94,7 +97,9 @@ def _logical_lines(text: str) -> list[str]:
             continue
         if s.startswith("+"):
             if not out:
-                raise ReportError(f"continuation line with nothing to continue: {raw!r}")
+                if strict:
+                    raise ReportError(f"continuation line with nothing to continue: {raw!r}")
+                continue
             out[-1] += " " + s[1:].strip()
         else:
             out.append(s)
@@ -130,7 +135,7 @@ def parse(text: str, source: str = "<netlist>") -> dict[str, Subckt]:
     cur: Subckt | None = None
     top = Subckt(TOP, [])
     scale = None
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         low = line.lower()
         if low.startswith(".subckt"):
             if cur is not None:
@@ -220,7 +225,7 @@ def _device(line: str, source: str) -> Device:
 def kit_subckt_params(model_file: str, subckt: str) -> frozenset[str]:
     """The parameter names the kit's .subckt <subckt> declares (its .param lines)."""
     text = Path(model_file).read_text(errors="replace")
-    lines = _logical_lines_keep(text)
+    lines = logical_lines(text, strict=False)
     names: set[str] = set()
     inside = False
     for ln in lines:
@@ -240,20 +245,6 @@ def kit_subckt_params(model_file: str, subckt: str) -> frozenset[str]:
     if not names:
         raise EtileError(f"kit model file {model_file} declares no parameters for {subckt}")
     return frozenset(names)
-
-
-def _logical_lines_keep(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if out:
-                out[-1] += " " + s[1:].strip()
-            continue
-        out.append(s)
-    return out
 
 
 def model_files(kit_root: Path) -> dict[str, Path]:
