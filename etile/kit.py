@@ -51,6 +51,14 @@ def python_exe() -> str:
     return exe
 
 
+def _private_tmp() -> str:
+    """A fresh folder under build/tmp (removed by `make clean`)."""
+    from .rundir import BUILD
+    base = BUILD / "tmp"
+    base.mkdir(parents=True, exist_ok=True)
+    return tempfile.mkdtemp(prefix="t", dir=base)
+
+
 def env(name: str | None = None) -> dict[str, str]:
     """Environment for every kit tool: PDK set to our kit, one thread a run,
     and a temporary folder of its own: the kit's SG13_dev PCell library writes
@@ -64,7 +72,7 @@ def env(name: str | None = None) -> dict[str, str]:
         KLAYOUT_PATH=str(root / "libs.tech" / "klayout"),
         OMP_NUM_THREADS="1",
         OPENBLAS_NUM_THREADS="1",
-        TMPDIR=tempfile.mkdtemp(prefix="etile-", dir="/tmp"),
+        TMPDIR=_private_tmp(),
     )
     e.setdefault("HOME", "/tmp")
     return e
