@@ -35,7 +35,7 @@ Template (numbers in um; origin 0,0 at the lower left of every cell):
   signal pins        Metal2 vertical stripes 0.30 wide centred on Metal2
                      tracks x = 0.24 + k * 0.48, kept >= 1.5 from the row edges
   substrate ties     ptap1 0.78 x 0.78 at y 0.30 .. 1.08 along the VEE edge,
-                     at both ends of the cell and at least every 20 um between
+                     at both ends of the cell and at most 20 um apart between
                      (LU.b: N+ Activ in PWell within 20 um of a pSD tie),
                      each tied to the VEE rail by its via stack
   device keep-out    device bounding boxes >= 0.60 from the left and right

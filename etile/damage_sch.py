@@ -10,7 +10,8 @@ tolerances):
   KLAYOUT_PAST      1.01: the kit deck compares W/L exactly (2e-7 relative
                     passed, 2e-6 failed), so +1 % is far past.
   netgen_factor(k)  the factor whose netgen delta 2|a-b|/(a+b) is k times the
-                    kit's 1 %: k=1.05 -> 1.010553 (delta 1.05 %, must fail),
+                    kit setup's resistor tolerance (read from the setup;
+                    1 %): k=1.05 -> 1.010553 (delta 1.05 %, must fail),
                     k=0.95 -> 1.009545 (delta 0.95 %, must pass). For rsil and
                     rppd w, l; npn13G2 le/we are compared exactly by netgen
                     when the layout is circuit 1, so any change fails there.
@@ -23,12 +24,22 @@ from . import EtileError
 from .netlist import parse_number
 
 KLAYOUT_PAST = 1.01
-NETGEN_TOL = 0.01          # the kit setup's resistor w/l tolerance
+def netgen_resistor_tolerance() -> float:
+    """The rsil/rppd l and w tolerance of the kit's netgen setup (process.netgen_setup),
+    read from its `property ... tolerance {l X} {w Y}` line for the resistor devices."""
+    from . import kit
+    setup = kit.kit_file("netgen_setup")
+    text = setup.read_text()
+    i = text.find("lappend devices rsil")
+    m = re.search(r"tolerance\s+\{l\s+([0-9.]+)\}\s+\{w\s+([0-9.]+)\}", text[i:]) if i >= 0 else None
+    if not m:
+        raise EtileError(f"{setup}: no l/w tolerance found for rsil")
+    return min(float(m.group(1)), float(m.group(2)))
 
 
-def netgen_factor(k: float, tol: float = NETGEN_TOL) -> float:
-    """Factor f with 2(f-1)/(f+1) = k*tol."""
-    d = k * tol
+def netgen_factor(k: float, tol: float | None = None) -> float:
+    """Factor f with 2(f-1)/(f+1) = k*tol (tol: the kit setup's resistor tolerance)."""
+    d = k * (netgen_resistor_tolerance() if tol is None else tol)
     return (1 + d / 2) / (1 - d / 2)
 
 

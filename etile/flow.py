@@ -64,6 +64,51 @@ def device_table(spice_text: str, top: str) -> list[tuple[str, int | None]]:
     return sorted(rows, key=lambda r: (r[0], r[1] or 0))
 
 
+EMWIND = (33, 0)   # emitter window: one shape per npn13G2 emitter
+
+
+def emitter_counts(gds: Path, top: str) -> list[tuple[tuple[float, float, float, float], int]]:
+    """(instance box in um, emitter windows drawn) of every device instance of
+    top that draws EmWind. An EmWind shape drawn outside a device instance is
+    an error (nothing would give it an Nx)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise EtileError(f"{gds} has no cell {top}")
+    li = ly.find_layer(*EMWIND)
+    if li is None:
+        return []
+    if not cell.shapes(li).is_empty():
+        raise EtileError(f"{gds}: {top} draws EmWind outside its device instances")
+    out = []
+    for inst in cell.each_inst():
+        n = kdb.Region(inst.cell.begin_shapes_rec(li)).merged().count() * max(1, inst.size())
+        if n:
+            b = inst.dbbox()
+            out.append(((b.left, b.bottom, b.right, b.top), n))
+    return out
+
+
+def nx_check(gds: Path, top: str, plan, sch_table) -> list[str]:
+    """Problems between the drawn emitters, the Nx labels that Magic's extraction
+    copies into each device line, and the schematic's Nx."""
+    counts = emitter_counts(gds, top)
+    probs = []
+    drawn = sorted(n for _, n in counts)
+    want = sorted(nx for model, nx in sch_table if model.startswith("npn13g2"))
+    if drawn != want:
+        probs.append(f"emitter windows drawn per npn13G2 {drawn}, schematic Nx {want}")
+    for x, y, nx in plan.nx_labels:
+        hits = [n for (x1, y1, x2, y2), n in counts if x1 <= x <= x2 and y1 <= y <= y2]
+        if hits != [int(nx)]:
+            probs.append(f"Nx label {nx} at {x:.3f},{y:.3f} lies on devices drawing {hits} emitters")
+    if len(plan.nx_labels) != len(counts):
+        probs.append(f"{len(plan.nx_labels)} Nx labels for {len(counts)} npn13G2 devices")
+    return probs
+
+
 def git_describe() -> str:
     try:
         rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True,
@@ -101,13 +146,15 @@ def sign_off(name: str, run: Path, with_sim: bool = True) -> dict:
     steps.append(Step("lvs.klayout", r_klvs.match, "; ".join(r_klvs.details[-3:])))
     steps.append(Step("lvs.netgen", r_nlvs.match, "; ".join(r_nlvs.details[-3:])))
 
-    steps.append(Step("template.column", built["width"] <= column,
+    steps.append(Step("template.column", template.fits_column(built["width"], column),
                       f"cell width {built['width']:.2f} within the tile column {column:.2f} "
                       f"(process.io_pad_cell's width in process.io_lef)"))
 
     ext_dev = device_table(Path(built["ext_spice"]).read_text(), top)
     sch_dev = device_table(sch.read_text(), top)
     steps.append(Step("extract.devices", ext_dev == sch_dev, f"extracted {ext_dev} / schematic {sch_dev}"))
+    nxp = nx_check(gds, top, built["plan"], sch_dev)
+    steps.append(Step("layout.nx", not nxp, "; ".join(nxp) or "emitter windows drawn = Nx labels = schematic Nx"))
 
     new_lef = lef.write(gds, top, run / f"{top}.lef", getattr(mod, "PIN_DIRECTIONS", None))
     probs = lef.check(new_lef, gds, top)
@@ -123,8 +170,12 @@ def sign_off(name: str, run: Path, with_sim: bool = True) -> dict:
     if with_sim:
         ext = sim.run_all(Path(built["ext_spice"]), name, tag=f"{run.name}-pex")
         ref = sim.run_all(sch, name, tag=f"{run.name}-sch")
+        what = {"i_ef_formula": "limits.i_ef_formula_rel", "vce_dc": "limits.vce_dc_max_v",
+                "swing_pad": "the stated swing, mV", "ringing": "margin left after ringing must exceed, mV",
+                "delays": "one bit at the stated rate, ps"}
         for k, v in ext["verdicts"].items():
-            steps.append(Step(f"sim.{k}", bool(v["ok"]), f"worst {v['worst']:.4g} at {v['where']} (limit {v['limit']:.4g})"))
+            steps.append(Step(f"sim.{k}", bool(v["ok"]),
+                              f"worst {v['worst']:.4g} at {v['where']} (limit {v['limit']:.4g}: {what.get(k, k)})"))
         fx, fs = sim.figures(ext), sim.figures(ref)
         diffs = [r for r in sim.compare(fx, fs) if not r[3]]
         steps.append(Step("sim.compare", not diffs,
@@ -175,27 +226,34 @@ def damaged(name: str, patch: Path, run: Path, with_sim: bool = False) -> dict:
 
 
 def fault_verdicts(netlist_file: Path, name: str, tag: str) -> dict[str, str]:
-    """Each DC and transient verdict on a damaged copy, as a short string. A test
-    that cannot be evaluated on the copy (ngspice stops, a current is not
-    positive) is a FAIL with the first line of its reason."""
+    """Each DC and transient verdict on a damaged copy, as a short string. Each
+    corner runs on its own; a corner that cannot be evaluated on the copy
+    (ngspice stops, a current is not positive) makes the verdict a FAIL that
+    names the corner and the first line of its reason."""
     out: dict[str, str] = {}
     parts = {"dc": (sim.dc_test, {"i_ef_formula": sim.judge_i_ef, "vce_dc": sim.judge_vce}),
              "tran": (sim.tran_test, {"swing_pad": sim.judge_swing, "ringing": sim.judge_ringing,
                                       "delays": sim.judge_delays})}
+    short = lambda e: str(e).strip().splitlines()[0].replace(str(REPO) + "/", "")[:120]  # noqa: E731
     for part, (fn, judges) in parts.items():
-        try:
-            res = {c: fn(netlist_file, c, name, run_name=f"{tag}-{part}") for c in ("typ", "slow")}
-        except EtileError as e:
-            why = str(e).strip().splitlines()[0].replace(str(REPO) + "/", "")[:160]
-            for k in judges:
-                out[k] = f"FAIL (not evaluated: {why})"
-            continue
-        for k, judge in judges.items():
+        res, lost = {}, []
+        for c in ("typ", "slow"):
             try:
-                v = judge(res)
-                out[k] = f"{'pass' if v.ok else 'FAIL'} (worst {v.worst:.4g} at {v.where})"
+                res[c] = fn(netlist_file, c, name, run_name=f"{tag}-{part}")
             except EtileError as e:
-                out[k] = f"FAIL (not evaluated: {str(e).splitlines()[0].replace(str(REPO) + '/', '')[:160]})"
+                lost.append(f"{c} not evaluated: {short(e)}")
+        for k, judge in judges.items():
+            words = []
+            ok = not lost
+            if res:
+                try:
+                    v = judge(res)
+                    ok &= v.ok
+                    words.append(f"worst {v.worst:.4g} at {v.where}")
+                except EtileError as e:
+                    ok = False
+                    words.append(f"not evaluated: {short(e)}")
+            out[k] = f"{'pass' if ok else 'FAIL'} ({'; '.join(words + lost)})"
     return out
 
 
@@ -273,7 +331,7 @@ def main(argv: list[str]) -> int:
         write_atomic(cell_dir(name) / f"{name}.lef", Path(res["lef"]).read_text())
         for s in res["steps"]:
             if s.name == "lef.equal":
-                s.ok, s.detail = True, "written to cells/ by this build"
+                s.ok, s.detail = True, "regenerated and written to cells/ by this build (not compared here; CI compares)"
         patches = sorted((REPO / "tests" / "cases" / name).glob("fault.*.patch"))
         with ThreadPoolExecutor(2) as ex:
             faults = list(ex.map(lambda pt: damaged(name, pt, run_dir(f"main-{name}-{pt.stem}"), with_sim=True),

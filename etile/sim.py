@@ -47,7 +47,7 @@ RATE_GBPS = 10.0
 # one settled run each way (4 UI), isolated single bits, a 1010 stretch
 PATTERN = "0000111100001000011110101100"
 LEAD_PS = 200.0        # X held low before the pattern starts
-STEP_PS = 0.1          # maximum time step (a multiple of 0.1 ps, notes section 6)
+STEP_PS = 0.1          # maximum time step (a multiple of 0.1 ps: SG13G2 toolchain notes, section 6)
 SEED = 1
 
 CELL = "fpd_ef"
@@ -243,8 +243,13 @@ def dc_test(netlist_file: Path, corner_name: str, cell: str = CELL,
         "i_x": "-i(vx)",
         "v_cc_vt": "v(vcc)-v(vt)",
     }
-    ctl = ["set num_threads=1"]
+    rdesign, rdeck = design_resistor_deck(cell)
+    ctl = ["set num_threads=1", "op"]
     names: list[str] = []
+    for key in rdesign:
+        n = f"m_{key}_corner"
+        ctl += [f"let {n} = {R_PROBE_V:g}/(-i(vrm_{key}))", f"print {n}"]
+        names.append(n)
     for state, vx in (("high", r["x_high"]), ("low", r["x_low"])):
         ctl += [f"alter vx dc = {vx:.6g}", "op"]
         for k, expr in lets.items():
@@ -254,42 +259,81 @@ def dc_test(netlist_file: Path, corner_name: str, cell: str = CELL,
     deck = (_header(c, with_pad=False) + conv.text
             + f"VCC vcc 0 dc {r['vcc']:.6g}\nVT vt 0 dc {r['vt']:.6g}\n"
             + f"VX x 0 dc {r['x_high']:.6g}\n"
-            + _instance(conv, nets)
+            + _instance(conv, nets) + rdeck
             + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
     run = rundir.run_dir(f"{run_name}-{corner_name}")
     text = _run_ngspice(run, deck, "dc")
     vals = parse_prints(text, names)
-    out = {"corner": corner_name, "rails": r, "dropped": conv.dropped, "notes": conv.notes}
+    out = {"corner": corner_name, "rails": r, "dropped": conv.dropped, "notes": conv.notes,
+           "design_resistors": rdesign}
     for state in ("high", "low"):
         d = {k: vals[f"m_{state}_{k}"] for k in lets}
+        d.update({f"{k}_corner": vals[f"m_{k}_corner"] for k in rdesign})
         d.update(i_ef_figures(d))
         out[state] = d
     return out
 
 
-def i_ef_figures(d: dict) -> dict:
-    """Section II formula fed with the simulated VBE2, VD1 and resistor values.
+R_PROBE_V = 0.1   # volts across each design resistor measured alone
 
-    R1 = V_R1 / I_R1 and R2 = V_R2 / I_R2 (the resistors' simulated values);
+
+def design_resistor_deck(cell: str = CELL) -> tuple[dict, str]:
+    """R1 and R2 as the hand-written schematic draws them (model, w, l), each
+    alone between a 0.1 V source and ground, for the deck of the corner.
+
+    Their values at the corner (kit model at its res section and temperature)
+    feed the section II formula, so the formula does not reuse the operating
+    point it is compared with: the in-circuit V/I of R1 and R2 would make
+    (VCC - VT - VBE2 - VD1)/R1 - VBE2/R2 equal I_R1 - I_R2 by Kirchhoff's law
+    alone. A netlist whose resistors differ from the design's shows as a
+    formula error."""
+    from . import REPO
+    sch = REPO / "cells" / cell / f"{cell}.spice"
+    if not sch.is_file():
+        raise ReportError(f"hand-written schematic missing: {sch}")
+    subs = netlist.parse(sch.read_text(), str(sch))
+    if cell.lower() not in subs:
+        raise ReportError(f"{sch} has no subckt {cell}")
+    sub = subs[cell.lower()]
+    roles = netlist.fpd_roles(sub)
+    byname = {d.name: d for d in sub.devices}
+    info, lines = {}, ["* design resistors alone, for the section II formula"]
+    for key, name in (("r1", roles.r1), ("r2", roles.r2)):
+        d = byname[name]
+        w, l = d.params.get("w"), d.params.get("l")
+        if w is None or l is None:
+            raise ReportError(f"{sch}: {name} has no w or l")
+        info[key] = {"model": d.model, "w": w, "l": l}
+        lines += [f"VRM_{key} rm_{key} 0 dc {R_PROBE_V:g}",
+                  f"XRM_{key} rm_{key} 0 0 {d.model} w={netlist.fmt(netlist.parse_number(w))} "
+                  f"l={netlist.fmt(netlist.parse_number(l))}"]
+    return info, "\n".join(lines) + "\n"
+
+
+def i_ef_figures(d: dict) -> dict:
+    """Section II formula fed with the simulated VBE2 and VD1 and the design's R1, R2.
+
     formula = (VCC - VT - VBE2 - VD1)/R1 - VBE2/R2 with VCC - VT the rails'
-    difference (v_cc_vt) and VBE2, VD1 at the devices' own terminals.
+    difference (v_cc_vt), VBE2 and VD1 at the devices' own terminals, and R1,
+    R2 the values at this corner of the resistors the schematic draws
+    (r1_corner, r2_corner, measured alone: see design_resistor_deck).
     I_EF is Q2's collector current: the follower's steady current, which the
-    formula predicts only if the base currents cancel; I_R1 - I_R2 would be
-    the formula itself and could never disagree with it.
+    formula predicts only if the base currents cancel.
+    The in-circuit values V/I (r1, r2) are reported beside, not used.
     """
-    for k in ("i_r1", "i_r2", "v_r1", "v_r2", "vbe2", "vd1", "i_ef", "v_cc_vt"):
+    for k in ("i_r1", "i_r2", "v_r1", "v_r2", "vbe2", "vd1", "i_ef", "v_cc_vt", "r1_corner", "r2_corner"):
         if k not in d or not math.isfinite(d[k]):
             raise ReportError(f"I_EF formula needs {k}")
-    if d["i_r1"] <= 0 or d["i_r2"] <= 0:
-        raise ReportError(f"resistor current not positive: I_R1={d['i_r1']}, I_R2={d['i_r2']}")
-    r1 = d["v_r1"] / d["i_r1"]
-    r2 = d["v_r2"] / d["i_r2"]
-    formula = (d["v_cc_vt"] - d["vbe2"] - d["vd1"]) / r1 - d["vbe2"] / r2
+    if d["r1_corner"] <= 0 or d["r2_corner"] <= 0:
+        raise ReportError(f"design resistor value not positive: R1={d['r1_corner']}, R2={d['r2_corner']}")
+    formula = (d["v_cc_vt"] - d["vbe2"] - d["vd1"]) / d["r1_corner"] - d["vbe2"] / d["r2_corner"]
     if formula == 0:
         raise ReportError("I_EF formula is zero")
-    return {"r1": r1, "r2": r2, "i_ef_formula": formula,
-            "i_ef_rel_err": (d["i_ef"] - formula) / formula,
-            "ir2_ir1": d["i_r2"] / d["i_r1"]}
+    out = {"i_ef_formula": formula, "i_ef_rel_err": (d["i_ef"] - formula) / formula}
+    if d["i_r1"] <= 0 or d["i_r2"] <= 0:
+        raise ReportError(f"resistor current not positive: I_R1={d['i_r1']}, I_R2={d['i_r2']}")
+    out.update(r1=d["v_r1"] / d["i_r1"], r2=d["v_r2"] / d["i_r2"], ir2_ir1=d["i_r2"] / d["i_r1"])
+    return out
 
 
 # ---------------------------------------------------------------- transient
@@ -464,10 +508,7 @@ def measure_tran(t_ps: list[float], pad: list[float], edges: list[tuple[float, i
         per_edge.append({"t_x_ps": tx, "dir": d, "delay_ps": delay, "t2080_ps": t80 - t20,
                          "overshoot_v": over,
                          "ringing_v": ring, "margin_left_v": margin - ring})
-    rise = [e["delay_ps"] for e in per_edge if e["dir"] > 0]
-    fall = [e["delay_ps"] for e in per_edge if e["dir"] < 0]
-    if not rise or not fall:
-        raise ReportError("pattern needs both rising and falling edges")
+    worst = edge_worst(per_edge)
     finite = [e["delay_ps"] for e in per_edge if math.isfinite(e["delay_ps"])]
     mean_delay = sum(finite) / len(finite) if finite else 0.0
     ones, zeros = [], []
@@ -483,15 +524,30 @@ def measure_tran(t_ps: list[float], pad: list[float], edges: list[tuple[float, i
         "swing_settled_mv": swing * 1e3,
         "swing_eye_mv": (min(ones) - max(zeros)) * 1e3,
         "noise_margin_mv": margin * 1e3,
-        "rise_delay_ps": max(rise), "fall_delay_ps": max(fall),
-        "rise_delay_min_ps": min(rise), "fall_delay_min_ps": min(fall),
-        "rise_time_ps": max(e["t2080_ps"] for e in per_edge if e["dir"] > 0),
-        "fall_time_ps": max(e["t2080_ps"] for e in per_edge if e["dir"] < 0),
-        "overshoot_mv": max(e["overshoot_v"] for e in per_edge if e["dir"] > 0) * 1e3,
-        "undershoot_mv": max(e["overshoot_v"] for e in per_edge if e["dir"] < 0) * 1e3,
+        **worst,
+        "edges": per_edge,
+    }
+
+
+def edge_worst(per_edge: list[dict]) -> dict:
+    """The reported worst values over the edges of one waveform: the largest
+    delay, 20-80 % time, overshoot (rising edges), undershoot (falling edges)
+    and ringing, the least margin left, and the least delays beside."""
+    rise = [e for e in per_edge if e["dir"] > 0]
+    fall = [e for e in per_edge if e["dir"] < 0]
+    if not rise or not fall:
+        raise ReportError("pattern needs both rising and falling edges")
+    return {
+        "rise_delay_ps": max(e["delay_ps"] for e in rise),
+        "fall_delay_ps": max(e["delay_ps"] for e in fall),
+        "rise_delay_min_ps": min(e["delay_ps"] for e in rise),
+        "fall_delay_min_ps": min(e["delay_ps"] for e in fall),
+        "rise_time_ps": max(e["t2080_ps"] for e in rise),
+        "fall_time_ps": max(e["t2080_ps"] for e in fall),
+        "overshoot_mv": max(e["overshoot_v"] for e in rise) * 1e3,
+        "undershoot_mv": max(e["overshoot_v"] for e in fall) * 1e3,
         "ringing_mv": max(e["ringing_v"] for e in per_edge) * 1e3,
         "margin_left_mv": min(e["margin_left_v"] for e in per_edge) * 1e3,
-        "edges": per_edge,
     }
 
 
@@ -630,7 +686,8 @@ def judge_swing(figs_by_corner: dict[str, dict], stated_mv: float = STATED_SWING
 def judge_ringing(figs_by_corner: dict[str, dict]) -> Verdict:
     """Smallest margin left after ringing, over corners: it must stay above 0.
 
-    (The paper's section III judges ringing by the margin it leaves to the
+    ("A Self-Biased Feedback-Controlled Pull-Down Emitter Follower ...",
+    section III, judges ringing by the margin it leaves to the
     following gate's threshold; the specification sets no number, so the
     line is: the ringing never reaches the threshold.)
     """
@@ -664,6 +721,9 @@ def judge_delays(figs_by_corner: dict[str, dict], rate_gbps: float = RATE_GBPS) 
 
 # ------------------------------------------------------------------- compare
 
+# (Tolerances set 2026-12-17 from the extracted-against-schematic differences
+# of fpd_ef, the largest 17 % on the typ fall delay and 16 % on undershoot;
+# tests/test_sim.py checks them on the real figure pair in tests/cases/.)
 # Relative tolerance by figure (of the larger of the two values, so that a
 # factor of 2 either way is a difference of half the larger value), and an
 # absolute floor (same unit as the figure).
@@ -671,15 +731,16 @@ def judge_delays(figs_by_corner: dict[str, dict], rate_gbps: float = RATE_GBPS) 
 # match the schematic reproduces them to a few 1e-4, so 2 % catches a lost
 # Nx (one npn13G2 at Nx = 1 instead of 2 moves I_EF by about 10 %) and any
 # factor of 2.  Transient figures move with the extracted wiring capacitance
-# (a few fF against the pad's 150-250 fF), so 20 % with a 1 ps floor on
-# delays, 10 % on swing, 40 % (10 mV floor) on overshoot and ringing, which
-# are small differences of large voltages; each still catches a factor of 2,
-# and a rise/fall swap wherever rise and fall differ by more than the
-# tolerance (checked also by the sign of rise - fall).
+# (a few fF against the pad's 150-250 fF), so 20 % with a 0.3 ps floor on
+# delays and edge times, 10 % on swing, 30 % (2 mV floor) on overshoot and
+# ringing, which are small differences of large voltages; each still catches
+# a factor of 2, and a rise/fall swap wherever rise and fall differ by more
+# than the tolerance (checked also by the sign of rise - fall, for the
+# delays and the 20-80 % edge times).
 TOLERANCES = {
     "i_": (0.02, 1e-6), "v": (0.02, 0.005), "r1": (0.02, 0.5), "r2": (0.02, 5.0),
-    "swing": (0.10, 10.0), "delay": (0.20, 1.0), "shoot": (0.40, 10.0),
-    "ringing": (0.40, 10.0), "margin": (0.20, 15.0),
+    "swing": (0.10, 10.0), "delay": (0.20, 0.3), "shoot": (0.30, 2.0),
+    "ringing": (0.30, 2.0), "margin": (0.20, 15.0),
 }
 
 
@@ -735,15 +796,16 @@ def compare(figures_a: dict, figures_b: dict) -> list[tuple[str, float, float, b
         ok = math.isfinite(a) and math.isfinite(b) and \
             abs(a - b) <= max(rel * max(abs(a), abs(b)), floor)
         out.append((key, a, b, ok))
-    # rise/fall order
-    for key in fa:
-        if key.endswith("rise_delay_ps"):
-            fk = key[: -len("rise_delay_ps")] + "fall_delay_ps"
-            if fk in fa and key in fb and fk in fb:
-                da, db = fa[key] - fa[fk], fb[key] - fb[fk]
-                floor = TOLERANCES["delay"][1]
-                if abs(da) > floor and abs(db) > floor and (da > 0) != (db > 0):
-                    out.append((key[: -len("rise_delay_ps")] + "rise_minus_fall_ps", da, db, False))
+    # rise/fall order, of the delays and of the 20-80 % edge times
+    floor = TOLERANCES["delay"][1]
+    for rk, fk_ in (("rise_delay_ps", "fall_delay_ps"), ("rise_time_ps", "fall_time_ps")):
+        for key in fa:
+            if key.endswith(rk):
+                fk = key[: -len(rk)] + fk_
+                if fk in fa and key in fb and fk in fb:
+                    da, db = fa[key] - fa[fk], fb[key] - fb[fk]
+                    if abs(da) > floor and abs(db) > floor and (da > 0) != (db > 0):
+                        out.append((key[: -len(rk)] + rk.replace("rise", "rise_minus_fall"), da, db, False))
     return out
 
 
@@ -804,7 +866,8 @@ def main(argv=None) -> int:
             d = r[state]
             print(f"DC {c:4s} X {state:4s}: I_EF {d['i_ef']*1e3:.4f} mA  formula {d['i_ef_formula']*1e3:.4f} mA "
                   f"(rel {d['i_ef_rel_err']:+.2e})  I_R1 {d['i_r1']*1e3:.4f} I_R2 {d['i_r2']*1e3:.4f} mA "
-                  f"(I_R2/I_R1 {d['ir2_ir1']:.3f})  R1 {d['r1']:.2f} R2 {d['r2']:.1f} ohm  "
+                  f"(I_R2/I_R1 {d['ir2_ir1']:.3f})  R1 {d['r1']:.2f} R2 {d['r2']:.1f} ohm in circuit, "
+                  f"design {d['r1_corner']:.2f} / {d['r2_corner']:.1f} ohm  "
                   f"VBE2 {d['vbe2']:.4f} VD1 {d['vd1']:.4f}  "
                   f"VCE Q1 {d['vce_q1']:.3f} Q2 {d['vce_q2']:.3f} D1 {d['vce_d1']:.3f} V  OUT {d['v_out']:.3f} V")
     for c, f in res["tran"].items():

@@ -35,6 +35,13 @@ def column_width(**kw) -> float:
     return pad_size(**kw)[0]
 
 
+def fits_column(cell_width: float, column: float) -> bool:
+    """A cell fits a tile column when it is no wider than the column."""
+    if not (cell_width > 0 and column > 0):
+        raise KitError(f"cell width {cell_width} or column width {column} is not positive")
+    return cell_width <= column + 1e-9
+
+
 @dataclass(frozen=True)
 class Template:
     """Row template numbers (um). Chosen by the project; see README 'Template'."""

@@ -1,7 +1,7 @@
 """The one list of what the specification asks for and the project has not built or met.
 
 unmet.yaml at the repository root holds one row per specification id not yet
-proven, each with its reason. CI prints it; tests/test_unmet.py fails when a
+proven, each with its reason. CI prints it; tests/test_spec_and_unmet.py fails when a
 specification id is neither proven by a test (marker `proves`) nor listed.
 """
 from __future__ import annotations

@@ -77,7 +77,7 @@ def make_gds(run: Path, nx: int = 2) -> Path:
 def patched_magic_tech(run: Path) -> Path:
     """A copy of the kit's Magic tech in the run folder with the npn13G2
     emitter contact connected to metal1 and le/we in the right order
-    (notes section 5). The kit itself is never changed."""
+    (SG13G2 toolchain notes, section 5). The kit itself is never changed."""
     d = run / "magtech"
     if d.exists():
         shutil.rmtree(d)

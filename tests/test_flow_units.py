@@ -73,3 +73,49 @@ def test_missing_kit_file_is_an_error_naming_it(tmp_path, monkeypatch):
 def test_no_kit_cell_check_on_a_missing_gds_is_an_error(tmp_path):
     with pytest.raises(EtileError):
         nokitcell.find_copies(tmp_path / "none.gds")
+
+
+def _toy_npn_gds(path, top_emwind=False):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    em = ly.layer(33, 0)
+    a, b = ly.create_cell("dev_a"), ly.create_cell("dev_b")
+    for i in range(2):
+        a.shapes(em).insert(kdb.Box(i * 1850, 0, i * 1850 + 70, 900))
+    b.shapes(em).insert(kdb.Box(0, 0, 70, 900))
+    top = ly.create_cell("toy")
+    top.insert(kdb.CellInstArray(a.cell_index(), kdb.Trans(0, 0)))
+    top.insert(kdb.CellInstArray(b.cell_index(), kdb.Trans(10000, 0)))
+    if top_emwind:
+        top.shapes(em).insert(kdb.Box(20000, 0, 20070, 900))
+    ly.write(str(path))
+    return path
+
+
+class _Plan:
+    def __init__(self, labels):
+        self.nx_labels = labels
+
+
+def test_nx_check_drawn_emitters_labels_and_schematic(tmp_path):
+    gds = _toy_npn_gds(tmp_path / "toy.gds")
+    sch = [("npn13g2", 2), ("npn13g2", 1), ("rsil", None)]
+    good = _Plan([(0.5, 0.4, 2), (10.03, 0.4, 1)])
+    assert flow.nx_check(gds, "toy", good, sch) == []
+    # a label that claims 2 emitters on the one-emitter device, in either position
+    assert flow.nx_check(gds, "toy", _Plan([(0.5, 0.4, 2), (10.03, 0.4, 2)]), sch)
+    assert flow.nx_check(gds, "toy", _Plan([(0.5, 0.4, 1), (10.03, 0.4, 1)]), sch)
+    # the schematic's Nx one off, each way
+    assert flow.nx_check(gds, "toy", good, [("npn13g2", 3), ("npn13g2", 1)])
+    assert flow.nx_check(gds, "toy", good, [("npn13g2", 2), ("npn13g2", 2)])
+    # a device without its label
+    assert flow.nx_check(gds, "toy", _Plan([(0.5, 0.4, 2)]), sch)
+
+
+def test_nx_check_refuses_loose_emitters_and_a_missing_cell(tmp_path):
+    gds = _toy_npn_gds(tmp_path / "toy.gds", top_emwind=True)
+    with pytest.raises(EtileError):
+        flow.emitter_counts(gds, "toy")
+    with pytest.raises(EtileError):
+        flow.emitter_counts(gds, "other")

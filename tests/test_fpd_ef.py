@@ -37,7 +37,7 @@ def step(res, name):
 def test_rebuilt_from_source_and_every_step_ran(signed):
     names = [s.name for s in signed["steps"]]
     for want in ("template.column", "drc.cell", "drc.array", "lvs.klayout", "lvs.netgen", "extract.devices",
-                 "lef.check", "lef.equal", "no_kit_cell", "sim.i_ef_formula", "sim.vce_dc",
+                 "layout.nx", "lef.check", "lef.equal", "no_kit_cell", "sim.i_ef_formula", "sim.vce_dc",
                  "sim.swing_pad", "sim.ringing", "sim.delays", "sim.compare"):
         assert want in names, f"step {want} did not run"
     bad = [f"{s.name}: {s.detail}" for s in signed["steps"] if not s.ok]
@@ -136,7 +136,7 @@ def test_no_cell_equals_a_kit_cell(signed, tmp_path):
 # ------------------------------------------------------------ LVS alone, schematic copies
 
 FIN, FPAST = dmg.netgen_factor(0.95), dmg.netgen_factor(1.05)
-# KLayout's deck compares device parameters exactly (notes section 4; 2e-7
+# KLayout's deck compares device parameters exactly (SG13G2 toolchain notes, section 4; 2e-7
 # relative passed and 2e-6 failed on our probe): 2e-6 is just past it.
 K_IN, K_PAST = 1 + 2e-7, 1 + 2e-6
 

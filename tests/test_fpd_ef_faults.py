@@ -35,7 +35,11 @@ def test_every_design_has_every_layout_damage_patch():
 
 @pytest.mark.parametrize("patch", sorted(CASES.glob("*/*.patch")), ids=lambda p: f"{p.parent.name}-{p.stem}")
 def test_patch_says_it_is_a_deliberate_test_bug(patch):
-    assert patch.read_text().splitlines()[0].startswith("# DELIBERATE TEST BUG"), patch
+    first = patch.read_text().splitlines()[0]
+    if patch.stem.startswith("control."):
+        assert first.startswith("# TEST CONTROL, not a bug"), patch
+    else:
+        assert first.startswith("# DELIBERATE TEST BUG"), patch
 
 
 def test_patch_that_does_not_apply_is_an_error(tmp_path):
@@ -55,6 +59,27 @@ def test_layout_damage_fails_lvs(kind):
     r = flow.damaged("fpd_ef", CASES / "fpd_ef" / f"{kind}.patch", run_dir(f"ci-fpd_ef-{kind}"))
     assert not r["klayout"].match, "\n".join(r["klayout"].details)
     assert not r["netgen"].match, "\n".join(r["netgen"].details)
+
+
+@pytest.mark.flow
+def test_control_copy_through_the_same_path_matches():
+    r = flow.damaged("fpd_ef", CASES / "fpd_ef" / "control.comment_only.patch", run_dir("ci-fpd_ef-control"))
+    assert r["klayout"].match, "\n".join(r["klayout"].details)
+    assert r["netgen"].match, "\n".join(r["netgen"].details)
+
+
+# R1 drawn just past and just inside netgen's 1 % (KLayout compares exactly)
+WL = [("damage.device_l_past_netgen_tolerance", False, False),
+      ("damage.device_l_inside_netgen_tolerance", False, True)]
+
+
+@pytest.mark.flow
+@pytest.mark.proves("damage.device_w_or_l_past_tolerance")
+@pytest.mark.parametrize("kind, k_match, n_match", WL, ids=[w[0] for w in WL])
+def test_layout_w_or_l_damage_each_tool_at_its_tolerance(kind, k_match, n_match):
+    r = flow.damaged("fpd_ef", CASES / "fpd_ef" / f"{kind}.patch", run_dir(f"ci-fpd_ef-{kind}"))
+    assert r["klayout"].match is k_match, "\n".join(r["klayout"].details)
+    assert r["netgen"].match is n_match, "\n".join(r["netgen"].details)
 
 
 @pytest.mark.flow

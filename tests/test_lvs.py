@@ -235,7 +235,7 @@ def test_scale_param_and_set_nx():
 def test_netgen_factor_delta():
     for k in (0.95, 1.05):
         f = dmg.netgen_factor(k)
-        assert 2 * (f - 1) / (f + 1) == pytest.approx(k * 0.01, rel=1e-12)
+        assert 2 * (f - 1) / (f + 1) == pytest.approx(k * dmg.netgen_resistor_tolerance(), rel=1e-12)
 
 
 # ------------------------------------------------------------------ flow: both tools

@@ -212,7 +212,8 @@ def test_read_wrdata(tmp_path):
 
 def _dc_state(i_ef=2.0e-3, i_r1=2.2e-3, i_r2=0.2e-3, v_r1=0.4, vbe2=0.88, vd1=0.82):
     return {"i_ef": i_ef, "i_r1": i_r1, "i_r2": i_r2, "v_r1": v_r1, "v_r2": vbe2,
-            "vbe2": vbe2, "vd1": vd1, "v_cc_vt": v_r1 + vbe2 + vd1}
+            "vbe2": vbe2, "vd1": vd1, "v_cc_vt": v_r1 + vbe2 + vd1,
+            "r1_corner": 0.4 / 2.2e-3, "r2_corner": 0.88 / 0.2e-3}   # the design's values
 
 
 def test_i_ef_figures():
@@ -233,7 +234,22 @@ def test_i_ef_figures():
     with pytest.raises(ReportError):
         sim.i_ef_figures({k: v for k, v in d.items() if k != "vbe2"})
     with pytest.raises(ReportError):
+        sim.i_ef_figures({k: v for k, v in d.items() if k != "r1_corner"})
+    with pytest.raises(ReportError):
         sim.i_ef_figures(_dc_state(i_r2=0.0))
+    with pytest.raises(ReportError):
+        sim.i_ef_figures(dict(d, r2_corner=0.0))
+
+
+def test_i_ef_formula_uses_the_design_resistors_not_the_operating_point():
+    # a netlist whose R1 is 10 % larger than the design's: its own V/I would
+    # make the formula agree with it; the design's value shows the difference
+    d = _dc_state()
+    bad = dict(d, i_r1=d["i_r1"] / 1.1, i_ef=d["i_ef"] - d["i_r1"] * (1 - 1 / 1.1))
+    f = sim.i_ef_figures(bad)
+    assert f["r1"] == pytest.approx(d["r1_corner"] * 1.1)
+    assert f["i_ef_formula"] == pytest.approx(2.0e-3)
+    assert abs(f["i_ef_rel_err"]) > 0.05
 
 
 # ------------------------------------------------------------------ judging
@@ -285,8 +301,14 @@ def test_judge_vce_limit_and_largest():
     assert v.worst == pytest.approx(1.4) and v.where == "slow/high/vce_q1"
     v = sim.judge_vce({"typ": _corner(vce=(1.4, 1.0, 0.7)), "slow": _corner(vce=(0.5, 1.3, 0.8))})
     assert v.worst == pytest.approx(1.4) and v.where == "typ/high/vce_q1"
-    # a reversed device (negative VCE) fails even far below the limit
+    # a reversed device (VCE not above 0) fails even far below the limit, just past 0 too
     assert not sim.judge_vce({"typ": _corner(vce=(-0.1, 1.0, 0.7))}).ok
+    for dev in range(3):
+        low = [0.5, 1.0, 0.8]
+        low[dev] = -1e-6
+        assert not sim.judge_vce({"typ": _corner(), "slow": _corner(vce=tuple(low))}).ok
+        low[dev] = 1e-6
+        assert sim.judge_vce({"typ": _corner(), "slow": _corner(vce=tuple(low))}).ok
 
 
 def _tr(eye, settled=None, margin=150.0, rise=5.0, fall=4.0):
@@ -457,7 +479,7 @@ def test_compare_catches_swapped_rise_fall():
     b = _copy(FIGS)
     b["tran.typ"]["rise_delay_ps"], b["tran.typ"]["fall_delay_ps"] = 6.2, 3.0
     bad = {r[0] for r in sim.compare(b, FIGS) if not r[3]}
-    assert "tran.typ.rise_minus_fall_ps" in bad
+    assert "tran.typ.rise_minus_fall_delay_ps" in bad
     assert "tran.typ.rise_delay_ps" in bad and "tran.typ.fall_delay_ps" in bad
 
 
@@ -476,3 +498,68 @@ def test_convert_bare_top_cell(fake_kit):
     assert "CC9 vee vsubs 1f\n" in c.text
     assert c.text.startswith(".subckt fpd_ef x out vcc vt vee vsubs\n")
     assert any("no .subckt line" in n for n in c.notes)
+
+
+# ------------------------------------------------------------------ compare on real figures
+
+def _real_figures():
+    import json
+    from etile import REPO
+    d = REPO / "tests" / "cases" / "fpd_ef"
+    # written by `python -m etile.sim` on the extracted netlist of
+    # build/main-fpd_ef and on the schematic, 2026-12-17 (VT 1.3 V design)
+    return (json.loads((d / "figures.extracted.json").read_text()),
+            json.loads((d / "figures.schematic.json").read_text()))
+
+
+def test_compare_real_pair_agrees():
+    ext, sch = _real_figures()
+    bad = [r for r in sim.compare(ext, sch) if not r[3]]
+    assert not bad, bad
+
+
+def _tran_keys(figs):
+    return [(g, k) for g in figs if g.startswith("tran.") for k in figs[g]
+            if k not in ("v_hi", "v_lo", "margin_left_mv")]
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_compare_real_pair_catches_every_transient_figure_off_by_two(factor):
+    ext, sch = _real_figures()
+    import copy
+    for g, k in _tran_keys(ext):
+        bad = copy.deepcopy(ext)
+        bad[g][k] *= factor
+        assert any(not r[3] for r in sim.compare(bad, sch)), f"{g}.{k} x {factor} not caught"
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_compare_real_pair_catches_a_swapped_edge(corner):
+    """The rising edge measured as the falling one: delay and 20-80 % time swap together."""
+    ext, sch = _real_figures()
+    import copy
+    bad = copy.deepcopy(ext)
+    t = bad[f"tran.{corner}"]
+    t["rise_delay_ps"], t["fall_delay_ps"] = t["fall_delay_ps"], t["rise_delay_ps"]
+    t["rise_time_ps"], t["fall_time_ps"] = t["fall_time_ps"], t["rise_time_ps"]
+    assert any(not r[3] for r in sim.compare(bad, sch))
+
+
+def _edge(d, delay, t2080, over, ring, left):
+    return {"dir": d, "delay_ps": delay, "t2080_ps": t2080, "overshoot_v": over,
+            "ringing_v": ring, "margin_left_v": left}
+
+
+def test_edge_worst_takes_max_and_min_whatever_the_order():
+    a = [_edge(+1, 3.0, 8.0, 0.020, 0.010, 0.19), _edge(-1, 2.0, 6.0, 0.040, 0.012, 0.18)]
+    b = [_edge(+1, 5.0, 9.0, 0.030, 0.015, 0.17), _edge(-1, 4.0, 7.0, 0.050, 0.005, 0.195)]
+    for edges in (a + b, b + a):
+        w = sim.edge_worst(edges)
+        assert w["rise_delay_ps"] == 5.0 and w["rise_delay_min_ps"] == 3.0
+        assert w["fall_delay_ps"] == 4.0 and w["fall_delay_min_ps"] == 2.0
+        assert w["rise_time_ps"] == 9.0 and w["fall_time_ps"] == 7.0
+        assert w["overshoot_mv"] == pytest.approx(30.0) and w["undershoot_mv"] == pytest.approx(50.0)
+        assert w["ringing_mv"] == pytest.approx(15.0)
+        assert w["margin_left_mv"] == pytest.approx(170.0)
+    with pytest.raises(ReportError):
+        sim.edge_worst(a[:1])

@@ -90,3 +90,25 @@ def test_ci_time_judge_both_sides():
     assert not citime.judge(0, lim * 60 + 1)[0]
     with pytest.raises(EtileError):
         citime.judge(10, 0)
+
+
+def test_cell_fits_the_column_each_side():
+    col = template.column_width()
+    assert template.fits_column(col, col)
+    assert template.fits_column(col - 0.005, col)
+    assert not template.fits_column(col + 0.005, col)
+    with pytest.raises(KitError):
+        template.fits_column(0.0, col)
+
+
+def test_readme_states_the_swing_and_rate_the_benches_judge():
+    import re
+    from etile import sim
+    text = (REPO / "README.md").read_text()
+    m = re.search(r"Stated swing at the pad: ([0-9.]+) mV single-ended", text)
+    assert m, "README does not state the swing at the pad"
+    assert float(m.group(1)) == sim.STATED_SWING_PAD_MV
+    assert float(m.group(1)) >= spec.limit("swing_pad_single_ended_min_mv")
+    m = re.search(r"pattern at ([0-9.]+) Gb/s", text)
+    assert m, "README does not state the transient's rate"
+    assert float(m.group(1)) == sim.RATE_GBPS

@@ -1,4 +1,7 @@
-"""fpd_ef: self-biased feedback-controlled pull-down emitter follower (Shin, section II).
+"""fpd_ef: self-biased feedback-controlled pull-down emitter follower.
+
+Circuit of "A Self-Biased Feedback-Controlled Pull-Down Emitter Follower for
+High-Speed Low-Power Bipolar Logic Circuits", section II.
 
 Netlist (single-ended), as cells/fpd_ef/fpd_ef.spice:
   Q1  npn13G2  C=Y   B=X   E=OUT       follower
@@ -53,7 +56,7 @@ SIZES = {
 #   (141.9 ohm simulated at typ). The PCell's current rating is w x 2 mA/um,
 #   so w = 1u (2.0 mA) would be too narrow and 1.5u (3.0 mA) leaves 27 %.
 #   R2 (rppd): I_R2 = VBE2/R2; R2 = 3975 ohm (w = 1u l = 15.2u) gives
-#   I_R2/I_R1 = 0.10, the ratio the paper's section III found fastest
+#   I_R2/I_R1 = 0.10, the ratio section III of the paper named above found fastest
 #   (context only; the specification's I_R2/I_R1 sweep is not built yet).
 #   VT = 1.3 V rather than 1.2 V: Q1's base-collector voltage in DC equals the
 #   drop on R1, so Q1's VCE (X high) is VBE2 + VD1 + VBE1 - (VCC - VT); at

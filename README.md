@@ -61,7 +61,13 @@ All numbers in um; each cell's origin is its lower left corner.
   (specification section process.io_lef), the SIZE of the macro named in
   section process.io_pad_cell (`etile.template.column_width()`); never typed.
   A LEF without that macro, or a kit named `nokit`, stops with an error
-  naming it. With the installed kit this reads 80.000 (sg13g2_IOPadAnalog).
+  naming it. With the installed kit,
+  `python3 -c 'from etile import template; print(template.pad_size())'`
+  printed `(80.0, 180.0)` (width, height of sg13g2_IOPadAnalog) on 2026-12-17.
+- **Tile height**: the pad cell's height, read from the same LEF SIZE (180.0
+  in the run above). A tile holds 8 rows of 20.16 (161.28); the 18.72 left at
+  its top is kept for the column's TopMetal2 strap connections, which are not
+  drawn yet (no tile is built in this issue).
 - **Rows**: height 20.16 (= 42 x 0.48 = 48 x 0.42, on both the Metal1/3/5
   and Metal2/4 track pitches); cell widths are multiples of the 0.48 site.
   A tile is a column of rows; rows alternate R0 and MX so that each
@@ -90,11 +96,12 @@ All numbers in um; each cell's origin is its lower left corner.
 
 ### Supplies and VT
 
-VEE = 0 V (the substrate), VT = 1.3 V, VCC = 3.3 V (VCC - VT = 2.0 V; the
-paper's section III used 2.1 V). VCC is the pad ring's IOVDD value. VT sits
+VEE = 0 V (the substrate), VT = 1.3 V, VCC = 3.3 V (VCC - VT = 2.0 V;
+"A Self-Biased Feedback-Controlled Pull-Down Emitter Follower for High-Speed Low-Power Bipolar Logic Circuits", section III, used 2.1 V). VCC is the pad ring's IOVDD value. VT sits
 0.1 V above the 1.2 V core rail on a rail of its own: at 1.2 V, Q1's DC VCE
 at the slow corner (X high) was 0.33 V, below the 0.4 V from which the kit's
-model file (sg13g2_hbt_mod.lib, its header) states the npn13G2 model valid.
+npn13G2 model library states the model valid (its header, "Valid range for
+model").
 At the slow corner every rail above VEE is scaled by the specification's
 supply_scale. The DC VCE of every npn13G2 of fpd_ef at typ and slow, with X
 held high and low, each within the specification's limits.vce_dc_max_v:
@@ -114,13 +121,13 @@ X high), whose base-collector voltage is the drop across R1.
 
 ## fpd_ef: the self-biased feedback-controlled pull-down emitter follower
 
-Circuit as in section II of the paper: Q1 (follower, C=Y B=X E=OUT), Q2
+Circuit as in "A Self-Biased Feedback-Controlled Pull-Down Emitter Follower for High-Speed Low-Power Bipolar Logic Circuits", section II: Q1 (follower, C=Y B=X E=OUT), Q2
 (pull-down, C=OUT B=NB E=VT), R1 (rsil, VCC to Y), R2 (rppd, NB to VT), D1
 (a diode-connected npn13G2, anode Y, cathode NB). D2, the optional clamp, is
 not built: Q1 keeps the least DC VCE shown in the table above, and the
 transient's overshoot and ringing stand in the table below; a run with the
-clamp was not made, so whether it would help is not known. Sizes and the reasoning behind them are
-in the SIZES block of `cells/fpd_ef/fpd_ef.py`.
+clamp was not made, so whether it would help is not known. Sizes and the
+reasoning behind them are in the SIZES block of `cells/fpd_ef/fpd_ef.py`.
 
 Stated test conditions (`etile/sim.py`): X from an ideal source at the
 levels of a CML stage whose load hangs from VCC (X high = VCC, X low =
@@ -142,15 +149,30 @@ beside, is in `cells/fpd_ef/fpd_ef.report.md`):
 | typ | 1.9718 / 1.9719 | 7.5e-5 | 395.7 | 2.98 / 3.08 | 27.3 / 55.3 | 10.9 vs 199.8 |
 | slow | 1.6026 / 1.6029 | 1.7e-4 | 368.4 | 5.04 / 5.91 | 30.7 / 64.4 | 12.9 vs 189.8 |
 
-I_EF is Q2's collector current; the formula of section II is fed with the
-simulated VBE2, VD1 and the resistors' simulated values (V/I) at the same
-operating point. The ringing is judged as in section III of the paper, by
-the margin it leaves to the next gate's threshold (half the swing): the
-specification sets no number for it, so the gate is that margin stays above
-zero. Each figure is compared with the same bench on the hand-written
-schematic (`etile.sim.compare`: DC within 2 %, delays and edge times within
-20 % or 1 ps, swing within 10 %, overshoot and ringing within 40 % or 10 mV),
-which catches a factor of 2 and a swapped rise and fall.
+I_EF is Q2's collector current. The section II formula is fed with the
+simulated VBE2 and VD1 at the same operating point and with R1 and R2 as the
+hand-written schematic draws them, each simulated alone at the corner (kit
+model at the corner's res section and temperature, 0.1 V across it); the
+in-circuit V/I of the resistors would make the formula equal I_R1 - I_R2 by
+Kirchhoff's law alone, so it is reported beside, not used.
+
+Ringing is judged as in "A Self-Biased Feedback-Controlled Pull-Down Emitter Follower for High-Speed Low-Power Bipolar Logic Circuits", section III: by the margin it leaves to the
+next gate's threshold (half the settled swing); ringing is the swing back
+towards the threshold after an edge's first peak. The specification sets no
+number, so the gate is that this margin stays above zero. Overshoot and
+undershoot move the pad away from the threshold, so they take no margin;
+they are reported, not judged.
+
+Each figure is compared with the same bench on the hand-written schematic
+(`etile.sim.compare`: DC within 2 %, delays and 20-80 % times within 20 % or
+0.3 ps, swing within 10 %, overshoot and ringing within 30 % or 2 mV; rise
+and fall order of delays and edge times checked). `tests/test_sim.py` checks
+on a real extracted/schematic figure pair (`tests/cases/fpd_ef/figures.*.json`)
+that every transient figure doubled or halved is caught, and that a swapped
+edge (delay and 20-80 % time of rise and fall exchanged) is caught at each
+corner. A swap of the delays alone is not caught where rise and fall delays
+differ by less than the tolerance (0.1 ps apart at typ): such a swap changes
+no figure by more than the simulations' own spread.
 
 ## Notes on the kit's tools
 
@@ -170,5 +192,5 @@ which catches a factor of 2 and a swapped rise and fall.
 
 ## Packages
 
-Every package named by the issue and the specification is served here; none
-was replaced.
+Every package named by the issue and the specification is served by the
+registries this project uses; none was replaced.
