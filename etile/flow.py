@@ -274,7 +274,8 @@ def report(res: dict, command: str) -> str:
     now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     L = [f"# {res['name']}: sign-off report", "",
          f"Made by `{command}` on {now}, commit {git_describe()}, run folder `{Path(res['run']).relative_to(REPO) if Path(res['run']).is_relative_to(REPO) else res['run']}`.",
-         "Corners: the specification's typ and slow (section corners); every figure below comes from that run.", "",
+         "Corners: the specification's typ and slow (section corners); every figure below comes from that run.",
+         "R1 and R2 in the formula: the schematic's resistors simulated alone at the corner (see README).", "",
          "| step | verdict | detail |", "|---|---|---|"]
     for s in res["steps"]:
         L.append(f"| {s.name} | {'pass' if s.ok else 'FAIL'} | {s.detail.replace('|', '/')} |")
@@ -283,12 +284,15 @@ def report(res: dict, command: str) -> str:
         for which in ("extracted", "schematic"):
             r = figs[which]
             L += ["", f"## ngspice on the {which} netlist", "",
-                  "| corner | X | I_EF sim (mA) | formula (mA) | rel. error | VCE Q1 / Q2 / D1 (V) |", "|---|---|---|---|---|---|"]
+                  "| corner | X | I_EF sim (mA) | formula (mA) | rel. error | R1 / R2 in formula (ohm) | R1 / R2 in circuit, V/I (ohm) | VCE Q1 / Q2 / D1 (V) |",
+                  "|---|---|---|---|---|---|---|---|"]
             for c, dc in r["dc"].items():
                 for st in ("high", "low"):
                     d = dc[st]
                     L.append(f"| {c} | {st} | {d['i_ef'] * 1e3:.4f} | {d['i_ef_formula'] * 1e3:.4f} | "
-                             f"{d['i_ef_rel_err']:+.2e} | {d['vce_q1']:.3f} / {d['vce_q2']:.3f} / {d['vce_d1']:.3f} |")
+                             f"{d['i_ef_rel_err']:+.2e} | {d['r1_corner']:.2f} / {d['r2_corner']:.1f} | "
+                             f"{d['r1']:.2f} / {d['r2']:.1f} | "
+                             f"{d['vce_q1']:.3f} / {d['vce_q2']:.3f} / {d['vce_d1']:.3f} |")
             L += ["", "| corner | pad swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |",
                   "|---|---|---|---|---|---|"]
             for c, f in r["tran"].items():

@@ -1,6 +1,6 @@
 # fpd_ef: sign-off report
 
-Made by `make fpd_ef` on 2026-12-17 19:18 UTC, commit c3282ef, run folder `build/main-fpd_ef`.
+Made by `make fpd_ef` on 2026-12-17 19:37 UTC, commit 9a604d9, run folder `build/main-fpd_ef`.
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 
 | step | verdict | detail |
@@ -11,14 +11,15 @@ Corners: the specification's typ and slow (section corners); every figure below 
 | lvs.netgen | pass | schematic: fpd_ef: tap RT2 (ptap1) folded: SUB joined to VEE; schematic: fpd_ef: tap RT3 (ptap1) folded: SUB joined to VEE; port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |
 | template.column | pass | cell width 32.16 within the tile column 80.00 (process.io_pad_cell's width in process.io_lef) |
 | extract.devices | pass | extracted [('npn13g2', 1), ('npn13g2', 2), ('npn13g2', 2), ('rppd', None), ('rsil', None)] / schematic [('npn13g2', 1), ('npn13g2', 2), ('npn13g2', 2), ('rppd', None), ('rsil', None)] |
+| layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
 | lef.check | pass | pins on their shapes, size on the grid |
-| lef.equal | pass | written to cells/ by this build |
+| lef.equal | pass | regenerated and written to cells/ by this build (not compared here; CI compares) |
 | no_kit_cell | pass | no cell equals a kit cell |
-| sim.i_ef_formula | pass | worst 0.0001664 at slow/high (limit 0.05) |
-| sim.vce_dc | pass | worst 1.121 at typ/high/vce_q2 (limit 1.6) |
-| sim.swing_pad | pass | worst 368.4 at slow/swing_eye_mv (limit 300) |
-| sim.ringing | pass | worst 176.8 at slow (limit 0) |
-| sim.delays | pass | worst 5.914 at slow/fall_delay_ps (limit 100) |
+| sim.i_ef_formula | pass | worst 0.0001752 at slow/high (limit 0.05: limits.i_ef_formula_rel) |
+| sim.vce_dc | pass | worst 1.121 at typ/high/vce_q2 (limit 1.6: limits.vce_dc_max_v) |
+| sim.swing_pad | pass | worst 368.4 at slow/swing_eye_mv (limit 300: the stated swing, mV) |
+| sim.ringing | pass | worst 176.8 at slow (limit 0: margin left after ringing must exceed, mV) |
+| sim.delays | pass | worst 5.914 at slow/fall_delay_ps (limit 100: one bit at the stated rate, ps) |
 | sim.compare | pass | extracted figures agree with the schematic's |
 | planted.fault.d1_bypassed | pass | fails LVS in both tools |
 | planted.fault.r2_contact_removed | pass | fails LVS in both tools |
@@ -27,10 +28,10 @@ Corners: the specification's typ and slow (section corners); every figure below 
 
 | corner | X | I_EF sim (mA) | formula (mA) | rel. error | VCE Q1 / Q2 / D1 (V) |
 |---|---|---|---|---|---|
-| typ | high | 1.9718 | 1.9719 | -7.53e-05 | 0.568 / 1.121 / 0.815 |
-| typ | low | 1.9487 | 1.9486 | +2.87e-05 | 0.967 / 0.725 / 0.815 |
-| slow | high | 1.6026 | 1.6029 | -1.66e-04 | 0.429 / 1.096 / 0.727 |
-| slow | low | 1.5901 | 1.5901 | -7.48e-06 | 0.808 / 0.720 / 0.727 |
+| typ | high | 1.9718 | 1.9719 | -8.47e-05 | 0.568 / 1.121 / 0.815 |
+| typ | low | 1.9487 | 1.9486 | +1.90e-05 | 0.967 / 0.725 / 0.815 |
+| slow | high | 1.6026 | 1.6029 | -1.75e-04 | 0.429 / 1.096 / 0.727 |
+| slow | low | 1.5901 | 1.5901 | -1.62e-05 | 0.808 / 0.720 / 0.727 |
 
 | corner | pad swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
 |---|---|---|---|---|---|
@@ -41,10 +42,10 @@ Corners: the specification's typ and slow (section corners); every figure below 
 
 | corner | X | I_EF sim (mA) | formula (mA) | rel. error | VCE Q1 / Q2 / D1 (V) |
 |---|---|---|---|---|---|
-| typ | high | 1.9718 | 1.9719 | -7.53e-05 | 0.568 / 1.121 / 0.815 |
-| typ | low | 1.9487 | 1.9486 | +2.87e-05 | 0.967 / 0.725 / 0.815 |
-| slow | high | 1.6026 | 1.6029 | -1.66e-04 | 0.429 / 1.096 / 0.727 |
-| slow | low | 1.5900 | 1.5901 | -7.11e-06 | 0.808 / 0.720 / 0.727 |
+| typ | high | 1.9718 | 1.9719 | -8.47e-05 | 0.568 / 1.121 / 0.815 |
+| typ | low | 1.9487 | 1.9486 | +1.90e-05 | 0.967 / 0.725 / 0.815 |
+| slow | high | 1.6026 | 1.6029 | -1.75e-04 | 0.429 / 1.096 / 0.727 |
+| slow | low | 1.5901 | 1.5901 | -1.62e-05 | 0.808 / 0.720 / 0.727 |
 
 | corner | pad swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
 |---|---|---|---|---|---|
@@ -57,5 +58,5 @@ Patches tests/cases/fpd_ef/fault.*.patch applied to copies of the cell's source 
 
 | fault (patch) | KLayout LVS | netgen LVS | DC and transient verdicts on the extracted copy |
 |---|---|---|---|
-| fault.d1_bypassed.patch | mismatch | mismatch | i_ef_formula FAIL (worst 0.925 at slow/high); vce_dc FAIL (worst 0.7291 at typ/high/vce_q2); swing_pad FAIL (not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-typ/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx4:npn13g2_nx_v); ringing FAIL (not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-typ/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx4:npn13g2_nx_v); delays FAIL (not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-typ/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx4:npn13g2_nx_v) |
-| fault.r2_contact_removed.patch | mismatch | mismatch | i_ef_formula FAIL (not evaluated: resistor current not positive: I_R1=0.002796959, I_R2=-1.3e-12); vce_dc FAIL (not evaluated: resistor current not positive: I_R1=0.002796959, I_R2=-1.3e-12); swing_pad FAIL (worst 266.5 at slow/swing_eye_mv); ringing pass (worst 122.1 at slow); delays pass (worst 10.86 at slow/rise_delay_ps) |
+| fault.d1_bypassed.patch | mismatch | mismatch | i_ef_formula FAIL (worst 0.925 at slow/high); vce_dc FAIL (worst 0.7291 at typ/high/vce_q2); swing_pad FAIL (typ not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-typ/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial tim; slow not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-slow/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial ti); ringing FAIL (typ not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-typ/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial tim; slow not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-slow/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial ti); delays FAIL (typ not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-typ/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial tim; slow not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-slow/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial ti) |
+| fault.r2_contact_removed.patch | mismatch | mismatch | i_ef_formula FAIL (typ not evaluated: resistor current not positive: I_R1=0.002796959, I_R2=-1.3e-12; slow not evaluated: resistor current not positive: I_R1=0.002190903, I_R2=-1.235e-12); vce_dc FAIL (typ not evaluated: resistor current not positive: I_R1=0.002796959, I_R2=-1.3e-12; slow not evaluated: resistor current not positive: I_R1=0.002190903, I_R2=-1.235e-12); swing_pad FAIL (worst 266.5 at slow/swing_eye_mv); ringing pass (worst 122.1 at slow); delays pass (worst 10.86 at slow/rise_delay_ps) |
