@@ -1,7 +1,8 @@
 # fpd_ef: sign-off report
 
-Made by `make fpd_ef` on 2026-12-17 19:37 UTC, commit 9a604d9, run folder `build/main-fpd_ef`.
+Made by `make fpd_ef` on 2026-12-17 19:39 UTC, commit 46bee72, run folder `build/main-fpd_ef`.
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
+R1 and R2 in the formula: the schematic's resistors simulated alone at the corner (see README).
 
 | step | verdict | detail |
 |---|---|---|
@@ -26,12 +27,12 @@ Corners: the specification's typ and slow (section corners); every figure below 
 
 ## ngspice on the extracted netlist
 
-| corner | X | I_EF sim (mA) | formula (mA) | rel. error | VCE Q1 / Q2 / D1 (V) |
-|---|---|---|---|---|---|
-| typ | high | 1.9718 | 1.9719 | -8.47e-05 | 0.568 / 1.121 / 0.815 |
-| typ | low | 1.9487 | 1.9486 | +1.90e-05 | 0.967 / 0.725 / 0.815 |
-| slow | high | 1.6026 | 1.6029 | -1.75e-04 | 0.429 / 1.096 / 0.727 |
-| slow | low | 1.5901 | 1.5901 | -1.62e-05 | 0.808 / 0.720 / 0.727 |
+| corner | X | I_EF sim (mA) | formula (mA) | rel. error | R1 / R2 in formula (ohm) | R1 / R2 in circuit, V/I (ohm) | VCE Q1 / Q2 / D1 (V) |
+|---|---|---|---|---|---|---|---|
+| typ | high | 1.9718 | 1.9719 | -8.47e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 0.568 / 1.121 / 0.815 |
+| typ | low | 1.9487 | 1.9486 | +1.90e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 0.967 / 0.725 / 0.815 |
+| slow | high | 1.6026 | 1.6029 | -1.75e-04 | 210.21 / 4447.2 | 210.21 / 4447.2 | 0.429 / 1.096 / 0.727 |
+| slow | low | 1.5901 | 1.5901 | -1.62e-05 | 210.21 / 4447.2 | 210.21 / 4447.2 | 0.808 / 0.720 / 0.727 |
 
 | corner | pad swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
 |---|---|---|---|---|---|
@@ -40,12 +41,12 @@ Corners: the specification's typ and slow (section corners); every figure below 
 
 ## ngspice on the schematic netlist
 
-| corner | X | I_EF sim (mA) | formula (mA) | rel. error | VCE Q1 / Q2 / D1 (V) |
-|---|---|---|---|---|---|
-| typ | high | 1.9718 | 1.9719 | -8.47e-05 | 0.568 / 1.121 / 0.815 |
-| typ | low | 1.9487 | 1.9486 | +1.90e-05 | 0.967 / 0.725 / 0.815 |
-| slow | high | 1.6026 | 1.6029 | -1.75e-04 | 0.429 / 1.096 / 0.727 |
-| slow | low | 1.5901 | 1.5901 | -1.62e-05 | 0.808 / 0.720 / 0.727 |
+| corner | X | I_EF sim (mA) | formula (mA) | rel. error | R1 / R2 in formula (ohm) | R1 / R2 in circuit, V/I (ohm) | VCE Q1 / Q2 / D1 (V) |
+|---|---|---|---|---|---|---|---|
+| typ | high | 1.9718 | 1.9719 | -8.47e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 0.568 / 1.121 / 0.815 |
+| typ | low | 1.9487 | 1.9486 | +1.90e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 0.967 / 0.725 / 0.815 |
+| slow | high | 1.6026 | 1.6029 | -1.75e-04 | 210.21 / 4447.2 | 210.21 / 4447.2 | 0.429 / 1.096 / 0.727 |
+| slow | low | 1.5901 | 1.5901 | -1.62e-05 | 210.21 / 4447.2 | 210.21 / 4447.2 | 0.808 / 0.720 / 0.727 |
 
 | corner | pad swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
 |---|---|---|---|---|---|
