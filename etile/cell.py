@@ -259,13 +259,22 @@ def magic_build_tcl(plan: Plan, gds_out: Path) -> str:
 
 # ---------------------------------------------------------------- GDS post steps
 
-def add_boundary(src: Path, dst: Path, top: str, width: float, height: float) -> Path:
-    """Copy src to dst with the template outline on prBoundary 189/0 in top."""
+def read_top(gds: Path, top: str) -> tuple[kdb.Layout, kdb.Cell]:
+    """The layout of gds and its cell top; a missing file or cell is an error naming it."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise EtileError(f"GDS not found: {gds}")
     ly = kdb.Layout()
-    ly.read(str(src))
+    ly.read(str(gds))
     cell = ly.cell(top)
     if cell is None:
-        raise EtileError(f"{src} has no cell {top}")
+        raise EtileError(f"{gds} has no cell {top}")
+    return ly, cell
+
+
+def add_boundary(src: Path, dst: Path, top: str, width: float, height: float) -> Path:
+    """Copy src to dst with the template outline on prBoundary 189/0 in top."""
+    ly, cell = read_top(src, top)
     li = ly.layer(*PR_BOUNDARY)
     cell.shapes(li).insert(kdb.DBox(0, 0, width, height))
     opt = kdb.SaveLayoutOptions()

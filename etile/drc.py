@@ -122,12 +122,9 @@ def damage_spacing(gds: Path, top: str, out: Path, layer=(8, 0), rule: str = "M1
     import klayout.db as kdb
     from . import EtileError
 
+    from .cell import read_top
     value = rule_value(rule)
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    cell = ly.cell(top)
-    if cell is None:
-        raise EtileError(f"{gds} has no cell {top}")
+    ly, cell = read_top(gds, top)
     li = ly.find_layer(*layer)
     if li is None:
         raise EtileError(f"{gds} has no layer {layer}")

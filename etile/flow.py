@@ -72,11 +72,7 @@ def emitter_counts(gds: Path, top: str) -> list[tuple[tuple[float, float, float,
     top that draws EmWind. An EmWind shape drawn outside a device instance is
     an error (nothing would give it an Nx)."""
     import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    cell = ly.cell(top)
-    if cell is None:
-        raise EtileError(f"{gds} has no cell {top}")
+    ly, cell = cellmod.read_top(gds, top)
     li = ly.find_layer(*EMWIND)
     if li is None:
         return []

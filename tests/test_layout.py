@@ -159,29 +159,23 @@ def test_gds_ports_outline_and_template(built):
 def _schematic_devices():
     """(model, nets, params) of the hand-written schematic cells/fpd_ef/fpd_ef.spice."""
     sch = Path(__file__).resolve().parent.parent / "cells" / "fpd_ef" / "fpd_ef.spice"
-    out = []
-    for d in extract.devices_in(sch):
-        if d["type"] in ("ptap1", "ntap1"):    # tap devices: KLayout LVS only, not extracted by Magic
-            continue
-        if d["type"] == "npn13g2":
-            out.append(("npn13g2", tuple(d["nodes"][:3]), d["Nx"], extract.si(d["params"]["le"]),
-                        extract.si(d["params"]["we"])))
-        else:
-            out.append((d["type"], tuple(sorted(d["nodes"][:2])), None, extract.si(d["params"]["w"]),
-                        extract.si(d["params"]["l"])))
-    return sorted(out)
+    return sorted(_row(d) for d in extract.devices_in(sch)
+                  if d["type"] not in ("ptap1", "ntap1"))   # taps: KLayout LVS only, not extracted by Magic
+
+
+def _row(d):
+    if d["type"] == "npn13g2":
+        return ("npn13g2", tuple(d["nodes"][:3]), d["Nx"], extract.si(d["params"]["le"]),
+                extract.si(d["params"]["we"]))
+    return (d["type"], tuple(sorted(d["nodes"][:2])), None, extract.si(d["params"]["w"]),
+            extract.si(d["params"]["l"]))
 
 
 def _extracted(netlist):
     out = []
     for d in extract.devices_in(netlist):
         assert d["nodes"][-1] == "VEE"           # bulk: substrate, tied to VEE by the ptap1 ties
-        if d["type"] == "npn13g2":
-            out.append(("npn13g2", tuple(d["nodes"][:3]), d["Nx"], extract.si(d["params"]["le"]),
-                        extract.si(d["params"]["we"])))
-        else:
-            out.append((d["type"], tuple(sorted(d["nodes"][:2])), None, extract.si(d["params"]["w"]),
-                        extract.si(d["params"]["l"])))
+        out.append(_row(d))
     return sorted(out)
 
 
