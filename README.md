@@ -106,7 +106,7 @@ At the slow corner every rail above VEE is scaled by the specification's
 supply_scale. The DC VCE of every npn13G2 of fpd_ef at typ and slow, with X
 held high and low, each within the specification's limits.vce_dc_max_v:
 
-Run: `make fpd_ef`, 2026-12-17 19:39 UTC, commit 46bee72 (ngspice 45 on the
+Run: `make fpd_ef`, 2026-12-17 19:52 UTC, commit cbcf2e7 (ngspice 45 on the
 Magic-extracted netlist; the hand-written schematic gives the same DC values).
 
 | corner | X | VCE Q1 (V) | VCE Q2 (V) | VCE D1 (V) |
@@ -140,8 +140,8 @@ the corner).
 **Stated swing at the pad: 300 mV single-ended** (the specification's
 minimum is limits.swing_pad_single_ended_min_mv).
 
-Figures of the run above (`make fpd_ef`, 2026-12-17 19:39 UTC, commit
-46bee72, extracted netlist; the whole table, with the schematic's figures
+Figures of the run above (`make fpd_ef`, 2026-12-17 19:52 UTC, commit
+cbcf2e7, extracted netlist; the whole table, with the schematic's figures
 beside, is in `cells/fpd_ef/fpd_ef.report.md`):
 
 | corner | I_EF sim / formula, X high (mA) | worst rel. error | pad swing eye (mV) | delay rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |

@@ -1,6 +1,6 @@
 # fpd_ef: sign-off report
 
-Made by `make fpd_ef` on 2026-12-17 19:39 UTC, commit 46bee72, run folder `build/main-fpd_ef`.
+Made by `make fpd_ef` on 2026-12-17 19:52 UTC, commit cbcf2e7, run folder `build/main-fpd_ef`.
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 R1 and R2 in the formula: the schematic's resistors simulated alone at the corner (see README).
 
