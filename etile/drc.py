@@ -28,6 +28,7 @@ class DrcResult:
     exit_code: int
     count: int
     by_rule: dict = field(default_factory=dict)
+    attempts: int = 1            # runs made; more than one after a KLayout crash
 
     @property
     def clean(self) -> bool:
@@ -81,8 +82,24 @@ def parse_lyrdb(report: Path) -> tuple[int, dict]:
     return sum(by_rule.values()), dict(sorted(by_rule.items()))
 
 
+CRASH_MARK = "returned non-zero exit status 11"   # the deck's KLayout process died (SIGSEGV)
+ATTEMPTS = 3                                       # runs of one check, at most, when KLayout crashes
+
+
+def _crashed(returncode: int, report: Path, text: str) -> bool:
+    """A run that wrote no report because a KLayout process of the deck crashed."""
+    return returncode != 0 and not report.is_file() and CRASH_MARK in text
+
+
 def run(gds: Path, top: str, run: Path, timeout: int = 1200) -> DrcResult:
-    """Run the kit's DRC (no density) on top in gds, in the folder run/drc_<top>."""
+    """Run the kit's DRC (no density) on top in gds, in the folder run/drc_<top>.
+
+    One thread a run (--density_thr=1 sets the deck's thread count). KLayout's
+    maximal deck sometimes crashes with a segmentation fault (seen in CI here,
+    and in "OpenROAD with custom ECL row cells on SG13G2: notes", section
+    "Merge and sign-off"): a crash is never a pass; the same check is
+    run again, at most ATTEMPTS times in all, and only a complete report is
+    read. Every attempt's output stays in the log."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ReportError(f"DRC input GDS missing: {gds}")
@@ -90,22 +107,30 @@ def run(gds: Path, top: str, run: Path, timeout: int = 1200) -> DrcResult:
     out = Path(run) / f"drc_{top}"
     out.mkdir(parents=True, exist_ok=True)
     report = out / f"{gds.stem}_{top}_full.lyrdb"
-    if report.exists():
-        report.unlink()
     log = out / "run_drc.log"
-    cmd = [kit.python_exe(), str(deck), f"--path={gds}", f"--run_dir={out}", f"--topcell={top}", "--no_density"]
-    try:
-        r = subprocess.run(cmd, env=kit.env(), capture_output=True, text=True,
-                           stdin=subprocess.DEVNULL, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise ReportError(f"DRC on {gds.name}:{top} did not finish in {timeout} s") from e
-    log.write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    cmd = [kit.python_exe(), str(deck), f"--path={gds}", f"--run_dir={out}", f"--topcell={top}",
+           "--no_density", "--density_thr=1"]
+    logs = []
+    for attempt in range(1, ATTEMPTS + 1):
+        if report.exists():
+            report.unlink()
+        try:
+            r = subprocess.run(cmd, env=kit.env(), capture_output=True, text=True,
+                               stdin=subprocess.DEVNULL, timeout=timeout)
+        except subprocess.TimeoutExpired as e:
+            log.write_text("\n".join(logs))
+            raise ReportError(f"DRC on {gds.name}:{top} did not finish in {timeout} s") from e
+        logs.append(f"# attempt {attempt}: " + " ".join(cmd) + f"\n{r.stdout}{r.stderr}\n# exit {r.returncode}")
+        if not _crashed(r.returncode, report, r.stdout + r.stderr):
+            break
+    log.write_text("\n".join(logs) + "\n")
     if not report.is_file():
-        raise ReportError(f"DRC on {gds.name}:{top} wrote no report {report} (exit {r.returncode}); log {log}")
+        raise ReportError(f"DRC on {gds.name}:{top} wrote no report {report} (exit {r.returncode}, "
+                          f"{attempt} attempt(s)); log {log}")
     count, by_rule = parse_lyrdb(report)
     if r.returncode != 0 and count == 0:
         raise ReportError(f"DRC on {gds.name}:{top} exited {r.returncode} with an empty report; log {log}")
-    return DrcResult(gds, top, report, log, r.returncode, count, by_rule)
+    return DrcResult(gds, top, report, log, r.returncode, count, by_rule, attempts=attempt)
 
 
 # ---------------------------------------------------------------- damaged copy

@@ -241,3 +241,54 @@ def test_drc_on_a_garbled_gds_is_an_error(tmp_path):
     run = rundir.run_dir("ci-layout-drc-garbled")
     with pytest.raises(ReportError):
         drc.run(bad, "fpd_ef", run)
+
+
+# ------------------------------------------------------------------ DRC crash handling (no tool runs)
+
+class _FakeRun:
+    """Stands in for subprocess.run: a list of outcomes, 'crash', 'fail' or a report text."""
+
+    def __init__(self, outcomes, report):
+        self.outcomes, self.report, self.calls = list(outcomes), report, 0
+
+    def __call__(self, cmd, **kw):
+        import types
+        self.calls += 1
+        o = self.outcomes.pop(0)
+        if o == "crash":
+            return types.SimpleNamespace(returncode=1, stdout="", stderr=f"Command 'klayout ...' {drc.CRASH_MARK}.")
+        if o == "fail":
+            return types.SimpleNamespace(returncode=1, stdout="", stderr="some other error")
+        self.report.write_text(o)
+        return types.SimpleNamespace(returncode=0, stdout="", stderr="")
+
+
+def _fake_drc(tmp_path, monkeypatch, outcomes):
+    gds = tmp_path / "t.gds"
+    gds.write_bytes(b"x")
+    report = tmp_path / "drc_t" / "t_t_full.lyrdb"
+    fake = _FakeRun(outcomes, report)
+    monkeypatch.setattr(drc.subprocess, "run", fake)
+    return gds, fake
+
+
+def test_drc_crash_is_run_again_and_only_a_full_report_counts(tmp_path, monkeypatch):
+    clean = LYRDB.format(items="")
+    gds, fake = _fake_drc(tmp_path, monkeypatch, ["crash", "crash", clean])
+    r = drc.run(gds, "t", tmp_path)
+    assert r.count == 0 and r.attempts == 3 and fake.calls == 3
+    assert r.log.read_text().count("# attempt") == 3
+
+
+def test_drc_crashing_every_time_is_an_error(tmp_path, monkeypatch):
+    gds, fake = _fake_drc(tmp_path, monkeypatch, ["crash"] * drc.ATTEMPTS)
+    with pytest.raises(ReportError, match="wrote no report"):
+        drc.run(gds, "t", tmp_path)
+    assert fake.calls == drc.ATTEMPTS
+
+
+def test_drc_other_failure_is_not_run_again(tmp_path, monkeypatch):
+    gds, fake = _fake_drc(tmp_path, monkeypatch, ["fail", LYRDB.format(items="")])
+    with pytest.raises(ReportError):
+        drc.run(gds, "t", tmp_path)
+    assert fake.calls == 1
