@@ -83,12 +83,12 @@ def parse_lyrdb(report: Path) -> tuple[int, dict]:
 
 
 CRASH_MARK = "returned non-zero exit status 11"   # the deck's KLayout process died (SIGSEGV)
-ATTEMPTS = 3                                       # runs of one check, at most, when KLayout crashes
+ATTEMPTS = kit.CRASH_ATTEMPTS                      # runs of one check, at most, when KLayout crashes
 
 
 def _crashed(returncode: int, report: Path, text: str) -> bool:
     """A run that wrote no report because a KLayout process of the deck crashed."""
-    return returncode != 0 and not report.is_file() and CRASH_MARK in text
+    return returncode != 0 and not report.is_file() and kit.klayout_crashed(text)
 
 
 def run(gds: Path, top: str, run: Path, timeout: int = 1200) -> DrcResult:

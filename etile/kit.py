@@ -51,6 +51,16 @@ def python_exe() -> str:
     return exe
 
 
+KLAYOUT_CRASH = "Crash log written to"   # what KLayout prints when it dies on a signal
+CRASH_ATTEMPTS = 3                         # runs of one kit check, at most, when KLayout crashes
+
+
+def klayout_crashed(text: str) -> bool:
+    """True when a kit script's output shows that a KLayout process crashed
+    (a segmentation fault: the deck wrote no verdict). A crash is never a pass."""
+    return KLAYOUT_CRASH in text or "returned non-zero exit status 11" in text
+
+
 def _private_tmp() -> str:
     """A fresh folder under build/tmp (removed by `make clean`)."""
     from .rundir import BUILD

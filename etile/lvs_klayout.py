@@ -256,7 +256,13 @@ def _run_deck(gds: Path, top: str, schematic: Path, d: Path, deep: bool) -> tupl
     if deep:
         cmd.append("--run_mode=deep")
     out = d / "run_lvs.out"
-    rc = run_tool(cmd, d, kit.env(), TIMEOUT_S, out, f"KLayout LVS of {top}")
+    # a KLayout crash (no verdict written) is run again, at most kit.CRASH_ATTEMPTS runs
+    for attempt in range(1, kit.CRASH_ATTEMPTS + 1):
+        rc = run_tool(cmd, d, kit.env(), TIMEOUT_S, out, f"KLayout LVS of {top}")
+        if rc == 0 or not kit.klayout_crashed(out.read_text(errors="replace")) \
+                or attempt == kit.CRASH_ATTEMPTS:
+            break
+        out.rename(d / f"run_lvs.crash{attempt}.out")
     base = gds.name.split(".")[0]                   # run_lvs.py names its files so
     log, db = d / f"{base}.log", d / f"{base}.lvsdb"
     if rc != 0:

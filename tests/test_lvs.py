@@ -347,3 +347,45 @@ def test_substrate_port(probe, name, transform, passes):
     assert rk.match is passes, "\n".join(rk.details)
     rn = lvs_netgen.run(spice, s, "probe", d, ports=full)
     assert rn.match is passes, "\n".join(rn.details)
+
+
+# ------------------------------------------------------------------ KLayout crash handling (no tool runs)
+
+def _fake_lvs(monkeypatch, outcomes):
+    """Stands in for run_tool: 'crash' writes KLayout's crash line and exits 1;
+    'match' writes the matching fixture reports and exits 0."""
+    calls = []
+
+    def fake(cmd, cwd, env, timeout, log, what):
+        o = outcomes[len(calls)]
+        calls.append(o)
+        if o == "crash":
+            log.write_text("...\nCrash log written to /tmp/x/klayout_crash.log\n")
+            return 1
+        log.write_text("ok\n")
+        gds = Path(next(c for c in cmd if c.startswith("--layout=")).split("=", 1)[1])
+        base = gds.name.split(".")[0]
+        shutil.copy(case("klayout_match.log.txt"), Path(cwd) / f"{base}.log")
+        shutil.copy(case("klayout_match.lvsdb.txt"), Path(cwd) / f"{base}.lvsdb")
+        return 0
+    monkeypatch.setattr(lvs_klayout, "run_tool", fake)
+    return calls
+
+
+def _probe_top():
+    return re.search(r"^\.subckt (\S+)", PROBE_SCH.read_text(), re.M | re.I).group(1)
+
+
+def test_klayout_crash_is_run_again_and_only_a_verdict_counts(tmp_path, monkeypatch):
+    calls = _fake_lvs(monkeypatch, ["crash", "crash", "match"])
+    ok, details, db = lvs_klayout._run_deck(tmp_path / "probe.gds", _probe_top(), PROBE_SCH, tmp_path / "d", False)
+    assert ok and calls == ["crash", "crash", "match"]
+    assert (tmp_path / "d" / "run_lvs.crash1.out").is_file()
+
+
+def test_klayout_crashing_every_time_is_an_error(tmp_path, monkeypatch):
+    from etile import kit
+    calls = _fake_lvs(monkeypatch, ["crash"] * kit.CRASH_ATTEMPTS)
+    with pytest.raises(ReportError):
+        lvs_klayout._run_deck(tmp_path / "probe.gds", _probe_top(), PROBE_SCH, tmp_path / "d", False)
+    assert len(calls) == kit.CRASH_ATTEMPTS
