@@ -189,6 +189,14 @@ no figure by more than the simulations' own spread.
 - Both LVS tools and run_drc.py can exit 0 on a failure: every verdict is
   read from the report, and a missing, truncated or unparsed report is an
   error.
+- KLayout sometimes crashes (segmentation fault) in the kit's DRC deck; one
+  CI run here lost the abutment array's DRC that way. A crash writes no
+  verdict and is never read as a pass: the same check is run again, at most
+  three runs in all, each logged. DRC runs with one thread a run
+  (`--density_thr=1`), as several run side by side under pytest-xdist.
+- The kit's SG13_dev PCell library writes fixed-name files into the
+  temporary folder each time KLayout starts; every kit tool run therefore
+  gets a temporary folder of its own under `build/tmp`.
 
 ## Packages
 
