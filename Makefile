@@ -5,9 +5,9 @@ JOBS ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := fpd_ef
+CELLS := fpd_ef rpd_ef
 
-.PHONY: all setup test cells lef unmet clean $(CELLS)
+.PHONY: all setup test cells lef study sweep unmet clean $(CELLS)
 
 all: setup cells unmet
 
@@ -16,8 +16,9 @@ setup:
 
 cells: $(CELLS)
 
-# Every step on one cell: layout from source, DRC (cell and abutment array),
-# LVS with both tools, extraction, ngspice at typ and slow on the extracted
+# Every step on one cell: layout from source, DRC (cell, abutment array, and an
+# array abutting each cell built before it), LVS with both tools, extraction,
+# ngspice through the cell's bench at typ and slow on the extracted
 # and the hand-written netlists, LEF; writes cells/<cell>/<cell>.lef and
 # cells/<cell>/<cell>.report.md, and fails on any miss.
 $(CELLS):
@@ -26,6 +27,16 @@ $(CELLS):
 # Regenerate the committed LEF views only.
 lef:
 	$(PYTHON) -m etile lef $(CELLS)
+
+# fig.fpd_vs_rpd: fpd_ef against rpd_ef, both extracted, into the pad netlist and
+# lumped loads, typ and slow; table, JSON and PNG plots in build/study-result/.
+study: setup
+	$(PYTHON) -m etile.study
+
+# proof.ir2_ir1_sweep: fpd_ef with only R2 changed, extracted and schematic, typ
+# and slow; table and JSON in build/sweep-fpd_ef-result/.
+sweep: setup
+	$(PYTHON) -m etile.sweep
 
 test: setup
 	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup -q -p no:cacheprovider

@@ -1,10 +1,12 @@
 """Cell driver: a cell source file in, the cell's GDS, abutment array and extracted netlists out.
 
-A cell is one module cells/<name>/<name>.py that declares
+A cell is a folder cells/<name>/ holding its source <name>.py, which declares
   NAME, PORTS (subcircuit port order), SIZES (the one sizing dict),
   devices(sizes) -> {instance: etile.devices.Device},
-  plan(devs: {instance: DeviceGds}, sizes) -> Plan
-and nothing else is needed for the next cell.
+  plan(devs: {instance: DeviceGds}, sizes) -> Plan,
+its hand-written schematic <name>.spice and its bench <name>_bench.py (see
+etile/sim.py); the flow needs nothing else for the next cell but its name
+in the Makefile's CELLS.
 
 build(name, run):
   1. devices.generate(): one GDS per distinct device (KLayout, SG13_dev PCells);
@@ -209,17 +211,22 @@ class Plan:
 
 # ---------------------------------------------------------------- cell modules
 
-def load_cell(name: str, root: Path | None = None):
-    path = Path(root or REPO / "cells") / name / f"{name}.py"
+def load_module(path: Path, modname: str, names, what: str):
+    """A Python file of a cell's folder as a module that must define `names`."""
     if not path.is_file():
-        raise EtileError(f"cell source not found: {path}")
-    spec = importlib.util.spec_from_file_location(f"etile_cell_{name}", path)
+        raise EtileError(f"{what} not found: {path}")
+    spec = importlib.util.spec_from_file_location(modname, path)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
-    for attr in ("NAME", "PORTS", "SIZES", "devices", "plan"):
-        if not hasattr(mod, attr):
-            raise EtileError(f"cell source {path} does not define {attr}")
+    missing = [a for a in names if not hasattr(mod, a)]
+    if missing:
+        raise EtileError(f"{what} {path} does not define {missing}")
     return mod
+
+
+def load_cell(name: str, root: Path | None = None):
+    return load_module(Path(root or REPO / "cells") / name / f"{name}.py", f"etile_cell_{name}",
+                       ("NAME", "PORTS", "SIZES", "devices", "plan"), "cell source")
 
 
 # ---------------------------------------------------------------- Magic script
@@ -304,6 +311,45 @@ def build_array(gds: Path, top: str, width: float, height: float, out: Path,
     opt.write_context_info = False
     ly.write(str(out), opt)
     return out, name
+
+
+def outline(ly: kdb.Layout, cell: kdb.Cell) -> kdb.DBox:
+    """The cell's template outline: the bounding box of its prBoundary shapes."""
+    li = ly.find_layer(*PR_BOUNDARY)
+    box = cell.dbbox_per_layer(li) if li is not None else kdb.DBox()
+    if box.empty():
+        raise EtileError(f"cell {cell.name} has no outline on prBoundary {PR_BOUNDARY}")
+    return box
+
+
+def build_pair_array(gds_a: Path, top_a: str, gds_b: Path, top_b: str, out: Path) -> tuple[Path, str]:
+    """Two cells abutting in both orders: row 0 holds a b a, row 1 (mirrored,
+    MX, so the rails are shared) b a b. Cell b's hierarchy is copied in under
+    new names where they clash, so two cells whose PCell variants KLayout
+    named alike do not merge."""
+    ly, ca = read_top(gds_a, top_a)
+    lyb, cb_src = read_top(gds_b, top_b)
+    if top_b == top_a:
+        raise EtileError(f"pair array of {top_a} with itself")
+    cb = ly.create_cell(top_b)
+    cb.copy_tree(cb_src)
+    wa, wb = outline(ly, ca).width(), outline(ly, cb).width()
+    h = outline(ly, ca).height()
+    if abs(outline(ly, cb).height() - h) > 1e-6:
+        raise EtileError(f"{top_a} and {top_b} differ in height")
+    name = f"{top_a}_{top_b}_abut"
+    arr = ly.create_cell(name)
+    rows = ((ca, cb, ca), (cb, ca, cb))
+    for r, row in enumerate(rows):
+        x = 0.0
+        for c in row:
+            t = kdb.DCplxTrans(1, 0, False, x, 0) if r == 0 else kdb.DCplxTrans(1, 0, True, x, 2 * h)
+            arr.insert(kdb.DCellInstArray(c.cell_index(), t))
+            x += wa if c is ca else wb
+    opt = kdb.SaveLayoutOptions()
+    opt.write_context_info = False
+    ly.write(str(out), opt)
+    return Path(out), name
 
 
 # ---------------------------------------------------------------- build

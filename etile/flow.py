@@ -8,7 +8,11 @@ list against the schematic's (type and Nx), ngspice at the specification's
 typ and slow corners on the extracted netlist and on the schematic (the
 independent simulation), the comparison of the two figure sets, the LEF
 regenerated from the GDS and checked against it, and the search for a kit
-cell among ours. Nothing here decides a pass by an exit code alone.
+cell among ours. A cell that comes later in the specification's build order
+is also checked by DRC abutting each built cell before it, in both orders.
+What is particular to a cell's simulations is its bench,
+cells/<name>/<name>_bench.py (etile.sim.load_bench). Nothing here decides a
+pass by an exit code alone.
 """
 from __future__ import annotations
 
@@ -38,6 +42,24 @@ class Step:
 
 def cell_dir(name: str) -> Path:
     return REPO / "cells" / name
+
+
+def built_cells() -> list[str]:
+    """The cells with a folder of their own (cells/<name>/<name>.py), in the
+    specification's build order (section cells); a folder the specification
+    does not name comes last, by name."""
+    have = sorted(p.name for p in (REPO / "cells").iterdir() if (p / f"{p.name}.py").is_file())
+    order = [c["id"].split(".", 1)[1] for group in spec.load()["cells"].values() for c in group]
+    return [c for c in order if c in have] + [c for c in have if c not in order]
+
+
+def abut_partners(name: str) -> list[str]:
+    """The built cells before `name` in the build order: its sign-off checks DRC
+    with each of them abutting it in both orders (each pair once)."""
+    cells = built_cells()
+    if name not in cells:
+        raise EtileError(f"cell {name} has no folder cells/{name}/ with {name}.py")
+    return cells[: cells.index(name)]
 
 
 def schematic(name: str) -> Path:
@@ -162,17 +184,25 @@ def sign_off(name: str, run: Path, with_sim: bool = True) -> dict:
     copies = nokitcell.find_copies(gds, [top])
     steps.append(Step("no_kit_cell", not copies, "; ".join(copies) or "no cell equals a kit cell"))
 
+    for other in abut_partners(name):
+        ob = cellmod.build(other, run / f"abut-{other}")
+        pair_gds, pair_top = cellmod.build_pair_array(gds, top, ob["gds"], ob["top"],
+                                                      run / f"{top}_{other}_abut.gds")
+        r = drc.run(pair_gds, pair_top, run)
+        steps.append(Step(f"drc.abut.{other}", drc.judge(r.count),
+                          f"{r.count} errors {r.by_rule} in {pair_top} ({top} and {other} side by side "
+                          "in both orders, second row mirrored)"))
+
     figures = {}
     if with_sim:
-        ext = sim.run_all(Path(built["ext_spice"]), name, tag=f"{run.name}-pex")
-        ref = sim.run_all(sch, name, tag=f"{run.name}-sch")
-        what = {"i_ef_formula": "limits.i_ef_formula_rel", "vce_dc": "limits.vce_dc_max_v",
-                "swing_pad": "the stated swing, mV", "ringing": "margin left after ringing must exceed, mV",
-                "delays": "one bit at the stated rate, ps"}
+        bench = sim.load_bench(name)
+        ext = sim.run_all(Path(built["ext_spice"]), bench, tag=f"{run.name}-pex")
+        ref = sim.run_all(sch, bench, tag=f"{run.name}-sch")
         for k, v in ext["verdicts"].items():
             steps.append(Step(f"sim.{k}", bool(v["ok"]),
-                              f"worst {v['worst']:.4g} at {v['where']} (limit {v['limit']:.4g}: {what.get(k, k)})"))
-        fx, fs = sim.figures(ext), sim.figures(ref)
+                              f"worst {v['worst']:.4g} at {v['where']} (limit {v['limit']:.4g}: {v['what']})"
+                              + (f"; {v['detail']}" if v.get("detail") else "")))
+        fx, fs = sim.figures(ext, bench), sim.figures(ref, bench)
         diffs = [r for r in sim.compare(fx, fs) if not r[3]]
         steps.append(Step("sim.compare", not diffs,
                           "; ".join(f"{k}: {a:.4g} vs {b:.4g}" for k, a, b, _ in diffs) or
@@ -222,23 +252,22 @@ def damaged(name: str, patch: Path, run: Path, with_sim: bool = False) -> dict:
 
 
 def fault_verdicts(netlist_file: Path, name: str, tag: str) -> dict[str, str]:
-    """Each DC and transient verdict on a damaged copy, as a short string. Each
-    corner runs on its own; a corner that cannot be evaluated on the copy
-    (ngspice stops, a current is not positive) makes the verdict a FAIL that
-    names the corner and the first line of its reason."""
+    """Each DC and transient verdict of the cell's bench on a damaged copy, as a
+    short string. Each corner runs on its own; a corner that cannot be
+    evaluated on the copy (ngspice stops, a current is not positive) makes the
+    verdict a FAIL that names the corner and the first line of its reason."""
+    bench = sim.load_bench(name)
     out: dict[str, str] = {}
-    parts = {"dc": (sim.dc_test, {"i_ef_formula": sim.judge_i_ef, "vce_dc": sim.judge_vce}),
-             "tran": (sim.tran_test, {"swing_pad": sim.judge_swing, "ringing": sim.judge_ringing,
-                                      "delays": sim.judge_delays})}
+    parts = {"dc": (sim.dc_test, bench.dc_judges()), "tran": (sim.tran_test, sim.tran_judges(bench))}
     short = lambda e: str(e).strip().splitlines()[0].replace(str(REPO) + "/", "")[:120]  # noqa: E731
     for part, (fn, judges) in parts.items():
         res, lost = {}, []
         for c in ("typ", "slow"):
             try:
-                res[c] = fn(netlist_file, c, name, run_name=f"{tag}-{part}")
+                res[c] = fn(netlist_file, c, bench, run_name=f"{tag}-{part}")
             except EtileError as e:
                 lost.append(f"{c} not evaluated: {short(e)}")
-        for k, judge in judges.items():
+        for k, (judge, _what) in judges.items():
             words = []
             ok = not lost
             if res:
@@ -267,34 +296,22 @@ def fault_rows(results: list[dict]) -> list[str]:
 
 def report(res: dict, command: str) -> str:
     """A short Markdown report; every figure names the run that made it."""
+    bench = sim.load_bench(res["name"])
     now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     L = [f"# {res['name']}: sign-off report", "",
          f"Made by `{command}` on {now}, commit {git_describe()}, run folder `{Path(res['run']).relative_to(REPO) if Path(res['run']).is_relative_to(REPO) else res['run']}`.",
-         "Corners: the specification's typ and slow (section corners); every figure below comes from that run.",
-         "R1 and R2 in the formula: the schematic's resistors simulated alone at the corner (see README).", "",
-         "| step | verdict | detail |", "|---|---|---|"]
+         "Corners: the specification's typ and slow (section corners); every figure below comes from that run."]
+    L += list(getattr(bench, "REPORT_NOTES", ()))
+    L += ["", "| step | verdict | detail |", "|---|---|---|"]
     for s in res["steps"]:
         L.append(f"| {s.name} | {'pass' if s.ok else 'FAIL'} | {s.detail.replace('|', '/')} |")
     figs = res.get("figures") or {}
     if figs:
         for which in ("extracted", "schematic"):
             r = figs[which]
-            L += ["", f"## ngspice on the {which} netlist", "",
-                  "| corner | X | I_EF sim (mA) | formula (mA) | rel. error | R1 / R2 in formula (ohm) | R1 / R2 in circuit, V/I (ohm) | VCE Q1 / Q2 / D1 (V) |",
-                  "|---|---|---|---|---|---|---|---|"]
-            for c, dc in r["dc"].items():
-                for st in ("high", "low"):
-                    d = dc[st]
-                    L.append(f"| {c} | {st} | {d['i_ef'] * 1e3:.4f} | {d['i_ef_formula'] * 1e3:.4f} | "
-                             f"{d['i_ef_rel_err']:+.2e} | {d['r1_corner']:.2f} / {d['r2_corner']:.1f} | "
-                             f"{d['r1']:.2f} / {d['r2']:.1f} | "
-                             f"{d['vce_q1']:.3f} / {d['vce_q2']:.3f} / {d['vce_d1']:.3f} |")
-            L += ["", "| corner | pad swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |",
-                  "|---|---|---|---|---|---|"]
-            for c, f in r["tran"].items():
-                L.append(f"| {c} | {f['swing_eye_mv']:.1f} / {f['swing_settled_mv']:.1f} | {f['rise_delay_ps']:.2f} / {f['fall_delay_ps']:.2f} | "
-                         f"{f['rise_time_ps']:.2f} / {f['fall_time_ps']:.2f} | {f['overshoot_mv']:.1f} / {f['undershoot_mv']:.1f} | "
-                         f"{f['ringing_mv']:.1f} vs {f['noise_margin_mv']:.1f} |")
+            L += ["", f"## ngspice on the {which} netlist", ""] + bench.dc_table(r["dc"])
+            L += [""] + sim.tran_table(r["tran"])
+            L += ["", "Least and greatest VCE over the transient (fig.vce_transient):", ""] + sim.vce_table(r["tran"])
     L.append("")
     return "\n".join(L)
 
@@ -327,12 +344,15 @@ def main(argv: list[str]) -> int:
             print(f"wrote {out}")
             continue
         res = sign_off(name, run_dir(f"main-{name}"))
-        # the LEF view is regenerated from the layout; the committed copy is what CI compares
-        write_atomic(cell_dir(name) / f"{name}.lef", Path(res["lef"]).read_text())
+        # the LEF view is regenerated from the layout; sign_off's lef.equal step has
+        # compared it with the committed one, and a view that differed is written
+        # to cells/ for the next commit (the step stays failed in this run)
         for s in res["steps"]:
-            if s.name == "lef.equal":
-                s.ok, s.detail = True, "regenerated and written to cells/ by this build (not compared here; CI compares)"
-        patches = sorted((REPO / "tests" / "cases" / name).glob("fault.*.patch"))
+            if s.name == "lef.equal" and not s.ok:
+                write_atomic(cell_dir(name) / f"{name}.lef", Path(res["lef"]).read_text())
+                s.detail += "; the regenerated LEF is now written to cells/ (commit it)"
+        bench = sim.load_bench(name)
+        patches = [REPO / "tests" / "cases" / name / f"{f}.patch" for f in bench.FAULTS]
         with ThreadPoolExecutor(2) as ex:
             faults = list(ex.map(lambda pt: damaged(name, pt, run_dir(f"main-{name}-{pt.stem}"), with_sim=True),
                                  patches))
@@ -341,12 +361,11 @@ def main(argv: list[str]) -> int:
             res["steps"].append(Step(f"planted.{Path(f['patch']).stem}", caught,
                                      "fails LVS in both tools" if caught else "NOT caught by LVS"))
         text = report(res, f"make {name}")
-        if faults:
-            text += "\n".join(["", "## Planted faults", "",
-                               f"Patches tests/cases/{name}/fault.*.patch applied to copies of the cell's source "
-                               "(deliberate test bugs), each built, compared by both LVS tools with the unchanged "
-                               "schematic, and simulated at typ and slow on its extraction.", ""]
-                              + fault_rows(faults)) + "\n"
+        text += "\n".join(["", "## Planted faults", ""] + (
+            [f"Patches tests/cases/{name}/fault.*.patch applied to copies of the cell's source "
+             "(deliberate test bugs), each built, compared by both LVS tools with the unchanged "
+             "schematic, and simulated at typ and slow on its extraction.", ""] + fault_rows(faults)
+            if faults else [bench.NO_FAULTS])) + "\n"
         write_atomic(cell_dir(name) / f"{name}.report.md", text)
         for s in res["steps"]:
             print(f"{'PASS' if s.ok else 'FAIL'} {name} {s.name}: {s.detail}")

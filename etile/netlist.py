@@ -10,10 +10,11 @@ kit subcircuit does not declare (a1, p1, w1, l1, ...); those are dropped
 and listed, never guessed into something else.  Parasitic capacitors and
 plain resistors pass through unchanged.
 
-For the fpd_ef simulations the converter also finds the five devices by
-their connections (not by their names, which the extraction changes) and
-puts 0 V sense sources in series with chosen terminals, so that ngspice can
-report each device's current.
+For a cell's simulations the converter takes the cell's bench
+(cells/<cell>/<cell>_bench.py): the bench finds the devices by their
+connections (not by their names, which the extraction changes), and the
+converter puts 0 V sense sources in series with the terminals the bench
+names, so that ngspice can report each device's current.
 """
 from __future__ import annotations
 
@@ -259,87 +260,53 @@ def model_files(kit_root: Path) -> dict[str, Path]:
     }
 
 
-# ------------------------------------------------------------- fpd_ef roles
+# ------------------------------------------------------------------- roles
 
-PORT_ALIASES = {
-    "x": ("x",), "out": ("out",), "vcc": ("vcc",), "vt": ("vt",), "vee": ("vee",),
-    "sub": ("sub", "vsubs", "substrate", "sub!"),
-}
+SUB_ALIASES = ("sub", "vsubs", "substrate", "sub!")
 
 
 @dataclass
 class Roles:
-    """Where the fpd_ef devices and nets are in one netlist (names as written there)."""
-    q1: str
-    q2: str
-    d1: str
-    r1: str
-    r2: str
-    y: str
-    nb: str
-    ports: dict[str, str]      # our port name -> the netlist's port name
-    notes: list[str] = field(default_factory=list)
+    """Where a cell's devices and nets are in one netlist (names as written there).
+
+    A cell's bench (cells/<cell>/<cell>_bench.py) finds them by their
+    connections, not by their names, which an extraction changes."""
+    devices: dict[str, str]    # role (q1, r1, ...) -> device name in the netlist
+    nets: dict[str, str]       # internal nets the bench measures (y, nb, ...) -> netlist name
+    ports: dict[str, str]      # port key (lower-case port name) -> the netlist's port name
+    notes: list[str] = field(default_factory=list)   # wiring that differs from the cell's schematic
 
 
-def port_map(sub: Subckt, needed=("x", "out", "vcc", "vt", "vee")) -> dict[str, str]:
+def port_map(sub: Subckt, ports: list[str], optional=("sub",)) -> dict[str, str]:
+    """Port key (the cell's port name in lower case) -> the netlist's port name.
+
+    `ports` are the cell's ports (its PORTS); the substrate port may be written
+    under another name (Magic: VSUBS) or be absent (Magic joins it to VEE)."""
     low = {p.lower(): p for p in sub.ports}
     out: dict[str, str] = {}
-    for key, aliases in PORT_ALIASES.items():
-        for a in aliases:
+    for key in (p.lower() for p in ports):
+        for a in (SUB_ALIASES if key == "sub" else (key,)):
             if a in low:
                 out[key] = low[a]
                 break
-    missing = [k for k in needed if k not in out]
+    missing = [k for k in (p.lower() for p in ports) if k not in out and k not in optional]
     if missing:
         raise ReportError(f"subckt {sub.name}: ports {missing} not found in {sub.ports}")
     unknown = [p for p in sub.ports if p not in out.values()]
     if unknown:
-        raise ReportError(f"subckt {sub.name}: ports {unknown} are not fpd_ef ports")
+        raise ReportError(f"subckt {sub.name}: ports {unknown} are not {sub.name} ports {list(ports)}")
     return out
 
 
-def fpd_roles(sub: Subckt) -> Roles:
-    """Find Q1, Q2, D1, R1, R2 by their connections to the ports.
+def one(cands: list[Device], what: str, sub: Subckt) -> Device:
+    """The one device of cands; none or several is an error naming `what`."""
+    if len(cands) != 1:
+        raise ReportError(f"subckt {sub.name}: expected one {what}, found {[c.name for c in cands]}")
+    return cands[0]
 
-    Q1: the npn whose base is port X.  Q2: the other npn whose emitter is
-    port VT.  D1: the npn with base tied to collector.  R1: the kit resistor
-    with an end on VCC.  R2: the kit resistor with an end on VT.  Each must
-    be exactly one.  Y is Q1's collector and NB Q2's base; the rest of the
-    wiring (D1 from Y to NB, R1 to Y, R2 to NB) is LVS's to prove: where it
-    differs (an extracted wire resistor, a planted fault) it is listed in
-    Roles.notes, and the measures use each device's own terminals.
-    """
-    pm = port_map(sub)
-    eq = lambda a, b: a.lower() == b.lower()  # noqa: E731
-    npns = [d for d in sub.devices if d.kind == "npn"]
-    ress = [d for d in sub.devices if d.kind == "res"]
 
-    def one(cands, what):
-        if len(cands) != 1:
-            raise ReportError(f"subckt {sub.name}: expected one {what}, found {[c.name for c in cands]}")
-        return cands[0]
-
-    q1 = one([d for d in npns if eq(d.nodes[1], pm["x"])], "npn with base X (Q1)")
-    d1 = one([d for d in npns if d is not q1 and eq(d.nodes[0], d.nodes[1])],
-             "diode-connected npn (D1)")
-    q2 = one([d for d in npns if d not in (q1, d1) and eq(d.nodes[2], pm["vt"])],
-             "npn with emitter VT (Q2)")
-    r1 = one([d for d in ress if any(eq(n, pm["vcc"]) for n in d.nodes[:2])], "resistor on VCC (R1)")
-    r2 = one([d for d in ress if d is not r1 and any(eq(n, pm["vt"]) for n in d.nodes[:2])],
-             "resistor on VT (R2)")
-    y, nb = q1.nodes[0], q2.nodes[1]
-    notes = []
-    if not eq(q1.nodes[2], pm["out"]):
-        notes.append(f"Q1 emitter on {q1.nodes[2]}, not OUT")
-    if not eq(q2.nodes[0], pm["out"]):
-        notes.append(f"Q2 collector on {q2.nodes[0]}, not OUT")
-    if not (eq(d1.nodes[0], y) and eq(d1.nodes[2], nb)):
-        notes.append(f"D1 from {d1.nodes[0]} to {d1.nodes[2]}, not Y={y} to NB={nb}")
-    if not any(eq(n, y) for n in r1.nodes[:2]):
-        notes.append(f"R1 {r1.nodes[:2]} does not end on Y={y}")
-    if not any(eq(n, nb) for n in r2.nodes[:2]):
-        notes.append(f"R2 {r2.nodes[:2]} does not end on NB={nb}")
-    return Roles(q1.name, q2.name, d1.name, r1.name, r2.name, y, nb, pm, notes)
+def same(a: str, b: str) -> bool:
+    return a.lower() == b.lower()
 
 
 # --------------------------------------------------------------- converting
@@ -374,20 +341,48 @@ class Converted:
     text: str                  # the ngspice subckt
     name: str                  # its name
     ports: list[str]           # converted port names in order
-    port_of: dict[str, str]    # our port key (x, out, ...) -> converted port name
-    nodes: dict[str, str]      # measurement nodes: y, nb, and each device terminal
+    port_of: dict[str, str]    # port key (x, out, ...) -> converted port name
+    nodes: dict[str, str]      # measurement nodes: <role>_<terminal> and the bench's nets
     sense: dict[str, str]      # current name -> sense source name (inside the subckt)
     dropped: list[str]         # parameters dropped, 'device: name=value'
-    notes: list[str] = field(default_factory=list)   # wiring that differs from fpd_ef's
+    notes: list[str] = field(default_factory=list)   # wiring that differs from the cell's schematic
+    devices: dict[str, str] = field(default_factory=dict)   # role -> converted instance name
 
 
-def convert(path_or_text, cell: str, kit_root: Path, sense=True) -> Converted:
+NPN_TERMINALS = {"c": 0, "b": 1, "e": 2}
+
+
+def _sense_index(d: Device, where: str, pm: dict[str, str], source: str) -> int:
+    """Node index of device d named by a sense spec's terminal: c/b/e of an
+    npn13G2, or for a resistor 'on:<port>' (the end on that port) or
+    'off:<port>' (the end that is not on it)."""
+    if d.kind == "npn":
+        if where not in NPN_TERMINALS:
+            raise EtileError(f"sense terminal {where!r} is not c, b or e")
+        return NPN_TERMINALS[where]
+    if d.kind == "res" and ":" in where:
+        how, port = where.split(":", 1)
+        net = pm.get(port)
+        on = [i for i in (0, 1) if net is not None and same(d.nodes[i], net)]
+        if how == "on":
+            if not on:
+                raise ReportError(f"{source}: {d.name} has no end on port {port}")
+            return on[0]
+        if how == "off":
+            return 1 if on == [0] else 0
+    raise EtileError(f"sense terminal {where!r} not understood for {d.kind} {d.name}")
+
+
+def convert(path_or_text, cell: str, kit_root: Path, bench=None, ports: list[str] | None = None,
+            overrides: dict[str, dict[str, str]] | None = None) -> Converted:
     """The ngspice form of subckt `cell` of the netlist, with sense sources.
 
-    Sense sources (0 V, in series, positive current into the device):
-      i_c_q1, i_c_q2 : collectors of Q1 and Q2 (i_c_q2 is I_EF)
-      i_d1           : D1's emitter (cathode) current, leaving the diode
-      i_r1, i_r2     : current from VCC into R1, from NB into R2
+    bench: the cell's bench module (etile.sim.load_bench), or None for a plain
+    conversion. It gives PORTS (the cell's ports), roles(sub, port_map) and
+    SENSE, {current name: (role, terminal, 'in' | 'out')}: a 0 V source in
+    series with that terminal, positive for current into the device ('in')
+    or out of it ('out').
+    overrides: {role: {parameter: value}} set on those devices (a sweep).
     """
     if isinstance(path_or_text, Path):
         text, source = path_or_text.read_text(), str(path_or_text)
@@ -395,31 +390,43 @@ def convert(path_or_text, cell: str, kit_root: Path, sense=True) -> Converted:
         text, source = str(path_or_text), "<text>"
     subs = parse(text, source)
     notes_in: list[str] = []
+    cell_ports = list(ports or (bench.PORTS if bench is not None else []))
     if cell.lower() in subs:
         sub = subs[cell.lower()]
     elif TOP in subs:
-        # bare top-cell lines: the ports are the fpd_ef port names found as nets
+        # bare top-cell lines: the ports are the cell's port names found as nets
         top = subs[TOP]
         nets = {n.lower(): n for d in top.devices for n in d.nodes}
-        ports = []
-        for key in PORT_ALIASES:
-            for a in PORT_ALIASES[key]:
+        found = []
+        for key in (p.lower() for p in cell_ports):
+            for a in (SUB_ALIASES if key == "sub" else (key,)):
                 if a in nets:
-                    ports.append(nets[a])
+                    found.append(nets[a])
                     break
-        sub = Subckt(cell, ports, top.devices, top.scale)
-        notes_in.append(f"no .subckt line: ports taken by net name {ports}")
+        sub = Subckt(cell, found, top.devices, top.scale)
+        notes_in.append(f"no .subckt line: ports taken by net name {found}")
     else:
         raise ReportError(f"{source}: no .subckt {cell} (found {sorted(subs)})")
-    roles = fpd_roles(sub) if sense else None
+    pm = port_map(sub, cell_ports) if bench is not None else {}
+    roles = bench.roles(sub, pm) if bench is not None else None
+    byrole = {v: k for k, v in roles.devices.items()} if roles is not None else {}
+    senses: dict[str, list[tuple[str, str, str]]] = {}
+    for key, (role, where, how) in (getattr(bench, "SENSE", {}) if bench is not None else {}).items():
+        if roles is None or role not in roles.devices:
+            raise EtileError(f"sense {key}: role {role} not found by the bench")
+        senses.setdefault(roles.devices[role], []).append((key, where, how))
+    overrides = overrides or {}
+    for role in overrides:
+        if roles is None or role not in roles.devices:
+            raise EtileError(f"override of role {role}: not a device role of {cell}")
     files = model_files(kit_root)
     nm = _Names()
-    ports = [nm(p) for p in sub.ports]
-    pm = port_map(sub) if sense else {}
-    lines = [f".subckt {sub.name} {' '.join(ports)}"]
+    conv_ports = [nm(p) for p in sub.ports]
+    lines = [f".subckt {sub.name} {' '.join(conv_ports)}"]
     dropped: list[str] = []
     meas_nodes: dict[str, str] = {}
     sense_src: dict[str, str] = {}
+    conv_dev: dict[str, str] = {}
     scale = sub.scale
 
     def kit_params(d: Device) -> str:
@@ -448,43 +455,31 @@ def convert(path_or_text, cell: str, kit_root: Path, sense=True) -> Converted:
                 out.append(f"{k}={v}")
         return " ".join(out)
 
-    def sensed(dev: Device, idx: int, key: str) -> list[str]:
-        """Put a sense source between net nodes[idx] and a new device-side node."""
-        net = nm(dev.nodes[idx])
-        inner = nm(f"s_{key}")
-        vname = f"vs_{key}"
-        sense_src[key] = vname
-        dev.nodes = list(dev.nodes)
-        dev.nodes[idx] = f"s_{key}"
-        return [f"{vname} {net} {inner} 0"]
-
     for d in sub.devices:
         d = Device(d.name, d.kind, list(d.nodes), d.model, dict(d.params))
+        role = byrole.get(d.name)
+        if role in overrides:
+            for k, v in overrides[role].items():
+                if k.lower() not in d.params:
+                    raise EtileError(f"override {role}.{k}: {d.name} has no parameter {k}")
+                d.params[k.lower()] = v
         extra: list[str] = []
-        if roles is not None:
-            if d.name == roles.q1:
-                extra = sensed(d, 0, "i_c_q1")
-            elif d.name == roles.q2:
-                extra = sensed(d, 0, "i_c_q2")
-            elif d.name == roles.d1:
-                # current leaving D1's emitter into NB: source from inner to net
-                net = nm(d.nodes[2])
-                d.nodes[2] = "s_i_d1"
-                sense_src["i_d1"] = "vs_i_d1"
-                extra = [f"vs_i_d1 {nm('s_i_d1')} {net} 0"]
-            elif d.name == roles.r1:
-                i = 0 if d.nodes[0].lower() == pm["vcc"].lower() else 1
-                meas_nodes["r1_a"], meas_nodes["r1_b"] = nm(d.nodes[i]), nm(d.nodes[1 - i])
-                extra = sensed(d, i, "i_r1")
-            elif d.name == roles.r2:
-                i = 1 if d.nodes[0].lower() == pm["vt"].lower() else 0
-                meas_nodes["r2_a"], meas_nodes["r2_b"] = nm(d.nodes[i]), nm(d.nodes[1 - i])
-                extra = sensed(d, i, "i_r2")
+        for key, where, how in senses.get(d.name, []):
+            i = _sense_index(d, where, pm, source)
+            net, inner = nm(d.nodes[i]), nm(f"s_{key}")
+            vname = f"vs_{key}"
+            sense_src[key] = vname
+            extra.append(f"{vname} {net} {inner} 0" if how == "in" else f"{vname} {inner} {net} 0")
+            if d.kind == "res":
+                meas_nodes[f"{role}_a"], meas_nodes[f"{role}_b"] = net, nm(d.nodes[1 - i])
+            d.nodes[i] = f"s_{key}"
         iname = re.sub(r"[^A-Za-z0-9_]", "_", d.name)
         if d.kind in ("npn", "res", "tap"):
             p = kit_params(d)
             lines += extra
             lines.append(f"X{iname} {' '.join(nm(n) for n in d.nodes)} {d.model} {p}".rstrip())
+            if role:
+                conv_dev[role] = f"X{iname}"
         elif d.kind == "cap":
             lines.append(f"C{iname} {nm(d.nodes[0])} {nm(d.nodes[1])} {d.model}")
         elif d.kind == "r":
@@ -492,18 +487,17 @@ def convert(path_or_text, cell: str, kit_root: Path, sense=True) -> Converted:
         else:
             raise ReportError(f"{source}: instance {d.name} of {d.model}: hierarchical netlists "
                               "are not supported here (flatten the cell first)")
-        if roles is not None:
-            for role, key in ((roles.q1, "q1"), (roles.q2, "q2"), (roles.d1, "d1")):
-                if d.name == role:
-                    c, b, e = (nm(n) for n in d.nodes[:3])
-                    meas_nodes.update({f"{key}_c": c, f"{key}_b": b, f"{key}_e": e})
+        if role and d.kind == "npn":
+            c, b, e = (nm(n) for n in d.nodes[:3])
+            meas_nodes.update({f"{role}_c": c, f"{role}_b": b, f"{role}_e": e})
+        elif role and d.kind == "res" and f"{role}_a" not in meas_nodes:
+            meas_nodes[f"{role}_a"], meas_nodes[f"{role}_b"] = nm(d.nodes[0]), nm(d.nodes[1])
     lines.append(f".ends {sub.name}")
     if roles is not None:
-        meas_nodes["y"] = nm(roles.y)
-        meas_nodes["nb"] = nm(roles.nb)
-        meas_nodes["vcc"] = nm(pm["vcc"])
-        meas_nodes["vt"] = nm(pm["vt"])
-        meas_nodes["out"] = nm(pm["out"])
+        for k, n in roles.nets.items():
+            meas_nodes[k] = nm(n)
+        for k, n in pm.items():
+            meas_nodes[k] = nm(n)
     port_of = {k: nm(v) for k, v in pm.items()}
-    return Converted("\n".join(lines) + "\n", sub.name, ports, port_of, meas_nodes, sense_src, dropped,
-                     notes_in + (list(roles.notes) if roles is not None else []))
+    return Converted("\n".join(lines) + "\n", sub.name, conv_ports, port_of, meas_nodes, sense_src, dropped,
+                     notes_in + (list(roles.notes) if roles is not None else []), conv_dev)

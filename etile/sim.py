@@ -1,27 +1,32 @@
-"""ngspice runs of the fpd_ef follower and their measures and verdicts.
+"""ngspice benches of the library's cells: what every cell's bench shares.
 
-Three parts, kept apart so that tests can feed each one synthetic data:
+A cell's own bench, cells/<cell>/<cell>_bench.py, says what is particular
+to the cell: how its devices are found in a netlist (roles), where its
+currents are sensed, its input levels and DC states, the DC quantities it
+measures, the figures it states and the verdicts that gate. This module
+holds what every bench shares, in three parts kept apart so that tests can
+feed each one synthetic data:
   running   dc_test(), tran_test()    write a deck, run ngspice -b, parse
-  measuring parse_prints(), read_wrdata(), measure_tran()
-  judging   judge_i_ef(), judge_vce(), judge_swing(), judge_ringing(),
-            judge_delays(), compare()
+  measuring parse_prints(), read_wrdata(), measure_tran(), tran_extremes(),
+            rail_power()
+  judging   judge_vce(), judge_swing(), judge_ringing(), judge_delays(),
+            compare()
 
 Every simulation takes any netlist file holding the cell (the hand-written
 schematic or an extracted netlist) and a corner name from the
 specification's section corners.  A missing or garbled output raises
 etile.ReportError; nothing is ever read as a silent zero.
 
-Test conditions (stated here, and in the report):
+Test conditions shared by every bench (stated here, and in the README):
   rails    VEE = 0 V, VT = 1.3 V, VCC = 3.3 V at typ; every rail above VEE
            times the corner's supply_scale.  The pad's IOVDD is VCC's 3.3 V
            rail and its VDD the 1.2 V core rail.
-  input X  as from a CML stage whose load resistors hang from VCC:
-           X_high = VCC, X_low = VCC - SWING_IN (SWING_IN = 0.4 V, scaled
-           with the supplies).  Driven by an ideal source.
-  DC       X held at X_high, then at X_low.
-  tran     X follows PATTERN at RATE_GBPS, linear ramps whose 10-90 % time
-           is the specification's sdc.input_transition_ps; OUT drives the
-           kit's sg13g2_IOPadAnalog netlist at its pad terminal.
+  input    the bench's input levels (input_levels), from an ideal source.
+  DC       the input held high, then low.
+  tran     the input follows PATTERN at RATE_GBPS, linear ramps whose
+           10-90 % time is the specification's sdc.input_transition_ps; the
+           output drives the kit's sg13g2_IOPadAnalog netlist at its pad
+           terminal, or a lumped capacitor to VEE (the FPD/RPD study).
 """
 from __future__ import annotations
 
@@ -32,7 +37,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ReportError, kit, netlist, rundir, spec
+from . import REPO, EtileError, ReportError, kit, netlist, rundir, spec
 
 # ---------------------------------------------------------------- conditions
 
@@ -41,16 +46,13 @@ VT_V = 1.3
 VEE_V = 0.0
 IOVDD_V = 3.3          # the pad's IO rail (same rail as VCC)
 VDD_V = 1.2            # the pad's core rail
-SWING_IN_V = 0.4       # X_high - X_low
-STATED_SWING_PAD_MV = 300.0   # the swing this cell promises at the pad (single-ended)
 RATE_GBPS = 10.0
 # one settled run each way (4 UI), isolated single bits, a 1010 stretch
 PATTERN = "0000111100001000011110101100"
-LEAD_PS = 200.0        # X held low before the pattern starts
+LEAD_PS = 200.0        # the input held low before the pattern starts
 STEP_PS = 0.1          # maximum time step (a multiple of 0.1 ps: SG13G2 toolchain notes, section 6)
 SEED = 1
-
-CELL = "fpd_ef"
+PAD = "pad"            # the load named by the specification's sdc.output_load_pad
 
 
 @dataclass(frozen=True)
@@ -84,15 +86,49 @@ RC_SETS = {"magic_nominal": "Magic extraction, kit tech (patched copy), ext2spic
 
 def rails(c: Corner) -> dict[str, float]:
     s = c.scale
-    return {"vcc": VCC_V * s, "vt": VT_V * s, "vee": VEE_V, "iovdd": IOVDD_V * s,
-            "vdd": VDD_V * s, "x_high": VCC_V * s, "x_low": (VCC_V - SWING_IN_V) * s}
+    return {"vcc": VCC_V * s, "vt": VT_V * s, "vee": VEE_V, "iovdd": IOVDD_V * s, "vdd": VDD_V * s}
+
+
+# ---------------------------------------------------------------- benches
+
+BENCH_NAMES = ("CELL", "INPUT", "OUTPUT", "NPNS", "SENSE", "STATED_SWING_PAD_MV", "DC_QUANTITIES",
+               "FAULTS", "roles", "input_levels", "dc_lets", "dc_judges", "dc_table")
+
+
+def load_bench(cell: str, root: Path | None = None):
+    """The bench module cells/<cell>/<cell>_bench.py (or under `root`, a copy),
+    with PORTS taken from the cell's source beside it."""
+    from .cell import load_cell, load_module
+    path = Path(root or REPO / "cells") / cell / f"{cell}_bench.py"
+    mod = load_module(path, f"etile_bench_{cell}", BENCH_NAMES, "cell bench")
+    if mod.CELL != cell:
+        raise EtileError(f"cell bench {path} is for {mod.CELL}, not {cell}")
+    if not mod.FAULTS and not getattr(mod, "NO_FAULTS", ""):
+        raise EtileError(f"cell bench {path} names no planted fault and does not say why (NO_FAULTS)")
+    mod.PORTS = list(load_cell(cell, root).PORTS)
+    return mod
+
+
+def model_vce_range(kit_root: Path | None = None) -> tuple[float, float]:
+    """(least, greatest) VCE for which the kit's npn13G2 model states itself
+    valid: the 'Valid range for model' lines of the header above
+    `.subckt npn13G2` in the kit's sg13g2_hbt_mod.lib."""
+    f = netlist.model_files(kit_root or kit.kit_root())["npn13G2"]
+    if not f.is_file():
+        raise ReportError(f"kit model file missing: {f}")
+    text = f.read_text(errors="replace")
+    m = re.search(r"^\.subckt\s+npn13G2\s", text, re.M)
+    if not m:
+        raise ReportError(f"{f}: no .subckt npn13G2")
+    head = text[:m.start()]
+    i = head.rfind("Valid range for model")
+    r = re.search(r"vce\s*:\s*\(\s*([0-9.]+)\s*-\s*([0-9.]+)\s*\)\s*V", head[i:]) if i >= 0 else None
+    if not r:
+        raise ReportError(f"{f}: no 'Valid range for model' vce range above .subckt npn13G2")
+    return float(r.group(1)), float(r.group(2))
 
 
 # ------------------------------------------------------------------- running
-
-def _kit_models() -> Path:
-    return kit.kit_root() / "libs.tech" / "ngspice" / "models"
-
 
 def _prepare(run: Path) -> None:
     src = kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
@@ -138,9 +174,9 @@ def check_log(text: str) -> str:
     return ""
 
 
-def _header(c: Corner, with_pad: bool) -> str:
+def _header(c: Corner, with_pad: bool, cell: str = "cell") -> str:
     lines = [
-        f"* etile fpd_ef run, corner {c.name}",
+        f"* etile {cell} run, corner {c.name}",
         f".lib cornerHBT.lib {c.hbt}",
         f".lib cornerRES.lib {c.res}",
     ]
@@ -206,137 +242,207 @@ def parse_prints(text: str, names: list[str]) -> dict[str, float]:
     return {n: found[n.lower()] for n in names}
 
 
-DC_QUANTITIES = ("i_ef", "i_r1", "i_r2", "i_c_q1", "i_d1", "v_r1", "v_r2", "vbe2", "vd1",
-                 "vce_q1", "vce_q2", "vce_d1", "v_out", "v_y", "v_nb", "i_x", "v_cc_vt")
 
 
-def dc_test(netlist_file: Path, corner_name: str, cell: str = CELL,
-            run_name: str = "sim-dc") -> dict:
-    """DC test of fpd_ef at one corner, X high and X low.
+def top_nets(conv: netlist.Converted, output: str) -> dict[str, str]:
+    """The deck's net for each port key: VEE and the substrate at 0, the
+    output on `output`, every other port on a net of its own name."""
+    nets = {}
+    for k in conv.port_of:
+        nets[k] = "0" if k in ("vee", "sub") else k
+    return nets
 
-    Returns {'corner', 'rails', 'high': {...}, 'low': {...}} where each state
-    holds the DC_QUANTITIES (A, V), the simulated R1 and R2 (V/I) and the
-    section II formula and its relative error (from i_ef_figures()).
-    """
+
+class Probe:
+    """Node and current expressions of one converted netlist at the top of a deck,
+    for a bench's dc_lets(): node('q1_c'), cur('i_c_q2')."""
+
+    def __init__(self, conv: netlist.Converted, nets: dict[str, str]):
+        self.conv, self.nets = conv, nets
+
+    def node(self, key: str) -> str:
+        if key not in self.conv.nodes:
+            raise EtileError(f"no measurement node {key} in {self.conv.name} (have {sorted(self.conv.nodes)})")
+        return _node(self.conv, self.nets, key)
+
+    def v(self, key: str) -> str:
+        return f"v({self.node(key)})"
+
+    def vd(self, a: str, b: str) -> str:
+        return f"v({self.node(a)})-v({self.node(b)})"
+
+    def cur(self, key: str) -> str:
+        if key not in self.conv.sense:
+            raise EtileError(f"no sense source {key} in {self.conv.name}")
+        return f"i(v.x1.{self.conv.sense[key]})"
+
+
+def _converted(netlist_file: Path, bench, overrides=None) -> netlist.Converted:
+    return netlist.convert(Path(netlist_file), bench.CELL, kit.kit_root(), bench=bench, overrides=overrides)
+
+
+def _sources(r: dict, conv: netlist.Converted, nets: dict[str, str], bench, input_v: float, pwl: str = "") -> str:
+    lines = []
+    for k in conv.port_of:
+        if k in ("vcc", "vt"):
+            lines.append(f"V{k.upper()} {nets[k]} 0 dc {r[k]:.6g}")
+    inp = bench.INPUT.lower()
+    if inp not in conv.port_of:
+        raise ReportError(f"{conv.name}: input port {bench.INPUT} not found")
+    lines.append(f"V{inp.upper()} {nets[inp]} 0 dc {input_v:.6g} {pwl}".rstrip())
+    return "\n".join(lines) + "\n"
+
+
+STATES = ("high", "low")
+
+
+def dc_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-dc",
+            overrides: dict | None = None) -> dict:
+    """DC test of a cell at one corner, its input held high and then low.
+
+    Returns {'corner', 'rails', 'high': {...}, 'low': {...}}: each state holds
+    the bench's dc_lets() quantities (A, V) and what its dc_figures() derives.
+    A bench's dc_extra(corner) adds lines to the deck and values measured once
+    (before the states), given to every state."""
     c = corner(corner_name)
     r = rails(c)
-    conv = netlist.convert(Path(netlist_file), cell, kit.kit_root())
-    nets = {"x": "x", "out": "out", "vcc": "vcc", "vt": "vt", "vee": "0", "sub": "0"}
-    nd = lambda k: _node(conv, nets, k)  # noqa: E731
-    cur = lambda k: f"i(v.x1.{conv.sense[k]})"  # noqa: E731
-    lets = {
-        "i_ef": cur("i_c_q2"),
-        "i_r1": cur("i_r1"),
-        "i_r2": cur("i_r2"),
-        "i_c_q1": cur("i_c_q1"),
-        "i_d1": cur("i_d1"),
-        "v_r1": f"v({nd('r1_a')})-v({nd('r1_b')})",
-        "v_r2": f"v({nd('r2_a')})-v({nd('r2_b')})",
-        "vbe2": f"v({nd('q2_b')})-v({nd('q2_e')})",
-        "vd1": f"v({nd('d1_b')})-v({nd('d1_e')})",
-        "vce_q1": f"v({nd('q1_c')})-v({nd('q1_e')})",
-        "vce_q2": f"v({nd('q2_c')})-v({nd('q2_e')})",
-        "vce_d1": f"v({nd('d1_c')})-v({nd('d1_e')})",
-        "v_out": f"v({nd('out')})",
-        "v_y": f"v({nd('y')})",
-        "v_nb": f"v({nd('nb')})",
-        "i_x": "-i(vx)",
-        "v_cc_vt": "v(vcc)-v(vt)",
-    }
-    rdesign, rdeck = design_resistor_deck(cell)
+    lo, hi = bench.input_levels(r)
+    conv = _converted(netlist_file, bench, overrides)
+    nets = top_nets(conv, bench.OUTPUT)
+    lets = bench.dc_lets(Probe(conv, nets))
+    extra_deck, extra_lets = (bench.dc_extra(c, overrides) if hasattr(bench, "dc_extra") else ("", {}))
     ctl = ["set num_threads=1", "op"]
     names: list[str] = []
-    for key in rdesign:
-        n = f"m_{key}_corner"
-        ctl += [f"let {n} = {R_PROBE_V:g}/(-i(vrm_{key}))", f"print {n}"]
+    for key, expr in extra_lets.items():
+        n = f"m_{key}"
+        ctl += [f"let {n} = {expr}", f"print {n}"]
         names.append(n)
-    for state, vx in (("high", r["x_high"]), ("low", r["x_low"])):
-        ctl += [f"alter vx dc = {vx:.6g}", "op"]
+    inp = bench.INPUT.lower()
+    for state, vx in (("high", hi), ("low", lo)):
+        ctl += [f"alter v{inp} dc = {vx:.6g}", "op"]
         for k, expr in lets.items():
             n = f"m_{state}_{k}"
             ctl += [f"let {n} = {expr}", f"print {n}"]
             names.append(n)
-    deck = (_header(c, with_pad=False) + conv.text
-            + f"VCC vcc 0 dc {r['vcc']:.6g}\nVT vt 0 dc {r['vt']:.6g}\n"
-            + f"VX x 0 dc {r['x_high']:.6g}\n"
-            + _instance(conv, nets) + rdeck
+    deck = (_header(c, False, bench.CELL) + conv.text + _sources(r, conv, nets, bench, hi)
+            + _instance(conv, nets) + extra_deck
             + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
     run = rundir.run_dir(f"{run_name}-{corner_name}")
     text = _run_ngspice(run, deck, "dc")
     vals = parse_prints(text, names)
     out = {"corner": corner_name, "rails": r, "dropped": conv.dropped, "notes": conv.notes,
-           "design_resistors": rdesign}
-    for state in ("high", "low"):
+           "input_levels": {"low": lo, "high": hi}}
+    for state in STATES:
         d = {k: vals[f"m_{state}_{k}"] for k in lets}
-        d.update({f"{k}_corner": vals[f"m_{k}_corner"] for k in rdesign})
-        d.update(i_ef_figures(d))
+        d.update({k: vals[f"m_{k}"] for k in extra_lets})
+        if hasattr(bench, "dc_figures"):
+            d.update(bench.dc_figures(d, c))
         out[state] = d
     return out
 
 
-R_PROBE_V = 0.1   # volts across each design resistor measured alone
+def load_line(load) -> tuple[str, bool]:
+    """The deck line that loads the output net 'pad': the kit's pad netlist
+    (load 'pad', the specification's sdc.output_load_pad) or a capacitor to
+    VEE of `load` farads. Returns (line, needs the pad's libraries)."""
+    if load == PAD:
+        return "XPAD 0 vdd 0 iovdd pad padres sg13g2_IOPadAnalog\n", True
+    if isinstance(load, (int, float)) and not isinstance(load, bool) and 0 < load < 1e-9:
+        return f"CLOAD pad 0 {load:.6g}\n", False
+    raise EtileError(f"output load {load!r} is neither 'pad' nor a capacitance in farads")
 
 
-def design_resistor_deck(cell: str = CELL) -> tuple[dict, str]:
-    """R1 and R2 as the hand-written schematic draws them (model, w, l), each
-    alone between a 0.1 V source and ground, for the deck of the corner.
+def tran_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-tran",
+              pattern: str = PATTERN, rate_gbps: float = RATE_GBPS, load=PAD,
+              overrides: dict | None = None) -> dict:
+    """The cell's output into `load` (the kit's sg13g2_IOPadAnalog netlist, or a
+    capacitor), its input driven by pattern. Measures the output waveform
+    (measure_tran), the least and greatest VCE of every npn13G2 the bench
+    names (NPNS), and the mean current and power drawn from each rail."""
+    c = corner(corner_name)
+    r = rails(c)
+    lo, hi = bench.input_levels(r)
+    edge_ps = float(spec.load()["sdc"]["input_transition_ps"])
+    src, edges = pwl_pattern(pattern, rate_gbps, edge_ps, lo, hi)
+    conv = _converted(netlist_file, bench, overrides)
+    nets = top_nets(conv, bench.OUTPUT)
+    nets[bench.OUTPUT.lower()] = "pad"
+    pr = Probe(conv, nets)
+    load_text, with_pad = load_line(load)
+    tstop = round(LEAD_PS + len(pattern) * 1000.0 / rate_gbps, 1)
+    inp = bench.INPUT.lower()
+    vce = {f"vce_{q}": pr.vd(f"{q}_c", f"{q}_e") for q in bench.NPNS}
+    rail_keys = [k for k in ("vcc", "vt") if k in conv.port_of]
+    cols = [f"v({inp})", "v(pad)"] + [f"i(v{k})" for k in rail_keys] + list(vce)
+    pad_rails = (f"VIOVDD iovdd 0 dc {r['iovdd']:.6g}\nVDD vdd 0 dc {r['vdd']:.6g}\n" if with_pad else "")
+    deck = (_header(c, with_pad, bench.CELL) + conv.text + _sources(r, conv, nets, bench, lo, src)
+            + pad_rails + _instance(conv, nets) + load_text
+            + ".control\nset num_threads=1\n"
+            + f"tran {STEP_PS:.1f}p {tstop:.1f}p 0 {STEP_PS * 5:.1f}p\n"
+            + "".join(f"let {k} = {e}\n" for k, e in vce.items())
+            + "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+            + f"wrdata tran.txt {' '.join(cols)}\n"
+            + ".endc\n.end\n")
+    run = rundir.run_dir(f"{run_name}-{corner_name}")
+    _run_ngspice(run, deck, "tran")
+    w = read_wrdata(run / "tran.txt", cols)
+    t_ps = [t * 1e12 for t in w["time"]]
+    m = measure_tran(t_ps, w["v(pad)"], edges, pattern, rate_gbps)
+    # check that the input source did what we asked: its 50 % crossings at the edges
+    xm = (hi + lo) / 2
+    for tx, d, _ in edges:
+        got = _crossing(t_ps, w[f"v({inp})"], xm, d, tx - 10, tx + 10)
+        if not abs(got - tx) < 0.5:
+            raise ReportError(f"input edge expected at {tx} ps, found {got}")
+    t0 = LEAD_PS
+    m.update(tran_extremes(t_ps, {k: w[k] for k in vce}, t0))
+    m.update(rail_power(t_ps, {k: (r[k], w[f"i(v{k})"]) for k in rail_keys}, t0))
+    m.update(corner=corner_name, rails=r, rate_gbps=rate_gbps, pattern=pattern, load=str(load),
+             edge_10_90_ps=edge_ps, dropped=conv.dropped, notes=conv.notes)
+    return m
 
-    Their values at the corner (kit model at its res section and temperature)
-    feed the section II formula, so the formula does not reuse the operating
-    point it is compared with: the in-circuit V/I of R1 and R2 would make
-    (VCC - VT - VBE2 - VD1)/R1 - VBE2/R2 equal I_R1 - I_R2 by Kirchhoff's law
-    alone. A netlist whose resistors differ from the design's shows as a
-    formula error."""
-    from . import REPO
-    sch = REPO / "cells" / cell / f"{cell}.spice"
-    if not sch.is_file():
-        raise ReportError(f"hand-written schematic missing: {sch}")
-    subs = netlist.parse(sch.read_text(), str(sch))
-    if cell.lower() not in subs:
-        raise ReportError(f"{sch} has no subckt {cell}")
-    sub = subs[cell.lower()]
-    roles = netlist.fpd_roles(sub)
-    byname = {d.name: d for d in sub.devices}
-    info, lines = {}, ["* design resistors alone, for the section II formula"]
-    for key, name in (("r1", roles.r1), ("r2", roles.r2)):
-        d = byname[name]
-        w, l = d.params.get("w"), d.params.get("l")
-        if w is None or l is None:
-            raise ReportError(f"{sch}: {name} has no w or l")
-        info[key] = {"model": d.model, "w": w, "l": l}
-        lines += [f"VRM_{key} rm_{key} 0 dc {R_PROBE_V:g}",
-                  f"XRM_{key} rm_{key} 0 0 {d.model} w={netlist.fmt(netlist.parse_number(w))} "
-                  f"l={netlist.fmt(netlist.parse_number(l))}"]
-    return info, "\n".join(lines) + "\n"
 
-
-def i_ef_figures(d: dict) -> dict:
-    """Section II formula fed with the simulated VBE2 and VD1 and the design's R1, R2.
-
-    formula = (VCC - VT - VBE2 - VD1)/R1 - VBE2/R2 with VCC - VT the rails'
-    difference (v_cc_vt), VBE2 and VD1 at the devices' own terminals, and R1,
-    R2 the values at this corner of the resistors the schematic draws
-    (r1_corner, r2_corner, measured alone: see design_resistor_deck).
-    I_EF is Q2's collector current: the follower's steady current, which the
-    formula predicts only if the base currents cancel.
-    The in-circuit values V/I (r1, r2) are reported beside, not used.
-    """
-    for k in ("i_r1", "i_r2", "v_r1", "v_r2", "vbe2", "vd1", "i_ef", "v_cc_vt", "r1_corner", "r2_corner"):
-        if k not in d or not math.isfinite(d[k]):
-            raise ReportError(f"I_EF formula needs {k}")
-    if d["r1_corner"] <= 0 or d["r2_corner"] <= 0:
-        raise ReportError(f"design resistor value not positive: R1={d['r1_corner']}, R2={d['r2_corner']}")
-    formula = (d["v_cc_vt"] - d["vbe2"] - d["vd1"]) / d["r1_corner"] - d["vbe2"] / d["r2_corner"]
-    if formula == 0:
-        raise ReportError("I_EF formula is zero")
-    out = {"i_ef_formula": formula, "i_ef_rel_err": (d["i_ef"] - formula) / formula}
-    if d["i_r1"] <= 0 or d["i_r2"] <= 0:
-        raise ReportError(f"resistor current not positive: I_R1={d['i_r1']}, I_R2={d['i_r2']}")
-    out.update(r1=d["v_r1"] / d["i_r1"], r2=d["v_r2"] / d["i_r2"], ir2_ir1=d["i_r2"] / d["i_r1"])
+def tran_extremes(t_ps: list[float], waves: dict[str, list[float]], t_from: float) -> dict:
+    """Least and greatest value of each waveform at or after t_from (ps):
+    {'<name>_min': .., '<name>_max': ..}; vce_q1 gives vce_q1_min and vce_q1_max."""
+    out = {}
+    for k, v in waves.items():
+        if len(v) != len(t_ps):
+            raise ReportError(f"waveform {k} has {len(v)} samples for {len(t_ps)} times")
+        pts = [vi for ti, vi in zip(t_ps, v) if ti >= t_from]
+        if not pts:
+            raise ReportError(f"waveform {k} has no samples after {t_from} ps")
+        out[f"{k}_min"] = min(pts)
+        out[f"{k}_max"] = max(pts)
     return out
 
 
-# ---------------------------------------------------------------- transient
+def mean_over(t_ps: list[float], v: list[float], t_from: float) -> float:
+    """Time-weighted mean of v from t_from to the last sample (trapezoids: the
+    time steps are not equal)."""
+    pts = [(ti, vi) for ti, vi in zip(t_ps, v) if ti >= t_from]
+    if len(pts) < 2 or pts[-1][0] <= pts[0][0]:
+        raise ReportError(f"fewer than two samples after {t_from} ps")
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(pts, pts[1:]))
+    return area / (pts[-1][0] - pts[0][0])
+
+
+def rail_power(t_ps: list[float], rails_i: dict[str, tuple[float, list[float]]], t_from: float) -> dict:
+    """Mean current drawn from each rail (mA, positive out of the rail's source
+    into the cell; ngspice's i(V) is positive into the source's + node, so it
+    is negated) and the power each rail delivers (mW); their sum is the cell's
+    power, p_cell_mw. The input's drive and the pad's own rails are not in it."""
+    out, total = {}, 0.0
+    for k, (volts, cur) in rails_i.items():
+        i_ma = -mean_over(t_ps, cur, t_from) * 1e3
+        out[f"i_{k}_mean_ma"] = i_ma
+        out[f"p_{k}_mw"] = volts * i_ma
+        total += volts * i_ma
+    out["p_cell_mw"] = total
+    return out
+
+
+# ----------------------------------------------------------------- measuring
 
 def pwl_pattern(pattern: str, rate_gbps: float, edge_ps: float, v_lo: float, v_hi: float,
                 lead_ps: float = LEAD_PS) -> tuple[str, list[tuple[float, int, float]]]:
@@ -563,46 +669,6 @@ def _runs(pattern: str) -> list[tuple[str, int, int]]:
     return out
 
 
-def tran_test(netlist_file: Path, corner_name: str, cell: str = CELL,
-              run_name: str = "sim-tran", pattern: str = PATTERN,
-              rate_gbps: float = RATE_GBPS) -> dict:
-    """fpd_ef OUT into the kit's sg13g2_IOPadAnalog netlist, X driven by pattern."""
-    c = corner(corner_name)
-    r = rails(c)
-    edge_ps = float(spec.load()["sdc"]["input_transition_ps"])
-    src, edges = pwl_pattern(pattern, rate_gbps, edge_ps, r["x_low"], r["x_high"])
-    conv = netlist.convert(Path(netlist_file), cell, kit.kit_root())
-    nets = {"x": "x", "out": "pad", "vcc": "vcc", "vt": "vt", "vee": "0", "sub": "0"}
-    tstop = round(LEAD_PS + len(pattern) * 1000.0 / rate_gbps, 1)
-    deck = (_header(c, with_pad=True) + conv.text
-            + f"VCC vcc 0 dc {r['vcc']:.6g}\nVT vt 0 dc {r['vt']:.6g}\n"
-            + f"VIOVDD iovdd 0 dc {r['iovdd']:.6g}\nVDD vdd 0 dc {r['vdd']:.6g}\n"
-            + f"VX x 0 dc {r['x_low']:.6g} {src}\n"
-            + _instance(conv, nets)
-            + "XPAD 0 vdd 0 iovdd pad padres sg13g2_IOPadAnalog\n"
-            + ".control\nset num_threads=1\n"
-            + f"tran {STEP_PS:.1f}p {tstop:.1f}p 0 {STEP_PS * 5:.1f}p\n"
-            + "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-            + "wrdata tran.txt v(x) v(pad) i(vcc)\n"
-            + ".endc\n.end\n")
-    run = rundir.run_dir(f"{run_name}-{corner_name}")
-    _run_ngspice(run, deck, "tran")
-    cols = read_wrdata(run / "tran.txt", ["v(x)", "v(pad)", "i(vcc)"])
-    t_ps = [t * 1e12 for t in cols["time"]]
-    m = measure_tran(t_ps, cols["v(pad)"], edges, pattern, rate_gbps)
-    # check that the X source did what we asked: its 50 % crossings at the edges
-    xm = (r["x_high"] + r["x_low"]) / 2
-    for tx, d, _ in edges:
-        got = _crossing(t_ps, cols["v(x)"], xm, d, tx - 10, tx + 10)
-        if not abs(got - tx) < 0.5:
-            raise ReportError(f"X edge expected at {tx} ps, found {got}")
-    ivcc = [-i for i in cols["i(vcc)"]]
-    m.update(corner=corner_name, rails=r, rate_gbps=rate_gbps, pattern=pattern,
-             edge_10_90_ps=edge_ps, i_vcc_mean_ma=sum(ivcc) / len(ivcc) * 1e3,
-             dropped=conv.dropped, notes=conv.notes)
-    return m
-
-
 # ------------------------------------------------------------------- judging
 
 @dataclass
@@ -617,39 +683,22 @@ class Verdict:
         return self.ok
 
 
-def judge_i_ef(results_by_corner: dict[str, dict]) -> Verdict:
-    """Worst |I_EF - formula| / formula over corners and states vs limits.i_ef_formula_rel."""
-    lim = float(spec.limit("i_ef_formula_rel"))
-    worst, where = -1.0, ""
-    for cname, res in results_by_corner.items():
-        for state in ("high", "low"):
-            if state not in res:
-                raise ReportError(f"corner {cname} has no {state} state")
-            e = res[state].get("i_ef_rel_err")
-            if e is None or not math.isfinite(e):
-                raise ReportError(f"corner {cname} {state}: no I_EF error")
-            if abs(e) > worst:
-                worst, where = abs(e), f"{cname}/{state}"
-    if worst < 0:
-        raise ReportError("no corners to judge")
-    return Verdict(worst <= lim, worst, where, lim)
+def judge_vce(results_by_corner: dict[str, dict], keys: tuple[str, ...] | None = None) -> Verdict:
+    """Largest DC VCE over corners, states and devices vs limits.vce_dc_max_v.
 
-
-VCE_KEYS = ("vce_q1", "vce_q2", "vce_d1")
-
-
-def judge_vce(results_by_corner: dict[str, dict]) -> Verdict:
-    """Largest DC VCE of Q1, Q2, D1 over corners and states vs limits.vce_dc_max_v.
-
+    keys: the VCE quantities judged (default: every 'vce_*' of the states).
     A negative VCE (a device reversed) also fails: VCE must lie in (0, limit].
     """
     lim = float(spec.limit("vce_dc_max_v"))
     worst, where, lowest = -math.inf, "", math.inf
     for cname, res in results_by_corner.items():
-        for state in ("high", "low"):
+        for state in STATES:
             if state not in res:
                 raise ReportError(f"corner {cname} has no {state} state")
-            for k in VCE_KEYS:
+            ks = keys or tuple(k for k in res[state] if k.startswith("vce_"))
+            if not ks:
+                raise ReportError(f"corner {cname} {state}: no VCE to judge")
+            for k in ks:
                 v = res[state].get(k)
                 if v is None or not math.isfinite(v):
                     raise ReportError(f"corner {cname} {state}: no {k}")
@@ -662,7 +711,7 @@ def judge_vce(results_by_corner: dict[str, dict]) -> Verdict:
                    f"lowest VCE {lowest:.3f} V")
 
 
-def judge_swing(figs_by_corner: dict[str, dict], stated_mv: float = STATED_SWING_PAD_MV) -> Verdict:
+def judge_swing(figs_by_corner: dict[str, dict], stated_mv: float) -> Verdict:
     """Smallest pad swing (eye and settled) over corners vs the stated swing.
 
     The stated swing itself must not be below limits.swing_pad_single_ended_min_mv.
@@ -738,20 +787,27 @@ def judge_delays(figs_by_corner: dict[str, dict], rate_gbps: float = RATE_GBPS) 
 # than the tolerance (checked also by the sign of rise - fall, for the
 # delays and the 20-80 % edge times).
 TOLERANCES = {
-    "i_": (0.02, 1e-6), "v": (0.02, 0.005), "r1": (0.02, 0.5), "r2": (0.02, 5.0),
+    "i_": (0.02, 1e-8), "v": (0.02, 0.005), "r1": (0.02, 0.5), "r2": (0.02, 5.0),
     "swing": (0.10, 10.0), "delay": (0.20, 0.3), "shoot": (0.30, 2.0),
     "ringing": (0.30, 2.0), "margin": (0.20, 15.0),
+    "vce_tran": (0.10, 0.03), "p_": (0.03, 0.01), "per_pf": (0.20, 2.0), "rpd": (0.02, 1.0),
 }
 
 
 def _tol(key: str) -> tuple[float, float]:
     leaf = key.split(".")[-1]
+    if re.fullmatch(r"vce_\w+_(min|max)", leaf):
+        return TOLERANCES["vce_tran"]
+    if leaf.endswith("_ps_per_pf"):
+        return TOLERANCES["per_pf"]
+    if leaf.startswith("p_") and leaf.endswith("_mw"):
+        return TOLERANCES["p_"]
     if leaf.endswith("_time_ps"):
         return TOLERANCES["delay"]
     for pat in ("delay", "swing", "shoot", "ringing", "margin"):
         if pat in leaf:
             return TOLERANCES[pat]
-    if leaf in ("r1", "r2"):
+    if leaf in ("r1", "r2", "rpd"):
         return TOLERANCES[leaf]
     if leaf.startswith("i_"):
         return TOLERANCES["i_"]
@@ -793,6 +849,10 @@ def compare(figures_a: dict, figures_b: dict) -> list[tuple[str, float, float, b
             continue
         a, b = fa[key], fb[key]
         rel, floor = _tol(key)
+        if math.isinf(a) and a == b and leaf.endswith("_ps"):
+            # both netlists agree that the edge did not complete before the next input edge
+            out.append((key, a, b, True))
+            continue
         ok = math.isfinite(a) and math.isfinite(b) and \
             abs(a - b) <= max(rel * max(abs(a), abs(b)), floor)
         out.append((key, a, b, ok))
@@ -809,77 +869,82 @@ def compare(figures_a: dict, figures_b: dict) -> list[tuple[str, float, float, b
     return out
 
 
+
+
 # ---------------------------------------------------------------- the runner
 
-def run_all(netlist_file: Path, cell: str = CELL, corners=("typ", "slow"),
-            tag: str = "sim") -> dict:
-    """DC and transient tests at each corner, with the verdicts."""
-    dc = {c: dc_test(netlist_file, c, cell, run_name=f"{tag}-dc") for c in corners}
-    tr = {c: tran_test(netlist_file, c, cell, run_name=f"{tag}-tran") for c in corners}
-    verdicts = {
-        "i_ef_formula": judge_i_ef(dc),
-        "vce_dc": judge_vce(dc),
-        "swing_pad": judge_swing(tr),
-        "ringing": judge_ringing(tr),
-        "delays": judge_delays(tr),
+def tran_judges(bench) -> dict:
+    """The transient verdicts every output-stage bench gates on: name -> (judge, what its limit is)."""
+    return {
+        "swing_pad": (lambda t: judge_swing(t, bench.STATED_SWING_PAD_MV), "the stated swing, mV"),
+        "ringing": (judge_ringing, "margin left after ringing must exceed, mV"),
+        "delays": (judge_delays, "one bit at the stated rate, ps"),
     }
-    return {"netlist": str(netlist_file), "cell": cell, "dc": dc, "tran": tr,
-            "verdicts": {k: vars(v) for k, v in verdicts.items()}}
 
 
-def figures(result: dict) -> dict:
+def run_all(netlist_file: Path, bench, corners=("typ", "slow"), tag: str = "sim",
+            overrides: dict | None = None) -> dict:
+    """DC and transient tests at each corner, with the verdicts."""
+    dc = {c: dc_test(netlist_file, c, bench, run_name=f"{tag}-dc", overrides=overrides) for c in corners}
+    tr = {c: tran_test(netlist_file, c, bench, run_name=f"{tag}-tran", overrides=overrides) for c in corners}
+    verdicts = {}
+    for k, (fn, what) in bench.dc_judges().items():
+        verdicts[k] = dict(vars(fn(dc)), what=what)
+    for k, (fn, what) in tran_judges(bench).items():
+        verdicts[k] = dict(vars(fn(tr)), what=what)
+    return {"netlist": str(netlist_file), "cell": bench.CELL, "dc": dc, "tran": tr, "verdicts": verdicts}
+
+
+TRAN_FIGURES = ("swing_settled_mv", "swing_eye_mv", "rise_delay_ps", "fall_delay_ps", "rise_time_ps",
+                "fall_time_ps", "overshoot_mv", "undershoot_mv", "ringing_mv", "margin_left_mv",
+                "v_hi", "v_lo", "p_cell_mw")
+
+
+def tran_figures(f: dict) -> dict:
+    """The figures of one transient that compare() takes: the output's, each
+    npn13G2's VCE extremes and each rail's mean current and power."""
+    keys = list(TRAN_FIGURES) + sorted(k for k in f if re.fullmatch(r"vce_\w+_(min|max)", k)
+                                       or re.fullmatch(r"(i_\w+_mean_ma|p_\w+_mw)", k))
+    missing = [k for k in keys if k not in f]
+    if missing:
+        raise ReportError(f"transient result lacks {missing}")
+    return {k: f[k] for k in dict.fromkeys(keys)}
+
+
+def figures(result: dict, bench) -> dict:
     """The figure set compare() takes: DC per corner and state, transient per corner."""
     out: dict = {}
     for c, res in result["dc"].items():
-        for state in ("high", "low"):
-            out[f"dc.{c}.{state}"] = {k: v for k, v in res[state].items()
-                                      if k in DC_QUANTITIES + ("r1", "r2")}
+        for state in STATES:
+            out[f"dc.{c}.{state}"] = {k: v for k, v in res[state].items() if k in bench.DC_QUANTITIES}
     for c, f in result["tran"].items():
-        out[f"tran.{c}"] = {k: f[k] for k in (
-            "swing_settled_mv", "swing_eye_mv", "rise_delay_ps", "fall_delay_ps",
-            "rise_time_ps", "fall_time_ps",
-            "overshoot_mv", "undershoot_mv", "ringing_mv", "margin_left_mv", "v_hi", "v_lo")}
+        out[f"tran.{c}"] = tran_figures(f)
     return out
 
 
 def main(argv=None) -> int:
     import argparse
     import json
-    from . import REPO
-    ap = argparse.ArgumentParser(description="fpd_ef DC and transient tests at typ and slow")
-    ap.add_argument("netlist", nargs="?", default=str(REPO / "cells" / CELL / f"{CELL}.spice"))
-    ap.add_argument("--cell", default=CELL)
+    ap = argparse.ArgumentParser(description="a cell's DC and transient benches at typ and slow")
+    ap.add_argument("cell")
+    ap.add_argument("netlist", nargs="?", help="default: the cell's hand-written schematic")
     ap.add_argument("--tag", default="sim")
     ap.add_argument("--corners", nargs="+", default=["typ", "slow"])
     ap.add_argument("--compare", help="a figures JSON (e.g. from the schematic) to compare with")
     a = ap.parse_args(argv)
-    res = run_all(Path(a.netlist), a.cell, a.corners, a.tag)
-    figs = figures(res)
+    bench = load_bench(a.cell)
+    net = Path(a.netlist) if a.netlist else REPO / "cells" / a.cell / f"{a.cell}.spice"
+    res = run_all(net, bench, a.corners, a.tag)
+    figs = figures(res, bench)
     out = rundir.run_dir(f"{a.tag}-figures", fresh=False)
-    slim = {k: v for k, v in res.items() if k != "tran"}
-    slim["tran"] = {c: {k: v for k, v in f.items()} for c, f in res["tran"].items()}
-    rundir.write_atomic(out / "result.json", json.dumps(slim, indent=1, default=str))
+    rundir.write_atomic(out / "result.json", json.dumps(res, indent=1, default=str))
     rundir.write_atomic(out / "figures.json", json.dumps(figs, indent=1))
+    for line in bench.dc_table(res["dc"]) + [""] + tran_table(res["tran"]) + [""] + vce_table(res["tran"]):
+        print(line)
     ok = True
-    for c, r in res["dc"].items():
-        for state in ("high", "low"):
-            d = r[state]
-            print(f"DC {c:4s} X {state:4s}: I_EF {d['i_ef']*1e3:.4f} mA  formula {d['i_ef_formula']*1e3:.4f} mA "
-                  f"(rel {d['i_ef_rel_err']:+.2e})  I_R1 {d['i_r1']*1e3:.4f} I_R2 {d['i_r2']*1e3:.4f} mA "
-                  f"(I_R2/I_R1 {d['ir2_ir1']:.3f})  R1 {d['r1']:.2f} R2 {d['r2']:.1f} ohm in circuit, "
-                  f"design {d['r1_corner']:.2f} / {d['r2_corner']:.1f} ohm  "
-                  f"VBE2 {d['vbe2']:.4f} VD1 {d['vd1']:.4f}  "
-                  f"VCE Q1 {d['vce_q1']:.3f} Q2 {d['vce_q2']:.3f} D1 {d['vce_d1']:.3f} V  OUT {d['v_out']:.3f} V")
-    for c, f in res["tran"].items():
-        print(f"TRAN {c:4s}: swing eye {f['swing_eye_mv']:.1f} mV settled {f['swing_settled_mv']:.1f} mV  "
-              f"delay rise {f['rise_delay_ps']:.2f} fall {f['fall_delay_ps']:.2f} ps  "
-              f"20-80 % rise {f['rise_time_ps']:.2f} fall {f['fall_time_ps']:.2f} ps  "
-              f"overshoot {f['overshoot_mv']:.1f} undershoot {f['undershoot_mv']:.1f} mV  "
-              f"ringing {f['ringing_mv']:.1f} mV vs margin {f['noise_margin_mv']:.1f} mV "
-              f"(left {f['margin_left_mv']:.1f})  I(VCC) mean {f['i_vcc_mean_ma']:.3f} mA")
     for k, v in res["verdicts"].items():
         print(f"VERDICT {k}: {'PASS' if v['ok'] else 'FAIL'} worst {v['worst']:.4g} at {v['where']} "
-              f"(limit {v['limit']:.4g}) {v['detail']}")
+              f"(limit {v['limit']:.4g}: {v['what']}) {v['detail']}")
         ok &= bool(v["ok"])
     if a.compare:
         ref = json.loads(Path(a.compare).read_text())
@@ -890,6 +955,37 @@ def main(argv=None) -> int:
         ok &= not bad
     print(f"figures: {out / 'figures.json'}")
     return 0 if ok else 1
+
+
+# ---------------------------------------------------------------- report tables
+
+def tran_table(tran: dict) -> list[str]:
+    """Markdown rows of the output's transient figures, one row per corner."""
+    L = ["| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | "
+         "overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for c, f in tran.items():
+        L.append(f"| {c} | {f.get('load', PAD)} | {f['swing_eye_mv']:.1f} / {f['swing_settled_mv']:.1f} | "
+                 f"{f['rise_delay_ps']:.2f} / {f['fall_delay_ps']:.2f} | "
+                 f"{f['rise_time_ps']:.2f} / {f['fall_time_ps']:.2f} | {f['overshoot_mv']:.1f} / {f['undershoot_mv']:.1f} | "
+                 f"{f['ringing_mv']:.1f} vs {f['noise_margin_mv']:.1f} | "
+                 f"{f.get('i_vcc_mean_ma', math.nan):.3f} / {f.get('i_vt_mean_ma', math.nan):.3f} | {f['p_cell_mw']:.3f} |")
+    return L
+
+
+def vce_table(tran: dict) -> list[str]:
+    """Markdown rows: least and greatest VCE of each npn13G2 over the transient
+    (fig.vce_transient), beside the range the kit's model states valid."""
+    lo, hi = model_vce_range()
+    L = [f"| corner | device | least VCE (V) | greatest VCE (V) | model's stated range {lo:g} to {hi:g} V |",
+         "|---|---|---|---|---|"]
+    for c, f in tran.items():
+        for k in sorted(k[:-4] for k in f if re.fullmatch(r"vce_\w+_min", k)):
+            a, b = f[f"{k}_min"], f[f"{k}_max"]
+            where = "inside" if lo <= a and b <= hi else ("below its least" if a < lo else "") + \
+                (" and " if a < lo and b > hi else "") + ("above its greatest" if b > hi else "")
+            L.append(f"| {c} | {k[4:].upper()} | {a:.3f} | {b:.3f} | {where} |")
+    return L
 
 
 if __name__ == "__main__":

@@ -54,12 +54,27 @@ def corner(name: str) -> dict:
     return c[name]
 
 
-def all_ids() -> list[str]:
-    """Every id the specification names (cells, macro, proofs, faults, damage, checks, figures)."""
-    s = load()
+def all_ids(data: dict | None = None) -> list[str]:
+    """Every id the specification names, in any section, at any depth: each
+    mapping with an 'id' key (cells, macro, proofs, faults, damage, checks,
+    figures, targets, and any section a later version adds). An id named
+    twice is an error."""
     ids: list[str] = []
-    for group in s["cells"].values():
-        ids += [c["id"] for c in group]
-    for key in ("macro", "proofs", "planted_faults", "damage", "ci_checks", "figures"):
-        ids += [c["id"] for c in s.get(key, [])]
+
+    def walk(node):
+        if isinstance(node, dict):
+            if "id" in node:
+                if not isinstance(node["id"], str) or not node["id"].strip():
+                    raise EtileError(f"specification {spec_path()}: an id that is not a name: {node!r}")
+                ids.append(node["id"])
+            for v in node.values():
+                walk(v)
+        elif isinstance(node, list):
+            for v in node:
+                walk(v)
+
+    walk(load() if data is None else data)
+    dup = sorted({i for i in ids if ids.count(i) > 1})
+    if dup:
+        raise EtileError(f"specification {spec_path()}: ids named twice: {dup}")
     return ids

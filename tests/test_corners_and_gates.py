@@ -17,12 +17,17 @@ def test_corner_and_rc_pair_equal_the_specification(name):
         assert line in head
 
 
-def test_rails_scale_with_the_corner():
+@pytest.mark.parametrize("cell", ["fpd_ef", "rpd_ef"])
+def test_rails_and_input_levels_scale_with_the_corner(cell):
     typ, slow = sim.rails(sim.corner("typ")), sim.rails(sim.corner("slow"))
     k = spec.corner("slow")["supply_scale"] / spec.corner("typ")["supply_scale"]
-    for rail in ("vcc", "vt", "x_high", "x_low"):
+    for rail in ("vcc", "vt", "iovdd", "vdd"):
         assert slow[rail] == pytest.approx(typ[rail] * k)
     assert typ["vee"] == slow["vee"] == 0.0
+    bench = sim.load_bench(cell)
+    (lo_t, hi_t), (lo_s, hi_s) = bench.input_levels(typ), bench.input_levels(slow)
+    assert lo_s == pytest.approx(lo_t * k) and hi_s == pytest.approx(hi_t * k)
+    assert hi_t == pytest.approx(typ["vcc"]) and lo_t < hi_t
 
 
 def test_corner_with_an_unknown_rc_set_or_a_missing_key_is_an_error(tmp_path, monkeypatch):

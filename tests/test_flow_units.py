@@ -119,3 +119,41 @@ def test_nx_check_refuses_loose_emitters_and_a_missing_cell(tmp_path):
         flow.emitter_counts(gds, "toy")
     with pytest.raises(EtileError):
         flow.emitter_counts(gds, "other")
+
+
+def _bench_copy(tmp_path, edit):
+    import shutil
+    root = tmp_path / "cells"
+    shutil.copytree(REPO / "cells" / "rpd_ef", root / "rpd_ef")
+    b = root / "rpd_ef" / "rpd_ef_bench.py"
+    b.write_text(edit(b.read_text()))
+    return root
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda t: t.replace("def dc_lets(", "def other_lets("), "dc_lets"),
+    (lambda t: t.replace('CELL = "rpd_ef"', 'CELL = "fpd_ef"'), "is for fpd_ef"),
+    (lambda t: t.replace("NO_FAULTS = (", "NOT_SAID = ("), "NO_FAULTS"),
+])
+def test_a_bench_that_lacks_what_the_flow_needs_is_refused(tmp_path, edit, words):
+    from etile import sim
+    root = _bench_copy(tmp_path, edit)
+    with pytest.raises(EtileError, match=words):
+        sim.load_bench("rpd_ef", root)
+    assert sim.load_bench("rpd_ef", _bench_copy(tmp_path / "ok", lambda t: t)).CELL == "rpd_ef"
+
+
+def test_a_cell_without_a_bench_is_refused(tmp_path):
+    from etile import sim
+    root = _bench_copy(tmp_path, lambda t: t)
+    (root / "rpd_ef" / "rpd_ef_bench.py").unlink()
+    with pytest.raises(EtileError, match="bench not found"):
+        sim.load_bench("rpd_ef", root)
+
+
+def test_built_cells_follow_the_specification_order_and_partners():
+    cells = flow.built_cells()
+    assert cells[:2] == ["fpd_ef", "rpd_ef"]
+    assert flow.abut_partners("fpd_ef") == [] and flow.abut_partners("rpd_ef") == ["fpd_ef"]
+    with pytest.raises(EtileError):
+        flow.abut_partners("no_such_cell")

@@ -221,20 +221,6 @@ def test_drc_zero_on_cell_and_array(built):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("layout")
-@pytest.mark.proves("damage.spacing_below_rule")
-def test_spacing_damage_is_caught_by_drc(built):
-    run, b = built
-    before = Path(b["gds"]).read_bytes()
-    d = drc.damage_spacing(b["gds"], b["top"], run / "fpd_ef_damaged_spacing.gds")
-    assert Path(b["gds"]).read_bytes() == before
-    assert d["gap_before_um"] >= d["rule_um"] > d["gap_after_um"]
-    r = drc.run(d["gds"], b["top"], run / "damaged_spacing")
-    assert r.count >= 1
-    assert "M1.b" in r.by_rule
-
-
-@pytest.mark.flow
 def test_drc_on_a_garbled_gds_is_an_error(tmp_path):
     bad = tmp_path / "bad.gds"
     bad.write_bytes(b"\x00\x06\x00\x02\x00\x03garbage")

@@ -10,6 +10,13 @@ import pytest
 
 from etile import ReportError, netlist, sim, spec
 
+FPD = sim.load_bench("fpd_ef")
+PORTS = FPD.PORTS
+
+
+def fpd_roles(sub):
+    return FPD.roles(sub, netlist.port_map(sub, PORTS))
+
 SCHEMATIC = """\
 * test schematic
 .subckt fpd_ef X OUT VCC VT VEE SUB
@@ -71,27 +78,28 @@ def test_parse_schematic_and_roles():
     assert s.ports == ["X", "OUT", "VCC", "VT", "VEE", "SUB"]
     assert [d.kind for d in s.devices] == ["npn", "npn", "npn", "res", "res"]
     assert s.devices[4].params["l"] == "15.2u"          # continuation line joined
-    r = netlist.fpd_roles(s)
-    assert (r.q1, r.q2, r.d1, r.r1, r.r2, r.y, r.nb) == ("Q1", "Q2", "QD1", "R1", "R2", "Y", "NB")
+    r = fpd_roles(s)
+    assert r.devices == {"q1": "Q1", "q2": "Q2", "d1": "QD1", "r1": "R1", "r2": "R2"}
+    assert r.nets == {"y": "Y", "nb": "NB"}
 
 
 def test_roles_found_by_connection_not_name():
     s = netlist.parse(EXTRACTED)["fpd_ef"]
-    r = netlist.fpd_roles(s)
-    assert (r.q1, r.q2, r.d1, r.r1, r.r2) == ("X1", "X0", "X2", "X3", "X4")
+    r = fpd_roles(s)
+    assert r.devices == {"q1": "X1", "q2": "X0", "d1": "X2", "r1": "X3", "r2": "X4"}
     assert r.ports["sub"] == "VSUBS"
 
 
 def test_roles_missing_or_doubled_device_is_an_error():
     no_d1 = SCHEMATIC.replace("QD1 Y Y NB", "QD1 Y NB NB")        # D1 not diode-connected
     with pytest.raises(ReportError, match="D1"):
-        netlist.fpd_roles(netlist.parse(no_d1)["fpd_ef"])
+        fpd_roles(netlist.parse(no_d1)["fpd_ef"])
     two_q2 = SCHEMATIC.replace(".ends", "Q3 OUT NB VT SUB npn13G2 le=0.9u we=0.07u Nx=2\n.ends")
     with pytest.raises(ReportError, match="Q2"):
-        netlist.fpd_roles(netlist.parse(two_q2)["fpd_ef"])
+        fpd_roles(netlist.parse(two_q2)["fpd_ef"])
     bad_port = SCHEMATIC.replace("X OUT VCC VT VEE SUB", "X OUT VCC VT VEE SUB EXTRA")
     with pytest.raises(ReportError, match="EXTRA"):
-        netlist.fpd_roles(netlist.parse(bad_port)["fpd_ef"])
+        fpd_roles(netlist.parse(bad_port)["fpd_ef"])
 
 
 @pytest.mark.parametrize("text", [
@@ -108,7 +116,7 @@ def test_parse_garbled(text):
 
 
 def test_convert_schematic(fake_kit):
-    c = netlist.convert(SCHEMATIC, "fpd_ef", fake_kit)
+    c = netlist.convert(SCHEMATIC, "fpd_ef", fake_kit, bench=FPD)
     t = c.text
     assert "XQ1 s_i_c_q1 x out sub npn13G2 le=9e-07 we=7e-08 Nx=2" in t
     assert "XQD1 y y s_i_d1 sub npn13G2" in t and "Nx=1" in t
@@ -122,7 +130,7 @@ def test_convert_schematic(fake_kit):
 
 
 def test_convert_extracted(fake_kit):
-    c = netlist.convert(EXTRACTED, "fpd_ef", fake_kit)
+    c = netlist.convert(EXTRACTED, "fpd_ef", fake_kit, bench=FPD)
     t = c.text
     # lower-case model written the kit's way, lengths scaled to metres
     assert "X1 s_i_c_q1 x out vsubs npn13G2 le=9e-07 we=7e-08 Nx=2" in t
@@ -140,22 +148,22 @@ def test_convert_extracted(fake_kit):
 def test_convert_refuses_unscaled_microns(fake_kit):
     text = EXTRACTED.replace(".option scale=1e-6\n", "")
     with pytest.raises(ReportError, match="not a length"):
-        netlist.convert(text, "fpd_ef", fake_kit)
+        netlist.convert(text, "fpd_ef", fake_kit, bench=FPD)
 
 
 def test_convert_refuses_fractional_nx(fake_kit):
     with pytest.raises(ReportError, match="Nx"):
-        netlist.convert(SCHEMATIC.replace("Nx=1", "Nx=1.5"), "fpd_ef", fake_kit)
+        netlist.convert(SCHEMATIC.replace("Nx=1", "Nx=1.5"), "fpd_ef", fake_kit, bench=FPD)
 
 
 def test_convert_missing_cell(fake_kit):
     with pytest.raises(ReportError, match="no .subckt"):
-        netlist.convert(SCHEMATIC, "other", fake_kit)
+        netlist.convert(SCHEMATIC, "other", fake_kit, bench=FPD)
 
 
 def test_tap_lines_pass_to_the_kit_subckt(fake_kit):
     text = SCHEMATIC.replace(".ends", "R3 SUB VEE ptap1 A=1e-12 P=4e-6\n.ends")
-    c = netlist.convert(text, "fpd_ef", fake_kit)
+    c = netlist.convert(text, "fpd_ef", fake_kit, bench=FPD)
     assert "XR3 sub vee ptap1" in c.text
     assert "R3: a=1e-12" in c.dropped
 
@@ -218,27 +226,27 @@ def _dc_state(i_ef=2.0e-3, i_r1=2.2e-3, i_r2=0.2e-3, v_r1=0.4, vbe2=0.88, vd1=0.
 
 def test_i_ef_figures():
     d = _dc_state()
-    f = sim.i_ef_figures(d)
+    f = FPD.i_ef_figures(d)
     assert f["r1"] == pytest.approx(0.4 / 2.2e-3)
     assert f["r2"] == pytest.approx(0.88 / 0.2e-3)
     assert f["i_ef_formula"] == pytest.approx(2.0e-3)
     assert f["i_ef_rel_err"] == pytest.approx(0.0, abs=1e-12)
-    f = sim.i_ef_figures(_dc_state(i_ef=2.1e-3))
+    f = FPD.i_ef_figures(_dc_state(i_ef=2.1e-3))
     assert f["i_ef_rel_err"] == pytest.approx(0.05)
     # the numerator comes from the rails and the diode drops, not from V_R1:
     # 10 mV lost elsewhere (a wire, a fault) shows as a formula error
     d2 = dict(d, v_cc_vt=d["v_cc_vt"] + 0.011)
-    f = sim.i_ef_figures(d2)
+    f = FPD.i_ef_figures(d2)
     assert f["i_ef_formula"] == pytest.approx(2.0e-3 + 0.011 / (0.4 / 2.2e-3))
     assert f["i_ef_rel_err"] < -0.02
     with pytest.raises(ReportError):
-        sim.i_ef_figures({k: v for k, v in d.items() if k != "vbe2"})
+        FPD.i_ef_figures({k: v for k, v in d.items() if k != "vbe2"})
     with pytest.raises(ReportError):
-        sim.i_ef_figures({k: v for k, v in d.items() if k != "r1_corner"})
+        FPD.i_ef_figures({k: v for k, v in d.items() if k != "r1_corner"})
     with pytest.raises(ReportError):
-        sim.i_ef_figures(_dc_state(i_r2=0.0))
+        FPD.i_ef_figures(_dc_state(i_r2=0.0))
     with pytest.raises(ReportError):
-        sim.i_ef_figures(dict(d, r2_corner=0.0))
+        FPD.i_ef_figures(dict(d, r2_corner=0.0))
 
 
 def test_i_ef_formula_uses_the_design_resistors_not_the_operating_point():
@@ -246,7 +254,7 @@ def test_i_ef_formula_uses_the_design_resistors_not_the_operating_point():
     # make the formula agree with it; the design's value shows the difference
     d = _dc_state()
     bad = dict(d, i_r1=d["i_r1"] / 1.1, i_ef=d["i_ef"] - d["i_r1"] * (1 - 1 / 1.1))
-    f = sim.i_ef_figures(bad)
+    f = FPD.i_ef_figures(bad)
     assert f["r1"] == pytest.approx(d["r1_corner"] * 1.1)
     assert f["i_ef_formula"] == pytest.approx(2.0e-3)
     assert abs(f["i_ef_rel_err"]) > 0.05
@@ -262,29 +270,29 @@ def _corner(err_hi=0.0, err_lo=0.0, vce=(0.5, 1.2, 0.8)):
 def test_judge_i_ef_limit_and_worst():
     lim = spec.limit("i_ef_formula_rel")
     just_in, just_out = lim * (1 - 1e-6), lim * (1 + 1e-6)
-    assert sim.judge_i_ef({"typ": _corner(just_in), "slow": _corner(-just_in)}).ok
+    assert FPD.judge_i_ef({"typ": _corner(just_in), "slow": _corner(-just_in)}).ok
     # one corner past the limit fails, in either position and sign
     for bad in (just_out, -just_out):
-        v = sim.judge_i_ef({"typ": _corner(0.001), "slow": _corner(err_lo=bad)})
+        v = FPD.judge_i_ef({"typ": _corner(0.001), "slow": _corner(err_lo=bad)})
         assert not v.ok and v.where == "slow/low" and v.worst == pytest.approx(abs(bad))
-        v = sim.judge_i_ef({"typ": _corner(err_hi=bad), "slow": _corner(0.001)})
+        v = FPD.judge_i_ef({"typ": _corner(err_hi=bad), "slow": _corner(0.001)})
         assert not v.ok and v.where == "typ/high"
     # the worst is the larger of unequal values, whichever order they come in
-    v = sim.judge_i_ef({"typ": _corner(0.01, 0.02), "slow": _corner(0.03, 0.001)})
+    v = FPD.judge_i_ef({"typ": _corner(0.01, 0.02), "slow": _corner(0.03, 0.001)})
     assert v.worst == pytest.approx(0.03) and v.where == "slow/high"
-    v = sim.judge_i_ef({"typ": _corner(0.03, 0.001), "slow": _corner(0.01, 0.02)})
+    v = FPD.judge_i_ef({"typ": _corner(0.03, 0.001), "slow": _corner(0.01, 0.02)})
     assert v.worst == pytest.approx(0.03) and v.where == "typ/high"
-    v = sim.judge_i_ef({"typ": _corner(0.001, -0.04)})
+    v = FPD.judge_i_ef({"typ": _corner(0.001, -0.04)})
     assert v.worst == pytest.approx(0.04) and v.where == "typ/low"
 
 
 def test_judge_i_ef_missing_value():
     with pytest.raises(ReportError):
-        sim.judge_i_ef({"typ": {"high": {"i_ef_rel_err": 0.0}}})
+        FPD.judge_i_ef({"typ": {"high": {"i_ef_rel_err": 0.0}}})
     with pytest.raises(ReportError):
-        sim.judge_i_ef({"typ": {"high": {"i_ef_rel_err": math.nan}, "low": {"i_ef_rel_err": 0.0}}})
+        FPD.judge_i_ef({"typ": {"high": {"i_ef_rel_err": math.nan}, "low": {"i_ef_rel_err": 0.0}}})
     with pytest.raises(ReportError):
-        sim.judge_i_ef({})
+        FPD.judge_i_ef({})
 
 
 def test_judge_vce_limit_and_largest():
@@ -296,7 +304,7 @@ def test_judge_vce_limit_and_largest():
         for order in (("typ", "slow"), ("slow", "typ")):
             res = {order[0]: _corner(vce=tuple(vce)), order[1]: _corner()}
             v = sim.judge_vce(res)
-            assert not v.ok and v.where.startswith(order[0]) and v.where.endswith(sim.VCE_KEYS[dev])
+            assert not v.ok and v.where.startswith(order[0]) and v.where.endswith(("vce_q1", "vce_q2", "vce_d1")[dev])
     v = sim.judge_vce({"typ": _corner(vce=(0.5, 1.3, 0.8)), "slow": _corner(vce=(1.4, 1.0, 0.7))})
     assert v.worst == pytest.approx(1.4) and v.where == "slow/high/vce_q1"
     v = sim.judge_vce({"typ": _corner(vce=(1.4, 1.0, 0.7)), "slow": _corner(vce=(0.5, 1.3, 0.8))})
@@ -318,15 +326,15 @@ def _tr(eye, settled=None, margin=150.0, rise=5.0, fall=4.0):
 
 def test_judge_swing():
     lim = spec.limit("swing_pad_single_ended_min_mv")
-    stated = sim.STATED_SWING_PAD_MV
+    stated = FPD.STATED_SWING_PAD_MV
     assert stated >= lim
-    assert sim.judge_swing({"typ": _tr(stated), "slow": _tr(stated + 50)}).ok
+    assert sim.judge_swing({"typ": _tr(stated), "slow": _tr(stated + 50)}, stated).ok
     for order in (("typ", "slow"), ("slow", "typ")):
-        v = sim.judge_swing({order[0]: _tr(stated - 0.01), order[1]: _tr(stated + 50)})
+        v = sim.judge_swing({order[0]: _tr(stated - 0.01), order[1]: _tr(stated + 50)}, stated)
         assert not v.ok and v.where == f"{order[0]}/swing_eye_mv"
         assert v.worst == pytest.approx(stated - 0.01)
     # settled swing below the stated one fails too
-    assert not sim.judge_swing({"typ": _tr(stated + 10, settled=stated - 1)}).ok
+    assert not sim.judge_swing({"typ": _tr(stated + 10, settled=stated - 1)}, stated).ok
     # a stated swing below the specification's minimum fails whatever is measured
     assert not sim.judge_swing({"typ": _tr(1000)}, stated_mv=lim - 1)
     assert sim.judge_swing({"typ": _tr(lim)}, stated_mv=lim).ok
@@ -494,7 +502,7 @@ def test_convert_bare_top_cell(fake_kit):
     """Magic's ext2spice without a .subckt wrapper: ports found by net name."""
     body = EXTRACTED.split("\n", 2)[2].replace(".ends\n", "")
     text = ".option scale=1e-6\n" + body + "C9 VEE VSUBS 1f  **FLOATING\n"
-    c = netlist.convert(text, "fpd_ef", fake_kit)
+    c = netlist.convert(text, "fpd_ef", fake_kit, bench=FPD)
     assert "CC9 vee vsubs 1f\n" in c.text
     assert c.text.startswith(".subckt fpd_ef x out vcc vt vee vsubs\n")
     assert any("no .subckt line" in n for n in c.notes)
@@ -502,47 +510,187 @@ def test_convert_bare_top_cell(fake_kit):
 
 # ------------------------------------------------------------------ compare on real figures
 
-def _real_figures():
+REAL = ["fpd_ef", "rpd_ef"]
+
+
+def _real_figures(cell):
     import json
     from etile import REPO
-    d = REPO / "tests" / "cases" / "fpd_ef"
-    # written by `python -m etile.sim` on the extracted netlist of
-    # build/main-fpd_ef and on the schematic, 2026-12-17 (VT 1.3 V design)
+    d = REPO / "tests" / "cases" / cell
+    # written by `python -m etile.sim <cell> build/main-<cell>/<cell>_pex.spice` (the
+    # extracted netlist of `make <cell>`) and `python -m etile.sim <cell>` (the
+    # schematic), 2026-12-17, on the sources of this commit's cells
     return (json.loads((d / "figures.extracted.json").read_text()),
             json.loads((d / "figures.schematic.json").read_text()))
 
 
-def test_compare_real_pair_agrees():
-    ext, sch = _real_figures()
+@pytest.mark.parametrize("cell", REAL)
+def test_compare_real_pair_agrees(cell):
+    ext, sch = _real_figures(cell)
     bad = [r for r in sim.compare(ext, sch) if not r[3]]
     assert not bad, bad
 
 
-def _tran_keys(figs):
-    return [(g, k) for g in figs if g.startswith("tran.") for k in figs[g]
-            if k not in ("v_hi", "v_lo", "margin_left_mv")]
+def _keys(figs):
+    """Every figure whose size is above its comparison floor (rpd_ef's overshoot
+    of 0.2 mV, for example, is zero within what the measure resolves), except
+    the settled levels and the margin, which are differences of other figures."""
+    out = []
+    for g in figs:
+        for k, v in figs[g].items():
+            if k in ("v_hi", "v_lo", "margin_left_mv"):
+                continue
+            if abs(v) > sim._tol(f"{g}.{k}")[1]:
+                out.append((g, k))
+    return out
 
 
+@pytest.mark.parametrize("cell", REAL)
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_compare_real_pair_catches_every_transient_figure_off_by_two(factor):
-    ext, sch = _real_figures()
+def test_compare_real_pair_catches_every_figure_off_by_two(cell, factor):
+    ext, sch = _real_figures(cell)
     import copy
-    for g, k in _tran_keys(ext):
+    keys = _keys(ext)
+    assert any(k.startswith("vce_") and k.endswith("_min") for _, k in keys)
+    assert any(k.startswith("p_") for _, k in keys)
+    for g, k in keys:
         bad = copy.deepcopy(ext)
         bad[g][k] *= factor
-        assert any(not r[3] for r in sim.compare(bad, sch)), f"{g}.{k} x {factor} not caught"
+        assert any(not r[3] for r in sim.compare(bad, sch)), f"{cell} {g}.{k} x {factor} not caught"
 
 
+@pytest.mark.parametrize("cell", REAL)
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_compare_real_pair_catches_a_swapped_edge(corner):
+def test_compare_real_pair_catches_a_swapped_edge(cell, corner):
     """The rising edge measured as the falling one: delay and 20-80 % time swap together."""
-    ext, sch = _real_figures()
+    ext, sch = _real_figures(cell)
     import copy
     bad = copy.deepcopy(ext)
     t = bad[f"tran.{corner}"]
     t["rise_delay_ps"], t["fall_delay_ps"] = t["fall_delay_ps"], t["rise_delay_ps"]
     t["rise_time_ps"], t["fall_time_ps"] = t["fall_time_ps"], t["rise_time_ps"]
     assert any(not r[3] for r in sim.compare(bad, sch))
+
+
+@pytest.mark.parametrize("cell", REAL)
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_compare_real_pair_catches_min_for_max_of_every_transient_vce(cell, corner):
+    ext, sch = _real_figures(cell)
+    import copy
+    t = ext[f"tran.{corner}"]
+    devs = sorted(k[:-4] for k in t if k.startswith("vce_") and k.endswith("_min"))
+    assert devs
+    for d in devs:
+        bad = copy.deepcopy(ext)
+        b = bad[f"tran.{corner}"]
+        b[f"{d}_min"], b[f"{d}_max"] = b[f"{d}_max"], b[f"{d}_min"]
+        keys = {r[0] for r in sim.compare(bad, sch) if not r[3]}
+        assert {f"tran.{corner}.{d}_min", f"tran.{corner}.{d}_max"} <= keys, (d, keys)
+
+
+def test_compare_infinite_edge_agrees_only_with_itself():
+    a = {"t": {"fall_time_ps": math.inf, "swing_eye_mv": 300.0}}
+    assert all(r[3] for r in sim.compare(a, a))
+    b = {"t": {"fall_time_ps": 70.0, "swing_eye_mv": 300.0}}
+    assert not all(r[3] for r in sim.compare(a, b))
+    assert not all(r[3] for r in sim.compare(b, a))
+    c = {"t": {"fall_time_ps": 70.0, "swing_eye_mv": math.inf}}
+    assert not all(r[3] for r in sim.compare(c, c))     # inf is a word for edges only
+
+
+# ------------------------------------------------------------------ transient extremes and power
+
+def test_tran_extremes_least_and_greatest_whatever_the_order():
+    t = [0.0, 100.0, 200.0, 300.0, 400.0]
+    up = [0.9, 0.8, 0.3, 1.1, 0.5]
+    for v in (up, list(reversed(up))):
+        e = sim.tran_extremes(t, {"vce_q1": v}, 0.0)
+        assert e == {"vce_q1_min": 0.3, "vce_q1_max": 1.1}
+    # samples before t_from do not count
+    e = sim.tran_extremes(t, {"vce_q1": [0.1, 0.8, 0.7, 1.0, 2.0]}, 150.0)
+    assert e == {"vce_q1_min": 0.7, "vce_q1_max": 2.0}
+    with pytest.raises(ReportError):
+        sim.tran_extremes(t, {"vce_q1": up[:-1]}, 0.0)
+    with pytest.raises(ReportError):
+        sim.tran_extremes(t, {"vce_q1": up}, 500.0)
+
+
+def test_mean_over_weights_unequal_steps():
+    # 1 mA for 90 ps then 3 mA for 10 ps: a plain mean of the samples would give 2 mA
+    t = [0.0, 90.0, 90.0001, 100.0]
+    v = [1.0, 1.0, 3.0, 3.0]
+    assert sim.mean_over(t, v, 0.0) == pytest.approx(1.2, rel=1e-4)
+    with pytest.raises(ReportError):
+        sim.mean_over([0.0], [1.0], 0.0)
+
+
+def test_rail_power_signs():
+    t = [0.0, 50.0, 100.0]
+    p = sim.rail_power(t, {"vcc": (3.3, [-2e-3] * 3), "vt": (1.3, [2e-3] * 3)}, 0.0)
+    assert p["i_vcc_mean_ma"] == pytest.approx(2.0) and p["i_vt_mean_ma"] == pytest.approx(-2.0)
+    assert p["p_vcc_mw"] == pytest.approx(6.6) and p["p_vt_mw"] == pytest.approx(-2.6)
+    assert p["p_cell_mw"] == pytest.approx(4.0)
+
+
+def test_model_vce_range_read_from_the_kit_header_and_garbled(tmp_path):
+    lo, hi = sim.model_vce_range()
+    assert 0 < lo < hi
+    m = tmp_path / "libs.tech" / "ngspice" / "models"
+    m.mkdir(parents=True)
+    f = m / "sg13g2_hbt_mod.lib"
+    f.write_text("* Valid range for model\n* ic: <(0.003*Nx) A  vbe :(0.65 - 0.96) V  vce :(0.35 - 1.8) V\n"
+                 ".subckt npn13G2 c b e bn\n.ends\n")
+    assert sim.model_vce_range(tmp_path) == (0.35, 1.8)
+    f.write_text("* Valid range for model\n* ic: <(0.003*Nx) A\n.subckt npn13G2 c b e bn\n.ends\n")
+    with pytest.raises(ReportError):
+        sim.model_vce_range(tmp_path)
+    f.unlink()
+    with pytest.raises(ReportError):
+        sim.model_vce_range(tmp_path)
+
+
+# ------------------------------------------------------------------ rpd_ef's current, fpd_ef's hand value
+
+RPD = sim.load_bench("rpd_ef")
+
+
+def test_rpd_current_match_each_side_of_the_stated_limit():
+    lim = RPD.CURRENT_MATCH_REL
+    ref = 2.0e-3
+    res = lambda i: {"typ": {"high": {"i_pd": i}, "low": {"i_pd": i * 0.66}}}  # noqa: E731
+    assert RPD.judge_current(res(ref * (1 + lim * (1 - 1e-6))), ref).ok
+    assert RPD.judge_current(res(ref * (1 - lim * (1 - 1e-6))), ref).ok
+    assert not RPD.judge_current(res(ref * (1 + lim * (1 + 1e-6))), ref).ok
+    assert not RPD.judge_current(res(ref * (1 - lim * (1 + 1e-6))), ref).ok
+    # the low state and the slow corner do not stand in for typ/high
+    with pytest.raises(ReportError):
+        RPD.judge_current({"slow": {"high": {"i_pd": ref}}}, ref)
+    with pytest.raises(ReportError):
+        RPD.judge_current(res(math.nan), ref)
+
+
+def test_rpd_roles_and_notes():
+    text = ".subckt rpd_ef X OUT VCC VT VEE SUB\nQ1 VCC X OUT SUB npn13G2 Nx=2\nRPD OUT VT SUB rppd w=2u l=4.14u\n.ends\n"
+    sub = netlist.parse(text)["rpd_ef"]
+    r = RPD.roles(sub, netlist.port_map(sub, RPD.PORTS))
+    assert r.devices == {"q1": "Q1", "rpd": "RPD"} and r.notes == []
+    sub = netlist.parse(text.replace("RPD OUT VT", "RPD N1 VT"))["rpd_ef"]
+    assert RPD.roles(sub, netlist.port_map(sub, RPD.PORTS)).notes
+
+
+def test_hand_resistor_and_hand_i_ef():
+    k = FPD.kit_sheet("rsil", "res_typ")
+    assert k["rsh"] > 0 and k["tc1"] != 0
+    r27 = FPD.hand_resistor("rsil", 1.5e-6, 29.5e-6, "res_typ", 27.0)
+    assert r27 == pytest.approx(k["rsh"] * 29.5 / 1.5)
+    r125 = FPD.hand_resistor("rsil", 1.5e-6, 29.5e-6, "res_typ", 125.0)
+    assert r125 == pytest.approx(r27 * (1 + k["tc1"] * 98 + k["tc2"] * 98 ** 2))
+    with pytest.raises(ReportError):
+        FPD.kit_sheet("rsil", "res_nokit")
+    c = sim.corner("typ")
+    h = FPD.hand_i_ef(c, sim.rails(c))
+    vbe = FPD.HAND_VBE_27C_V
+    assert h["i_ef_hand"] == pytest.approx((3.3 - 1.3 - 2 * vbe) / h["r1_hand"] - vbe / h["r2_hand"])
 
 
 def _edge(d, delay, t2080, over, ring, left):

@@ -40,6 +40,24 @@ def test_every_spec_id_is_proven_or_unmet():
     assert not (proven - all_ids), f"'proves' markers naming no specification id: {sorted(proven - all_ids)}"
 
 
+def test_all_ids_finds_an_id_in_any_section(tmp_path, monkeypatch):
+    data = yaml.safe_load(spec.spec_path().read_text())
+    before = set(spec.all_ids())
+    assert {"target.ecl_buf_stage_delay", "fig.vce_transient", "cell.fpd_ef", "ci.time"} <= before
+    data["planted_section"] = [{"id": "planted.new_id", "note": "a section no version had"}]
+    data["limits"]["nested"] = {"deeper": [{"id": "planted.nested_id"}]}
+    p = tmp_path / "spec.yaml"
+    p.write_text(yaml.safe_dump(data))
+    monkeypatch.setenv("ETILE_SPEC", str(p))
+    got = set(spec.all_ids())
+    assert got - before == {"planted.new_id", "planted.nested_id"}
+    data["figures"].append({"id": "cell.fpd_ef"})
+    p.write_text(yaml.safe_dump(data))
+    spec._load.cache_clear()
+    with pytest.raises(EtileError, match="twice"):
+        spec.all_ids()
+
+
 def test_unmet_list_garbled_is_an_error(tmp_path):
     bad = tmp_path / "unmet.yaml"
     bad.write_text("unmet:\n  - {id: cell.rpd_ef}\n")
@@ -107,7 +125,8 @@ def test_readme_states_the_swing_and_rate_the_benches_judge():
     text = (REPO / "README.md").read_text()
     m = re.search(r"Stated swing at the pad: ([0-9.]+) mV single-ended", text)
     assert m, "README does not state the swing at the pad"
-    assert float(m.group(1)) == sim.STATED_SWING_PAD_MV
+    for cell in ("fpd_ef", "rpd_ef"):
+        assert float(m.group(1)) == sim.load_bench(cell).STATED_SWING_PAD_MV
     assert float(m.group(1)) >= spec.limit("swing_pad_single_ended_min_mv")
     m = re.search(r"pattern at ([0-9.]+) Gb/s", text)
     assert m, "README does not state the transient's rate"

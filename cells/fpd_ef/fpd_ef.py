@@ -63,6 +63,16 @@ SIZES = {
 #   VT = 1.2 V it was 0.33 V at slow, below the 0.4 V where the kit's model
 #   header states the npn13G2 model valid; at 1.3 V it is 0.43 V (slow) and
 #   Q2's largest VCE falls from 1.22 V to 1.12 V.
+#   Over the transient (fig.vce_transient, make fpd_ef, 2026-12-17) Q1's VCE
+#   falls to 0.29 V (typ) and 0.21 V (slow) on each rising edge, below 0.4 V
+#   for about 10 ps (typ) and 26 ps (slow) an edge. The sizing stays: that dip
+#   is the feedback that makes the pull-down active (section II of the paper:
+#   Q1's current surge through R1 pulls Y down, which turns Q2 off through
+#   D1), so any R1 that gives the surge a voltage to act on makes it. The
+#   paper's cure for Q1 saturating is the clamp D2, which is not built; no
+#   run with D2 or another R1 was made, so whether either would help here is
+#   not known. The figures in that window rest on the VBIC model outside the
+#   range its header states; the extracted and schematic runs agree on them.
 #   The resistors lie horizontally, so R1's length sets the cell width.
 
 GAP = 0.60      # device bounding box to device bounding box

@@ -1,0 +1,296 @@
+"""fpd_ef against rpd_ef (fig.fpd_vs_rpd): `make study`.
+
+Both cells extracted (and, for the comparison that checks every figure, both
+hand-written schematics), the same input (fpd_ef's bench), equal DC current
+at typ with X high (rpd_ef's pull-down is sized to it; its bench gates it),
+at typ and slow, into the kit's sg13g2_IOPadAnalog netlist and into lumped
+capacitors of LOADS_FF to VEE without the pad. Every point reports the
+delays, 20-80 % times, swing, overshoot and undershoot, and the mean current
+and power drawn from each rail over the pattern (etile.sim.tran_test).
+
+Derived (derived()): the fall and rise delay against load in ps/pF for each
+cell (least-squares slope over the lumped loads), and the load at which
+fpd_ef starts to win (its fall delay, and the mean of its rise and fall
+delays, below rpd_ef's): linear between the two lumped loads where the
+difference changes sign, or 'below the least load' / 'not within the
+greatest load'.
+
+Gates (judge()): every point yields every figure; each point's extracted
+figures agree with its schematic's (etile.sim.compare), and so do the slopes.
+The first paper's speed ratios are context only. Plots: plot() writes PNG
+files into the run folder under build/ (never committed).
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import EtileError, ReportError
+from . import rundir, sim
+
+CELLS = ("fpd_ef", "rpd_ef")
+LOADS_FF = (20, 50, 100, 250, 500)
+LOADS = (sim.PAD,) + tuple(f"{f}f" for f in LOADS_FF)
+
+
+def load_value(load: str):
+    """'pad' or '<n>f' as tran_test's load (farads)."""
+    if load == sim.PAD:
+        return sim.PAD
+    if load.endswith("f") and load[:-1].isdigit():
+        return int(load[:-1]) * 1e-15
+    raise EtileError(f"study load {load!r} not understood")
+
+
+def run(netlists: dict[str, dict[str, Path]], corners=("typ", "slow"), tag: str = "study",
+        jobs: int | None = None) -> dict:
+    """netlists: {cell: {netlist name: path}}. Returns {'results': {cell: {netlist:
+    {corner: {load: figures or {'miss': reason}}}}}, 'dc': {cell: {netlist: typ/high current}}}."""
+    benches = {c: sim.load_bench(c) for c in netlists}
+    jobs_list = [(cell, which, c, load) for cell in netlists for which in netlists[cell]
+                 for c in corners for load in LOADS]
+
+    def one(j):
+        cell, which, c, load = j
+        try:
+            t = sim.tran_test(netlists[cell][which], c, benches[cell], run_name=f"{tag}-{cell}-{which}-{load}",
+                              load=load_value(load))
+            return sim.tran_figures(t)
+        except EtileError as e:
+            return {"miss": str(e).strip().splitlines()[0][:200]}
+
+    def dc(j):
+        cell, which = j
+        r = sim.dc_test(netlists[cell][which], "typ", benches[cell], run_name=f"{tag}-{cell}-{which}-dc")
+        return r["high"][benches[cell].DC_CURRENT]
+
+    with ThreadPoolExecutor(jobs or os.cpu_count() or 2) as ex:
+        done = list(ex.map(one, jobs_list))
+        dcs = list(ex.map(dc, [(cell, w) for cell in netlists for w in netlists[cell]]))
+    out: dict = {"cells": list(netlists), "corners": list(corners), "loads": list(LOADS), "results": {}, "dc": {}}
+    for (cell, which, c, load), r in zip(jobs_list, done):
+        out["results"].setdefault(cell, {}).setdefault(which, {}).setdefault(c, {})[load] = r
+    for (cell, which), i in zip([(cell, w) for cell in netlists for w in netlists[cell]], dcs):
+        out["dc"].setdefault(cell, {})[which] = i
+    out["derived"] = derived(out)
+    return out
+
+
+def slope_ps_per_pf(loads_ff: list[float], delays_ps: list[float]) -> float:
+    """Least-squares slope of delay against load, in ps/pF."""
+    n = len(loads_ff)
+    if n < 2 or n != len(delays_ps) or not all(math.isfinite(d) for d in delays_ps):
+        raise ReportError(f"slope needs at least two finite points: {loads_ff} {delays_ps}")
+    mx, my = sum(loads_ff) / n, sum(delays_ps) / n
+    sxx = sum((x - mx) ** 2 for x in loads_ff)
+    if sxx == 0:
+        raise ReportError("slope: all loads equal")
+    return sum((x - mx) * (y - my) for x, y in zip(loads_ff, delays_ps)) / sxx * 1000.0
+
+
+def crossover_ff(loads_ff: list[float], fpd_ps: list[float], rpd_ps: list[float]) -> tuple[str, float]:
+    """The load from which fpd_ef's delay stays below rpd_ef's: ('at', load),
+    interpolated where rpd - fpd changes sign last from <= 0 to > 0;
+    ('below', least load) when fpd wins at every load; ('none', greatest load)
+    when it wins at none or loses again at the greatest load."""
+    gain = [r - f for f, r in zip(fpd_ps, rpd_ps)]
+    if not all(math.isfinite(g) for g in gain):
+        raise ReportError("crossover: a delay is not finite")
+    if gain[-1] <= 0:
+        return "none", loads_ff[-1]
+    if all(g > 0 for g in gain):
+        return "below", loads_ff[0]
+    k = max(i for i, g in enumerate(gain) if g <= 0)
+    x0, x1, g0, g1 = loads_ff[k], loads_ff[k + 1], gain[k], gain[k + 1]
+    return "at", x0 + (x1 - x0) * (0 - g0) / (g1 - g0)
+
+
+def derived(res: dict) -> dict:
+    """Slopes (ps/pF) per cell, netlist and corner; crossovers per netlist and corner."""
+    out: dict = {"slope": {}, "crossover": {}}
+    lumped = [l for l in res["loads"] if l != sim.PAD]
+    xs = [round(load_value(l) * 1e15, 6) for l in lumped]
+    for cell, per in res["results"].items():
+        for which, corners in per.items():
+            for c, loads in corners.items():
+                if any("miss" in loads[l] for l in lumped):
+                    continue
+                ys = {e: [loads[l][f"{e}_delay_ps"] for l in lumped] for e in ("fall", "rise")}
+                if not all(math.isfinite(y) for v in ys.values() for y in v):
+                    continue        # a delay over a bit: no slope (judge() says so)
+                out["slope"].setdefault(cell, {}).setdefault(which, {})[c] = {
+                    f"{e}_ps_per_pf": slope_ps_per_pf(xs, ys[e]) for e in ("fall", "rise")}
+    if set(CELLS) <= set(res["results"]):
+        f, r = res["results"][CELLS[0]], res["results"][CELLS[1]]
+        for which in set(f) & set(r):
+            for c in set(f[which]) & set(r[which]):
+                a, b = f[which][c], r[which][c]
+                if any("miss" in a[l] or "miss" in b[l] for l in lumped):
+                    continue
+                mean = lambda p, l: (p[l]["rise_delay_ps"] + p[l]["fall_delay_ps"]) / 2  # noqa: E731
+                if not all(math.isfinite(mean(p, l)) for p in (a, b) for l in lumped):
+                    continue
+                out["crossover"].setdefault(which, {})[c] = {
+                    "fall": crossover_ff(xs, [a[l]["fall_delay_ps"] for l in lumped],
+                                         [b[l]["fall_delay_ps"] for l in lumped]),
+                    "mean": crossover_ff(xs, [mean(a, l) for l in lumped], [mean(b, l) for l in lumped]),
+                }
+    return out
+
+
+def _figure(key: str, v) -> bool:
+    """A figure: a finite number; for a delay or an edge time (ps) also +inf, the
+    measure's word for an edge that did not complete before the next input
+    edge (a heavy load on rpd_ef), which the table shows as such."""
+    if not isinstance(v, (int, float)) or isinstance(v, bool) or math.isnan(v):
+        return False
+    return math.isfinite(v) or (key.endswith("_ps") and v > 0)
+
+
+def _ps(v: float) -> str:
+    return f"{v:.2f}" if math.isfinite(v) else "over a bit"
+
+
+def judge(res: dict) -> list[str]:
+    """Problems (empty: every gate holds): a point without every figure, and
+    any extracted figure or slope that differs from its schematic's."""
+    probs = []
+    for cell in res["cells"]:
+        for which, corners in res["results"].get(cell, {}).items():
+            for c in res["corners"]:
+                for load in res["loads"]:
+                    r = corners.get(c, {}).get(load)
+                    if r is None:
+                        probs.append(f"{cell} {which} {c} {load}: no result")
+                    elif "miss" in r:
+                        probs.append(f"{cell} {which} {c} {load}: did not simulate ({r['miss']})")
+                    else:
+                        lack = [k for k in sim.TRAN_FIGURES if not _figure(k, r.get(k))]
+                        if lack:
+                            probs.append(f"{cell} {which} {c} {load}: no finite {lack}")
+        per = res["results"].get(cell, {})
+        if {"extracted", "schematic"} <= set(per):
+            for c in res["corners"]:
+                for load in res["loads"]:
+                    a, b = per["extracted"].get(c, {}).get(load, {}), per["schematic"].get(c, {}).get(load, {})
+                    if "miss" in a or "miss" in b or not a or not b:
+                        continue
+                    probs += [f"{cell} {c} {load}: extracted {k} {x:.5g} vs schematic {y:.5g}"
+                              for k, x, y, ok in sim.compare({"t": a}, {"t": b}) if not ok]
+        for which in per:
+            for c in res["corners"]:
+                if c not in res["derived"]["slope"].get(cell, {}).get(which, {}):
+                    probs.append(f"{cell} {which} {c}: no delay-against-load slope")
+        if set(CELLS) <= set(res["results"]):
+            for which in res["results"][CELLS[0]]:
+                for c in res["corners"]:
+                    if c not in res["derived"]["crossover"].get(which, {}):
+                        probs.append(f"{which} {c}: no crossover load")
+        if {"extracted", "schematic"} <= set(per):
+            sl = res["derived"]["slope"].get(cell, {})
+            if {"extracted", "schematic"} <= set(sl):
+                probs += [f"{cell} slope {k}: extracted {x:.5g} vs schematic {y:.5g}"
+                          for k, x, y, ok in sim.compare(sl["extracted"], sl["schematic"]) if not ok]
+    return probs
+
+
+def table(res: dict, which: str = "extracted") -> list[str]:
+    """Markdown: one row per corner, load and cell; then slopes and crossovers."""
+    L = ["| corner | load | cell | delay rise / fall (ps) | 20-80 % rise / fall (ps) | swing eye (mV) | "
+         "overshoot / undershoot (mV) | I from VCC / VT (mA) | P VCC / VT / cell (mW) |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for c in res["corners"]:
+        for load in res["loads"]:
+            for cell in res["cells"]:
+                r = res["results"][cell][which][c][load]
+                if "miss" in r:
+                    L.append(f"| {c} | {load} | {cell} | did not simulate: {r['miss'].replace('|', '/')} ||||||")
+                    continue
+                L.append(f"| {c} | {load} | {cell} | {_ps(r['rise_delay_ps'])} / {_ps(r['fall_delay_ps'])} | "
+                         f"{_ps(r['rise_time_ps'])} / {_ps(r['fall_time_ps'])} | {r['swing_eye_mv']:.1f} | "
+                         f"{r['overshoot_mv']:.1f} / {r['undershoot_mv']:.1f} | "
+                         f"{r['i_vcc_mean_ma']:.3f} / {r['i_vt_mean_ma']:.3f} | "
+                         f"{r['p_vcc_mw']:.3f} / {r['p_vt_mw']:.3f} / {r['p_cell_mw']:.3f} |")
+    d = res["derived"]
+    L += ["", "| corner | cell | fall / rise delay against load (ps/pF) |", "|---|---|---|"]
+    for c in res["corners"]:
+        for cell in res["cells"]:
+            s = d["slope"].get(cell, {}).get(which, {}).get(c)
+            L.append(f"| {c} | {cell} | " + (f"{s['fall_ps_per_pf']:.1f} / {s['rise_ps_per_pf']:.1f} |" if s else "not derived (a point did not simulate) |"))
+    L += ["", f"| corner | {CELLS[0]} wins from (fall delay) | (mean of rise and fall delay) |", "|---|---|---|"]
+    for c in res["corners"]:
+        x = d["crossover"].get(which, {}).get(c)
+        if not x:
+            L.append(f"| {c} | not derived | not derived |")
+            continue
+        words = {"at": "{:.0f} fF", "below": "every load (below {:.0f} fF)", "none": "no load up to {:.0f} fF"}
+        L.append(f"| {c} | " + " | ".join(words[x[k][0]].format(x[k][1]) for k in ("fall", "mean")) + " |")
+    return L
+
+
+def plot(res: dict, out: Path, which: str = "extracted") -> list[Path]:
+    """PNG plots of delay and 20-80 % time against the lumped load, and of the
+    cells' power, one file per corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    lumped = [l for l in res["loads"] if l != sim.PAD]
+    xs = [round(load_value(l) * 1e15, 6) for l in lumped]
+    files = []
+    for c in res["corners"]:
+        fig, axes = plt.subplots(1, 3, figsize=(15, 4.5))
+        for cell, style in zip(res["cells"], ("-o", "--s")):
+            pts = res["results"][cell][which][c]
+            if any("miss" in pts[l] for l in lumped):
+                continue
+            for k, ax in (("delay", axes[0]), ("time", axes[1])):
+                for edge in ("rise", "fall"):
+                    ax.plot(xs, [pts[l][f"{edge}_{k}_ps"] for l in lumped], style, label=f"{cell} {edge}")
+            axes[2].plot(xs, [pts[l]["p_cell_mw"] for l in lumped], style, label=cell)
+        for ax, title, unit in ((axes[0], "delay", "ps"), (axes[1], "20-80 % time", "ps"), (axes[2], "cell power", "mW")):
+            ax.set_xlabel("lumped load (fF)")
+            ax.set_ylabel(f"{title} ({unit})")
+            ax.set_title(f"{title}, {which} netlists, corner {c}")
+            ax.grid(True)
+            ax.legend(fontsize=8)
+        fig.tight_layout()
+        f = Path(out) / f"fpd_vs_rpd_{which}_{c}.png"
+        fig.savefig(f, dpi=100)
+        plt.close(fig)
+        files.append(f)
+    return files
+
+
+def main(argv=None) -> int:
+    from . import cell as cellmod
+    from . import flow
+    try:
+        nets = {}
+        for c in CELLS:
+            b = cellmod.build(c, rundir.run_dir(f"study-{c}-layout"))
+            nets[c] = {"extracted": Path(b["ext_spice"]), "schematic": flow.schematic(c)}
+        res = run(nets)
+        probs = judge(res)
+    except EtileError as e:
+        print(f"etile.study: {e}", file=sys.stderr)
+        return 2
+    out = rundir.run_dir("study-result", fresh=False)
+    rundir.write_atomic(out / "study.json", json.dumps(res, indent=1))
+    text = "\n".join(table(res)) + "\n"
+    rundir.write_atomic(out / "study.md", text)
+    files = plot(res, out)
+    print(text)
+    for c in res["cells"]:
+        print(f"DC current at typ, X high: {c} extracted {res['dc'][c]['extracted'] * 1e3:.4f} mA")
+    for p in probs:
+        print(f"STUDY FAIL: {p}")
+    print(f"STUDY {'PASS' if not probs else 'FAIL'}; table {out / 'study.md'}; plots {[str(f) for f in files]}")
+    return 0 if not probs else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

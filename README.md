@@ -14,10 +14,15 @@ Limits, corners and the build list come from the etile-serdes specification
 ## Set-up on a fresh machine
 
 Two commands, from the repository root, each installing what it needs
-(`pip install -e '.[test]'`: PyYAML, klayout, pytest, pytest-xdist):
+(`pip install -e '.[test]'`: PyYAML, klayout, matplotlib, pytest, pytest-xdist):
 
-    make all     # build and sign off every cell (today: fpd_ef); writes LEF and report
+    make all     # build and sign off every cell (today: fpd_ef, rpd_ef); writes LEF and report
     make test    # the tests that gate CI (the command .ci/run calls)
+
+Two studies run on their own (each also runs, and gates, inside `make test`):
+
+    make study   # fpd_ef against rpd_ef (fig.fpd_vs_rpd): table, JSON, PNG plots in build/study-result/
+    make sweep   # the I_R2/I_R1 sweep of fpd_ef (proof.ir2_ir1_sweep): table, JSON in build/sweep-fpd_ef-result/
 
 The machine must have Magic, netgen, KLayout, ngspice 45 on PATH, the kit at
 `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) and a Python with the
@@ -35,8 +40,10 @@ prints the unmet list.
 |---|---|
 | `make all` | `setup`, every cell, `unmet` |
 | `make setup` | `pip install -e '.[test]'` |
-| `make fpd_ef` | `python -m etile build fpd_ef`: layout from `cells/fpd_ef/fpd_ef.py` into `build/main-fpd_ef/`, DRC on the cell and its abutment array, LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/fpd_ef/fpd_ef.spice`, extracted devices and Nx against the schematic, ngspice at typ and slow on the extracted netlist and on the schematic, their comparison, LEF regenerated into `cells/fpd_ef/fpd_ef.lef`, report into `cells/fpd_ef/fpd_ef.report.md`; exits 1 on any miss |
+| `make <cell>` (`fpd_ef`, `rpd_ef`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF compared with the committed one (a LEF that differs is written to `cells/<cell>/` and the step fails), report into `cells/<cell>/<cell>.report.md`; exits 1 on any miss |
 | `make lef` | regenerate the committed LEF views only |
+| `make study` | `python -m etile.study`: fpd_ef and rpd_ef extracted (and their schematics, for the comparison) into the pad and lumped loads at typ and slow; exits 1 on a gate's miss |
+| `make sweep` | `python -m etile.sweep`: fpd_ef with R2 set per point, extracted and schematic, typ and slow; exits 1 on a gate's miss |
 | `make test` | `pytest -n $(nproc) --dist loadgroup` over `tests/` |
 | `make unmet` | print the unmet list |
 | `make clean` | remove `build/` |
@@ -47,8 +54,8 @@ GDS, extraction output and waveforms stay in `build/` (never committed).
 
 | path | what |
 |---|---|
-| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment array), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `netlist` and `sim` (ngspice), `lef`, `nokitcell`, `flow` (every step on one cell), `unmet`, `citime` |
-| `cells/<cell>/` | side by side: the cell's source `<cell>.py` (sizes and sizing reasoning, placement, wiring), its hand-written schematic `<cell>.spice`, its LEF `<cell>.lef` and its report `<cell>.report.md` |
+| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `nokitcell`, `flow` (every step on one cell), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `unmet`, `citime` |
+| `cells/<cell>/` | side by side: the cell's source `<cell>.py` (sizes and sizing reasoning, placement, wiring), its hand-written schematic `<cell>.spice`, its bench `<cell>_bench.py`, its LEF `<cell>.lef` and its report `<cell>.report.md` |
 | `tech/` | `ihp-sg13g2-magic.patch` (corrections applied to a copy of the kit's Magic tech, each changed line's reason in its header) and `netgen_setup.tcl` (sources the kit's netgen setup, then makes Nx count) |
 | `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere |
 | `unmet.yaml` | the one list of what the specification asks for and is not built or met |
@@ -119,42 +126,84 @@ Magic-extracted netlist; the hand-written schematic gives the same DC values).
 The largest is Q2's 1.121 V (typ, X high); the least is Q1's 0.429 V (slow,
 X high), whose base-collector voltage is the drop across R1.
 
+## Cells and their benches
+
+A cell is a folder `cells/<cell>/` and its name in the Makefile's `CELLS`
+(in the specification's build order; a test checks the two agree). The
+folder holds, side by side:
+
+- `<cell>.py`: NAME, PORTS, SIZES (the one sizing dict, with the sizing
+  reasoning), `devices()` and `plan()` (see `etile/cell.py`);
+- `<cell>.spice`: the hand-written schematic both LVS tools compare with;
+- `<cell>_bench.py`: what is particular to the cell's simulations: how its
+  devices are found in any netlist by their connections (`roles`), where
+  currents are sensed (`SENSE`), its input levels, the DC quantities it
+  measures (`dc_lets`), the figures it states (`STATED_SWING_PAD_MV`, its
+  current), the DC verdicts that gate (`dc_judges`), its report table, and
+  the planted faults of the specification that target it (`FAULTS`, with
+  the patches in `tests/cases/<cell>/`, or `NO_FAULTS` saying why none do);
+- `<cell>.lef` and `<cell>.report.md`, written by `make <cell>`;
+- in `tests/cases/<cell>/`: the layout damage patches (one contact removed,
+  inner node cut, a device's l each side of netgen's tolerance) and a control
+  patch.
+
+`etile/sim.py` keeps what every bench shares: the corners and rails, the
+ngspice runner, the transient into the pad or a capacitor, the waveform
+measures (swing, delays, 20-80 % times, overshoot, ringing, each npn13G2's
+VCE extremes, each rail's mean current and power), the judges and the
+extracted-against-schematic comparison. A new cell with no logic needs
+only its folder and its name in `CELLS`: `make <cell>` and every generic
+test (sign-off steps, DRC with each earlier cell abutting, schematic-side
+LVS damage taken from its own devices, layout damage, spacing damage, LEF
+damage) pick it up.
+
 ## fpd_ef: the self-biased feedback-controlled pull-down emitter follower
 
 Circuit as in "A Self-Biased Feedback-Controlled Pull-Down Emitter Follower for High-Speed Low-Power Bipolar Logic Circuits", section II: Q1 (follower, C=Y B=X E=OUT), Q2
 (pull-down, C=OUT B=NB E=VT), R1 (rsil, VCC to Y), R2 (rppd, NB to VT), D1
 (a diode-connected npn13G2, anode Y, cathode NB). D2, the optional clamp, is
-not built: Q1 keeps the least DC VCE shown in the table above, and the
-transient's overshoot and ringing stand in the table below; a run with the
-clamp was not made, so whether it would help is not known. Sizes and the
-reasoning behind them are in the SIZES block of `cells/fpd_ef/fpd_ef.py`.
+not built; a run with the clamp was not made, so whether it would help is
+not known (see "Transient VCE" below). Sizes and the reasoning behind them
+are in the SIZES block of `cells/fpd_ef/fpd_ef.py`.
 
-Stated test conditions (`etile/sim.py`): X from an ideal source at the
-levels of a CML stage whose load hangs from VCC (X high = VCC, X low =
-VCC - 0.4 V); the DC test holds X high and then low; the transient drives X
+Stated test conditions (`cells/fpd_ef/fpd_ef_bench.py` and `etile/sim.py`):
+X from an ideal source at the levels of a CML stage whose load hangs from
+VCC (X high = VCC, X low = VCC - 0.4 V, both times the corner's
+supply_scale); the DC test holds X high and then low; the transient drives X
 with a fixed 28-bit pattern at 10 Gb/s with edges whose 10-90 % time is the
 specification's sdc.input_transition_ps, OUT loaded by the kit's
 sg13g2_IOPadAnalog SPICE netlist (IOVDD 3.3 V, VDD 1.2 V, both scaled with
 the corner).
 
 **Stated swing at the pad: 300 mV single-ended** (the specification's
-minimum is limits.swing_pad_single_ended_min_mv).
+minimum is limits.swing_pad_single_ended_min_mv), for fpd_ef and rpd_ef.
 
-Figures of the run above (`make fpd_ef`, 2026-12-17 19:52 UTC, commit
-cbcf2e7, extracted netlist; the whole table, with the schematic's figures
-beside, is in `cells/fpd_ef/fpd_ef.report.md`):
-
-| corner | I_EF sim / formula, X high (mA) | worst rel. error | pad swing eye (mV) | delay rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
-|---|---|---|---|---|---|---|
-| typ | 1.9718 / 1.9719 | 8.5e-5 | 395.7 | 2.98 / 3.08 | 27.3 / 55.3 | 10.9 vs 199.8 |
-| slow | 1.6026 / 1.6029 | 1.8e-4 | 368.4 | 5.04 / 5.91 | 30.7 / 64.4 | 12.9 vs 189.8 |
+<<FPD_TABLE>>
 
 I_EF is Q2's collector current. The section II formula is fed with the
 simulated VBE2 and VD1 at the same operating point and with R1 and R2 as the
 hand-written schematic draws them, each simulated alone at the corner (kit
 model at the corner's res section and temperature, 0.1 V across it); the
 in-circuit V/I of the resistors would make the formula equal I_R1 - I_R2 by
-Kirchhoff's law alone, so it is reported beside, not used.
+Kirchhoff's law alone, so it is reported beside, not used. Even so the
+formula check is close to Kirchhoff's law: VCC - VT - VBE2 - VD1 is the drop
+on R1, so with simulated junction drops and the resistors' own values it
+catches a broken topology (a bypassed D1, an open R2: see the report's
+planted faults) but says little about whether the design is right.
+
+**I_EF by hand.** What a designer predicts before simulating: the same
+formula with R1 and R2 from the kit's sheet resistances (`rsh_rsil`,
+`rsh_rppd` of the corner's section of the kit's `cornerRES.lib`, with the
+`tc1`, `tc2` of their model cards in `resistors_mod.lib` at the corner's
+temperature) and the drawn W and L, and with VBE2 = VD1 = 0.85 V at 27 C
+changing by -2 mV/K (stated assumptions, not fitted). The column "by hand"
+above gives it beside the simulation. At typ it is within 1 %; at slow it is
+far off, because VCC - VT - 2 VBE, the drop that sets I_R1, is about 0.3 V
+out of 2 V: the -2 mV/K guess puts each junction about 0.1 V low at 125 C,
+which nearly doubles that drop. The lesson for the library: fpd_ef's
+current follows the junction drops closely, and a hand estimate needs the
+junctions' temperature behaviour at this current density, not a rule of
+thumb.
 
 Ringing is judged as in "A Self-Biased Feedback-Controlled Pull-Down Emitter Follower for High-Speed Low-Power Bipolar Logic Circuits", section III: by the margin it leaves to the
 next gate's threshold (half the settled swing); ringing is the swing back
@@ -163,16 +212,101 @@ number, so the gate is that this margin stays above zero. Overshoot and
 undershoot move the pad away from the threshold, so they take no margin;
 they are reported, not judged.
 
+## rpd_ef: the resistor pull-down emitter follower (the reference)
+
+Circuit as in "A Self-Biased Feedback-Controlled Pull-Down Emitter Follower
+for High-Speed Low-Power Bipolar Logic Circuits", Fig. 1 (section I): Q1 as
+in fpd_ef (npn13G2, Nx = 2; C=VCC B=X E=OUT) and one pull-down resistor RPD
+(rppd, w 2u, l 4.14u) from OUT to VT. rppd rather than rsil: rsil's 7 ohm/sq
+would need about 120 um of length for 570 ohm, longer than the tile column;
+w = 2u for the PCell's current rating (w x 1.2 mA/um) with 22 % over the
+largest DC current. Ports, pins and template as fpd_ef's; the cell is 10.08 um
+wide. Same input, same pad load, same stated swing as fpd_ef.
+
+**Stated DC current: the current through RPD at typ with X high equals
+fpd_ef's I_EF at typ with X high within 5 %** (the gate `sim.current_match`;
+fpd_ef's is simulated on its schematic in the same run). Unlike fpd_ef's, the
+RPD's current follows OUT: it falls by a third with X low.
+
+<<RPD_TABLE>>
+
+No planted fault of the specification targets rpd_ef (it has no D1 and no
+R2); its report says so. Every damage kind runs on its copies: one contact
+removed (X to Q1's base), the OUT node's own wiring cut between Q1's emitter
+and RPD (rpd_ef has one input and no inner node), RPD's l each side of
+netgen's tolerance, spacing below rule, a LEF pin off its shape, the
+schematic's ports swapped and its W/L just past each tool's tolerance.
+
+## Transient VCE (fig.vce_transient)
+
+The least and greatest VCE of every npn13G2 over the transient into the pad,
+at typ and slow, beside the range in which the kit's npn13G2 model states
+itself valid (read at run time from the header of the kit's
+`sg13g2_hbt_mod.lib`, "Valid range for model": 0.4 to 2.0 V). Both
+netlists are in each cell's report; the extracted one:
+
+<<VCE_TABLE>>
+
+fpd_ef's Q1 leaves the stated range on every rising edge; the DC check
+(the table under "Supplies and VT") cannot see it. <<VCE_DWELL>> The
+sizing stays, and the reason is in SIZES: the dip is the feedback that
+makes the pull-down active (section II: Q1's current surge through R1 pulls
+Y down, which turns Q2 off through D1). The paper's cure for Q1 saturating
+is the clamp D2, which is not built; no run with D2 or another R1 was made,
+so whether either would help here is not known. What the figures in that
+window rest on is the VBIC model outside the range its header states; the
+extracted and schematic runs agree on them within the comparison's
+tolerance. rpd_ef's Q1 stays inside the range.
+
+## fpd_ef against rpd_ef (fig.fpd_vs_rpd)
+
+Both extracted cells, the same input, equal DC current at typ with X high,
+at typ and slow, into the sg13g2_IOPadAnalog netlist (`pad`) and into
+lumped capacitors of 20 to 500 fF to VEE without the pad. Power is the mean
+over the pattern of each rail's current times its voltage (VCC delivers, VT
+takes current back); the cell's power is their sum (the input's drive and
+the pad's own rails are not in it). `make study` writes the plots.
+
+<<STUDY_TABLE>>
+
+<<STUDY_WORDS>>
+
+## The I_R2/I_R1 sweep (proof.ir2_ir1_sweep)
+
+fpd_ef with only R2 changed: R2's drawn l times each factor, set on R2's
+device line of the extracted netlist of the design's layout (the layout is
+not rebuilt per point, so the wiring parasitics are the design's), and the
+same on the schematic; R2 in the formula is that point's. At typ and slow,
+into the pad. Gates (`etile/sweep.py`): every point yields every figure (a
+point that does not stays in the table as a miss and must be on the unmet
+list), the ratios at typ span at least 0.03 to 0.5, the design's point
+equals the sign-off's figures within the comparison's tolerances, and each
+point's extracted figures agree with its schematic's. The paper's 0.1
+optimum is context only.
+
+<<SWEEP_TABLE>>
+
+<<SWEEP_WORDS>>
+
+## Extracted against schematic
+
 Each figure is compared with the same bench on the hand-written schematic
-(`etile.sim.compare`: DC within 2 %, delays and 20-80 % times within 20 % or
-0.3 ps, swing within 10 %, overshoot and ringing within 30 % or 2 mV; rise
-and fall order of delays and edge times checked). `tests/test_sim.py` checks
-on a real extracted/schematic figure pair (`tests/cases/fpd_ef/figures.*.json`)
-that every transient figure doubled or halved is caught, and that a swapped
-edge (delay and 20-80 % time of rise and fall exchanged) is caught at each
-corner. A swap of the delays alone is not caught where rise and fall delays
-differ by less than the tolerance (0.1 ps apart at typ): such a swap changes
-no figure by more than the simulations' own spread.
+(`etile.sim.compare`: DC within 2 % (currents with a 10 nA floor), delays
+and 20-80 % times within 20 % or 0.3 ps, swing within 10 %, overshoot and
+ringing within 30 % or 2 mV, the least and greatest transient VCE within
+10 % or 30 mV, power within 3 %, delay-against-load slopes within 20 %;
+rise and fall order of delays and edge times checked; an edge that did not
+complete before the next input edge agrees only with the same). The VCE
+tolerance was set from the study's points, where the largest difference was
+22 mV (fpd_ef's D1 and Q1 least VCE into 500 and 100 fF). `tests/test_sim.py`
+checks on real extracted/schematic figure pairs of both cells
+(`tests/cases/<cell>/figures.*.json`) that every figure above its floor,
+doubled or halved, is caught, that a swapped edge (delay and 20-80 % time of
+rise and fall exchanged) is caught at each corner, and that the least and
+greatest VCE of each npn13G2 exchanged are caught. A swap of the delays
+alone is not caught where rise and fall delays differ by less than the
+tolerance (0.1 ps apart at typ for fpd_ef): such a swap changes no figure by
+more than the simulations' own spread.
 
 ## Notes on the kit's tools
 

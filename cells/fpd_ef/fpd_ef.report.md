@@ -1,8 +1,8 @@
 # fpd_ef: sign-off report
 
-Made by `make fpd_ef` on 2026-12-17 19:52 UTC, commit cbcf2e7, run folder `build/main-fpd_ef`.
+Made by `make fpd_ef` on 2026-12-17 20:52 UTC, commit 62abf71 with uncommitted changes, run folder `build/main-fpd_ef`.
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
-R1 and R2 in the formula: the schematic's resistors simulated alone at the corner (see README).
+R1 and R2 in the formula: the schematic's resistors simulated alone at the corner (see README). I_EF by hand: the formula with the kit's sheet resistances, the drawn W and L, and VBE2 = VD1 = 0.85 V at 27 C changing by -2 mV/K (see README).
 
 | step | verdict | detail |
 |---|---|---|
@@ -17,8 +17,8 @@ R1 and R2 in the formula: the schematic's resistors simulated alone at the corne
 | lef.equal | pass | regenerated and written to cells/ by this build (not compared here; CI compares) |
 | no_kit_cell | pass | no cell equals a kit cell |
 | sim.i_ef_formula | pass | worst 0.0001752 at slow/high (limit 0.05: limits.i_ef_formula_rel) |
-| sim.vce_dc | pass | worst 1.121 at typ/high/vce_q2 (limit 1.6: limits.vce_dc_max_v) |
-| sim.swing_pad | pass | worst 368.4 at slow/swing_eye_mv (limit 300: the stated swing, mV) |
+| sim.vce_dc | pass | worst 1.121 at typ/high/vce_q2 (limit 1.6: limits.vce_dc_max_v); lowest VCE 0.429 V |
+| sim.swing_pad | pass | worst 368.4 at slow/swing_eye_mv (limit 300: the stated swing, mV); stated 300.0 mV, specification minimum 200.0 mV |
 | sim.ringing | pass | worst 176.8 at slow (limit 0: margin left after ringing must exceed, mV) |
 | sim.delays | pass | worst 5.914 at slow/fall_delay_ps (limit 100: one bit at the stated rate, ps) |
 | sim.compare | pass | extracted figures agree with the schematic's |
@@ -27,31 +27,53 @@ R1 and R2 in the formula: the schematic's resistors simulated alone at the corne
 
 ## ngspice on the extracted netlist
 
-| corner | X | I_EF sim (mA) | formula (mA) | rel. error | R1 / R2 in formula (ohm) | R1 / R2 in circuit, V/I (ohm) | VCE Q1 / Q2 / D1 (V) |
-|---|---|---|---|---|---|---|---|
-| typ | high | 1.9718 | 1.9719 | -8.47e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 0.568 / 1.121 / 0.815 |
-| typ | low | 1.9487 | 1.9486 | +1.90e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 0.967 / 0.725 / 0.815 |
-| slow | high | 1.6026 | 1.6029 | -1.75e-04 | 210.21 / 4447.2 | 210.21 / 4447.2 | 0.429 / 1.096 / 0.727 |
-| slow | low | 1.5901 | 1.5901 | -1.62e-05 | 210.21 / 4447.2 | 210.21 / 4447.2 | 0.808 / 0.720 / 0.727 |
+| corner | X | I_EF sim (mA) | formula (mA) | rel. error | R1 / R2 in formula (ohm) | R1 / R2 in circuit, V/I (ohm) | I_EF by hand (mA), error | VCE Q1 / Q2 / D1 (V) |
+|---|---|---|---|---|---|---|---|---|
+| typ | high | 1.9718 | 1.9719 | -8.47e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 1.9641, -0.4% | 0.568 / 1.121 / 0.815 |
+| typ | low | 1.9487 | 1.9486 | +1.90e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 1.9641, +0.8% | 0.967 / 0.725 / 0.815 |
+| slow | high | 1.6026 | 1.6029 | -1.75e-04 | 210.21 / 4447.2 | 210.21 / 4447.2 | 2.7394, +70.9% | 0.429 / 1.096 / 0.727 |
+| slow | low | 1.5901 | 1.5901 | -1.62e-05 | 210.21 / 4447.2 | 210.21 / 4447.2 | 2.7394, +72.3% | 0.808 / 0.720 / 0.727 |
 
-| corner | pad swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
-|---|---|---|---|---|---|
-| typ | 395.7 / 399.6 | 2.98 / 3.08 | 8.47 / 6.58 | 27.3 / 55.3 | 10.9 vs 199.8 |
-| slow | 368.4 / 379.6 | 5.04 / 5.91 | 12.16 / 8.49 | 30.7 / 64.4 | 12.9 vs 189.8 |
+| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |
+|---|---|---|---|---|---|---|---|---|
+| typ | pad | 395.7 / 399.6 | 2.98 / 3.08 | 8.47 / 6.58 | 27.3 / 55.3 | 10.9 vs 199.8 | 2.234 / -2.234 | 4.466 |
+| slow | pad | 368.4 / 379.6 | 5.04 / 5.91 | 12.16 / 8.49 | 30.7 / 64.4 | 12.9 vs 189.8 | 1.832 / -1.841 | 3.469 |
+
+Least and greatest VCE over the transient (fig.vce_transient):
+
+| corner | device | least VCE (V) | greatest VCE (V) | model's stated range 0.4 to 2 V |
+|---|---|---|---|---|
+| typ | D1 | 0.542 | 0.870 | inside |
+| typ | Q1 | 0.294 | 1.105 | below its least |
+| typ | Q2 | 0.670 | 1.152 | inside |
+| slow | D1 | 0.459 | 0.796 | inside |
+| slow | Q1 | 0.206 | 0.970 | below its least |
+| slow | Q2 | 0.655 | 1.130 | inside |
 
 ## ngspice on the schematic netlist
 
-| corner | X | I_EF sim (mA) | formula (mA) | rel. error | R1 / R2 in formula (ohm) | R1 / R2 in circuit, V/I (ohm) | VCE Q1 / Q2 / D1 (V) |
-|---|---|---|---|---|---|---|---|
-| typ | high | 1.9718 | 1.9719 | -8.47e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 0.568 / 1.121 / 0.815 |
-| typ | low | 1.9487 | 1.9486 | +1.90e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 0.967 / 0.725 / 0.815 |
-| slow | high | 1.6026 | 1.6029 | -1.75e-04 | 210.21 / 4447.2 | 210.21 / 4447.2 | 0.429 / 1.096 / 0.727 |
-| slow | low | 1.5901 | 1.5901 | -1.62e-05 | 210.21 / 4447.2 | 210.21 / 4447.2 | 0.808 / 0.720 / 0.727 |
+| corner | X | I_EF sim (mA) | formula (mA) | rel. error | R1 / R2 in formula (ohm) | R1 / R2 in circuit, V/I (ohm) | I_EF by hand (mA), error | VCE Q1 / Q2 / D1 (V) |
+|---|---|---|---|---|---|---|---|---|
+| typ | high | 1.9718 | 1.9719 | -8.47e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 1.9641, -0.4% | 0.568 / 1.121 / 0.815 |
+| typ | low | 1.9487 | 1.9486 | +1.90e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 1.9641, +0.8% | 0.967 / 0.725 / 0.815 |
+| slow | high | 1.6026 | 1.6029 | -1.75e-04 | 210.21 / 4447.2 | 210.21 / 4447.2 | 2.7394, +70.9% | 0.429 / 1.096 / 0.727 |
+| slow | low | 1.5901 | 1.5901 | -1.62e-05 | 210.21 / 4447.2 | 210.21 / 4447.2 | 2.7394, +72.3% | 0.808 / 0.720 / 0.727 |
 
-| corner | pad swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
-|---|---|---|---|---|---|
-| typ | 396.5 / 399.6 | 2.83 / 2.63 | 8.34 / 6.42 | 25.7 / 47.6 | 9.9 vs 199.8 |
-| slow | 376.9 / 379.6 | 4.87 / 5.26 | 11.79 / 7.98 | 30.1 / 61.0 | 12.4 vs 189.8 |
+| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |
+|---|---|---|---|---|---|---|---|---|
+| typ | pad | 396.5 / 399.6 | 2.83 / 2.63 | 8.34 / 6.42 | 25.7 / 47.6 | 9.9 vs 199.8 | 2.225 / -2.226 | 4.450 |
+| slow | pad | 376.9 / 379.6 | 4.87 / 5.26 | 11.79 / 7.98 | 30.1 / 61.0 | 12.4 vs 189.8 | 1.827 / -1.835 | 3.460 |
+
+Least and greatest VCE over the transient (fig.vce_transient):
+
+| corner | device | least VCE (V) | greatest VCE (V) | model's stated range 0.4 to 2 V |
+|---|---|---|---|---|
+| typ | D1 | 0.559 | 0.868 | inside |
+| typ | Q1 | 0.299 | 1.094 | below its least |
+| typ | Q2 | 0.678 | 1.151 | inside |
+| slow | D1 | 0.465 | 0.794 | inside |
+| slow | Q1 | 0.208 | 0.969 | below its least |
+| slow | Q2 | 0.659 | 1.129 | inside |
 
 ## Planted faults
 

@@ -1,0 +1,71 @@
+# rpd_ef: sign-off report
+
+Made by `make rpd_ef` on 2026-12-17 20:52 UTC, commit 62abf71 with uncommitted changes, run folder `build/main-rpd_ef`.
+Corners: the specification's typ and slow (section corners); every figure below comes from that run.
+The current at typ with X high is judged against fpd_ef's I_EF at typ with X high, simulated on fpd_ef's hand-written schematic in the same run.
+
+| step | verdict | detail |
+|---|---|---|
+| drc.cell | pass | 0 errors {} |
+| drc.array | pass | 0 errors {} |
+| lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |
+| lvs.netgen | pass | schematic: rpd_ef: tap RT1 (ptap1) folded: SUB joined to VEE; schematic: rpd_ef: tap RT2 (ptap1) folded: SUB joined to VEE; port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |
+| template.column | pass | cell width 10.08 within the tile column 80.00 (process.io_pad_cell's width in process.io_lef) |
+| extract.devices | pass | extracted [('npn13g2', 2), ('rppd', None)] / schematic [('npn13g2', 2), ('rppd', None)] |
+| layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
+| lef.check | pass | pins on their shapes, size on the grid |
+| lef.equal | pass | regenerated and written to cells/ by this build (not compared here; CI compares) |
+| no_kit_cell | pass | no cell equals a kit cell |
+| drc.abut.fpd_ef | pass | 0 errors {} in rpd_ef_fpd_ef_abut (rpd_ef and fpd_ef side by side in both orders, second row mirrored) |
+| sim.current_match | pass | worst 0.000144 at typ/high (limit 0.05: stated: equal to fpd_ef's I_EF at typ/high, relative); I_RPD 1.9715 mA against fpd_ef's I_EF 1.9718 mA (-0.01%) |
+| sim.vce_dc | pass | worst 1.253 at typ/low/vce_q1 (limit 1.6: limits.vce_dc_max_v); lowest VCE 0.806 V |
+| sim.swing_pad | pass | worst 324.9 at slow/swing_eye_mv (limit 300: the stated swing, mV); stated 300.0 mV, specification minimum 200.0 mV |
+| sim.ringing | pass | worst 168.1 at slow (limit 0: margin left after ringing must exceed, mV) |
+| sim.delays | pass | worst 14.75 at slow/fall_delay_ps (limit 100: one bit at the stated rate, ps) |
+| sim.compare | pass | extracted figures agree with the schematic's |
+
+## ngspice on the extracted netlist
+
+| corner | X | I_RPD (mA) | RPD in circuit, V/I (ohm) | VBE Q1 (V) | VCE Q1 (V) | OUT (V) |
+|---|---|---|---|---|---|---|
+| typ | high | 1.9715 | 570.0 | 0.876 | 0.876 | 2.424 |
+| typ | low | 1.3098 | 570.0 | 0.853 | 1.253 | 2.047 |
+| slow | high | 1.7305 | 632.3 | 0.806 | 0.806 | 2.329 |
+| slow | low | 1.1710 | 632.3 | 0.780 | 1.160 | 1.975 |
+
+| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |
+|---|---|---|---|---|---|---|---|---|
+| typ | pad | 358.4 / 376.3 | 3.56 / 11.95 | 8.86 / 25.40 | 0.2 / -0.3 | 6.1 vs 188.2 | 1.605 / -1.604 | 3.211 |
+| slow | pad | 324.9 / 352.9 | 4.60 / 14.75 | 10.32 / 30.18 | 0.2 / -0.5 | 8.3 vs 176.4 | 1.419 / -1.422 | 2.692 |
+
+Least and greatest VCE over the transient (fig.vce_transient):
+
+| corner | device | least VCE (V) | greatest VCE (V) | model's stated range 0.4 to 2 V |
+|---|---|---|---|---|
+| typ | Q1 | 0.877 | 1.253 | inside |
+| slow | Q1 | 0.806 | 1.160 | inside |
+
+## ngspice on the schematic netlist
+
+| corner | X | I_RPD (mA) | RPD in circuit, V/I (ohm) | VBE Q1 (V) | VCE Q1 (V) | OUT (V) |
+|---|---|---|---|---|---|---|
+| typ | high | 1.9715 | 570.0 | 0.876 | 0.876 | 2.424 |
+| typ | low | 1.3098 | 570.0 | 0.853 | 1.253 | 2.047 |
+| slow | high | 1.7305 | 632.3 | 0.806 | 0.806 | 2.329 |
+| slow | low | 1.1710 | 632.3 | 0.780 | 1.160 | 1.975 |
+
+| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |
+|---|---|---|---|---|---|---|---|---|
+| typ | pad | 358.6 / 376.3 | 3.53 / 11.79 | 8.83 / 25.10 | 0.2 / -0.3 | 6.1 vs 188.2 | 1.605 / -1.604 | 3.210 |
+| slow | pad | 325.4 / 352.9 | 4.56 / 14.57 | 10.26 / 29.85 | 0.2 / -0.5 | 8.2 vs 176.4 | 1.419 / -1.422 | 2.691 |
+
+Least and greatest VCE over the transient (fig.vce_transient):
+
+| corner | device | least VCE (V) | greatest VCE (V) | model's stated range 0.4 to 2 V |
+|---|---|---|---|---|
+| typ | Q1 | 0.877 | 1.253 | inside |
+| slow | Q1 | 0.806 | 1.160 | inside |
+
+## Planted faults
+
+No planted fault of the specification targets rpd_ef: fault.d1_bypassed needs D1 and fault.r2_contact_removed needs R2, and rpd_ef has neither (Q1 and its pull-down resistor only); fault.mux_select_reversed and fault.bias_track_on_vee target cells not built yet.
