@@ -110,21 +110,25 @@ at the slow corner (X high) was 0.33 V, below the 0.4 V from which the kit's
 npn13G2 model library states the model valid (its header, "Valid range for
 model").
 At the slow corner every rail above VEE is scaled by the specification's
-supply_scale. The DC VCE of every npn13G2 of fpd_ef at typ and slow, with X
-held high and low, each within the specification's limits.vce_dc_max_v:
+supply_scale. The DC VCE of every npn13G2 of fpd_ef and rpd_ef at typ and
+slow, with X held high and low, each within the specification's
+limits.vce_dc_max_v:
 
-Run: `make fpd_ef`, 2026-12-17 19:52 UTC, commit cbcf2e7 (ngspice 45 on the
-Magic-extracted netlist; the hand-written schematic gives the same DC values).
+Run: `make fpd_ef` and `make rpd_ef`, 2026-12-17 21:06 UTC, commit b5b75ec
+(ngspice 45 on the Magic-extracted netlists; the hand-written schematics
+give the same DC values).
 
-| corner | X | VCE Q1 (V) | VCE Q2 (V) | VCE D1 (V) |
-|---|---|---|---|---|
-| typ | high | 0.568 | 1.121 | 0.815 |
-| typ | low | 0.967 | 0.725 | 0.815 |
-| slow | high | 0.429 | 1.096 | 0.727 |
-| slow | low | 0.808 | 0.720 | 0.727 |
+| corner | X | fpd_ef Q1 (V) | fpd_ef Q2 (V) | fpd_ef D1 (V) | rpd_ef Q1 (V) |
+|---|---|---|---|---|---|
+| typ | high | 0.568 | 1.121 | 0.815 | 0.876 |
+| typ | low | 0.967 | 0.725 | 0.815 | 1.253 |
+| slow | high | 0.429 | 1.096 | 0.727 | 0.806 |
+| slow | low | 0.808 | 0.720 | 0.727 | 1.160 |
 
-The largest is Q2's 1.121 V (typ, X high); the least is Q1's 0.429 V (slow,
-X high), whose base-collector voltage is the drop across R1.
+The largest is rpd_ef's Q1 at 1.253 V (typ, X low); the least is fpd_ef's
+Q1 at 0.429 V (slow, X high), whose base-collector voltage is the drop across
+R1. These are DC values: over the transient fpd_ef's Q1 dips below 0.4 V on
+each rising edge (see "Transient VCE").
 
 ## Cells and their benches
 
@@ -178,7 +182,20 @@ the corner).
 **Stated swing at the pad: 300 mV single-ended** (the specification's
 minimum is limits.swing_pad_single_ended_min_mv), for fpd_ef and rpd_ef.
 
-<<FPD_TABLE>>
+Figures of `make fpd_ef`, 2026-12-17 21:06 UTC, commit b5b75ec, extracted netlist (the schematic's beside them, and every
+verdict, in `cells/fpd_ef/fpd_ef.report.md`):
+
+| corner | X | I_EF sim (mA) | formula (mA) | rel. error | R1 / R2 in formula (ohm) | R1 / R2 in circuit, V/I (ohm) | I_EF by hand (mA), error | VCE Q1 / Q2 / D1 (V) |
+|---|---|---|---|---|---|---|---|---|
+| typ | high | 1.9718 | 1.9719 | -8.47e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 1.9641, -0.4% | 0.568 / 1.121 / 0.815 |
+| typ | low | 1.9487 | 1.9486 | +1.90e-05 | 141.86 / 3975.1 | 141.86 / 3975.2 | 1.9641, +0.8% | 0.967 / 0.725 / 0.815 |
+| slow | high | 1.6026 | 1.6029 | -1.75e-04 | 210.21 / 4447.2 | 210.21 / 4447.2 | 2.7394, +70.9% | 0.429 / 1.096 / 0.727 |
+| slow | low | 1.5901 | 1.5901 | -1.62e-05 | 210.21 / 4447.2 | 210.21 / 4447.2 | 2.7394, +72.3% | 0.808 / 0.720 / 0.727 |
+
+| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |
+|---|---|---|---|---|---|---|---|---|
+| typ | pad | 395.7 / 399.6 | 2.98 / 3.08 | 8.47 / 6.58 | 27.3 / 55.3 | 10.9 vs 199.8 | 2.234 / -2.234 | 4.466 |
+| slow | pad | 368.4 / 379.6 | 5.04 / 5.91 | 12.16 / 8.49 | 30.7 / 64.4 | 12.9 vs 189.8 | 1.832 / -1.841 | 3.469 |
 
 I_EF is Q2's collector current. The section II formula is fed with the
 simulated VBE2 and VD1 at the same operating point and with R1 and R2 as the
@@ -228,7 +245,20 @@ fpd_ef's I_EF at typ with X high within 5 %** (the gate `sim.current_match`;
 fpd_ef's is simulated on its schematic in the same run). Unlike fpd_ef's, the
 RPD's current follows OUT: it falls by a third with X low.
 
-<<RPD_TABLE>>
+Figures of `make rpd_ef`, 2026-12-17 21:06 UTC, commit b5b75ec, extracted netlist (the schematic's beside them, and every
+verdict, in `cells/rpd_ef/rpd_ef.report.md`):
+
+| corner | X | I_RPD (mA) | RPD in circuit, V/I (ohm) | VBE Q1 (V) | VCE Q1 (V) | OUT (V) |
+|---|---|---|---|---|---|---|
+| typ | high | 1.9715 | 570.0 | 0.876 | 0.876 | 2.424 |
+| typ | low | 1.3098 | 570.0 | 0.853 | 1.253 | 2.047 |
+| slow | high | 1.7305 | 632.3 | 0.806 | 0.806 | 2.329 |
+| slow | low | 1.1710 | 632.3 | 0.780 | 1.160 | 1.975 |
+
+| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |
+|---|---|---|---|---|---|---|---|---|
+| typ | pad | 358.4 / 376.3 | 3.56 / 11.95 | 8.86 / 25.40 | 0.2 / -0.3 | 6.1 vs 188.2 | 1.605 / -1.604 | 3.211 |
+| slow | pad | 324.9 / 352.9 | 4.60 / 14.75 | 10.32 / 30.18 | 0.2 / -0.5 | 8.3 vs 176.4 | 1.419 / -1.422 | 2.692 |
 
 No planted fault of the specification targets rpd_ef (it has no D1 and no
 R2); its report says so. Every damage kind runs on its copies: one contact
@@ -245,10 +275,24 @@ itself valid (read at run time from the header of the kit's
 `sg13g2_hbt_mod.lib`, "Valid range for model": 0.4 to 2.0 V). Both
 netlists are in each cell's report; the extracted one:
 
-<<VCE_TABLE>>
+From `make fpd_ef`, 2026-12-17 21:06 UTC, commit b5b75ec and `make rpd_ef`, 2026-12-17 21:06 UTC, commit b5b75ec:
+
+| cell | corner | device | least VCE (V) | greatest VCE (V) | model's stated range 0.4 to 2 V |
+|---|---|---|---|---|---|
+| fpd_ef | typ | D1 | 0.542 | 0.870 | inside |
+| fpd_ef | typ | Q1 | 0.294 | 1.105 | below its least |
+| fpd_ef | typ | Q2 | 0.670 | 1.152 | inside |
+| fpd_ef | slow | D1 | 0.459 | 0.796 | inside |
+| fpd_ef | slow | Q1 | 0.206 | 0.970 | below its least |
+| fpd_ef | slow | Q2 | 0.655 | 1.130 | inside |
+| rpd_ef | typ | Q1 | 0.877 | 1.253 | inside |
+| rpd_ef | slow | Q1 | 0.806 | 1.160 | inside |
 
 fpd_ef's Q1 leaves the stated range on every rising edge; the DC check
-(the table under "Supplies and VT") cannot see it. <<VCE_DWELL>> The
+(the table under "Supplies and VT") cannot see it. Read from the waveform files of that `make fpd_ef` run
+(`build/main-fpd_ef-pex-tran-<corner>/tran.txt`), Q1's VCE stays below 0.4 V
+for about 10 ps (typ) and 26 ps (slow) after each of the pattern's five
+rising edges, and above it for the rest of the 2.8 ns pattern. The
 sizing stays, and the reason is in SIZES: the dip is the feedback that
 makes the pull-down active (section II: Q1's current surge through R1 pulls
 Y down, which turns Q2 off through D1). The paper's cure for Q1 saturating
@@ -267,9 +311,71 @@ over the pattern of each rail's current times its voltage (VCC delivers, VT
 takes current back); the cell's power is their sum (the input's drive and
 the pad's own rails are not in it). `make study` writes the plots.
 
-<<STUDY_TABLE>>
+Run: `make study`, 2026-12-17 21:06 UTC, commit b5b75ec (extracted netlists;
+the gate compared every figure and slope with the schematics' and found them
+within tolerance; the schematics' table is in the run's `study.json`):
 
-<<STUDY_WORDS>>
+| corner | load | cell | delay rise / fall (ps) | 20-80 % rise / fall (ps) | swing eye (mV) | overshoot / undershoot (mV) | I from VCC / VT (mA) | P VCC / VT / cell (mW) |
+|---|---|---|---|---|---|---|---|---|
+| typ | pad | fpd_ef | 2.98 / 3.08 | 8.47 / 6.58 | 395.7 | 27.3 / 55.3 | 2.234 / -2.234 | 7.371 / -2.905 / 4.466 |
+| typ | pad | rpd_ef | 3.56 / 11.95 | 8.86 / 25.40 | 358.4 | 0.2 / -0.3 | 1.605 / -1.604 | 5.297 / -2.086 / 3.211 |
+| typ | 20f | fpd_ef | 0.62 / 0.42 | 7.09 / 6.89 | 399.3 | 15.1 / 15.1 | 2.174 / -2.177 | 7.174 / -2.830 / 4.344 |
+| typ | 20f | rpd_ef | 0.76 / 0.87 | 7.42 / 7.61 | 376.8 | 1.3 / 0.2 | 1.591 / -1.593 | 5.250 / -2.071 / 3.179 |
+| typ | 50f | fpd_ef | 1.10 / 0.95 | 6.81 / 5.79 | 398.3 | 31.2 / 20.5 | 2.181 / -2.184 | 7.197 / -2.839 / 4.357 |
+| typ | 50f | rpd_ef | 1.55 / 2.42 | 7.41 / 8.61 | 376.8 | 0.0 / -0.0 | 1.592 / -1.594 | 5.253 / -2.073 / 3.181 |
+| typ | 100f | fpd_ef | 2.07 / 2.16 | 6.95 / 5.65 | 399.3 | 39.5 / 58.4 | 2.209 / -2.212 | 7.290 / -2.876 / 4.414 |
+| typ | 100f | rpd_ef | 2.68 / 6.22 | 7.61 / 14.63 | 376.8 | 0.0 / -0.0 | 1.596 / -1.598 | 5.267 / -2.078 / 3.189 |
+| typ | 250f | fpd_ef | 5.25 / 5.63 | 10.72 / 8.02 | 399.3 | 39.3 / 81.4 | 2.294 / -2.300 | 7.571 / -2.990 / 4.581 |
+| typ | 250f | rpd_ef | 5.20 / 21.53 | 9.73 / 36.23 | 356.7 | 0.0 / -0.0 | 1.611 / -1.614 | 5.317 / -2.098 / 3.219 |
+| typ | 500f | fpd_ef | 10.17 / 10.62 | 19.56 / 12.61 | 395.1 | 25.1 / 71.7 | 2.383 / -2.400 | 7.862 / -3.120 / 4.743 |
+| typ | 500f | rpd_ef | 8.36 / 47.64 | 17.32 / 71.68 | 260.2 | 0.0 / -0.0 | 1.637 / -1.640 | 5.402 / -2.132 / 3.270 |
+| slow | pad | fpd_ef | 5.04 / 5.91 | 12.16 / 8.49 | 368.4 | 30.7 / 64.4 | 1.832 / -1.841 | 5.742 / -2.273 / 3.469 |
+| slow | pad | rpd_ef | 4.60 / 14.75 | 10.32 / 30.18 | 324.9 | 0.2 / -0.5 | 1.419 / -1.422 | 4.448 / -1.756 / 2.692 |
+| slow | 20f | fpd_ef | 1.20 / 1.38 | 7.10 / 6.42 | 379.4 | 18.7 / 22.3 | 1.776 / -1.783 | 5.567 / -2.202 / 3.365 |
+| slow | 20f | rpd_ef | 1.02 / 1.19 | 7.38 / 7.67 | 353.6 | 1.3 / 0.2 | 1.405 / -1.411 | 4.403 / -1.742 / 2.661 |
+| slow | 50f | fpd_ef | 1.98 / 2.50 | 6.98 / 6.10 | 374.7 | 35.6 / 56.2 | 1.788 / -1.796 | 5.605 / -2.217 / 3.388 |
+| slow | 50f | rpd_ef | 2.04 / 3.16 | 7.42 / 9.28 | 353.6 | 0.0 / -0.0 | 1.406 / -1.412 | 4.407 / -1.744 / 2.663 |
+| slow | 100f | fpd_ef | 3.42 / 4.31 | 8.16 / 6.81 | 379.4 | 44.7 / 81.7 | 1.816 / -1.824 | 5.692 / -2.253 / 3.439 |
+| slow | 100f | rpd_ef | 3.43 / 7.37 | 7.84 / 16.12 | 353.5 | 0.0 / -0.0 | 1.409 / -1.416 | 4.418 / -1.749 / 2.670 |
+| slow | 250f | fpd_ef | 7.73 / 8.99 | 15.32 / 10.16 | 351.4 | 37.6 / 83.6 | 1.869 / -1.887 | 5.859 / -2.331 / 3.528 |
+| slow | 250f | rpd_ef | 6.37 / 23.72 | 11.36 / 39.77 | 322.2 | 0.0 / -0.0 | 1.423 / -1.429 | 4.460 / -1.765 / 2.694 |
+| slow | 500f | fpd_ef | 15.55 / 15.17 | 29.47 / 15.38 | 379.5 | 22.2 / 70.9 | 1.926 / -1.968 | 6.039 / -2.431 / 3.608 |
+| slow | 500f | rpd_ef | 10.45 / 51.58 | 24.27 / over a bit | 233.1 | 0.0 / -0.0 | 1.444 / -1.452 | 4.528 / -1.793 / 2.735 |
+
+| corner | cell | fall / rise delay against load (ps/pF) |
+|---|---|---|
+| typ | fpd_ef | 21.5 / 20.1 |
+| typ | rpd_ef | 99.2 / 15.5 |
+| slow | fpd_ef | 28.6 / 29.9 |
+| slow | rpd_ef | 106.5 / 19.2 |
+
+| corner | fpd_ef wins from (fall delay) | (mean of rise and fall delay) |
+|---|---|---|
+| typ | every load (below 20 fF) | every load (below 20 fF) |
+| slow | 27 fF | 30 fF |
+
+Into the pad at typ, fpd_ef's fall delay is 3.08 ps against rpd_ef's 11.95 ps
+(3.9 times shorter) and its 20-80 % fall 6.58 against 25.40 ps; its rise delay
+is 2.98 against 3.56 ps; its cell power is 4.466 against 3.211 mW (39 %
+higher: rpd_ef's current falls to 1.31 mA with X low, fpd_ef's stays near
+1.95 mA). At slow the fall delay is 5.91 against 14.75 ps (2.5 times).
+Against the independent schematic run at typ with an ideal 570 ohm
+pull-down (fall delay 4.5 times shorter, cell power 32 % higher): the
+project's schematics give 4.5 times (2.63 against 11.79 ps) and 39 %
+(4.450 against 3.210 mW) in the same study run; extraction takes the ratio
+to 3.9, mostly by slowing fpd_ef's fall (2.63 to 3.08 ps, while rpd_ef's
+moves from 11.79 to 11.95 ps). The power differs
+from the independent run's in rpd_ef's figure (3.21 here, 3.39 mW there);
+its cause was not looked into. Into lumped loads the fall delay grows by
+21.5 ps/pF for fpd_ef and 99.2 ps/pF for rpd_ef at typ (4.6 times), while
+fpd_ef's rise slope (20.1 ps/pF) is a little steeper than rpd_ef's (15.5).
+fpd_ef wins on fall delay at every load of the study at typ (its 0.42 ps
+against 0.87 ps at 20 fF); at slow it starts to win at about 27 fF (30 fF on
+the mean of rise and fall). Into 500 fF at slow rpd_ef's fall does not
+reach its 20 % point before the next input edge, and its eye closes to
+233 mV, below the stated 300 mV. The paper's ratios (2.7 times on
+pull-down delay, about 10 times on pull-down drive at 1 mW) are context
+only: another process, load and power.
 
 ## The I_R2/I_R1 sweep (proof.ir2_ir1_sweep)
 
@@ -284,9 +390,42 @@ equals the sign-off's figures within the comparison's tolerances, and each
 point's extracted figures agree with its schematic's. The paper's 0.1
 optimum is context only.
 
-<<SWEEP_TABLE>>
+Run: `make sweep`, 2026-12-17 21:06 UTC, commit b5b75ec (extracted netlist;
+every point also ran on the schematic and was compared):
 
-<<SWEEP_WORDS>>
+| R2 l factor | corner | I_R2/I_R1 | I_EF sim / formula (mA) | delay rise / fall (ps) | 20-80 % fall (ps) | swing eye (mV) | overshoot / undershoot (mV) | P cell (mW) |
+|---|---|---|---|---|---|---|---|---|
+| 3.6 | typ | 0.026 | 2.324 / 2.324 | 3.42 / 2.97 | 6.42 | 398.4 | 0.4 / 64.1 | 5.045 |
+| 3.6 | slow | 0.026 | 1.894 / 1.894 | 5.61 / 5.64 | 8.17 | 378.5 | 5.8 / 73.9 | 3.938 |
+| 2.5 | typ | 0.038 | 2.242 / 2.242 | 3.29 / 2.93 | 6.41 | 397.2 | 8.9 / 62.2 | 4.856 |
+| 2.5 | slow | 0.039 | 1.827 / 1.828 | 5.44 / 5.62 | 8.16 | 373.9 | 13.2 / 72.5 | 3.791 |
+| 1.7 | typ | 0.058 | 2.142 / 2.142 | 3.14 / 2.95 | 6.44 | 398.4 | 18.5 / 59.8 | 4.680 |
+| 1.7 | slow | 0.058 | 1.744 / 1.745 | 5.27 / 5.67 | 8.22 | 368.8 | 22.0 / 70.1 | 3.648 |
+| 1.25 | typ | 0.079 | 2.049 / 2.049 | 3.04 / 3.01 | 6.51 | 397.5 | 24.8 / 57.4 | 4.552 |
+| 1.25 | slow | 0.080 | 1.667 / 1.667 | 5.13 / 5.78 | 8.34 | 363.5 | 27.9 / 67.2 | 3.541 |
+| 1 (design) | typ | 0.100 | 1.972 / 1.972 | 2.98 / 3.08 | 6.58 | 395.7 | 27.3 / 55.3 | 4.466 |
+| 1 (design) | slow | 0.101 | 1.603 / 1.603 | 5.04 / 5.91 | 8.49 | 368.4 | 30.7 / 64.4 | 3.469 |
+| 0.7 | typ | 0.145 | 1.827 / 1.827 | 2.94 / 3.31 | 6.81 | 395.3 | 27.9 / 51.0 | 4.340 |
+| 0.7 | slow | 0.146 | 1.483 / 1.483 | 4.93 / 6.27 | 8.87 | 373.4 | 31.8 / 58.5 | 3.362 |
+| 0.45 | typ | 0.228 | 1.600 / 1.600 | 3.04 / 3.87 | 7.43 | 395.7 | 25.4 / 43.1 | 4.201 |
+| 0.45 | slow | 0.229 | 1.296 / 1.296 | 4.94 / 7.17 | 9.80 | 373.2 | 28.7 / 48.3 | 3.249 |
+| 0.3 | typ | 0.341 | 1.330 / 1.330 | 3.28 / 5.02 | 8.77 | 395.3 | 20.2 / 32.2 | 4.098 |
+| 0.3 | slow | 0.343 | 1.075 / 1.075 | 5.15 / 8.92 | 11.62 | 372.2 | 22.5 / 35.0 | 3.168 |
+| 0.22 | typ | 0.458 | 1.075 / 1.075 | 3.56 / 7.01 | 11.05 | 394.7 | 14.3 / 20.9 | 4.041 |
+| 0.22 | slow | 0.461 | 0.869 / 0.869 | 5.47 / 11.67 | 14.66 | 367.6 | 15.7 / 21.5 | 3.126 |
+| 0.17 | typ | 0.578 | 0.831 / 0.831 | 3.89 / 10.60 | 15.22 | 392.9 | 8.0 / 9.7 | 4.017 |
+| 0.17 | slow | 0.580 | 0.674 / 0.674 | 5.88 / 16.39 | 20.30 | 367.9 | 8.5 / 8.3 | 3.112 |
+
+The fall delay at typ is least (2.93 ps) at I_R2/I_R1 = 0.04 and grows
+slowly to 3.08 ps at the design's 0.10, then fast (7.0 ps at 0.46, 10.6 ps
+at 0.58): a large I_R2 leaves less current for Q2's pull-down. The design's
+0.10 is within 0.15 ps of the least fall delay at 8 % less power than the
+0.04 point (4.47 against 4.86 mW) and with less undershoot (55 against
+62 mV). One point is a listed miss on the unmet list: at R2 l x0.17
+(I_R2/I_R1 0.58) the extracted overshoot and undershoot differ from the
+schematic's by more than the comparison's tolerance (8.0 against 4.5 mV
+overshoot at typ); every other figure of that point agrees, and the point
+stays in the table.
 
 ## Extracted against schematic
 
@@ -328,11 +467,23 @@ more than the simulations' own spread.
   verdict and is never read as a pass: the same check is run again, at most
   three runs in all, each logged. DRC runs with one thread a run
   (`--density_thr=1`), as several run side by side under pytest-xdist.
+- The rppd PCell's current rating (`CbResCurrent` in the kit's PCell
+  library) also works out a contact limit (techparams `rppdG2_ikspec`,
+  0.30 mA a contact) but returns only the width rating (`rppdG2_ipspec`,
+  1.2 mA/um); rpd_ef's RPD is sized to the returned width rating. At slow,
+  ngspice prints the rppd model's "voltage is greater than specified by
+  vmax" warning on rpd_ef's decks; the run goes on and its operating point
+  is the one reported (a warning is not read as an error).
+- The PCell variant cells keep KLayout's names (`npn13G2`, `npn13G2$1`, ...)
+  in every cell's GDS, so two cells' GDS must not be read into one layout:
+  the abutment arrays of two cells copy the second cell's hierarchy in
+  (`etile.cell.build_pair_array`), which renames clashing cells.
 - The kit's SG13_dev PCell library writes fixed-name files into the
   temporary folder each time KLayout starts; every kit tool run therefore
   gets a temporary folder of its own under `build/tmp`.
 
 ## Packages
 
-Every package named by the issue and the specification is served by the
-registries this project uses; none was replaced.
+Every package named by the issues and the specification is served by the
+registries this project uses; none was replaced. matplotlib (the study's
+plots) comes from PyPI like the others.

@@ -1,6 +1,6 @@
 # rpd_ef: sign-off report
 
-Made by `make rpd_ef` on 2026-12-17 20:52 UTC, commit 62abf71 with uncommitted changes, run folder `build/main-rpd_ef`.
+Made by `make rpd_ef` on 2026-12-17 21:06 UTC, commit b5b75ec, run folder `build/main-rpd_ef`.
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 The current at typ with X high is judged against fpd_ef's I_EF at typ with X high, simulated on fpd_ef's hand-written schematic in the same run.
 
@@ -14,7 +14,7 @@ The current at typ with X high is judged against fpd_ef's I_EF at typ with X hig
 | extract.devices | pass | extracted [('npn13g2', 2), ('rppd', None)] / schematic [('npn13g2', 2), ('rppd', None)] |
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
 | lef.check | pass | pins on their shapes, size on the grid |
-| lef.equal | pass | regenerated and written to cells/ by this build (not compared here; CI compares) |
+| lef.equal | pass | committed rpd_ef.lef equals the regenerated LEF |
 | no_kit_cell | pass | no cell equals a kit cell |
 | drc.abut.fpd_ef | pass | 0 errors {} in rpd_ef_fpd_ef_abut (rpd_ef and fpd_ef side by side in both orders, second row mirrored) |
 | sim.current_match | pass | worst 0.000144 at typ/high (limit 0.05: stated: equal to fpd_ef's I_EF at typ/high, relative); I_RPD 1.9715 mA against fpd_ef's I_EF 1.9718 mA (-0.01%) |
