@@ -711,3 +711,14 @@ def test_edge_worst_takes_max_and_min_whatever_the_order():
         assert w["margin_left_mv"] == pytest.approx(170.0)
     with pytest.raises(ReportError):
         sim.edge_worst(a[:1])
+
+
+def test_vce_table_places_each_device_against_the_model_range():
+    lo, hi = sim.model_vce_range()
+    tran = {"typ": {"vce_q1_min": lo - 0.01, "vce_q1_max": 1.0, "vce_q2_min": lo, "vce_q2_max": hi,
+                    "vce_d1_min": 0.6, "vce_d1_max": hi + 0.01},
+            "slow": {"vce_q1_min": lo - 0.1, "vce_q1_max": hi + 0.1}}
+    rows = sim.vce_table(tran)
+    got = {tuple(c.strip() for c in r.split("|")[1:3]): r.split("|")[-2].strip() for r in rows[2:]}
+    assert got == {("typ", "Q1"): "below its least", ("typ", "Q2"): "inside",
+                   ("typ", "D1"): "above its greatest", ("slow", "Q1"): "below its least and above its greatest"}
