@@ -1,6 +1,10 @@
 # etile-serdes. `make all` builds every cell (and, once it exists, the macro)
 # with every sign-off step; `make test` runs the tests that gate CI.
-PYTHON ?= python3
+# Python packages go into the project's own virtual environment .venv
+# (git-ignored), made from PYTHON_BASE, which must be Python 3.11 or newer.
+PYTHON_BASE ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -11,7 +15,12 @@ CELLS := fpd_ef rpd_ef
 
 all: setup cells unmet
 
-setup:
+$(PYTHON):
+	@$(PYTHON_BASE) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
+	  { echo "etile: $(PYTHON_BASE) is Python `$(PYTHON_BASE) -c 'import platform; print(platform.python_version())'`; 3.11 or newer is needed (set PYTHON_BASE)" >&2; exit 2; }
+	$(PYTHON_BASE) -m venv $(VENV)
+
+setup: $(PYTHON)
 	@$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 
 cells: $(CELLS)
@@ -19,13 +28,14 @@ cells: $(CELLS)
 # Every step on one cell: layout from source, DRC (cell, abutment array, and an
 # array abutting each cell built before it), LVS with both tools, extraction,
 # ngspice through the cell's bench at typ and slow on the extracted
-# and the hand-written netlists, LEF; writes cells/<cell>/<cell>.lef and
+# and the hand-written netlists, the LEF regenerated and compared with
+# cells/<cell>/<cell>.lef (`make lef` writes it); writes
 # cells/<cell>/<cell>.report.md, and fails on any miss.
-$(CELLS):
+$(CELLS): setup
 	$(PYTHON) -m etile build $@
 
 # Regenerate the committed LEF views only.
-lef:
+lef: setup
 	$(PYTHON) -m etile lef $(CELLS)
 
 # fig.fpd_vs_rpd: fpd_ef against rpd_ef, both extracted, into the pad netlist and
@@ -41,7 +51,7 @@ sweep: setup
 test: setup
 	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup -q -p no:cacheprovider
 
-unmet:
+unmet: setup
 	@$(PYTHON) -m etile.unmet
 
 clean:

@@ -1,5 +1,6 @@
 import sys
 
+from .cli import run
 from .flow import main
 
-raise SystemExit(main(sys.argv[1:]))
+raise SystemExit(run(main, sys.argv[1:]))

@@ -52,7 +52,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import REPO, EtileError
+from . import EtileError, cells_root
 from . import devices as devmod
 from . import magic
 from .rundir import write_atomic
@@ -225,7 +225,7 @@ def load_module(path: Path, modname: str, names, what: str):
 
 
 def load_cell(name: str, root: Path | None = None):
-    return load_module(Path(root or REPO / "cells") / name / f"{name}.py", f"etile_cell_{name}",
+    return load_module(Path(root or cells_root()) / name / f"{name}.py", f"etile_cell_{name}",
                        ("NAME", "PORTS", "SIZES", "devices", "plan"), "cell source")
 
 
@@ -360,7 +360,10 @@ def make_plan(name: str, run: Path, sizes: dict | None = None, root: Path | None
     insts = mod.devices(sizes)
     gds = devmod.generate(insts.values(), run)
     by_inst = {i: gds[d.key] for i, d in insts.items()}
-    plan = mod.plan(by_inst, sizes)
+    try:
+        plan = mod.plan(by_inst, sizes)
+    except ValueError as e:            # a cell source refuses its own sizes (an overlap, a keep-out)
+        raise EtileError(f"cell source {cells_root() / name / (name + '.py')} (or its copy): {e}") from e
     if plan.name != mod.NAME:
         raise EtileError(f"cell {name}: plan named {plan.name}")
     if abs(plan.width / TEMPLATE.site_w - round(plan.width / TEMPLATE.site_w)) > 1e-6:

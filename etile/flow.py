@@ -16,16 +16,13 @@ pass by an exit code alone.
 """
 from __future__ import annotations
 
-import datetime
-import json
 import shutil
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import REPO, EtileError
+from . import REPO, EtileError, cells_root
 from . import cell as cellmod
 from . import drc, lef, lvs_klayout, lvs_netgen, nokitcell, sim, spec, template
 from . import netlist as netmod
@@ -41,14 +38,14 @@ class Step:
 
 
 def cell_dir(name: str) -> Path:
-    return REPO / "cells" / name
+    return cells_root() / name
 
 
 def built_cells() -> list[str]:
     """The cells with a folder of their own (cells/<name>/<name>.py), in the
     specification's build order (section cells); a folder the specification
     does not name comes last, by name."""
-    have = sorted(p.name for p in (REPO / "cells").iterdir() if (p / f"{p.name}.py").is_file())
+    have = sorted(p.name for p in cells_root().iterdir() if (p / f"{p.name}.py").is_file())
     order = [c["id"].split(".", 1)[1] for group in spec.load()["cells"].values() for c in group]
     return [c for c in order if c in have] + [c for c in have if c not in order]
 
@@ -127,18 +124,65 @@ def nx_check(gds: Path, top: str, plan, sch_table) -> list[str]:
     return probs
 
 
-def git_describe() -> str:
+def source_paths(name: str) -> list[str]:
+    """What a cell's build reads from the repository: its folder (less the
+    views the build writes, report and LEF), its test cases (the fault
+    patches), the flow and the tech corrections. Other cells' folders are
+    read too (rpd_ef's bench simulates fpd_ef's schematic; abutment), so
+    every cell folder counts."""
+    return ["cells", "tests/cases", "tech", "etile",
+            ":(exclude)cells/*/*.report.md", ":(exclude)cells/*/*.lef"]
+
+
+def source_commit(name: str) -> str:
+    """The commit of the sources a cell's build reads: the last commit that
+    touched source_paths(), with ' with uncommitted changes' when the work
+    tree differs from it there. No clock time: a report is a function of its
+    sources."""
+    if cells_root().resolve() != (REPO / "cells").resolve():
+        return f"none (cells read from {cells_root()}, outside the repository)"
     try:
-        rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True,
-                             text=True, timeout=20).stdout.strip() or "no commit"
-        # only the sources a build reads count; the views it writes (LEF, report) do not
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
-                                "etile", "tech", "cells", "tests/cases", "Makefile", "pyproject.toml",
-                                ":(exclude)cells/*/*.lef", ":(exclude)cells/*/*.report.md"], cwd=REPO,
+        rev = subprocess.run(["git", "log", "-1", "--format=%h", "--", *source_paths(name)], cwd=REPO,
+                             capture_output=True, text=True, timeout=20).stdout.strip() or "no commit"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", *source_paths(name)], cwd=REPO,
                                capture_output=True, text=True, timeout=20).stdout.strip()
     except (OSError, subprocess.SubprocessError):
         return "unknown (git not available)"
     return rev + (" with uncommitted changes" if dirty else "")
+
+
+def preflight(cells: list[str], sim_runs: bool = True) -> None:
+    """Every tool, kit file, cell file and schematic a build of `cells` needs,
+    checked before the first step runs or any run folder is made; the first
+    one missing or garbled stops it with an error naming it."""
+    from . import kit, magic, netlist
+    spec.load()
+    template.column_width()          # the kit and its IO LEF first: nothing is built on a bad kit
+    for key in ("magic_tech", "drc", "lvs_klayout", "netgen_setup", "io_lef"):
+        kit.kit_file(key)
+    magic.included_files(magic.kit_tech())
+    kit.require_tools(kit.TOOLS + ("patch",))
+    kit.python_exe()
+    if sim_runs:
+        root = kit.kit_root()
+        need = [root / "libs.tech" / "ngspice" / ".spiceinit",
+                root / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"]
+        need += [root / "libs.tech" / "ngspice" / "models" / f for f in
+                 ("cornerHBT.lib", "cornerRES.lib", "cornerMOSlv.lib", "cornerMOShv.lib", "cornerDIO.lib")]
+        need += list(netlist.model_files(root).values())
+        for f in need:
+            if not f.is_file():
+                raise kit.KitError(f"kit file missing: {f}")
+    nokitcell.kit_gds_files()
+    have = built_cells()
+    for name in cells:
+        if name not in have:
+            raise EtileError(f"no cell {name}: no folder {cells_root() / name} with {name}.py "
+                             f"(cells: {', '.join(have)})")
+        mod = cellmod.load_cell(name)
+        netlist.check_schematic(cell_dir(name) / f"{name}.spice", name, list(mod.PORTS))
+        if sim_runs:
+            sim.load_bench(name)
 
 
 def sign_off(name: str, run: Path, with_sim: bool = True) -> dict:
@@ -179,7 +223,9 @@ def sign_off(name: str, run: Path, with_sim: bool = True) -> dict:
     steps.append(Step("lef.check", not probs, "; ".join(probs) or "pins on their shapes, size on the grid"))
     committed = cell_dir(name) / f"{name}.lef"
     same = committed.is_file() and committed.read_text() == new_lef.read_text()
-    steps.append(Step("lef.equal", same, f"committed {committed.name} {'equals' if same else 'differs from'} the regenerated LEF"))
+    steps.append(Step("lef.equal", same, f"committed {committed.name} equals the LEF regenerated in the run folder"
+                      if same else f"committed {committed.name} differs from (or is not) the LEF regenerated in "
+                      f"the run folder: `make lef` writes it"))
 
     copies = nokitcell.find_copies(gds, [top])
     steps.append(Step("no_kit_cell", not copies, "; ".join(copies) or "no cell equals a kit cell"))
@@ -297,9 +343,9 @@ def fault_rows(results: list[dict]) -> list[str]:
 def report(res: dict, command: str) -> str:
     """A short Markdown report; every figure names the run that made it."""
     bench = sim.load_bench(res["name"])
-    now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     L = [f"# {res['name']}: sign-off report", "",
-         f"Made by `{command}` on {now}, commit {git_describe()}, run folder `{Path(res['run']).relative_to(REPO) if Path(res['run']).is_relative_to(REPO) else res['run']}`.",
+         f"Made by `{command}` from the sources of commit {source_commit(res['name'])} (the last commit "
+         "that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).",
          "Corners: the specification's typ and slow (section corners); every figure below comes from that run."]
     L += list(getattr(bench, "REPORT_NOTES", ()))
     L += ["", "| step | verdict | detail |", "|---|---|---|"]
@@ -316,41 +362,34 @@ def report(res: dict, command: str) -> str:
     return "\n".join(L)
 
 
-def main(argv: list[str]) -> int:
+def main(argv: list[str] | None = None) -> int:
     import argparse
     import os
     ap = argparse.ArgumentParser(prog="python -m etile")
     ap.add_argument("--kit", help="process kit under PDK_ROOT (default: the specification's process.kit)")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    b = sub.add_parser("build", help="build and sign off cells; write their LEF and report")
+    b = sub.add_parser("build", help="build and sign off cells; write their reports")
+    b.add_argument("--views", help="write the reports into this folder, not into cells/<cell>/")
     b.add_argument("cells", nargs="+")
     l = sub.add_parser("lef", help="regenerate the committed LEF of cells")
     l.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
     if a.kit:
         os.environ["ETILE_KIT"] = a.kit
-    try:
-        template.column_width()   # the kit and its IO LEF first: nothing is built on a bad kit
-    except EtileError as e:
-        print(f"etile: {e}", file=sys.stderr)
-        return 2
+    preflight(a.cells, sim_runs=a.cmd == "build")
     ok = True
     for name in a.cells:
         if a.cmd == "lef":
             built = cellmod.build(name, run_dir(f"lef-{name}"))
             mod = cellmod.load_cell(name)
-            out = lef.write(built["gds"], built["top"], cell_dir(name) / f"{name}.lef",
+            new = lef.write(built["gds"], built["top"], Path(built["gds"]).with_suffix(".lef"),
                             getattr(mod, "PIN_DIRECTIONS", None))
+            out = write_atomic(cell_dir(name) / f"{name}.lef", new.read_text())
             print(f"wrote {out}")
             continue
         res = sign_off(name, run_dir(f"main-{name}"))
-        # the LEF view is regenerated from the layout; sign_off's lef.equal step has
-        # compared it with the committed one, and a view that differed is written
-        # to cells/ for the next commit (the step stays failed in this run)
-        for s in res["steps"]:
-            if s.name == "lef.equal" and not s.ok:
-                write_atomic(cell_dir(name) / f"{name}.lef", Path(res["lef"]).read_text())
-                s.detail += "; the regenerated LEF is now written to cells/ (commit it)"
+        # the LEF is regenerated into the run folder and compared there with the
+        # committed one (step lef.equal); only `make lef` writes the committed view
         bench = sim.load_bench(name)
         patches = [REPO / "tests" / "cases" / name / f"{f}.patch" for f in bench.FAULTS]
         with ThreadPoolExecutor(2) as ex:
@@ -366,7 +405,8 @@ def main(argv: list[str]) -> int:
              "(deliberate test bugs), each built, compared by both LVS tools with the unchanged "
              "schematic, and simulated at typ and slow on its extraction.", ""] + fault_rows(faults)
             if faults else [bench.NO_FAULTS])) + "\n"
-        write_atomic(cell_dir(name) / f"{name}.report.md", text)
+        views = Path(a.views) if a.views else cell_dir(name)
+        write_atomic(views / f"{name}.report.md", text)
         for s in res["steps"]:
             print(f"{'PASS' if s.ok else 'FAIL'} {name} {s.name}: {s.detail}")
             ok &= s.ok

@@ -81,12 +81,13 @@ class Subckt:
     scale: float | None = None          # from ".option scale=" in the file
 
 
-def logical_lines(text: str, strict: bool = True) -> list[str]:
-    """SPICE lines with '+' continuations joined; blanks, comment lines and inline
-    comments dropped. strict: a '+' line with nothing before it is an error
-    (kit model files are read with strict=False, where such a line is skipped)."""
-    out: list[str] = []
-    for raw in text.splitlines():
+def numbered_lines(text: str, strict: bool = True) -> list[tuple[int, str]]:
+    """(first physical line number, text) of each SPICE line, with '+'
+    continuations joined; blanks, comment lines and inline comments dropped.
+    strict: a '+' line with nothing before it is an error (kit model files
+    are read with strict=False, where such a line is skipped)."""
+    out: list[tuple[int, str]] = []
+    for n, raw in enumerate(text.splitlines(), 1):
         line = raw.rstrip()
         s = line.strip()
         if not s or s.startswith("*"):
@@ -99,12 +100,77 @@ def logical_lines(text: str, strict: bool = True) -> list[str]:
         if s.startswith("+"):
             if not out:
                 if strict:
-                    raise ReportError(f"continuation line with nothing to continue: {raw!r}")
+                    raise ReportError(f"line {n}: continuation line with nothing to continue: {raw!r}")
                 continue
-            out[-1] += " " + s[1:].strip()
+            out[-1] = (out[-1][0], out[-1][1] + " " + s[1:].strip())
         else:
-            out.append(s)
+            out.append((n, s))
     return out
+
+
+def logical_lines(text: str, strict: bool = True) -> list[str]:
+    """The text of numbered_lines()."""
+    return [s for _, s in numbered_lines(text, strict)]
+
+
+# Parameters a hand-written schematic must give on each kit device (the KLayout
+# deck compares them; see etile/lvs_klayout.py).
+SCHEMATIC_PARAMS = {"npn": ("le", "we", "nx"), "res": ("w", "l"), "tap": ("a", "p")}
+
+
+def check_schematic(path: Path, cell: str, ports: list[str]) -> None:
+    """Stop with a message naming the schematic and its line when its .subckt
+    or .ends is missing, a device line is incomplete or not a kit device, or
+    a port of its .subckt line is not one of the cell's PORTS (or one is
+    missing). Every other use of the schematic comes after this check."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"hand-written schematic missing: {path}")
+    try:
+        lines = numbered_lines(path.read_text(errors="replace"))
+    except ReportError as e:
+        raise ReportError(f"{path}: {e}") from None
+    heads = [(n, t) for n, t in lines if t.lower().startswith(".subckt")]
+    mine = [(n, t) for n, t in heads if len(t.split()) > 1 and t.split()[1].lower() == cell.lower()]
+    if len(mine) != 1:
+        raise ReportError(f"{path}: {len(mine)} '.subckt {cell}' lines (expected one)")
+    n0, head = mine[0]
+    i0 = lines.index((n0, head))
+    end = next((k for k in range(i0 + 1, len(lines)) if lines[k][1].lower().startswith(".ends")), None)
+    nxt = next((k for k in range(i0 + 1, len(lines)) if lines[k][1].lower().startswith(".subckt")), None)
+    if end is None or (nxt is not None and nxt < end):
+        raise ReportError(f"{path}:{n0}: .subckt {cell} has no .ends")
+    got = [t for t in head.split()[2:] if "=" not in t]
+    unknown = [p for p in got if p not in ports]
+    missing = [p for p in ports if p not in got]
+    if unknown or missing:
+        raise ReportError(f"{path}:{n0}: .subckt {cell} ports {got}: "
+                          + (f"unknown {unknown}" if unknown else "")
+                          + ("; " if unknown and missing else "")
+                          + (f"missing {missing}" if missing else "")
+                          + f" (the cell's PORTS are {list(ports)})")
+    for n, t in lines[i0 + 1:end]:
+        if t.startswith("."):
+            raise ReportError(f"{path}:{n}: control line inside .subckt {cell}: {t!r}")
+        try:
+            d = _device(t, f"{path}:{n}")
+        except ReportError as e:
+            raise ReportError(str(e) if str(e).startswith(f"{path}:{n}") else f"{path}:{n}: {e}") from None
+        if d.kind not in SCHEMATIC_PARAMS:
+            raise ReportError(f"{path}:{n}: {d.name} is not a kit device line "
+                              f"({', '.join(sorted(HBT_MODELS) + sorted(RES_MODELS) + sorted(TAP_MODELS))}): {t!r}")
+        lack = [k for k in SCHEMATIC_PARAMS[d.kind] if k not in d.params]
+        if lack:
+            raise ReportError(f"{path}:{n}: {d.name} ({d.model}) is incomplete: no {', '.join(lack)}: {t!r}")
+        for k in SCHEMATIC_PARAMS[d.kind]:
+            if k == "nx":
+                if not re.fullmatch(r"[1-9][0-9]*", d.params[k]):
+                    raise ReportError(f"{path}:{n}: {d.name}: Nx={d.params[k]} is not a whole number")
+                continue
+            try:
+                parse_number(d.params[k])
+            except ReportError as e:
+                raise ReportError(f"{path}:{n}: {d.name}: {e}") from None
 
 
 def _split_params(tokens: list[str]) -> tuple[list[str], dict[str, str]]:

@@ -37,7 +37,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import REPO, EtileError, ReportError, kit, netlist, rundir, spec
+from . import EtileError, ReportError, cells_root, kit, netlist, rundir, spec
 
 # ---------------------------------------------------------------- conditions
 
@@ -99,7 +99,7 @@ def load_bench(cell: str, root: Path | None = None):
     """The bench module cells/<cell>/<cell>_bench.py (or under `root`, a copy),
     with PORTS taken from the cell's source beside it."""
     from .cell import load_cell, load_module
-    path = Path(root or REPO / "cells") / cell / f"{cell}_bench.py"
+    path = Path(root or cells_root()) / cell / f"{cell}_bench.py"
     mod = load_module(path, f"etile_bench_{cell}", BENCH_NAMES, "cell bench")
     if mod.CELL != cell:
         raise EtileError(f"cell bench {path} is for {mod.CELL}, not {cell}")
@@ -749,7 +749,12 @@ def judge_ringing(figs_by_corner: dict[str, dict]) -> Verdict:
             worst, where = v, cname
     if worst == math.inf:
         raise ReportError("no corners to judge")
-    return Verdict(worst > 0, worst, where, 0.0)
+    f = figs_by_corner[where]
+    detail = ""
+    if "noise_margin_mv" in f and "ringing_mv" in f:
+        detail = (f"at {where}: noise margin {f['noise_margin_mv']:.1f} mV (half the settled swing) "
+                  f"- ringing {f['ringing_mv']:.1f} mV = {worst:.1f} mV left")
+    return Verdict(worst > 0, worst, where, 0.0, detail)
 
 
 def judge_delays(figs_by_corner: dict[str, dict], rate_gbps: float = RATE_GBPS) -> Verdict:
@@ -877,7 +882,7 @@ def tran_judges(bench) -> dict:
     """The transient verdicts every output-stage bench gates on: name -> (judge, what its limit is)."""
     return {
         "swing_pad": (lambda t: judge_swing(t, bench.STATED_SWING_PAD_MV), "the stated swing, mV"),
-        "ringing": (judge_ringing, "margin left after ringing must exceed, mV"),
+        "ringing": (judge_ringing, "the margin left after ringing, mV, must stay above it"),
         "delays": (judge_delays, "one bit at the stated rate, ps"),
     }
 
@@ -933,7 +938,7 @@ def main(argv=None) -> int:
     ap.add_argument("--compare", help="a figures JSON (e.g. from the schematic) to compare with")
     a = ap.parse_args(argv)
     bench = load_bench(a.cell)
-    net = Path(a.netlist) if a.netlist else REPO / "cells" / a.cell / f"{a.cell}.spice"
+    net = Path(a.netlist) if a.netlist else cells_root() / a.cell / f"{a.cell}.spice"
     res = run_all(net, bench, a.corners, a.tag)
     figs = figures(res, bench)
     out = rundir.run_dir(f"{a.tag}-figures", fresh=False)
@@ -989,4 +994,6 @@ def vce_table(tran: dict) -> list[str]:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    import sys
+    from .cli import run as cli_run
+    raise SystemExit(cli_run(main, sys.argv[1:], "etile.sim"))

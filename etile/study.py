@@ -268,16 +268,13 @@ def plot(res: dict, out: Path, which: str = "extracted") -> list[Path]:
 def main(argv=None) -> int:
     from . import cell as cellmod
     from . import flow
-    try:
-        nets = {}
-        for c in CELLS:
-            b = cellmod.build(c, rundir.run_dir(f"study-{c}-layout"))
-            nets[c] = {"extracted": Path(b["ext_spice"]), "schematic": flow.schematic(c)}
-        res = run(nets)
-        probs = judge(res)
-    except EtileError as e:
-        print(f"etile.study: {e}", file=sys.stderr)
-        return 2
+    flow.preflight(list(CELLS))
+    nets = {}
+    for c in CELLS:
+        b = cellmod.build(c, rundir.run_dir(f"study-{c}-layout"))
+        nets[c] = {"extracted": Path(b["ext_spice"]), "schematic": flow.schematic(c)}
+    res = run(nets)
+    probs = judge(res)
     out = rundir.run_dir("study-result", fresh=False)
     rundir.write_atomic(out / "study.json", json.dumps(res, indent=1))
     text = "\n".join(table(res)) + "\n"
@@ -293,4 +290,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import run as cli_run
+    raise SystemExit(cli_run(main, sys.argv[1:], "etile.study"))

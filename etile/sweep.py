@@ -26,7 +26,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import REPO, EtileError
+from . import EtileError
 from . import netlist, rundir, sim
 
 SPAN = (0.03, 0.5)          # the I_R2/I_R1 range the sweep must cover at typ (issue 5's words)
@@ -169,20 +169,17 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m etile.sweep", description=__doc__.splitlines()[0])
     ap.add_argument("--cell", default="fpd_ef")
     a = ap.parse_args(argv)
-    try:
-        bench = sim.load_bench(a.cell)
-        if not hasattr(bench, "SWEEP"):
-            raise EtileError(f"{a.cell}'s bench has no SWEEP")
-        built = cellmod.build(a.cell, rundir.run_dir(f"sweep-{a.cell}-layout"))
-        nets = {"extracted": Path(built["ext_spice"]), "schematic": flow.schematic(a.cell)}
-        res = run(nets, bench, tag=f"sweep-{a.cell}")
-        signoff = {k: sim.figures(sim.run_all(v, bench, tag=f"sweep-{a.cell}-signoff-{k}"), bench)
-                   for k, v in nets.items()}
-        listed: list[str] = []
-        probs = judge(res, signoff, unmet.ids(), listed)
-    except EtileError as e:
-        print(f"etile.sweep: {e}", file=sys.stderr)
-        return 2
+    flow.preflight([a.cell])
+    bench = sim.load_bench(a.cell)
+    if not hasattr(bench, "SWEEP"):
+        raise EtileError(f"{a.cell}'s bench has no SWEEP")
+    built = cellmod.build(a.cell, rundir.run_dir(f"sweep-{a.cell}-layout"))
+    nets = {"extracted": Path(built["ext_spice"]), "schematic": flow.schematic(a.cell)}
+    res = run(nets, bench, tag=f"sweep-{a.cell}")
+    signoff = {k: sim.figures(sim.run_all(v, bench, tag=f"sweep-{a.cell}-signoff-{k}"), bench)
+               for k, v in nets.items()}
+    listed: list[str] = []
+    probs = judge(res, signoff, unmet.ids(), listed)
     out = rundir.run_dir(f"sweep-{a.cell}-result", fresh=False)
     rundir.write_atomic(out / "sweep.json", json.dumps(res, indent=1))
     text = "\n".join(table(res)) + "\n"
@@ -197,4 +194,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import run as cli_run
+    raise SystemExit(cli_run(main, sys.argv[1:], "etile.sweep"))

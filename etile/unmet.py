@@ -52,10 +52,12 @@ def render(path: Path = UNMET) -> str:
     return "\n".join(out)
 
 
-def main() -> int:
+def main(argv=None) -> int:
     print(render())
     return 0
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    import sys
+    from .cli import run as cli_run
+    raise SystemExit(cli_run(main, sys.argv[1:], "etile.unmet"))

@@ -131,3 +131,20 @@ def test_readme_states_the_swing_and_rate_the_benches_judge():
     m = re.search(r"pattern at ([0-9.]+) Gb/s", text)
     assert m, "README does not state the transient's rate"
     assert float(m.group(1)) == sim.RATE_GBPS
+
+
+def test_readme_states_the_input_levels_the_benches_drive():
+    """The README's words and the bench say the same input, at typ and at slow."""
+    import re
+    from etile import sim
+    text = " ".join((REPO / "README.md").read_text().split())
+    m = re.search(r"at typ X high = VCC and X low = VCC - ([0-9.]+) V", text)
+    assert m, "README does not state the input levels at typ"
+    s = re.search(r"at slow X high = ([0-9.]+) V and X low = ([0-9.]+) V", text)
+    assert s, "README does not state the input levels at slow"
+    for cell in ("fpd_ef", "rpd_ef"):
+        bench = sim.load_bench(cell)
+        lo, hi = bench.input_levels(sim.rails(sim.corner("typ")))
+        assert hi == pytest.approx(sim.VCC_V) and hi - lo == pytest.approx(float(m.group(1)))
+        lo, hi = bench.input_levels(sim.rails(sim.corner("slow")))
+        assert (hi, lo) == (pytest.approx(float(s.group(1)), abs=5e-4), pytest.approx(float(s.group(2)), abs=5e-4))

@@ -45,7 +45,8 @@ SIZES = {
     "TAP": {"w": "0.78u", "l": "0.78u"},
 }
 # Sizing reasoning (rails and input as stated in etile/sim.py: VEE 0, VT 1.3 V,
-# VCC 3.3 V, X high = VCC, X low = VCC - 0.4 V; figures from ngspice 45 on
+# VCC 3.3 V, X high = VCC, X low = VCC - 0.4 V at typ, both levels times the
+# corner's supply_scale (cells/fpd_ef/fpd_ef_bench.py); figures from ngspice 45 on
 # the schematic with the kit's models, `python -m etile.sim`, 2026-12-17):
 #   I_EF about 2 mA (typ) so that OUT slews into the sg13g2_IOPadAnalog
 #   netlist (about 0.15 to 0.25 pF) in a few ps: Q1 and Q2 at Nx = 2 run

@@ -43,7 +43,8 @@ SIZES = {
     "TAP": {"w": "0.78u", "l": "0.78u"},
 }
 # Sizing reasoning (rails and input as in etile/sim.py: VEE 0, VT 1.3 V,
-# VCC 3.3 V, X high = VCC, X low = VCC - 0.4 V):
+# VCC 3.3 V, X high = VCC, X low = VCC - 0.4 V at typ, both levels times the
+# corner's supply_scale):
 #   Q1: Nx = 2 as fpd_ef's Q1, so that the two followers differ only in the
 #   pull-down; about 1 mA per emitter at typ/high, as in fpd_ef.
 #   RPD: the target is fpd_ef's I_EF at typ with X high, 1.9718 mA (its

@@ -14,7 +14,7 @@ from __future__ import annotations
 import math
 from functools import lru_cache
 
-from etile import REPO, ReportError, netlist
+from etile import ReportError, cells_root, netlist
 from etile.netlist import Roles, one, same
 from etile.sim import STATES, Verdict, judge_vce
 
@@ -100,7 +100,7 @@ def reference_current() -> float:
     """fpd_ef's I_EF at typ with X high, from its bench on its hand-written schematic."""
     from etile.sim import dc_test
     ref = _reference_bench()
-    res = dc_test(REPO / "cells" / REFERENCE / f"{REFERENCE}.spice", "typ", ref, run_name=f"{CELL}-ref-{REFERENCE}")
+    res = dc_test(cells_root() / REFERENCE / f"{REFERENCE}.spice", "typ", ref, run_name=f"{CELL}-ref-{REFERENCE}")
     return res["high"]["i_ef"]
 
 

@@ -14,7 +14,9 @@ Limits, corners and the build list come from the etile-serdes specification
 ## Set-up on a fresh machine
 
 Two commands, from the repository root, each installing what it needs
-(`pip install -e '.[test]'`: PyYAML, klayout, matplotlib, pytest, pytest-xdist):
+into the project's own virtual environment `.venv` (git-ignored; made by
+`python3 -m venv`, then `pip install -e '.[test]'`: PyYAML, klayout,
+matplotlib, pytest, pytest-xdist):
 
     make all     # build and sign off every cell (today: fpd_ef, rpd_ef); writes LEF and report
     make test    # the tests that gate CI (the command .ci/run calls)
@@ -24,24 +26,46 @@ Two studies run on their own (each also runs, and gates, inside `make test`):
     make study   # fpd_ef against rpd_ef (fig.fpd_vs_rpd): table, JSON, PNG plots in build/study-result/
     make sweep   # the I_R2/I_R1 sweep of fpd_ef (proof.ir2_ir1_sweep): table, JSON in build/sweep-fpd_ef-result/
 
-The machine must have Magic, netgen, KLayout, ngspice 45 on PATH, the kit at
-`$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) and a Python with the
-klayout module for the kit's `run_drc.py`/`run_lvs.py` (`$PYTHON_EXE`, else
-`/opt/eda/bin/python3`). Every tool run sets `PDK=ihp-sg13g2` itself (the
-shell's PDK may name another kit). `.ci/run` installs the Python packages
-and any missing apt package it uses (make, git, patch), checks the tools and
-the kit and names what is missing, runs `make test` with an empty HOME,
+The machine must have Python 3.11 or newer as `python3` (or name another
+with `make PYTHON_BASE=...`), Magic, netgen, KLayout, ngspice and GNU patch
+on PATH, the kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) and
+a Python with the klayout module for the kit's `run_drc.py`/`run_lvs.py`
+(`$PYTHON_EXE`, else `/opt/eda/bin/python3`). The versions this project was
+run with (each printed by the tool itself on 2026-12-17): Python 3.11.7,
+Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ngspice-45, the klayout
+module 0.30.12. Every tool run sets `PDK=ihp-sg13g2` itself (the shell's
+PDK may name another kit). `.ci/run` installs any missing apt package it
+uses (make, git, patch), runs `make setup` (the `.venv`), checks the tools
+and the kit and names what is missing, runs `make test` with an empty HOME,
 judges its own time against the specification's `limits.ci_minutes_max`, and
 prints the unmet list.
+
+Bad input stops a command with one line naming what is wrong and where, exit
+status 2, before any run folder is made: a missing tool (every tool a build
+needs is looked for first), kit file, cell or specification, a kit that is
+not there (the name `nokit`), a schematic without its `.subckt` or `.ends`,
+with an incomplete device line or a port the cell does not have (named with
+the schematic's line), a garbled netlist or report. A traceback means a bug
+in the flow itself. A tool that fails in the middle of a run (a report that
+is missing or cannot be read) also stops with one line; its run folder
+under `build/` keeps the tool's log that the line names.
+
+A cell's report is a function of its sources: it names the commit of the
+sources it was built from (the last commit that touched `cells/` other than
+reports and LEF views, `tests/cases/`, `tech/` or `etile/`, with "with
+uncommitted changes" where the work tree differs there), and no clock time,
+so `make all` on an unchanged clone leaves `git status` clean. A test builds
+rpd_ef again (`python -m etile build --views <folder> rpd_ef`) and finds its
+report equal to the committed one.
 
 ## Make targets
 
 | target | what it does |
 |---|---|
 | `make all` | `setup`, every cell, `unmet` |
-| `make setup` | `pip install -e '.[test]'` |
-| `make <cell>` (`fpd_ef`, `rpd_ef`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF compared with the committed one (a LEF that differs is written to `cells/<cell>/` and the step fails), report into `cells/<cell>/<cell>.report.md`; exits 1 on any miss |
-| `make lef` | regenerate the committed LEF views only |
+| `make setup` | the `.venv` (from `PYTHON_BASE`, default `python3`, 3.11 or newer) and `pip install -e '.[test]'` into it |
+| `make <cell>` (`fpd_ef`, `rpd_ef`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder and compared with the committed one (`make lef` writes the committed view), report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`); exits 1 on any miss |
+| `make lef` | regenerate the committed LEF views (the only command that writes them) |
 | `make study` | `python -m etile.study`: fpd_ef and rpd_ef extracted (and their schematics, for the comparison) into the pad and lumped loads at typ and slow; exits 1 on a gate's miss |
 | `make sweep` | `python -m etile.sweep`: fpd_ef with R2 set per point, extracted and schematic, typ and slow; exits 1 on a gate's miss |
 | `make test` | `pytest -n $(nproc) --dist loadgroup` over `tests/` |
@@ -172,8 +196,10 @@ are in the SIZES block of `cells/fpd_ef/fpd_ef.py`.
 
 Stated test conditions (`cells/fpd_ef/fpd_ef_bench.py` and `etile/sim.py`):
 X from an ideal source at the levels of a CML stage whose load hangs from
-VCC (X high = VCC, X low = VCC - 0.4 V, both times the corner's
-supply_scale); the DC test holds X high and then low; the transient drives X
+VCC: at typ X high = VCC and X low = VCC - 0.4 V; both levels are scaled
+with the supplies, so at slow X high = 3.135 V and X low = 2.755 V (0.95 x
+3.3 and 0.95 x 2.9 V: a 0.38 V input swing, where VCC - 0.4 V would be
+2.735 V); the DC test holds X high and then low; the transient drives X
 with a fixed 28-bit pattern at 10 Gb/s with edges whose 10-90 % time is the
 specification's sdc.input_transition_ps, OUT loaded by the kit's
 sg13g2_IOPadAnalog SPICE netlist (IOVDD 3.3 V, VDD 1.2 V, both scaled with
