@@ -1,6 +1,6 @@
 # fpd_ef: sign-off report
 
-Made by `make fpd_ef` on 2026-12-17 21:06 UTC, commit b5b75ec, run folder `build/main-fpd_ef`.
+Made by `make fpd_ef` from the sources of commit 66de7a5 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 R1 and R2 in the formula: the schematic's resistors simulated alone at the corner (see README). I_EF by hand: the formula with the kit's sheet resistances, the drawn W and L, and VBE2 = VD1 = 0.85 V at 27 C changing by -2 mV/K (see README).
 
@@ -14,12 +14,12 @@ R1 and R2 in the formula: the schematic's resistors simulated alone at the corne
 | extract.devices | pass | extracted [('npn13g2', 1), ('npn13g2', 2), ('npn13g2', 2), ('rppd', None), ('rsil', None)] / schematic [('npn13g2', 1), ('npn13g2', 2), ('npn13g2', 2), ('rppd', None), ('rsil', None)] |
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
 | lef.check | pass | pins on their shapes, size on the grid |
-| lef.equal | pass | committed fpd_ef.lef equals the regenerated LEF |
+| lef.equal | pass | committed fpd_ef.lef equals the LEF regenerated in the run folder |
 | no_kit_cell | pass | no cell equals a kit cell |
 | sim.i_ef_formula | pass | worst 0.0001752 at slow/high (limit 0.05: limits.i_ef_formula_rel) |
 | sim.vce_dc | pass | worst 1.121 at typ/high/vce_q2 (limit 1.6: limits.vce_dc_max_v); lowest VCE 0.429 V |
 | sim.swing_pad | pass | worst 368.4 at slow/swing_eye_mv (limit 300: the stated swing, mV); stated 300.0 mV, specification minimum 200.0 mV |
-| sim.ringing | pass | worst 176.8 at slow (limit 0: margin left after ringing must exceed, mV) |
+| sim.ringing | pass | worst 176.8 at slow (limit 0: the margin left after ringing, mV, must stay above it); at slow: noise margin 189.8 mV (half the settled swing) - ringing 12.9 mV = 176.8 mV left |
 | sim.delays | pass | worst 5.914 at slow/fall_delay_ps (limit 100: one bit at the stated rate, ps) |
 | sim.compare | pass | extracted figures agree with the schematic's |
 | planted.fault.d1_bypassed | pass | fails LVS in both tools |

@@ -1,6 +1,6 @@
 # rpd_ef: sign-off report
 
-Made by `make rpd_ef` on 2026-12-17 21:06 UTC, commit b5b75ec, run folder `build/main-rpd_ef`.
+Made by `make rpd_ef` from the sources of commit 66de7a5 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 The current at typ with X high is judged against fpd_ef's I_EF at typ with X high, simulated on fpd_ef's hand-written schematic in the same run.
 
@@ -14,13 +14,13 @@ The current at typ with X high is judged against fpd_ef's I_EF at typ with X hig
 | extract.devices | pass | extracted [('npn13g2', 2), ('rppd', None)] / schematic [('npn13g2', 2), ('rppd', None)] |
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
 | lef.check | pass | pins on their shapes, size on the grid |
-| lef.equal | pass | committed rpd_ef.lef equals the regenerated LEF |
+| lef.equal | pass | committed rpd_ef.lef equals the LEF regenerated in the run folder |
 | no_kit_cell | pass | no cell equals a kit cell |
 | drc.abut.fpd_ef | pass | 0 errors {} in rpd_ef_fpd_ef_abut (rpd_ef and fpd_ef side by side in both orders, second row mirrored) |
 | sim.current_match | pass | worst 0.000144 at typ/high (limit 0.05: stated: equal to fpd_ef's I_EF at typ/high, relative); I_RPD 1.9715 mA against fpd_ef's I_EF 1.9718 mA (-0.01%) |
 | sim.vce_dc | pass | worst 1.253 at typ/low/vce_q1 (limit 1.6: limits.vce_dc_max_v); lowest VCE 0.806 V |
 | sim.swing_pad | pass | worst 324.9 at slow/swing_eye_mv (limit 300: the stated swing, mV); stated 300.0 mV, specification minimum 200.0 mV |
-| sim.ringing | pass | worst 168.1 at slow (limit 0: margin left after ringing must exceed, mV) |
+| sim.ringing | pass | worst 168.1 at slow (limit 0: the margin left after ringing, mV, must stay above it); at slow: noise margin 176.4 mV (half the settled swing) - ringing 8.3 mV = 168.1 mV left |
 | sim.delays | pass | worst 14.75 at slow/fall_delay_ps (limit 100: one bit at the stated rate, ps) |
 | sim.compare | pass | extracted figures agree with the schematic's |
 
