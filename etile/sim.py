@@ -791,6 +791,13 @@ def judge_delays(figs_by_corner: dict[str, dict], rate_gbps: float = RATE_GBPS) 
 # a factor of 2, and a rise/fall swap wherever rise and fall differ by more
 # than the tolerance (checked also by the sign of rise - fall, for the
 # delays and the 20-80 % edge times).
+# Added with rpd_ef and the study (2026-12-17): the least and greatest VCE
+# over a transient within 10 % or 30 mV (the largest extracted-against-
+# schematic difference seen was 22 mV, fpd_ef's Q1 into 100 fF and D1 into
+# 500 fF); power within 3 % (0.4 % seen at the design point); delay-against-
+# load slopes within 20 %, as delays; rpd_ef's resistor as R1, R2. The
+# current floor is 10 nA, so that rpd_ef's 1.9 uA base current halved is
+# caught. Each still catches a factor of 2 and min for max.
 TOLERANCES = {
     "i_": (0.02, 1e-8), "v": (0.02, 0.005), "r1": (0.02, 0.5), "r2": (0.02, 5.0),
     "swing": (0.10, 10.0), "delay": (0.20, 0.3), "shoot": (0.30, 2.0),

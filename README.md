@@ -18,7 +18,7 @@ into the project's own virtual environment `.venv` (git-ignored; made by
 `python3 -m venv`, then `pip install -e '.[test]'`: PyYAML, klayout,
 matplotlib, pytest, pytest-xdist):
 
-    make all     # build and sign off every cell (today: fpd_ef, rpd_ef); writes LEF and report
+    make all     # build and sign off every cell (today: fpd_ef, rpd_ef); writes each cell's report
     make test    # the tests that gate CI (the command .ci/run calls)
 
 Two studies run on their own (each also runs, and gates, inside `make test`):
@@ -56,7 +56,8 @@ reports and LEF views, `tests/cases/`, `tech/` or `etile/`, with "with
 uncommitted changes" where the work tree differs there), and no clock time,
 so `make all` on an unchanged clone leaves `git status` clean. A test builds
 rpd_ef again (`python -m etile build --views <folder> rpd_ef`) and finds its
-report equal to the committed one.
+report equal to the committed one: after a change under those folders, run
+`make all` (and `make lef` where a layout changed) and commit what they write.
 
 ## Make targets
 
