@@ -11,17 +11,27 @@ export PDK_ROOT ?= /opt/pdk
 
 CELLS := fpd_ef rpd_ef ecl_buf bias_mirror
 
-.PHONY: all setup test cells lef study sweep levels stage stream unmet clean $(CELLS)
+.PHONY: all setup test cells lef study sweep levels stage stream view unmet clean $(CELLS)
 
-all: setup cells unmet
+# A passing build ends with one line (the cells built, the steps passed), then the unmet list.
+all: setup cells
+	@$(PYTHON) -m etile summary $(CELLS)
+	@$(PYTHON) -m etile.unmet
 
 $(PYTHON):
 	@$(PYTHON_BASE) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
 	  { echo "etile: $(PYTHON_BASE) is Python `$(PYTHON_BASE) -c 'import platform; print(platform.python_version())'`; 3.11 or newer is needed (set PYTHON_BASE)" >&2; exit 2; }
 	$(PYTHON_BASE) -m venv $(VENV)
 
-setup: $(PYTHON)
-	@$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+# pip runs only when the stamp is missing (a fresh .venv) or pyproject.toml is
+# newer than it, so every target works offline once set up.
+STAMP := $(VENV)/.etile-installed
+
+$(STAMP): pyproject.toml $(PYTHON)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	@touch $@
+
+setup: $(STAMP)
 
 cells: $(CELLS)
 
@@ -67,6 +77,12 @@ stage: setup
 # limits.function_rate_min_gbps; table and JSON in build/stream-ecl_buf-result/.
 stream: setup
 	$(PYTHON) -m etile.stream ecl_buf
+
+# Pictures: each built cell (build/main-<cell>/<cell>.gds) and its abutment
+# arrays, drawn with KLayout's LayoutView and the kit's sg13g2.lyp into
+# build/view/<top>.png; a cell not built yet stops it (run `make <cell>` first).
+view: setup
+	$(PYTHON) -m etile.view
 
 test: setup
 	$(PYTHON) -m pytest -n $(JOBS) --dist loadgroup -q -p no:cacheprovider

@@ -9,7 +9,9 @@ etile/sim.py); the flow needs nothing else for the next cell but its name
 in the Makefile's CELLS.
 
 build(name, run):
-  1. devices.generate(): one GDS per distinct device (KLayout, SG13_dev PCells);
+  1. devices.generate(): one GDS per distinct device (KLayout, SG13_dev PCells),
+     every sub-cell named `<cell>__<name>` (devices.unique_name), so that no
+     two library cells share a sub-cell name;
   2. the Plan is written as Magic Tcl: `gds readonly true`, `gds read` each
      device GDS, `getcell` each device at its place, paint the wiring, label
      the ports (Magic ports; in GDS text on <metal>/25 and pins on <metal>/2),
@@ -19,7 +21,7 @@ build(name, run):
      klayout module; the result is <run>/<name>.gds;
   4. the abutment array (extract.py is separate) is built from that GDS;
   5. extract.extract() reads the GDS back into Magic with `gds flatglob` on
-     the device cells, labels each npn13G2 with `Nx=<n>^`, and writes the
+     the cell's own sub-cells (`<cell>__*`), labels each npn13G2 with `Nx=<n>^`, and writes the
      parasitic and the LVS netlists.
 
 Template (numbers in um; origin 0,0 at the lower left of every cell):
@@ -226,12 +228,27 @@ class Plan:
 # ---------------------------------------------------------------- cell modules
 
 def load_module(path: Path, modname: str, names, what: str):
-    """A Python file of a cell's folder as a module that must define `names`."""
+    """A Python file of a cell's folder as a module that must define `names`.
+    A missing file names its folder; a Python error while the file runs (a
+    SyntaxError, a NameError at module level, ...) is an error naming the file
+    and its line, not the flow's frames."""
+    from .cli import shown, source_error
+    path = Path(path)
     if not path.is_file():
-        raise EtileError(f"{what} not found: {path}")
+        if path.parent.is_dir():
+            raise EtileError(f"{shown(path.parent)} has no {path.name}: {what} not found")
+        raise EtileError(f"{what} not found: {path} (no folder {shown(path.parent)})")
     spec = importlib.util.spec_from_file_location(modname, path)
     mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
+    try:
+        spec.loader.exec_module(mod)
+    except EtileError:
+        raise
+    except Exception as e:
+        line = source_error(e, lambda f: bool(f) and Path(f).resolve() == path.resolve())
+        if line is None:
+            raise
+        raise EtileError(f"{what} {line}") from e
     missing = [a for a in names if not hasattr(mod, a)]
     if missing:
         raise EtileError(f"{what} {path} does not define {missing}")
@@ -281,12 +298,15 @@ def magic_build_tcl(plan: Plan, gds_out: Path) -> str:
 # ---------------------------------------------------------------- GDS post steps
 
 def read_top(gds: Path, top: str) -> tuple[kdb.Layout, kdb.Cell]:
-    """The layout of gds and its cell top; a missing file or cell is an error naming it."""
+    """The layout of gds and its cell top; a missing, unreadable file or cell is an error naming it."""
     gds = Path(gds)
     if not gds.is_file():
         raise EtileError(f"GDS not found: {gds}")
     ly = kdb.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise EtileError(f"{gds} is not a GDS KLayout can read: {str(e).splitlines()[0]}") from e
     cell = ly.cell(top)
     if cell is None:
         raise EtileError(f"{gds} has no cell {top}")
@@ -338,15 +358,20 @@ def outline(ly: kdb.Layout, cell: kdb.Cell) -> kdb.DBox:
 
 def build_pair_array(gds_a: Path, top_a: str, gds_b: Path, top_b: str, out: Path) -> tuple[Path, str]:
     """Two cells abutting in both orders: row 0 holds a b a, row 1 (mirrored,
-    MX, so the rails are shared) b a b. Cell b's hierarchy is copied in under
-    new names where they clash, so two cells whose PCell variants KLayout
-    named alike do not merge."""
+    MX, so the rails are shared) b a b. Cell b's GDS is read into a's layout
+    as it is, as a block's merge reads the cells' GDS; a cell name the two
+    share is an error (the read would overlay both cells' contents into one
+    cell: library cells name their sub-cells after themselves)."""
     ly, ca = read_top(gds_a, top_a)
-    lyb, cb_src = read_top(gds_b, top_b)
     if top_b == top_a:
         raise EtileError(f"pair array of {top_a} with itself")
-    cb = ly.create_cell(top_b)
-    cb.copy_tree(cb_src)
+    _, cb_alone = read_top(gds_b, top_b)
+    shared = sorted({c.name for c in ly.each_cell()} & {c.name for c in cb_alone.layout().each_cell()})
+    if shared:
+        raise EtileError(f"{gds_a} and {gds_b} share cell names {shared}: reading both into one "
+                         "layout would overlay them")
+    ly.read(str(gds_b))
+    cb = ly.cell(top_b)
     wa, wb = outline(ly, ca).width(), outline(ly, cb).width()
     h = outline(ly, ca).height()
     if abs(outline(ly, cb).height() - h) > 1e-6:
@@ -364,6 +389,64 @@ def build_pair_array(gds_a: Path, top_a: str, gds_b: Path, top_b: str, out: Path
     opt.write_context_info = False
     ly.write(str(out), opt)
     return Path(out), name
+
+
+def foreign_subcells(gds: Path, top: str) -> list[str]:
+    """The cells of a library cell's GDS, other than `top`, whose names are not
+    `<top>__...` (etile.devices.unique_name): each could clash with another
+    library cell's in a merge."""
+    ly, _ = read_top(gds, top)
+    return sorted(c.name for c in ly.each_cell()
+                  if c.name != top and not c.name.startswith(top + devmod.SEP))
+
+
+def _flat(ly: kdb.Layout, cell: kdb.Cell, ln: int, dt: int):
+    """Cell's shapes on layer ln/dt through every level, flat, in nm: (region, sorted texts)."""
+    li = ly.find_layer(ln, dt)
+    if li is None:
+        return kdb.Region(), []
+    scale = kdb.ICplxTrans(ly.dbu / 0.001)
+    region = kdb.Region(cell.begin_shapes_rec(li)).transformed(scale)
+    texts = sorted((t.string, t.x, t.y) for t in kdb.Texts(cell.begin_shapes_rec(li)).transformed(scale).each())
+    return region, texts
+
+
+def merge_problems(gds_tops: list[tuple[Path, str]]) -> list[str]:
+    """Read every GDS into one layout with KLayout's default cell conflict
+    handling (as a block's merge does), place one of each top cell, and
+    compare each placed cell, flattened, with its own GDS read alone and
+    flattened, on every layer (XOR). Returns one line per cell that differs
+    (a shared sub-cell name overlays two cells' contents)."""
+    merged = kdb.Layout()
+    for gds, _ in gds_tops:
+        if not Path(gds).is_file():
+            raise EtileError(f"GDS not found: {gds}")
+        try:
+            merged.read(str(gds))
+        except RuntimeError as e:
+            raise EtileError(f"{gds} is not a GDS KLayout can read: {str(e).splitlines()[0]}") from e
+    block = merged.create_cell("etile_merge_block")
+    x = 0.0
+    for gds, top in gds_tops:
+        c = merged.cell(top)
+        if c is None:
+            raise EtileError(f"{gds} has no cell {top}")
+        block.insert(kdb.DCellInstArray(c.cell_index(), kdb.DTrans(x, 0)))
+        x += c.dbbox().width() + 10.0
+    probs = []
+    for gds, top in gds_tops:
+        alone, ca = read_top(gds, top)
+        cm = merged.cell(top)
+        layers = {(i.layer, i.datatype) for i in merged.layer_infos()} | \
+                 {(i.layer, i.datatype) for i in alone.layer_infos()}
+        bad = []
+        for ln, dt in sorted(layers):
+            (ra, ta), (rb, tb) = _flat(merged, cm, ln, dt), _flat(alone, ca, ln, dt)
+            if not (ra ^ rb).is_empty() or ta != tb:
+                bad.append(f"{ln}/{dt}")
+        if bad:
+            probs.append(f"{top} placed in the merged layout differs from {gds} on layers {', '.join(bad)}")
+    return probs
 
 
 def bias_band_problems(gds: Path, top: str, ports) -> list[str]:
@@ -397,7 +480,7 @@ def make_plan(name: str, run: Path, sizes: dict | None = None, root: Path | None
     mod = load_cell(name, root)
     sizes = sizes if sizes is not None else mod.SIZES
     insts = mod.devices(sizes)
-    gds = devmod.generate(insts.values(), run)
+    gds = devmod.generate(insts.values(), run, owner=mod.NAME)
     by_inst = {i: gds[d.key] for i, d in insts.items()}
     try:
         plan = mod.plan(by_inst, sizes)

@@ -2,10 +2,17 @@
 
 A KLayout Python script is written into the run folder and run with
 `klayout -zz -r`. Each distinct device (PCell name plus parameters) becomes
-a wrapper cell `dev_<pcell>_<params>` holding one PCell instance at the
-origin, written to <run>/devices/<key>.gds (one Layout for all, so the PCell
-variant cells have distinct names across files). The files are then read
-back with the klayout Python module for bounding boxes and terminal shapes.
+a wrapper cell holding one PCell instance at the origin, written to
+<run>/devices/<key>.gds (one Layout for all, so the PCell variant cells have
+distinct names across files).
+
+Every cell of those files is then renamed `<owner>__<name>`, owner being the
+library cell the devices are for (unique_name()): KLayout names PCell
+variants alike in every layout (`npn13G2`, `rppd$1`, ...), so the same name
+would mean different devices in different library cells, and a merge of
+their GDS (a routed block, an abutment array) would overlay them into one
+cell without a warning. The files are then read back with the klayout
+Python module for bounding boxes and terminal shapes.
 """
 from __future__ import annotations
 
@@ -47,13 +54,25 @@ class Device:
         return dict(self.params)[name]
 
 
+SEP = "__"      # between the owning library cell's name and a sub-cell's own name
+
+
+def unique_name(owner: str, name: str) -> str:
+    """A sub-cell's name in the GDS of library cell `owner`: `<owner>__<name>`,
+    with every character other than letters, digits and '_' made '_' (KLayout's
+    'npn13G2$1' becomes 'npn13G2_1'; no '$' reaches a Magic Tcl script)."""
+    if not owner or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", owner) or SEP in owner:
+        raise EtileError(f"library cell name {owner!r} cannot prefix its sub-cells' names")
+    return owner + SEP + re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
 @dataclass
 class DeviceGds:
     """A device's GDS and the geometry read back from it (um, device origin at 0,0)."""
     device: Device
     gds: Path
-    cell: str                      # wrapper cell name (= device.key)
-    pcell_cell: str                # PCell variant cell name inside the wrapper
+    cell: str                      # wrapper cell name (unique_name(owner, device.key))
+    pcell_cell: str                # PCell variant cell name inside the wrapper (also unique_name'd)
     bbox: tuple                    # (x1, y1, x2, y2)
     pins: dict = field(default_factory=dict)   # terminal -> (magic layer, (x1, y1, x2, y2))
     emitters: list = field(default_factory=list)  # EmWind boxes (npn13G2)
@@ -96,8 +115,29 @@ def _pcell_params(dev: Device) -> dict:
     return {k: v for k, v in dev.params}
 
 
-def generate(devices, run: Path) -> dict[str, DeviceGds]:
-    """Write one GDS per distinct device into run/devices; return them by key."""
+def rename_cells(gds: Path, owner: str) -> dict[str, str]:
+    """Rename every cell of gds to unique_name(owner, name), in place (through a
+    temporary file); returns {old name: new name}. Two names that become one
+    are an error."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    names = {c.name: unique_name(owner, c.name) for c in ly.each_cell()}
+    if len(set(names.values())) != len(names):
+        raise EtileError(f"{gds}: cell names {sorted(names)} do not stay distinct when made unique to {owner}")
+    for c in list(ly.each_cell()):
+        c.name = names[c.name]
+    opt = kdb.SaveLayoutOptions()
+    opt.write_context_info = False
+    tmp = Path(gds).with_name("." + Path(gds).name + ".tmp")
+    ly.write(str(tmp), opt)
+    tmp.replace(gds)
+    return names
+
+
+def generate(devices, run: Path, owner: str) -> dict[str, DeviceGds]:
+    """Write one GDS per distinct device into run/devices, every cell in them
+    named unique_name(owner, ...); return them by device key."""
+    unique_name(owner, "x")          # a bad owner name stops before KLayout runs
     distinct = sorted(set(devices), key=lambda d: d.key)
     folder = Path(run).resolve() / "devices"
     folder.mkdir(parents=True, exist_ok=True)
@@ -115,18 +155,26 @@ def generate(devices, run: Path) -> dict[str, DeviceGds]:
     if r.returncode != 0 or not result.is_file():
         raise EtileError(f"klayout device script failed (exit {r.returncode}):\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
     names = json.loads(result.read_text())
-    return {d.key: read_back(d, Path(s["gds"]), names[d.key]) for d, s in zip(distinct, spec)}
+    out = {}
+    for d, s in zip(distinct, spec):
+        gds = Path(s["gds"])
+        if not gds.is_file() or gds.stat().st_size < 200:
+            raise EtileError(f"device GDS missing or empty: {gds}")
+        renamed = rename_cells(gds, owner)
+        out[d.key] = read_back(d, gds, renamed[d.key], renamed[names[d.key]])
+    return out
 
 
-def read_back(dev: Device, gds: Path, pcell_cell: str) -> DeviceGds:
-    """Bounding box, terminal shapes and value text of a device GDS."""
+def read_back(dev: Device, gds: Path, cell: str, pcell_cell: str) -> DeviceGds:
+    """Bounding box, terminal shapes and value text of a device GDS whose
+    wrapper cell is `cell`."""
     if not gds.is_file() or gds.stat().st_size < 200:
         raise EtileError(f"device GDS missing or empty: {gds}")
     ly = kdb.Layout()
     ly.read(str(gds))
-    top = ly.cell(dev.key)
+    top = ly.cell(cell)
     if top is None or top.bbox().empty():
-        raise EtileError(f"device GDS {gds} has no cell {dev.key} with shapes")
+        raise EtileError(f"device GDS {gds} has no cell {cell} with shapes")
     um = ly.dbu
 
     def box(b):
@@ -171,4 +219,4 @@ def read_back(dev: Device, gds: Path, pcell_cell: str) -> DeviceGds:
     li = ly.find_layer(*EMWIND)
     if li is not None:
         emitters = [box(p.bbox()) for p in kdb.Region(top.begin_shapes_rec(li)).merged().each()]
-    return DeviceGds(dev, gds, dev.key, pcell_cell, box(top.bbox()), pins, sorted(emitters), value)
+    return DeviceGds(dev, gds, cell, pcell_cell, box(top.bbox()), pins, sorted(emitters), value)

@@ -1,8 +1,9 @@
 """Magic extraction of a cell's GDS: a parasitic netlist for ngspice and an LVS netlist for netgen.
 
 The cell's GDS is read back into Magic (patched tech, run folder magicrc)
-with `gds flatglob` on the device wrapper cells and the PCell cells, so the
-devices are flat in the top cell and no cell name shadows a model name.
+with `gds flatglob` on the cell's own sub-cells (every one is named
+`<top>__<name>`: etile.devices.unique_name), so the devices are flat in the
+top cell and no cell name shadows a model name.
 Each npn13G2 gets a label `Nx=<n>^` on its npn region (Magic copies it into
 the device line); internal nets named in the plan (net_labels) get plain labels.
   <run>/<top>_pex.spice  ext2spice cthresh 0 (every capacitance), for ngspice
@@ -14,6 +15,7 @@ import re
 from pathlib import Path
 
 from . import EtileError
+from .devices import SEP
 from .netlist import logical_lines
 from . import magic
 from .rundir import write_atomic
@@ -25,10 +27,8 @@ def _um(v: float) -> str:
 
 def extract_tcl(gds: Path, plan, ports) -> str:
     top = plan.name
-    pcells = sorted({p.dev.pcell_cell.split("$")[0] for p in plan.places})
-    lines = [f"# {top}: extraction written by etile.extract", "gds flatglob dev_*"]
-    lines += [f"gds flatglob {c}*" for c in pcells]
-    lines += [f"gds read {gds}", f"load {top}", "box 0 0 0 0"]
+    lines = [f"# {top}: extraction written by etile.extract", f"gds flatglob {top}{SEP}*",
+             f"gds read {gds}", f"load {top}", "box 0 0 0 0"]
     for i, name in enumerate([p for p in ports if p in {q.name for q in plan.ports}], 1):
         lines.append(f"port {name} index {i}")
     for x, y, nx in plan.nx_labels:

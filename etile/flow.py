@@ -16,6 +16,7 @@ pass by an exit code alone.
 """
 from __future__ import annotations
 
+import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -163,7 +164,9 @@ def preflight(cells: list[str], sim_runs: bool = True) -> None:
     checked before the first step runs or any run folder is made; the first
     one missing or garbled stops it with an error naming it."""
     from . import kit, magic, netlist
+    from .cli import shown
     spec.load()
+    spec.check_needed()              # every specification key the run reads (spec.NEEDED)
     template.column_width()          # the kit and its IO LEF first: nothing is built on a bad kit
     for key in ("magic_tech", "drc", "lvs_klayout", "netgen_setup", "io_lef"):
         kit.kit_file(key)
@@ -184,19 +187,30 @@ def preflight(cells: list[str], sim_runs: bool = True) -> None:
     have = built_cells()
     for name in cells:
         if name not in have:
+            if cell_dir(name).is_dir():
+                raise EtileError(f"{shown(cell_dir(name))} has no {name}.py (the cell's source; "
+                                 f"cells: {', '.join(have)})")
             raise EtileError(f"no cell {name}: no folder {cells_root() / name} with {name}.py "
                              f"(cells: {', '.join(have)})")
         mod = cellmod.load_cell(name)
+        mod.devices(mod.SIZES)       # the cell's own code first runs here, before any run folder
         netlist.check_schematic(cell_dir(name) / f"{name}.spice", name, list(mod.PORTS))
         if sim_runs:
             sim.load_bench(name)
 
 
-def sign_off(name: str, run: Path, with_sim: bool = True) -> dict:
+def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
+    """Every step on cell `name` in run folder `run`. builder(cell) gives a
+    cell's build (etile.cell.build's dict) for the cell and the cells it
+    abuts; by default each is built afresh here (the tests pass
+    etile.shared.built: one build per cell per test run)."""
     run = Path(run)
     steps: list[Step] = []
     column = template.column_width()          # read from the kit's IO LEF; stops on a bad kit or LEF
-    built = cellmod.build(name, run)
+    if builder is None:
+        def builder(cell):
+            return cellmod.build(cell, run if cell == name else run / f"abut-{cell}")
+    built = builder(name)
     gds, top = built["gds"], built["top"]
     sch = schematic(name)
     mod = cellmod.load_cell(name)
@@ -218,6 +232,11 @@ def sign_off(name: str, run: Path, with_sim: bool = True) -> dict:
     steps.append(Step("template.column", template.fits_column(built["width"], column),
                       f"cell width {built['width']:.2f} within the tile column {column:.2f} "
                       f"(process.io_pad_cell's width in process.io_lef)"))
+
+    foreign = cellmod.foreign_subcells(gds, top)
+    steps.append(Step("layout.names", not foreign, (
+        f"sub-cells not named {top}__...: {', '.join(foreign)}") if foreign else
+        f"every sub-cell is named {top}__... (no other library cell can have its names)"))
 
     band = cellmod.bias_band_problems(gds, top, mod.PORTS)
     steps.append(Step("template.bias_band", not band, "; ".join(band) or (
@@ -243,7 +262,7 @@ def sign_off(name: str, run: Path, with_sim: bool = True) -> dict:
     steps.append(Step("no_kit_cell", not copies, "; ".join(copies) or "no cell equals a kit cell"))
 
     for other in abut_partners(name):
-        ob = cellmod.build(other, run / f"abut-{other}")
+        ob = builder(other)
         pair_gds, pair_top = cellmod.build_pair_array(gds, top, ob["gds"], ob["top"],
                                                       run / f"{top}_{other}_abut.gds")
         r = drc.run(pair_gds, pair_top, run)
@@ -344,7 +363,11 @@ def fault_verdicts(netlist_file: Path, name: str, tag: str) -> dict[str, str]:
     bench = sim.load_bench(name)
     out: dict[str, str] = {}
     parts = {"dc": (sim.dc_test, bench.dc_judges()), "tran": (sim.tran_test, sim.tran_judges(bench))}
-    short = lambda e: str(e).strip().splitlines()[0].replace(str(REPO) + "/", "")[:120]  # noqa: E731
+    def short(e):
+        # the first line of the reason, with no run folder in it (a report is a
+        # function of its sources, wherever the run folders were)
+        text = str(e).strip().splitlines()[0] if str(e).strip() else type(e).__name__
+        return re.sub(r"\S*/([^/\s]+\.cir)\b", r"\1", text)[:120]
     for part, (fn, judges) in parts.items():
         res, lost = {}, []
         for c in ("typ", "slow"):
@@ -404,6 +427,79 @@ def report(res: dict, command: str) -> str:
     return "\n".join(L)
 
 
+def fault_steps(faults: list[dict]) -> list[Step]:
+    """One step per planted fault: caught when both LVS tools fail the copy."""
+    out = []
+    for f in faults:
+        caught = not f["klayout"].match and not f["netgen"].match
+        out.append(Step(f"planted.{Path(f['patch']).stem}", caught,
+                        "fails LVS in both tools" if caught else "NOT caught by LVS"))
+    return out
+
+
+def cell_report(res: dict, faults: list[dict], command: str) -> tuple[str, list[Step]]:
+    """The whole report of `make <cell>`: the sign-off's steps and the planted
+    faults' (res is not changed), the figures and the planted faults' table.
+    Returns (text, every step)."""
+    name = res["name"]
+    steps = list(res["steps"]) + fault_steps(faults)
+    bench = sim.load_bench(name)
+    text = report(dict(res, steps=steps), command)
+    text += "\n".join(["", "## Planted faults", ""] + (
+        [f"Patches tests/cases/{name}/fault.*.patch applied to copies of the cell's source "
+         "(deliberate test bugs), each built, compared by both LVS tools with the unchanged "
+         "schematic, and simulated at typ and slow on its extraction.", ""] + fault_rows(faults)
+        if faults else [bench.NO_FAULTS])) + "\n"
+    return text, steps
+
+
+def write_cell_report(name: str, text: str, steps: list[Step], run: Path, views: Path | None = None) -> tuple[Path, str]:
+    """Where a build's report goes, and the build's last line. A run in which
+    every step passes writes cells/<cell>/<cell>.report.md (or into `views`);
+    a run with a failed step writes its report into its run folder only, and
+    the committed report stays as it was. The steps' verdicts also go to
+    <run>/signoff.json (read by `python -m etile summary`)."""
+    import json
+    failed = [s.name for s in steps if not s.ok]
+    dest = Path(run) / f"{name}.report.md" if failed else Path(views or cell_dir(name)) / f"{name}.report.md"
+    write_atomic(dest, text)
+    write_atomic(Path(run) / "signoff.json", json.dumps(
+        {"cell": name, "report": str(dest), "steps": [[s.name, s.verdict] for s in steps]}, indent=1) + "\n")
+    if failed:
+        line = (f"FAIL {name}: {len(failed)} of {len(steps)} steps failed ({', '.join(failed)}); report in {dest} "
+                f"(the committed {cell_dir(name) / (name + '.report.md')} is left as it was)")
+    else:
+        line = f"PASS {name}: {len(steps)} steps passed; report written to {dest}"
+    return dest, line
+
+
+def summary(cells: list[str]) -> str:
+    """One line for a whole build: the cells built and the steps passed, read
+    from each cell's <build>/main-<cell>/signoff.json. A cell with no such
+    file, a garbled one, or a failed step is an error naming it."""
+    import json
+    from .rundir import BUILD
+    n_steps = n_listed = 0
+    for c in cells:
+        f = BUILD / f"main-{c}" / "signoff.json"
+        if not f.is_file():
+            raise EtileError(f"no sign-off of {c} in this build: {f} not found (run `make {c}`)")
+        try:
+            data = json.loads(f.read_text())
+            verdicts = [(str(k), str(v)) for k, v in data["steps"]]
+            if data["cell"] != c or not verdicts:
+                raise ValueError("not this cell's, or no steps")
+        except (ValueError, KeyError, TypeError) as e:
+            raise EtileError(f"{f} is garbled: {e}") from e
+        bad = [k for k, v in verdicts if not v.startswith("pass")]
+        if bad:
+            raise EtileError(f"{c} did not pass in this build: {', '.join(bad)} ({f})")
+        n_steps += len(verdicts)
+        n_listed += sum(1 for _, v in verdicts if v != "pass")
+    listed = f", {n_listed} of them but for listed misses" if n_listed else ""
+    return f"BUILT {len(cells)} cells ({', '.join(cells)}): {n_steps} steps passed{listed}"
+
+
 def main(argv: list[str] | None = None) -> int:
     import argparse
     import os
@@ -415,9 +511,14 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("cells", nargs="+")
     l = sub.add_parser("lef", help="regenerate the committed LEF of cells")
     l.add_argument("cells", nargs="+")
+    sm = sub.add_parser("summary", help="one line: the cells built and the steps passed in this build")
+    sm.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
     if a.kit:
         os.environ["ETILE_KIT"] = a.kit
+    if a.cmd == "summary":
+        print(summary(a.cells))
+        return 0
     preflight(a.cells, sim_runs=a.cmd == "build")
     ok = True
     for name in a.cells:
@@ -429,7 +530,8 @@ def main(argv: list[str] | None = None) -> int:
             out = write_atomic(cell_dir(name) / f"{name}.lef", new.read_text())
             print(f"wrote {out}")
             continue
-        res = sign_off(name, run_dir(f"main-{name}"))
+        run = run_dir(f"main-{name}")
+        res = sign_off(name, run)
         # the LEF is regenerated into the run folder and compared there with the
         # committed one (step lef.equal); only `make lef` writes the committed view
         bench = sim.load_bench(name)
@@ -437,19 +539,10 @@ def main(argv: list[str] | None = None) -> int:
         with ThreadPoolExecutor(2) as ex:
             faults = list(ex.map(lambda pt: damaged(name, pt, run_dir(f"main-{name}-{pt.stem}"), with_sim=True),
                                  patches))
-        for f in faults:
-            caught = not f["klayout"].match and not f["netgen"].match
-            res["steps"].append(Step(f"planted.{Path(f['patch']).stem}", caught,
-                                     "fails LVS in both tools" if caught else "NOT caught by LVS"))
-        text = report(res, f"make {name}")
-        text += "\n".join(["", "## Planted faults", ""] + (
-            [f"Patches tests/cases/{name}/fault.*.patch applied to copies of the cell's source "
-             "(deliberate test bugs), each built, compared by both LVS tools with the unchanged "
-             "schematic, and simulated at typ and slow on its extraction.", ""] + fault_rows(faults)
-            if faults else [bench.NO_FAULTS])) + "\n"
-        views = Path(a.views) if a.views else cell_dir(name)
-        write_atomic(views / f"{name}.report.md", text)
-        for s in res["steps"]:
+        text, steps = cell_report(res, faults, f"make {name}")
+        for s in steps:
             print(f"{s.verdict.upper()} {name} {s.name}: {s.detail}")
-            ok &= s.ok
+        _, line = write_cell_report(name, text, steps, run, Path(a.views) if a.views else None)
+        print(line)
+        ok &= all(s.ok for s in steps)
     return 0 if ok else 1

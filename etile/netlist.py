@@ -23,7 +23,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from . import EtileError, ReportError, cells_root
+from . import EtileError, ReportError, cells_root, spec
 
 # Kit device names (lower case) and their terminal counts in our netlists.
 HBT_MODELS = {"npn13g2": "npn13G2"}
@@ -149,9 +149,14 @@ def check_schematic(path: Path, cell: str, ports: list[str]) -> None:
                           + ("; " if unknown and missing else "")
                           + (f"missing {missing}" if missing else "")
                           + f" (the cell's PORTS are {list(ports)})")
+    kit = spec.kit_devices()
     for n, t in lines[i0 + 1:end]:
         if t.startswith("."):
             raise ReportError(f"{path}:{n}: control line inside .subckt {cell}: {t!r}")
+        model = _model_token(t)
+        if model is not None and model.lower() not in {k.lower() for k in kit}:
+            raise ReportError(f"{path}:{n}: model {model} on line {n} is not a device of the kit "
+                              f"(the specification's process.devices: {', '.join(kit)})")
         try:
             d = _device(t, f"{path}:{n}")
         except ReportError as e:
@@ -171,6 +176,26 @@ def check_schematic(path: Path, cell: str, ports: list[str]) -> None:
                 parse_number(d.params[k])
             except ReportError as e:
                 raise ReportError(f"{path}:{n}: {d.name}: {e}") from None
+
+
+def _model_token(line: str) -> str | None:
+    """The model a device line names: the last token before its parameters on
+    a Q, X, M, D or R line, unless that token is a value (a plain resistor
+    R1 A B 100). None for other lines, and for a line whose tokens do not split."""
+    toks = line.split()
+    if not toks or toks[0][0].upper() not in "QXMDR":
+        return None
+    try:
+        pos, _ = _split_params(toks[1:])
+    except ReportError:
+        return None
+    if len(pos) < 2:
+        return None
+    try:
+        parse_number(pos[-1])
+        return None
+    except ReportError:
+        return pos[-1]
 
 
 def _split_params(tokens: list[str]) -> tuple[list[str], dict[str, str]]:

@@ -8,7 +8,7 @@ holds what every bench shares, in three parts kept apart so that tests can
 feed each one synthetic data:
   running   dc_test(), tran_test()    write a deck, run ngspice -b, parse
   measuring parse_prints(), read_wrdata(), measure_tran(), tran_extremes(),
-            rail_power()
+            rail_power(), power_drawn() (the power a cell draws)
   judging   judge_vce(), judge_swing(), judge_ringing(), judge_delays(),
             compare()
 
@@ -460,8 +460,8 @@ def tran_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-
     output leg's waveform (measure_tran; the complement leg against the
     inverted pattern, under 'leg_n') and, for a differential bench, the
     difference of the legs (under 'diff'), the least and greatest VCE of
-    every npn13G2 the bench names (NPNS), and the mean current and power
-    drawn from each rail."""
+    every npn13G2 the bench names (NPNS), the mean current from each rail,
+    the current sunk into VT and the cell's power, VCC x I(VCC) (rail_power)."""
     if not has_tran(bench):
         raise EtileError(f"bench {bench.CELL} has no transient test: {bench.NO_TRAN}")
     c = corner(corner_name)
@@ -581,18 +581,82 @@ def zero_crossings(t: list[float], v: list[float], t0: float, t1: float = math.i
     return out
 
 
+# Current out of VT's source into a cell that the power check lets pass as
+# the solver's residue (mA): the level study's CML variant, which has nothing
+# on VT, read 1.3e-9 mA out of VT at typ (ngspice's gmin across 1.3 V), far
+# below this; a cell that did draw from VT would draw power that VCC x I(VCC)
+# leaves out, so more than this is an error, not a figure.
+VT_DELIVERED_MAX_MA = 1e-5
+
+
+def power_drawn(v_vcc: float, i_vcc_ma: float, i_vt_ma: float | None = None,
+                v_vt: float | None = None, per: int = 1) -> dict:
+    """The power a cell draws as the specification defines it (section
+    definitions.power): VCC times the mean current into the cell from the VCC
+    source. Current the cell sinks into VT is drawn from VCC and is not
+    credited back; it is reported beside the power.
+
+    v_vcc, v_vt: the rails' voltages (V); i_vcc_ma, i_vt_ma: the mean current
+    out of each rail's source into the cell (mA; VT's is negative where the
+    cell sinks current into it); i_vt_ma None: the cell has no VT rail.
+    per: the number of stages the currents are shared by (each figure is
+    divided by it). Returns {'p_mw': VCC x I(VCC) / per, 'i_vcc_ma': I(VCC) /
+    per, 'i_vt_sunk_ma': current sunk into VT / per (positive; only with a
+    VT rail)}.
+
+    Every stage study and bench reports power through this one function.
+    It refuses, with etile.ReportError, what cannot be such a cell's power:
+    a figure that is not a finite number, VT's voltage not below VCC's (the
+    rails exchanged), no current drawn from VCC (zero or negative: ngspice's
+    sign left unturned, or VT's current taken for VCC's), or a current out
+    of VT into the cell above VT_DELIVERED_MAX_MA."""
+    vals = {"VCC voltage": v_vcc, "VCC current": i_vcc_ma}
+    if i_vt_ma is not None:
+        vals.update({"VT current": i_vt_ma, "VT voltage": v_vt})
+    for k, v in vals.items():
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
+            raise ReportError(f"power: the {k} is {v!r}, not a finite number")
+    if not isinstance(per, int) or isinstance(per, bool) or per < 1:
+        raise ReportError(f"power: shared by {per!r} stages, not a whole number of at least 1")
+    if not v_vcc > 0:
+        raise ReportError(f"power: VCC is {v_vcc:g} V, not above VEE")
+    if i_vt_ma is not None and not 0 < v_vt < v_vcc:
+        raise ReportError(f"power: VT at {v_vt:g} V is not between VEE and VCC ({v_vcc:g} V): rails exchanged?")
+    if not i_vcc_ma > 0:
+        raise ReportError(f"power: the mean current from VCC is {i_vcc_ma:.6g} mA, none drawn: a sign not "
+                          "turned, or VT's current taken for VCC's?")
+    out = {"p_mw": v_vcc * i_vcc_ma / per, "i_vcc_ma": i_vcc_ma / per}
+    if i_vt_ma is not None:
+        if i_vt_ma > VT_DELIVERED_MAX_MA:
+            raise ReportError(f"power: {i_vt_ma:.6g} mA flows from VT into the cell (at most "
+                              f"{VT_DELIVERED_MAX_MA:g} mA): power drawn from VT would be left out of "
+                              "VCC x I(VCC); a sign not turned, or VCC's current taken for VT's?")
+        out["i_vt_sunk_ma"] = -i_vt_ma / per
+    return out
+
+
 def rail_power(t_ps: list[float], rails_i: dict[str, tuple[float, list[float]]], t_from: float) -> dict:
-    """Mean current drawn from each rail (mA, positive out of the rail's source
-    into the cell; ngspice's i(V) is positive into the source's + node, so it
-    is negated) and the power each rail delivers (mW); their sum is the cell's
-    power, p_cell_mw. The input's drive and the pad's own rails are not in it."""
-    out, total = {}, 0.0
-    for k, (volts, cur) in rails_i.items():
-        i_ma = -mean_over(t_ps, cur, t_from) * 1e3
-        out[f"i_{k}_mean_ma"] = i_ma
-        out[f"p_{k}_mw"] = volts * i_ma
-        total += volts * i_ma
-    out["p_cell_mw"] = total
+    """The cell's power and rail currents over t_from to the waveform's end.
+    rails_i: {'vcc': (volts, i(VVCC) in A), and 'vt' where the cell has it},
+    each current as ngspice gives it (positive into the source's + node, so
+    negated here). Returns the mean current out of each rail's source into
+    the cell, i_<rail>_mean_ma (mA; VT's negative where the cell sinks into
+    it), the current sunk into VT, i_vt_sunk_ma (mA, positive), and the
+    cell's power p_cell_mw = VCC x the mean current from VCC (mW; the
+    specification's definitions.power, through power_drawn). The input's
+    drive and the pad's own rails are not in it."""
+    if "vcc" not in rails_i or set(rails_i) - {"vcc", "vt"}:
+        raise ReportError(f"power: rails {sorted(rails_i)}; VCC and at most VT are what a cell's power is made of")
+    for k, (_v, cur) in rails_i.items():
+        if len(cur) != len(t_ps):
+            raise ReportError(f"power: {k}'s current has {len(cur)} samples for {len(t_ps)} times")
+    means = {k: -mean_over(t_ps, cur, t_from) * 1e3 for k, (_v, cur) in rails_i.items()}
+    p = power_drawn(rails_i["vcc"][0], means["vcc"], means.get("vt"),
+                    rails_i["vt"][0] if "vt" in rails_i else None)
+    out = {f"i_{k}_mean_ma": i for k, i in means.items()}
+    if "i_vt_sunk_ma" in p:
+        out["i_vt_sunk_ma"] = p["i_vt_sunk_ma"]
+    out["p_cell_mw"] = p["p_mw"]
     return out
 
 
@@ -1089,9 +1153,10 @@ TRAN_FIGURES = ("swing_settled_mv", "swing_eye_mv", "rise_delay_ps", "fall_delay
 
 def tran_figures(f: dict) -> dict:
     """The figures of one transient that compare() takes: the output's, each
-    npn13G2's VCE extremes and each rail's mean current and power."""
+    npn13G2's VCE extremes, each rail's mean current, the current sunk into
+    VT and the cell's power (VCC x I(VCC), rail_power)."""
     keys = list(TRAN_FIGURES) + sorted(k for k in f if re.fullmatch(r"vce_\w+_(min|max)", k)
-                                       or re.fullmatch(r"(i_\w+_mean_ma|p_\w+_mw)", k))
+                                       or re.fullmatch(r"(i_\w+_mean_ma|i_\w+_sunk_ma|p_\w+_mw)", k))
     missing = [k for k in keys if k not in f]
     if missing:
         raise ReportError(f"transient result lacks {missing}")
@@ -1164,7 +1229,7 @@ def tran_table(tran: dict, leg_names: dict[str, str] | None = None) -> list[str]
     head = "| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | " \
         "overshoot / undershoot (mV) | ringing vs margin (mV) |"
     if not diff:
-        L = [head + " I from VCC / VT (mA) | P cell (mW) |", "|---|---|---|---|---|---|---|---|---|"]
+        L = [head + f" {POWER_HEAD} |", "|---|---|---|---|---|---|---|---|---|"]
     else:
         L = [head.replace("| load |", "| load | leg |"), "|---|---|---|---|---|---|---|---|"]
     names = leg_names or {"out": "out", "leg_n": "out_n", "diff": "out - out_n"}
@@ -1178,15 +1243,28 @@ def tran_table(tran: dict, leg_names: dict[str, str] | None = None) -> list[str]
                    f"{g['overshoot_mv']:.1f} / {g['undershoot_mv']:.1f} | "
                    f"{g['ringing_mv']:.1f} vs {g['noise_margin_mv']:.1f} |")
             if not diff:
-                row += (f" {f.get('i_vcc_mean_ma', math.nan):.3f} / {f.get('i_vt_mean_ma', math.nan):.3f} | "
-                        f"{f['p_cell_mw']:.3f} |")
+                row += f" {power_cells(f)} |"
             L.append(row)
     if diff:
-        L += ["", "| corner | I from VCC / VT (mA) | P cell (mW) |", "|---|---|---|"]
+        L += ["", f"| corner | {POWER_HEAD} |", "|---|---|---|"]
         for c, f in tran.items():
-            L.append(f"| {c} | {f.get('i_vcc_mean_ma', math.nan):.3f} / {f.get('i_vt_mean_ma', math.nan):.3f} | "
-                     f"{f['p_cell_mw']:.3f} |")
+            L.append(f"| {c} | {power_cells(f)} |")
     return L
+
+
+# The power columns of every table that shows a cell's power (definitions.power).
+POWER_HEAD = "I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW)"
+
+
+def power_cells(f: dict, i_vcc: str = "i_vcc_mean_ma", i_vt: str = "i_vt_sunk_ma", p: str = "p_cell_mw") -> str:
+    """The two cells under POWER_HEAD: the mean current from VCC and the
+    current sunk into VT ('-' for a cell without VT), and the power. A figure
+    that is not there is an error, not a blank."""
+    for k in (i_vcc, p):
+        if not isinstance(f.get(k), (int, float)):
+            raise ReportError(f"power columns: no {k}")
+    vt = f.get(i_vt)
+    return f"{f[i_vcc]:.3f} / {'-' if vt is None else format(vt, '.3f')} | {f[p]:.3f}"
 
 
 def vce_table(tran: dict) -> list[str]:

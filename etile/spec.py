@@ -78,3 +78,73 @@ def all_ids(data: dict | None = None) -> list[str]:
     if dup:
         raise EtileError(f"specification {spec_path()}: ids named twice: {dup}")
     return ids
+
+
+# Every key of the specification the flow reads (etile/ and cells/), with the
+# kind of value it must hold. flow.preflight checks them all before a run
+# folder is made, so a specification that lacks one stops a command at once
+# with one line naming the key, not in the middle of a run.
+# tests/test_spec_keys.py scans etile/ and cells/ for the reads (spec.limit,
+# ["limits"][...], ["sdc"][...], ["process"][...], kit.kit_file, the corner
+# keys of etile.sim.corner) and fails on one that is not here.
+RUN_CORNERS = ("typ", "slow")          # the corners every sign-off, study and stream runs
+CORNER_KEYS = {"hbt": "text", "res": "text", "mos": "text", "dio": "text", "rc": "text",
+               "temp_c": "number", "supply_scale": "number"}
+NEEDED: dict[str, str] = {
+    "process.kit": "text",
+    "process.devices": "mapping",
+    "process.magic_tech": "text",
+    "process.drc": "text",
+    "process.lvs_klayout": "text",
+    "process.netgen_setup": "text",
+    "process.io_lef": "text",
+    "process.io_pad_cell": "text",
+    "limits.drc_errors_max": "number",
+    "limits.vce_dc_max_v": "number",
+    "limits.i_ef_formula_rel": "number",
+    "limits.swing_pad_single_ended_min_mv": "number",
+    "limits.function_rate_min_gbps": "number",
+    "limits.ci_minutes_max": "number",
+    "sdc.serial_rate_gbps": "number",
+    "sdc.input_transition_ps": "number",
+    "sdc.max_fanout": "number",
+    **{f"corners.{c}.{k}": kind for c in RUN_CORNERS for k, kind in CORNER_KEYS.items()},
+}
+
+
+def _holds(value, kind: str) -> bool:
+    if kind == "number":
+        return isinstance(value, (int, float)) and not isinstance(value, bool)
+    if kind == "text":
+        return isinstance(value, str) and bool(value.strip())
+    return isinstance(value, dict) and bool(value)
+
+
+def check_needed(keys: dict[str, str] | None = None, data: dict | None = None) -> None:
+    """Each key of NEEDED (dotted: section.key[.key]) is in the specification
+    and holds its kind of value (a number, a text, a non-empty mapping); the
+    first one missing or garbled is an error naming it."""
+    data = load() if data is None else data
+    for key, kind in (NEEDED if keys is None else keys).items():
+        node = data
+        for part in key.split("."):
+            if not isinstance(node, dict) or part not in node:
+                raise EtileError(f"specification {spec_path()} has no {key} (the run reads it)")
+            node = node[part]
+        if not _holds(node, kind):
+            raise EtileError(f"specification {spec_path()}: {key} is {node!r}, not a {kind}")
+
+
+def kit_devices() -> list[str]:
+    """The kit's device names, as section process.devices lists them (each
+    value a name or a list of names)."""
+    devs = load()["process"].get("devices")
+    if not isinstance(devs, dict) or not devs:
+        raise EtileError(f"specification {spec_path()} has no process.devices")
+    out: list[str] = []
+    for v in devs.values():
+        for name in (v if isinstance(v, list) else [v]):
+            if not isinstance(name, str) or not name.strip():
+                raise EtileError(f"specification {spec_path()}: process.devices holds {name!r}, not a device name")
+            out.append(name)
+    return out

@@ -28,10 +28,12 @@ chain   (chain())  an ideal differential source at the bench's stated levels
         stage delay = their mean.
         Tail current: the DUT's VEE pin current less its VB pin current
         (QT's emitter current less its base current: its collector current),
-        averaged over the pattern. Power per stage: the mean over the
-        pattern of VCC x I(VCC) + VT x I(VT) of the DUT's own sources (VT
-        takes current back: negative); the static power is the same mean
-        over STATIC_WINDOW_PS, before the first edge.
+        averaged over the pattern. Power per stage (the specification's
+        definitions.power): VCC x the mean over the pattern of the current
+        from the DUT's own VCC source; the current the DUT sinks into its
+        own VT source is reported beside it and not credited back; the
+        static power is the same over STATIC_WINDOW_PS, before the first
+        edge.
 ring    (ring())  n instances (RING_STAGES), each one's outputs on the next
         one's inputs, the last one's Y/YN crossed into the first one's AN/A
         (one inversion), started by a current kick (KICK) into the first
@@ -93,8 +95,9 @@ assume): the kit's f x (E_rise + E_fall) + its cell_leakage_power + the
 load's C x VDD^2 x f (VDD: the Liberty's nom_voltage); not in it: the
 charge of the kit cell's own input pin (its driver's power), and an input
 pin's internal_power (this Liberty has none for the cell; one there is an
-error, not handled). The cell's: the chain's fan-out-1 mean rail power at
-typ over its pattern (nearly all static: the static power is reported
+error, not handled). The cell's: the chain's fan-out-1 power per stage at
+typ over its pattern, VCC x the mean current from VCC (the specification's
+definitions.power; nearly all static: the static power is reported
 beside; the pattern toggles more often than 1 GHz, so the figure at 1 GHz
 lies between the two). Power-delay product = power x delay.
 """
@@ -299,14 +302,16 @@ def rail_figures(t, volts: dict[str, float], w: dict, cols: dict[str, str], t0: 
     """Mean currents and power per stage over t0..t1. cols names the columns:
     'vcc', 'vt' (sources: positive into their + node, so negated), 'vee'
     (0 V source to ground: positive out of the cell's VEE) and 'vb' (0 V
-    source in series with the VB pin: positive into the cell)."""
+    source in series with the VB pin: positive into the cell). Power per
+    stage: VCC x the mean current from VCC (etile.sim.power_drawn, the
+    specification's definitions.power); the current sunk into VT beside it."""
     i_vcc = -mean_between(t, w[cols["vcc"]], t0, t1)
     i_vt = -mean_between(t, w[cols["vt"]], t0, t1)
     i_vee = mean_between(t, w[cols["vee"]], t0, t1)
     i_vb = mean_between(t, w[cols["vb"]], t0, t1) if "vb" in cols else 0.0
-    return {"i_vcc_ma": i_vcc * 1e3 / stages, "i_vt_ma": i_vt * 1e3 / stages,
-            "i_tail_ma": (i_vee - i_vb) * 1e3 / stages,
-            "p_stage_mw": (volts["vcc"] * i_vcc + volts["vt"] * i_vt) * 1e3 / stages}
+    p = sim.power_drawn(volts["vcc"], i_vcc * 1e3, i_vt * 1e3, volts["vt"], per=stages)
+    return {"i_vcc_ma": p["i_vcc_ma"], "i_vt_sunk_ma": p["i_vt_sunk_ma"],
+            "i_tail_ma": (i_vee - i_vb) * 1e3 / stages, "p_stage_mw": p["p_mw"]}
 
 
 def _finite(what: str, d: dict) -> dict:
@@ -605,9 +610,9 @@ def judge_tail(res: dict) -> list[str]:
 
 
 COMPARED = ("rise_delay_ps", "fall_delay_ps", "rise_delay_min_ps", "fall_delay_min_ps", "stage_delay_ps",
-            "i_tail_ma", "i_vcc_ma", "i_vt_ma", "p_stage_mw", "p_static_mw")
-RING_COMPARED = ("stage_delay_ps", "rise_delay_mean_ps", "fall_delay_mean_ps", "i_tail_ma", "i_vcc_ma", "i_vt_ma",
-                 "p_stage_mw")
+            "i_tail_ma", "i_vcc_ma", "i_vt_sunk_ma", "p_stage_mw", "p_static_mw")
+RING_COMPARED = ("stage_delay_ps", "rise_delay_mean_ps", "fall_delay_mean_ps", "i_tail_ma", "i_vcc_ma",
+                 "i_vt_sunk_ma", "p_stage_mw")
 POSITIVE = ("rise_delay_ps", "fall_delay_ps", "rise_delay_min_ps", "fall_delay_min_ps", "stage_delay_ps",
             "rise_delay_mean_ps", "fall_delay_mean_ps", "i_tail_ma", "i_vcc_ma", "p_stage_mw", "p_static_mw")
 
@@ -1137,7 +1142,7 @@ def _f(v, fmt=".2f"):
 
 def tables(res: dict) -> list[str]:
     L = ["| netlist | corner | run | delay rise / fall (ps) | least rise / fall (ps) | stage delay (ps) | "
-         "tail (mA) | I VCC / VT (mA) | power per stage (mW) | static power (mW) |",
+         "tail (mA) | I from VCC / sunk into VT (mA) | power per stage = VCC x I(VCC) (mW) | static power (mW) |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     for which in res["netlists"]:
         for c in res["corners"]:
@@ -1148,7 +1153,7 @@ def tables(res: dict) -> list[str]:
                     continue
                 L.append(f"| {which} | {c} | chain fan-out {fo} | {_f(f['rise_delay_ps'])} / {_f(f['fall_delay_ps'])} | "
                          f"{_f(f['rise_delay_min_ps'])} / {_f(f['fall_delay_min_ps'])} | {_f(f['stage_delay_ps'])} | "
-                         f"{_f(f['i_tail_ma'], '.4f')} | {_f(f['i_vcc_ma'], '.3f')} / {_f(f['i_vt_ma'], '.3f')} | "
+                         f"{_f(f['i_tail_ma'], '.4f')} | {_f(f['i_vcc_ma'], '.3f')} / {_f(f['i_vt_sunk_ma'], '.3f')} | "
                          f"{_f(f['p_stage_mw'], '.3f')} | {_f(f['p_static_mw'], '.3f')} |")
             g = res["ring"].get(which, {}).get(c)
             if not g:
@@ -1156,7 +1161,7 @@ def tables(res: dict) -> list[str]:
                 continue
             L.append(f"| {which} | {c} | ring of {g['stages']} | {_f(g['rise_delay_mean_ps'])} / "
                      f"{_f(g['fall_delay_mean_ps'])} (means) | - | {_f(g['stage_delay_ps'])} | "
-                     f"{_f(g['i_tail_ma'], '.4f')} | {_f(g['i_vcc_ma'], '.3f')} / {_f(g['i_vt_ma'], '.3f')} | "
+                     f"{_f(g['i_tail_ma'], '.4f')} | {_f(g['i_vcc_ma'], '.3f')} / {_f(g['i_vt_sunk_ma'], '.3f')} | "
                      f"{_f(g['p_stage_mw'], '.3f')} | - |")
     if res.get("chain_vs_ring"):
         L += ["", "| netlist | corner | chain fan-out 1 (ps) | ring (ps) | (ring - chain) / chain | ring period (ps), "
@@ -1230,7 +1235,9 @@ def markdown(res: dict, command: str, commit: str, probs: list[str]) -> str:
             "their mean. Ring: "
             f"{c['ring_stages']} stages, one inversion, period over whole periods after {c['ring_from_ps']:g} ps "
             f"divided by {2 * c['ring_stages']}. Tail: the VEE pin current less the VB pin current; power per "
-            "stage: VCC x I(VCC) + VT x I(VT) of the stage's own sources (see etile/stage.py).", ""]
+            "stage: VCC x the mean current from the stage's own VCC source (the specification's "
+            "definitions.power: the current sunk into VT, beside it, is not credited back; see "
+            "etile/stage.py).", ""]
     tail = ["", "Gates: " + ("every gate holds." if not probs else "FAILED:")] + [f"- {p}" for p in probs]
     return "\n".join(head + tables(res) + tail) + "\n"
 

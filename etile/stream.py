@@ -616,9 +616,20 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     tag = a.tag or f"stream-{a.cell}"
     t0 = time.monotonic()
+    spec.check_needed()
+    kinds = {c.get("id"): c.get("kind") for group in (spec.load()["cells"] or {}).values()
+             for c in (group or []) if isinstance(c, dict)}
+    kind = kinds.get(f"cell.{a.cell}")
+    if kind == "no_logic":
+        raise EtileError(f"{a.cell} has no logic (kind no_logic in the specification's section cells): "
+                         "no bit stream to compare with a Verilog model")
     sim.load_bench(a.cell)
     if not model_path(a.cell).is_file():
-        raise EtileError(f"Verilog model of {a.cell} missing: {model_path(a.cell)}")
+        if kind is None:
+            raise EtileError(f"{a.cell} has no logic: no Verilog model {model_path(a.cell)} and no "
+                             f"cell.{a.cell} in the specification's section cells")
+        raise EtileError(f"Verilog model of {a.cell} ({kind} in the specification's section cells) "
+                         f"missing: {model_path(a.cell)}")
     if a.netlist:
         net = Path(a.netlist)
         if not net.is_file():

@@ -5,8 +5,10 @@ hand-written schematics), the same input (fpd_ef's bench), equal DC current
 at typ with X high (rpd_ef's pull-down is sized to it; its bench gates it),
 at typ and slow, into the kit's sg13g2_IOPadAnalog netlist and into lumped
 capacitors of LOADS_FF to VEE without the pad. Every point reports the
-delays, 20-80 % times, swing, overshoot and undershoot, and the mean current
-and power drawn from each rail over the pattern (etile.sim.tran_test).
+delays, 20-80 % times, swing, overshoot and undershoot, the mean current
+from each rail over the pattern, the current sunk into VT and the cell's
+power, VCC x the mean current from VCC (the specification's
+definitions.power; etile.sim.tran_test).
 
 Derived (derived()): the fall and rise delay against load in ps/pF for each
 cell (least-squares slope over the lumped loads), and the load at which
@@ -201,7 +203,7 @@ def judge(res: dict) -> list[str]:
 def table(res: dict, which: str = "extracted") -> list[str]:
     """Markdown: one row per corner, load and cell; then slopes and crossovers."""
     L = ["| corner | load | cell | delay rise / fall (ps) | 20-80 % rise / fall (ps) | swing eye (mV) | "
-         "overshoot / undershoot (mV) | I from VCC / VT (mA) | P VCC / VT / cell (mW) |",
+         f"overshoot / undershoot (mV) | {sim.POWER_HEAD} |",
          "|---|---|---|---|---|---|---|---|---|"]
     for c in res["corners"]:
         for load in res["loads"]:
@@ -212,9 +214,7 @@ def table(res: dict, which: str = "extracted") -> list[str]:
                     continue
                 L.append(f"| {c} | {load} | {cell} | {_ps(r['rise_delay_ps'])} / {_ps(r['fall_delay_ps'])} | "
                          f"{_ps(r['rise_time_ps'])} / {_ps(r['fall_time_ps'])} | {r['swing_eye_mv']:.1f} | "
-                         f"{r['overshoot_mv']:.1f} / {r['undershoot_mv']:.1f} | "
-                         f"{r['i_vcc_mean_ma']:.3f} / {r['i_vt_mean_ma']:.3f} | "
-                         f"{r['p_vcc_mw']:.3f} / {r['p_vt_mw']:.3f} / {r['p_cell_mw']:.3f} |")
+                         f"{r['overshoot_mv']:.1f} / {r['undershoot_mv']:.1f} | {sim.power_cells(r)} |")
     d = res["derived"]
     L += ["", "| corner | cell | fall / rise delay against load (ps/pF) |", "|---|---|---|"]
     for c in res["corners"]:
@@ -234,7 +234,8 @@ def table(res: dict, which: str = "extracted") -> list[str]:
 
 def plot(res: dict, out: Path, which: str = "extracted") -> list[Path]:
     """PNG plots of delay and 20-80 % time against the lumped load, and of the
-    cells' power, one file per corner."""
+    cells' power (VCC x I(VCC)) and the current each sinks into VT, one file
+    per corner."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -242,7 +243,7 @@ def plot(res: dict, out: Path, which: str = "extracted") -> list[Path]:
     xs = [round(load_value(l) * 1e15, 6) for l in lumped]
     files = []
     for c in res["corners"]:
-        fig, axes = plt.subplots(1, 3, figsize=(15, 4.5))
+        fig, axes = plt.subplots(1, 4, figsize=(20, 4.5))
         for cell, style in zip(res["cells"], ("-o", "--s")):
             pts = res["results"][cell][which][c]
             if any("miss" in pts[l] for l in lumped):
@@ -251,7 +252,9 @@ def plot(res: dict, out: Path, which: str = "extracted") -> list[Path]:
                 for edge in ("rise", "fall"):
                     ax.plot(xs, [pts[l][f"{edge}_{k}_ps"] for l in lumped], style, label=f"{cell} {edge}")
             axes[2].plot(xs, [pts[l]["p_cell_mw"] for l in lumped], style, label=cell)
-        for ax, title, unit in ((axes[0], "delay", "ps"), (axes[1], "20-80 % time", "ps"), (axes[2], "cell power", "mW")):
+            axes[3].plot(xs, [pts[l]["i_vt_sunk_ma"] for l in lumped], style, label=cell)
+        for ax, title, unit in ((axes[0], "delay", "ps"), (axes[1], "20-80 % time", "ps"),
+                                (axes[2], "cell power = VCC x I(VCC)", "mW"), (axes[3], "current sunk into VT", "mA")):
             ax.set_xlabel("lumped load (fF)")
             ax.set_ylabel(f"{title} ({unit})")
             ax.set_title(f"{title}, {which} netlists, corner {c}")

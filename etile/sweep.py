@@ -7,7 +7,8 @@ its wiring parasitics; the layout is not rebuilt per point), and the same on
 the hand-written schematic, at typ and slow. Each point runs the bench's DC
 test (I_EF simulated and by the section II formula, with that point's R2 in
 the formula) and its transient into the pad (delays, 20-80 % fall, swing,
-overshoot and undershoot, the cell's power).
+overshoot and undershoot, the cell's power, VCC x the mean current from VCC,
+the specification's definitions.power, and the current sunk into VT).
 
 Gates (judge()): every point yields every figure (a point that does not is
 a miss, which stays in the table); the ratios simulated at typ span at
@@ -32,7 +33,7 @@ from . import netlist, rundir, sim
 SPAN = (0.03, 0.5)          # the I_R2/I_R1 range the sweep must cover at typ (issue 5's words)
 DC_KEYS = ("ir2_ir1", "i_ef", "i_ef_formula", "i_ef_rel_err", "i_r1", "i_r2", "vce_q1", "vce_q2")
 TRAN_KEYS = ("rise_delay_ps", "fall_delay_ps", "rise_time_ps", "fall_time_ps", "swing_eye_mv",
-             "swing_settled_mv", "overshoot_mv", "undershoot_mv", "ringing_mv", "margin_left_mv", "p_cell_mw")
+             "swing_settled_mv", "overshoot_mv", "undershoot_mv", "ringing_mv", "margin_left_mv", "i_vcc_mean_ma", "i_vt_sunk_ma", "p_cell_mw")
 
 
 def label(factor: float) -> str:
@@ -145,20 +146,20 @@ def judge(res: dict, signoff: dict | None = None, listed: set[str] = frozenset()
 def table(res: dict, which: str = "extracted") -> list[str]:
     """Markdown rows: one per point and corner."""
     L = ["| R2 l factor | corner | I_R2/I_R1 | I_EF sim / formula (mA) | delay rise / fall (ps) | "
-         "20-80 % fall (ps) | swing eye (mV) | overshoot / undershoot (mV) | P cell (mW) |",
-         "|---|---|---|---|---|---|---|---|---|"]
+         f"20-80 % fall (ps) | swing eye (mV) | overshoot / undershoot (mV) | {sim.POWER_HEAD} |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
     for p in res["points"]:
         for c in res["corners"]:
             r = res["results"][which][p["label"]][c]
             if "miss" in r:
-                L.append(f"| {p['factor']:g} | {c} | did not simulate: {r['miss'].replace('|', '/')} |||||||")
+                L.append(f"| {p['factor']:g} | {c} | did not simulate: {r['miss'].replace('|', '/')} ||||||||")
                 continue
             d, t = r["dc"], r["tran"]
             L.append(f"| {p['factor']:g}{' (design)' if p['factor'] == 1 else ''} | {c} | {d['ir2_ir1']:.3f} | "
                      f"{d['i_ef'] * 1e3:.3f} / {d['i_ef_formula'] * 1e3:.3f} | "
                      f"{t['rise_delay_ps']:.2f} / {t['fall_delay_ps']:.2f} | {t['fall_time_ps']:.2f} | "
                      f"{t['swing_eye_mv']:.1f} | {t['overshoot_mv']:.1f} / {t['undershoot_mv']:.1f} | "
-                     f"{t['p_cell_mw']:.3f} |")
+                     f"{sim.power_cells(t)} |")
     return L
 
 

@@ -148,7 +148,7 @@ def test_bias_mirror_tail_count_is_what_a_row_holds():
     from etile.rundir import run_dir
     run = run_dir("ci-tailcount")
     d = Device.of("npn13G2", Nx=1, le="0.9u", we="0.07u")
-    g = generate([d], run)[d.key]
+    g = generate([d], run, owner="bias_mirror")[d.key]
     pitch = g.width + EDGE        # EDGE = the 0.60 device-to-device gap of the template
     assert BM.TAIL_COUNT == math.floor((template.column_width() - w_bm) / pitch)
 
@@ -430,8 +430,13 @@ def test_differential_tran_table_has_a_row_per_leg():
     for c in f:
         for g in (f[c], f[c]["leg_n"], f[c]["diff"]):
             g.update(rise_time_ps=5.0, fall_time_ps=5.0, overshoot_mv=1.0, undershoot_mv=1.0)
-        f[c].update(load="2e-14", i_vcc_mean_ma=4.0, i_vt_mean_ma=-2.0, p_cell_mw=10.0)
+        f[c].update(load="2e-14", i_vcc_mean_ma=4.0, i_vt_mean_ma=-2.0, i_vt_sunk_ma=2.0, p_cell_mw=13.2)
     rows = sim.tran_table(f, ECL.LEG_NAMES)
     assert sum(1 for r in rows if r.startswith("| typ | 2e-14 |")) == 3
     assert any("| Y - YN |" in r for r in rows)
-    assert sum(1 for r in rows if r.startswith("| slow | 4.000 / -2.000 | 10.000 |")) == 1
+    assert sum(1 for r in rows if r.startswith("| slow | 4.000 / 2.000 | 13.200 |")) == 1
+    assert f"| corner | {sim.POWER_HEAD} |" in rows
+    # a figure the power columns need, missing, is an error, not a blank
+    del f["slow"]["p_cell_mw"]
+    with pytest.raises(ReportError, match="p_cell_mw"):
+        sim.tran_table(f, ECL.LEG_NAMES)

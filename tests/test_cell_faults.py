@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from etile import REPO, cell, drc, flow, rundir, sim
+from etile import REPO, drc, flow, rundir, shared, sim
 from etile.rundir import run_dir, write_atomic
 
 CASES = REPO / "tests" / "cases"
@@ -90,12 +90,14 @@ def test_layout_w_or_l_damage_each_tool_at_its_tolerance(name, kind, k_match, n_
 
 @pytest.mark.flow
 @pytest.mark.proves("fault.d1_bypassed", "fault.r2_contact_removed", "fault.bias_track_on_vee")
-@pytest.mark.parametrize("name, fault", FAULTS, ids=[f"{c}-{f}" for c, f in FAULTS])
+@pytest.mark.parametrize("name, fault", [pytest.param(c, f, marks=pytest.mark.xdist_group(c)) for c, f in FAULTS],
+                         ids=[f"{c}-{f}" for c, f in FAULTS])
 def test_planted_fault_fails_lvs_and_its_verdicts_are_reported(name, fault):
-    run = run_dir(f"ci-{name}-{fault}")
-    r = flow.damaged(name, CASES / name / f"{fault}.patch", run, with_sim=True)
+    """The fault's run is shared (etile.shared.fault: once per test run; the
+    report test renders the same run into the cell's report)."""
+    r = shared.fault(name, fault)
     rows = flow.fault_rows([r])
-    write_atomic(run / "faults.md", "\n".join(rows) + "\n")
+    write_atomic(run_dir(f"ci-{name}-{fault}") / "faults.md", "\n".join(rows) + "\n")
     print("\n".join(rows))
     assert not r["klayout"].match, "\n".join(r["klayout"].details)
     assert not r["netgen"].match, "\n".join(r["netgen"].details)
@@ -115,7 +117,7 @@ def test_the_specification_faults_are_each_targeted_or_on_the_unmet_list():
 @pytest.mark.parametrize("name", CELLS)
 def test_spacing_damage_is_caught_by_drc(name):
     run = rundir.run_dir(f"ci-{name}-spacing")
-    b = cell.build(name, run)
+    b = shared.built(name)
     before = Path(b["gds"]).read_bytes()
     d = drc.damage_spacing(b["gds"], b["top"], run / f"{name}_damaged_spacing.gds")
     assert Path(b["gds"]).read_bytes() == before

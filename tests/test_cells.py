@@ -18,7 +18,7 @@ import pytest
 
 from etile import cell as cellmod
 from etile import damage_sch as dmg
-from etile import flow, lef, lvs_klayout, lvs_netgen, netlist, nokitcell, sim, spec
+from etile import flow, lef, lvs_klayout, lvs_netgen, netlist, nokitcell, shared, sim, spec
 from etile.rundir import run_dir
 
 CELLS = flow.built_cells()
@@ -27,7 +27,8 @@ pytestmark = [pytest.mark.flow]
 
 @pytest.fixture(scope="module", params=[pytest.param(c, marks=pytest.mark.xdist_group(c)) for c in CELLS])
 def signed(request):
-    return flow.sign_off(request.param, run_dir(f"ci-{request.param}"))
+    """The cell's sign-off, once per test run (etile.shared), on the shared builds."""
+    return shared.signed(request.param)
 
 
 def step(res, name):
@@ -49,7 +50,7 @@ def test_rebuilt_from_source_and_every_step_ran(signed):
     bench = sim.load_bench(name)
     names = [s.name for s in signed["steps"]]
     want = ["template.column", "template.bias_band", "drc.cell", "drc.array", "lvs.klayout", "lvs.netgen", "extract.devices",
-            "layout.nx", "lef.check", "lef.equal", "no_kit_cell", "sim.compare"]
+            "layout.nx", "layout.names", "lef.check", "lef.equal", "no_kit_cell", "sim.compare"]
     want += [f"sim.{k}" for k in list(bench.dc_judges()) + list(sim.tran_judges(bench))]
     want += [f"drc.abut.{o}" for o in flow.abut_partners(name)]
     if sim.has_tran(bench):

@@ -13,7 +13,7 @@ import pytest
 import yaml
 
 from etile import EtileError, KitError, ReportError
-from etile import cell, drc, extract, magic, rundir, spec
+from etile import cell, drc, extract, magic, rundir, shared, spec
 from etile.template import TEMPLATE
 
 FPD = cell.load_cell("fpd_ef")
@@ -122,8 +122,7 @@ def test_sizes_are_one_dict_and_devices_follow_it():
 
 @pytest.fixture(scope="module")
 def built():
-    run = rundir.run_dir("ci-layout")
-    return run, cell.build("fpd_ef", run)
+    return rundir.run_dir("ci-layout"), shared.built("fpd_ef")
 
 
 def _texts(gds, top):
@@ -140,7 +139,7 @@ def _texts(gds, top):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("layout")
+@pytest.mark.xdist_group("fpd_ef")   # with fpd_ef's shared sign-off (test_cells)
 def test_gds_ports_outline_and_template(built):
     run, b = built
     ly, c, texts = _texts(b["gds"], b["top"])
@@ -180,7 +179,7 @@ def _extracted(netlist):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("layout")
+@pytest.mark.xdist_group("fpd_ef")   # with fpd_ef's shared sign-off (test_cells)
 def test_extracted_devices_match_schematic(built):
     """Type, Nx, le/we or w/l and every terminal's net (internal nets labelled Y and NB)."""
     run, b = built
@@ -197,7 +196,7 @@ def test_extracted_devices_match_schematic(built):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("layout")
+@pytest.mark.xdist_group("fpd_ef")   # with fpd_ef's shared sign-off (test_cells)
 def test_parasitic_netlist_has_capacitances(built):
     run, b = built
     text = Path(b["ext_spice"]).read_text()
@@ -206,14 +205,15 @@ def test_parasitic_netlist_has_capacitances(built):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("layout")
+@pytest.mark.xdist_group("fpd_ef")   # with fpd_ef's shared sign-off (test_cells)
 @pytest.mark.proves("ci.drc")
 def test_drc_zero_on_cell_and_array(built):
+    """The sign-off's DRC runs on this cell and its array (shared: one per test run)."""
     run, b = built
-    r = drc.run(b["gds"], b["top"], run)
-    assert r.count == 0, r.by_rule
-    a = drc.run(b["array_gds"], b["array_top"], run)
-    assert a.count == 0, a.by_rule
+    r, a = shared.signed("fpd_ef")["drc"]
+    assert r.top == b["top"] and a.top == b["array_top"]
+    assert r.count <= spec.limit("drc_errors_max"), r.by_rule
+    assert a.count <= spec.limit("drc_errors_max"), a.by_rule
     ly = kdb.Layout()
     ly.read(str(b["array_gds"]))
     insts = list(ly.cell(b["array_top"]).each_inst())

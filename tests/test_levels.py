@@ -49,8 +49,9 @@ def test_ring_measure_period_delay_and_power():
     assert m["period_ps"] == pytest.approx(35.0, rel=1e-4)
     assert m["stage_delay_ps"] == pytest.approx(3.5, rel=1e-4)
     assert m["i_vcc_stages_ma"] == pytest.approx(21.0)
-    assert m["i_vt_ma"] == pytest.approx(-11.0)
-    assert m["p_stage_mw"] == pytest.approx((3.3 * 21.0 - 1.3 * 11.0) / 5)
+    assert m["i_vt_sunk_ma"] == pytest.approx(11.0) and m["i_vt_sunk_stage_ma"] == pytest.approx(11.0 / 5)
+    # the specification's definitions.power: VCC x the stages' current from VCC; VT's share not credited back
+    assert m["p_stage_mw"] == pytest.approx(3.3 * 21.0 / 5)
     assert m["i_tail_ma"] == pytest.approx(2.0)
 
 

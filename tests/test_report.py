@@ -2,35 +2,82 @@
 the verdict rows say what made them."""
 from __future__ import annotations
 
-import os
 import re
-import subprocess
-import sys
 
 import pytest
 
-from etile import REPO, sim
-from etile.flow import Step, report, source_commit
+from etile import REPO, shared, sim
+from etile.flow import Step, built_cells, cell_report, report, source_commit, write_cell_report
+
+
+CELLS = built_cells()
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("report-rpd_ef")
-def test_build_again_gives_the_committed_report_and_leaves_the_lef(tmp_path):
-    """`python -m etile build --views DIR rpd_ef` makes the report again from the
-    same sources: it must equal the committed one to the byte (the committed
-    one was made by `make rpd_ef`, an earlier build), and the committed LEF is
-    not written."""
-    cell = "rpd_ef"
+@pytest.mark.parametrize("cell", [pytest.param(c, marks=pytest.mark.xdist_group(c)) for c in CELLS])
+def test_the_committed_report_is_the_build_s_report(cell, tmp_path):
+    """The report `make <cell>` writes (etile.flow.cell_report and
+    write_cell_report, the code main() runs), made again from this test run's
+    sign-off and planted-fault runs of the same sources (etile.shared), must
+    equal the committed one to the byte; a passing run writes it into the
+    views folder, and the committed LEF is not written."""
     lef = REPO / "cells" / cell / f"{cell}.lef"
     before = lef.read_bytes(), lef.stat().st_mtime_ns
-    r = subprocess.run([sys.executable, "-m", "etile", "build", "--views", str(tmp_path), cell], cwd=REPO,
-                       capture_output=True, text=True, timeout=1800, env=dict(os.environ))
-    assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
-    new = (tmp_path / f"{cell}.report.md").read_text()
+    res = shared.signed(cell)
+    faults = [shared.fault(cell, f) for f in sim.load_bench(cell).FAULTS]
+    text, steps = cell_report(res, faults, f"make {cell}")
+    dest, line = write_cell_report(cell, text, steps, tmp_path / "run", views=tmp_path / "views")
+    assert dest == tmp_path / "views" / f"{cell}.report.md" and line.startswith(f"PASS {cell}:"), line
     committed = (REPO / "cells" / cell / f"{cell}.report.md").read_text()
-    assert new == committed, "the report differs from the committed one: run `make rpd_ef` and commit it"
+    assert dest.read_text() == committed, f"the report differs from the committed one: run `make {cell}` and commit it"
     assert (lef.read_bytes(), lef.stat().st_mtime_ns) == before
-    assert "| lef.equal | pass |" in new
+    assert "| lef.equal | pass |" in text
+
+
+def test_a_failing_build_leaves_the_committed_report(tmp_path, monkeypatch):
+    """A run with one failed step writes its report into its run folder and
+    names it in its last line; the committed report (here a copy of the cells
+    folder, ETILE_CELLS) is not touched. A passing run writes the committed one."""
+    import shutil
+    root = tmp_path / "cells"
+    shutil.copytree(REPO / "cells" / "rpd_ef", root / "rpd_ef")
+    monkeypatch.setenv("ETILE_CELLS", str(root))
+    committed = root / "rpd_ef" / "rpd_ef.report.md"
+    before = committed.read_bytes(), committed.stat().st_mtime_ns
+    run = tmp_path / "run"
+    steps = [Step("drc.cell", True, "0 errors {}"), Step("lvs.netgen", False, "mismatch"), Step("lef.equal", True)]
+    dest, line = write_cell_report("rpd_ef", "# the failing run's report\n", steps, run)
+    assert dest == run / "rpd_ef.report.md" and dest.read_text() == "# the failing run's report\n"
+    assert line.startswith("FAIL rpd_ef: 1 of 3 steps failed (lvs.netgen)") and str(dest) in line, line
+    assert (committed.read_bytes(), committed.stat().st_mtime_ns) == before
+    # a step that passes only for a listed miss still passes
+    steps[1] = Step("lvs.netgen", True, "match", listed=1)
+    dest, line = write_cell_report("rpd_ef", "# the passing run's report\n", steps, run)
+    assert dest == committed and committed.read_text() == "# the passing run's report\n"
+    assert line.startswith("PASS rpd_ef: 3 steps passed") and str(committed) in line, line
+
+
+def test_summary_line_counts_the_cells_and_steps_of_this_build(tmp_path, monkeypatch):
+    """`python -m etile summary CELLS` (the line `make all` ends with): cells
+    and steps from each cell's run folder; a cell not built, a garbled file or
+    a failed step is an error."""
+    import json
+    from etile import EtileError, flow, rundir
+    monkeypatch.setattr(rundir, "BUILD", tmp_path)
+    for c, steps in (("fpd_ef", [["drc.cell", "pass"], ["sim.compare", "pass but for 1 listed miss"]]),
+                     ("rpd_ef", [["drc.cell", "pass"]])):
+        (tmp_path / f"main-{c}").mkdir()
+        (tmp_path / f"main-{c}" / "signoff.json").write_text(json.dumps({"cell": c, "steps": steps}))
+    line = flow.summary(["fpd_ef", "rpd_ef"])
+    assert line == "BUILT 2 cells (fpd_ef, rpd_ef): 3 steps passed, 1 of them but for listed misses", line
+    with pytest.raises(EtileError, match="ecl_buf"):
+        flow.summary(["fpd_ef", "ecl_buf"])
+    (tmp_path / "main-rpd_ef" / "signoff.json").write_text('{"cell": "rpd_ef", "steps": [["drc.cell", "FAIL"]]}')
+    with pytest.raises(EtileError, match="rpd_ef did not pass"):
+        flow.summary(["fpd_ef", "rpd_ef"])
+    (tmp_path / "main-rpd_ef" / "signoff.json").write_text('{"cell": "rpd_ef", "steps": [["drc.cell"')
+    with pytest.raises(EtileError, match="garbled"):
+        flow.summary(["fpd_ef", "rpd_ef"])
 
 
 def test_report_names_its_sources_not_a_clock(monkeypatch):

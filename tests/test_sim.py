@@ -531,7 +531,10 @@ def _real_figures(cell):
     d = REPO / "tests" / "cases" / cell
     # written by `python -m etile.sim <cell> build/main-<cell>/<cell>_pex.spice` (the
     # extracted netlist of `make <cell>`) and `python -m etile.sim <cell>` (the
-    # schematic), 2026-12-17, on the sources of this commit's cells
+    # schematic), 2026-12-17, on the sources of this commit's cells; their power entries
+    # recomputed from each file's own i_vcc_mean_ma and i_vt_mean_ma with etile.sim.power_drawn
+    # (p_cell_mw = VCC x I(VCC), the specification's definitions.power, equal to the file's old
+    # p_vcc_mw; i_vt_sunk_ma = -i_vt_mean_ma; p_vcc_mw and p_vt_mw dropped)
     return (json.loads((d / "figures.extracted.json").read_text()),
             json.loads((d / "figures.schematic.json").read_text()))
 
@@ -689,11 +692,15 @@ def test_mean_over_weights_unequal_steps():
 
 
 def test_rail_power_signs():
+    """ngspice's i(V) is into the source's + node: 2 mA drawn from VCC reads -2e-3,
+    2 mA sunk into VT reads +2e-3. The power is VCC x 2 mA; VT's share is not
+    credited back (the specification's definitions.power; more in test_power.py)."""
     t = [0.0, 50.0, 100.0]
     p = sim.rail_power(t, {"vcc": (3.3, [-2e-3] * 3), "vt": (1.3, [2e-3] * 3)}, 0.0)
     assert p["i_vcc_mean_ma"] == pytest.approx(2.0) and p["i_vt_mean_ma"] == pytest.approx(-2.0)
-    assert p["p_vcc_mw"] == pytest.approx(6.6) and p["p_vt_mw"] == pytest.approx(-2.6)
-    assert p["p_cell_mw"] == pytest.approx(4.0)
+    assert p["i_vt_sunk_ma"] == pytest.approx(2.0)
+    assert p["p_cell_mw"] == pytest.approx(6.6)
+    assert not {"p_vcc_mw", "p_vt_mw"} & set(p)
 
 
 def test_model_vce_range_read_from_the_kit_header_and_garbled(tmp_path):

@@ -148,3 +148,102 @@ def test_readme_states_the_input_levels_the_benches_drive():
         assert hi == pytest.approx(sim.VCC_V) and hi - lo == pytest.approx(float(m.group(1)))
         lo, hi = bench.input_levels(sim.rails(sim.corner("slow")))
         assert (hi, lo) == (pytest.approx(float(s.group(1)), abs=5e-4), pytest.approx(float(s.group(2)), abs=5e-4))
+
+
+# ------------------------------------------------------------------ the printed list, grouped
+
+def _sections(text: str) -> tuple[str, list[tuple[str, list[str]]]]:
+    """(first line, [(heading, [row id, ...]), ...]) of a rendered list: each
+    block after the first line is a blank line, a heading, then its rows."""
+    first, *rest = text.split("\n")
+    blocks, cur = [], None
+    for ln in rest:
+        if not ln.strip():
+            cur = None
+        elif cur is None:
+            assert not ln.startswith(" "), f"a row outside any heading: {ln!r}"
+            cur = (ln, [])
+            blocks.append(cur)
+        else:
+            assert ln.startswith("  ") and ": " in ln, f"not a row: {ln!r}"
+            cur[1].append(ln.strip().split(": ", 1)[0])
+    return first, blocks
+
+
+def _check_grouped(text: str, rows: list[dict]):
+    first, blocks = _sections(text)
+    assert f"({len(rows)} rows;" in first
+    names = [h for h, _ in unmet.HEADINGS]
+    got = [h for h, _ in blocks]
+    assert all(h in names for h in got), got
+    assert got == sorted(got, key=names.index) and len(set(got)) == len(got), f"headings out of order: {got}"
+    assert all(ids for _, ids in blocks), "a heading without rows is printed"
+    printed = [i for _, ids in blocks for i in ids]
+    assert sorted(printed) == sorted(r["id"] for r in rows), "a row missing or printed twice"
+    prefix = dict(unmet.HEADINGS)
+    for h, ids in blocks:
+        assert all(i.startswith(prefix[h]) for i in ids), (h, ids)
+    return blocks
+
+
+def test_unmet_list_printed_under_its_headings():
+    rows = unmet.load()
+    out = subprocess.run([sys.executable, "-m", "etile.unmet"], cwd=REPO, capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    _check_grouped(out.stdout.rstrip("\n"), rows)
+
+
+def _planted(tmp_path, ids, name="unmet.yaml"):
+    p = tmp_path / name
+    p.write_text(yaml.safe_dump({"unmet": [{"id": i, "reason": f"planted row {i}"} for i in ids]}))
+    return p
+
+
+def test_unmet_planted_row_per_prefix_lands_under_its_heading(tmp_path):
+    # one row per prefix, written in reverse heading order, plus a second cell row last
+    ids = [f"{prefix}planted_{k}" for k, (_, prefix) in enumerate(reversed(unmet.HEADINGS))] + ["cell.planted_z"]
+    p = _planted(tmp_path, ids)
+    blocks = _check_grouped(unmet.render(p), unmet.load(p))
+    assert [h for h, _ in blocks] == [h for h, _ in unmet.HEADINGS]
+    want = {h: [i for i in ids if i.startswith(prefix)] for h, prefix in unmet.HEADINGS}
+    assert dict(blocks) == want
+    assert dict(blocks)["cells"] == ["cell.planted_8", "cell.planted_z"]       # the file's order within a heading
+    # a list with rows of two prefixes only prints those two headings
+    p2 = _planted(tmp_path, ["miss.x", "macro.y"], "two.yaml")
+    assert [h for h, _ in _check_grouped(unmet.render(p2), unmet.load(p2))] == ["macro", "listed misses"]
+
+
+def test_unmet_row_without_a_known_prefix_is_an_error(tmp_path):
+    p = _planted(tmp_path, ["cell.a", "block.new_section", "fig.b"])
+    with pytest.raises(EtileError, match="block.new_section"):
+        unmet.render(p)
+    r = subprocess.run([sys.executable, "-m", "etile.unmet", str(p)], cwd=REPO, capture_output=True, text=True)
+    lines = [ln for ln in r.stderr.splitlines() if ln.strip()]
+    assert r.returncode == 2 and len(lines) == 1 and "block.new_section" in lines[0], r.stderr
+    assert "Traceback" not in r.stderr and r.stdout == ""
+
+
+@pytest.mark.parametrize("text", [None, "", "unmet: [\n", "unmet: {id: cell.x}\n",
+                                  "unmet:\n  - {id: cell.rpd_ef}\n", "something: else\n", "- cell.x\n"])
+def test_unmet_render_of_a_missing_or_garbled_list_is_an_error(tmp_path, text):
+    p = tmp_path / "unmet.yaml"
+    if text is not None:
+        p.write_text(text)
+    with pytest.raises(EtileError, match=str(p)):
+        unmet.render(p)
+    r = subprocess.run([sys.executable, "-m", "etile.unmet", str(p)], cwd=REPO, capture_output=True, text=True)
+    lines = [ln for ln in r.stderr.splitlines() if ln.strip()]
+    assert r.returncode == 2 and len(lines) == 1 and "Traceback" not in r.stderr, r.stderr
+
+
+def test_unmet_list_into_head_closes_quietly(tmp_path):
+    """`python -m etile.unmet | head -1`: the reader stops after one line. The
+    planted list is larger than a pipe's buffer, so the writer meets the
+    closed pipe; it exits 0 without a traceback."""
+    p = _planted(tmp_path, [f"cell.planted_{k:05d}" for k in range(5000)])
+    assert len(unmet.render(p)) > 4 * 65536
+    cmd = f"set -o pipefail; '{sys.executable}' -m etile.unmet '{p}' | head -1"
+    r = subprocess.run(["bash", "-c", cmd], cwd=REPO, capture_output=True, text=True, timeout=120)
+    assert r.stderr == "", r.stderr
+    assert r.returncode == 0
+    assert r.stdout == "UNMET LIST (5000 rows; no release while it holds a row)\n"

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from etile import EtileError, ReportError, cell, cells_root, flow, kit, lef, rundir, sim, spec, stage
+from etile import EtileError, ReportError, cells_root, flow, kit, lef, rundir, shared, sim, spec, stage
 
 # ------------------------------------------------------------------ a small Liberty written here
 
@@ -333,7 +333,9 @@ def test_ring_measure_period_delay_tail_and_power():
     assert m["rise_delay_mean_ps"] == pytest.approx(4.2, rel=1e-3)
     assert m["fall_delay_mean_ps"] == pytest.approx(4.2, rel=1e-3)
     assert m["i_tail_ma"] == pytest.approx(2.0)
-    assert m["p_stage_mw"] == pytest.approx((3.3 * 21.0 - 1.3 * 11.0) / 5)
+    # the specification's definitions.power: VCC x the current from VCC; VT's 11 mA beside it, not credited back
+    assert m["p_stage_mw"] == pytest.approx(3.3 * 21.0 / 5)
+    assert m["i_vcc_ma"] == pytest.approx(21.0 / 5) and m["i_vt_sunk_ma"] == pytest.approx(11.0 / 5)
     assert m["periods"] >= stage.RING_MIN_PERIODS
 
 
@@ -407,11 +409,11 @@ def _res():
     def ch(s=1.0):
         return {"rise_delay_ps": 4.6 * s, "fall_delay_ps": 4.2 * s, "rise_delay_min_ps": 4.4 * s,
                 "fall_delay_min_ps": 4.1 * s, "stage_delay_ps": 4.4 * s, "i_tail_ma": 2.02, "i_vcc_ma": 4.3,
-                "i_vt_ma": -2.25, "p_stage_mw": 11.2, "p_static_mw": 11.1}
+                "i_vt_sunk_ma": 2.25, "p_stage_mw": 14.2, "p_static_mw": 14.1}
 
     def rg(s=1.0):
-        return {"stage_delay_ps": 4.2 * s, "i_tail_ma": 2.0, "p_stage_mw": 11.4, "rise_delay_mean_ps": 4.2 * s,
-                "fall_delay_mean_ps": 4.2 * s, "i_vcc_ma": 4.4, "i_vt_ma": -2.4, "period_ps": 42 * s,
+        return {"stage_delay_ps": 4.2 * s, "i_tail_ma": 2.0, "p_stage_mw": 14.5, "rise_delay_mean_ps": 4.2 * s,
+                "fall_delay_mean_ps": 4.2 * s, "i_vcc_ma": 4.4, "i_vt_sunk_ma": 2.4, "period_ps": 42 * s,
                 "periods": 20, "diff_pp_mv": 1090.0, "stages": 5}
 
     res = {"cell": "ecl_buf", "corners": ["typ", "slow"], "fanouts": [1, 4],
@@ -496,7 +498,7 @@ def test_ring_of_even_stages_refused():
 
 @pytest.fixture(scope="module")
 def stage_result():
-    b = cell.build("ecl_buf", rundir.run_dir("ci-stage-ecl_buf"))
+    b = shared.built("ecl_buf")
     nets = {"extracted": Path(b["ext_spice"]), "schematic": flow.schematic("ecl_buf")}
     return stage.run("ecl_buf", nets, tag="ci-stage", jobs=2)
 
@@ -513,10 +515,10 @@ def test_stage_every_figure_exists_finite_positive(stage_result):
             for fo in fos:
                 f = res["chain"][which][c][str(fo)]
                 for k in ("rise_delay_ps", "fall_delay_ps", "stage_delay_ps", "i_tail_ma", "i_vcc_ma",
-                          "p_stage_mw", "p_static_mw", "bit_end_diff_min_mv"):
+                          "i_vt_sunk_ma", "p_stage_mw", "p_static_mw", "bit_end_diff_min_mv"):
                     assert math.isfinite(f[k]) and f[k] > 0, (which, c, fo, k, f[k])
             g = res["ring"][which][c]
-            for k in ("stage_delay_ps", "period_ps", "i_tail_ma", "p_stage_mw", "rise_delay_mean_ps",
+            for k in ("stage_delay_ps", "period_ps", "i_tail_ma", "i_vt_sunk_ma", "p_stage_mw", "rise_delay_mean_ps",
                       "fall_delay_mean_ps"):
                 assert math.isfinite(g[k]) and g[k] > 0, (which, c, k, g[k])
             assert g["periods"] >= stage.RING_MIN_PERIODS

@@ -20,7 +20,7 @@ from pathlib import Path
 
 import pytest
 
-from etile import REPO, EtileError, ReportError, flow, kit, sim, spec, stream, unmet
+from etile import REPO, EtileError, ReportError, flow, kit, shared, sim, spec, stream, unmet
 from etile import cell as cellmod
 from etile.rundir import run_dir
 
@@ -430,7 +430,7 @@ def test_runner_bad_input_is_one_line_and_exit_2(argv, capsys):
 def extracted(request):
     """A logic cell built once from source (layout, extraction) and a cache of its stream rows."""
     name = request.param
-    b = cellmod.build(name, run_dir(f"ci-stream-{name}"))
+    b = shared.built(name)
     rows: dict = {}
 
     def row(corner, rate):

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from etile import ReportError, cell, flow, rundir, sim, study, sweep, unmet
+from etile import ReportError, flow, shared, sim, study, sweep, unmet
 
 # ------------------------------------------------------------------ study, units
 
@@ -48,8 +48,8 @@ def _point(fall=3.0, rise=3.0, scale=1.0):
     f = {k: 1.0 for k in sim.TRAN_FIGURES}
     f.update(rise_delay_ps=rise, fall_delay_ps=fall, rise_time_ps=8.0, fall_time_ps=6.0,
              swing_eye_mv=390.0, swing_settled_mv=395.0, overshoot_mv=25.0, undershoot_mv=50.0,
-             ringing_mv=10.0, margin_left_mv=190.0, v_hi=2.4, v_lo=2.0, p_cell_mw=4.4,
-             i_vcc_mean_ma=2.2, i_vt_mean_ma=-2.2, p_vcc_mw=7.3, p_vt_mw=-2.9)
+             ringing_mv=10.0, margin_left_mv=190.0, v_hi=2.4, v_lo=2.0,
+             i_vcc_mean_ma=2.2, i_vt_mean_ma=-2.2, i_vt_sunk_ma=2.2, p_cell_mw=7.26)
     return {k: v * scale if k.endswith("_ps") else v for k, v in f.items()}
 
 
@@ -206,7 +206,7 @@ def test_sweep_span_is_judged_on_the_least_and_greatest_whatever_the_order():
 def study_result():
     nets = {}
     for c in study.CELLS:
-        b = cell.build(c, rundir.run_dir(f"ci-study-{c}"))
+        b = shared.built(c)
         nets[c] = {"extracted": Path(b["ext_spice"]), "schematic": flow.schematic(c)}
     return study.run(nets, tag="ci-study")
 
@@ -236,15 +236,16 @@ def test_study_garbled_point_output_fails(study_result, tmp_path):
 
 @pytest.fixture(scope="module")
 def sweep_result():
-    b = cell.build("fpd_ef", rundir.run_dir("ci-sweep-fpd_ef"))
+    b = shared.built("fpd_ef")
     nets = {"extracted": Path(b["ext_spice"]), "schematic": flow.schematic("fpd_ef")}
     res = sweep.run(nets, FPD, tag="ci-sweep")
-    signoff = {k: sim.figures(sim.run_all(v, FPD, tag=f"ci-sweep-signoff-{k}"), FPD) for k, v in nets.items()}
+    # the sign-off's own figures of fpd_ef (this test run's, etile.shared)
+    signoff = {k: sim.figures(shared.signed("fpd_ef")["figures"][k], FPD) for k in nets}
     return res, signoff, nets
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("sweep")
+@pytest.mark.xdist_group("fpd_ef")   # reads fpd_ef's shared sign-off (test_cells)
 @pytest.mark.proves("proof.ir2_ir1_sweep")
 def test_sweep_every_point_design_point_and_span(sweep_result):
     res, signoff, _ = sweep_result
@@ -254,7 +255,7 @@ def test_sweep_every_point_design_point_and_span(sweep_result):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("sweep")
+@pytest.mark.xdist_group("fpd_ef")   # reads fpd_ef's shared sign-off (test_cells)
 def test_sweep_point_with_a_garbled_waveform_fails(sweep_result, monkeypatch):
     """One point re-run with its waveform file cut in half before it is read:
     the point is a miss, and the judge fails the sweep."""

@@ -44,13 +44,15 @@ circuits (the second loaded by `source`):
          period of the first and the second half of those periods must agree
          within STEADY_REL (else the ring has not settled: an error).
 
-Power per stage: the mean current from VCC and from VT over the same whole
-periods, each times its rail voltage (VT takes current back from the FPD
-followers: a negative current, and negative power, as in the README's study),
-less the mirror's share, over the five stages. The mirror's share is its whole
-current from VCC, measured by a 0 V source in series with its VCC pin (this
-includes the five tails' base currents, which flow through RREF), times VCC;
-it is reported beside.
+Power per stage (the specification's definitions.power, through
+etile.sim.power_drawn): VCC times the stages' mean current from VCC over the
+same whole periods, over the five stages. The stages' current is the VCC
+source's less the mirror's share: the mirror's whole current from VCC,
+measured by a 0 V source in series with its VCC pin (this includes the five
+tails' base currents, which flow through RREF); the mirror's power, VCC
+times it, is reported beside. The current the FPD followers sink into VT is
+drawn from VCC and not credited back; it is reported beside the power, per
+stage.
 
 Every figure of every run must be there and finite; a run that does not give
 one stops the study with etile.ReportError naming the variant and corner.
@@ -345,19 +347,19 @@ def measure_ring(w: dict[str, list[float]], rails: dict[str, float]) -> dict:
     i_vcc = -_mean_between(t, w["i(vcc)"], t0, t1)      # out of the source: into the circuit
     i_vt = -_mean_between(t, w["i(vvt)"], t0, t1)
     i_m = _mean_between(t, w["i(vsm)"], t0, t1)          # through VSM from vcc into the mirror
-    p_stages = rails["vcc"] * (i_vcc - i_m) + rails["vt"] * i_vt
+    p = sim.power_drawn(rails["vcc"], (i_vcc - i_m) * 1e3, i_vt * 1e3, rails["vt"], per=RING_STAGES)
     out = {
         "period_ps": period, "periods": n, "t_first_ps": t0, "t_last_ps": t1,
         "period_first_half_ps": p_first, "period_second_half_ps": p_second,
         "stage_delay_ps": period / (2 * RING_STAGES),
         "diff_swing_pp_v": max(win) - min(win),
-        "i_vcc_ma": i_vcc * 1e3, "i_vt_ma": i_vt * 1e3, "i_mirror_ma": i_m * 1e3,
+        "i_vcc_ma": i_vcc * 1e3, "i_vt_sunk_ma": -i_vt * 1e3, "i_mirror_ma": i_m * 1e3,
         "i_vcc_stages_ma": (i_vcc - i_m) * 1e3,
-        # what the stages draw from VCC and do not return to VT leaves through the tails: their
+        # what the stages draw from VCC and do not sink into VT leaves through the tails: their
         # collector current (their base current comes from the bias track, in the mirror's share)
         "i_tail_ma": (i_vcc - i_m + i_vt) / RING_STAGES * 1e3,
         "p_mirror_mw": rails["vcc"] * i_m * 1e3,
-        "p_stage_mw": p_stages / RING_STAGES * 1e3,
+        "p_stage_mw": p["p_mw"], "i_vt_sunk_stage_ma": p["i_vt_sunk_ma"],
     }
     for k, v in out.items():
         if not math.isfinite(v):
@@ -388,7 +390,7 @@ def measure_chain(vals: dict[str, float], devs: list[str]) -> dict:
             "input_high_v": hi_lo[0], "input_low_v": hi_lo[1],
             "ideal_a_v": g["va"], "ideal_an_v": g["van"], "levels_moved_last_mv": moved * 1e3,
             "output_y_v": g["y_out"], "output_yn_v": g["yn_out"],
-            "i_vcc_ma": g["i_vcc"] * 1e3, "i_vt_ma": g["i_vt"] * 1e3, "i_mirror_ma": g["i_mirror"] * 1e3,
+            "i_vcc_ma": g["i_vcc"] * 1e3, "i_vt_sunk_ma": -g["i_vt"] * 1e3, "i_mirror_ma": g["i_mirror"] * 1e3,
             "vce_v": vce,
         }
     out.update(vce_max_v=worst, vce_max_at=where, vce_limit_v=lim, within_limit=worst <= lim)
@@ -474,28 +476,30 @@ def figures(res: dict) -> dict:
 
 def table(res: dict) -> list[str]:
     lim = res["results"]["cascode"][res["corners"][0]]["dc"]["vce_limit_v"]
-    L = ["| variant | corner | stage delay (ps) | delay / cascode | power per stage (mW) | "
+    L = ["| variant | corner | stage delay (ps) | delay / cascode | power per stage = VCC x I(VCC) (mW) | "
+         "sunk into VT per stage (mA) | "
          f"largest DC VCE (V) | device (state) | within limits.vce_dc_max_v ({lim:g} V) |",
-         "|---|---|---|---|---|---|---|---|"]
+         "|---|---|---|---|---|---|---|---|---|"]
     for cn in res["corners"]:
         for v in res["variants"]:
             r = res["results"][v][cn]
             L.append(f"| {res['labels'][v]} | {cn} | {r['ring']['stage_delay_ps']:.2f} | "
                      f"{r['ring']['delay_rel_cascode']:.2f} | {r['ring']['p_stage_mw']:.3f} | "
+                     f"{r['ring']['i_vt_sunk_stage_ma']:.3f} | "
                      f"{r['dc']['vce_max_v']:.3f} | {r['dc']['vce_max_at']} | "
                      f"{'yes' if r['dc']['within_limit'] else 'no'} |")
     return L
 
 
 def detail_tables(res: dict) -> list[str]:
-    L = ["| variant | corner | ring period (ps), periods averaged | diff. swing p-p (V) | I VCC stages / VT / "
-         "mirror (mA) | tail current per stage (mA) | mirror power (mW) | stage inputs high / low (V), A high |",
+    L = ["| variant | corner | ring period (ps), periods averaged | diff. swing p-p (V) | I from VCC stages / "
+         "sunk into VT / mirror (mA) | tail current per stage (mA) | mirror power (mW) | stage inputs high / low (V), A high |",
          "|---|---|---|---|---|---|---|---|"]
     for cn in res["corners"]:
         for v in res["variants"]:
             g, d = res["results"][v][cn]["ring"], res["results"][v][cn]["dc"]["states"]["high"]
             L.append(f"| {res['labels'][v]} | {cn} | {g['period_ps']:.2f}, {g['periods']} | "
-                     f"{g['diff_swing_pp_v']:.3f} | {g['i_vcc_stages_ma']:.3f} / {g['i_vt_ma']:.3f} / "
+                     f"{g['diff_swing_pp_v']:.3f} | {g['i_vcc_stages_ma']:.3f} / {g['i_vt_sunk_ma']:.3f} / "
                      f"{g['i_mirror_ma']:.3f} | {g['i_tail_ma']:.3f} | {g['p_mirror_mw']:.3f} | "
                      f"{d['input_high_v']:.3f} / {d['input_low_v']:.3f} |")
     L += ["", "| variant | corner | device | DC VCE, A high (V) | DC VCE, A low (V) |", "|---|---|---|---|---|"]
@@ -514,11 +518,12 @@ def markdown(res: dict, command: str, commit: str) -> str:
             "Schematic level (kit models, ideal rails, no layout parasitics): one ngspice run per variant and "
             "corner. Stage delay: a ring of "
             f"{c['ring_stages']} stages (one inversion), period between rising crossings of v(p0)=v(n0) after "
-            f"{c['t_from_ps']:g} ps over whole periods, divided by {2 * c['ring_stages']}. Power per stage: mean "
-            "current from VCC and VT over the same periods times each rail's voltage (VT takes current back: "
-            "negative), less the bias mirror's whole current from VCC (a 0 V source in series with its VCC "
-            f"pin; it includes the tails' base currents) times VCC, over {c['ring_stages']} stages. Tail current "
-            "per stage: the stages' mean current from VCC plus that from VT (negative), over "
+            f"{c['t_from_ps']:g} ps over whole periods, divided by {2 * c['ring_stages']}. Power per stage (the "
+            "specification's definitions.power): VCC times the stages' mean current from VCC over the same "
+            "periods, which is the VCC source's less the bias mirror's whole current (a 0 V source in series "
+            f"with its VCC pin; it includes the tails' base currents), over {c['ring_stages']} stages; the "
+            "current the stages sink into VT is drawn from VCC, not credited back, and reported beside it. "
+            "Tail current per stage: the stages' mean current from VCC less that sunk into VT, over "
             f"{c['ring_stages']}: what leaves through the tails' collectors. DC VCE: the "
             f"middle stage of a {c['chain_stages']}-stage chain whose first stage is driven at the scheme's own "
             "levels, A high and A low; every npn13G2 of that stage.", ""]

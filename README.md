@@ -21,6 +21,12 @@ matplotlib, pytest, pytest-xdist):
     make all     # build and sign off every cell (today: fpd_ef, rpd_ef, ecl_buf, bias_mirror); writes each cell's report
     make test    # the tests that gate CI (the command .ci/run calls)
 
+A passing `make all` ends with one line giving the cells built and the steps
+passed (`python -m etile summary`, read from each cell's run folder), then the
+unmet list, grouped under headings (cells, macro, proofs, faults, damage,
+checks, figures, targets, listed misses). `make view` then draws each built
+cell (see "Where to look").
+
 Three studies run on their own (each also runs, and gates, inside `make test`):
 
     make study   # fpd_ef against rpd_ef (fig.fpd_vs_rpd): table, JSON, PNG plots in build/study-result/
@@ -45,56 +51,106 @@ uses (make, git, patch), runs `make setup` (the `.venv`), checks the tools
 and the kit and names what is missing, runs `make test` with an empty HOME,
 judges its own time against the specification's `limits.ci_minutes_max`, and
 prints the unmet list.
-CI's time, from `.ci/run` on fresh clones with a read-only copy of
-`../shared/` beside them and an empty HOME: at commit 8ed4ed6 pinned to two
-cores (`taskset -c 0,1`), 560 tests passed and CI took 35.9 min of the
-specification's limits.ci_minutes_max (2026-12-18); at commit 286852a (the
-same tests; only a report row's wording changed) on six cores, 560 passed
-in 13.7 min.
+CI's time, before and after the shared builds, is under "CI's time" below.
 
-Bad input stops a command with one line naming what is wrong and where, exit
-status 2, before any run folder is made: a missing tool (every tool a build
-needs is looked for first), kit file, cell or specification, a kit that is
-not there (the name `nokit`), a schematic without its `.subckt` or `.ends`,
-with an incomplete device line or a port the cell does not have (named with
-the schematic's line), a garbled netlist or report. A traceback means a bug
-in the flow itself. A tool that fails in the middle of a run (a report that
-is missing or cannot be read) also stops with one line; its run folder
-under `build/` keeps the tool's log that the line names.
+Bad input stops a command with one line naming what is wrong and where,
+exit status 2, before any run folder is made:
+
+- a missing tool (every tool a build needs is looked for first), kit file,
+  cell or specification, or a kit that is not there (the name `nokit`);
+- an empty cell folder ("cells/mycell has no mycell.py");
+- a specification without a key the run reads, or with a key that holds
+  the wrong kind of value (the one list is `etile.spec.NEEDED`; a test scans
+  `etile/` and `cells/` for every key read and fails on one not listed);
+- a schematic without its `.subckt` or `.ends`, with an incomplete device
+  line, a model that is not one of the specification's process.devices
+  ("model npn99G9 on line 27 is not a device of the kit"), or a port the
+  cell does not have (named with the schematic's line);
+- a garbled netlist or report.
+
+`python -m etile.stream` on a cell whose kind in the specification's section
+cells is `no_logic` says that the cell has no logic. A Python error in a
+cell's own source or bench prints one line with that file and line (at
+import or in `devices()` before any run folder is made; in `plan()` or a
+bench function, when the flow calls it). Ctrl-C prints `etile: interrupted`
+and exits 130 after stopping the tools the run started; the next run starts
+from fresh run folders. A traceback means a bug in the flow itself. A tool
+that fails in the middle of a run (a report that is missing or cannot be
+read) also stops with one line; its run folder under `build/` keeps the
+tool's log that the line names.
 
 A cell's report is a function of its sources: it names the commit of the
 sources it was built from (the last commit that touched `cells/` other than
 reports and LEF views, `tests/cases/`, `tech/` or `etile/`, with "with
 uncommitted changes" where the work tree differs there), and no clock time,
-so `make all` on an unchanged clone leaves `git status` clean. A test builds
-rpd_ef again (`python -m etile build --views <folder> rpd_ef`) and finds its
-report equal to the committed one: after a change under those folders, run
-`make all` (and `make lef` where a layout changed) and commit what they write.
+so `make all` on an unchanged clone leaves `git status` clean. A test makes
+every cell's report again from the test run's sign-off and planted-fault runs
+(the code `make <cell>` runs: `etile.flow.cell_report`, `write_cell_report`)
+and finds it equal to the committed one: after a change under those folders,
+run `make all` (and `make lef` where a layout changed) and commit what they
+write. Only a run in which every step passes writes the committed report; a
+run with a failed step writes its report into its run folder
+(`build/main-<cell>/<cell>.report.md`), names it in its last line, and leaves
+the committed one as it was.
 
 ## Make targets
 
 | target | what it does |
 |---|---|
-| `make all` | `setup`, every cell, `unmet` |
-| `make setup` | the `.venv` (from `PYTHON_BASE`, default `python3`, 3.11 or newer) and `pip install -e '.[test]'` into it |
-| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `bias_mirror`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder and compared with the committed one (`make lef` writes the committed view), report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`); exits 1 on any miss |
+| `make all` | `setup`, every cell, then one line (`python -m etile summary`: the cells built and the steps passed, from `build/main-<cell>/signoff.json`) and the unmet list |
+| `make setup` | the `.venv` (from `PYTHON_BASE`, default `python3`, 3.11 or newer) and `pip install -e '.[test]'` into it, only when `.venv/.etile-installed` is missing or older than `pyproject.toml`: once set up, every target runs offline |
+| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `bias_mirror`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder and compared with the committed one (`make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
 | `make lef` | regenerate the committed LEF views (the only command that writes them) |
 | `make study` | `python -m etile.study`: fpd_ef and rpd_ef extracted (and their schematics, for the comparison) into the pad and lumped loads at typ and slow; exits 1 on a gate's miss |
 | `make sweep` | `python -m etile.sweep`: fpd_ef with R2 set per point, extracted and schematic, typ and slow; exits 1 on a gate's miss |
 | `make stream` | `python -m etile.stream ecl_buf`: ecl_buf's extracted bit stream against its Verilog model, typ and slow, at 40 and 10 Gb/s; exits 1 on a gate's miss |
 | `make stage` | `python -m etile.stage ecl_buf`: stage delay (chain at fan-out 1 and 4, ring of five), extracted and schematic, typ and slow; fig.kit_compare; exits 1 on a gate's miss |
 | `make levels` | `python cells/ecl_buf/ecl_buf_levels.py`: ecl_buf's cascode against the pair without cascode and against CML without followers, schematic rings and chains, typ and slow; exits 2 on a run that gives no figure |
+| `make view` | `python -m etile.view`: each built cell and its abutment arrays to PNG in `build/view/` (KLayout's LayoutView, the kit's `sg13g2.lyp`) |
 | `make test` | `pytest -n $(nproc) --dist loadgroup` over `tests/` |
-| `make unmet` | print the unmet list |
+| `make unmet` | print the unmet list, grouped under headings |
 | `make clean` | remove `build/` |
 
 GDS, extraction output and waveforms stay in `build/` (never committed).
+
+## Where to look
+
+`make <cell>` leaves everything of a build in its run folder
+`build/main-<cell>/` (under `ETILE_BUILD` when set):
+
+| what | file |
+|---|---|
+| the cell's layout | `<cell>.gds`, top cell `<cell>`, with the template outline on prBoundary 189/0. Not `<cell>_magic.gds` (Magic's raw output, without the outline) and not the arrays below |
+| the abutment array | `<cell>_array.gds`, top `<cell>_array`: the cell 3 wide, 2 rows, the second row mirrored |
+| the cell beside each cell built before it | `<cell>_<other>_abut.gds`, top `<cell>_<other>_abut` (both orders; the other cell's own build is in `abut-<other>/`) |
+| DRC marker database (the kit's deck) | `drc_<top>/<gds name>_<top>_full.lyrdb` for each of the three, with the deck's output in `drc_<top>/run_drc.log`: e.g. `drc_rpd_ef/rpd_ef_rpd_ef_full.lyrdb`, `drc_rpd_ef_array/rpd_ef_array_rpd_ef_array_full.lyrdb`. `klayout build/main-<cell>/<cell>.gds -l <the kit's sg13g2.lyp> -m <the .lyrdb>` opens the layout with the markers |
+| LVS, the kit's KLayout deck | `lvs/klayout/<cell>.lvsdb` and `lvs/klayout/<cell>.log` (the cell alone), `lvs/klayout_ports/<cell>__ports.lvsdb` and `.log` (the port-order wrapper), each with the deck's output in `run_lvs.out`; the wrapper's inputs in `lvs/klayout_ports_in/` |
+| LVS, netgen | `lvs/netgen/cell.report` (Magic's extraction against the schematic) and `lvs/netgen/ports.report` (port order), netgen's output in `cell.out` and `ports.out` |
+| extracted netlists | `<cell>_pex.spice` (with parasitics, simulated) and `<cell>_lvs.spice` (for netgen) |
+
+The pictures: `make view` (`python -m etile.view [cells...]`) draws each
+built cell's `<cell>.gds` and every array GDS beside it to
+`build/view/<top>.png`, 1600 px wide, with the kit's layer properties
+(`libs.tech/klayout/tech/sg13g2.lyp`) on a black background; a cell not
+built yet stops it with one line naming the missing GDS.
+
+The report of each cell, with every step's verdict, is
+`cells/<cell>/<cell>.report.md` (committed), or `<folder>/<cell>.report.md`
+with `python -m etile build --views <folder> <cell>`; a build with a failed
+step writes it into `build/main-<cell>/<cell>.report.md` instead and names it
+in its last line. Under `make test` the shared builds and sign-offs are in
+`build/ci-shared-<run>/` (`build-<cell>/`, `signoff-<cell>/`,
+`fault-<cell>-<fault>/`), the simulations in `build/<run name>-<corner>-gw<n>/`.
+
+## CI's time
+
+CI_TIME_PLACEHOLDER
 
 ## Repository
 
 | path | what |
 |---|---|
-| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `nokitcell`, `flow` (every step on one cell), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `unmet`, `citime` |
+| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `unmet`, `citime` |
 | `cells/<cell>/` | side by side: the cell's source `<cell>.py` (sizes and sizing reasoning, placement, wiring), its hand-written schematic `<cell>.spice`, its bench `<cell>_bench.py`, its LEF `<cell>.lef` and its report `<cell>.report.md`; `cells/ecl_buf/ecl_buf_levels.py` is the level study |
 | `tech/` | `ihp-sg13g2-magic.patch` (corrections applied to a copy of the kit's Magic tech, each changed line's reason in its header) and `netgen_setup.tcl` (sources the kit's netgen setup, then makes Nx count) |
 | `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere |
@@ -357,6 +413,35 @@ and its name in `CELLS`: `make <cell>` and every generic test (sign-off
 steps, the bias band, DRC with each earlier cell abutting, schematic-side
 LVS damage taken from its own devices and its first two ports, layout
 damage, spacing damage, LEF damage) pick it up.
+
+### Sub-cell names
+
+Every cell of a library cell's GDS other than the cell itself is named
+`<cell>__<name>`: the device wrappers (`fpd_ef__dev_npn13G2_Nx2_le0p9u_we0p07u`)
+and the kit's PCell variants inside them (`fpd_ef__npn13G2_1`), renamed by
+`etile.devices.generate` right after KLayout writes them (`$` becomes `_`), so
+no two cells of the library can share a sub-cell name and a block's merge
+(KLayout's default cell conflict handling, as the flow's GDS merge reads
+GDS) keeps each cell as it was built. Magic's extraction flattens
+`<cell>__*`. Checked three ways:
+
+- the sign-off step `layout.names`: every sub-cell is named `<cell>__...`
+  (a planted `rpd_ef_x`, one underscore, fails; `rpd_ef__x` passes);
+- `tests/test_merge.py` reads the GDS of every built cell into one layout
+  with KLayout's default conflict handling, places one of each, and finds
+  each placed cell, flattened, equal (XOR empty on every layer, texts
+  included) to its own GDS. Its planted case, a copy of rpd_ef's GDS whose
+  rppd sub-cell is renamed to the name fpd_ef's GDS gives its own rppd
+  (another resistor), fails in either read order; missing and garbled GDS
+  are errors. The same check on the four cells' GDS of commit 151130f
+  (KLayout's names) found every cell different from its own GDS;
+- the abutment arrays read the second cell's GDS into the first's layout as
+  it is (`etile.cell.build_pair_array`, no renaming), and refuse two GDS
+  that share a cell name.
+
+The extracted netlists are the same as with KLayout's names but for the
+order of their capacitor lines (compared line by line, each capacitor's two
+nets sorted, on the four cells of commit 151130f and of this change).
 
 ## fpd_ef: the self-biased feedback-controlled pull-down emitter follower
 
@@ -967,10 +1052,14 @@ more than the simulations' own spread.
   VT pin on its shape. The kit's deck also merges the ptap1 ties of a cell
   into one device (areas summed), so it checks the total tie area, not the
   number of ties.
-- The PCell variant cells keep KLayout's names (`npn13G2`, `npn13G2$1`, ...)
-  in every cell's GDS, so two cells' GDS must not be read into one layout:
-  the abutment arrays of two cells copy the second cell's hierarchy in
-  (`etile.cell.build_pair_array`), which renames clashing cells.
+- KLayout names PCell variant cells alike in every layout (`npn13G2`,
+  `npn13G2$1`, `rppd`, ...), so the same name meant a different device in
+  each cell's GDS, and reading two cells' GDS into one layout with KLayout's
+  default conflict handling overlaid them into one cell without a warning
+  ("OpenROAD with custom ECL row cells on SG13G2: notes", section "Seen
+  with the project's own cells"). Every sub-cell of a cell's GDS is now named
+  `<cell>__<name>` (`etile.devices.unique_name`; `$` becomes `_`), see
+  "Sub-cell names".
 - The kit's SG13_dev PCell library writes fixed-name files into the
   temporary folder each time KLayout starts; every kit tool run therefore
   gets a temporary folder of its own under `build/tmp`.
