@@ -1,6 +1,6 @@
 # bias_mirror: sign-off report
 
-Made by `make bias_mirror` from the sources of commit 3c813ed (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make bias_mirror` from the sources of commit 13eeaf5 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 The load: 9 tails as ecl_buf's schematic draws its tail, collectors at 1.5 V times the corner's supply scale; state one_tail has tail 1 on and the rest off, state max_tails every tail on (see README, "Bias").
 
@@ -11,6 +11,7 @@ The load: 9 tails as ecl_buf's schematic draws its tail, collectors at 1.5 V tim
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['VB', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['VB', 'VCC', 'VT', 'VEE', 'SUB'] |
 | lvs.netgen | pass | port order: Cell bias_mirror (0) disconnected node: VT; port order: Cell bias_mirror (1) disconnected node: VT; port order compared: layout ['VB', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['VB', 'VCC', 'VT', 'VEE', 'SUB'] |
 | template.column | pass | cell width 8.16 within the tile column 80.00 (process.io_pad_cell's width in process.io_lef) |
+| layout.names | pass | every sub-cell is named bias_mirror__... (no other library cell can have its names) |
 | template.bias_band | pass | the VB track fills the bias band over the full width |
 | extract.devices | pass | extracted [('npn13g2', 1), ('rppd', None), ('rppd', None)] / schematic [('npn13g2', 1), ('rppd', None), ('rppd', None)] |
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |

@@ -1,6 +1,6 @@
 # ecl_buf: sign-off report
 
-Made by `make ecl_buf` from the sources of commit 3c813ed (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_buf` from the sources of commit 13eeaf5 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the stated levels; VB from bias_mirror's hand-written schematic. Transient: an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
 
@@ -11,6 +11,7 @@ DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
 | lvs.netgen | pass | schematic: ecl_buf: tap RT3 (ptap1) folded: SUB joined to VEE; schematic: ecl_buf: tap RT4 (ptap1) folded: SUB joined to VEE; port order compared: layout ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
 | template.column | pass | cell width 54.72 within the tile column 80.00 (process.io_pad_cell's width in process.io_lef) |
+| layout.names | pass | every sub-cell is named ecl_buf__... (no other library cell can have its names) |
 | template.bias_band | pass | the VB track fills the bias band over the full width |
 | extract.devices | pass | extracted [('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None)] / schematic [('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None)] |
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
@@ -52,10 +53,10 @@ DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the
 | slow | 2e-14 | YN | 351.1 / 352.0 | 5.61 / 8.19 | 7.33 / 4.76 | 39.9 / 126.2 | 28.3 vs 176.0 |
 | slow | 2e-14 | Y - YN | 702.1 / 703.1 | 7.29 / 6.66 | 6.23 / 6.16 | 164.1 / 167.0 | 53.1 vs 351.5 |
 
-| corner | I from VCC / VT (mA) | P cell (mW) |
+| corner | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
 |---|---|---|
-| typ | 4.347 / -2.321 | 11.329 |
-| slow | 4.138 / -2.416 | 9.988 |
+| typ | 4.347 / 2.321 | 14.346 |
+| slow | 4.138 / 2.416 | 12.972 |
 
 Least and greatest VCE over the transient (fig.vce_transient):
 
@@ -107,10 +108,10 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | slow | 2e-14 | YN | 349.1 / 351.9 | 5.07 / 7.26 | 6.62 / 3.89 | 39.9 / 130.1 | 29.8 vs 176.0 |
 | slow | 2e-14 | Y - YN | 698.1 / 703.1 | 6.55 / 5.94 | 5.04 / 5.23 | 166.4 / 168.8 | 55.3 vs 351.6 |
 
-| corner | I from VCC / VT (mA) | P cell (mW) |
+| corner | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
 |---|---|---|
-| typ | 4.339 / -2.312 | 11.312 |
-| slow | 4.130 / -2.409 | 9.974 |
+| typ | 4.339 / 2.312 | 14.318 |
+| slow | 4.130 / 2.409 | 12.949 |
 
 Least and greatest VCE over the transient (fig.vce_transient):
 

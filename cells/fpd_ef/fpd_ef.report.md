@@ -1,6 +1,6 @@
 # fpd_ef: sign-off report
 
-Made by `make fpd_ef` from the sources of commit 3c813ed (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make fpd_ef` from the sources of commit 13eeaf5 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 R1 and R2 in the formula: the schematic's resistors simulated alone at the corner (see README). I_EF by hand: the formula with the kit's sheet resistances, the drawn W and L, and VBE2 = VD1 = 0.85 V at 27 C changing by -2 mV/K (see README).
 
@@ -11,6 +11,7 @@ R1 and R2 in the formula: the schematic's resistors simulated alone at the corne
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |
 | lvs.netgen | pass | schematic: fpd_ef: tap RT2 (ptap1) folded: SUB joined to VEE; schematic: fpd_ef: tap RT3 (ptap1) folded: SUB joined to VEE; port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |
 | template.column | pass | cell width 32.16 within the tile column 80.00 (process.io_pad_cell's width in process.io_lef) |
+| layout.names | pass | every sub-cell is named fpd_ef__... (no other library cell can have its names) |
 | template.bias_band | pass | no Metal3 in the bias band (the block's VB stripe may cross) |
 | extract.devices | pass | extracted [('npn13g2', 1), ('npn13g2', 2), ('npn13g2', 2), ('rppd', None), ('rsil', None)] / schematic [('npn13g2', 1), ('npn13g2', 2), ('npn13g2', 2), ('rppd', None), ('rsil', None)] |
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
@@ -35,10 +36,10 @@ R1 and R2 in the formula: the schematic's resistors simulated alone at the corne
 | slow | high | 1.6026 | 1.6029 | -1.75e-04 | 210.21 / 4447.2 | 210.21 / 4447.2 | 2.7394, +70.9% | 0.429 / 1.096 / 0.727 |
 | slow | low | 1.5901 | 1.5901 | -1.62e-05 | 210.21 / 4447.2 | 210.21 / 4447.2 | 2.7394, +72.3% | 0.808 / 0.720 / 0.727 |
 
-| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |
+| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
 |---|---|---|---|---|---|---|---|---|
-| typ | pad | 395.7 / 399.6 | 2.98 / 3.08 | 8.47 / 6.58 | 27.3 / 55.3 | 10.9 vs 199.8 | 2.234 / -2.234 | 4.466 |
-| slow | pad | 368.4 / 379.6 | 5.04 / 5.91 | 12.16 / 8.49 | 30.7 / 64.4 | 12.9 vs 189.8 | 1.832 / -1.841 | 3.469 |
+| typ | pad | 395.7 / 399.6 | 2.98 / 3.08 | 8.47 / 6.58 | 27.3 / 55.3 | 10.9 vs 199.8 | 2.234 / 2.234 | 7.371 |
+| slow | pad | 368.4 / 379.6 | 5.04 / 5.91 | 12.16 / 8.49 | 30.7 / 64.4 | 12.9 vs 189.8 | 1.832 / 1.841 | 5.742 |
 
 Least and greatest VCE over the transient (fig.vce_transient):
 
@@ -60,10 +61,10 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | slow | high | 1.6026 | 1.6029 | -1.75e-04 | 210.21 / 4447.2 | 210.21 / 4447.2 | 2.7394, +70.9% | 0.429 / 1.096 / 0.727 |
 | slow | low | 1.5901 | 1.5901 | -1.62e-05 | 210.21 / 4447.2 | 210.21 / 4447.2 | 2.7394, +72.3% | 0.808 / 0.720 / 0.727 |
 
-| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |
+| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
 |---|---|---|---|---|---|---|---|---|
-| typ | pad | 396.5 / 399.6 | 2.83 / 2.63 | 8.34 / 6.42 | 25.7 / 47.6 | 9.9 vs 199.8 | 2.225 / -2.226 | 4.450 |
-| slow | pad | 376.9 / 379.6 | 4.87 / 5.26 | 11.79 / 7.98 | 30.1 / 61.0 | 12.4 vs 189.8 | 1.827 / -1.835 | 3.460 |
+| typ | pad | 396.5 / 399.6 | 2.83 / 2.63 | 8.34 / 6.42 | 25.7 / 47.6 | 9.9 vs 199.8 | 2.225 / 2.226 | 7.344 |
+| slow | pad | 376.9 / 379.6 | 4.87 / 5.26 | 11.79 / 7.98 | 30.1 / 61.0 | 12.4 vs 189.8 | 1.827 / 1.835 | 5.727 |
 
 Least and greatest VCE over the transient (fig.vce_transient):
 
@@ -82,5 +83,5 @@ Patches tests/cases/fpd_ef/fault.*.patch applied to copies of the cell's source 
 
 | fault (patch) | KLayout LVS | netgen LVS | DC and transient verdicts on the extracted copy |
 |---|---|---|---|
-| fault.d1_bypassed.patch | mismatch | mismatch | i_ef_formula FAIL (worst 0.925 at slow/high); vce_dc FAIL (worst 0.7291 at typ/high/vce_q2); swing_pad FAIL (typ not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-typ/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial tim; slow not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-slow/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial ti); ringing FAIL (typ not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-typ/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial tim; slow not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-slow/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial ti); delays FAIL (typ not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-typ/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial tim; slow not evaluated: ngspice build/main-fpd_ef-fault.d1_bypassed-tran-slow/tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial ti) |
+| fault.d1_bypassed.patch | mismatch | mismatch | i_ef_formula FAIL (worst 0.925 at slow/high); vce_dc FAIL (worst 0.7291 at typ/high/vce_q2); swing_pad FAIL (typ not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx4:npn13g2_nx_vbic-i; slow not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx3:npn13g2_nx_vbic-i); ringing FAIL (typ not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx4:npn13g2_nx_vbic-i; slow not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx3:npn13g2_nx_vbic-i); delays FAIL (typ not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx4:npn13g2_nx_vbic-i; slow not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx3:npn13g2_nx_vbic-i) |
 | fault.r2_contact_removed.patch | mismatch | mismatch | i_ef_formula FAIL (typ not evaluated: resistor current not positive: I_R1=0.002796959, I_R2=-1.3e-12; slow not evaluated: resistor current not positive: I_R1=0.002190903, I_R2=-1.235e-12); vce_dc FAIL (typ not evaluated: resistor current not positive: I_R1=0.002796959, I_R2=-1.3e-12; slow not evaluated: resistor current not positive: I_R1=0.002190903, I_R2=-1.235e-12); swing_pad FAIL (worst 266.5 at slow/swing_eye_mv); ringing pass (worst 122.1 at slow); delays pass (worst 10.86 at slow/rise_delay_ps) |

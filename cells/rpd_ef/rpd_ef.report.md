@@ -1,6 +1,6 @@
 # rpd_ef: sign-off report
 
-Made by `make rpd_ef` from the sources of commit 3c813ed (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make rpd_ef` from the sources of commit 13eeaf5 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 The current at typ with X high is judged against fpd_ef's I_EF at typ with X high, simulated on fpd_ef's hand-written schematic in the same run.
 
@@ -11,6 +11,7 @@ The current at typ with X high is judged against fpd_ef's I_EF at typ with X hig
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |
 | lvs.netgen | pass | schematic: rpd_ef: tap RT1 (ptap1) folded: SUB joined to VEE; schematic: rpd_ef: tap RT2 (ptap1) folded: SUB joined to VEE; port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |
 | template.column | pass | cell width 10.08 within the tile column 80.00 (process.io_pad_cell's width in process.io_lef) |
+| layout.names | pass | every sub-cell is named rpd_ef__... (no other library cell can have its names) |
 | template.bias_band | pass | no Metal3 in the bias band (the block's VB stripe may cross) |
 | extract.devices | pass | extracted [('npn13g2', 2), ('rppd', None)] / schematic [('npn13g2', 2), ('rppd', None)] |
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
@@ -34,10 +35,10 @@ The current at typ with X high is judged against fpd_ef's I_EF at typ with X hig
 | slow | high | 1.7305 | 632.3 | 0.806 | 0.806 | 2.329 |
 | slow | low | 1.1710 | 632.3 | 0.780 | 1.160 | 1.975 |
 
-| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |
+| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
 |---|---|---|---|---|---|---|---|---|
-| typ | pad | 358.4 / 376.3 | 3.56 / 11.95 | 8.86 / 25.40 | 0.2 / -0.3 | 6.1 vs 188.2 | 1.605 / -1.604 | 3.211 |
-| slow | pad | 324.9 / 352.9 | 4.60 / 14.75 | 10.32 / 30.18 | 0.2 / -0.5 | 8.3 vs 176.4 | 1.419 / -1.422 | 2.692 |
+| typ | pad | 358.4 / 376.3 | 3.56 / 11.95 | 8.86 / 25.40 | 0.2 / -0.3 | 6.1 vs 188.2 | 1.605 / 1.604 | 5.297 |
+| slow | pad | 324.9 / 352.9 | 4.60 / 14.75 | 10.32 / 30.18 | 0.2 / -0.5 | 8.3 vs 176.4 | 1.419 / 1.422 | 4.448 |
 
 Least and greatest VCE over the transient (fig.vce_transient):
 
@@ -55,10 +56,10 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | slow | high | 1.7305 | 632.3 | 0.806 | 0.806 | 2.329 |
 | slow | low | 1.1710 | 632.3 | 0.780 | 1.160 | 1.975 |
 
-| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |
+| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
 |---|---|---|---|---|---|---|---|---|
-| typ | pad | 358.6 / 376.3 | 3.53 / 11.79 | 8.83 / 25.10 | 0.2 / -0.3 | 6.1 vs 188.2 | 1.605 / -1.604 | 3.210 |
-| slow | pad | 325.4 / 352.9 | 4.56 / 14.57 | 10.26 / 29.85 | 0.2 / -0.5 | 8.2 vs 176.4 | 1.419 / -1.422 | 2.691 |
+| typ | pad | 358.6 / 376.3 | 3.53 / 11.79 | 8.83 / 25.10 | 0.2 / -0.3 | 6.1 vs 188.2 | 1.605 / 1.604 | 5.296 |
+| slow | pad | 325.4 / 352.9 | 4.56 / 14.57 | 10.26 / 29.85 | 0.2 / -0.5 | 8.2 vs 176.4 | 1.419 / 1.422 | 4.447 |
 
 Least and greatest VCE over the transient (fig.vce_transient):
 
