@@ -49,8 +49,11 @@ def once(key: str, make):
             if failed.is_file():
                 raise EtileError(f"shared {key} could not be made in this test run: {failed.read_text()}")
             if done.is_file():
-                with open(done, "rb") as f:
-                    result = pickle.load(f)
+                try:
+                    with open(done, "rb") as f:
+                        result = pickle.load(f)
+                except (pickle.UnpicklingError, EOFError, AttributeError, ImportError) as e:
+                    raise EtileError(f"shared {key}: stored result {done} cannot be read: {e}") from e
             else:
                 run = base / key
                 run.mkdir(parents=True, exist_ok=True)

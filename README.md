@@ -144,7 +144,82 @@ in its last line. Under `make test` the shared builds and sign-offs are in
 
 ## CI's time
 
-CI_TIME_PLACEHOLDER
+The tests share one build of each cell per test run (`etile/shared.py`):
+the first test, on whichever pytest-xdist worker, that needs a cell's layout
+and extraction (`shared.built`), its sign-off (`shared.signed`) or one of its
+planted-fault runs (`shared.fault`) computes it under a file lock in
+`build/ci-shared-<run>/` (made by `tests/conftest.py` on the controller before
+the workers start); every other test waits for the lock and reads the
+stored result. A result that could not be made is stored as its error and
+every later caller fails with it. What is shared is read only: a test that
+damages or patches a cell works on a copy (`flow.patched_copy`,
+`drc.damage_spacing`). `tests/test_shared.py` checks that two processes
+compute a key once and read the same result, that a failure is stored and
+returned to the next caller, and that a missing folder or a garbled stored
+result is an error. The tests that read a cell's sign-off share its xdist
+group, so no worker waits long on another's lock.
+
+What changed, counted from the tests' code: at 151130f one CI run laid out
+and extracted the repository's cells 22 times (four sign-offs and their six
+abutment partners, the layout, spacing (four), study (two), sweep, stage,
+stream and report tests, and the report test's partner) and signed rpd_ef
+off twice (the report test ran `python -m etile build` again); the sweep
+simulated fpd_ef's sign-off benches a second time. Now each of the four
+cells is built once and signed off once, the planted-fault runs are shared
+by their test and the report test, and the report test checks every cell's
+report, not only rpd_ef's. Builds were the cheap part (3 s for rpd_ef);
+the cost of a cell is its simulations, DRC and LVS runs.
+
+| run | commit | cores | tests | time |
+|---|---|---|---|---|
+| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` | 151130f (before) | 2 | 563 passed | 15.3 min |
+| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` | 360d99d (after) | 2 | 672 passed | 16.4 min |
+| `pytest -n 8 --dist loadgroup --durations=0` | 151130f | 8 | 563 passed | 5.2 min wall, 32.3 min user CPU |
+| `pytest -n 8 --dist loadgroup --durations=0` | 360d99d | 8 | 672 passed | 5.8 min wall, 35.6 min user CPU |
+
+(All on 2026-12-18, on this 8-core machine with nothing else running but
+the session; the limit is the specification's limits.ci_minutes_max.)
+The 109 tests added by the same change (pictures, the power read from
+waveform files, Ctrl-C and the other one-line errors, the specification's
+keys, the merge, the grouped list) cost about 1.5 min of the two-core run
+(their share of the 8-core run's summed test durations); without them the
+two-core time would be about 14.9 min, 0.4 min below the run before.
+
+**Per-cell cost** (each cell's share of the summed test durations of the
+8-core run at 360d99d, times the two-core run's 16.4 min; the study split
+between fpd_ef and rpd_ef, the sweep counted to fpd_ef, the stage and level
+studies to ecl_buf):
+
+| part | two-core minutes |
+|---|---|
+| ecl_buf (logic: sign-off, faults, damage, stream, stage, levels) | 5.6 |
+| fpd_ef (no logic, with the sweep and half the study) | 2.9 |
+| bias_mirror (no logic; DRC abutting three cells) | 2.6 |
+| rpd_ef (no logic, with half the study) | 1.9 |
+| everything else (LVS probes, errors, pictures, power, units) | 3.5 |
+
+**Projection** for every design the specification lists, on two cores,
+from those figures and stated assumptions (not measured): no-logic cells
+(fpd_ef, rpd_ef, bias_mirror, apd_cc_ef) 1.9 to 2.9 min each, 10.3 min;
+logic cells as ecl_buf (ecl_buf, ecl_mux2, ecl_xor2, cmos2ecl, ecl2cmos,
+lvds_out) 5.6 min each, 33.6 min; the two sequential cells (ecl_dlatch,
+ecl_dff) assumed 1.5 times ecl_buf, 16.8 min; the DRC of each cell abutting
+every earlier cell grows with the square of the cell count (6 pair arrays
+now, 66 at twelve cells; one kit DRC run took 15.5 to 24 s here, most of it
+the deck's own start), about 9 min more; the fixed part 3.5 min. That is
+about 73 min for the cells alone, over limits.ci_minutes_max on two cores.
+The macro (prbs_gen and ser4, their extracted bit stream at typ and slow)
+is not estimated: its netlist is many times ecl_buf's stream deck of six
+instances, whose runs alone take about 1.5 min of the two-core run. The
+routed block adds little by the notes' run times (OpenROAD 1.7 s, merge 2 s,
+kit DRC 21 s, kit LVS 6 s on two cores). On this machine's eight cores the
+run is about 2.8 times shorter (5.8 against 16.4 min), so the whole list
+would be about 26 min for the cells plus the macro's streams. On two cores
+the list does not fit as the tests stand: what would bring it down is fewer
+tool starts (one kit DRC run per cell over a sheet holding the cell, its
+array and its abutment arrays side by side, instead of one run each), not
+fewer checks. That is not built yet; CI's own time is judged against
+limits.ci_minutes_max at the end of every run (`etile/citime.py`).
 
 ## Repository
 
@@ -280,16 +355,17 @@ DC VCE from the middle stage of a chain of three driven at the scheme's own
 levels; each variant at the same 2 mA tail from bias_mirror's schematic and
 the same resistors):
 
-Run: `make levels`, 2026-12-17, sources of commit ae2b73f:
+Run: `make levels`, 2026-12-18, commit 13eeaf5 (the delays and VCE as in its first run at ae2b73f; the power per stage now the
+specification's, section definitions.power, with the current the stages sink into VT beside it):
 
-| variant | corner | stage delay (ps) | delay / cascode | power per stage (mW) | largest DC VCE (V) | device (state) | within limits.vce_dc_max_v (1.6 V) |
-|---|---|---|---|---|---|---|---|
-| (a) cascode | typ | 3.50 | 1.00 | 11.318 | 1.260 | QAN, A high | yes |
-| (b) no cascode | typ | 2.54 | 0.72 | 11.438 | 1.797 | QAN, A high | no |
-| (c) CML, no followers | typ | 2.08 | 0.59 | 6.970 | 2.091 | QT, A high | no |
-| (a) cascode | slow | 5.09 | 1.00 | 9.880 | 1.207 | QT, A high | yes |
-| (b) no cascode | slow | 3.51 | 0.69 | 9.943 | 1.678 | QAN, A high | no |
-| (c) CML, no followers | slow | 3.00 | 0.59 | 5.543 | 2.012 | QT, A high | no |
+| variant | corner | stage delay (ps) | delay / cascode | power per stage = VCC x I(VCC) (mW) | sunk into VT per stage (mA) | largest DC VCE (V) | device (state) | within limits.vce_dc_max_v (1.6 V) |
+|---|---|---|---|---|---|---|---|---|
+| (a) cascode | typ | 3.50 | 1.00 | 14.376 | 2.352 | 1.260 | QAN, A high | yes |
+| (b) no cascode | typ | 2.54 | 0.72 | 14.572 | 2.411 | 1.797 | QAN, A high | no |
+| (c) CML, no followers | typ | 2.08 | 0.59 | 6.970 | -0.000 | 2.091 | QT, A high | no |
+| (a) cascode | slow | 5.09 | 1.00 | 12.855 | 2.410 | 1.207 | QT, A high | yes |
+| (b) no cascode | slow | 3.51 | 0.69 | 12.960 | 2.443 | 1.678 | QAN, A high | no |
+| (c) CML, no followers | slow | 3.00 | 0.59 | 5.543 | -0.000 | 2.012 | QT, A high | no |
 
 The pair without cascode has 27 % less delay at typ (the cascode costs 38 %
 more delay at typ and 45 % at slow, against the notes' "about 35 %") but
@@ -407,12 +483,32 @@ A bench may also say (each optional; `cells/ecl_buf/ecl_buf_bench.py` and
 `etile/sim.py` keeps what every bench shares: the corners and rails, the
 ngspice runner, the transient into the pad or a capacitor, the waveform
 measures (swing, delays, 20-80 % times, overshoot, ringing, each npn13G2's
-VCE extremes, each rail's mean current and power), the judges and the
-extracted-against-schematic comparison. A new cell needs only its folder
+VCE extremes, each rail's mean current, the current sunk into VT and the
+cell's power), the judges and the extracted-against-schematic comparison. A new cell needs only its folder
 and its name in `CELLS`: `make <cell>` and every generic test (sign-off
 steps, the bias band, DRC with each earlier cell abutting, schematic-side
 LVS damage taken from its own devices and its first two ports, layout
 damage, spacing damage, LEF damage) pick it up.
+
+**Power.** Every power the project reports is the specification's (section
+definitions.power): VCC times the mean current into the cell from its VCC
+source over the stated pattern. The current a cell sinks into VT is drawn
+from VCC and is not credited back; it is reported beside the power as a
+positive current ("sunk into VT"). One function does the arithmetic,
+`etile.sim.power_drawn`, for the benches, the study, the sweep, the stage
+study and the level study; it refuses a run in which VCC delivers no
+current, VT does not lie between VEE and VCC, or more than 1e-5 mA flows out
+of VT into the cell. Until commit 151130f the reports credited VT's current
+back (VCC x I(VCC) + VT x I(VT), I(VT) negative), which put them 21 %
+(ecl_buf) to 39 % (fpd_ef, rpd_ef) below VCC x I(VCC). `tests/test_power.py`
+computes VCC times the time-weighted mean of I(VCC) from the waveform file
+and deck of fpd_ef's and ecl_buf's transient benches, of the stage study's
+chain and ring and of the level study's ring (hand-written schematics, typ),
+with a reader of its own, and finds each reported power within 0.1 %; the
+old accounting computed from the same files fails that comparison. The
+power entries of the figure pairs in `tests/cases/<cell>/figures.*.json`
+were recomputed from each file's own mean VCC and VT currents, not
+simulated again.
 
 ### Sub-cell names
 
@@ -467,7 +563,8 @@ the corner).
 minimum is limits.swing_pad_single_ended_min_mv), for fpd_ef and rpd_ef.
 
 Figures of `make fpd_ef`, 2026-12-17 21:06 UTC, commit b5b75ec, extracted netlist (the schematic's beside them, and every
-verdict, in `cells/fpd_ef/fpd_ef.report.md`):
+verdict, in `cells/fpd_ef/fpd_ef.report.md`; the second table's power columns from `make all`, 2026-12-18, commit 13eeaf5, whose
+report gave every other figure of both tables unchanged):
 
 | corner | X | I_EF sim (mA) | formula (mA) | rel. error | R1 / R2 in formula (ohm) | R1 / R2 in circuit, V/I (ohm) | I_EF by hand (mA), error | VCE Q1 / Q2 / D1 (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -476,10 +573,10 @@ verdict, in `cells/fpd_ef/fpd_ef.report.md`):
 | slow | high | 1.6026 | 1.6029 | -1.75e-04 | 210.21 / 4447.2 | 210.21 / 4447.2 | 2.7394, +70.9% | 0.429 / 1.096 / 0.727 |
 | slow | low | 1.5901 | 1.5901 | -1.62e-05 | 210.21 / 4447.2 | 210.21 / 4447.2 | 2.7394, +72.3% | 0.808 / 0.720 / 0.727 |
 
-| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |
+| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
 |---|---|---|---|---|---|---|---|---|
-| typ | pad | 395.7 / 399.6 | 2.98 / 3.08 | 8.47 / 6.58 | 27.3 / 55.3 | 10.9 vs 199.8 | 2.234 / -2.234 | 4.466 |
-| slow | pad | 368.4 / 379.6 | 5.04 / 5.91 | 12.16 / 8.49 | 30.7 / 64.4 | 12.9 vs 189.8 | 1.832 / -1.841 | 3.469 |
+| typ | pad | 395.7 / 399.6 | 2.98 / 3.08 | 8.47 / 6.58 | 27.3 / 55.3 | 10.9 vs 199.8 | 2.234 / 2.234 | 7.371 |
+| slow | pad | 368.4 / 379.6 | 5.04 / 5.91 | 12.16 / 8.49 | 30.7 / 64.4 | 12.9 vs 189.8 | 1.832 / 1.841 | 5.742 |
 
 I_EF is Q2's collector current. The section II formula is fed with the
 simulated VBE2 and VD1 at the same operating point and with R1 and R2 as the
@@ -530,7 +627,8 @@ fpd_ef's is simulated on its schematic in the same run). Unlike fpd_ef's, the
 RPD's current follows OUT: it falls by a third with X low.
 
 Figures of `make rpd_ef`, 2026-12-17 21:06 UTC, commit b5b75ec, extracted netlist (the schematic's beside them, and every
-verdict, in `cells/rpd_ef/rpd_ef.report.md`):
+verdict, in `cells/rpd_ef/rpd_ef.report.md`; the second table's power columns from `make all`, 2026-12-18, commit 13eeaf5, whose
+report gave every other figure of both tables unchanged):
 
 | corner | X | I_RPD (mA) | RPD in circuit, V/I (ohm) | VBE Q1 (V) | VCE Q1 (V) | OUT (V) |
 |---|---|---|---|---|---|---|
@@ -539,10 +637,10 @@ verdict, in `cells/rpd_ef/rpd_ef.report.md`):
 | slow | high | 1.7305 | 632.3 | 0.806 | 0.806 | 2.329 |
 | slow | low | 1.1710 | 632.3 | 0.780 | 1.160 | 1.975 |
 
-| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / VT (mA) | P cell (mW) |
+| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
 |---|---|---|---|---|---|---|---|---|
-| typ | pad | 358.4 / 376.3 | 3.56 / 11.95 | 8.86 / 25.40 | 0.2 / -0.3 | 6.1 vs 188.2 | 1.605 / -1.604 | 3.211 |
-| slow | pad | 324.9 / 352.9 | 4.60 / 14.75 | 10.32 / 30.18 | 0.2 / -0.5 | 8.3 vs 176.4 | 1.419 / -1.422 | 2.692 |
+| typ | pad | 358.4 / 376.3 | 3.56 / 11.95 | 8.86 / 25.40 | 0.2 / -0.3 | 6.1 vs 188.2 | 1.605 / 1.604 | 5.297 |
+| slow | pad | 324.9 / 352.9 | 4.60 / 14.75 | 10.32 / 30.18 | 0.2 / -0.5 | 8.3 vs 176.4 | 1.419 / 1.422 | 4.448 |
 
 No planted fault of the specification targets rpd_ef (it has no D1 and no
 R2); its report says so. Every damage kind runs on its copies: one contact
@@ -585,7 +683,8 @@ extracted netlist and on the schematic:
   npn13G2's VCE range (fig.vce_transient).
 
 Figures of `make ecl_buf`, 2026-12-17, commit ae2b73f, extracted netlist (the schematic's
-beside them, and every verdict, in `cells/ecl_buf/ecl_buf.report.md`):
+beside them, and every verdict, in `cells/ecl_buf/ecl_buf.report.md`; the power table from `make all`,
+2026-12-18, commit 13eeaf5, whose report gave the first table's figures unchanged):
 
 | corner | load | leg | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -596,10 +695,10 @@ beside them, and every verdict, in `cells/ecl_buf/ecl_buf.report.md`):
 | slow | 2e-14 | YN | 351.1 / 352.0 | 5.61 / 8.19 | 7.33 / 4.76 | 39.9 / 126.2 | 28.3 vs 176.0 |
 | slow | 2e-14 | Y - YN | 702.1 / 703.1 | 7.29 / 6.66 | 6.23 / 6.16 | 164.1 / 167.0 | 53.1 vs 351.5 |
 
-| corner | I from VCC / VT (mA) | P cell (mW) |
+| corner | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
 |---|---|---|
-| typ | 4.347 / -2.321 | 11.329 |
-| slow | 4.138 / -2.416 | 9.988 |
+| typ | 4.347 / 2.321 | 14.346 |
+| slow | 4.138 / 2.416 | 12.972 |
 
 Delays are from each input edge's 50 % crossing to the leg's (or the
 difference's) threshold crossing, the largest over the pattern's edges.
@@ -714,27 +813,29 @@ delay from the differential zero crossing of its input (A - AN, made by the
 driver) to that of its output, the largest rising and falling over the
 pattern, the stage delay their mean; the tail current (the cell's VEE pin
 current less its VB pin current, which is QT's collector current) and the
-power per stage (its own VCC and VT sources). A second way: a ring of five
+power per stage: VCC times the mean current from its own VCC source, with
+the current it sinks into its own VT source beside it (the specification's
+definitions.power). A second way: a ring of five
 ecl_buf with one inversion (the last stage's legs crossed), stage delay =
 period / 10. Both on the extracted netlists and on the schematics, typ and
 slow.
 
-Run: `make stage`, 2026-12-17, commit dd46541:
+Run: `make stage`, 2026-12-18, commit 13eeaf5 (every figure but the currents' and powers' as in its run at dd46541):
 
-| netlist | corner | run | delay rise / fall (ps) | least rise / fall (ps) | stage delay (ps) | tail (mA) | I VCC / VT (mA) | power per stage (mW) | static power (mW) |
+| netlist | corner | run | delay rise / fall (ps) | least rise / fall (ps) | stage delay (ps) | tail (mA) | I from VCC / sunk into VT (mA) | power per stage = VCC x I(VCC) (mW) | static power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| extracted | typ | chain fan-out 1 | 4.67 / 4.25 | 4.37 / 4.21 | 4.46 | 2.0230 | 4.273 / -2.250 | 11.175 | 11.142 |
-| extracted | typ | chain fan-out 4 | 6.01 / 5.74 | 5.73 / 5.69 | 5.87 | 2.0115 | 4.308 / -2.284 | 11.248 | 11.125 |
-| extracted | typ | ring of 5 | 4.19 / 4.19 (means) | - | 4.19 | 2.0037 | 4.379 / -2.376 | 11.364 | - |
-| extracted | slow | chain fan-out 1 | 6.27 / 5.95 | 6.10 / 5.89 | 6.11 | 1.7146 | 4.073 / -2.358 | 9.855 | 9.831 |
-| extracted | slow | chain fan-out 4 | 8.03 / 7.83 | 7.87 / 7.79 | 7.93 | 1.6887 | 4.088 / -2.370 | 9.888 | 9.797 |
-| extracted | slow | ring of 5 | 5.88 / 5.88 (means) | - | 5.88 | 1.6907 | 4.116 / -2.425 | 9.908 | - |
-| schematic | typ | chain fan-out 1 | 3.91 / 3.56 | 3.68 / 3.53 | 3.73 | 2.0231 | 4.268 / -2.245 | 11.165 | 11.142 |
-| schematic | typ | chain fan-out 4 | 5.05 / 4.83 | 4.81 / 4.79 | 4.94 | 2.0116 | 4.292 / -2.268 | 11.215 | 11.125 |
-| schematic | typ | ring of 5 | 3.50 / 3.50 (means) | - | 3.50 | 2.0037 | 4.356 / -2.352 | 11.316 | - |
-| schematic | slow | chain fan-out 1 | 5.43 / 5.15 | 5.31 / 5.11 | 5.29 | 1.7146 | 4.069 / -2.354 | 9.848 | 9.831 |
-| schematic | slow | chain fan-out 4 | 6.96 / 6.80 | 6.83 / 6.75 | 6.88 | 1.6888 | 4.073 / -2.356 | 9.860 | 9.797 |
-| schematic | slow | ring of 5 | 5.09 / 5.09 (means) | - | 5.09 | 1.6906 | 4.100 / -2.410 | 9.878 | - |
+| extracted | typ | chain fan-out 1 | 4.67 / 4.25 | 4.37 / 4.21 | 4.46 | 2.0230 | 4.273 / 2.250 | 14.099 | 14.044 |
+| extracted | typ | chain fan-out 4 | 6.01 / 5.74 | 5.73 / 5.69 | 5.87 | 2.0115 | 4.308 / 2.284 | 14.217 | 14.014 |
+| extracted | typ | ring of 5 | 4.19 / 4.19 (means) | - | 4.19 | 2.0037 | 4.379 / 2.376 | 14.452 | - |
+| extracted | slow | chain fan-out 1 | 6.27 / 5.95 | 6.10 / 5.89 | 6.11 | 1.7146 | 4.073 / 2.358 | 12.768 | 12.726 |
+| extracted | slow | chain fan-out 4 | 8.03 / 7.83 | 7.87 / 7.79 | 7.93 | 1.6887 | 4.088 / 2.370 | 12.815 | 12.664 |
+| extracted | slow | ring of 5 | 5.88 / 5.88 (means) | - | 5.88 | 1.6907 | 4.116 / 2.425 | 12.903 | - |
+| schematic | typ | chain fan-out 1 | 3.91 / 3.56 | 3.68 / 3.53 | 3.73 | 2.0231 | 4.268 / 2.245 | 14.083 | 14.044 |
+| schematic | typ | chain fan-out 4 | 5.05 / 4.83 | 4.81 / 4.79 | 4.94 | 2.0116 | 4.292 / 2.268 | 14.163 | 14.014 |
+| schematic | typ | ring of 5 | 3.50 / 3.50 (means) | - | 3.50 | 2.0037 | 4.356 / 2.352 | 14.373 | - |
+| schematic | slow | chain fan-out 1 | 5.43 / 5.15 | 5.31 / 5.11 | 5.29 | 1.7146 | 4.069 / 2.354 | 12.756 | 12.726 |
+| schematic | slow | chain fan-out 4 | 6.96 / 6.80 | 6.83 / 6.75 | 6.88 | 1.6888 | 4.073 / 2.356 | 12.770 | 12.664 |
+| schematic | slow | ring of 5 | 5.09 / 5.09 (means) | - | 5.09 | 1.6906 | 4.100 / 2.410 | 12.854 | - |
 
 | netlist | corner | chain fan-out 1 (ps) | ring (ps) | (ring - chain) / chain | ring period (ps), periods | ring diff. swing p-p (mV) |
 |---|---|---|---|---|---|---|
@@ -756,13 +857,14 @@ card, about 4.9 ns for Nx = 1) longer than the run, so the chain starts
 from a state where one pair device is hot; a scratch run with self-heating
 off made rise and fall equal (not part of the project's runs). The schematic
 ring (3.50 ps at typ) equals the level study's (3.50 ps), an independent
-deck of the same circuit. The extracted figures agree with the schematic's
+deck of the same circuit, and so does its power per stage (14.373 against
+14.376 mW). The extracted figures agree with the schematic's
 within the comparison's tolerances (the largest difference 16 % against 20 %).
 
 ## ecl_buf beside the kit (fig.kit_compare)
 
 ecl_buf beside the kit's nearest cell, sg13g2_buf_1, at typ (`make stage`,
-2026-12-17, commit dd46541). Area: each cell's LEF outline. Delay: ecl_buf's stage delay from
+2026-12-18, commit 13eeaf5). Area: each cell's LEF outline. Delay: ecl_buf's stage delay from
 the chain above (one ecl_buf input as the load); the kit's from its Liberty
 (`sg13g2_stdcell_typ_1p20V_25C.lib`, the A to X arc, mean of cell_rise and
 cell_fall, bilinear in its tables) at the same load, the capacitance of one
@@ -773,14 +875,16 @@ sdc.input_transition_ps (10 ps) lies below them, and a point outside a
 table is an error, not an extrapolation. Power: at **1 GHz toggle** (a half
 period of 500 ps, in which every edge of both cells completes, as the
 Liberty's per-edge energies assume): the kit's internal energies times the
-rate, its leakage and the load's C V^2 f at 1.2 V; ecl_buf's is its rail
-power over the chain's pattern, nearly all static (the static figure
+rate, its leakage and the load's C V^2 f at 1.2 V; ecl_buf's is VCC times
+its mean current from VCC over the chain's pattern (the specification's
+definitions.power: the current it sinks into VT is not credited back),
+nearly all static (the static figure
 beside: at 1 GHz it lies between the two). Power-delay product = power x
 delay.
 
 | cell | area (um2) | W x H (um) | delay rise / fall / mean (ps) | power (mW) | power-delay product (fJ) |
 |---|---|---|---|---|---|
-| ecl_buf (extracted, chain fan-out 1) | 1103.16 | 54.72 x 20.16 | 4.67 / 4.25 / 4.46 | 11.175 (static 11.142) | 49.8 |
+| ecl_buf (extracted, chain fan-out 1) | 1103.16 | 54.72 x 20.16 | 4.67 / 4.25 / 4.46 | 14.099 (static 14.044) | 62.9 |
 | sg13g2_buf_1 (Liberty) | 7.26 | 1.92 x 3.78 | 70.85 / 70.49 / 70.67 | 0.0234 (internal 0.0116, leakage 1.10e-07, load 0.0118) | 1.66 |
 
 The capacitance of one input:
@@ -791,8 +895,10 @@ The capacitance of one input:
 | schematic | typ | 7.099 / 6.969 | 2.979 / -2.558 | 0.390 |
 
 ecl_buf is about 16 times faster into this load and about 150 times larger, and
-draws about 480 times the power at 1 GHz (its current flows whatever the
-rate); its power-delay product is 30 times the kit cell's at this rate. The
+draws about 600 times the power at 1 GHz (its current flows whatever the
+rate); its power-delay product is 38 times the kit cell's at this rate
+(with the power that credited VT's current back, used until 151130f, the
+ratios were 480 and 30). The
 kit cell's figure is from its Liberty, not simulated here.
 
 ## Transient VCE (fig.vce_transient)
@@ -868,41 +974,42 @@ tolerance. rpd_ef's Q1 stays inside the range.
 
 Both extracted cells, the same input, equal DC current at typ with X high,
 at typ and slow, into the sg13g2_IOPadAnalog netlist (`pad`) and into
-lumped capacitors of 20 to 500 fF to VEE without the pad. Power is the mean
-over the pattern of each rail's current times its voltage (VCC delivers, VT
-takes current back); the cell's power is their sum (the input's drive and
-the pad's own rails are not in it). `make study` writes the plots.
+lumped capacitors of 20 to 500 fF to VEE without the pad. Power is the
+specification's (definitions.power): VCC times the cell's mean current from
+VCC over the pattern; the current the cell sinks into VT is drawn from VCC,
+is not credited back, and is reported beside it (the input's drive and the
+pad's own rails are not in it). `make study` writes the plots.
 
-Run: `make study`, 2026-12-17 21:06 UTC, commit b5b75ec (extracted netlists;
+Run: `make study`, 2026-12-18, commit 13eeaf5 (extracted netlists; every figure but the currents' and powers' as in its run at b5b75ec;
 the gate compared every figure and slope with the schematics' and found them
 within tolerance; the schematics' table is in the run's `study.json`):
 
-| corner | load | cell | delay rise / fall (ps) | 20-80 % rise / fall (ps) | swing eye (mV) | overshoot / undershoot (mV) | I from VCC / VT (mA) | P VCC / VT / cell (mW) |
+| corner | load | cell | delay rise / fall (ps) | 20-80 % rise / fall (ps) | swing eye (mV) | overshoot / undershoot (mV) | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
 |---|---|---|---|---|---|---|---|---|
-| typ | pad | fpd_ef | 2.98 / 3.08 | 8.47 / 6.58 | 395.7 | 27.3 / 55.3 | 2.234 / -2.234 | 7.371 / -2.905 / 4.466 |
-| typ | pad | rpd_ef | 3.56 / 11.95 | 8.86 / 25.40 | 358.4 | 0.2 / -0.3 | 1.605 / -1.604 | 5.297 / -2.086 / 3.211 |
-| typ | 20f | fpd_ef | 0.62 / 0.42 | 7.09 / 6.89 | 399.3 | 15.1 / 15.1 | 2.174 / -2.177 | 7.174 / -2.830 / 4.344 |
-| typ | 20f | rpd_ef | 0.76 / 0.87 | 7.42 / 7.61 | 376.8 | 1.3 / 0.2 | 1.591 / -1.593 | 5.250 / -2.071 / 3.179 |
-| typ | 50f | fpd_ef | 1.10 / 0.95 | 6.81 / 5.79 | 398.3 | 31.2 / 20.5 | 2.181 / -2.184 | 7.197 / -2.839 / 4.357 |
-| typ | 50f | rpd_ef | 1.55 / 2.42 | 7.41 / 8.61 | 376.8 | 0.0 / -0.0 | 1.592 / -1.594 | 5.253 / -2.073 / 3.181 |
-| typ | 100f | fpd_ef | 2.07 / 2.16 | 6.95 / 5.65 | 399.3 | 39.5 / 58.4 | 2.209 / -2.212 | 7.290 / -2.876 / 4.414 |
-| typ | 100f | rpd_ef | 2.68 / 6.22 | 7.61 / 14.63 | 376.8 | 0.0 / -0.0 | 1.596 / -1.598 | 5.267 / -2.078 / 3.189 |
-| typ | 250f | fpd_ef | 5.25 / 5.63 | 10.72 / 8.02 | 399.3 | 39.3 / 81.4 | 2.294 / -2.300 | 7.571 / -2.990 / 4.581 |
-| typ | 250f | rpd_ef | 5.20 / 21.53 | 9.73 / 36.23 | 356.7 | 0.0 / -0.0 | 1.611 / -1.614 | 5.317 / -2.098 / 3.219 |
-| typ | 500f | fpd_ef | 10.17 / 10.62 | 19.56 / 12.61 | 395.1 | 25.1 / 71.7 | 2.383 / -2.400 | 7.862 / -3.120 / 4.743 |
-| typ | 500f | rpd_ef | 8.36 / 47.64 | 17.32 / 71.68 | 260.2 | 0.0 / -0.0 | 1.637 / -1.640 | 5.402 / -2.132 / 3.270 |
-| slow | pad | fpd_ef | 5.04 / 5.91 | 12.16 / 8.49 | 368.4 | 30.7 / 64.4 | 1.832 / -1.841 | 5.742 / -2.273 / 3.469 |
-| slow | pad | rpd_ef | 4.60 / 14.75 | 10.32 / 30.18 | 324.9 | 0.2 / -0.5 | 1.419 / -1.422 | 4.448 / -1.756 / 2.692 |
-| slow | 20f | fpd_ef | 1.20 / 1.38 | 7.10 / 6.42 | 379.4 | 18.7 / 22.3 | 1.776 / -1.783 | 5.567 / -2.202 / 3.365 |
-| slow | 20f | rpd_ef | 1.02 / 1.19 | 7.38 / 7.67 | 353.6 | 1.3 / 0.2 | 1.405 / -1.411 | 4.403 / -1.742 / 2.661 |
-| slow | 50f | fpd_ef | 1.98 / 2.50 | 6.98 / 6.10 | 374.7 | 35.6 / 56.2 | 1.788 / -1.796 | 5.605 / -2.217 / 3.388 |
-| slow | 50f | rpd_ef | 2.04 / 3.16 | 7.42 / 9.28 | 353.6 | 0.0 / -0.0 | 1.406 / -1.412 | 4.407 / -1.744 / 2.663 |
-| slow | 100f | fpd_ef | 3.42 / 4.31 | 8.16 / 6.81 | 379.4 | 44.7 / 81.7 | 1.816 / -1.824 | 5.692 / -2.253 / 3.439 |
-| slow | 100f | rpd_ef | 3.43 / 7.37 | 7.84 / 16.12 | 353.5 | 0.0 / -0.0 | 1.409 / -1.416 | 4.418 / -1.749 / 2.670 |
-| slow | 250f | fpd_ef | 7.73 / 8.99 | 15.32 / 10.16 | 351.4 | 37.6 / 83.6 | 1.869 / -1.887 | 5.859 / -2.331 / 3.528 |
-| slow | 250f | rpd_ef | 6.37 / 23.72 | 11.36 / 39.77 | 322.2 | 0.0 / -0.0 | 1.423 / -1.429 | 4.460 / -1.765 / 2.694 |
-| slow | 500f | fpd_ef | 15.55 / 15.17 | 29.47 / 15.38 | 379.5 | 22.2 / 70.9 | 1.926 / -1.968 | 6.039 / -2.431 / 3.608 |
-| slow | 500f | rpd_ef | 10.45 / 51.58 | 24.27 / over a bit | 233.1 | 0.0 / -0.0 | 1.444 / -1.452 | 4.528 / -1.793 / 2.735 |
+| typ | pad | fpd_ef | 2.98 / 3.08 | 8.47 / 6.58 | 395.7 | 27.3 / 55.3 | 2.234 / 2.234 | 7.371 |
+| typ | pad | rpd_ef | 3.56 / 11.95 | 8.86 / 25.40 | 358.4 | 0.2 / -0.3 | 1.605 / 1.604 | 5.297 |
+| typ | 20f | fpd_ef | 0.62 / 0.42 | 7.09 / 6.89 | 399.3 | 15.1 / 15.1 | 2.174 / 2.177 | 7.174 |
+| typ | 20f | rpd_ef | 0.76 / 0.87 | 7.42 / 7.61 | 376.8 | 1.3 / 0.2 | 1.591 / 1.593 | 5.250 |
+| typ | 50f | fpd_ef | 1.10 / 0.95 | 6.81 / 5.79 | 398.3 | 31.2 / 20.5 | 2.181 / 2.184 | 7.197 |
+| typ | 50f | rpd_ef | 1.55 / 2.42 | 7.41 / 8.61 | 376.8 | 0.0 / -0.0 | 1.592 / 1.594 | 5.253 |
+| typ | 100f | fpd_ef | 2.07 / 2.16 | 6.95 / 5.65 | 399.3 | 39.5 / 58.4 | 2.209 / 2.212 | 7.290 |
+| typ | 100f | rpd_ef | 2.68 / 6.22 | 7.61 / 14.63 | 376.8 | 0.0 / -0.0 | 1.596 / 1.598 | 5.267 |
+| typ | 250f | fpd_ef | 5.25 / 5.63 | 10.72 / 8.02 | 399.3 | 39.3 / 81.4 | 2.294 / 2.300 | 7.571 |
+| typ | 250f | rpd_ef | 5.20 / 21.53 | 9.73 / 36.23 | 356.7 | 0.0 / -0.0 | 1.611 / 1.614 | 5.317 |
+| typ | 500f | fpd_ef | 10.17 / 10.62 | 19.56 / 12.61 | 395.1 | 25.1 / 71.7 | 2.383 / 2.400 | 7.862 |
+| typ | 500f | rpd_ef | 8.36 / 47.64 | 17.32 / 71.68 | 260.2 | 0.0 / -0.0 | 1.637 / 1.640 | 5.402 |
+| slow | pad | fpd_ef | 5.04 / 5.91 | 12.16 / 8.49 | 368.4 | 30.7 / 64.4 | 1.832 / 1.841 | 5.742 |
+| slow | pad | rpd_ef | 4.60 / 14.75 | 10.32 / 30.18 | 324.9 | 0.2 / -0.5 | 1.419 / 1.422 | 4.448 |
+| slow | 20f | fpd_ef | 1.20 / 1.38 | 7.10 / 6.42 | 379.4 | 18.7 / 22.3 | 1.776 / 1.783 | 5.567 |
+| slow | 20f | rpd_ef | 1.02 / 1.19 | 7.38 / 7.67 | 353.6 | 1.3 / 0.2 | 1.405 / 1.411 | 4.403 |
+| slow | 50f | fpd_ef | 1.98 / 2.50 | 6.98 / 6.10 | 374.7 | 35.6 / 56.2 | 1.788 / 1.796 | 5.605 |
+| slow | 50f | rpd_ef | 2.04 / 3.16 | 7.42 / 9.28 | 353.6 | 0.0 / -0.0 | 1.406 / 1.412 | 4.407 |
+| slow | 100f | fpd_ef | 3.42 / 4.31 | 8.16 / 6.81 | 379.4 | 44.7 / 81.7 | 1.816 / 1.824 | 5.692 |
+| slow | 100f | rpd_ef | 3.43 / 7.37 | 7.84 / 16.12 | 353.5 | 0.0 / -0.0 | 1.409 / 1.416 | 4.418 |
+| slow | 250f | fpd_ef | 7.73 / 8.99 | 15.32 / 10.16 | 351.4 | 37.6 / 83.6 | 1.869 / 1.887 | 5.859 |
+| slow | 250f | rpd_ef | 6.37 / 23.72 | 11.36 / 39.77 | 322.2 | 0.0 / -0.0 | 1.423 / 1.429 | 4.460 |
+| slow | 500f | fpd_ef | 15.55 / 15.17 | 29.47 / 15.38 | 379.5 | 22.2 / 70.9 | 1.926 / 1.968 | 6.039 |
+| slow | 500f | rpd_ef | 10.45 / 51.58 | 24.27 / over a bit | 233.1 | 0.0 / -0.0 | 1.444 / 1.452 | 4.528 |
 
 | corner | cell | fall / rise delay against load (ps/pF) |
 |---|---|---|
@@ -918,17 +1025,19 @@ within tolerance; the schematics' table is in the run's `study.json`):
 
 Into the pad at typ, fpd_ef's fall delay is 3.08 ps against rpd_ef's 11.95 ps
 (3.9 times shorter) and its 20-80 % fall 6.58 against 25.40 ps; its rise delay
-is 2.98 against 3.56 ps; its cell power is 4.466 against 3.211 mW (39 %
+is 2.98 against 3.56 ps; its cell power is 7.371 against 5.297 mW (39 %
 higher: rpd_ef's current falls to 1.31 mA with X low, fpd_ef's stays near
 1.95 mA). At slow the fall delay is 5.91 against 14.75 ps (2.5 times).
 Against the independent schematic run at typ with an ideal 570 ohm
 pull-down (fall delay 4.5 times shorter, cell power 32 % higher): the
 project's schematics give 4.5 times (2.63 against 11.79 ps) and 39 %
-(4.450 against 3.210 mW) in the same study run; extraction takes the ratio
+(7.344 against 5.296 mW) in the same study run; extraction takes the ratio
 to 3.9, mostly by slowing fpd_ef's fall (2.63 to 3.08 ps, while rpd_ef's
-moves from 11.79 to 11.95 ps). The power differs
-from the independent run's in rpd_ef's figure (3.21 here, 3.39 mW there);
-its cause was not looked into. Into lumped loads the fall delay grows by
+moves from 11.79 to 11.95 ps). The independent run's cell power (32 %
+higher) does not say how it counted VT's current, so it is not set beside
+these figures; a later independent simulation of the committed schematics
+(its own decks) found 7.34 and 5.30 mW drawn from VCC, which the project's
+schematics give (7.344 and 5.296 mW). Into lumped loads the fall delay grows by
 21.5 ps/pF for fpd_ef and 99.2 ps/pF for rpd_ef at typ (4.6 times), while
 fpd_ef's rise slope (20.1 ps/pF) is a little steeper than rpd_ef's (15.5).
 fpd_ef wins on fall delay at every load of the study at typ (its 0.42 ps
@@ -952,37 +1061,37 @@ equals the sign-off's figures within the comparison's tolerances, and each
 point's extracted figures agree with its schematic's. The paper's 0.1
 optimum is context only.
 
-Run: `make sweep`, 2026-12-17 21:06 UTC, commit b5b75ec (extracted netlist;
+Run: `make sweep`, 2026-12-18, commit 13eeaf5 (extracted netlist; every figure but the currents' and powers' as in its run at b5b75ec;
 every point also ran on the schematic and was compared):
 
-| R2 l factor | corner | I_R2/I_R1 | I_EF sim / formula (mA) | delay rise / fall (ps) | 20-80 % fall (ps) | swing eye (mV) | overshoot / undershoot (mV) | P cell (mW) |
-|---|---|---|---|---|---|---|---|---|
-| 3.6 | typ | 0.026 | 2.324 / 2.324 | 3.42 / 2.97 | 6.42 | 398.4 | 0.4 / 64.1 | 5.045 |
-| 3.6 | slow | 0.026 | 1.894 / 1.894 | 5.61 / 5.64 | 8.17 | 378.5 | 5.8 / 73.9 | 3.938 |
-| 2.5 | typ | 0.038 | 2.242 / 2.242 | 3.29 / 2.93 | 6.41 | 397.2 | 8.9 / 62.2 | 4.856 |
-| 2.5 | slow | 0.039 | 1.827 / 1.828 | 5.44 / 5.62 | 8.16 | 373.9 | 13.2 / 72.5 | 3.791 |
-| 1.7 | typ | 0.058 | 2.142 / 2.142 | 3.14 / 2.95 | 6.44 | 398.4 | 18.5 / 59.8 | 4.680 |
-| 1.7 | slow | 0.058 | 1.744 / 1.745 | 5.27 / 5.67 | 8.22 | 368.8 | 22.0 / 70.1 | 3.648 |
-| 1.25 | typ | 0.079 | 2.049 / 2.049 | 3.04 / 3.01 | 6.51 | 397.5 | 24.8 / 57.4 | 4.552 |
-| 1.25 | slow | 0.080 | 1.667 / 1.667 | 5.13 / 5.78 | 8.34 | 363.5 | 27.9 / 67.2 | 3.541 |
-| 1 (design) | typ | 0.100 | 1.972 / 1.972 | 2.98 / 3.08 | 6.58 | 395.7 | 27.3 / 55.3 | 4.466 |
-| 1 (design) | slow | 0.101 | 1.603 / 1.603 | 5.04 / 5.91 | 8.49 | 368.4 | 30.7 / 64.4 | 3.469 |
-| 0.7 | typ | 0.145 | 1.827 / 1.827 | 2.94 / 3.31 | 6.81 | 395.3 | 27.9 / 51.0 | 4.340 |
-| 0.7 | slow | 0.146 | 1.483 / 1.483 | 4.93 / 6.27 | 8.87 | 373.4 | 31.8 / 58.5 | 3.362 |
-| 0.45 | typ | 0.228 | 1.600 / 1.600 | 3.04 / 3.87 | 7.43 | 395.7 | 25.4 / 43.1 | 4.201 |
-| 0.45 | slow | 0.229 | 1.296 / 1.296 | 4.94 / 7.17 | 9.80 | 373.2 | 28.7 / 48.3 | 3.249 |
-| 0.3 | typ | 0.341 | 1.330 / 1.330 | 3.28 / 5.02 | 8.77 | 395.3 | 20.2 / 32.2 | 4.098 |
-| 0.3 | slow | 0.343 | 1.075 / 1.075 | 5.15 / 8.92 | 11.62 | 372.2 | 22.5 / 35.0 | 3.168 |
-| 0.22 | typ | 0.458 | 1.075 / 1.075 | 3.56 / 7.01 | 11.05 | 394.7 | 14.3 / 20.9 | 4.041 |
-| 0.22 | slow | 0.461 | 0.869 / 0.869 | 5.47 / 11.67 | 14.66 | 367.6 | 15.7 / 21.5 | 3.126 |
-| 0.17 | typ | 0.578 | 0.831 / 0.831 | 3.89 / 10.60 | 15.22 | 392.9 | 8.0 / 9.7 | 4.017 |
-| 0.17 | slow | 0.580 | 0.674 / 0.674 | 5.88 / 16.39 | 20.30 | 367.9 | 8.5 / 8.3 | 3.112 |
+| R2 l factor | corner | I_R2/I_R1 | I_EF sim / formula (mA) | delay rise / fall (ps) | 20-80 % fall (ps) | swing eye (mV) | overshoot / undershoot (mV) | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| 3.6 | typ | 0.026 | 2.324 / 2.324 | 3.42 / 2.97 | 6.42 | 398.4 | 0.4 / 64.1 | 2.524 / 2.527 | 8.330 |
+| 3.6 | slow | 0.026 | 1.894 / 1.894 | 5.61 / 5.64 | 8.17 | 378.5 | 5.8 / 73.9 | 2.083 / 2.099 | 6.530 |
+| 2.5 | typ | 0.038 | 2.242 / 2.242 | 3.29 / 2.93 | 6.41 | 397.2 | 8.9 / 62.2 | 2.429 / 2.431 | 8.016 |
+| 2.5 | slow | 0.039 | 1.827 / 1.828 | 5.44 / 5.62 | 8.16 | 373.9 | 13.2 / 72.5 | 2.004 / 2.018 | 6.283 |
+| 1.7 | typ | 0.058 | 2.142 / 2.142 | 3.14 / 2.95 | 6.44 | 398.4 | 18.5 / 59.8 | 2.341 / 2.342 | 7.724 |
+| 1.7 | slow | 0.058 | 1.744 / 1.745 | 5.27 / 5.67 | 8.22 | 368.8 | 22.0 / 70.1 | 1.927 / 1.939 | 6.042 |
+| 1.25 | typ | 0.079 | 2.049 / 2.049 | 3.04 / 3.01 | 6.51 | 397.5 | 24.8 / 57.4 | 2.277 / 2.278 | 7.513 |
+| 1.25 | slow | 0.080 | 1.667 / 1.667 | 5.13 / 5.78 | 8.34 | 363.5 | 27.9 / 67.2 | 1.870 / 1.880 | 5.864 |
+| 1 (design) | typ | 0.100 | 1.972 / 1.972 | 2.98 / 3.08 | 6.58 | 395.7 | 27.3 / 55.3 | 2.234 / 2.234 | 7.371 |
+| 1 (design) | slow | 0.101 | 1.603 / 1.603 | 5.04 / 5.91 | 8.49 | 368.4 | 30.7 / 64.4 | 1.832 / 1.841 | 5.742 |
+| 0.7 | typ | 0.145 | 1.827 / 1.827 | 2.94 / 3.31 | 6.81 | 395.3 | 27.9 / 51.0 | 2.170 / 2.170 | 7.161 |
+| 0.7 | slow | 0.146 | 1.483 / 1.483 | 4.93 / 6.27 | 8.87 | 373.4 | 31.8 / 58.5 | 1.774 / 1.782 | 5.563 |
+| 0.45 | typ | 0.228 | 1.600 / 1.600 | 3.04 / 3.87 | 7.43 | 395.7 | 25.4 / 43.1 | 2.101 / 2.100 | 6.932 |
+| 0.45 | slow | 0.229 | 1.296 / 1.296 | 4.94 / 7.17 | 9.80 | 373.2 | 28.7 / 48.3 | 1.714 / 1.719 | 5.373 |
+| 0.3 | typ | 0.341 | 1.330 / 1.330 | 3.28 / 5.02 | 8.77 | 395.3 | 20.2 / 32.2 | 2.049 / 2.048 | 6.760 |
+| 0.3 | slow | 0.343 | 1.075 / 1.075 | 5.15 / 8.92 | 11.62 | 372.2 | 22.5 / 35.0 | 1.670 / 1.674 | 5.236 |
+| 0.22 | typ | 0.458 | 1.075 / 1.075 | 3.56 / 7.01 | 11.05 | 394.7 | 14.3 / 20.9 | 2.020 / 2.018 | 6.665 |
+| 0.22 | slow | 0.461 | 0.869 / 0.869 | 5.47 / 11.67 | 14.66 | 367.6 | 15.7 / 21.5 | 1.647 / 1.650 | 5.164 |
+| 0.17 | typ | 0.578 | 0.831 / 0.831 | 3.89 / 10.60 | 15.22 | 392.9 | 8.0 / 9.7 | 2.007 / 2.006 | 6.625 |
+| 0.17 | slow | 0.580 | 0.674 / 0.674 | 5.88 / 16.39 | 20.30 | 367.9 | 8.5 / 8.3 | 1.639 / 1.641 | 5.139 |
 
 The fall delay at typ is least (2.93 ps) at I_R2/I_R1 = 0.04 and grows
 slowly to 3.08 ps at the design's 0.10, then fast (7.0 ps at 0.46, 10.6 ps
 at 0.58): a large I_R2 leaves less current for Q2's pull-down. The design's
 0.10 is within 0.15 ps of the least fall delay at 8 % less power than the
-0.04 point (4.47 against 4.86 mW) and with less undershoot (55 against
+0.04 point (7.37 against 8.02 mW) and with less undershoot (55 against
 62 mV). One point is a listed miss on the unmet list: at R2 l x0.17
 (I_R2/I_R1 0.58) the extracted overshoot and undershoot differ from the
 schematic's by more than the comparison's tolerance (8.0 against 4.5 mV
