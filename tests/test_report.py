@@ -95,3 +95,32 @@ def test_ringing_row_shows_the_margin_and_the_ringing_that_make_it():
         v = sim.judge_ringing(figs)
         assert v.where == "slow"
         assert "noise margin 189.8 mV" in v.detail and "ringing 12.9 mV = 176.9 mV left" in v.detail
+
+
+@pytest.mark.flow
+def test_make_cell_on_a_failing_change_leaves_the_committed_report(tmp_path):
+    """`python -m etile build rpd_ef` (what `make rpd_ef` runs) on a copy of the
+    cells folder whose committed LEF is changed (its SIZE width), so step
+    lef.equal fails: exit 1, the last line names the report in the run
+    folder, and the copy's committed report is the same file as before."""
+    import os
+    import shutil
+    import subprocess
+    import sys
+    root = tmp_path / "cells"
+    shutil.copytree(REPO / "cells", root)
+    lef = root / "rpd_ef" / "rpd_ef.lef"
+    text = lef.read_text()
+    assert re.search(r"SIZE [0-9.]+ BY", text)
+    lef.write_text(re.sub(r"SIZE [0-9.]+ BY", "SIZE 99.99 BY", text))
+    committed = root / "rpd_ef" / "rpd_ef.report.md"
+    before = committed.read_bytes(), committed.stat().st_mtime_ns
+    env = dict(os.environ, ETILE_CELLS=str(root), ETILE_BUILD=str(tmp_path / "build"), PDK="ihp-sg13g2")
+    r = subprocess.run([sys.executable, "-m", "etile", "build", "rpd_ef"], cwd=REPO, env=env,
+                       capture_output=True, text=True, timeout=1800, stdin=subprocess.DEVNULL)
+    assert r.returncode == 1, r.stdout[-2000:] + r.stderr[-2000:]
+    last = r.stdout.strip().splitlines()[-1]
+    run_report = tmp_path / "build" / "main-rpd_ef" / "rpd_ef.report.md"
+    assert last.startswith("FAIL rpd_ef: 1 of ") and "(lef.equal)" in last and str(run_report) in last, last
+    assert "| lef.equal | FAIL |" in run_report.read_text()
+    assert (committed.read_bytes(), committed.stat().st_mtime_ns) == before

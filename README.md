@@ -91,7 +91,9 @@ run `make all` (and `make lef` where a layout changed) and commit what they
 write. Only a run in which every step passes writes the committed report; a
 run with a failed step writes its report into its run folder
 (`build/main-<cell>/<cell>.report.md`), names it in its last line, and leaves
-the committed one as it was.
+the committed one as it was (`tests/test_report.py` runs `python -m etile
+build rpd_ef` on a copy of the cells folder whose LEF is changed, so that
+lef.equal fails, and checks this).
 
 ## Make targets
 
@@ -167,58 +169,65 @@ off twice (the report test ran `python -m etile build` again); the sweep
 simulated fpd_ef's sign-off benches a second time. Now each of the four
 cells is built once and signed off once, the planted-fault runs are shared
 by their test and the report test, and the report test checks every cell's
-report, not only rpd_ef's. Builds were the cheap part (3 s for rpd_ef);
+report, not only rpd_ef's (the Ctrl-C test still starts `python -m etile
+build fpd_ef` twice and stops it; the other command-line tests stop before
+any build). Builds were the cheap part (3 s for rpd_ef);
 the cost of a cell is its simulations, DRC and LVS runs.
 
 | run | commit | cores | tests | time |
 |---|---|---|---|---|
-| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` | 151130f (before) | 2 | 563 passed | 15.3 min |
-| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1` | 360d99d (after) | 2 | 672 passed | 16.4 min |
-| `pytest -n 8 --dist loadgroup --durations=0` | 151130f | 8 | 563 passed | 5.2 min wall, 32.3 min user CPU |
-| `pytest -n 8 --dist loadgroup --durations=0` | 360d99d | 8 | 672 passed | 5.8 min wall, 35.6 min user CPU |
+| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1`, other jobs on cores 2-7 | 151130f (before) | 2 | 563 passed | 15.3 min |
+| the same, nothing else running | 151130f (before) | 2 | 563 passed | 16.1 min |
+| the same, nothing else running | 360d99d (shared builds; tests reading fpd_ef's sign-off still in groups of their own) | 2 | 672 passed | 16.4 min |
+| the same, nothing else running | 1a60195 (after) | 2 | 676 passed | 14.6 min |
+| `pytest -n 8 --dist loadgroup --durations=0`, nothing else running | 151130f (before) | 8 | 563 passed | 4.8 min wall, 28.7 min user CPU |
+| the same | 1a60195 (after) | 8 | 676 passed | 4.5 min wall, 27.7 min user CPU |
 
-(All on 2026-12-18, on this 8-core machine with nothing else running but
-the session; the limit is the specification's limits.ci_minutes_max.)
-The 109 tests added by the same change (pictures, the power read from
-waveform files, Ctrl-C and the other one-line errors, the specification's
-keys, the merge, the grouped list) cost about 1.5 min of the two-core run
-(their share of the 8-core run's summed test durations); without them the
-two-core time would be about 14.9 min, 0.4 min below the run before.
+(All on 2026-12-18 on this 8-core machine; the limit is the specification's
+limits.ci_minutes_max. The same commit's two-core time varied by about a
+minute between runs.) At 360d99d the layout and sweep tests, which read
+fpd_ef's shared sign-off, ran in xdist groups of their own: on two workers
+one of them waited on the other's lock, a core idle; in fpd_ef's group since
+1a60195 they do not. The 113 tests the same change added (pictures, the
+power read from waveform files, Ctrl-C and the other one-line errors, the
+specification's keys, the merge, the shared folder, the grouped list) take
+about 1.0 min of the two-core run (their share of the 8-core run's summed
+test durations).
 
 **Per-cell cost** (each cell's share of the summed test durations of the
-8-core run at 360d99d, times the two-core run's 16.4 min; the study split
+8-core run at 1a60195, times the two-core run's 14.6 min; the study split
 between fpd_ef and rpd_ef, the sweep counted to fpd_ef, the stage and level
 studies to ecl_buf):
 
 | part | two-core minutes |
 |---|---|
-| ecl_buf (logic: sign-off, faults, damage, stream, stage, levels) | 5.6 |
-| fpd_ef (no logic, with the sweep and half the study) | 2.9 |
-| bias_mirror (no logic; DRC abutting three cells) | 2.6 |
-| rpd_ef (no logic, with half the study) | 1.9 |
-| everything else (LVS probes, errors, pictures, power, units) | 3.5 |
+| ecl_buf (logic: sign-off, faults, damage, stream, stage, levels) | 5.1 |
+| fpd_ef (no logic, with the sweep and half the study) | 2.7 |
+| bias_mirror (no logic; DRC abutting three cells) | 2.3 |
+| rpd_ef (no logic, with half the study) | 1.8 |
+| everything else (LVS probes, errors, pictures, power, units) | 2.7 |
 
 **Projection** for every design the specification lists, on two cores,
 from those figures and stated assumptions (not measured): no-logic cells
-(fpd_ef, rpd_ef, bias_mirror, apd_cc_ef) 1.9 to 2.9 min each, 10.3 min;
-logic cells as ecl_buf (ecl_buf, ecl_mux2, ecl_xor2, cmos2ecl, ecl2cmos,
-lvds_out) 5.6 min each, 33.6 min; the two sequential cells (ecl_dlatch,
-ecl_dff) assumed 1.5 times ecl_buf, 16.8 min; the DRC of each cell abutting
-every earlier cell grows with the square of the cell count (6 pair arrays
-now, 66 at twelve cells; one kit DRC run took 15.5 to 24 s here, most of it
-the deck's own start), about 9 min more; the fixed part 3.5 min. That is
-about 73 min for the cells alone, over limits.ci_minutes_max on two cores.
-The macro (prbs_gen and ser4, their extracted bit stream at typ and slow)
-is not estimated: its netlist is many times ecl_buf's stream deck of six
-instances, whose runs alone take about 1.5 min of the two-core run. The
+(fpd_ef, rpd_ef, bias_mirror, apd_cc_ef taken as fpd_ef) 9.5 min; logic
+cells as ecl_buf (ecl_buf, ecl_mux2, ecl_xor2, cmos2ecl, ecl2cmos, lvds_out)
+5.1 min each, 30.6 min; the two sequential cells (ecl_dlatch, ecl_dff)
+assumed 1.5 times ecl_buf, 15.3 min; the DRC of each cell abutting every
+earlier cell grows with the square of the cell count (6 pair arrays now, 66
+at twelve cells; one kit DRC run took 15.5 to 24 s here, most of it the
+deck's own start), about 9 min more; the fixed part 2.7 min. That is about
+67 min for the cells alone, over limits.ci_minutes_max on two cores. The
+macro (prbs_gen and ser4, their extracted bit stream at typ and slow) is not
+estimated: its netlist is many times ecl_buf's stream deck of six
+instances, whose tests alone take about 2.2 min of the two-core run. The
 routed block adds little by the notes' run times (OpenROAD 1.7 s, merge 2 s,
 kit DRC 21 s, kit LVS 6 s on two cores). On this machine's eight cores the
-run is about 2.8 times shorter (5.8 against 16.4 min), so the whole list
-would be about 26 min for the cells plus the macro's streams. On two cores
-the list does not fit as the tests stand: what would bring it down is fewer
-tool starts (one kit DRC run per cell over a sheet holding the cell, its
-array and its abutment arrays side by side, instead of one run each), not
-fewer checks. That is not built yet; CI's own time is judged against
+run is about 3.2 times shorter (4.5 against 14.6 min), so the cells would
+take about 21 min, plus the macro's streams. On two cores the list does not
+fit as the tests stand: what would bring it down is fewer tool starts (one
+kit DRC run per cell over a sheet holding the cell, its array and its
+abutment arrays side by side, instead of one run each), not fewer checks.
+That is not built yet; CI's own time is judged against
 limits.ci_minutes_max at the end of every run (`etile/citime.py`).
 
 ## Repository
