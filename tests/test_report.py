@@ -116,6 +116,7 @@ def test_make_cell_on_a_failing_change_leaves_the_committed_report(tmp_path):
     committed = root / "rpd_ef" / "rpd_ef.report.md"
     before = committed.read_bytes(), committed.stat().st_mtime_ns
     env = dict(os.environ, ETILE_CELLS=str(root), ETILE_BUILD=str(tmp_path / "build"), PDK="ihp-sg13g2")
+    env.pop("PYTEST_XDIST_WORKER", None)        # as `make` runs it: run folders without a worker's suffix
     r = subprocess.run([sys.executable, "-m", "etile", "build", "rpd_ef"], cwd=REPO, env=env,
                        capture_output=True, text=True, timeout=1800, stdin=subprocess.DEVNULL)
     assert r.returncode == 1, r.stdout[-2000:] + r.stderr[-2000:]
