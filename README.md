@@ -182,6 +182,7 @@ the cost of a cell is its simulations, DRC and LVS runs.
 | the same, nothing else running | 1a60195 (after) | 2 | 676 passed | 14.6 min |
 | `pytest -n 8 --dist loadgroup --durations=0`, nothing else running | 151130f (before) | 8 | 563 passed | 4.8 min wall, 28.7 min user CPU |
 | the same | 1a60195 (after) | 8 | 676 passed | 4.5 min wall, 27.7 min user CPU |
+| `.ci/run`, fresh clone, empty HOME, nothing else running | 1c07c33 (one test more: a failing build through the command line) | 8 | 677 passed | 5.8 min |
 
 (All on 2026-12-18 on this 8-core machine; the limit is the specification's
 limits.ci_minutes_max. The same commit's two-core time varied by about a
