@@ -21,17 +21,23 @@ def run_dir(name: str, fresh: bool = True) -> Path:
     return d
 
 
-def write_atomic(path: Path, text: str) -> Path:
-    """Write text to path through a temporary file, so a failure leaves no half file."""
+def write_through(path: Path, write, suffix: str = "") -> Path:
+    """Make path by write(temporary path) in the same folder, then rename it
+    into place, so a failure leaves no half file (and no temporary one)."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix="." + path.name + ".")
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix="." + path.name + ".", suffix=suffix)
+    os.close(fd)
     try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
+        write(tmp)
         os.replace(tmp, path)
     except BaseException:
         if os.path.exists(tmp):
             os.unlink(tmp)
         raise
     return path
+
+
+def write_atomic(path: Path, text: str) -> Path:
+    """Write text to path through a temporary file, so a failure leaves no half file."""
+    return write_through(path, lambda tmp: Path(tmp).write_text(text))

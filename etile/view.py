@@ -20,11 +20,11 @@ from __future__ import annotations
 
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 from . import EtileError, KitError
 from . import kit
+from .rundir import write_through
 
 KIT_LYP = "libs.tech/klayout/tech/sg13g2.lyp"   # the kit's KLayout layer properties, under kit.kit_root()
 WIDTH_PX = 1600                                  # the picture's width
@@ -113,18 +113,11 @@ def draw(gds: Path, top: str, png: Path, lyp: Path | None = None, width_px: int 
     view.zoom_box(box)
     w, h = image_size(box.width(), box.height(), width_px, max_px)
 
-    png.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=png.parent, prefix="." + png.stem + ".", suffix=".png")
-    os.close(fd)
-    try:
+    def save(tmp):
         view.save_image_with_options(tmp, w, h, 0, 0, 0, box, False)
         if os.path.getsize(tmp) == 0:
             raise EtileError(f"KLayout wrote an empty picture of {top} of {gds}")
-        os.replace(tmp, png)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
+    write_through(png, save, suffix=".png")
     return png
 
 

@@ -42,6 +42,7 @@ def _subcells(gds, prefix):
 
 def test_every_cell_placed_in_one_merged_layout_equals_its_own_gds():
     tops = [_gds(c) for c in CELLS]
+    assert len(tops) >= 2, "a merge of fewer than two cells checks nothing"
     assert cell.merge_problems(tops) == []
     for gds, top in tops:
         assert cell.foreign_subcells(gds, top) == []
