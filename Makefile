@@ -9,9 +9,13 @@ JOBS ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := fpd_ef rpd_ef ecl_buf bias_mirror
+# The cells, in the specification's build order (section cells); a cell the
+# specification does not list comes last (etile.flow.built_cells): ecl_shift,
+# the level shifter from L2 to L3 (the clock and select inputs of the
+# series-gated cells).
+CELLS := fpd_ef rpd_ef ecl_buf ecl_dlatch bias_mirror ecl_shift
 
-.PHONY: all setup test cells lef study sweep levels stage stream view unmet clean $(CELLS)
+.PHONY: all setup test cells lef study sweep levels stage stream timing view unmet clean $(CELLS)
 
 # A passing build ends with one line (the cells built, the steps passed), then the unmet list.
 all: setup cells
@@ -60,9 +64,13 @@ sweep: setup
 
 # The library's level scheme: ecl_buf's cascode against the two ways out it
 # was chosen over, schematic-level rings and chains, typ and slow; table and
-# JSON in build/levels-result/.
+# JSON in build/levels-result/. Then where the lower level L3 is made:
+# ecl_shift against the ways it was chosen over, each between an ecl_buf and
+# the clock pins of one and of sdc.max_fanout ecl_dlatch, schematic level,
+# typ and slow; table and JSON in build/l3-result/.
 levels: setup
 	$(PYTHON) cells/ecl_buf/ecl_buf_levels.py
+	$(PYTHON) cells/ecl_shift/ecl_shift_levels.py
 
 # target.ecl_buf_stage_delay and fig.kit_compare: extracted ecl_buf driving
 # ecl_buf (fan-out 1 and sdc.max_fanout) and a ring of five, typ and slow,
@@ -71,12 +79,29 @@ levels: setup
 stage: setup
 	$(PYTHON) -m etile.stage ecl_buf
 
-# ci.pex_sim for ecl_buf: the extracted ecl_buf's bit stream (PRBS7, through
-# an extracted driver, into sdc.max_fanout extracted inputs) against its
-# Verilog model under iverilog, typ and slow, at sdc.serial_rate_gbps and
-# limits.function_rate_min_gbps; table and JSON in build/stream-ecl_buf-result/.
-stream: setup
-	$(PYTHON) -m etile.stream ecl_buf
+# ci.pex_sim: each streamed cell's extracted bit stream (PRBS7) against its
+# Verilog model under iverilog, typ and slow. ecl_buf: through an extracted
+# driver into sdc.max_fanout extracted inputs, at sdc.serial_rate_gbps and
+# limits.function_rate_min_gbps. ecl_dlatch: data through an extracted
+# ecl_buf, clock through an extracted ecl_buf and ecl_shift, into
+# sdc.max_fanout extracted ecl_buf inputs, at half sdc.serial_rate_gbps (the
+# half-rate clocking) and limits.function_rate_min_gbps. Tables and JSON in
+# build/stream-<cell>-result/. One target per cell (make -k stream runs the
+# second when the first fails).
+STREAM_CELLS := ecl_buf ecl_dlatch
+.PHONY: $(addprefix stream-,$(STREAM_CELLS))
+stream: $(addprefix stream-,$(STREAM_CELLS))
+$(addprefix stream-,$(STREAM_CELLS)): stream-%: setup
+	$(PYTHON) -m etile.stream $*
+
+# ecl_dlatch's timing figures (the later Liberty view's): clock-to-Q, D-to-Q
+# while transparent, setup and hold (bisection), each edge and leg, power;
+# the latch between library cells (ecl_buf drivers, ecl_shift on the clock,
+# sdc.max_fanout ecl_buf loads), extracted and schematic, typ and slow, and
+# their comparison; fig.kit_compare's ecl_dlatch rows beside sg13g2_dlhq_1;
+# table and JSON in build/timing-ecl_dlatch-result/.
+timing: setup
+	$(PYTHON) -m etile.timing ecl_dlatch
 
 # Pictures: each built cell (build/main-<cell>/<cell>.gds) and its abutment
 # arrays, drawn with KLayout's LayoutView and the kit's sg13g2.lyp into

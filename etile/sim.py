@@ -382,6 +382,61 @@ def instance_line(inst: str, as_name: str, ports: list[str], nets: dict[str, str
 STATES = ("high", "low")
 
 
+@dataclass(frozen=True)
+class History:
+    """How a DC state is set where the cell has more than one DC solution (a
+    latch holding): by its history. A bench's drive gives it in place of the
+    state's control lines: `lines` (alter the sources' dc values and their
+    PWL waveforms, whose value at time 0 is the dc value), then a transient
+    to tstop_ps; the run is resampled every step_ps (ngspice's linearize)
+    and each quantity read at its last time point. Each must have settled:
+    over the last quiet_ps it may move by at most SETTLE_REL of its value
+    plus SETTLE_ABS (volts or amperes), else the run is refused
+    (ReportError): the npn13G2's self-heating (its thermal node, about 5 ns
+    at Nx = 1 from the kit model's rth and cth) is slower than the circuit,
+    so tstop_ps must leave it time.
+    The transient integrates with the backward Euler rule (ngspice's Gear
+    method of order 1), which damps what it steps over; only the end state
+    is read. Tried on ecl_dlatch's hold states (schematic, 2026-12-18): with
+    the trapezoidal rule (ngspice's default) QN still alternated by 0.12 mV
+    from step to step after 3 us at typ; Gear's method of order 2 stopped
+    with "timestep too small" on the clock's edge at slow; order 1 settled
+    to 1 uV at both corners. The DC deck's later analyses are `op`, which
+    no integration method touches."""
+    lines: tuple[str, ...]
+    tstop_ps: float
+    step_ps: float
+    quiet_ps: float
+
+    def __post_init__(self):
+        for k in ("tstop_ps", "step_ps", "quiet_ps"):
+            v = getattr(self, k)
+            if not (isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0):
+                raise EtileError(f"history of a DC state: {k} = {v!r} is not a positive time")
+        n = self.tstop_ps / self.step_ps
+        if abs(n - round(n)) > 1e-9 or abs(self.step_ps * 10 - round(self.step_ps * 10)) > 1e-9:
+            raise EtileError(f"history of a DC state: step {self.step_ps} ps is not a multiple of 0.1 ps "
+                             f"dividing {self.tstop_ps} ps")
+        if not self.quiet_ps < self.tstop_ps:
+            raise EtileError(f"history of a DC state: the quiet {self.quiet_ps} ps is not within the "
+                             f"{self.tstop_ps} ps run")
+
+    def quiet_points(self) -> int:
+        """The samples (of step_ps) the quiet window spans."""
+        return max(1, round(self.quiet_ps / self.step_ps))
+
+
+SETTLE_REL = 1e-5      # a history-set DC state: the change over its quiet window, relative ...
+SETTLE_ABS = 1e-7      # ... plus this (V or A: 0.1 uV, 0.1 uA)
+
+
+def settled(state: str, key: str, last: float, before: float, quiet_ps: float) -> None:
+    """Refuse a history-set DC quantity that still moved over the quiet window."""
+    if abs(last - before) > SETTLE_REL * max(abs(last), abs(before)) + SETTLE_ABS:
+        raise ReportError(f"DC state {state}: {key} moved from {before:.7g} to {last:.7g} over the last "
+                          f"{quiet_ps:g} ps of its history: not settled")
+
+
 def dc_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-dc",
             overrides: dict | None = None) -> dict:
     """DC test of a cell at one corner, in each of the bench's states (by
@@ -393,7 +448,12 @@ def dc_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-dc
     measured once (before the states), given to every state; its support(c,
     r) adds the library's circuits the cell needs around it (a bias mirror,
     a driving cell, a load); its dc_drive(r, conv, nets, corner) replaces the ideal
-    input sources and says how each state is set."""
+    input sources and says how each state is set: control lines followed by
+    `op`, or a History (a transient whose last point is read, for a state
+    with more than one DC solution). Its dc_state_check(state, values,
+    corner), where it has one, says what is wrong with a state that landed
+    in another solution than the one asked for ('' if none): an error, not
+    a figure."""
     c = corner(corner_name)
     r = rails(c)
     conv = _converted(netlist_file, bench, overrides)
@@ -412,12 +472,24 @@ def dc_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-dc
         n = f"m_{key}"
         ctl += [f"let {n} = {expr}", f"print {n}"]
         names.append(n)
+    histories = {s: h for s, h in state_ctl.items() if isinstance(h, History)}
     for state in states:
-        ctl += list(state_ctl[state]) + ["op"]
+        h = histories.get(state)
+        if h is None:
+            ctl += list(state_ctl[state]) + ["op"]
+        else:
+            ctl += list(h.lines) + ["option method=gear maxord=1",
+                                    f"tran {h.step_ps:.1f}p {h.tstop_ps:.1f}p", "linearize"]
         for k, expr in lets.items():
             n = f"m_{state}_{k}"
-            ctl += [f"let {n} = {expr}", f"print {n}"]
-            names.append(n)
+            if h is None:
+                ctl += [f"let {n} = {expr}", f"print {n}"]
+                names.append(n)
+            else:
+                w = f"w_{state}_{k}"
+                ctl += [f"let {w} = {expr}", f"let {n} = {w}[length({w})-1]",
+                        f"let {n}__q = {w}[length({w})-{1 + h.quiet_points()}]", f"print {n}", f"print {n}__q"]
+                names += [n, f"{n}__q"]
     deck = (_header(c, False, bench.CELL) + conv.text + _rail_sources(r, conv, nets) + drive_deck
             + support + _instance(conv, nets) + extra_deck
             + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
@@ -431,6 +503,13 @@ def dc_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-dc
         out["input_levels"] = {"low": lo, "high": hi}
     for state in states:
         d = {k: vals[f"m_{state}_{k}"] for k in lets}
+        if state in histories:
+            for k in lets:
+                settled(state, k, d[k], vals[f"m_{state}_{k}__q"], histories[state].quiet_ps)
+        if hasattr(bench, "dc_state_check"):
+            wrong = bench.dc_state_check(state, d, c)
+            if wrong:
+                raise ReportError(f"{bench.CELL} {netlist_file} corner {corner_name}, DC state {state}: {wrong}")
         d.update({k: vals[f"m_{k}"] for k in extra_lets})
         if hasattr(bench, "dc_figures"):
             d.update(bench.dc_figures(d, c))
@@ -999,6 +1078,56 @@ def judge_delays(figs_by_corner: dict[str, dict], rate_gbps: float = RATE_GBPS) 
     return Verdict(worst < ui, worst, where, ui)
 
 
+def leg_figures(figs_by_corner: dict[str, dict], leg: str) -> dict[str, dict]:
+    """One leg's transient figures at every corner of a differential bench:
+    'out' (the output), 'leg_n' (the complement) or 'diff' (their difference);
+    a corner without that leg is an error."""
+    out = {}
+    for c, f in figs_by_corner.items():
+        g = f if leg == "out" else f.get(leg)
+        if not isinstance(g, dict):
+            raise ReportError(f"corner {c}: the transient has no leg {leg}")
+        out[c] = g
+    return out
+
+
+def worst_leg(verdicts: list[tuple[str, Verdict]], larger_is_worse: bool) -> Verdict:
+    """One verdict from one per leg: ok only if every leg's is; the worst value named by its leg."""
+    if not verdicts:
+        raise ReportError("no legs to judge")
+    key = (lambda lv: lv[1].worst) if larger_is_worse else (lambda lv: -lv[1].worst)
+    leg, v = max(verdicts, key=key)
+    return Verdict(all(x.ok for _, x in verdicts), v.worst, f"{leg}/{v.where}", v.limit, v.detail)
+
+
+def differential_tran_judges(names: dict[str, str], stated_mv: float, stated_diff_mv: float,
+                             rate_gbps: float) -> dict:
+    """The transient verdicts of a differential cell, each over both legs and
+    their difference (names: {'out': .., 'leg_n': .., 'diff': ..}, the legs'
+    names in the verdicts): swing (eye and settled) at least the stated swing
+    (stated_diff_mv for the difference), judged as the least swing / stated
+    (at least 1); every edge within one bit at rate_gbps; the ringing leaving
+    margin. (ecl_buf's bench holds the same judges in its own code.)"""
+    legs = [(leg, names[leg]) for leg in ("out", "leg_n", "diff")]
+
+    def swing(t):
+        vs = []
+        for leg, name in legs:
+            stated = stated_diff_mv if leg == "diff" else stated_mv
+            v = judge_swing(leg_figures(t, leg), stated)
+            vs.append((name, Verdict(v.ok, v.worst / stated, v.where, 1.0, f"{v.worst:.1f} mV, stated {stated:g} mV")))
+        return worst_leg(vs, larger_is_worse=False)
+
+    return {
+        "swing": (swing, "swing / stated swing (eye and settled), each leg and differential"),
+        "ringing": (lambda t: worst_leg([(n, judge_ringing(leg_figures(t, leg))) for leg, n in legs], False),
+                    "the margin left after ringing, mV, must stay above it"),
+        "delays": (lambda t: worst_leg([(n, judge_delays(leg_figures(t, leg), rate_gbps)) for leg, n in legs],
+                                       True),
+                   f"one bit at {rate_gbps:g} Gb/s, ps"),
+    }
+
+
 # ------------------------------------------------------------------- compare
 
 # (Tolerances set 2026-12-17 from the extracted-against-schematic differences
@@ -1025,7 +1154,7 @@ def judge_delays(figs_by_corner: dict[str, dict], rate_gbps: float = RATE_GBPS) 
 # current floor is 10 nA, so that rpd_ef's 1.9 uA base current halved is
 # caught. Each still catches a factor of 2 and min for max.
 TOLERANCES = {
-    "i_": (0.02, 1e-8), "v": (0.02, 0.005), "r1": (0.02, 0.5), "r2": (0.02, 5.0),
+    "i_": (0.02, 1e-8), "i_ma": (0.02, 1e-5), "v": (0.02, 0.005), "r1": (0.02, 0.5), "r2": (0.02, 5.0),
     "swing": (0.10, 10.0), "delay": (0.20, 0.3), "shoot": (0.30, 2.0),
     "ringing": (0.30, 2.0), "margin": (0.20, 15.0),
     "vce_tran": (0.10, 0.03), "p_": (0.03, 0.01), "per_pf": (0.20, 2.0), "rpd": (0.02, 1.0),
@@ -1048,7 +1177,8 @@ def _tol(key: str) -> tuple[float, float]:
     if leaf in ("r1", "r2", "rpd"):
         return TOLERANCES[leaf]
     if leaf.startswith("i_"):
-        return TOLERANCES["i_"]
+        # the same 10 nA floor for a current in A (DC) and in mA (transient means)
+        return TOLERANCES["i_ma"] if leaf.endswith("_ma") else TOLERANCES["i_"]
     if leaf.startswith("v"):
         return TOLERANCES["v"]
     raise KeyError(f"no tolerance for figure {key}")
@@ -1285,4 +1415,5 @@ def vce_table(tran: dict) -> list[str]:
 if __name__ == "__main__":
     import sys
     from .cli import run as cli_run
-    raise SystemExit(cli_run(main, sys.argv[1:], "etile.sim"))
+    from . import sim as _imported     # the module the benches import (its History, Verdict), not this copy
+    raise SystemExit(cli_run(_imported.main, sys.argv[1:], "etile.sim"))

@@ -22,10 +22,12 @@ from etile.rundir import run_dir, write_atomic
 CASES = REPO / "tests" / "cases"
 CELLS = flow.built_cells()
 LAYOUT_DAMAGE = ("damage.only_contact_removed", "damage.inner_node_cut")
-# a cell with a differential input also swaps the two legs of its input pair
+# a cell with a differential input also swaps the two legs of its input pair,
+# and a cell with a differential clock the two legs of its clock pair
 SWAP = "damage.asymmetric_inputs_swapped"
-LAYOUT_CASES = [(c, k) for c in CELLS for k in LAYOUT_DAMAGE + ((SWAP,) if (CASES / c / f"{SWAP}.patch").is_file()
-                                                                  else ())]
+SWAP_CLOCK = "damage.asymmetric_inputs_swapped_clock"
+LAYOUT_CASES = [(c, k) for c in CELLS for k in LAYOUT_DAMAGE + tuple(s for s in (SWAP, SWAP_CLOCK)
+                                                                     if (CASES / c / f"{s}.patch").is_file())]
 # a device drawn just past and just inside netgen's 1 % (KLayout compares exactly)
 WL = [("damage.device_l_past_netgen_tolerance", False, False),
       ("damage.device_l_inside_netgen_tolerance", False, True)]
@@ -38,6 +40,8 @@ def test_every_design_has_every_layout_damage_patch(name):
         assert (CASES / name / f"{kind}.patch").is_file(), f"{name}: no {kind} patch"
     if getattr(sim.load_bench(name), "INPUT_N", None):
         assert (CASES / name / f"{SWAP}.patch").is_file(), f"{name}: differential input, no {SWAP} patch"
+    if getattr(sim.load_bench(name), "CLOCK_N", None):
+        assert (CASES / name / f"{SWAP_CLOCK}.patch").is_file(), f"{name}: differential clock, no {SWAP_CLOCK} patch"
     for f in sim.load_bench(name).FAULTS:
         assert (CASES / name / f"{f}.patch").is_file(), f"{name}: no {f} patch"
 

@@ -16,7 +16,7 @@ import shutil
 
 import pytest
 
-from etile import cell as cellmod
+from etile import unmet, cell as cellmod
 from etile import damage_sch as dmg
 from etile import flow, lef, lvs_klayout, lvs_netgen, netlist, nokitcell, shared, sim, spec
 from etile.rundir import run_dir
@@ -44,7 +44,7 @@ def test_cell_list_is_the_makefile_s():
     assert m and m.group(1).split() == CELLS, "the Makefile's CELLS must list every cell folder, in build order"
 
 
-@pytest.mark.proves("cell.fpd_ef", "cell.rpd_ef", "cell.ecl_buf", "cell.bias_mirror", "ci.rebuild")
+@pytest.mark.proves("cell.fpd_ef", "cell.rpd_ef", "cell.ecl_buf", "cell.ecl_dlatch", "cell.bias_mirror", "ci.rebuild")
 def test_rebuilt_from_source_and_every_step_ran(signed):
     name = signed["name"]
     bench = sim.load_bench(name)
@@ -311,5 +311,44 @@ def test_lvs_alone_catches_schematic_damage(signed, case, transform, k_match, n_
     mod_ports = cellmod.load_cell(name).PORTS
     k = lvs_klayout.run(built["gds"], name, sch, d / "k", ports=mod_ports, layout_spice=built["lvs_spice"])
     n = lvs_netgen.run(built["lvs_spice"], sch, name, d / "n", ports=mod_ports)
-    assert k.match is k_match, "\n".join(k.details)
-    assert n.match is n_match, "\n".join(n.details)
+    listed = set(unmet.ids())
+    bad = lvs_alone_misses(name, case, {"klayout": (k, k_match), "netgen": (n, n_match)}, listed)
+    assert not bad, "\n".join(bad)
+
+
+def lvs_alone_miss_id(cell: str, case: str, tool: str) -> str:
+    return f"miss.lvs_alone.{cell}.{case}.{tool}"
+
+
+def lvs_alone_misses(cell: str, case: str, results: dict, listed: set[str]) -> list[str]:
+    """What is wrong with one schematic-damage case: a tool whose verdict is
+    not the expected one fails unless the unmet list holds its row (a listed
+    miss, which stays in); a listed row whose tool now gives the expected
+    verdict fails too (the row must go)."""
+    bad = []
+    for tool, (r, want) in results.items():
+        row = lvs_alone_miss_id(cell, case, tool)
+        if r.match is not want and row not in listed:
+            bad.append(f"{tool}: match {r.match}, expected {want}; {row} is not on the unmet list\n"
+                       + "\n".join(r.details))
+        elif r.match is want and row in listed:
+            bad.append(f"{tool}: gives the expected verdict; the unmet list still holds {row}")
+    return bad
+
+
+class _R:
+    def __init__(self, match):
+        self.match, self.details = match, []
+
+
+def test_lvs_alone_listed_miss_unlisted_and_stale_rows():
+    row = lvs_alone_miss_id("c", "ports_VCC_VT_swapped", "klayout")
+    # a tool that matched where it should not: a miss, passing only when listed
+    assert lvs_alone_misses("c", "ports_VCC_VT_swapped", {"klayout": (_R(True), False)}, set())
+    assert not lvs_alone_misses("c", "ports_VCC_VT_swapped", {"klayout": (_R(True), False)}, {row})
+    # the row names its cell, case and tool: another's row does not cover it
+    assert lvs_alone_misses("c", "ports_VCC_VT_swapped", {"netgen": (_R(True), False)}, {row})
+    assert lvs_alone_misses("d", "ports_VCC_VT_swapped", {"klayout": (_R(True), False)}, {row})
+    # the expected verdict with the row still listed: stale
+    assert lvs_alone_misses("c", "ports_VCC_VT_swapped", {"klayout": (_R(False), False)}, {row})
+    assert not lvs_alone_misses("c", "ports_VCC_VT_swapped", {"klayout": (_R(False), False)}, set())

@@ -68,7 +68,7 @@ def _ops():
 
 
 def test_measure_shift_clock_to_q_and_power():
-    m = l3.measure(_waves(shift_ps=2.0, cq_ps=6.0), _ops(), RAILS, 1, "diode_025")
+    m = l3.measure(_waves(shift_ps=2.0, cq_ps=6.0), _ops(), RAILS, 1, "diode")
     assert m["works"]
     assert m["shift_rise_ps"] == pytest.approx(2.0, abs=0.3) and m["shift_fall_ps"] == pytest.approx(2.0, abs=0.3)
     assert m["clk_to_q_ps"] == pytest.approx(6.0, abs=0.3)
@@ -87,7 +87,7 @@ def test_measure_tells_rise_from_fall_and_uses_the_least_tail_vce():
     mixed = [a if ((t * 1e12 - l3.LEAD_PS) % T) / T < 0.75 and ((t * 1e12 - l3.LEAD_PS) % T) / T > 0.25 else b
              for t, a, b in zip(w["time"], w2["v(clk0)-v(clkn0)"], w3["v(clk0)-v(clkn0)"])]
     w["v(clk0)-v(clkn0)"] = mixed
-    m = l3.measure(w, _ops(), RAILS, 1, "diode_025")
+    m = l3.measure(w, _ops(), RAILS, 1, "diode")
     assert m["shift_fall_ps"] > m["shift_rise_ps"] + 2.0
     # one dip of the tail's VCE is its least value, wherever it lies
     # two dips, unequal, in both orders: the least is the smaller, wherever it lies
@@ -96,7 +96,7 @@ def test_measure_tells_rise_from_fall_and_uses_the_least_tail_vce():
         n = len(w["time"])
         w["v(xl0.te)-v(xl0.et)"][int(n * 0.5)] = a
         w["v(xl0.te)-v(xl0.et)"][int(n * 0.9)] = b
-        assert l3.measure(w, _ops(), RAILS, 1, "diode_025")["tail_vce_least_v"] == pytest.approx(0.21)
+        assert l3.measure(w, _ops(), RAILS, 1, "diode")["tail_vce_least_v"] == pytest.approx(0.21)
 
 
 def test_a_latch_that_does_not_follow_is_reported_as_not_latching():
@@ -106,7 +106,7 @@ def test_a_latch_that_does_not_follow_is_reported_as_not_latching():
     # one Q change missing is already a failure (the count is exact)
     b = l3.D_BITS[:l3.CLOCKS]
     last = max(k for k in range(1, l3.CLOCKS) if b[k] != b[k - 1])
-    m = l3.measure(_waves(last_change=last - 1), _ops(), RAILS, 1, "diode_025")
+    m = l3.measure(_waves(last_change=last - 1), _ops(), RAILS, 1, "diode")
     assert not m["works"] and f"{l3.expected_q_changes() - 1} opening" in m["fails"]
 
 
@@ -114,10 +114,10 @@ def test_measure_refuses_a_short_or_garbled_waveform():
     w = _waves()
     short = {k: v[:10] for k, v in w.items()}
     with pytest.raises(ReportError):
-        l3.measure(short, _ops(), RAILS, 1, "diode_025")
+        l3.measure(short, _ops(), RAILS, 1, "diode")
     w["i(vccd)"] = [float("nan")] * len(w["time"])
     with pytest.raises(ReportError, match="p_shift_mw"):
-        l3.measure(w, _ops(), RAILS, 1, "diode_025")
+        l3.measure(w, _ops(), RAILS, 1, "diode")
 
 
 def test_expected_q_changes_counts_the_data_edges():
@@ -132,16 +132,16 @@ def test_clock_is_half_the_serial_rate():
 
 
 def test_variants_are_derived_by_connection():
-    base, ports = l3.variant_lines("diode_025")
+    base, ports = l3.variant_lines("diode")
     assert [p.lower() for p in ports] == [p.lower() for p in l3.PORTS[l3.SHIFT]]
-    half, _ = l3.variant_lines("diode_05")
+    low, _ = l3.variant_lines("diode_low")
     rs_base = [ln for ln in base.splitlines() if " rppd " in ln]
-    rs_half = [ln for ln in half.splitlines() if " rppd " in ln]
-    assert len(rs_base) == len(rs_half) == 2
-    for a, b in zip(rs_base, rs_half):
+    rs_low = [ln for ln in low.splitlines() if " rppd " in ln]
+    assert len(rs_base) == len(rs_low) == 2
+    for a, b in zip(rs_base, rs_low):
         la = float(a.split("l=")[1].split()[0])
         lb = float(b.split("l=")[1].split()[0])
-        assert lb == pytest.approx(la / 2)
+        assert lb == pytest.approx(2 * la)
     res, _ = l3.variant_lines("resistor")
     assert sum(" npn13G2 " in ln for ln in res.splitlines()) == 2          # the sinks only
     assert sum(" rppd " in ln for ln in res.splitlines()) == 4             # RS, RSN, RDP, RDN
@@ -160,10 +160,10 @@ def test_garbled_shifter_schematic_stops_before_any_run(tmp_path, monkeypatch):
     sp.write_text(sp.read_text().replace("QS A A Y SUB", "QS A A ES SUB"))
     monkeypatch.setenv("ETILE_CELLS", str(cells))
     with pytest.raises(ReportError, match="diode from A to Y"):
-        l3.run(("diode_025",), ("typ",), (1,))
+        l3.run(("diode",), ("typ",), (1,))
     sp.write_text("* no subckt here\n")
     with pytest.raises(EtileError):
-        l3.run(("diode_025",), ("typ",), (1,))
+        l3.run(("diode",), ("typ",), (1,))
 
 
 # ------------------------------------------------------------------ the choice, run
@@ -172,7 +172,7 @@ def test_garbled_shifter_schematic_stops_before_any_run(tmp_path, monkeypatch):
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_the_choice_latches_at_the_largest_fan_out_within_the_vce_limit(corner):
     n = int(spec.load()["sdc"]["max_fanout"])
-    r = l3.run_one("diode_025", corner, n)
+    r = l3.run_one("diode", corner, n)
     assert r["works"], r["fails"]
     assert r["shift_vce_max_v"] <= float(spec.limit("vce_dc_max_v"))
     # one diode below L2: the L3 high sits between half a VBE and one and a half below ecl_buf's stated L2 high

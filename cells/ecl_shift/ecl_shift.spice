@@ -22,8 +22,8 @@ QS A A Y SUB npn13G2 le=0.9u we=0.07u Nx=1
 QSN AN AN YN SUB npn13G2 le=0.9u we=0.07u Nx=1
 QI Y VB ES SUB npn13G2 le=0.9u we=0.07u Nx=1
 QIN YN VB ESN SUB npn13G2 le=0.9u we=0.07u Nx=1
-RS ES VEE SUB rppd w=1u l=4.4u
-RSN ESN VEE SUB rppd w=1u l=4.4u
+RS ES VEE SUB rppd w=1u l=1.6u
+RSN ESN VEE SUB rppd w=1u l=1.6u
 RT1 VEE SUB ptap1 A=0.6084p P=3.12u
 RT2 VEE SUB ptap1 A=0.6084p P=3.12u
 .ends ecl_shift

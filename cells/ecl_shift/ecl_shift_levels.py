@@ -9,19 +9,20 @@ FANOUTS latches (cells/ecl_dlatch/ecl_dlatch.spice, every one on the same
 clock and data nets); all hand-written schematics, kit models, typ and slow
 (etile.sim.corner and rails), bias_mirror's schematic on VB:
 
-  diode_025  the library's choice, cells/ecl_shift/ecl_shift.spice as it is:
-             on each leg a diode-connected npn13G2 from the L2 output down to
-             the clock net and an npn13G2 sink on VB with RS (about 0.25 mA);
-  diode_05   the same with RS half as long (about 0.5 mA, the sink current of
-             the SG13G2 toolchain notes' way (b));
+  diode      the library's choice, cells/ecl_shift/ecl_shift.spice as it is
+             (the SG13G2 toolchain notes' way (b), in a cell of its own): on
+             each leg a diode-connected npn13G2 from the L2 output down to the
+             clock net and an npn13G2 sink on VB with RS (about 0.67 mA);
+  diode_low  the same with RS twice as long (about half the sink current):
+             a higher L3 and more headroom for the latch's tail;
   resistor   the notes' way (c): the diode replaced by an rppd drop
-             (RD, w 1u l 4.4u) over the 0.5 mA sink;
+             (RD, w 1u l 3.5u, about 0.65 V) over the drawn sink;
   follower   the notes' way (a): the shift inside each clocked cell, an
              npn13G2 follower per clock leg (collector on VCC, base on the L2
-             clock, emitter on the latch's clock pin) over a sink as
-             diode_025's, one pair per latch.
+             clock, emitter on the latch's clock pin) over the drawn sink,
+             one pair per latch.
 
-The variants other than diode_025 are derived from ecl_shift's parsed device
+The variants other than diode are derived from ecl_shift's parsed device
 lines (etile.netlist.parse) by their connections; the follower variant adds
 one follower per leg.
 
@@ -79,13 +80,13 @@ PORTS = {SHIFT: ("A", "AN", "Y", "YN", "VCC", "VT", "VB", "VEE", "SUB"),
          LATCH: ("D", "DN", "CLK", "CLKN", "Q", "QN", "VCC", "VT", "VB", "VEE", "SUB"),
          DRIVER: ("A", "AN", "Y", "YN", "VCC", "VT", "VB", "VEE", "SUB"),
          MIRROR: ("VB", "VCC", "VT", "VEE", "SUB")}
-VARIANTS = ("diode_025", "diode_05", "resistor", "follower")
-LABELS = {"diode_025": "diode, 0.25 mA sink (ecl_shift: the choice)",
-          "diode_05": "diode, 0.5 mA sink (notes' (b))",
-          "resistor": "rppd drop, 0.5 mA sink (notes' (c))",
-          "follower": "follower in each cell, 0.25 mA sink (notes' (a))"}
+VARIANTS = ("diode", "diode_low", "resistor", "follower")
+LABELS = {"diode": "(b) diode (ecl_shift as drawn: the choice)",
+          "diode_low": "(b) diode, sink at about half",
+          "resistor": "(c) rppd drop instead of the diode",
+          "follower": "(a) follower in each clocked cell"}
 CORNERS = ("typ", "slow")
-RD = {"w": "1u", "l": "4.4u"}       # the resistor variant's drop (about 1.3 kohm)
+RD = {"w": "1u", "l": "3.5u"}       # the resistor variant's drop (about 0.95 kohm, 0.65 V at the drawn sink)
 CLOCKS = 16                         # clock periods in the transient
 LEAD_PS = 300.0                     # CLK high, D high before the first edge
 T_FROM_CLOCKS = 2                   # measure from this many periods after the lead
@@ -144,10 +145,10 @@ def _dev(d: Device, nodes=None, params=None, name=None) -> Device:
     return Device(name or d.name, d.kind, list(nodes or d.nodes), d.model, p)
 
 
-def _half_length(r: Device) -> dict:
+def _double_length(r: Device) -> dict:
     if "l" not in r.params:
         raise ReportError(f"{SHIFT}.spice: {r.name} has no l")
-    return {"l": f"{netlist.parse_number(r.params['l']) / 2 * 1e6:.4g}u"}
+    return {"l": f"{netlist.parse_number(r.params['l']) * 2 * 1e6:.4g}u"}
 
 
 def variant_lines(variant: str) -> tuple[str, list[str]]:
@@ -157,14 +158,14 @@ def variant_lines(variant: str) -> tuple[str, list[str]]:
     sub = _sub(SHIFT)
     parts = shift_parts(sub)
     devs = []
-    if variant == "diode_025":
+    if variant == "diode":
         devs = [_dev(d) for d in sub.devices]
-    elif variant in ("diode_05", "resistor"):
+    elif variant in ("diode_low", "resistor"):
         rs_names = {parts[k]["rs"].name for k in parts}
         diodes = {parts[k]["diode"].name: k for k in parts}
         for d in sub.devices:
-            if d.name in rs_names:
-                devs.append(_dev(d, params=_half_length(d)))
+            if d.name in rs_names and variant == "diode_low":
+                devs.append(_dev(d, params=_double_length(d)))
             elif variant == "resistor" and d.name in diodes:
                 k = diodes[d.name]
                 sub_node = d.nodes[3] if len(d.nodes) > 3 else "SUB"

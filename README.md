@@ -323,12 +323,15 @@ each rising edge (see "Transient VCE").
 
 The library's one choice for its current-mode cells, made with ecl_buf
 (the SG13G2 toolchain notes, section 7, give the ways out it was chosen
-among). Two levels, named by where they are made:
+among), and for the lower gate of its series-gated cells, made with
+ecl_dlatch (section 8; "The lower level L3" below). Three levels, named by
+where they are made:
 
 | level | where | high | low | at typ (V) | at slow (V) |
 |---|---|---|---|---|---|
 | L1, collector level | the load nodes inside a cell (ecl_buf's OP, ON) | VCC | VCC - the swing | 3.300 / 2.916 | 3.134 / 2.783 |
-| L2, follower level | every logic cell's inputs and outputs (ecl_buf's A, AN, Y, YN) | L1 high - VBE | L1 low - VBE | 2.419 / 2.039 | 2.309 / 1.962 |
+| L2, follower level | every logic cell's data inputs and outputs (ecl_buf's A, AN, Y, YN; ecl_dlatch's D, DN, Q, QN) | L1 high - VBE | L1 low - VBE | 2.419 / 2.039 | 2.309 / 1.962 |
+| L3, gate level | ecl_shift's outputs Y, YN, and the clock and select inputs of the series-gated cells (ecl_dlatch's CLK, CLKN) | L2 high - VBE | L2 low - VBE | 1.554 / 1.175 | 1.516 / 1.171 |
 
 (The L1 and L2 figures are ecl_buf's own nodes in the DC test below, driven
 by an ecl_buf; the stated L2 levels the benches drive are 2.42 / 2.03 V at
@@ -338,9 +341,15 @@ of them at both corners: the gate `sim.levels`.)
 
 Which outputs may drive which inputs:
 
-- an L2 output (ecl_buf's Y, YN) drives L2 inputs: ecl_buf's A, AN and the
-  data, clock and select inputs of every later logic cell, which keep the
-  same input stage (a cascoded pair on follower-level inputs);
+- an L2 output (ecl_buf's Y, YN, ecl_dlatch's Q, QN) drives L2 inputs:
+  ecl_buf's A, AN, ecl_dlatch's D, DN, ecl_shift's A, AN, and the data
+  inputs of every later logic cell, which keep the same input stage (a
+  cascoded pair on follower-level inputs);
+- an L3 output (ecl_shift's Y, YN, and only those) drives one L3 input: the
+  clock of ecl_dlatch, and the clock and select inputs of the later
+  series-gated cells (ecl_mux2, ecl_dff, ecl_xor2). An L2 output on an L3
+  input, or L3 on an L2 input, is not characterised and not part of the
+  library (the pair it drives would saturate, or its tail would);
 - L1 appears at no pin of a built cell; fpd_ef's and rpd_ef's X take L1 (a
   CML load hanging from VCC, their stated input), and their OUT drives the
   pad. An L2 signal on X, or fpd_ef's OUT on a logic input, is not
@@ -408,6 +417,131 @@ The largest is the off pair device (QAN with A high, QA with A low) at
 1.261 V (typ); the least the follower Q1 on the high leg at 0.448 V (slow),
 whose base-collector voltage is the drop on R1, as in fpd_ef. bias_mirror's
 (next section) are QR at 0.92 V and each tail at 1.24 V or below.
+
+### The lower level L3
+
+The clock and select inputs of a series-gated cell sit on the lower pair of
+its stack, under the data pairs; they need a level one VBE below L2 (the
+SG13G2 toolchain notes, section 8). The library makes it in a cell of its
+own, **ecl_shift** (`cells/ecl_shift/`): on each leg a diode-connected
+npn13G2 from an L2 output down to the L3 net and an npn13G2 sink on the
+bias track with its emitter resistor RS (about 0.67 mA at typ, 0.60 mA at
+slow; a third of a tail, not the library's one-to-one tail). It is the
+notes' way (b), the diode below the driving buffer's FPD output, moved out
+of the buffer into a cell of its own: ecl_buf stays as signed off, and any
+L2 output (ecl_buf's Y, YN, ecl_dlatch's Q, QN) can feed a shifter.
+
+- **Levels**: L3 high / low 1.554 / 1.175 V at typ and 1.516 / 1.171 V at
+  slow, ecl_shift driven by an ecl_buf (its bench's DC test, hand-written
+  schematic, `python -m etile.sim ecl_shift`, 2026-12-18); stated as
+  1.55 / 1.18 V and 1.52 / 1.17 V, each leg within 30 mV (`sim.levels` of
+  ecl_shift's sign-off); the swing passes through unchanged (379 mV a leg
+  at typ, 345 mV at slow, DC).
+- **Which outputs drive it**: only ecl_shift's Y, YN (above, "Which outputs
+  may drive which inputs"). ecl_buf does not offer L3, and no variant of it
+  is built. **ecl_shift's stated fan-out is one clock or select input**
+  (10 fF: one ecl_dlatch CLK input took 8.71 fF at slow): its sink alone
+  pulls a leg down (the diode turns off), and into that load at
+  sdc.serial_rate_gbps its eye is 609.2 mV differential at slow, extracted,
+  against the stated 600 mV. A serialiser gives each clocked cell its own
+  ecl_shift (19.20 um wide) on the clock buffer's L2 net. Into four latch
+  clock inputs the latch still latches (the study below) but the shifter's
+  own eye is below the stated swing; that load is not part of the library.
+- **Serialiser clocking: half rate.** For sdc.serial_rate_gbps (40 Gb/s)
+  the last 2:1 stage of the 4:1 serialiser selects on both halves of a
+  20 GHz clock, and the latches before it run at 20 Gb/s on that clock;
+  the clock path carries 1 and 0 in turn at 40 Gb/s, which ecl_shift's
+  transient pattern holds (its last five bits).
+- **Power**: no device of ecl_shift is on its own VCC, so its power by the
+  specification's definitions.power is 0 mW; its sinks' current (2 x 0.67 mA
+  at typ) flows from the driving ecl_buf's followers through the diodes.
+  The driver's FPD gives up most of it from its own pull-down: its VCC
+  current rises by 0.254 mA (4.5117 against 4.2575 mA, with and without
+  the shifter, typ, DC), 0.84 mW at VCC; the driving follower's Q1 keeps
+  0.418 V at slow (0.448 V without the shifter).
+
+DC VCE of every npn13G2 of ecl_dlatch, tail included, in every logic state
+at typ and slow, driven by the library's own cells (D through an ecl_buf,
+CLK through an ecl_buf and an ecl_shift, VB from bias_mirror; the hold
+states set by their history: README "ecl_dlatch"), each within
+limits.vce_dc_max_v (run: `make ecl_dlatch`, 2026-12-18, extracted netlist;
+the schematic's are the same within 3 mV; every column in
+`cells/ecl_dlatch/ecl_dlatch.report.md`):
+
+| corner | state | D / DN (V) | CLK / CLKN (V) | Q / QN (V) | OP / ON (V) | TE / TD / TH (V) | VB (V) | tail (mA) | I_EF Q / QN (mA) | VCE QT / QK / QKN (V) | VCE QD / QDN / QH / QHN (V) | VCE QCA / QCAN (V) | VCE Q1 / Q2 / D1 on Q (V) | VCE Q1 / Q2 / D1 on QN (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | track_d1 | 2.419 / 2.040 | 1.554 / 1.176 | 2.419 / 2.057 | 3.300 / 2.934 | 0.632 / 1.498 / 1.875 | 1.178 | 1.9359 | 1.0047 / 0.9949 | 0.384 / 0.866 / 1.243 | 0.876 / 1.260 / 0.498 / 0.882 | 0.560 / 0.542 | 0.552 / 1.119 / 0.795 | 0.917 / 0.757 / 0.795 |
+| typ | track_d0 | 2.040 / 2.419 | 1.554 / 1.176 | 2.057 / 2.419 | 2.934 / 3.300 | 0.632 / 1.498 / 1.875 | 1.178 | 1.9359 | 0.9949 / 1.0047 | 0.384 / 0.866 / 1.243 | 1.260 / 0.876 / 0.882 / 0.498 | 0.542 / 0.560 | 0.917 / 0.757 / 0.795 | 0.552 / 1.119 / 0.795 |
+| typ | hold_q1_d1 | 2.419 / 2.040 | 1.176 / 1.554 | 2.419 / 2.057 | 3.300 / 2.934 | 0.632 / 1.875 / 1.498 | 1.178 | 1.9359 | 1.0014 / 0.9949 | 0.384 / 1.243 / 0.866 | 0.498 / 0.865 / 0.876 / 1.243 | 0.560 / 0.559 | 0.552 / 1.119 / 0.795 | 0.917 / 0.757 / 0.795 |
+| typ | hold_q1_d0 | 2.040 / 2.419 | 1.176 / 1.554 | 2.419 / 2.057 | 3.300 / 2.934 | 0.632 / 1.875 / 1.498 | 1.178 | 1.9359 | 1.0014 / 0.9949 | 0.384 / 1.243 / 0.866 | 0.498 / 0.854 / 0.876 / 1.231 | 0.560 / 0.571 | 0.552 / 1.119 / 0.795 | 0.917 / 0.757 / 0.795 |
+| typ | hold_q0_d1 | 2.419 / 2.040 | 1.176 / 1.554 | 2.057 / 2.419 | 2.934 / 3.300 | 0.632 / 1.875 / 1.498 | 1.178 | 1.9359 | 0.9949 / 1.0014 | 0.384 / 1.243 / 0.866 | 0.854 / 0.498 / 1.231 / 0.876 | 0.571 / 0.560 | 0.917 / 0.757 / 0.795 | 0.552 / 1.119 / 0.795 |
+| typ | hold_q0_d0 | 2.040 / 2.419 | 1.176 / 1.554 | 2.057 / 2.419 | 2.934 / 3.300 | 0.632 / 1.875 / 1.498 | 1.178 | 1.9359 | 0.9949 / 1.0014 | 0.384 / 1.243 / 0.866 | 0.865 / 0.498 / 1.243 / 0.876 | 0.559 / 0.560 | 0.917 / 0.757 / 0.795 | 0.552 / 1.119 / 0.795 |
+| slow | track_d1 | 2.308 / 1.965 | 1.515 / 1.173 | 2.309 / 1.978 | 3.134 / 2.800 | 0.657 / 1.452 / 1.794 | 1.096 | 1.6521 | 1.0777 / 1.0693 | 0.426 / 0.795 / 1.136 | 0.823 / 1.170 / 0.481 / 0.829 | 0.525 / 0.512 | 0.448 / 1.074 / 0.702 | 0.781 / 0.743 / 0.702 |
+| slow | track_d0 | 1.965 / 2.308 | 1.515 / 1.173 | 1.978 / 2.309 | 2.800 / 3.134 | 0.657 / 1.452 / 1.794 | 1.096 | 1.6521 | 1.0693 / 1.0777 | 0.426 / 0.795 / 1.136 | 1.170 / 0.823 / 0.829 / 0.481 | 0.512 / 0.525 | 0.781 / 0.743 / 0.702 | 0.448 / 1.074 / 0.702 |
+| slow | hold_q1_d1 | 2.309 / 1.965 | 1.173 / 1.515 | 2.308 / 1.979 | 3.134 / 2.800 | 0.657 / 1.794 / 1.452 | 1.096 | 1.6520 | 1.0700 / 1.0693 | 0.426 / 1.136 / 0.795 | 0.481 / 0.815 / 0.823 / 1.156 | 0.525 / 0.525 | 0.448 / 1.073 / 0.702 | 0.781 / 0.744 / 0.702 |
+| slow | hold_q1_d0 | 1.965 / 2.309 | 1.173 / 1.515 | 2.308 / 1.979 | 3.134 / 2.800 | 0.657 / 1.794 / 1.452 | 1.096 | 1.6520 | 1.0700 / 1.0693 | 0.426 / 1.136 / 0.795 | 0.481 / 0.795 / 0.823 / 1.137 | 0.525 / 0.545 | 0.448 / 1.073 / 0.702 | 0.781 / 0.744 / 0.702 |
+| slow | hold_q0_d1 | 2.309 / 1.965 | 1.173 / 1.515 | 1.979 / 2.308 | 2.800 / 3.134 | 0.657 / 1.794 / 1.452 | 1.096 | 1.6520 | 1.0693 / 1.0700 | 0.426 / 1.136 / 0.795 | 0.795 / 0.481 / 1.137 / 0.823 | 0.545 / 0.525 | 0.781 / 0.744 / 0.702 | 0.448 / 1.073 / 0.702 |
+| slow | hold_q0_d0 | 1.965 / 2.309 | 1.173 / 1.515 | 1.979 / 2.308 | 2.800 / 3.134 | 0.657 / 1.794 / 1.452 | 1.096 | 1.6520 | 1.0693 / 1.0700 | 0.426 / 1.136 / 0.795 | 0.815 / 0.481 / 1.156 / 0.823 | 0.525 / 0.525 | 0.781 / 0.744 / 0.702 | 0.448 / 1.073 / 0.702 |
+
+The largest is the off data device QDN (QD) at 1.260 V, transparent, typ;
+the hold pair's off device reaches 1.243 V. **The tail QT sits at
+0.384 V DC at typ and 0.426 V at slow**, below the 0.4 V from which the
+kit's npn13G2 model states itself valid at typ; its current is 1.9359 mA
+against the stated 2.0 mA (-3.2 %) at typ and 1.6521 against 1.7 mA
+(-2.8 %) at slow, within bias_mirror's stated 5 % (ecl_buf's tail, at
+1.23 V, is 1.4 % above the stated current at typ). Over the transparent
+transient (fig.vce_transient, the same run) QT ranges 0.372 to 0.398 V at
+typ (below the model's stated least) and 0.411 to 0.439 V at slow (inside);
+clocked at 20 GHz (the study below, schematic) it dips to 0.268 V at typ
+and 0.325 V at slow. The stack adds up to the supply as the notes found:
+the headroom the tail lacks is what L3 being one VBE below L2 costs.
+
+**The choice, against the ways the notes measured** (`make levels`, its
+second part `python cells/ecl_shift/ecl_shift_levels.py`: hand-written
+schematics, kit models; an ecl_buf drives each variant's clock path into
+the clock pins of one and of sdc.max_fanout ecl_dlatch, clocked at half of
+sdc.serial_rate_gbps with D changing in the middle of the opaque half;
+first latch's Q into sdc.max_fanout ecl_buf inputs; the DC columns from an
+`op` with CLK and D high; the shift's power as the specification's
+definitions.power, over the transient: VCC times the driver's current less
+that of an identical unloaded ecl_buf, or the followers' own VCC current
+for (a)):
+
+| variant | corner | latches on the clock | L3 high / low (V) | tail DC VCE (V) | latch's I from VCC (mA) | tail least VCE, transient (V) | shift rise / fall (ps) | clock-to-Q (ps) | shift's power (mW, per latch) | largest DC VCE of the shift (V), device | within limits.vce_dc_max_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| (b) diode (ecl_shift as drawn: the choice) | typ | 1 | 1.554 / 1.180 | 0.388 | 4.1499 | 0.268 | 0.76 / 0.72 | 6.29 | 0.990 (0.990) | 1.234, QI | yes |
+| (b) diode (ecl_shift as drawn: the choice) | typ | 4 | 1.553 / 1.181 | 0.389 | 4.1412 | 0.280 | 2.89 / 2.45 | 6.42 | 1.370 (0.343) | 1.235, QI | yes |
+| (b) diode (ecl_shift as drawn: the choice) | slow | 1 | 1.516 / 1.182 | 0.435 | 3.9546 | 0.325 | 1.21 / 1.15 | 9.15 | 0.856 (0.856) | 1.209, QI | yes |
+| (b) diode (ecl_shift as drawn: the choice) | slow | 4 | 1.514 / 1.188 | 0.437 | 3.9342 | 0.326 | 4.65 / 3.70 | 9.11 | 1.128 (0.282) | 1.210, QI | yes |
+| (b) diode, sink at about half | typ | 1 | 1.580 / 1.205 | 0.413 | 4.1545 | 0.297 | 1.06 / 0.99 | 6.35 | 0.570 (0.570) | 1.238, QI | yes |
+| (b) diode, sink at about half | typ | 4 | 1.579 / 1.207 | 0.413 | 4.1456 | 0.325 | 4.39 / 3.76 | 5.84 | 0.825 (0.206) | 1.239, QI | yes |
+| (b) diode, sink at about half | slow | 1 | 1.548 / 1.214 | 0.466 | 3.9596 | 0.363 | 1.61 / 1.57 | 9.16 | 0.496 (0.496) | 1.213, QI | yes |
+| (b) diode, sink at about half | slow | 4 | 1.545 / 1.219 | 0.466 | 3.9388 | 0.379 | 6.30 / 5.25 | 8.54 | 0.627 (0.157) | 1.213, QI | yes |
+| (c) rppd drop instead of the diode | typ | 1 | 1.762 / 1.395 | 0.589 | 4.1711 | 0.405 | 6.31 / 5.70 | 5.58 | 0.870 (0.870) | 1.441, QI | yes |
+| (c) rppd drop instead of the diode | typ | 4 | 1.753 / 1.399 | 0.582 | 4.1611 | 0.418 | does not latch: Q changed after 0 opening clock edges, not the 8 the data asks for | - | 0.885 (0.221) | 1.434, QI | yes |
+| (c) rppd drop instead of the diode | slow | 1 | 1.662 / 1.340 | 0.576 | 3.9660 | 0.440 | 7.29 / 6.78 | 8.37 | 0.798 (0.798) | 1.354, QI | yes |
+| (c) rppd drop instead of the diode | slow | 4 | 1.640 / 1.352 | 0.560 | 3.9438 | 0.441 | does not latch: Q changed after 0 opening clock edges, not the 8 the data asks for | - | 0.810 (0.202) | 1.336, QI | yes |
+| (a) follower in each clocked cell | typ | 1 | 1.567 / 1.195 | 0.400 | 4.1520 | 0.288 | 0.80 / 0.73 | 6.36 | 4.409 (4.409) | 2.105, QFN | no |
+| (a) follower in each clocked cell | typ | 4 | 1.568 / 1.198 | 0.403 | 4.1389 | 0.312 | 0.79 / 0.77 | 6.42 | 17.604 (4.401) | 2.102, QFN | no |
+| (a) follower in each clocked cell | slow | 1 | 1.531 / 1.199 | 0.449 | 3.9561 | 0.347 | 1.24 / 1.15 | 9.10 | 3.696 (3.696) | 1.936, QFN | no |
+| (a) follower in each clocked cell | slow | 4 | 1.531 / 1.206 | 0.456 | 3.9250 | 0.365 | 1.25 / 1.29 | 9.62 | 14.444 (3.611) | 1.929, QFN | no |
+
+- (a), a follower per clock leg inside each clocked cell, is as fast as the
+  diode at any fan-out but costs 4.4 mW a latch at typ, puts its follower
+  at 2.1 V VCE (collector on VCC, emitter on L3), above
+  limits.vce_dc_max_v, and its two followers and sinks would not fit
+  ecl_dlatch into the 80 um column (the latch is 70.08 um without them).
+- (c), an rppd drop instead of the diode, leaves the tail 0.59 V, but the
+  drop's resistance and the clock inputs' capacitance slow the shift to
+  6 to 7 ps into one latch, and into four the latch does not latch at
+  20 GHz at either corner.
+- (b), the diode, is the fastest for its power at both fan-outs. Its cost is
+  the tail's headroom: 0.388 V DC at typ (the study's `op`; the sign-off's
+  0.384 V). Halving the sink raises it to 0.413 V, but then ecl_shift's eye
+  into one clock input at slow is 599.0 mV against the stated 600 mV (a
+  scratch run of its bench, RS l 2.2u, 2026-12-18): the stated swing was
+  kept, and the tail's headroom is reported, not gated (the specification
+  bounds DC VCE from above only).
 
 ### Bias
 
@@ -737,6 +871,145 @@ the pair's emitters to QT's collector), the two legs of the input pair
 swapped, R2P's l each side of netgen's tolerance, spacing below rule, a
 LEF pin off its shape, the schematic's first two ports (A, AN) swapped and
 its W/L just past each tool's tolerance; a control copy matches.
+
+## ecl_dlatch: the D latch
+
+Circuit (`cells/ecl_dlatch/ecl_dlatch.spice`; sizes and reasoning in the
+SIZES block of `cells/ecl_dlatch/ecl_dlatch.py`): the library's first
+series-gated and first sequential cell. On the upper level the data pair
+QD/QDN (D, DN at L2) and the hold pair QH/QHN, whose bases take the cell's
+own outputs (QH's base is Q, QHN's is QN), share the collectors CA/CAN,
+the cascodes QCA/QCAN (bases on VCC) and the loads RLA/RLAN as in ecl_buf;
+on the lower level the clock pair QK (CLK, collector on TD, the data pair's
+emitters) and QKN (CLKN, collector on TH, the hold pair's), CLK/CLKN at L3;
+the tail QT on VB with RE; an FPD follower on each load node: Q (on OP) and
+QN (on ON). **Transparent while CLK is high** (CLK above CLKN): Q follows
+D; while CLK is low the hold pair keeps Q. Fifteen npn13G2, all Nx = 1,
+seven rppd, the same sizes as ecl_buf's. Layout: 70.08 um wide (inside the
+80 um column), two npn rows, mirror-symmetric about the centre line: the
+centre column RE / QT, then per side the clock device (lower) and a hold
+device (upper; the hold pair is drawn crossed, QH on the right, so that
+each output reaches the hold base on its own side and only the two hold
+collector lines cross the centre), the data device with its cascode, the
+follower, the diode with R1 and the load, R2 outermost; CLK/CLKN and D/DN
+as Metal2 pin pairs under RE, Q/QN above the upper row; five ptap1 ties.
+
+Stated tests (`cells/ecl_dlatch/ecl_dlatch_bench.py`), at typ and slow on
+the extracted netlist and on the schematic:
+
+- DC in every logic state, driven by the library's own cells: D through an
+  ecl_buf, CLK through an ecl_buf and an ecl_shift (hand-written
+  schematics) from ideal sources at the stated L2 levels, VB from
+  bias_mirror. States: transparent with D high and low (`track_d1`,
+  `track_d0`) and holding Q high or low with D at either value (`hold_q1_d1`,
+  `hold_q1_d0`, `hold_q0_d1`, `hold_q0_d0`). A hold state has two DC
+  solutions, so it is set by its history (`etile.sim.History`: a transient
+  transparent with D at the stored value, the clock to opaque at 100 ps, D
+  to its value at 300 ps, read at its last point after 1 us, every quantity
+  settled over the last 200 ns; backward Euler), and each state's Q is
+  checked to be the one asked for: a state that lands in the other
+  solution is an error. Gates, each over every state: the levels of Q and
+  QN within 30 mV of the stated L2 levels (`sim.levels`), the swing of each
+  leg and of Q - QN (`sim.swing_dc`), the tail current against
+  bias_mirror's (`sim.tail_current`), the VCE of all fifteen npn13G2
+  (`sim.vce_dc`). The table is under "The lower level L3".
+- transient, transparent (CLK held high through the same ecl_buf and
+  ecl_shift): D from an ideal differential source at the stated levels,
+  the fixed 28-bit pattern at sdc.serial_rate_gbps with
+  sdc.input_transition_ps edges, each output leg into 20 fF (as ecl_buf);
+  swing, delays, ringing and fig.vce_transient as ecl_buf's. The clocked
+  behaviour is the bit stream's and the timing figures' (below).
+
+Figures of `make ecl_dlatch` (extracted; every verdict and the schematic's
+figures in `cells/ecl_dlatch/ecl_dlatch.report.md`, the run named there):
+
+| corner | load | leg | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
+|---|---|---|---|---|---|---|---|
+| typ | 2e-14 | Q | 350.2 / 365.5 | 5.19 / 7.01 | 6.57 / 3.77 | 38.2 / 144.4 | 42.8 vs 182.8 |
+| typ | 2e-14 | QN | 350.7 / 366.1 | 4.56 / 8.33 | 6.64 / 3.80 | 33.1 / 141.1 | 38.6 vs 183.0 |
+| typ | 2e-14 | Q - QN | 715.3 / 731.6 | 6.81 / 5.88 | 4.93 / 4.88 | 173.4 / 173.8 | 60.3 vs 365.8 |
+| slow | 2e-14 | Q | 334.4 / 333.7 | 7.03 / 8.80 | 7.73 / 5.07 | 32.4 / 120.2 | 29.9 vs 166.9 |
+| slow | 2e-14 | QN | 334.5 / 335.1 | 6.46 / 9.81 | 7.53 / 5.06 | 29.5 / 115.2 | 29.7 vs 167.6 |
+| slow | 2e-14 | Q - QN | 668.9 / 668.8 | 8.58 / 7.79 | 6.54 / 6.48 | 145.0 / 147.9 | 55.2 vs 334.4 |
+
+| corner | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
+|---|---|---|
+| typ | 4.260 / 2.330 | 14.058 |
+| slow | 4.069 / 2.429 | 12.756 |
+
+The extracted rise times at typ are about 50 % longer than the schematic's
+(6.6 against 4.4 ps), past the comparison's 20 %: four figures of the
+comparison are listed misses on the unmet list
+(`miss.compare.ecl_dlatch.*`). Magic's extraction puts about 5.5 fF on Q
+and 6.3 fF on QN (the lines to the hold pair) and 4.6 to 4.9 fF on TD;
+removing TD's extracted capacitance alone took Q's rise time at typ from
+6.73 to 5.54 ps (a scratch run of the layout work, not part of the
+project's runs). Moving the data pair next to the centre to shorten TD was
+estimated at about 0.3 ps and not drawn; TD on Metal5, narrower output
+lines and moved lines between the rows each changed the figures by 0.2 ps
+or less.
+
+No planted fault of the specification targets ecl_dlatch (its report says
+so). Damage on copies: one contact removed, the inner node cut, a device's
+l each side of netgen's tolerance, the D legs swapped
+(`damage.asymmetric_inputs_swapped`) and the CLK legs swapped
+(`damage.asymmetric_inputs_swapped_clock`), spacing below rule, a LEF pin
+off its shape, the schematic's first two ports swapped and its W/L just
+past each tool's tolerance; a control copy matches.
+
+## ecl_shift: the L2-to-L3 shifter
+
+Circuit and stated figures under "The lower level L3" above
+(`cells/ecl_shift/`): QS/QSN, diode-connected npn13G2 from A/AN down to
+Y/YN; QI/QIN, npn13G2 sinks on VB with RS/RSN (rppd w 1u l 1.6u) to VEE;
+four npn13G2 Nx = 1, two rppd, two ptap1 ties; 19.20 um wide, the diode in
+the lower row and the sink turned above it on each side, RS upright at the
+outer edge. VCC and VT are template rails with no device on them.
+
+Stated tests (`cells/ecl_shift/ecl_shift_bench.py`): DC driven by an
+ecl_buf at the stated L2 levels, A high and A low: the L3 levels
+(`sim.levels`), the swing (`sim.swing_dc`), each sink's current against
+the stated 0.67 / 0.60 mA within 5 % (`sim.sink_current`), the VCE of its
+four npn13G2 (`sim.vce_dc`), with the driving ecl_buf's follower VCE and
+VCC current beside them; transient from an ideal L2 source at
+sdc.serial_rate_gbps, each leg into 10 fF (one clock input, its stated
+fan-out): swing, delays, ringing, fig.vce_transient. It has the Verilog
+model `cells/ecl_shift/ecl_shift.v` (Y follows A; x where the input legs
+are equal or unknown). Its own bit stream is not run: its output level
+(L3) is not its input's, so it cannot drive a copy of itself as the stream
+code's driver does; its function is exercised in ecl_dlatch's stream,
+where it drives the clock.
+
+Figures of `make ecl_shift` (extracted; the report
+`cells/ecl_shift/ecl_shift.report.md`, the run named there):
+
+| corner | A | A / AN in, L2 (V) | Y / YN out, L3 (V) | ES / ESN / VB (V) | sink Y / YN (mA) | VCE QS / QSN / QI / QIN (V) | driver's follower VCE, Q1 on A / on AN (V) | driver's I from VCC with / without the cell (mA) |
+|---|---|---|---|---|---|---|---|---|
+| typ | high | 2.411 / 2.032 | 1.554 / 1.175 | 0.323 / 0.321 / 1.178 | 0.6706 / 0.6663 | 0.857 / 0.857 / 1.231 / 0.854 | 0.523 / 0.904 | 4.5117 / 4.2575 |
+| typ | low | 2.032 / 2.411 | 1.175 / 1.554 | 0.321 / 0.323 / 1.178 | 0.6663 / 0.6706 | 0.857 / 0.857 / 0.854 / 1.231 | 0.904 / 0.523 | 4.5117 / 4.2575 |
+| slow | high | 2.299 / 1.954 | 1.516 / 1.171 | 0.316 / 0.314 / 1.097 | 0.5990 / 0.5958 | 0.783 / 0.783 / 1.200 / 0.857 | 0.418 / 0.765 | 4.3103 / 4.0615 |
+| slow | low | 1.954 / 2.299 | 1.171 / 1.516 | 0.314 / 0.316 / 1.097 | 0.5958 / 0.5990 | 0.783 / 0.783 / 0.857 / 1.200 | 0.765 / 0.418 | 4.3103 / 4.0615 |
+
+| corner | DC swing Y / YN (mV) | differential (mV) | stated single-ended / differential (mV) | stated L3 low / high (V), within (mV) | stated sink (mA), within |
+|---|---|---|---|---|---|
+| typ | 379.0 / 379.0 | 758.1 | 300 / 600 | 1.18 / 1.55, 30 | 0.67, 5% |
+| slow | 344.9 / 344.9 | 689.8 | 300 / 600 | 1.17 / 1.52, 30 | 0.6, 5% |
+
+| corner | load | leg | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
+|---|---|---|---|---|---|---|---|
+| typ | 1e-14 | Y | 362.2 / 390.0 | 0.96 / 1.44 | 7.48 / 7.70 | 0.2 / 0.0 | 0.0 vs 195.0 |
+| typ | 1e-14 | YN | 362.4 / 390.0 | 0.96 / 1.43 | 7.48 / 7.70 | 0.2 / 0.0 | 0.0 vs 195.0 |
+| typ | 1e-14 | Y - YN | 724.5 / 780.0 | 1.19 / 1.20 | 7.59 / 7.60 | 0.0 / 0.0 | 0.1 vs 390.0 |
+| slow | 1e-14 | Y | 304.7 / 340.0 | 1.32 / 1.95 | 7.48 / 7.91 | 0.1 / 0.0 | 0.1 vs 170.0 |
+| slow | 1e-14 | YN | 304.8 / 340.0 | 1.32 / 1.95 | 7.48 / 7.91 | 0.2 / 0.0 | 0.1 vs 170.0 |
+| slow | 1e-14 | Y - YN | 609.2 / 680.0 | 1.63 / 1.63 | 7.70 / 7.71 | 0.0 / 0.0 | 0.1 vs 340.0 |
+
+One of the generic schematic-damage cases is a listed miss: with VCC and VT
+exchanged on its `.subckt` line netgen fails ecl_shift's schematic, but the
+kit's KLayout deck matches, since neither rail has a device and the deck
+drops empty nets (as with bias_mirror's VT);
+`miss.lvs_alone.ecl_shift.ports_VCC_VT_swapped.klayout`. Its first two
+ports (A, AN) swapped fail both tools.
 
 ## bias_mirror: the bias reference
 
