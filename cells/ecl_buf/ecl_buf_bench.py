@@ -308,9 +308,13 @@ def dc_table(dc: dict) -> list[str]:
 
 # --- bit stream (etile/stream.py)
 # The extracted bit stream against the Verilog model cells/ecl_buf/ecl_buf.v
-# (python -m etile.stream ecl_buf; README, "ecl_buf"). It drives INPUT with the
-# bits and INPUT_N with their complement at STATED_LEVELS_V, samples OUTPUT -
-# OUTPUT_N, feeds VB from BIAS and takes the model's pins by the same names;
-# each load of the fan-out takes OUTPUT on INPUT and OUTPUT_N on INPUT_N.
-# What the stream judges at every sampled bit is the cell's own stated figure:
-STREAM_SWING_MV = STATED_SWING_MV   # |Y - YN| at each bit's centre at least this (half STATED_SWING_DIFF_MV)
+# (python -m etile.stream ecl_buf; README, "ecl_buf's model, bit stream and
+# stage delay"). A combinational cell (no CLOCK): it is its own driver and its
+# own load. The stream drives INPUT with the bits and INPUT_N with their
+# complement at STATED_LEVELS_V, samples OUTPUT - OUTPUT_N and each leg at the
+# centre of each output bit, feeds VB from BIAS and takes the model's pins by
+# the same names; each load of the fan-out takes OUTPUT on INPUT and OUTPUT_N
+# on INPUT_N. What it judges at every sample are the cell's own stated
+# figures: each leg's swing, 2 (v - mid) on its side with mid the middle of
+# STATED_LEVELS_V, at least STATED_SWING_MV, and |Y - YN| at least:
+STREAM_SWING_MV = STATED_SWING_DIFF_MV / 2   # half the stated differential swing (peak to peak)
