@@ -1020,9 +1020,12 @@ FUNCTION = stream.FUNCTION_FAILS
 
 @pytest.mark.flow
 @pytest.mark.xdist_group("stream")
-@pytest.mark.proves("ci.pex_sim")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_extracted_stream_equals_the_model_at_the_function_rate(extracted, corner):
+    """Every sampled bit equals the model's (no listed miss excuses a bit
+    error); a missed swing passes only as a listed miss, so the
+    specification's ci.pex_sim, which asks for the stated swing too, stays
+    on the unmet list while such a row is listed."""
     r = extracted["row"](corner, FLOOR)
     assert not set(r["fails"]) & set(FUNCTION), f"{extracted['name']} {corner} at {FLOOR:g} Gb/s: {_why(r)}"
     assert r["n_bits"] == stream.PRBS_BITS and r["fanout"] == int(spec.load()["sdc"]["max_fanout"])

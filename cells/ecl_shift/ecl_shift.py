@@ -71,9 +71,10 @@ SIZES = {
 }
 # The sizes are those of the hand-written schematic cells/ecl_shift/ecl_shift.spice;
 # the two legs are drawn alike (mirror images), so the entries of a pair are
-# equal. What the layout can tell of them: the rppd PCell's nominal value
-# (its value text, KLayout SG13_dev, 2026-12-18) RS/RSN 1207.2 ohm; the rppd
-# current rating w x 1.2 mA/um (kit file
+# equal. What the simulation tells of them: RS/RSN about 480 ohm at typ (the
+# bench's DC run on the schematic, 2026-12-18: 0.323 V over 0.6706 mA; the
+# PCell's value text was read only for the earlier l 4.4u, 1207.2 ohm); the
+# rppd current rating w x 1.2 mA/um (kit file
 # libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json, key
 # rppdG2_ipspec = 1.2e3 A/m): 1.2 mA against the about 0.67 mA each carries.
 # Sizing reasoning (rails as etile/sim.py states them; the measured levels,

@@ -18,7 +18,7 @@ into the project's own virtual environment `.venv` (git-ignored; made by
 `python3 -m venv`, then `pip install -e '.[test]'`: PyYAML, klayout,
 matplotlib, pytest, pytest-xdist):
 
-    make all     # build and sign off every cell (today: fpd_ef, rpd_ef, ecl_buf, bias_mirror); writes each cell's report
+    make all     # build and sign off every cell (today: fpd_ef, rpd_ef, ecl_buf, ecl_dlatch, bias_mirror, ecl_shift); writes each cell's report
     make test    # the tests that gate CI (the command .ci/run calls)
 
 A passing `make all` ends with one line giving the cells built and the steps
@@ -31,12 +31,15 @@ Three studies run on their own (each also runs, and gates, inside `make test`):
 
     make study   # fpd_ef against rpd_ef (fig.fpd_vs_rpd): table, JSON, PNG plots in build/study-result/
     make sweep   # the I_R2/I_R1 sweep of fpd_ef (proof.ir2_ir1_sweep): table, JSON in build/sweep-fpd_ef-result/
-    make levels  # the library's level scheme against the two it was chosen over: table, JSON in build/levels-result/
+    make levels  # the library's level scheme (L2) against the two it was chosen over, then where L3 is made
+                 # against the ways it was chosen over: tables, JSON in build/levels-result/ and build/l3-result/
 
-and two of ecl_buf (each also gates inside `make test`):
+and three of the logic cells (each also gates inside `make test`):
 
-    make stream  # its extracted bit stream against its Verilog model: table, JSON in build/stream-ecl_buf-result/
-    make stage   # its stage delay (chain and ring) and the kit comparison: table, JSON in build/stage-ecl_buf-result/
+    make stream  # the extracted bit streams of ecl_buf and ecl_dlatch against their Verilog models
+                 # (make stream-ecl_buf, make stream-ecl_dlatch): tables, JSON in build/stream-<cell>-result/
+    make stage   # ecl_buf's stage delay (chain and ring) and its kit comparison: build/stage-ecl_buf-result/
+    make timing  # ecl_dlatch's clock-to-Q, D-to-Q, setup and hold, and its kit comparison: build/timing-ecl_dlatch-result/
 
 The machine must have Python 3.11 or newer as `python3` (or name another
 with `make PYTHON_BASE=...`), Magic, netgen, KLayout, ngspice, Icarus Verilog (iverilog, vvp),
@@ -101,13 +104,14 @@ lef.equal fails, and checks this).
 |---|---|
 | `make all` | `setup`, every cell, then one line (`python -m etile summary`: the cells built and the steps passed, from `build/main-<cell>/signoff.json`) and the unmet list |
 | `make setup` | the `.venv` (from `PYTHON_BASE`, default `python3`, 3.11 or newer) and `pip install -e '.[test]'` into it, only when `.venv/.etile-installed` is missing or older than `pyproject.toml`: once set up, every target runs offline |
-| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `bias_mirror`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder and compared with the committed one (`make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
+| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder and compared with the committed one (`make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
 | `make lef` | regenerate the committed LEF views (the only command that writes them) |
 | `make study` | `python -m etile.study`: fpd_ef and rpd_ef extracted (and their schematics, for the comparison) into the pad and lumped loads at typ and slow; exits 1 on a gate's miss |
 | `make sweep` | `python -m etile.sweep`: fpd_ef with R2 set per point, extracted and schematic, typ and slow; exits 1 on a gate's miss |
-| `make stream` | `python -m etile.stream ecl_buf`: ecl_buf's extracted bit stream against its Verilog model, typ and slow, at 40 and 10 Gb/s; exits 1 on a gate's miss |
+| `make stream` | `make stream-ecl_buf stream-ecl_dlatch` (`python -m etile.stream <cell>`): the extracted bit stream against the cell's Verilog model, typ and slow; ecl_buf at 40 Gb/s (30 and 20 where it fails) and 10 Gb/s, ecl_dlatch clocked at 20 and 10 Gb/s; exits 1 on a miss that is not listed (`make -k stream` runs both) |
 | `make stage` | `python -m etile.stage ecl_buf`: stage delay (chain at fan-out 1 and 4, ring of five), extracted and schematic, typ and slow; fig.kit_compare; exits 1 on a gate's miss |
-| `make levels` | `python cells/ecl_buf/ecl_buf_levels.py`: ecl_buf's cascode against the pair without cascode and against CML without followers, schematic rings and chains, typ and slow; exits 2 on a run that gives no figure |
+| `make levels` | `python cells/ecl_buf/ecl_buf_levels.py`: ecl_buf's cascode against the pair without cascode and against CML without followers, schematic rings and chains, typ and slow; exits 2 on a run that gives no figure. Then `python cells/ecl_shift/ecl_shift_levels.py`: where L3 is made (ecl_shift's diode, half its sink, an rppd drop, a follower in each cell) into one and sdc.max_fanout ecl_dlatch clock inputs, schematic, typ and slow |
+| `make timing` | `python -m etile.timing ecl_dlatch`: clock-to-Q, D-to-Q, setup and hold (bisection), extracted and schematic, typ and slow; fig.kit_compare beside sg13g2_dlhq_1; exits 1 on a miss that is not listed |
 | `make view` | `python -m etile.view`: each built cell and its abutment arrays to PNG in `build/view/` (KLayout's LayoutView, the kit's `sg13g2.lyp`) |
 | `make test` | `pytest -n $(nproc) --dist loadgroup` over `tests/` |
 | `make unmet` | print the unmet list, grouped under headings |
@@ -235,8 +239,8 @@ limits.ci_minutes_max at the end of every run (`etile/citime.py`).
 
 | path | what |
 |---|---|
-| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `unmet`, `citime` |
-| `cells/<cell>/` | side by side: the cell's source `<cell>.py` (sizes and sizing reasoning, placement, wiring), its hand-written schematic `<cell>.spice`, its bench `<cell>_bench.py`, its LEF `<cell>.lef` and its report `<cell>.report.md`; `cells/ecl_buf/ecl_buf_levels.py` is the level study |
+| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model, clocked where its bench names clock pins), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `timing` (a latch's clock-to-Q, D-to-Q, setup and hold, and its fig.kit_compare), `unmet`, `citime` |
+| `cells/<cell>/` | side by side: the cell's source `<cell>.py` (sizes and sizing reasoning, placement, wiring), its hand-written schematic `<cell>.spice`, its bench `<cell>_bench.py`, its LEF `<cell>.lef` and its report `<cell>.report.md`, and its Verilog model `<cell>.v` where it has logic; `cells/ecl_buf/ecl_buf_levels.py` is the L2 level study, `cells/ecl_shift/ecl_shift_levels.py` the L3 study |
 | `tech/` | `ihp-sg13g2-magic.patch` (corrections applied to a copy of the kit's Magic tech, each changed line's reason in its header) and `netgen_setup.tcl` (sources the kit's netgen setup, then makes Nx count) |
 | `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere |
 | `unmet.yaml` | the one list of what the specification asks for and is not built or met |
