@@ -610,8 +610,8 @@ folder holds, side by side:
   control patch; the real figure pair (`figures.extracted.json`,
   `figures.schematic.json`) that the comparison's tests damage.
 
-A bench may also say (each optional; `cells/ecl_buf/ecl_buf_bench.py` and
-`cells/bias_mirror/bias_mirror_bench.py` use them):
+A bench may also say (each optional; `cells/ecl_buf/ecl_buf_bench.py`,
+`cells/bias_mirror/bias_mirror_bench.py` and `cells/ecl_dlatch/ecl_dlatch_bench.py` use them):
 
 - `INPUT_N`, `OUTPUT_N`, `LEG_NAMES`: a differential cell. The complement
   input is driven with the complement, the complement output carries the
@@ -627,6 +627,13 @@ A bench may also say (each optional; `cells/ecl_buf/ecl_buf_bench.py` and
 - `TRAN = False` with `NO_TRAN` (why): a cell with no transient test;
 - `RATE_GBPS`, `LOAD`, `tran_judges()`: the transient's rate, load and
   verdicts, where they are not the output stages' (10 Gb/s, the pad).
+- a state set by its history (`etile.sim.History` in place of the state's
+  control lines in `dc_drive`), where the cell has more than one DC
+  solution (ecl_dlatch holding), and `dc_state_check(state, values,
+  corner)`: a state that lands in another solution is an error;
+- `CLOCK`, `CLOCK_N`, `CLOCK_DRIVER`, `DATA_DRIVER`, `FANOUT_CELL`,
+  `TRANSPARENT` in the bench's bit-stream section: a clocked cell's pins
+  and the library cells around it in its stream (ecl_dlatch).
 
 `etile/sim.py` keeps what every bench shares: the corners and rails, the
 ngspice runner, the transient into the pad or a capacitor, the waveform
