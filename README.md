@@ -437,7 +437,8 @@ L2 output (ecl_buf's Y, YN, ecl_dlatch's Q, QN) can feed a shifter.
 
 - **Levels**: L3 high / low 1.554 / 1.175 V at typ and 1.516 / 1.171 V at
   slow, ecl_shift driven by an ecl_buf (its bench's DC test, hand-written
-  schematic, `python -m etile.sim ecl_shift`, 2026-12-18); stated as
+  schematic, `python -m etile.sim ecl_shift`, 2026-12-18, at commit
+  585beb9 with RS l 1.6u, as committed); stated as
   1.55 / 1.18 V and 1.52 / 1.17 V, each leg within 30 mV (`sim.levels` of
   ecl_shift's sign-off); the swing passes through unchanged (379 mV a leg
   at typ, 345 mV at slow, DC).
@@ -446,8 +447,8 @@ L2 output (ecl_buf's Y, YN, ecl_dlatch's Q, QN) can feed a shifter.
   is built. **ecl_shift's stated fan-out is one clock or select input**
   (10 fF: one ecl_dlatch CLK input took 8.71 fF at slow): its sink alone
   pulls a leg down (the diode turns off), and into that load at
-  sdc.serial_rate_gbps its eye is 609.2 mV differential at slow, extracted,
-  against the stated 600 mV. A serialiser gives each clocked cell its own
+  sdc.serial_rate_gbps its eye is 609.2 mV differential at slow, extracted
+  (`make all`, 2026-12-18, commit 596cfe1), against the stated 600 mV. A serialiser gives each clocked cell its own
   ecl_shift (19.20 um wide) on the clock buffer's L2 net. Into four latch
   clock inputs the latch still latches (the study below) but the shifter's
   own eye is below the stated swing; that load is not part of the library.
@@ -468,7 +469,7 @@ DC VCE of every npn13G2 of ecl_dlatch, tail included, in every logic state
 at typ and slow, driven by the library's own cells (D through an ecl_buf,
 CLK through an ecl_buf and an ecl_shift, VB from bias_mirror; the hold
 states set by their history: README "ecl_dlatch"), each within
-limits.vce_dc_max_v (run: `make ecl_dlatch`, 2026-12-18, extracted netlist;
+limits.vce_dc_max_v (run: `make all`, 2026-12-18, sources of commit 596cfe1, extracted netlist;
 the schematic's are the same within 3 mV; every column in
 `cells/ecl_dlatch/ecl_dlatch.report.md`):
 
@@ -501,7 +502,8 @@ and 0.325 V at slow. The stack adds up to the supply as the notes found:
 the headroom the tail lacks is what L3 being one VBE below L2 costs.
 
 **The choice, against the ways the notes measured** (`make levels`, its
-second part `python cells/ecl_shift/ecl_shift_levels.py`: hand-written
+second part `python cells/ecl_shift/ecl_shift_levels.py`, run on
+2026-12-18 at commit 596cfe1: hand-written
 schematics, kit models; an ecl_buf drives each variant's clock path into
 the clock pins of one and of sdc.max_fanout ecl_dlatch, clocked at half of
 sdc.serial_rate_gbps with D changing in the middle of the opaque half;
@@ -931,8 +933,9 @@ the extracted netlist and on the schematic:
   swing, delays, ringing and fig.vce_transient as ecl_buf's. The clocked
   behaviour is the bit stream's and the timing figures' (below).
 
-Figures of `make ecl_dlatch` (extracted; every verdict and the schematic's
-figures in `cells/ecl_dlatch/ecl_dlatch.report.md`, the run named there):
+Figures of `make all`, 2026-12-18, sources of commit 596cfe1 (extracted;
+every verdict and the schematic's figures in
+`cells/ecl_dlatch/ecl_dlatch.report.md`):
 
 | corner | load | leg | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -991,8 +994,8 @@ are equal or unknown). Its own bit stream is not run: its output level
 code's driver does; its function is exercised in ecl_dlatch's stream,
 where it drives the clock.
 
-Figures of `make ecl_shift` (extracted; the report
-`cells/ecl_shift/ecl_shift.report.md`, the run named there):
+Figures of `make all`, 2026-12-18, sources of commit 596cfe1 (extracted;
+the report `cells/ecl_shift/ecl_shift.report.md`):
 
 | corner | A | A / AN in, L2 (V) | Y / YN out, L3 (V) | ES / ESN / VB (V) | sink Y / YN (mA) | VCE QS / QSN / QI / QIN (V) | driver's follower VCE, Q1 on A / on AN (V) | driver's I from VCC with / without the cell (mA) |
 |---|---|---|---|---|---|---|---|---|
@@ -1050,54 +1053,74 @@ and the model drives both outputs to x (its comment says so). No delays:
 Liberty and its delays are not written yet. Yosys (`read_verilog`) and
 iverilog (`-g2005 -Wall`) read it without a warning (`tests/test_stream.py`).
 
-**The extracted bit stream against the model** (`make stream`,
-`etile/stream.py`; the specification's ci.pex_sim for the library's one
-logic cell so far). The pattern: **PRBS7, x^7 + x^6 + 1, a Fibonacci LFSR
-seeded with all ones, one full period of 127 bits** (the bit out is the
-XOR of stages 7 and 6, then shifted into stage 1; `PRBS_POLY`, `PRBS_SEED`
-in `etile/stream.py`, checked by its tests against the recurrence and the
+**The extracted bit stream against the model** (`make stream`, its part
+`make stream-ecl_buf`, `etile/stream.py`; the specification's ci.pex_sim).
+The pattern: **PRBS7, x^7 + x^6 + 1, a Fibonacci LFSR seeded with all
+ones, one full period of 127 bits** (the bit out is the XOR of stages 7
+and 6, then shifted into stage 1; `PRBS_POLY`, `PRBS_SEED` in
+`etile/stream.py`, checked by its tests against the recurrence and the
 period). An ideal differential source at the stated L2 levels with the
 specification's sdc.input_transition_ps edges drives one extracted ecl_buf
 (the driver), which drives the extracted ecl_buf under test, whose legs
 drive the inputs of sdc.max_fanout (4) more extracted ecl_buf; one
-bias_mirror (schematic) on VB feeds the six tails. Y - YN of the cell under
-test is sampled at each bit's centre plus the measured latency (the mean
-delay from the source's edges to the output's zero crossings); each sampled
-bit must equal the Verilog model's (iverilog on the same bits, driver and
-cell in series) and |Y - YN| must be at least the stated single-ended swing
-(300 mV, half the stated differential swing) at every sampled bit. The
-driver's output (the cell's input) is judged the same way against the model
-on the source's bits: an inverted leg drawn into every instance cancels
-between driver and cell and shows only there. Run at the specification's
-sdc.serial_rate_gbps and, as the gate, at limits.function_rate_min_gbps.
+bias_mirror (schematic) on VB feeds the six tails.
 
-Run: `make stream`, 2026-12-17, commit dd46541 (extracted netlist):
+**Sampling, since commit d8926e9: at the centre of each output bit**, found
+from the output's own zero crossings: their mean phase on the UI grid (a
+circular mean), plus half a UI, the whole-bit offset from the latency.
+Until then the sample was each bit's centre plus the latency measured from
+the source's 50 % points, which fall a quarter bit (6.25 ps at 40 Gb/s)
+after the bit boundary: every sample sat a quarter bit after the output's
+crossing, on the edge at slow (an independent run of the extracted stream,
+its own decks and PRBS, found it; at the eye's centre the least |Y - YN| at
+slow, 40 Gb/s was 335.7 mV against the 304.2 mV reported). **At every
+sample** each bit must equal the Verilog model's (iverilog on the same
+bits, driver and cell in series), |Y - YN| must be at least half the
+stated differential swing (300 mV), and **each leg's own swing** must be
+at least the stated 300 mV: 2 (v - mid) on the side the model's bit puts
+the leg, mid the middle of the stated levels (a leg on the wrong side
+counts negative). The driver's output (the cell's input) is judged the
+same way against the model on the source's bits: an inverted leg drawn
+into every instance cancels between driver and cell and shows only there.
+Each leg's overshoot, undershoot and ringing over the stream are reported
+beside (not judged; the stream's JSON holds them for every rate). Run at
+the specification's sdc.serial_rate_gbps, at 30 and 20 Gb/s where it
+fails there, and, as the gate, at limits.function_rate_min_gbps.
 
-| corner | rate (Gb/s) | bits | errors | least abs(v) (mV) at bit | latency (ps) | driver's output: errors, least abs(v) (mV) at bit, latency (ps) | verdict |
-|---|---|---|---|---|---|---|---|
-| typ | 40 | 127 | 0 | 356.5 at 15 | 10.27 | 0, 375.7 at 23, 4.30 | pass |
-| typ | 10 | 127 | 0 | 376.5 at 8 | 10.17 | 0, 376.6 at 14, 4.43 | pass |
-| slow | 40 | 127 | 0 | 304.2 at 6 | 13.25 | 0, 335.5 at 57, 6.00 | pass |
-| slow | 10 | 127 | 0 | 321.7 at 7 | 13.94 | 0, 338.9 at 8, 6.08 | pass |
+Run: `python -m etile.stream ecl_buf` from the sources of commit 596cfe1, 2026-12-18 (extracted netlist):
 
-The same stream on the hand-written schematic is the independent
-simulation: the least sampled |Y - YN| and the latency, of the cell and of
-the driver, must agree with the extracted run's within the comparison's
-swing (10 %) and delay (20 %) tolerances at each corner and rate
-(`tests/test_stream.py`); at typ and 40 Gb/s the schematic gave 370.9 mV and
-8.40 ps for the cell, 370.0 mV and 3.68 ps for the driver (run with
-`etile.stream.run_rate`, 2026-12-17).
+| corner | rate (Gb/s) | bits | errors | least abs(Y - YN) (mV) at bit | least swing Y (mV) at bit | least swing YN (mV) at bit | phase (ps) | crossing to sample, least (ps) | latency (ps) | driver's output: errors, least abs(v), least swing of each leg (mV) | fails | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 40 | 127 | 0 | 372.9 at 16 | 335.1 at 71 | 268.0 at 14 | 16.52 | 11.83 | 10.27 | 0, 325.3, 308.6 / 315.8 | swing_YN | FAIL |
+| typ | 30 | 127 | 0 | 288.3 at 54 | 186.4 at 6 | 235.5 at 54 | 16.16 | 15.63 | 9.91 | 0, 376.4, 365.7 / 350.2 | swing_diff, swing_Y, swing_YN | FAIL |
+| typ | 20 | 127 | 0 | 376.4 at 9 | 365.7 at 9 | 346.2 at 6 | 16.31 | 24.12 | 10.06 | 0, 360.3, 341.1 / 348.5 | - | pass |
+| typ | 10 | 127 | 0 | 366.9 at 28 | 339.1 at 14 | 343.7 at 120 | 16.42 | 49.23 | 10.17 | 0, 376.7, 365.8 / 370.6 | - | pass |
+| slow | 40 | 127 | 0 | 335.9 at 17 | 317.3 at 11 | 324.5 at 53 | 19.50 | 11.34 | 13.25 | 0, 328.9, 305.3 / 310.6 | - | pass |
+| slow | 10 | 127 | 0 | 321.5 at 28 | 278.2 at 28 | 282.5 at 114 | 20.19 | 49.53 | 13.94 | 0, 338.9, 321.4 / 326.1 | swing_Y, swing_YN | FAIL |
 
-**The rate reached: 40 Gb/s (sdc.serial_rate_gbps) at typ and at slow**,
-the highest rate run; 10 Gb/s gates. At slow and 40 Gb/s the least sampled
-|Y - YN| is 304.2 mV, 4 mV above the stated 300 mV. Planted bugs (patches
-on copies, `tests/cases/ecl_buf/stream.*.patch`), each failing the
-comparison in `tests/test_stream.py`: the output legs' pin names exchanged
-in the layout (an inverted output: with every instance from the copy the
+**The rate reached, by the new sampling: 40 Gb/s at slow, 20 Gb/s at
+typ.** Every bit equals the model's at every rate and corner. At typ,
+40 Gb/s the YN leg's least swing at a sample is 268.0 mV, and at slow,
+10 Gb/s (the function rate, which gates) Y's is 278.2 mV and YN's
+282.5 mV, against the stated 300 mV: the sample lands on the FPD
+followers' ringing after an edge (about 100 mV at typ, 82 mV at slow; the
+legs overshoot by about 149 mV at typ, Y - YN by 219 mV). Those three
+leg swings are listed misses (`miss.stream.ecl_buf.*`), and the
+specification's ci.pex_sim, which asks for the stated swing as well as the
+function, is on the unmet list while they stand. The same stream on the
+hand-written schematic is the independent simulation: the least sampled
+values, the latency and the overshoot and ringing of the cell and of the
+driver must agree with the extracted run's within the comparison's
+tolerances; where the ringing sits at another phase of the sample (the
+schematic's latency is 1.9 ps shorter) the least sampled values differ by
+more, and those figures are listed misses (`miss.stream.ecl_buf.compare.*`).
+Planted bugs (patches on copies, `tests/cases/ecl_buf/stream.*.patch`),
+each failing the comparison in `tests/test_stream.py`: the output legs'
+pin names exchanged in the layout (with every instance from the copy the
 driver's stream is wrong at every bit; with the cell under test alone from
-the copy, the cell's is), and a model that delays its outputs by one bit
-(100 ps, one bit at the 10 Gb/s the test runs). A truncated waveform, a
-model that does not compile, and a sample count short by one are errors.
+the copy, the cell's is), and a model that delays its outputs by one bit.
+A truncated waveform, a model that does not compile, and a sample count
+short by one are errors.
 
 **Stage delay** (target.ecl_buf_stage_delay; `make stage`,
 `etile/stage.py`): the extracted ecl_buf under test driven by an extracted
@@ -1194,6 +1217,172 @@ rate); its power-delay product is 38 times the kit cell's at this rate
 (with the power that credited VT's current back, used until 151130f, the
 ratios were 480 and 30). The
 kit cell's figure is from its Liberty, not simulated here.
+
+## ecl_dlatch's model, bit stream and timing
+
+**Verilog model** `cells/ecl_dlatch/ecl_dlatch.v`: ports D, DN, CLK, CLKN,
+Q, QN (both legs of each pair; no supplies). Transparent while CLK = 1 and
+CLKN = 0 (Q follows D, QN follows DN), holding while CLK = 0 and CLKN = 1.
+Equal or x/z legs of D while transparent give x on both outputs, and x is
+held; equal or x/z legs of CLK give x, which stays after the clock turns to
+holding; equal or x/z legs of D while holding leave the held value as it
+is. No delays (no Liberty view yet). Yosys (`read_verilog`, and
+`read_slang`) and iverilog (`-g2005 -Wall`) read it without a warning.
+`tests/test_dlatch_model.py` runs it through 33 input steps against a
+Python statement of that function; every model patch in
+`tests/cases/ecl_dlatch/` (transparent on the wrong phase, each of the two
+"stays x" rules broken, a held value lost when the data legs become equal;
+and the stream's wrong-phase model) compiles and fails.
+
+**The extracted bit stream against the model** (`make stream-ecl_dlatch`;
+the same code as ecl_buf's: the clock pins come from the cell's bench,
+`CLOCK`, `CLOCK_N`, `CLOCK_DRIVER`, `TRANSPARENT`, so that ecl_mux2's
+select needs no change to it). D: PRBS7 from an ideal L2 source through an
+extracted ecl_buf; CLK: an ideal L2 clock through an extracted ecl_buf and
+an extracted ecl_shift; Q/QN into sdc.max_fanout extracted ecl_buf inputs;
+bias_mirror's schematic on VB (nine tails, the most one feeds). The clock
+runs one period per bit, transparent from a quarter to three quarters of
+each data bit, so the data changes in the middle of the opaque phase and
+both holding and following are exercised. **Rates: 20 Gb/s, the rate of
+the serialiser's latches for sdc.serial_rate_gbps under half-rate clocking
+(`CLOCKED_RATE_DIVISOR` in `etile/stream.py`; "The lower level L3"), and
+limits.function_rate_min_gbps (10 Gb/s, the gate)**, typ and slow. Sampled
+at the centre of each output bit (from Q - QN's own crossings) against the
+model under iverilog (sampled in the hold), with the swing verdict of each
+leg and of Q - QN at every sample; and at the pins every Q crossing must
+fall in a transparent phase and every D crossing in an opaque one.
+Planted bugs (patches on copies, each failing in `tests/test_stream.py`):
+the CLK legs swapped in a layout copy (`stream.clock_legs_swapped.patch`:
+the bits come out the same at their own bit centres, and every one of the
+63 output crossings falls outside a transparent phase), and a model
+transparent on the wrong phase (`stream.model_wrong_phase.patch`: bit
+errors).
+
+Run: `python -m etile.stream ecl_dlatch` from the sources of commit 596cfe1, 2026-12-18 (extracted netlists):
+
+| corner | rate (Gb/s) | bits | errors | least abs(Q - QN) (mV) at bit | least swing Q (mV) at bit | least swing QN (mV) at bit | phase (ps) | crossing to sample, least (ps) | latency (ps) | driver's output: errors, least abs(v), least swing of each leg (mV) | fails | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 20 | 127 | 0 | 208.0 at 0 | 40.9 at 0 | 53.5 at 6 | 32.12 | 24.61 | 25.87 | 0, 371.2, 364.0 / 352.7 | swing_diff, swing_Q, swing_QN | FAIL |
+| typ | 10 | 127 | 0 | 207.5 at 0 | 41.0 at 0 | 156.3 at 20 | 44.58 | 49.82 | 38.33 | 0, 375.9, 364.0 / 376.8 | swing_diff, swing_Q, swing_QN | FAIL |
+| slow | 20 | 127 | 0 | 195.3 at 19 | 83.5 at 0 | 128.1 at 13 | 36.30 | 24.64 | 30.05 | 0, 336.8, 289.2 / 290.4 | swing_diff, swing_Q, swing_QN, driver_swing_Y, driver_swing_YN | FAIL |
+| slow | 10 | 127 | 0 | 225.4 at 0 | 90.9 at 0 | 146.1 at 20 | 50.02 | 49.76 | 43.77 | 0, 322.1, 301.3 / 307.0 | swing_diff, swing_Q, swing_QN | FAIL |
+
+| corner | rate (Gb/s) | clock period (ps) | output crossings outside a transparent phase | clock to output, least / greatest (ps) | least left of the transparent phase (ps) | input crossings outside an opaque phase | least hold / setup of the input (ps) |
+|---|---|---|---|---|---|---|---|
+| typ | 20 | 50.00 | 0 | 7.76 / 8.42 | 16.94 | 0 | 10.92 / 12.92 |
+| typ | 10 | 100.00 | 0 | 7.85 / 8.22 | 42.10 | 0 | 23.47 / 25.40 |
+| slow | 20 | 50.00 | 0 | 10.15 / 10.77 | 14.45 | 0 | 10.68 / 13.46 |
+| slow | 10 | 100.00 | 0 | 11.09 / 11.43 | 38.71 | 0 | 22.97 / 26.13 |
+
+**Every bit equals the model's at both rates and corners; the stated swing
+is not reached at the samples**: the least |Q - QN| at a sample is about
+200 mV and a leg's swing falls to 41 mV (typ, 20 Gb/s). The centre of each
+output bit falls about one clock-to-Q after the closing clock edge, where
+Q and QN carry a disturbance as the hold pair takes over from the data
+pair: the held leg moves by up to about 150 mV at the clock rate, on the
+hand-written schematic as well (the timing run's least held Q - QN after a
+closing edge, 203.9 mV at typ, is the same dip). This is a weakness of the
+latch as drawn, not of the stream; where the disturbance enters (the hold
+pair's bases are the outputs themselves) was not established here, and it
+is not cured here. Each missed swing is a listed miss
+(`miss.stream.ecl_dlatch.*`), with the schematic comparison's differences
+(`miss.stream.ecl_dlatch.compare.*`), and ci.pex_sim stays on the unmet
+list. The drive of D at slow, 20 Gb/s (the driving ecl_buf's legs 289.2 /
+290.4 mV) misses as ecl_buf's own stream does.
+
+
+**Timing** (`make timing`, `etile/timing.py`): the figures a Liberty view
+of the latch will hold, at typ and slow, on the extracted netlists and on
+the hand-written schematics (the same code path). D through an ecl_buf
+from an ideal L2 source with sdc.input_transition_ps edges; CLK through an
+ecl_buf and an ecl_shift; Q/QN into sdc.max_fanout ecl_buf inputs;
+bias_mirror's schematic on VB; every delay at the latch's own pins: from
+the input difference's zero crossing to Q - QN's zero crossing and to each
+leg's own 50 % crossing, each edge and each leg separately, the worst
+(greatest) and least beside. **Setup and hold**: one D edge at an offset
+from the closing CLK edge; the latch holds a value when Q - QN ends the run
+at least 300 mV (half the stated differential swing, the |Q - QN| with
+which the bit stream reads a bit) on that value's side and, within 25 ps
+(one bit at sdc.serial_rate_gbps) of the later of the closing CLK edge and
+the D edge at the pins, is below 150 mV on that side for the last time and
+then reaches 300 mV; setup is the least CLK-after-D time at the pins at
+which it captures the new value, hold the least D-after-CLK time at which
+it keeps the old one, **found by bisection to 0.2 ps** of the D edge's
+offset in +-12.8 ps (seven rounds; the first failing offset is printed
+beside). A simpler criterion (Q - QN above 300 mV after the edge) is not
+monotonic in the offset: the held Q - QN dips to about 205 mV after every
+closing edge, even with D settled long before (`close_min_mv` in the
+table; reported, not gated, as no limit for a transient dip is stated).
+
+Run: `python -m etile.timing ecl_dlatch` from the sources of commit 596cfe1, 2026-12-18:
+
+| netlist | corner | arc | Q - QN rise / fall (ps) | Q rise / fall (ps) | QN rise / fall (ps) | worst Q - QN (ps) | worst leg (ps) | least leg (ps) |
+|---|---|---|---|---|---|---|---|---|
+| extracted | typ | clock-to-Q (CLK rising) | 8.18 / 8.30 | 6.30 / 9.53 | 6.10 / 9.55 | 8.30 | 9.55 | 6.10 |
+| extracted | typ | D-to-Q (transparent) | 6.99 / 6.49 | 5.39 / 7.26 | 5.10 / 8.31 | 6.99 | 8.31 | 5.10 |
+| extracted | slow | clock-to-Q (CLK rising) | 11.57 / 11.67 | 9.31 / 12.36 | 9.10 / 12.42 | 11.67 | 12.42 | 9.10 |
+| extracted | slow | D-to-Q (transparent) | 9.34 / 8.90 | 7.86 / 9.16 | 7.86 / 9.97 | 9.34 | 9.97 | 7.86 |
+| schematic | typ | clock-to-Q (CLK rising) | 6.48 / 6.70 | 4.96 / 7.45 | 4.96 / 7.40 | 6.70 | 7.45 | 4.96 |
+| schematic | typ | D-to-Q (transparent) | 5.68 / 5.36 | 4.42 / 5.72 | 4.39 / 6.50 | 5.68 | 6.50 | 4.39 |
+| schematic | slow | clock-to-Q (CLK rising) | 9.43 / 9.67 | 7.62 / 10.01 | 7.64 / 9.95 | 9.67 | 10.01 | 7.62 |
+| schematic | slow | D-to-Q (transparent) | 7.83 / 7.56 | 6.84 / 7.54 | 7.16 / 8.14 | 7.83 | 8.14 | 6.84 |
+
+| netlist | corner | setup D rise / fall (ps) (first failing) | worst setup (ps) | hold D rise / fall (ps) (first failing) | worst hold (ps) | least Q - QN held: D moving / after closing (mV) | tail (mA) | I from VCC / sunk into VT (mA) | P = VCC x I(VCC) (mW) | static (mW) | runs |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| extracted | typ | 1.39 (1.19) / 1.46 (1.26) | 1.46 | -0.98 (-1.19) / -1.06 (-1.26) | -0.98 | 333.1 / 203.9 | 1.9183 | 4.214 / 2.285 | 13.906 | 13.705 | 10 |
+| extracted | slow | 2.49 (2.29) / 2.72 (2.52) | 2.72 | 0.48 (0.29) / 0.22 (0.03) | 0.48 | 310.6 / 207.5 | 1.6175 | 4.013 / 2.371 | 12.580 | 12.420 | 10 |
+| schematic | typ | 1.36 (1.15) / 1.36 (1.15) | 1.36 | -1.15 (-1.36) / -1.15 (-1.36) | -1.15 | 333.5 / 202.6 | 1.9190 | 4.200 / 2.270 | 13.859 | 13.705 | 10 |
+| schematic | slow | 2.18 (1.97) / 2.18 (1.97) | 2.18 | -0.74 (-0.94) / -0.74 (-0.94) | -0.74 | 308.6 / 209.1 | 1.6178 | 3.999 / 2.357 | 12.537 | 12.420 | 10 |
+
+Nine extracted clock-to-Q and D-to-Q figures at typ differ from the
+schematic's by 21 to 23 % of the larger, past the comparison's 20 %, and the extracted hold at slow is
++0.48 / +0.22 ps against the schematic's -0.74 ps: thirteen figures of the
+comparison are listed misses (`miss.timing.ecl_dlatch.*`), for the
+latch's wiring capacitance (ecl_dlatch's section above). The comparison
+itself (`tests/test_timing.py`) catches, on unit figure sets, a factor of 2
+on every figure, a swapped edge, a swapped leg (Q for QN) and min for max,
+and a factor of 2 on the real schematic figures wherever a value lies more
+than 0.3 ps from zero.
+
+## ecl_dlatch beside the kit (fig.kit_compare)
+
+ecl_dlatch beside the kit's nearest cell, sg13g2_dlhq_1, at typ
+(`sg13g2_stdcell_typ_1p20V_25C.lib`) and at slow
+(`sg13g2_stdcell_slow_1p08V_125C.lib`, the kit's slow file at 125 C, the
+specification's slow temperature), from the same `make timing` run. Delay:
+clock-to-Q, the latch's extracted CLK-rising to Q - QN (rise, fall, mean)
+into its load of sdc.max_fanout ecl_buf inputs; the kit's GATE to Q arc
+(mean of cell_rise and cell_fall, bilinear in its tables) at the same load
+(four ecl_buf input capacitances, measured as stage.py measures ecl_buf's)
+and at **18.6 ps input transition, the least its tables hold**
+(sdc.input_transition_ps, 10 ps, lies below them; a point outside a table
+is an error). Area: each cell's LEF outline. Power: the latch's is the
+specification's definitions.power (VCC times its mean current from VCC over
+the timing run's pattern; the current it sinks into VT beside, not credited
+back); the kit's at 1 GHz from its Liberty: GATE toggling, D one edge a
+period while GATE is low, its internal energies times the rate, leakage and
+the load's C V^2 f. Power-delay product = power x mean delay.
+
+At typ:
+
+| cell | area (um2) | W x H (um) | clock-to-Q rise / fall / mean (ps) | power (mW) | power-delay product (fJ) |
+|---|---|---|---|---|---|
+| ecl_dlatch (extracted, LEF ecl_dlatch.lef) | 1412.81 | 70.08 x 20.16 | 8.18 / 8.30 / 8.24 | 13.906 (static 13.705; 2.285 mA sunk into VT) | 114.6 |
+| sg13g2_dlhq_1 (Liberty, GATE->Q) | 30.84 | 8.16 x 3.78 | 243.56 / 238.18 / 240.87 | 0.0639 (internal 0.0402, leakage 3.69e-07, load 0.0237) | 15.39 |
+
+At slow:
+
+| cell | area (um2) | W x H (um) | clock-to-Q rise / fall / mean (ps) | power (mW) | power-delay product (fJ) |
+|---|---|---|---|---|---|
+| ecl_dlatch (extracted, LEF ecl_dlatch.lef) | 1412.81 | 70.08 x 20.16 | 11.57 / 11.67 / 11.62 | 12.580 (static 12.420; 2.371 mA sunk into VT) | 146.1 |
+| sg13g2_dlhq_1 (Liberty, GATE->Q) | 30.84 | 8.16 x 3.78 | 407.22 / 402.62 / 404.92 | 0.0552 (internal 0.0321, leakage 1.70e-06, load 0.0231) | 22.35 |
+
+ecl_dlatch's clock-to-Q is about 29 times shorter than sg13g2_dlhq_1's at
+typ and 35 times at slow, into the same load; the latch is 46 times larger
+and draws about 220 times the power at 1 GHz (its current flows whatever
+the rate); its power-delay product is 7.4 times the kit cell's at typ and
+6.5 times at slow. The kit cell's figures are from its Liberty, not
+simulated here.
 
 ## Transient VCE (fig.vce_transient)
 
