@@ -773,9 +773,16 @@ def test_cli_bad_input_is_one_line_and_exit_2(argv, match, tmp_path):
 CORNER_GROUPS = [pytest.param(c, marks=pytest.mark.xdist_group(f"timing-{c}")) for c in ("typ", "slow")]
 
 
+# the real etile.timing.one, taken before any test patches it: a test that
+# patches timing.one to read these shared points must not have the shared
+# point's own computation call the patched function (it would wait on its own
+# lock, a deadlock whenever the point was not computed before in that worker)
+_ONE = timing.one
+
+
 def _schematic(corner):
     return shared.once(f"timing-schematic-{corner}",
-                       lambda run: timing.one({}, corner, f"ci-timing-schematic"))
+                       lambda run: _ONE({}, corner, f"ci-timing-schematic"))
 
 
 @pytest.mark.flow
@@ -851,7 +858,7 @@ HAS_LAYOUT = "ecl_dlatch" in flow.built_cells()
 def _extracted(corner):
     def make(run):
         nets = {c: Path(shared.built(c)["ext_spice"]) for c in timing.LIB_CELLS}
-        return timing.one(nets, corner, "ci-timing-extracted")
+        return _ONE(nets, corner, "ci-timing-extracted")
     return shared.once(f"timing-extracted-{corner}", make)
 
 
