@@ -1439,6 +1439,16 @@ other npn13G2 of ecl_buf stays inside. The pair's greatest VCE over the
 transient (1.424 V at typ) is above its DC value (1.261 V); where in the
 edge it peaks was not looked into.
 
+ecl_dlatch and ecl_shift (`make all`, 2026-12-18, sources of commit
+596cfe1; every device's row in `cells/ecl_dlatch/ecl_dlatch.report.md` and
+`cells/ecl_shift/ecl_shift.report.md`, extracted and schematic): over
+ecl_dlatch's transparent transient its followers' Q1 dip to 0.361 V at slow
+(below the model's stated least, as ecl_buf's) and its tail QT ranges 0.372
+to 0.398 V at typ (below) and 0.411 to 0.439 V at slow (inside); clocked at
+20 GHz it dips further (0.268 V at typ, "The lower level L3"). Every other
+npn13G2 of ecl_dlatch, and all four of ecl_shift, stay inside the stated
+range.
+
 fpd_ef's Q1 leaves the stated range on every rising edge; the DC check
 (the table under "Supplies and VT") cannot see it. Read from the waveform files of that `make fpd_ef` run
 (`build/main-fpd_ef-pex-tran-<corner>/tran.txt`), Q1's VCE stays below 0.4 V
