@@ -224,6 +224,174 @@ class Plan:
         self.stack(cx, RAIL_STACK_IN, 1, 6)
         return RAIL_STACK_IN
 
+    # Layout pieces that several cells draw alike.
+    def ties_along_vee(self, tap, pitch: float) -> list[float]:
+        """Substrate ties (the ptap1 `tap`, placed TAP1, TAP2, ...) along the
+        VEE edge: at both ends, EDGE from the edges, and evenly between, at
+        most `pitch` apart; each with a VEE stack and its Metal1 over the
+        tie's terminal. Returns the ties' centres x, left to right."""
+        span = self.width - 2 * EDGE - tap.width
+        nt = max(2, math.ceil(span / pitch) + 1)
+        tie_x = []
+        for i in range(nt):
+            tx = EDGE + span * i / (nt - 1)
+            t = self.place(f"TAP{i + 1}", tap, snap(tx - tap.bbox[0]), TAP_Y - tap.bbox[1])
+            tb = t.pbox("T")
+            cx = snap((tb[0] + tb[2]) / 2)
+            self.vee(cx)
+            self.rect("metal1", tb[0], tb[1], tb[2], tb[3])
+            tie_x.append(cx)
+        return tie_x
+
+    def check_keepouts(self, gap: float):
+        """Keep-outs of the devices placed so far: every device box `gap` or
+        more from every other, and EDGE or more from the left and right
+        edges; a ValueError naming the first box that is not."""
+        boxes = [(pl.inst, pl.bbox) for pl in self.places]
+        for i, (na, a) in enumerate(boxes):
+            if a[0] < EDGE - 1e-6 or a[2] > self.width - EDGE + 1e-6:
+                raise ValueError(f"{self.name}: {na}'s box {a} is inside an edge keep-out")
+            for nb, b in boxes[i + 1:]:
+                if a[0] < b[2] + gap - 1e-6 and b[0] < a[2] + gap - 1e-6 and \
+                        a[1] < b[3] + gap - 1e-6 and b[1] < a[3] + gap - 1e-6:
+                    raise ValueError(f"{self.name}: {na} and {nb} are closer than {gap}")
+
+
+def npn(nx):
+    """An npn13G2 of Nx emitters, le/we 0.9u/0.07u (the only values the LVS deck knows)."""
+    return devmod.Device.of("npn13G2", Nx=int(nx), le="0.9u", we="0.07u")
+
+
+def rppd_devices(sizes: dict) -> dict:
+    """The devices of a cell whose SIZES name npn13G2s Q... ({"Nx": n}),
+    rppd resistors R... and the ptap1 tie TAP (ecl_buf, ecl_dlatch,
+    ecl_shift): {instance: Device}."""
+    s = sizes
+    out = {k: npn(v["Nx"]) for k, v in s.items() if k.startswith("Q")}
+    out.update({k: devmod.Device.of("rppd", **v) for k, v in s.items() if k.startswith("R")})
+    out["TAP"] = devmod.Device.of("ptap1", **s["TAP"])
+    return out
+
+
+def box_cx(b) -> float:
+    """The centre x of box b (x1, y1, x2, y2), on the grid."""
+    return snap((b[0] + b[2]) / 2)
+
+
+def box_cy(b) -> float:
+    """The centre y of box b (x1, y1, x2, y2), on the grid."""
+    return snap((b[1] + b[3]) / 2)
+
+
+def place_r1_and_load(p: Plan, s: int, r1, rl, names: dict, col_in: float, col_out: float,
+                      l_lo: float, l_hi: float, r1_up: float) -> tuple[Placed, Placed]:
+    """One leg's R1 (device r1) and load (rl) side by side in the upper row of
+    one column, as ecl_buf and ecl_dlatch place them (s = -1 the left leg,
+    +1 the right, its mirror image): R1 at the column's inner box edge
+    col_in, its lower end r1_up above the collector-node line's top l_hi;
+    the load at the outer box edge col_out, its lower end on the line
+    (y l_lo..l_hi). names: the instance names "r1", "rl". Neither may reach
+    the VT track (a ValueError naming it). Returns (R1, load) as placed."""
+    oy1 = l_hi + r1_up - r1.pins["A"][1][1]
+    ox1 = col_in - r1.bbox[0] if s > 0 else col_in - r1.bbox[2]
+    placed = {"r1": p.place(names["r1"], r1, ox1, oy1)}
+    a = rl.pins["A"][1]
+    oyl = (l_lo + l_hi) / 2 - (a[1] + a[3]) / 2
+    oxl = col_out - rl.bbox[2] if s > 0 else col_out - rl.bbox[0]
+    placed["rl"] = p.place(names["rl"], rl, oxl, oyl)
+    for k in ("r1", "rl"):
+        if placed[k].bbox[3] > VT_Y - VT_W / 2 + 1e-6:
+            raise ValueError(f"{p.name}: {names[k]}'s top {placed[k].bbox[3]} reaches the VT track")
+    return placed["r1"], placed["rl"]
+
+
+def cascode_load_wiring(p: Plan, s: int, qc: Placed, q1: Placed, r1: Placed, rl: Placed,
+                        l_lo: float, l_hi: float, line: str):
+    """One leg's collector node and VCC ties, as ecl_buf and ecl_dlatch draw
+    them (s = -1 the left leg, +1 the right, its mirror image): one Metal1
+    line (y l_lo..l_hi, net `line`) from the turned cascode qc's collector
+    bar through the follower q1's base bar to the load rl's lower end; and
+    Metal1 up to VCC stacks from qc's base (on top, turned) and from R1's
+    (r1) and the load's top ends."""
+    c_qc, a_rl = qc.pbox("C"), rl.pbox("A")
+    x_from = c_qc[0] if s > 0 else c_qc[2]
+    x_to = a_rl[2] if s > 0 else a_rl[0]
+    p.rect("metal1", x_from, l_lo, x_to, l_hi)
+    p.net_label(line, "metal1", box_cx(q1.pbox("B")), box_cy((0, l_lo, 0, l_hi)))
+    for bx in (qc.pbox("B"), r1.pbox("B"), rl.pbox("B")):
+        xv = box_cx(bx)
+        yv = p.vcc(xv)
+        p.rect("metal1", xv - 0.24, bx[1], xv + 0.24, yv)
+
+
+def fpd_follower_wiring(p: Plan, s: int, q1: Placed, q2: Placed, d1: Placed, r1: Placed,
+                        r2: Placed, x_vt: float, l_hi: float, names: dict, *,
+                        m1w: float, m3w: float, m1_gap: float):
+    """One FPD follower leg's wiring other than its output, as ecl_buf and
+    ecl_dlatch draw it (the circuit of fpd_ef: follower q1, pull-down q2,
+    diode d1, R1 r1 from VCC, R2 r2 to VT; s = -1 the left leg, +1 the
+    right, its mirror image):
+      VT   Metal3 up from q2's emitter at x_vt to the VT track; R2's top end
+           (which must lie on the track) by a stack;
+      YC   q1's collector bar round on Metal1 to R1's lower end (which must
+           clear the collector-node line, top l_hi, by m1_gap), Metal3 down
+           from there to the diode's collector bar; the diode's base joined
+           to its collector on Metal1 at the outer side;
+      NB   Metal3 below the lower row from q2's base through the diode's
+           emitter to R2's lower end.
+    names: the instance names "r1", "r2" (for errors) and the net names
+    "l" (the collector-node line), "yc", "nb" (labels). m1w, m3w: the
+    Metal1 and Metal3 line widths; a ValueError names what does not fit."""
+    # VT: Q2's emitter (outer side) up on Metal3 to the VT track; R2's top end by a stack.
+    p.stack(x_vt, box_cy(q2.pbox("E")), 2, 3)
+    p.rect("metal3", x_vt - m3w / 2, box_cy(q2.pbox("E")), x_vt + m3w / 2, VT_Y)
+    b_r2 = r2.pbox("B")
+    if not (VT_Y - VT_W / 2 <= box_cy(b_r2) <= VT_Y + VT_W / 2):
+        raise ValueError(f"{p.name}: {names['r2']}'s top end at y {box_cy(b_r2)} is off the VT track")
+    p.stack(box_cx(b_r2), box_cy(b_r2), 1, 3)
+
+    # YCP/YCN: Q1's collector bar round on Metal1 to R1's lower end; Metal3
+    # down from there to the diode's collector bar.
+    c_q1, a_r1 = q1.pbox("C"), r1.pbox("A")
+    gap_x = snap((q1.bbox[2] + r1.bbox[0]) / 2) if s > 0 else snap((q1.bbox[0] + r1.bbox[2]) / 2)
+    c_end = c_q1[2] if s > 0 else c_q1[0]
+    p.rect("metal1", c_end - s * 0.1, c_q1[1], gap_x + s * m1w / 2, c_q1[3])
+    p.rect("metal1", gap_x - m1w / 2, a_r1[1], gap_x + m1w / 2, c_q1[3])
+    a_end = a_r1[0] if s > 0 else a_r1[2]
+    p.rect("metal1", gap_x - s * m1w / 2, a_r1[1], a_end + s * 0.1, a_r1[3])
+    if box_cy(a_r1) - 0.24 < l_hi + m1_gap - 1e-6:      # the stack's Metal1 pad below
+        raise ValueError(f"{p.name}: {names['r1']}'s lower end is too close to the {names['l']} line")
+    x_yc = box_cx(a_r1)
+    p.stack(x_yc, box_cy(a_r1), 1, 3)
+    c_d1 = d1.pbox("C")
+    y_c = box_cy(c_d1)
+    p.rect("metal3", x_yc - m3w / 2, y_c, x_yc + m3w / 2, box_cy(a_r1))
+    p.stack(x_yc, y_c, 1, 3)
+    d_end = c_d1[0] if s > 0 else c_d1[2]
+    p.rect("metal1", x_yc, c_d1[1], d_end + s * 0.1, c_d1[3])
+    p.net_label(names["yc"], "metal1", gap_x, box_cy((0, a_r1[1], 0, c_q1[3])))
+    # The diode: base joined to collector on Metal1 at the outer side.
+    b_d1 = d1.pbox("B")
+    if s > 0:
+        p.rect("metal1", c_d1[2] - 0.325, b_d1[1], c_d1[2], c_d1[3])
+    else:
+        p.rect("metal1", c_d1[0], b_d1[1], c_d1[0] + 0.325, c_d1[3])
+
+    # NBP/NBN: Metal3 below the lower row from Q2's base through the diode's emitter to R2's lower end.
+    a_r2 = r2.pbox("A")
+    y_nb = box_cy(a_r2)
+    x_r2 = box_cx(a_r2)
+    p.stack(x_r2, y_nb, 1, 3)
+    x_d = box_cx(d1.pbox("E"))
+    p.stack(x_d, box_cy(d1.pbox("E")), 2, 3)
+    p.rect("metal3", x_d - m3w / 2, y_nb, x_d + m3w / 2, box_cy(d1.pbox("E")))
+    b_q2 = q2.pbox("B")
+    x_b2 = box_cx(b_q2)
+    p.rect("metal1", x_b2 - m1w / 2, y_nb, x_b2 + m1w / 2, b_q2[3])
+    p.stack(x_b2, y_nb, 1, 3)
+    p.rect("metal3", x_b2, y_nb - m3w / 2, x_r2, y_nb + m3w / 2)
+    p.net_label(names["nb"], "metal3", snap((x_b2 + x_d) / 2), y_nb)
+
 
 # ---------------------------------------------------------------- cell modules
 

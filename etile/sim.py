@@ -11,6 +11,11 @@ feed each one synthetic data:
             rail_power(), power_drawn() (the power a cell draws)
   judging   judge_vce(), judge_swing(), judge_ringing(), judge_delays(),
             compare()
+and, for the benches of the differential cells, the follower legs' roles
+(fpd_follower_roles(): ecl_buf, ecl_dlatch), the two-state DC figures and
+judges (dc_value(), two_state_dc_swings(), judge_two_state_levels(),
+judge_two_state_dc_swing(): ecl_buf, ecl_shift) and the per-leg transient
+judges (differential_tran_judges(): ecl_buf, ecl_dlatch, ecl_shift).
 
 Every simulation takes any netlist file holding the cell (the hand-written
 schematic or an extracted netlist) and a corner name from the
@@ -1078,6 +1083,89 @@ def judge_delays(figs_by_corner: dict[str, dict], rate_gbps: float = RATE_GBPS) 
     return Verdict(worst < ui, worst, where, ui)
 
 
+def fpd_follower_roles(r: dict, npns: list, ress: list, pm: dict[str, str], sub,
+                       outs: tuple[tuple[str, str], ...]) -> None:
+    """The devices of each FPD follower leg of a differential cell (ecl_buf's
+    and ecl_dlatch's roles()), into r: for each (leg, out) of outs, Q1<leg>
+    the npn with emitter on the port `out`, Q2<leg> the npn from `out` to VT,
+    D1<leg> the diode-connected npn on Q1's collector, R1<leg> the resistor
+    on Q1's collector, R2<leg> the resistor on Q2's base (keys q1<leg>, ...);
+    none or more than one is an error naming it (netlist.one)."""
+    one, same = netlist.one, netlist.same
+    for leg, out in outs:
+        q1 = r[f"q1{leg}"] = one([d for d in npns if same(d.nodes[2], pm[out])], f"npn with emitter {out.upper()}",
+                                 sub)
+        r[f"q2{leg}"] = one([d for d in npns if same(d.nodes[0], pm[out]) and same(d.nodes[2], pm["vt"])],
+                            f"npn from {out.upper()} to VT", sub)
+        r[f"d1{leg}"] = one([d for d in npns if d is not q1 and same(d.nodes[0], d.nodes[1])
+                             and same(d.nodes[0], q1.nodes[0])], f"diode on Q1{leg.upper()}'s collector", sub)
+        r[f"r1{leg}"] = one([d for d in ress if any(same(n, q1.nodes[0]) for n in d.nodes[:2])],
+                            f"resistor on Q1{leg.upper()}'s collector (R1{leg.upper()})", sub)
+        r[f"r2{leg}"] = one([d for d in ress if any(same(n, r[f"q2{leg}"].nodes[1]) for n in d.nodes[:2])],
+                            f"resistor on Q2{leg.upper()}'s base (R2{leg.upper()})", sub)
+
+
+def dc_value(res: dict, cname: str, state: str, key: str) -> float:
+    """One figure (key) of one state of a corner's DC results; a missing
+    state, or a missing or non-finite figure, is a ReportError naming it."""
+    if state not in res:
+        raise ReportError(f"corner {cname} has no {state} state")
+    v = res[state].get(key)
+    if v is None or not math.isfinite(v):
+        raise ReportError(f"corner {cname} {state}: no {key}")
+    return v
+
+
+def two_state_dc_swings(res: dict, cname: str) -> dict[str, float]:
+    """DC swings (mV) at one corner of a differential cell with outputs Y/YN
+    (figures v_y, v_yn) and the input states 'high' and 'low' (STATES): each
+    leg high minus low across the two input states, and the differential
+    (Y - YN) high state minus low state (ecl_buf's and ecl_shift's benches)."""
+    g = lambda st, k: dc_value(res, cname, st, k)  # noqa: E731
+    return {"y": (g("high", "v_y") - g("low", "v_y")) * 1e3,
+            "yn": (g("low", "v_yn") - g("high", "v_yn")) * 1e3,
+            "diff": ((g("high", "v_y") - g("high", "v_yn")) - (g("low", "v_y") - g("low", "v_yn"))) * 1e3}
+
+
+def judge_two_state_levels(results_by_corner: dict[str, dict], stated: dict, tol_mv: float,
+                           what: str = "levels") -> Verdict:
+    """Each leg's DC high and low level (Y/YN in the states 'high' and 'low',
+    as two_state_dc_swings), at every corner, within tol_mv of the stated
+    level of the corner (stated: {corner: (low, high)} in V; what names them
+    in the error for a corner without): the largest |level - stated| (mV)."""
+    worst, where = -1.0, ""
+    for cname, res in results_by_corner.items():
+        if cname not in stated:
+            raise ReportError(f"no stated {what} for corner {cname}")
+        lo, hi = stated[cname]
+        for state, key, want in (("high", "v_y", hi), ("low", "v_y", lo), ("high", "v_yn", lo), ("low", "v_yn", hi)):
+            d = abs(dc_value(res, cname, state, key) - want) * 1e3
+            if d > worst:
+                worst, where = d, f"{cname}/{state}/{key}"
+    if worst < 0:
+        raise ReportError("no corners to judge")
+    return Verdict(worst <= tol_mv, worst, where, tol_mv)
+
+
+def judge_two_state_dc_swing(results_by_corner: dict[str, dict], stated_mv: float,
+                             stated_diff_mv: float) -> Verdict:
+    """The smallest DC swing (two_state_dc_swings) at any corner, each leg
+    against stated_mv and the differential against stated_diff_mv; judged
+    as the least ratio swing / stated (must be at least 1, and stated_mv
+    at least limits.swing_pad_single_ended_min_mv)."""
+    worst, where, detail = math.inf, "", ""
+    for cname, res in results_by_corner.items():
+        s = two_state_dc_swings(res, cname)
+        for k, v in s.items():
+            stated = stated_diff_mv if k == "diff" else stated_mv
+            if v / stated < worst:
+                worst, where, detail = v / stated, f"{cname}/{k}", f"{v:.1f} mV against the stated {stated:g} mV"
+    if worst == math.inf:
+        raise ReportError("no corners to judge")
+    return Verdict(worst >= 1.0 and stated_mv >= float(spec.limit("swing_pad_single_ended_min_mv")),
+                   worst, where, 1.0, detail)
+
+
 def leg_figures(figs_by_corner: dict[str, dict], leg: str) -> dict[str, dict]:
     """One leg's transient figures at every corner of a differential bench:
     'out' (the output), 'leg_n' (the complement) or 'diff' (their difference);
@@ -1107,7 +1195,7 @@ def differential_tran_judges(names: dict[str, str], stated_mv: float, stated_dif
     names in the verdicts): swing (eye and settled) at least the stated swing
     (stated_diff_mv for the difference), judged as the least swing / stated
     (at least 1); every edge within one bit at rate_gbps; the ringing leaving
-    margin. (ecl_buf's bench holds the same judges in its own code.)"""
+    margin. (The benches of ecl_buf, ecl_dlatch and ecl_shift use these.)"""
     legs = [(leg, names[leg]) for leg in ("out", "leg_n", "diff")]
 
     def swing(t):

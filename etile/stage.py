@@ -1225,6 +1225,28 @@ def source_commit() -> str:
     return commit_of_sources()
 
 
+def write_study(res: dict, probs: list[str], module: str, argv, out_arg, run_name: str, stem: str,
+                markdown_fn, t_start: float) -> int:
+    """The end of a study's main() (this module's and etile.timing's): the
+    command (`python -m <module>` and argv, else sys.argv) and the sources'
+    commit into res with the problems; <out>/<stem>.json and <out>/<stem>.md
+    (markdown_fn(res, command, commit, probs)) written into out_arg, else the
+    run folder run_name; the markdown printed, then one PASS/FAIL line. The
+    exit status: 0 without problems, else 1."""
+    args = list(sys.argv[1:] if argv is None else argv)
+    command = " ".join([f"python -m {module}"] + args)
+    commit = source_commit()
+    res.update(command=command, source_commit=commit, problems=probs)
+    out = Path(out_arg) if out_arg else rundir.run_dir(run_name, fresh=False)
+    rundir.write_atomic(out / f"{stem}.json", json.dumps(res, indent=1, default=str))
+    md = markdown_fn(res, command, commit, probs)
+    rundir.write_atomic(out / f"{stem}.md", md)
+    print(md)
+    print(f"{stem.upper()} {'PASS' if not probs else 'FAIL'}; written {out / f'{stem}.json'}, {out / f'{stem}.md'} "
+          f"({time.monotonic() - t_start:.0f} s)")
+    return 0 if not probs else 1
+
+
 def markdown(res: dict, command: str, commit: str, probs: list[str]) -> str:
     c = res["conditions"]
     head = [f"Made by `{command}` from the sources of commit {commit}.", "",
@@ -1263,18 +1285,8 @@ def main(argv=None) -> int:
     nets = {"extracted": Path(b["ext_spice"]), "schematic": flow.schematic(a.cell)}
     res = run(a.cell, nets, tag=f"stage-{a.cell}", jobs=a.jobs)
     probs = judge(res)
-    args = list(sys.argv[1:] if argv is None else argv)
-    command = " ".join(["python -m etile.stage"] + args)
-    commit = source_commit()
-    res.update(command=command, source_commit=commit, problems=probs)
-    out = Path(a.out) if a.out else rundir.run_dir(f"stage-{a.cell}-result", fresh=False)
-    rundir.write_atomic(out / "stage.json", json.dumps(res, indent=1, default=str))
-    md = markdown(res, command, commit, probs)
-    rundir.write_atomic(out / "stage.md", md)
-    print(md)
-    print(f"STAGE {'PASS' if not probs else 'FAIL'}; written {out / 'stage.json'}, {out / 'stage.md'} "
-          f"({time.monotonic() - t_start:.0f} s)")
-    return 0 if not probs else 1
+    return write_study(res, probs, "etile.stage", argv, a.out, f"stage-{a.cell}-result", "stage", markdown,
+                       t_start)
 
 
 if __name__ == "__main__":

@@ -148,7 +148,6 @@ bracket + SH_STEPS bisection decks + 1 input capacitance (ecl_buf's).
 from __future__ import annotations
 
 import argparse
-import json
 import math
 import re
 import subprocess
@@ -1288,18 +1287,8 @@ def main(argv=None) -> int:
         nets["schematic"] = {}
     res = run(nets, corners, tag=f"timing-{CELL}", jobs=a.jobs)
     probs = judge(res)
-    args = list(sys.argv[1:] if argv is None else argv)
-    command = " ".join(["python -m etile.timing"] + args)
-    commit = stage.source_commit()
-    res.update(command=command, source_commit=commit, problems=probs)
-    out = Path(a.out) if a.out else rundir.run_dir(f"timing-{CELL}-result", fresh=False)
-    rundir.write_atomic(out / "timing.json", json.dumps(res, indent=1, default=str))
-    md = markdown(res, command, commit, probs)
-    rundir.write_atomic(out / "timing.md", md)
-    print(md)
-    print(f"TIMING {'PASS' if not probs else 'FAIL'}; written {out / 'timing.json'}, {out / 'timing.md'} "
-          f"({time.monotonic() - t_start:.0f} s)")
-    return 0 if not probs else 1
+    return stage.write_study(res, probs, "etile.timing", argv, a.out, f"timing-{CELL}-result", "timing", markdown,
+                             t_start)
 
 
 if __name__ == "__main__":

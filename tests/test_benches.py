@@ -16,6 +16,8 @@ import pytest
 
 from etile import REPO, ReportError, EtileError, netlist, sim, spec
 
+import tran_judge_cases
+
 ECL = sim.load_bench("ecl_buf")
 BM = sim.load_bench("bias_mirror")
 EPS = 1e-6
@@ -271,53 +273,15 @@ def test_ecl_vce_single_device():
 
 # ------------------------------------------------------------------ ecl_buf, transient
 
-def _leg(swing_mv, delay=5.0, margin=150.0):
-    return {"swing_eye_mv": swing_mv, "swing_settled_mv": swing_mv, "rise_delay_ps": delay,
-            "fall_delay_ps": delay, "margin_left_mv": margin, "noise_margin_mv": swing_mv / 2,
-            "ringing_mv": swing_mv / 2 - margin}
-
-
 def _ecl_tran():
-    out = {}
-    for c in ("typ", "slow"):
-        f = _leg(ECL.STATED_SWING_MV + 50)
-        f["leg_n"] = _leg(ECL.STATED_SWING_MV + 50)
-        f["diff"] = _leg(ECL.STATED_SWING_DIFF_MV + 100)
-        out[c] = f
-    return out
-
-
-def _set(t, c, leg, key, value):
-    (t[c] if leg == "out" else t[c][leg])[key] = value
+    return tran_judge_cases.tran(ECL)      # figures and checks shared with tests/test_dlatch_bench.py
 
 
 @pytest.mark.parametrize("leg, name", [("out", "Y"), ("leg_n", "YN"), ("diff", "Y-YN")])
 def test_ecl_tran_judges_single_leg(leg, name):
     judges = {k: fn for k, (fn, _) in ECL.tran_judges().items()}
     assert all(fn(_ecl_tran()).ok for fn in judges.values())
-    ui = 1000.0 / ECL.RATE_GBPS
-    stated = ECL.STATED_SWING_DIFF_MV if leg == "diff" else ECL.STATED_SWING_MV
-    for c in ("typ", "slow"):
-        for key in ("swing_eye_mv", "swing_settled_mv"):
-            t = _ecl_tran()
-            _set(t, c, leg, key, stated - 1e-3)
-            v = judges["swing"](t)
-            assert not v.ok and v.where.startswith(name + "/"), v
-            _set(t, c, leg, key, stated + 1e-3)
-            assert judges["swing"](t).ok
-        for key in ("rise_delay_ps", "fall_delay_ps"):
-            t = _ecl_tran()
-            _set(t, c, leg, key, ui)
-            v = judges["delays"](t)
-            assert not v.ok and v.where.startswith(name + "/")
-            _set(t, c, leg, key, ui - 1e-3)
-            assert judges["delays"](t).ok
-        t = _ecl_tran()
-        _set(t, c, leg, "margin_left_mv", 0.0)
-        v = judges["ringing"](t)
-        assert not v.ok and v.where.startswith(name + "/")
-        _set(t, c, leg, "margin_left_mv", 1e-3)
-        assert judges["ringing"](t).ok
+    tran_judge_cases.check_single_leg(judges, ECL, leg, name)
 
 
 def test_ecl_tran_worst_leg_whatever_the_order():

@@ -18,6 +18,8 @@ import pytest
 
 from etile import REPO, EtileError, ReportError, netlist, sim, spec
 
+import tran_judge_cases
+
 DL = sim.load_bench("ecl_dlatch")
 BUF = sim.load_bench("ecl_buf")
 BM = sim.load_bench("bias_mirror")
@@ -360,24 +362,8 @@ def test_dc_table_rows_and_a_missing_figure():
 
 # ------------------------------------------------------------------ transient
 
-def _leg(swing_mv, delay=5.0, margin=150.0):
-    return {"swing_eye_mv": swing_mv, "swing_settled_mv": swing_mv, "rise_delay_ps": delay,
-            "fall_delay_ps": delay, "margin_left_mv": margin, "noise_margin_mv": swing_mv / 2,
-            "ringing_mv": swing_mv / 2 - margin}
-
-
 def _tran():
-    out = {}
-    for c in CORNERS:
-        f = _leg(DL.STATED_SWING_MV + 50)
-        f["leg_n"] = _leg(DL.STATED_SWING_MV + 50)
-        f["diff"] = _leg(DL.STATED_SWING_DIFF_MV + 100)
-        out[c] = f
-    return out
-
-
-def _set(t, c, leg, key, value):
-    (t[c] if leg == "out" else t[c][leg])[key] = value
+    return tran_judge_cases.tran(DL, CORNERS)      # figures and checks shared with tests/test_benches.py
 
 
 @pytest.mark.parametrize("leg, name", [("out", "Q"), ("leg_n", "QN"), ("diff", "Q-QN")])
@@ -385,29 +371,7 @@ def test_tran_judges_single_leg_each_side(leg, name):
     judges = {k: fn for k, (fn, _) in sim.tran_judges(DL).items()}
     assert set(judges) == {"swing", "ringing", "delays"}
     assert all(fn(_tran()).ok for fn in judges.values())
-    ui = 1000.0 / DL.RATE_GBPS
-    stated = DL.STATED_SWING_DIFF_MV if leg == "diff" else DL.STATED_SWING_MV
-    for c in CORNERS:
-        for key in ("swing_eye_mv", "swing_settled_mv"):
-            t = _tran()
-            _set(t, c, leg, key, stated - 1e-3)
-            v = judges["swing"](t)
-            assert not v.ok and v.where.startswith(name + "/"), v
-            _set(t, c, leg, key, stated + 1e-3)
-            assert judges["swing"](t).ok
-        for key in ("rise_delay_ps", "fall_delay_ps"):
-            t = _tran()
-            _set(t, c, leg, key, ui)
-            v = judges["delays"](t)
-            assert not v.ok and v.where.startswith(name + "/")
-            _set(t, c, leg, key, ui - 1e-3)
-            assert judges["delays"](t).ok
-        t = _tran()
-        _set(t, c, leg, "margin_left_mv", 0.0)
-        v = judges["ringing"](t)
-        assert not v.ok and v.where.startswith(name + "/")
-        _set(t, c, leg, "margin_left_mv", 1e-3)
-        assert judges["ringing"](t).ok
+    tran_judge_cases.check_single_leg(judges, DL, leg, name, CORNERS)
 
 
 def test_tran_worst_leg_whatever_the_order_and_a_missing_leg():

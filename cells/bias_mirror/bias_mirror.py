@@ -35,8 +35,6 @@ RREF's B end up on Metal1 to a VCC stack. The cell is as wide as QR and its
 two edge keep-outs allow. All positions follow from the PCells' bounding
 boxes and terminal shapes.
 """
-import math
-
 from etile.cell import BIAS_Y, EDGE, PAD, RAIL_STACK_IN, TAP_Y, VT_Y, VT_W, Plan, footprint, snap, snap_up, track
 from etile.devices import Device
 from etile.template import TEMPLATE
@@ -126,17 +124,8 @@ def plan(d, sizes=SIZES) -> Plan:
 
     # Substrate ties along the VEE edge: both ends and, if the cell is wider
     # than TAP_PITCH, evenly between; each with a VEE stack.
-    span = W - 2 * EDGE - tap.width
-    n = max(2, math.ceil(span / TAP_PITCH) + 1)
-    tie_x = []
-    for i in range(n):
-        tx = EDGE + span * i / (n - 1)
-        t = p.place(f"TAP{i + 1}", tap, snap(tx - tap.bbox[0]), TAP_Y - tap.bbox[1])
-        tb = t.pbox("T")
-        cx = snap((tb[0] + tb[2]) / 2)
-        p.vee(cx)
-        p.rect("metal1", tb[0], tb[1], tb[2], tb[3])
-        tie_x.append(cx)
+    # (Plan.ties_along_vee, etile/cell.py)
+    tie_x = p.ties_along_vee(tap, TAP_PITCH)
     tie_top = max(pl.bbox[3] for pl in p.places)
 
     # QR at the left edge, its box a GAP above the ties' boxes.

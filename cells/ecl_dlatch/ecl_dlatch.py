@@ -88,7 +88,9 @@ Wiring:
         upper row, and a Metal3 line inward over QHN (a stack down to its
         base, turned, on top) to a stack on the QN pin stripe near the
         centre line. Q: its mirror image on the right (QH's base);
-  YCN, NBN, VT, VCC as in ecl_buf, one column further out;
+  YCN, NBN, VT, VCC as in ecl_buf, one column further out (drawn by
+        etile/cell.py's fpd_follower_wiring and cascode_load_wiring, as
+        ecl_buf's);
   CLK   the pin stripe under RE, a Metal2 line under QK to a Via1 and
         Metal1 up to QK's base bar (inner side);
   D     the pin above CLK's on the same track, a Metal2 line above CLK's
@@ -99,9 +101,9 @@ plan() raises ValueError naming what does not fit.
 """
 import math
 
-from etile.cell import (BIAS_Y, EDGE, PAD, TAP_Y, VT_W, VT_Y, Plan, footprint, snap, snap_up,
-                        track)
-from etile.devices import Device
+from etile.cell import (BIAS_Y, EDGE, PAD, VT_W, VT_Y, Plan, cascode_load_wiring, footprint,
+                        fpd_follower_wiring, place_r1_and_load, rppd_devices, snap, snap_up, track)
+from etile.cell import box_cy as _cy
 from etile.template import TEMPLATE, column_width
 
 NAME = "ecl_dlatch"
@@ -190,24 +192,8 @@ INST = {-1: {"k": "QK", "h": "QHN", "q": "QD", "qc": "QCA", "q1": "Q1N", "q2": "
 TD_SIDE = -1
 
 
-def npn(nx):
-    return Device.of("npn13G2", Nx=int(nx), le="0.9u", we="0.07u")
-
-
 def devices(sizes=SIZES):
-    s = sizes
-    out = {k: npn(v["Nx"]) for k, v in s.items() if k.startswith("Q")}
-    out.update({k: Device.of("rppd", **v) for k, v in s.items() if k.startswith("R")})
-    out["TAP"] = Device.of("ptap1", **s["TAP"])
-    return out
-
-
-def _cx(b):
-    return snap((b[0] + b[2]) / 2)
-
-
-def _cy(b):
-    return snap((b[1] + b[3]) / 2)
+    return rppd_devices(sizes)     # etile/cell.py: Q... npn13G2, R... rppd, TAP ptap1
 
 
 def plan(d, sizes=SIZES) -> Plan:
@@ -291,41 +277,19 @@ def plan(d, sizes=SIZES) -> Plan:
     l_lo, l_hi = min(c_qc[1], b_q1[1]), max(c_qc[3], b_q1[3])
     for s in (-1, 1):
         n, q = INST[s], P[s]
-        r1, rl = d[n["r1"]], d[n["rl"]]
         col_in, col_out = at(s, c4 - nw / 2), at(s, c4 + nw / 2)   # column 4's inner and outer box edges
-        # R1 at the inner side of column 4, its lower end R1_UP above the line.
-        oy1 = l_hi + R1_UP - r1.pins["A"][1][1]
-        ox1 = col_in - r1.bbox[0] if s > 0 else col_in - r1.bbox[2]
-        q["r1"] = p.place(n["r1"], r1, ox1, oy1)
-        # The load at the outer side, its lower end on the line.
-        a = rl.pins["A"][1]
-        oyl = (l_lo + l_hi) / 2 - (a[1] + a[3]) / 2
-        oxl = col_out - rl.bbox[2] if s > 0 else col_out - rl.bbox[0]
-        q["rl"] = p.place(n["rl"], rl, oxl, oyl)
-        for k in ("r1", "rl"):
-            if q[k].bbox[3] > VT_Y - VT_W / 2 + 1e-6:
-                raise ValueError(f"{NAME}: {n[k]}'s top {q[k].bbox[3]} reaches the VT track")
+        # R1 at the inner side of column 4, its lower end R1_UP above the
+        # line; the load at the outer side, its lower end on the line
+        # (etile/cell.py); neither reaching the VT track.
+        q["r1"], q["rl"] = place_r1_and_load(p, s, d[n["r1"]], d[n["rl"]], n, col_in, col_out, l_lo, l_hi, R1_UP)
 
-    # Keep-outs: every device box GAP from the others and EDGE from the edges.
-    boxes = [(pl.inst, pl.bbox) for pl in p.places]
-    for i, (na, a) in enumerate(boxes):
-        if a[0] < EDGE - 1e-6 or a[2] > W - EDGE + 1e-6:
-            raise ValueError(f"{NAME}: {na}'s box {a} is inside an edge keep-out")
-        for nb, b in boxes[i + 1:]:
-            if a[0] < b[2] + GAP - 1e-6 and b[0] < a[2] + GAP - 1e-6 and \
-                    a[1] < b[3] + GAP - 1e-6 and b[1] < a[3] + GAP - 1e-6:
-                raise ValueError(f"{NAME}: {na} and {nb} are closer than {GAP}")
+    # Keep-outs: every device box GAP from the others and EDGE from the edges
+    # (Plan.check_keepouts, etile/cell.py).
+    p.check_keepouts(GAP)
 
     # Substrate ties along the VEE edge: both ends and evenly between, at most
-    # TAP_PITCH apart; each with a VEE stack.
-    span = W - 2 * EDGE - tap.width
-    nt = max(2, math.ceil(span / TAP_PITCH) + 1)
-    for i in range(nt):
-        tx = EDGE + span * i / (nt - 1)
-        t = p.place(f"TAP{i + 1}", tap, snap(tx - tap.bbox[0]), TAP_Y - tap.bbox[1])
-        tb = t.pbox("T")
-        p.vee(_cx(tb))
-        p.rect("metal1", tb[0], tb[1], tb[2], tb[3])
+    # TAP_PITCH apart; each with a VEE stack (Plan.ties_along_vee).
+    p.ties_along_vee(tap, TAP_PITCH)
 
     # The heights of the lines between and above the rows, and what each must clear.
     y_te = snap(yl + TE_UP)
@@ -435,18 +399,9 @@ def plan(d, sizes=SIZES) -> Plan:
         p.stack(x_ca_o, y_hcl[s], 2, 3)
 
         # ON/OP: one Metal1 line from the cascode's collector bar through the
-        # follower's base bar to the load's lower end.
-        c_qc, a_rl = QC.pbox("C"), RL.pbox("A")
-        x_from = c_qc[0] if s > 0 else c_qc[2]
-        x_to = a_rl[2] if s > 0 else a_rl[0]
-        p.rect("metal1", x_from, l_lo, x_to, l_hi)
-        p.net_label(L["l"], "metal1", _cx(Q1.pbox("B")), _cy((0, l_lo, 0, l_hi)))
-
-        # VCC: the cascode's base (on top, turned), R1's and the load's top ends.
-        for bx in (QC.pbox("B"), R1.pbox("B"), RL.pbox("B")):
-            xv = _cx(bx)
-            yv = p.vcc(xv)
-            p.rect("metal1", xv - 0.24, bx[1], xv + 0.24, yv)
+        # follower's base bar to the load's lower end; VCC: the cascode's base
+        # (on top, turned), R1's and the load's top ends (etile/cell.py).
+        cascode_load_wiring(p, s, QC, Q1, R1, RL, l_lo, l_hi, L["l"])
 
         # Q/QN: Q2's collector bar up on Metal1 (inner side) to a Via1, Metal2
         # up to Q1's emitter; from it a stack and Metal3 up to this leg's
@@ -469,56 +424,12 @@ def plan(d, sizes=SIZES) -> Plan:
         p.rect("metal1", x_hb - M1W / 2, b_hb[1], x_hb + M1W / 2, y_x)
         p.stack(x_pin, y_x, 2, 3)
 
-        # VT: Q2's emitter (outer side) up on Metal3 to the VT track; R2's top end by a stack.
-        x_vt = at(s, c3 + OFF)
-        p.stack(x_vt, _cy(Q2.pbox("E")), 2, 3)
-        p.rect("metal3", x_vt - M3W / 2, _cy(Q2.pbox("E")), x_vt + M3W / 2, VT_Y)
-        b_r2 = R2.pbox("B")
-        if not (VT_Y - VT_W / 2 <= _cy(b_r2) <= VT_Y + VT_W / 2):
-            raise ValueError(f"{NAME}: {n['r2']}'s top end at y {_cy(b_r2)} is off the VT track")
-        p.stack(_cx(b_r2), _cy(b_r2), 1, 3)
-
-        # YCP/YCN: Q1's collector bar round on Metal1 to R1's lower end; Metal3
-        # down from there to the diode's collector bar.
-        c_q1, a_r1 = Q1.pbox("C"), R1.pbox("A")
-        gap_x = snap((Q1.bbox[2] + R1.bbox[0]) / 2) if s > 0 else snap((Q1.bbox[0] + R1.bbox[2]) / 2)
-        c_end = c_q1[2] if s > 0 else c_q1[0]
-        p.rect("metal1", c_end - s * 0.1, c_q1[1], gap_x + s * M1W / 2, c_q1[3])
-        p.rect("metal1", gap_x - M1W / 2, a_r1[1], gap_x + M1W / 2, c_q1[3])
-        a_end = a_r1[0] if s > 0 else a_r1[2]
-        p.rect("metal1", gap_x - s * M1W / 2, a_r1[1], a_end + s * 0.1, a_r1[3])
-        if _cy(a_r1) - 0.24 < l_hi + M1_GAP - 1e-6:      # the stack's Metal1 pad below
-            raise ValueError(f"{NAME}: {n['r1']}'s lower end is too close to the {L['l']} line")
-        x_yc = _cx(a_r1)
-        p.stack(x_yc, _cy(a_r1), 1, 3)
-        c_d1 = D1.pbox("C")
-        y_c = _cy(c_d1)
-        p.rect("metal3", x_yc - M3W / 2, y_c, x_yc + M3W / 2, _cy(a_r1))
-        p.stack(x_yc, y_c, 1, 3)
-        d_end = c_d1[0] if s > 0 else c_d1[2]
-        p.rect("metal1", x_yc, c_d1[1], d_end + s * 0.1, c_d1[3])
-        p.net_label(L["yc"], "metal1", gap_x, _cy((0, a_r1[1], 0, c_q1[3])))
-        # The diode: base joined to collector on Metal1 at the outer side.
-        b_d1 = D1.pbox("B")
-        if s > 0:
-            p.rect("metal1", c_d1[2] - 0.325, b_d1[1], c_d1[2], c_d1[3])
-        else:
-            p.rect("metal1", c_d1[0], b_d1[1], c_d1[0] + 0.325, c_d1[3])
-
-        # NBP/NBN: Metal3 below the lower row from Q2's base through the diode's emitter to R2's lower end.
-        a_r2 = R2.pbox("A")
-        y_nb = _cy(a_r2)
-        x_r2 = _cx(a_r2)
-        p.stack(x_r2, y_nb, 1, 3)
-        x_d = _cx(D1.pbox("E"))
-        p.stack(x_d, _cy(D1.pbox("E")), 2, 3)
-        p.rect("metal3", x_d - M3W / 2, y_nb, x_d + M3W / 2, _cy(D1.pbox("E")))
-        b_q2 = Q2.pbox("B")
-        x_b2 = _cx(b_q2)
-        p.rect("metal1", x_b2 - M1W / 2, y_nb, x_b2 + M1W / 2, b_q2[3])
-        p.stack(x_b2, y_nb, 1, 3)
-        p.rect("metal3", x_b2, y_nb - M3W / 2, x_r2, y_nb + M3W / 2)
-        p.net_label(L["nb"], "metal3", snap((x_b2 + x_d) / 2), y_nb)
+        # VT: Q2's emitter (outer side) up on Metal3 to the VT track, R2's top
+        # end by a stack; YCP/YCN: Q1's collector round to R1's lower end,
+        # Metal3 down to the diode; the diode's base-collector strap;
+        # NBP/NBN: Metal3 below the lower row (etile/cell.py).
+        fpd_follower_wiring(p, s, Q1, Q2, D1, R1, R2, at(s, c3 + OFF), l_hi, {**n, **L},
+                            m1w=M1W, m3w=M3W, m1_gap=M1_GAP)
 
         # CLK/CLKN: the pin stripe under RE, a Metal2 line to a Via1 under the
         # clock transistor (inner side), Metal1 up to its base bar.

@@ -39,8 +39,8 @@ import math
 
 from etile import ReportError, netlist, spec
 from etile.netlist import Roles, one, same
-from etile.sim import (History, Verdict, differential_tran_judges, instance_line, judge_vce, library_subckt,
-                       load_bench)
+from etile.sim import (History, Verdict, differential_tran_judges, fpd_follower_roles, instance_line, judge_vce,
+                       library_subckt, load_bench)
 
 CELL = "ecl_dlatch"
 # INPUT, INPUT_N, OUTPUT, OUTPUT_N, the stated swings, BIAS and the cells
@@ -132,17 +132,7 @@ def roles(sub: netlist.Subckt, pm: dict[str, str]) -> Roles:
                   "npn whose collector is QK's emitter (QT)", sub)
     r["qca"] = one([d for d in npns if same(d.nodes[2], r["qd"].nodes[0])], "npn on QD's collector (QCA)", sub)
     r["qcan"] = one([d for d in npns if same(d.nodes[2], r["qdn"].nodes[0])], "npn on QDN's collector (QCAN)", sub)
-    for leg, out in (("p", "q"), ("n", "qn")):
-        q1 = r[f"q1{leg}"] = one([d for d in npns if same(d.nodes[2], pm[out])], f"npn with emitter {out.upper()}",
-                                 sub)
-        r[f"q2{leg}"] = one([d for d in npns if same(d.nodes[0], pm[out]) and same(d.nodes[2], pm["vt"])],
-                            f"npn from {out.upper()} to VT", sub)
-        r[f"d1{leg}"] = one([d for d in npns if d is not q1 and same(d.nodes[0], d.nodes[1])
-                             and same(d.nodes[0], q1.nodes[0])], f"diode on Q1{leg.upper()}'s collector", sub)
-        r[f"r1{leg}"] = one([d for d in ress if any(same(n, q1.nodes[0]) for n in d.nodes[:2])],
-                            f"resistor on Q1{leg.upper()}'s collector (R1{leg.upper()})", sub)
-        r[f"r2{leg}"] = one([d for d in ress if any(same(n, r[f"q2{leg}"].nodes[1]) for n in d.nodes[:2])],
-                            f"resistor on Q2{leg.upper()}'s base (R2{leg.upper()})", sub)
+    fpd_follower_roles(r, npns, ress, pm, sub, (("p", "q"), ("n", "qn")))    # etile/sim.py
     r["re"] = one([d for d in ress if any(same(n, r["qt"].nodes[2]) for n in d.nodes[:2])],
                   "resistor on QT's emitter (RE)", sub)
     r["rla"] = one([d for d in ress if any(same(n, r["qca"].nodes[0]) for n in d.nodes[:2])],

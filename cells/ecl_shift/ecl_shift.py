@@ -51,8 +51,8 @@ All positions follow from the PCells' bounding boxes and terminal shapes.
 """
 import math
 
-from etile.cell import BIAS_Y, EDGE, PAD, TAP_Y, VT_W, VT_Y, Plan, footprint, snap, snap_up, track
-from etile.devices import Device
+from etile.cell import BIAS_Y, EDGE, PAD, TAP_Y, VT_W, VT_Y, Plan, footprint, rppd_devices, snap, snap_up, track
+from etile.cell import box_cx as _cx, box_cy as _cy
 from etile.template import TEMPLATE
 
 NAME = "ecl_shift"
@@ -132,24 +132,8 @@ INST = {-1: {"qs": "QS", "qi": "QI", "rs": "RS"},
         +1: {"qs": "QSN", "qi": "QIN", "rs": "RSN"}}
 
 
-def npn(nx):
-    return Device.of("npn13G2", Nx=int(nx), le="0.9u", we="0.07u")
-
-
 def devices(sizes=SIZES):
-    s = sizes
-    out = {k: npn(v["Nx"]) for k, v in s.items() if k.startswith("Q")}
-    out.update({k: Device.of("rppd", **v) for k, v in s.items() if k.startswith("R")})
-    out["TAP"] = Device.of("ptap1", **s["TAP"])
-    return out
-
-
-def _cx(b):
-    return snap((b[0] + b[2]) / 2)
-
-
-def _cy(b):
-    return snap((b[1] + b[3]) / 2)
+    return rppd_devices(sizes)     # etile/cell.py: Q... npn13G2, R... rppd, TAP ptap1
 
 
 def plan(d, sizes=SIZES) -> Plan:
@@ -189,17 +173,8 @@ def plan(d, sizes=SIZES) -> Plan:
         raise ValueError(f"{NAME}: the left pin x {x_pins[-1]} is off the Metal2 tracks")
 
     # Substrate ties along the VEE edge: both ends and evenly between, at most
-    # TAP_PITCH apart; each with a VEE stack.
-    span = W - 2 * EDGE - tap.width
-    nt = max(2, math.ceil(span / TAP_PITCH) + 1)
-    tie_x = []
-    for i in range(nt):
-        tx = EDGE + span * i / (nt - 1)
-        t = p.place(f"TAP{i + 1}", tap, snap(tx - tap.bbox[0]), TAP_Y - tap.bbox[1])
-        tb = t.pbox("T")
-        p.vee(_cx(tb))
-        p.rect("metal1", tb[0], tb[1], tb[2], tb[3])
-        tie_x.append(_cx(tb))
+    # TAP_PITCH apart; each with a VEE stack (Plan.ties_along_vee, etile/cell.py).
+    tie_x = p.ties_along_vee(tap, TAP_PITCH)
 
     # The resistors stand on the lower row's line, or a GAP above the ties'
     # boxes where those reach higher (the resistors are above the end ties).
@@ -217,15 +192,9 @@ def plan(d, sizes=SIZES) -> Plan:
         ox = inner - r.bbox[0] if s > 0 else inner - r.bbox[2]
         q["rs"] = p.place(n["rs"], r, ox, y_r - r.bbox[1])
 
-    # Keep-outs: every device box GAP from the others and EDGE from the edges.
-    boxes = [(pl.inst, pl.bbox) for pl in p.places]
-    for i, (na, a) in enumerate(boxes):
-        if a[0] < EDGE - 1e-6 or a[2] > W - EDGE + 1e-6:
-            raise ValueError(f"{NAME}: {na}'s box {a} is inside an edge keep-out")
-        for nb, b in boxes[i + 1:]:
-            if a[0] < b[2] + GAP - 1e-6 and b[0] < a[2] + GAP - 1e-6 and \
-                    a[1] < b[3] + GAP - 1e-6 and b[1] < a[3] + GAP - 1e-6:
-                raise ValueError(f"{NAME}: {na} and {nb} are closer than {GAP}")
+    # Keep-outs: every device box GAP from the others and EDGE from the edges
+    # (Plan.check_keepouts, etile/cell.py).
+    p.check_keepouts(GAP)
 
     for s in (-1, 1):
         n, q, L = INST[s], P[s], LEG[s]

@@ -37,8 +37,9 @@ import math
 
 from etile import ReportError, netlist, spec
 from etile.netlist import Roles, one, same
-from etile.sim import (STATES, Verdict, instance_line, judge_delays, judge_ringing, judge_swing,
-                       judge_vce, library_subckt, load_bench)
+from etile.sim import (STATES, Verdict, dc_value, differential_tran_judges, instance_line,
+                       judge_two_state_dc_swing, judge_two_state_levels, judge_vce, library_subckt, load_bench,
+                       two_state_dc_swings)
 
 CELL = "ecl_shift"
 INPUT, INPUT_N = "A", "AN"
@@ -192,57 +193,25 @@ def dc_drive(r: dict, conv, nets, c) -> tuple[str, dict]:
 
 # ------------------------------------------------------------------- verdicts
 
-def _get(res: dict, cname: str, state: str, key: str) -> float:
-    if state not in res:
-        raise ReportError(f"corner {cname} has no {state} state")
-    v = res[state].get(key)
-    if v is None or not math.isfinite(v):
-        raise ReportError(f"corner {cname} {state}: no {key}")
-    return v
-
-
 def dc_swings(res: dict, cname: str) -> dict[str, float]:
     """DC swings (mV) at one corner: each leg high minus low across the two
-    input states, and the differential (Y - YN) high state minus low state."""
-    g = lambda st, k: _get(res, cname, st, k)  # noqa: E731
-    return {"y": (g("high", "v_y") - g("low", "v_y")) * 1e3,
-            "yn": (g("low", "v_yn") - g("high", "v_yn")) * 1e3,
-            "diff": ((g("high", "v_y") - g("high", "v_yn")) - (g("low", "v_y") - g("low", "v_yn"))) * 1e3}
+    input states, and the differential (Y - YN) high state minus low state
+    (etile.sim.two_state_dc_swings)."""
+    return two_state_dc_swings(res, cname)
 
 
 def judge_levels(results_by_corner: dict[str, dict], stated: dict | None = None) -> Verdict:
     """Each leg's DC high and low level, at every corner, within LEVEL_TOL_MV
-    of the stated L3 level: the largest |level - stated| (mV)."""
-    stated = stated or STATED_LEVELS_V
-    worst, where = -1.0, ""
-    for cname, res in results_by_corner.items():
-        if cname not in stated:
-            raise ReportError(f"no stated L3 levels for corner {cname}")
-        lo, hi = stated[cname]
-        for state, key, want in (("high", "v_y", hi), ("low", "v_y", lo), ("high", "v_yn", lo), ("low", "v_yn", hi)):
-            d = abs(_get(res, cname, state, key) - want) * 1e3
-            if d > worst:
-                worst, where = d, f"{cname}/{state}/{key}"
-    if worst < 0:
-        raise ReportError("no corners to judge")
-    return Verdict(worst <= LEVEL_TOL_MV, worst, where, LEVEL_TOL_MV)
+    of the stated L3 level: the largest |level - stated| (mV)
+    (etile.sim.judge_two_state_levels)."""
+    return judge_two_state_levels(results_by_corner, stated or STATED_LEVELS_V, LEVEL_TOL_MV, "L3 levels")
 
 
 def judge_dc_swing(results_by_corner: dict[str, dict]) -> Verdict:
     """The smallest DC swing at any corner, each leg against STATED_SWING_MV
     and the differential against STATED_SWING_DIFF_MV; judged as the least
-    ratio swing / stated (must be at least 1)."""
-    worst, where, detail = math.inf, "", ""
-    for cname, res in results_by_corner.items():
-        s = dc_swings(res, cname)
-        for k, v in s.items():
-            stated = STATED_SWING_DIFF_MV if k == "diff" else STATED_SWING_MV
-            if v / stated < worst:
-                worst, where, detail = v / stated, f"{cname}/{k}", f"{v:.1f} mV against the stated {stated:g} mV"
-    if worst == math.inf:
-        raise ReportError("no corners to judge")
-    return Verdict(worst >= 1.0 and STATED_SWING_MV >= float(spec.limit("swing_pad_single_ended_min_mv")),
-                   worst, where, 1.0, detail)
+    ratio swing / stated (must be at least 1; etile.sim.judge_two_state_dc_swing)."""
+    return judge_two_state_dc_swing(results_by_corner, STATED_SWING_MV, STATED_SWING_DIFF_MV)
 
 
 def judge_sink(results_by_corner: dict[str, dict], stated_ma: dict | None = None) -> Verdict:
@@ -255,7 +224,7 @@ def judge_sink(results_by_corner: dict[str, dict], stated_ma: dict | None = None
             raise ReportError(f"no stated sink current for corner {cname}")
         for state in STATES:
             for k in ("i_sink", "i_sink_n"):
-                i = _get(res, cname, state, k)
+                i = dc_value(res, cname, state, k)
                 err = i * 1e3 / stated_ma[cname] - 1
                 if abs(err) > worst:
                     worst, where = abs(err), f"{cname}/{state}/{k}"
@@ -274,43 +243,12 @@ def dc_judges() -> dict:
     }
 
 
-def _legs(figs_by_corner: dict[str, dict], leg: str) -> dict[str, dict]:
-    out = {}
-    for c, f in figs_by_corner.items():
-        g = f if leg == "out" else f.get(leg)
-        if g is None:
-            raise ReportError(f"corner {c}: the transient has no leg {leg}")
-        out[c] = g
-    return out
-
-
-def _worst(verdicts: list[tuple[str, Verdict]], larger_is_worse: bool) -> Verdict:
-    """One verdict from one per leg: ok only if every leg's is; the worst value named by its leg."""
-    key = (lambda lv: lv[1].worst) if larger_is_worse else (lambda lv: -lv[1].worst)
-    leg, v = max(verdicts, key=key)
-    return Verdict(all(x.ok for _, x in verdicts), v.worst, f"{leg}/{v.where}", v.limit, v.detail)
-
-
 def tran_judges() -> dict:
     """Both legs and the difference: swing (eye and settled) at least the stated
-    swing, every edge within one bit, the ringing leaving margin."""
-    legs = (("out", "Y"), ("leg_n", "YN"), ("diff", "Y-YN"))
-
-    def swing(t):
-        vs = []
-        for leg, name in legs:
-            stated = STATED_SWING_DIFF_MV if leg == "diff" else STATED_SWING_MV
-            v = judge_swing(_legs(t, leg), stated)
-            vs.append((name, Verdict(v.ok, v.worst / stated, v.where, 1.0, f"{v.worst:.1f} mV, stated {stated:g} mV")))
-        return _worst(vs, larger_is_worse=False)
-
-    return {
-        "swing": (swing, "swing / stated swing (eye and settled), each leg and differential"),
-        "ringing": (lambda t: _worst([(n, judge_ringing(_legs(t, leg))) for leg, n in legs], False),
-                    "the margin left after ringing, mV, must stay above it"),
-        "delays": (lambda t: _worst([(n, judge_delays(_legs(t, leg), RATE_GBPS)) for leg, n in legs], True),
-                   f"one bit at {RATE_GBPS:g} Gb/s, ps"),
-    }
+    swing, every edge within one bit, the ringing leaving margin
+    (etile.sim.differential_tran_judges)."""
+    return differential_tran_judges({"out": "Y", "leg_n": "YN", "diff": "Y-YN"},
+                                    STATED_SWING_MV, STATED_SWING_DIFF_MV, RATE_GBPS)
 
 
 def dc_table(dc: dict) -> list[str]:

@@ -24,9 +24,7 @@ up on Metal1, left of RPD, to the VCC stack. The cell is as wide as Q1 and
 its two edge keep-outs allow. All positions follow from the PCells'
 bounding boxes and terminal shapes.
 """
-import math
-
-from etile.cell import EDGE, TAP_Y, VT_Y, PAD, Placed, Plan, footprint, snap, snap_up, track
+from etile.cell import EDGE, VT_Y, PAD, Placed, Plan, footprint, snap, snap_up, track
 from etile.devices import Device
 from etile.template import TEMPLATE
 
@@ -138,15 +136,8 @@ def plan(d, sizes=SIZES) -> Plan:
 
     # Substrate ties along the VEE edge: both ends and, if the cell is wider
     # than TAP_PITCH, evenly between; each with a VEE stack.
-    span = W - 2 * EDGE - tap.width
-    n = max(2, math.ceil(span / TAP_PITCH) + 1)
-    for i in range(n):
-        tx = EDGE + span * i / (n - 1)
-        t = p.place(f"TAP{i + 1}", tap, snap(tx - tap.bbox[0]), TAP_Y - tap.bbox[1])
-        tb = t.pbox("T")
-        cx = snap((tb[0] + tb[2]) / 2)
-        p.vee(cx)
-        p.rect("metal1", tb[0], tb[1], tb[2], tb[3])
+    # (Plan.ties_along_vee, etile/cell.py)
+    p.ties_along_vee(tap, TAP_PITCH)
 
     # VCC: Q1's collector bar up on Metal1, at its left end (left of RPD), to the VCC rail.
     c_q1 = Q1.pbox("C")
