@@ -87,7 +87,8 @@ class _Interrupt:
     SIGINT on to every process this one started (and theirs) that is running
     or starts later (SIGTERM to one still running 5 s on): the threads of a
     pool (flow.sign_off's, the studies') cannot be interrupted, so their
-    tools must stop for them to end. A second SIGINT quits at once."""
+    tools must stop for them to end, and none starts another (it sets
+    etile.kit.STOPPED). A second SIGINT quits at once."""
 
     def __init__(self):
         self.hit = False
@@ -105,6 +106,8 @@ class _Interrupt:
         if self.hit:
             os._exit(INTERRUPTED)
         self.hit = True
+        from . import kit
+        kit.STOPPED.set()           # no tool starts from now on (etile.kit.env)
         import threading
         threading.Thread(target=self.stop_tools, daemon=True).start()
         raise KeyboardInterrupt

@@ -8,9 +8,10 @@ from __future__ import annotations
 import os
 import shutil
 import tempfile
+import threading
 from pathlib import Path
 
-from . import KitError
+from . import EtileError, KitError
 from . import spec
 
 TOOLS = ("magic", "netgen", "klayout", "ngspice")
@@ -69,11 +70,21 @@ def _private_tmp() -> str:
     return tempfile.mkdtemp(prefix="t", dir=base)
 
 
+# Set by etile.cli on Ctrl-C (SIGINT): from then on no tool starts. Every
+# tool the flow runs takes its environment from env() below, so a thread of a
+# pool (flow.sign_off's, the studies') that would start its next tool after
+# the interrupt ends with an error instead of running it to its end.
+STOPPED = threading.Event()
+
+
 def env(name: str | None = None) -> dict[str, str]:
     """Environment for every kit tool: PDK set to our kit, one thread a run,
     and a temporary folder of its own: the kit's SG13_dev PCell library writes
     and then deletes fixed-name files (<module>_pre.py) in the temporary
-    folder each time KLayout starts, so runs that share one race each other."""
+    folder each time KLayout starts, so runs that share one race each other.
+    After an interrupt (STOPPED) it refuses: no tool is started then."""
+    if STOPPED.is_set():
+        raise EtileError("interrupted: no tool is started after Ctrl-C")
     root = kit_root(name)
     e = dict(os.environ)
     e.update(

@@ -20,7 +20,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from etile import REPO, spec
+from etile import REPO, EtileError, spec
 
 
 def _env(tmp_path, **extra):
@@ -205,6 +205,21 @@ def test_ctrl_c_is_one_line_exit_130_and_the_next_run_works(tmp_path):
     _interrupted(tmp_path, "main-fpd_ef-pex-*/*.cir")
     second = {p.name for p in (tmp_path / "build" / "main-fpd_ef").iterdir()}
     assert {"lvs", "fpd_ef_pex.spice", "fpd_ef.gds"} <= second and first <= second | {"tmp"}
+
+
+def test_no_tool_starts_after_an_interrupt():
+    """etile.cli's SIGINT handler sets etile.kit.STOPPED; from then on every
+    tool's environment is refused, so no thread of a pool starts its next tool."""
+    from etile import kit
+    assert not kit.STOPPED.is_set()
+    kit.env()
+    kit.STOPPED.set()
+    try:
+        with pytest.raises(EtileError, match="interrupted: no tool is started"):
+            kit.env()
+    finally:
+        kit.STOPPED.clear()
+    kit.env()
 
 
 def test_interrupt_in_process_is_one_line_and_130(capsys):
