@@ -170,8 +170,8 @@ and extracted the repository's cells 22 times (four sign-offs and their six
 abutment partners, the layout, spacing (four), study (two), sweep, stage,
 stream and report tests, and the report test's partner) and signed rpd_ef
 off twice (the report test ran `python -m etile build` again); the sweep
-simulated fpd_ef's sign-off benches a second time. Now each of the four
-cells is built once and signed off once, the planted-fault runs are shared
+simulated fpd_ef's sign-off benches a second time. Since 1a60195 each
+cell is built once and signed off once, the planted-fault runs are shared
 by their test and the report test, and the report test checks every cell's
 report, not only rpd_ef's (the Ctrl-C test still starts `python -m etile
 build fpd_ef` twice and stops it; the other command-line tests stop before
@@ -187,6 +187,9 @@ the cost of a cell is its simulations, DRC and LVS runs.
 | `pytest -n 8 --dist loadgroup --durations=0`, nothing else running | 151130f (before) | 8 | 563 passed | 4.8 min wall, 28.7 min user CPU |
 | the same | 1a60195 (after) | 8 | 676 passed | 4.5 min wall, 27.7 min user CPU |
 | `.ci/run`, fresh clone, empty HOME, nothing else running | 1c07c33 (one test more: a failing build through the command line) | 8 | 677 passed | 5.8 min |
+| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1`, other jobs on cores 2-7 | dde69ee (ecl_dlatch, ecl_shift and their tests) | 2 | 974 passed, 1 failed (the Ctrl-C test: 21.7 s from SIGINT to exit, over its 10 s; a pool thread ran its next tool to the end; fixed at 1929c1a) | 23.4 min |
+| `make test` (`pytest -n 8 --dist loadgroup`), a refactoring's builds on cores 6-7 | 68fdd35 | 8 | 975 passed | 13.4 min wall, 51.5 min user CPU |
+| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1`, nothing else running | 5cb2596 (the same cells, the Ctrl-C fix) | 2 | 976 passed | 23.0 min |
 
 (All on 2026-12-18 on this 8-core machine; the limit is the specification's
 limits.ci_minutes_max. The same commit's two-core time varied by about a
@@ -199,7 +202,18 @@ specification's keys, the merge, the shared folder, the grouped list) take
 about 1.0 min of the two-core run (their share of the 8-core run's summed
 test durations).
 
-**Per-cell cost** (each cell's share of the summed test durations of the
+**With ecl_dlatch and ecl_shift** (issue 13): the two-core run went from
+14.6 to 23.0 min (the two cells' sign-offs, faults and damage, DRC
+abutting up to five earlier cells, ecl_dlatch's bit stream and timing, the
+L3 study's runs, and the rest of their tests), inside
+limits.ci_minutes_max. The split between the two cells was not measured.
+The tests of both bit streams share one xdist group, so they run one
+after another on one worker: `pytest tests/test_stream.py -n 4` alone took
+8.6 min (2026-12-18, at d8926e9 with its listed-miss rows not yet
+committed), most of the 8-core run's 13.4 min; on two cores the other
+worker's share is the longer one.
+
+**Per-cell cost** before ecl_dlatch (each cell's share of the summed test durations of the
 8-core run at 1a60195, times the two-core run's 14.6 min; the study split
 between fpd_ef and rpd_ef, the sweep counted to fpd_ef, the stage and level
 studies to ecl_buf):
@@ -212,7 +226,9 @@ studies to ecl_buf):
 | rpd_ef (no logic, with half the study) | 1.8 |
 | everything else (LVS probes, errors, pictures, power, units) | 2.7 |
 
-**Projection** for every design the specification lists, on two cores,
+**Projection** (made at 1a60195, before ecl_dlatch; the two cells since
+added 8.4 min to the two-core run, against the 7.7 min it assumed for
+ecl_dlatch alone) for every design the specification lists, on two cores,
 from those figures and stated assumptions (not measured): no-logic cells
 (fpd_ef, rpd_ef, bias_mirror, apd_cc_ef taken as fpd_ef) 9.5 min; logic
 cells as ecl_buf (ecl_buf, ecl_mux2, ecl_xor2, cmos2ecl, ecl2cmos, lvds_out)
