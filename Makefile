@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 # specification does not list comes last (etile.flow.built_cells): ecl_shift,
 # the level shifter from L2 to L3 (the clock and select inputs of the
 # series-gated cells).
-CELLS := fpd_ef rpd_ef ecl_buf ecl_dlatch bias_mirror ecl_shift
+CELLS := fpd_ef rpd_ef ecl_buf ecl_dlatch ecl_mux2 bias_mirror ecl_shift
 
 .PHONY: all setup test cells lef study sweep levels stage stream timing view unmet clean $(CELLS)
 
@@ -85,23 +85,29 @@ stage: setup
 # limits.function_rate_min_gbps. ecl_dlatch: data through an extracted
 # ecl_buf, clock through an extracted ecl_buf and ecl_shift, into
 # sdc.max_fanout extracted ecl_buf inputs, at half sdc.serial_rate_gbps (the
-# half-rate clocking) and limits.function_rate_min_gbps. Tables and JSON in
+# half-rate clocking) and limits.function_rate_min_gbps. ecl_mux2: D0 and D1
+# through extracted ecl_buf drivers, S through an extracted ecl_buf and
+# ecl_shift, as the serialiser's last 2:1 stage runs it: output at
+# sdc.serial_rate_gbps with S a clock at half that rate, and at
+# limits.function_rate_min_gbps. Tables and JSON in
 # build/stream-<cell>-result/. One target per cell (make -k stream runs the
-# second when the first fails).
-STREAM_CELLS := ecl_buf ecl_dlatch
+# others when one fails).
+STREAM_CELLS := ecl_buf ecl_dlatch ecl_mux2
 .PHONY: $(addprefix stream-,$(STREAM_CELLS))
 stream: $(addprefix stream-,$(STREAM_CELLS))
 $(addprefix stream-,$(STREAM_CELLS)): stream-%: setup
 	$(PYTHON) -m etile.stream $*
 
-# ecl_dlatch's timing figures (the later Liberty view's): clock-to-Q, D-to-Q
-# while transparent, setup and hold (bisection), each edge and leg, power;
-# the latch between library cells (ecl_buf drivers, ecl_shift on the clock,
-# sdc.max_fanout ecl_buf loads), extracted and schematic, typ and slow, and
-# their comparison; fig.kit_compare's ecl_dlatch rows beside sg13g2_dlhq_1;
-# table and JSON in build/timing-ecl_dlatch-result/.
+# Timing figures (the later Liberty views'), each cell between library cells
+# (ecl_buf drivers, ecl_shift on the clock or select, sdc.max_fanout ecl_buf
+# loads), extracted and schematic, typ and slow, and their comparison; and
+# each cell's fig.kit_compare rows. ecl_dlatch: clock-to-Q, D-to-Q while
+# transparent, setup and hold (bisection), beside sg13g2_dlhq_1. ecl_mux2
+# (cells/ecl_mux2/ecl_mux2_timing.py): D0-to-Y, D1-to-Y and S-to-Y, each edge
+# and leg, beside sg13g2_mux2_1. Tables and JSON in build/timing-<cell>-result/.
 timing: setup
 	$(PYTHON) -m etile.timing ecl_dlatch
+	$(PYTHON) -m etile.timing ecl_mux2
 
 # Pictures: each built cell (build/main-<cell>/<cell>.gds) and its abutment
 # arrays, drawn with KLayout's LayoutView and the kit's sg13g2.lyp into

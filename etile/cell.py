@@ -63,7 +63,7 @@ from . import EtileError, cells_root
 from . import devices as devmod
 from . import magic
 from .rundir import write_atomic
-from .template import TEMPLATE
+from .template import TEMPLATE, column_width
 
 GRID = TEMPLATE.grid
 VIA_TILE = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29, "via5": 0.62}
@@ -391,6 +391,378 @@ def fpd_follower_wiring(p: Plan, s: int, q1: Placed, q2: Placed, d1: Placed, r1:
     p.stack(x_b2, y_nb, 1, 3)
     p.rect("metal3", x_b2, y_nb - m3w / 2, x_r2, y_nb + m3w / 2)
     p.net_label(names["nb"], "metal3", snap((x_b2 + x_d) / 2), y_nb)
+
+
+# ---------------------------------------------------------------- series-gated cells
+
+# The two-row series-gated layout of ecl_dlatch and ecl_mux2 (their module
+# docstrings give the floor plan): the tail QT over RE in the centre column,
+# four npn columns and R2 on each side; two pairs on the upper level (one in
+# the lower row's column 2, one in the upper row's column 1), a steering pair
+# under them (the lower row's column 1). Dimensions in um.
+SG_GAP = 0.60         # device bounding box to device bounding box
+SG_Y_LOW = 1.70       # bottom of the lower row's bounding boxes
+SG_PIN_FROM_MID = 0.70  # pin stripes: on the first Metal2 track this far or farther either side of the centre line
+SG_LO_PIN_Y0 = 1.40   # bottom of the steering pair's pin stripes (CLK/CLKN, S/SN)
+SG_LO_JOG_Y = 2.45    # the Metal2 line from such a pin to its transistor (the stripe's top end)
+SG_Q_PIN_Y0 = 2.85    # bottom of the column-2 pair's pin stripes (D/DN, D1/D1N), above them on the same tracks
+SG_Q_JOG_Y = 3.35     # the Metal2 line from such a pin to its transistor
+SG_OFF = 0.48         # offset of a riser or stripe from a device's centre line
+SG_VIA_UP = 0.35      # a Via1 this far beyond a collector bar (clear of the emitter's Metal2)
+SG_TE_UP = 2.00       # the TE line this far above the lower row's npn origin
+SG_TD_UP = 2.75       # the column-2 pair's emitter line (Metal3) this far above it
+SG_TH_UP = 3.50       # the column-1 upper pair's emitter line (Metal2) this far above it
+SG_X_UP = 0.55        # the lines above the upper row: this far above its top bars
+SG_OUT_PIN = (0.60, 1.40)  # the pin stripes above the upper row reach this far below and above their line
+SG_R1_UP = 0.40       # R1's lower end this far above the top of the ON/OP line
+SG_M1W = 0.40
+SG_PAD1 = PAD[1]      # Metal1 pad of a via stack
+SG_M2W = 0.30
+SG_M3W = 0.40
+SG_M1_GAP = 0.30      # Metal1 to other Metal1 of another net (rule M1.b asks 0.18)
+SG_M23_GAP = 0.21     # Metal2 (M2.b) and Metal3 (M3.b) space
+SG_PIN_EDGE = 1.5     # signal pin stripes keep this far from the row edges
+
+
+@dataclass
+class SeriesFrame:
+    """The placed devices and the line heights of a series-gated cell
+    (series_gate_frame). P[s] holds side s's devices by role: "k" the
+    steering device (lower row, column 1), "h" the upper row's column-1
+    device (turned), "q" the lower row's column-2 device, "qc" the cascode
+    (turned), "q1", "q2", "d1", "r1", "rl", "r2" the follower's and the
+    load. c: the column centres' distances from the centre line xm."""
+    p: Plan
+    xm: float
+    c: tuple
+    nw: float
+    QT: Placed
+    RE: Placed
+    P: dict
+    x_pins: dict
+    l_lo: float
+    l_hi: float
+    y_te: float
+    y_td: float
+    y_th: float
+    y_hc: float
+    y_x: float
+
+    def at(self, s: int, dx: float) -> float:
+        return snap(self.xm + s * dx)
+
+    def x_in(self, s: int) -> float:
+        """The inner side of side s's column-1 transistors."""
+        return self.at(s, self.c[0] - SG_OFF)
+
+    def x_out(self, s: int) -> float:
+        """The outer side of side s's column-1 transistors."""
+        return self.at(s, self.c[0] + SG_OFF)
+
+
+def series_gate_frame(name: str, d: dict, inst: dict, tap_pitch: float) -> SeriesFrame:
+    """Plan, rails, bias track, every device, the ties and the heights of the
+    lines of a series-gated cell (ecl_dlatch, ecl_mux2): d the devices'
+    GDS by instance, inst[s] side s's instance names by role (SeriesFrame),
+    tap_pitch the ties' greatest distance (LU.b).
+    The width is the columns' extent with EDGE at each end, rounded up to an
+    even number of sites (the centre line between two Metal2 tracks, each
+    pin pair a mirror image about it), read against the tile column; a
+    ValueError names what does not fit."""
+    H = TEMPLATE.row_h
+    site = TEMPLATE.site_w
+    tap = d["TAP"]
+    qt = d["QT"]
+    nw = max(d[i].width for i in d if i.startswith("Q"))
+    r2w = max(d[inst[s]["r2"]].width for s in (-1, 1))
+
+    # Column centres from the centre line: the centre column (QT, RE), then
+    # four npn columns; column 4's upper row holds R1 and the load side by side.
+    pitch = nw + SG_GAP
+    c1, c2, c3, c4 = pitch, 2 * pitch, 3 * pitch, 4 * pitch
+    for s in (-1, 1):
+        r1, rl = d[inst[s]["r1"]], d[inst[s]["rl"]]
+        if r1.width + SG_GAP + rl.width > nw:
+            raise ValueError(f"{name}: R1 and the load ({r1.width} + {rl.width}) do not fit column 4 ({nw})")
+    if d["RE"].width > nw:
+        raise ValueError(f"{name}: RE ({d['RE'].width}) is wider than the centre column ({nw})")
+    half = c4 + nw / 2 + SG_GAP + r2w + EDGE
+    W = snap_up(max(2 * half, 2 * EDGE + 2 * tap.width + SG_GAP), 2 * site)
+    column = column_width()
+    if W > column + 1e-9:
+        raise ValueError(f"{name}: width {W} is wider than the tile column ({column}, the kit's IO LEF)")
+    xm = W / 2
+    p = Plan(name, W, H)
+    p.rails()
+    p.bias()
+
+    # Rows: the lower row's boxes from SG_Y_LOW; the upper row's npn origins
+    # one SG_GAP above the lower row's boxes, for the turned devices (box lower).
+    f180 = footprint(qt, "180")
+    yl = snap(SG_Y_LOW - qt.bbox[1])
+    yu = snap(yl + qt.bbox[3] + SG_GAP - f180[1])
+    if yu + qt.bbox[3] > VT_Y + 1e-6:
+        raise ValueError(f"{name}: the upper npn row's top {yu + qt.bbox[3]} is above the VT track at {VT_Y}")
+
+    def at(s, dx):
+        return snap(xm + s * dx)
+
+    # Centre column: QT turned above, RE below.
+    QT = p.place("QT", qt, xm, yu, "180")
+    re_ = d["RE"]
+    RE = p.place("RE", re_, xm - (re_.bbox[0] + re_.bbox[2]) / 2, SG_Y_LOW - re_.bbox[1])
+
+    # The pin tracks: the first Metal2 track SG_PIN_FROM_MID or farther right
+    # of the centre line, and its mirror image (also a track: W is a multiple
+    # of two pitches), three tracks apart.
+    k = math.ceil(round((xm + SG_PIN_FROM_MID - site / 2) / site, 6))
+    x_pins = {1: snap(site / 2 + k * site)}
+    x_pins[-1] = snap(W - x_pins[1])
+    if track(x_pins[-1]) != x_pins[-1]:
+        raise ValueError(f"{name}: the left pin x {x_pins[-1]} is off the Metal2 tracks")
+    if abs(x_pins[1] - x_pins[-1] - 3 * site) > 1e-6:
+        raise ValueError(f"{name}: the pin stripes at x {x_pins[-1]} and {x_pins[1]} are not three tracks apart")
+
+    P = {}
+    for s in (-1, 1):
+        n = inst[s]
+        q = P.setdefault(s, {})
+        q["k"] = p.place(n["k"], d[n["k"]], at(s, c1), yl)
+        q["h"] = p.place(n["h"], d[n["h"]], at(s, c1), yu, "180")
+        q["q"] = p.place(n["q"], d[n["q"]], at(s, c2), yl)
+        q["qc"] = p.place(n["qc"], d[n["qc"]], at(s, c2), yu, "180")
+        q["q2"] = p.place(n["q2"], d[n["q2"]], at(s, c3), yl)
+        q["q1"] = p.place(n["q1"], d[n["q1"]], at(s, c3), yu)
+        q["d1"] = p.place(n["d1"], d[n["d1"]], at(s, c4), yl)
+        # R2: vertical, its box SG_GAP outside column 4, from SG_Y_LOW.
+        r2 = d[n["r2"]]
+        inner = at(s, c4 + nw / 2 + SG_GAP)
+        ox = inner - r2.bbox[0] if s > 0 else inner - r2.bbox[2]
+        q["r2"] = p.place(n["r2"], r2, ox, SG_Y_LOW - r2.bbox[1])
+
+    # The ON/OP line: the turned cascode's collector bar and the follower's base bar.
+    c_qc = P[1]["qc"].pbox("C")
+    b_q1 = P[1]["q1"].pbox("B")
+    l_lo, l_hi = min(c_qc[1], b_q1[1]), max(c_qc[3], b_q1[3])
+    for s in (-1, 1):
+        n, q = inst[s], P[s]
+        col_in, col_out = at(s, c4 - nw / 2), at(s, c4 + nw / 2)   # column 4's inner and outer box edges
+        # R1 at the inner side of column 4, its lower end SG_R1_UP above the
+        # line; the load at the outer side, its lower end on the line;
+        # neither reaching the VT track.
+        q["r1"], q["rl"] = place_r1_and_load(p, s, d[n["r1"]], d[n["rl"]], n, col_in, col_out, l_lo, l_hi,
+                                             SG_R1_UP)
+
+    # Keep-outs: every device box SG_GAP from the others and EDGE from the edges.
+    p.check_keepouts(SG_GAP)
+    # Substrate ties along the VEE edge: both ends and evenly between, at most
+    # tap_pitch apart; each with a VEE stack.
+    p.ties_along_vee(tap, tap_pitch)
+
+    # The heights of the lines between and above the rows, and what each must clear.
+    y_te = snap(yl + SG_TE_UP)
+    y_td = snap(yl + SG_TD_UP)
+    y_th = snap(yl + SG_TH_UP)
+    c_k = P[1]["k"].pbox("C")          # steering device's collector bar (top)
+    c_h = P[1]["h"].pbox("C")          # upper column-1 device's collector bar (bottom, turned)
+    e_h = P[1]["h"].pbox("E")
+    b_h = P[1]["h"].pbox("B")          # its base bar (top, turned)
+    y_hc = snap(c_h[1] - SG_VIA_UP)     # a stack just below that collector bar
+    if y_hc + SG_PAD1 / 2 + SG_M23_GAP > e_h[1] + 1e-6:
+        raise ValueError(f"{name}: the stack under {inst[1]['h']}'s collector reaches its emitter")
+    if y_te - SG_PAD1 / 2 < c_k[3] + 1e-6:
+        raise ValueError(f"{name}: the TE line at y {y_te} reaches the lower pair's collector bars")
+    # (each line's via pads clear the next line's by SG_M23_GAP)
+    for lo, hi, what in ((y_te, y_td, "TE and the column-2 pair's emitter"),
+                         (y_td, y_th, "the two upper pairs' emitter")):
+        if hi - lo < SG_PAD1 + SG_M23_GAP - 1e-6:
+            raise ValueError(f"{name}: the {what} lines at y {lo} and {hi} are too close")
+    top_bars = max(b_h[3], P[1]["q1"].pbox("C")[3], P[1]["qc"].pbox("B")[3])
+    y_x = snap(top_bars + SG_X_UP)                    # the lines above the upper row
+    if y_x - SG_PAD1 / 2 < top_bars + 0.05 - 1e-6 or y_x + SG_PAD1 / 2 + SG_M23_GAP > VT_Y - VT_W / 2 + 1e-6:
+        raise ValueError(f"{name}: the lines at y {y_x} do not fit between the upper row and the VT track")
+    return SeriesFrame(p, xm, (c1, c2, c3, c4), nw, QT, RE, P, x_pins, l_lo, l_hi, y_te, y_td, y_th, y_hc, y_x)
+
+
+def series_gate_tail(f: SeriesFrame):
+    """RE's lower end to VEE; ET on Metal4 up the centre line from RE's top
+    end to QT's emitter (stacks at both ends), so that Metal3 may cross the
+    centre line between the rows."""
+    p, xm = f.p, f.xm
+    a_re, b_re = f.RE.pbox("A"), f.RE.pbox("B")
+    yv = p.vee(xm)
+    p.rect("metal1", xm - 0.24, yv, xm + 0.24, a_re[3])
+    y_et = box_cy(b_re)
+    y_qe = box_cy(f.QT.pbox("E"))
+    p.stack(xm, y_et, 1, 4)
+    p.rect("metal4", xm - SG_M3W / 2, y_et, xm + SG_M3W / 2, y_qe)
+    p.stack(xm, y_qe, 2, 4)
+    p.net_label("ET", "metal4", xm, snap((y_et + y_qe) / 2))
+
+
+def series_gate_steering(f: SeriesFrame, lo_side: int, nets: tuple[str, str], ca: dict):
+    """The lines under the two upper pairs and the steering pair's wiring:
+      nets[0]  a Metal3 line (y_td) from the column-2 pair's emitters (inner
+               side, Metal3 risers from stacks), with the lo_side steering
+               device's collector bar up on Metal1 (outer side) to a stack on it;
+      nets[1]  a Metal2 line (y_th) joined by Metal2 risers down from the
+               upper column-1 pair's emitters (turned, inner side), with the
+               other steering device's collector bar up on Metal1 to a Via1 on it;
+      TE       a Metal2 riser from each steering device's emitter (inner
+               side) up to the TE line (drawn by the cell);
+      ca[s]    the column-2 device's collector bar up on Metal1 (outer side)
+               to a Via1, Metal2 up to the cascode's emitter (labelled ca[s]).
+    The TE line and the upper column-1 pair's collectors are the cell's."""
+    p, at, c1, c2 = f.p, f.at, f.c[0], f.c[1]
+    x_qd = {s: at(s, c2 - SG_OFF) for s in (-1, 1)}
+    p.rect("metal3", x_qd[-1] - SG_M3W / 2, f.y_td - SG_M3W / 2, x_qd[1] + SG_M3W / 2, f.y_td + SG_M3W / 2)
+    p.net_label(nets[0], "metal3", snap(f.xm + 2.0), f.y_td)
+    hi_side = -lo_side
+    x_th = (min(f.x_in(-1), f.x_out(hi_side)), max(f.x_in(1), f.x_out(hi_side)))
+    p.rect("metal2", x_th[0] - SG_M2W / 2, f.y_th - SG_M2W / 2, x_th[1] + SG_M2W / 2, f.y_th + SG_M2W / 2)
+    p.net_label(nets[1], "metal2", snap(f.xm - 2.0), f.y_th)
+    for s in (-1, 1):
+        K, HQ, Q, QC = (f.P[s][r] for r in ("k", "h", "q", "qc"))
+        x_in, x_out = f.x_in(s), f.x_out(s)
+        # TE: from the steering device's emitter (Metal2) up to the TE line.
+        p.rect("metal2", x_in - SG_M2W / 2, box_cy(K.pbox("E")), x_in + SG_M2W / 2, f.y_te)
+        # The steering device's collector bar up on Metal1 (outer side) to
+        # the Metal3 line (a stack) or the Metal2 line (a Via1).
+        c_k = K.pbox("C")
+        y_kc = f.y_td if s == lo_side else f.y_th
+        p.rect("metal1", x_out - SG_PAD1 / 2, c_k[1], x_out + SG_PAD1 / 2, y_kc)
+        p.stack(x_out, y_kc, 1, 3 if s == lo_side else 2)
+        # The column-2 device's emitter up on Metal3 (inner side) to its line.
+        y_qde = box_cy(Q.pbox("E"))
+        p.stack(x_qd[s], y_qde, 2, 3)
+        p.rect("metal3", x_qd[s] - SG_M3W / 2, y_qde, x_qd[s] + SG_M3W / 2, f.y_td)
+        # The upper column-1 device's emitter (turned) down on Metal2 (inner side) to its line.
+        p.rect("metal2", x_in - SG_M2W / 2, f.y_th, x_in + SG_M2W / 2, box_cy(HQ.pbox("E")))
+        # CA/CAN: the column-2 device's collector bar up on Metal1 (outer
+        # side) to a Via1, Metal2 up to the cascode's emitter.
+        c_q = Q.pbox("C")
+        x_ca = at(s, c2 + SG_OFF)
+        y_v = snap(c_q[3] + SG_VIA_UP)
+        p.rect("metal1", x_ca - SG_PAD1 / 2, c_q[1], x_ca + SG_PAD1 / 2, y_v)   # as wide as the Via1 pad: no notch
+        p.stack(x_ca, y_v, 1, 2)
+        p.rect("metal2", x_ca - SG_M2W / 2, y_v, x_ca + SG_M2W / 2, box_cy(QC.pbox("E")))
+        p.net_label(ca[s], "metal2", x_ca, snap(y_v + 1.0))
+
+
+def series_gate_upper_collector(f: SeriesFrame, s: int, y: float, to_side: int):
+    """Side s's upper column-1 device's collector bar (bottom, turned) down on
+    Metal1 (outer side) to a stack at y, a Metal3 line to a stack on side
+    to_side's CA/CAN riser (series_gate_steering): to_side = -s crosses the
+    centre line (ecl_dlatch's hold pair), to_side = s stays on its side
+    (ecl_mux2's D0 pair)."""
+    p, x_out = f.p, f.x_out(s)
+    c_h = f.P[s]["h"].pbox("C")
+    p.rect("metal1", x_out - SG_PAD1 / 2, y, x_out + SG_PAD1 / 2, c_h[3])
+    p.stack(x_out, y, 1, 3)
+    x_ca = f.at(to_side, f.c[1] + SG_OFF)
+    p.rect("metal3", x_out, y - SG_M3W / 2, x_ca, y + SG_M3W / 2)
+    p.stack(x_ca, y, 2, 3)
+
+
+def series_gate_output_riser(f: SeriesFrame, s: int) -> float:
+    """Side s's follower output: Q2's collector bar up on Metal1 (inner side)
+    to a Via1, Metal2 up to Q1's emitter, a stack and Metal3 up to the line
+    height y_x above the upper row. Returns the riser's x."""
+    p, Q1, Q2 = f.p, f.P[s]["q1"], f.P[s]["q2"]
+    c_q2 = Q2.pbox("C")
+    x_y = f.at(s, f.c[2] - SG_OFF)
+    y_v2 = snap(c_q2[3] + SG_VIA_UP)
+    p.rect("metal1", x_y - SG_PAD1 / 2, c_q2[1], x_y + SG_PAD1 / 2, y_v2)   # as wide as the Via1 pad: no notch
+    p.stack(x_y, y_v2, 1, 2)
+    y_q1e = box_cy(Q1.pbox("E"))
+    p.rect("metal2", x_y - SG_M2W / 2, y_v2, x_y + SG_M2W / 2, y_q1e)
+    p.stack(x_y, y_q1e, 2, 3)
+    p.rect("metal3", x_y - SG_M3W / 2, y_q1e, x_y + SG_M3W / 2, f.y_x)
+    return x_y
+
+
+def series_gate_upper_base(f: SeriesFrame, s: int):
+    """Side s's upper column-1 device's base bar (on top, turned) up on
+    Metal1 to a stack on the line at y_x above the upper row."""
+    x_hb = f.at(s, f.c[0])
+    b_hb = f.P[s]["h"].pbox("B")
+    f.p.stack(x_hb, f.y_x, 1, 3)
+    f.p.rect("metal1", x_hb - SG_M1W / 2, b_hb[1], x_hb + SG_M1W / 2, f.y_x)
+    return x_hb
+
+
+def series_gate_lower_pins(f: SeriesFrame, s: int, lo_pin: str, q_pin: str):
+    """Side s's two input pins under the rows, on the pin track x_pins[s]:
+      lo_pin  the stripe under RE, a Metal2 line under the steering device
+              to a Via1 (inner side), Metal1 up to its base bar;
+      q_pin   the stripe above it on the same track (still below RE's top
+              end and its ET stack), a Metal2 line under the steering device
+              to a Via1 under the column-2 device (inner side), Metal1 up to
+              its base bar."""
+    p, K, Q = f.p, f.P[s]["k"], f.P[s]["q"]
+    x_pin, x_in = f.x_pins[s], f.x_in(s)
+    b_k = K.pbox("B")
+    if SG_LO_JOG_Y + SG_PAD1 / 2 > b_k[1] + 1e-6:
+        raise ValueError(f"{p.name}: the Via1 of the {lo_pin} jog at y {SG_LO_JOG_Y} is not below {K.inst}'s base bar")
+    p.rect("metal2", x_pin - SG_M2W / 2, SG_LO_PIN_Y0, x_pin + SG_M2W / 2, SG_LO_JOG_Y + SG_M2W / 2)
+    p.rect("metal2", x_pin, SG_LO_JOG_Y - SG_M2W / 2, x_in, SG_LO_JOG_Y + SG_M2W / 2)
+    p.stack(x_in, SG_LO_JOG_Y, 1, 2)
+    p.rect("metal1", x_in - SG_M1W / 2, SG_LO_JOG_Y, x_in + SG_M1W / 2, b_k[3])
+    p.port(lo_pin, "metal2", x_pin - SG_M2W / 2, SG_LO_PIN_Y0, x_pin + SG_M2W / 2, SG_LO_JOG_Y + SG_M2W / 2)
+
+    b_q = Q.pbox("B")
+    x_qd = f.at(s, f.c[1] - SG_OFF)
+    d_top = snap(box_cy(f.RE.pbox("B")) - SG_PAD1 / 2 - SG_M23_GAP)
+    if SG_Q_PIN_Y0 < SG_LO_JOG_Y + SG_M2W / 2 + SG_M23_GAP - 1e-6 \
+            or SG_Q_JOG_Y - SG_M2W / 2 < SG_LO_JOG_Y + SG_PAD1 / 2 + SG_M23_GAP - 1e-6 \
+            or SG_Q_JOG_Y + SG_M2W / 2 > d_top + 1e-6:
+        raise ValueError(f"{p.name}: the {q_pin} stripe (y {SG_Q_PIN_Y0}..{d_top}) does not fit between "
+                         f"the {lo_pin} jog and RE's top end")
+    if SG_Q_JOG_Y + SG_PAD1 / 2 + SG_M23_GAP > K.pbox("E")[1] + 1e-6:
+        raise ValueError(f"{p.name}: the {q_pin} jog at y {SG_Q_JOG_Y} reaches {K.inst}'s emitter")
+    p.rect("metal2", x_pin - SG_M2W / 2, SG_Q_PIN_Y0, x_pin + SG_M2W / 2, d_top)
+    p.rect("metal2", x_pin, SG_Q_JOG_Y - SG_M2W / 2, x_qd, SG_Q_JOG_Y + SG_M2W / 2)
+    p.stack(x_qd, SG_Q_JOG_Y, 1, 2)
+    p.rect("metal1", x_qd - SG_M1W / 2, SG_Q_JOG_Y, x_qd + SG_M1W / 2, b_q[3])
+    p.port(q_pin, "metal2", x_pin - SG_M2W / 2, SG_Q_PIN_Y0, x_pin + SG_M2W / 2, d_top)
+
+
+def series_gate_leg(f: SeriesFrame, s: int, names: dict, lo_pin: str, q_pin: str):
+    """Side s's wiring that the series-gated cells draw alike beyond the
+    steering: the collector node and the VCC ties (cascode_load_wiring),
+    the follower other than its output (fpd_follower_wiring, its VT riser at
+    column 3's outer side) and the two input pins under the rows
+    (series_gate_lower_pins). names: side s's instance names and the net
+    names "l", "yc", "nb"."""
+    q = f.P[s]
+    cascode_load_wiring(f.p, s, q["qc"], q["q1"], q["r1"], q["rl"], f.l_lo, f.l_hi, names["l"])
+    fpd_follower_wiring(f.p, s, q["q1"], q["q2"], q["d1"], q["r1"], q["r2"], f.at(s, f.c[2] + SG_OFF), f.l_hi,
+                        names, m1w=SG_M1W, m3w=SG_M3W, m1_gap=SG_M1_GAP)
+    series_gate_lower_pins(f, s, lo_pin, q_pin)
+
+
+def series_gate_upper_pins(f: SeriesFrame, pins: list[tuple[str, float]]):
+    """Pin stripes above the upper row (Metal2, SG_OUT_PIN below and above
+    the line height y_x), one per (name, x), each joined by the cell's stack
+    to its line; then every signal pin of the cell checked SG_PIN_EDGE or
+    more from the row edges."""
+    p = f.p
+    o_lo = snap(f.y_x - SG_OUT_PIN[0])
+    o_hi = snap(f.y_x + SG_OUT_PIN[1])
+    if o_lo < f.QT.pbox("E")[3] + SG_M23_GAP - 1e-6:
+        raise ValueError(f"{p.name}: the pin stripes above the upper row (from y {o_lo}) reach QT's emitter")
+    if o_hi + SG_M23_GAP > BIAS_Y - SG_PAD1 / 2 + 1e-6:
+        raise ValueError(f"{p.name}: the pin stripes above the upper row (to y {o_hi}) reach the VB stack")
+    for name, x in pins:
+        p.rect("metal2", x - SG_M2W / 2, o_lo, x + SG_M2W / 2, o_hi)
+        p.port(name, "metal2", x - SG_M2W / 2, o_lo, x + SG_M2W / 2, o_hi)
+
+
+def check_pin_edges(p: Plan, names, edge: float = SG_PIN_EDGE):
+    """Every port of p named in `names` `edge` or more from the row edges (a ValueError naming the first)."""
+    for po in p.ports:
+        if po.name in names and (po.box[0] < edge or po.box[2] > p.width - edge):
+            raise ValueError(f"{p.name}: {po.name} pin {po.box} is within {edge} of a row edge")
 
 
 # ---------------------------------------------------------------- cell modules

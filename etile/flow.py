@@ -352,7 +352,30 @@ def damaged(name: str, patch: Path, run: Path, with_sim: bool = False) -> dict:
     out = {"patch": Path(patch).name, "built": built, "klayout": k, "netgen": n}
     if with_sim:
         out["verdicts"] = fault_verdicts(Path(built["ext_spice"]), name, run.name)
+        if streamed(name):
+            out["stream"] = fault_stream(name, Path(built["ext_spice"]))
     return out
+
+
+def streamed(name: str) -> bool:
+    """Whether the cell's extracted bit stream is run against its Verilog model
+    (etile.stream): a logic or sequential cell of the specification's list
+    whose bench names an OUTPUT."""
+    kinds = {c["id"].split(".", 1)[1]: c.get("kind") for g in spec.load()["cells"].values() for c in g}
+    return kinds.get(name) in ("logic", "sequential") and bool(getattr(sim.load_bench(name), "OUTPUT", None))
+
+
+# A planted fault's bit stream runs at the typ corner at the specification's
+# limits.function_rate_min_gbps, the slowest stated rate: a stream that fails
+# there fails by the fault, not by the speed of the cells around it.
+FAULT_STREAM_CORNER = "typ"
+
+
+def fault_stream(name: str, netlist_file: Path) -> str:
+    """The extracted bit stream of a damaged copy against the cell's Verilog
+    model (etile.stream.fault_verdict): a short verdict for the report."""
+    from . import stream
+    return stream.fault_verdict(name, netlist_file, FAULT_STREAM_CORNER, float(spec.limit("function_rate_min_gbps")))
 
 
 def fault_verdicts(netlist_file: Path, name: str, tag: str) -> dict[str, str]:
@@ -367,7 +390,7 @@ def fault_verdicts(netlist_file: Path, name: str, tag: str) -> dict[str, str]:
         # the first line of the reason, with no run folder in it (a report is a
         # function of its sources, wherever the run folders were)
         text = str(e).strip().splitlines()[0] if str(e).strip() else type(e).__name__
-        return re.sub(r"\S*/([^/\s]+\.cir)\b", r"\1", text)[:120]
+        return re.sub(r"\S*/([^/\s]+\.(?:cir|spice))\b", r"\1", text)[:120]
     for part, (fn, judges) in parts.items():
         res, lost = {}, []
         for c in ("typ", "slow"):
@@ -391,14 +414,18 @@ def fault_verdicts(netlist_file: Path, name: str, tag: str) -> dict[str, str]:
 
 
 def fault_rows(results: list[dict]) -> list[str]:
-    """Markdown rows: patch, both LVS verdicts, the DC and transient verdicts beside them."""
-    rows = ["| fault (patch) | KLayout LVS | netgen LVS | DC and transient verdicts on the extracted copy |",
-            "|---|---|---|---|"]
+    """Markdown rows: patch, both LVS verdicts, the DC and transient verdicts
+    beside them, and the extracted bit stream's verdict where the cell has one."""
+    rows = ["| fault (patch) | KLayout LVS | netgen LVS | DC and transient verdicts on the extracted copy | "
+            "extracted bit stream against the Verilog model |",
+            "|---|---|---|---|---|"]
     for r in results:
         v = r.get("verdicts")
         sims = "; ".join(f"{k} {x}" for k, x in v.items()) if v else "not simulated"
+        bits = r.get("stream") or "not run here: the cell has no bit stream (no Verilog model)"
         rows.append(f"| {r['patch']} | {'match' if r['klayout'].match else 'mismatch'} | "
-                    f"{'match' if r['netgen'].match else 'mismatch'} | {sims.replace('|', '/')} |")
+                    f"{'match' if r['netgen'].match else 'mismatch'} | {sims.replace('|', '/')} | "
+                    f"{bits.replace('|', '/')} |")
     return rows
 
 
@@ -448,7 +475,9 @@ def cell_report(res: dict, faults: list[dict], command: str) -> tuple[str, list[
     text += "\n".join(["", "## Planted faults", ""] + (
         [f"Patches tests/cases/{name}/fault.*.patch applied to copies of the cell's source "
          "(deliberate test bugs), each built, compared by both LVS tools with the unchanged "
-         "schematic, and simulated at typ and slow on its extraction.", ""] + fault_rows(faults)
+         "schematic, and simulated at typ and slow on its extraction; for a cell with a bit stream "
+         f"(etile.stream), the copy's extracted bit stream is run at {FAULT_STREAM_CORNER} at the specification's "
+         "limits.function_rate_min_gbps against the cell's Verilog model.", ""] + fault_rows(faults)
         if faults else [bench.NO_FAULTS])) + "\n"
     return text, steps
 

@@ -14,8 +14,12 @@ feed each one synthetic data:
 and, for the benches of the differential cells, the follower legs' roles
 (fpd_follower_roles(): ecl_buf, ecl_dlatch), the two-state DC figures and
 judges (dc_value(), two_state_dc_swings(), judge_two_state_levels(),
-judge_two_state_dc_swing(): ecl_buf, ecl_shift) and the per-leg transient
-judges (differential_tran_judges(): ecl_buf, ecl_dlatch, ecl_shift).
+judge_two_state_dc_swing(): ecl_buf, ecl_shift), the per-leg transient
+judges (differential_tran_judges(): ecl_buf, ecl_dlatch, ecl_shift, ecl_mux2)
+and, for the series-gated cells (ecl_dlatch, ecl_mux2), the library cells
+around them (lower_level_support(), data_driver()), their roles
+(series_gated_roles()) and the judges and tables over a table of DC states
+(StateTable).
 
 Every simulation takes any netlist file holding the cell (the hand-written
 schematic or an extracted netlist) and a corner name from the
@@ -540,7 +544,9 @@ def tran_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-
     capacitor; default the bench's LOAD, else the pad), its input driven by
     pattern at rate_gbps (default the bench's RATE_GBPS, else RATE_GBPS); a
     differential bench's complement input is driven with the complement and
-    its complement output (OUTPUT_N) carries the same load. Measures each
+    its complement output (OUTPUT_N) carries the same load; a bench's
+    tran_drive(c, r, nets, pattern, rate_gbps, edge_ps, (low, high)) adds
+    sources of its own (ecl_mux2: the unselected data pair). Measures each
     output leg's waveform (measure_tran; the complement leg against the
     inverted pattern, under 'leg_n') and, for a differential bench, the
     difference of the legs (under 'diff'), the least and greatest VCE of
@@ -574,6 +580,8 @@ def tran_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-
         src_n, _ = pwl_pattern(pattern, rate_gbps, edge_ps, hi, lo)
         drive += f"V{ins[1].upper()} {nets[ins[1]]} 0 dc {hi:.6g} {src_n}\n"
     support = bench.support(c, r) if hasattr(bench, "support") else ""
+    if hasattr(bench, "tran_drive"):       # sources of the bench's own beside INPUT's (ecl_mux2's other data pair)
+        support += bench.tran_drive(c, r, nets, pattern, rate_gbps, edge_ps, (lo, hi))
     vce = {f"vce_{q}": pr.vd(f"{q}_c", f"{q}_e") for q in bench.NPNS}
     rail_keys = [k for k in ("vcc", "vt") if k in conv.port_of]
     cols = [f"v({nets[p]})" for p in ins] + [f"v({net})" for _, net, _ in legs.values()] \
@@ -1002,7 +1010,7 @@ def judge_vce(results_by_corner: dict[str, dict], keys: tuple[str, ...] | None =
                 raise ReportError(f"corner {cname} {state}: no VCE to judge")
             for k in ks:
                 v = res[state].get(k)
-                if v is None or not math.isfinite(v):
+                if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
                     raise ReportError(f"corner {cname} {state}: no {k}")
                 if v > worst:
                     worst, where = v, f"{cname}/{state}/{k}"
@@ -1107,11 +1115,12 @@ def fpd_follower_roles(r: dict, npns: list, ress: list, pm: dict[str, str], sub,
 
 def dc_value(res: dict, cname: str, state: str, key: str) -> float:
     """One figure (key) of one state of a corner's DC results; a missing
-    state, or a missing or non-finite figure, is a ReportError naming it."""
-    if state not in res:
+    state, or a missing, non-numeric or non-finite figure, is a ReportError
+    naming it."""
+    if not isinstance(res, dict) or state not in res:
         raise ReportError(f"corner {cname} has no {state} state")
-    v = res[state].get(key)
-    if v is None or not math.isfinite(v):
+    v = res[state].get(key) if isinstance(res[state], dict) else None
+    if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
         raise ReportError(f"corner {cname} {state}: no {key}")
     return v
 
@@ -1214,6 +1223,376 @@ def differential_tran_judges(names: dict[str, str], stated_mv: float, stated_dif
                                        True),
                    f"one bit at {rate_gbps:g} Gb/s, ps"),
     }
+
+
+# ------------------------------------------- the series-gated cells (state tables)
+#
+# What the benches of ecl_dlatch and ecl_mux2 share: the library cells around
+# the cell (its own rails, bias_mirror, the lower-level chain ecl_buf then
+# ecl_shift, an ecl_buf driving each data pair), the roles of the series-gated
+# circuit (two pairs on the upper level, one on the lower, one tail), the DC
+# quantities, and the judges and report tables over a table of DC states
+# (StateTable).
+
+def buffer_figures() -> tuple[dict, float, float, float]:
+    """The figures a cell of the library's L2 logic states as ecl_buf's
+    (cells/ecl_buf/ecl_buf_bench.py; README, "Logic levels"), for a bench to
+    assign by name: (STATED_LEVELS_V ((low, high) at each corner),
+    LEVEL_TOL_MV (each output leg's DC level within this of the stated
+    level), LOAD_F (each output leg to VEE in the transient), RATE_GBPS (the
+    specification's sdc.serial_rate_gbps)). The stated swings stay in the
+    bench's own bit-stream section."""
+    buf = load_bench("ecl_buf")
+    return buf.STATED_LEVELS_V, buf.LEVEL_TOL_MV, buf.LOAD_F, float(spec.load()["sdc"]["serial_rate_gbps"])
+
+
+def stated_input_levels(cell: str, levels_v: dict, c) -> tuple[float, float]:
+    """The ideal sources' (low, high) at corner c: levels_v[c.name] (a bench's
+    STATED_LEVELS_V); a corner without them is an error naming the cell."""
+    if c.name not in levels_v:
+        raise ReportError(f"{cell}: no stated logic levels for corner {c.name}")
+    return levels_v[c.name]
+
+
+LIB_NETS = {"vcc": "vcc_lib", "vt": "vt_lib", "vb": "vb", "vee": "0", "sub": "0"}   # the library cells' rails
+
+
+def library_cell(cell: str) -> tuple[str, str, list[str]]:
+    """(text, subcircuit name, ports) of a library cell's hand-written schematic as lib_<cell>."""
+    name = f"lib_{cell}"
+    text, ports = library_subckt(cell, name)
+    return text, name, ports
+
+
+def pwl_text(points: list[tuple[float, float]]) -> str:
+    """The points (ps, V) of an ngspice pwl()."""
+    return " ".join(f"{t:.1f}p {v:.6g}" for t, v in points)
+
+
+def ramp_ps() -> float:
+    """A ramp whose 10-90 % time is the specification's sdc.input_transition_ps."""
+    return round(float(spec.load()["sdc"]["input_transition_ps"]) / 0.8, 1)
+
+
+def held_source(name: str, net: str, level: float) -> str:
+    """An ideal source on `net` holding `level`: a constant PWL, which a
+    state's control lines may alter (source_alters)."""
+    return f"{name} {net} 0 dc {level:.6g} pwl({pwl_text([(0.0, level), (1.0, level)])})\n"
+
+
+def source_alters(points_by_source: dict[str, list[tuple[float, float]]]) -> list[str]:
+    """The control lines that set each held source (by lower-case name) to its
+    PWL: its dc value (the PWL's first) and the PWL itself."""
+    lines = []
+    for src, pts in points_by_source.items():
+        lines += [f"alter {src} dc = {pts[0][1]:.6g}", f"alter @{src}[pwl] = [ {pwl_text(pts)} ]"]
+    return lines
+
+
+def lower_level_support(owner: str, c: Corner, r: dict, levels_v: tuple[float, float], bias: str,
+                        driver: str, out_nets: tuple[str, str], first_high: bool = True) -> str:
+    """The library around a series-gated cell: VCC and VT sources of its own
+    (vcc_lib, vt_lib) for every library cell, so that the cell's rail
+    currents and power are its own; `bias` (hand-written schematic) on the
+    bias track vb; and the lower-level chain: ideal held sources VCKA/VCKAN
+    at levels_v (low, high), VCKA high where first_high (else low) and VCKAN
+    the other, into an ecl_buf (XCKB) and `driver` (XCKS, the cell that
+    makes the lower level) onto out_nets, the cell's lower-level pins.
+    Defines lib_ecl_buf, which data_driver() instances."""
+    lo, hi = levels_v if first_high else levels_v[::-1]
+    deck = (f"VCCLIB vcc_lib 0 dc {r['vcc']:.6g}\nVTLIB vt_lib 0 dc {r['vt']:.6g}\n"
+            + held_source("VCKA", "cka", hi) + held_source("VCKAN", "ckan", lo))
+    for cell, inst, nets in ((bias, "XBIAS", {}),
+                             ("ecl_buf", "XCKB", {"a": "cka", "an": "ckan", "y": "ckb", "yn": "ckbn"}),
+                             (driver, "XCKS", {"a": "ckb", "an": "ckbn", "y": out_nets[0], "yn": out_nets[1]})):
+        text, name, ports = library_cell(cell)
+        deck += text + instance_line(inst, name, ports, {**LIB_NETS, **nets}, f"{owner}'s bench")
+    return deck
+
+
+def data_driver(owner: str, driver: str, inst: str, sources: tuple[str, str], in_nets: tuple[str, str],
+                out_nets: tuple[str, str], levels_v: tuple[float, float]) -> str:
+    """An ecl_buf (the lib_ecl_buf lower_level_support() defines) driving a
+    data pair onto out_nets from two ideal held sources (sources: their
+    names, the first high at first, on in_nets) at levels_v (low, high); a
+    driver other than ecl_buf is an error."""
+    if driver != "ecl_buf":
+        raise ReportError(f"{owner}'s bench: DATA_DRIVER {driver} is not the ecl_buf the support defines")
+    lo, hi = levels_v
+    _text, name, ports = library_cell(driver)
+    a, an = in_nets
+    return (held_source(sources[0], a, hi) + held_source(sources[1], an, lo)
+            + instance_line(inst, name, ports, {"a": a, "an": an, "y": out_nets[0], "yn": out_nets[1],
+                                                **LIB_NETS}, f"{owner}'s bench"))
+
+
+def series_gated_roles(sub, pm: dict[str, str], upper1: tuple, upper0: tuple, lower: tuple,
+                       nets: tuple[str, str], outs: tuple[str, str]) -> netlist.Roles:
+    """The devices of a series-gated cell (ecl_dlatch, ecl_mux2) by their
+    connections. upper1, upper0, lower: ((role, base port), (role, base
+    port)) of the pair switched on by the lower pair's first device, the
+    pair under its second, and the lower pair, each device found as the npn
+    with that base; nets: the names (keys) of the two lower collectors'
+    nets. QT: the npn whose collector is the lower first device's emitter;
+    QCA/QCAN: the npn whose emitter is the first upper pair's collector;
+    the FPD followers on outs (fpd_follower_roles); RE: the resistor on
+    QT's emitter; RLA/RLAN: on QCA's / QCAN's collector. Where the wiring
+    differs from the schematic's (a damaged copy) the notes say so."""
+    one, same = netlist.one, netlist.same
+    npns = [d for d in sub.devices if d.kind == "npn"]
+    ress = [d for d in sub.devices if d.kind == "res"]
+    r = {}
+    for k, port in upper1 + upper0 + lower:
+        r[k] = one([d for d in npns if same(d.nodes[1], pm[port])], f"npn with base {port.upper()} ({k.upper()})",
+                   sub)
+    (u1, u1n), (u0, u0n), (lw, lwn) = ((a for a, _ in pair) for pair in (upper1, upper0, lower))
+    r["qt"] = one([d for d in npns if same(d.nodes[0], r[lw].nodes[2])],
+                  f"npn whose collector is {lw.upper()}'s emitter (QT)", sub)
+    r["qca"] = one([d for d in npns if same(d.nodes[2], r[u1].nodes[0])], f"npn on {u1.upper()}'s collector (QCA)",
+                   sub)
+    r["qcan"] = one([d for d in npns if same(d.nodes[2], r[u1n].nodes[0])],
+                    f"npn on {u1n.upper()}'s collector (QCAN)", sub)
+    fpd_follower_roles(r, npns, ress, pm, sub, (("p", outs[0]), ("n", outs[1])))
+    for k, dev, pin, what in (("re", "qt", 2, "emitter"), ("rla", "qca", 0, "collector"),
+                              ("rlan", "qcan", 0, "collector")):
+        r[k] = one([d for d in ress if any(same(n, r[dev].nodes[pin]) for n in d.nodes[:2])],
+                   f"resistor on {dev.upper()}'s {what} ({k.upper()})", sub)
+    notes = []
+    on, op = r["qca"].nodes[0], r["qcan"].nodes[0]
+    te, t1, t0 = r["qt"].nodes[0], r[lw].nodes[0], r[lwn].nodes[0]
+    if not same(r["q1p"].nodes[1], op):
+        notes.append(f"Q1P's base on {r['q1p'].nodes[1]}, not OP={op}")
+    if not same(r["q1n"].nodes[1], on):
+        notes.append(f"Q1N's base on {r['q1n'].nodes[1]}, not ON={on}")
+    if not same(r[lwn].nodes[2], te):
+        notes.append(f"{lwn.upper()}'s emitter on {r[lwn].nodes[2]}, not QT's collector {te}")
+    for ks, low, net in (((u1, u1n), lw, t1), ((u0, u0n), lwn, t0)):
+        for k in ks:
+            if not same(r[k].nodes[2], net):
+                notes.append(f"{k.upper()}'s emitter on {r[k].nodes[2]}, not {low.upper()}'s collector {net}")
+    for k, twin in ((u0, u1), (u0n, u1n)):
+        if not same(r[k].nodes[0], r[twin].nodes[0]):
+            notes.append(f"{k.upper()}'s collector on {r[k].nodes[0]}, not {twin.upper()}'s {r[twin].nodes[0]}")
+    if not same(r["qt"].nodes[1], pm["vb"]):
+        notes.append(f"QT's base on {r['qt'].nodes[1]}, not VB")
+    for k in ("qca", "qcan"):
+        if not same(r[k].nodes[1], pm["vcc"]):
+            notes.append(f"{k.upper()}'s base on {r[k].nodes[1]}, not VCC")
+    return netlist.Roles({k: d.name for k, d in r.items()},
+                         {"te": te, nets[0]: t1, nets[1]: t0, "on": on, "op": op}, pm, notes)
+
+
+def quantity_lets(p: Probe, quantities: tuple[str, ...]) -> dict[str, str]:
+    """A bench's dc_lets() from its DC quantities' names: i_<x> the sense
+    current i_<x>, v_<n> the voltage of node n, vce_<q> the VCE of role q."""
+    out = {}
+    for k in quantities:
+        if k.startswith("vce_"):
+            out[k] = p.vd(f"{k[4:]}_c", f"{k[4:]}_e")
+        elif k.startswith("v_"):
+            out[k] = p.v(k[2:])
+        elif k.startswith("i_"):
+            out[k] = p.cur(k)
+        else:
+            raise EtileError(f"DC quantity {k} is none of i_*, v_*, vce_*")
+    return out
+
+
+def results_corners(results_by_corner: dict) -> dict:
+    """The corners of a judge's results; none is an error."""
+    if not isinstance(results_by_corner, dict) or not results_by_corner:
+        raise ReportError("no corners to judge")
+    return results_by_corner
+
+
+class StateTable:
+    """The DC states of a differential cell judged state by state (the
+    benches of ecl_dlatch and ecl_mux2): the judges and report tables over
+    every state, corner and leg. Everything is read from the bench's module
+    namespace `ns` (its globals()) at each call, so that a test's change to
+    the module is seen: CELL, STATES, the mapping named by `bits` (each
+    state's output bit, 1 where OUTPUT is above OUTPUT_N), STATED_LEVELS_V,
+    LEVEL_TOL_MV, STATED_SWING_MV, STATED_SWING_DIFF_MV, BIAS, NPNS and
+    DC_QUANTITIES. legs: the output legs' names (lower case; their levels
+    are the figures v_<leg>)."""
+
+    def __init__(self, ns: dict, bits: str, legs: tuple[str, str]):
+        self.ns, self.bits, self.legs = ns, bits, legs
+
+    def exported(self) -> tuple:
+        """The bench's judges, for it to assign by name: (dc_swings (swings),
+        judge_levels, judge_dc_swing, judge_tail, judge_vce_dc (judge_vce),
+        dc_judges (judges))."""
+        return (self.swings, self.judge_levels, self.judge_dc_swing, self.judge_tail, self.judge_vce,
+                self.judges)
+
+    def bit(self, state: str) -> int:
+        return self.ns[self.bits][state]
+
+    def split(self) -> tuple[list[str], list[str]]:
+        """(the states with the output high, those with it low)."""
+        states = self.ns["STATES"]
+        return [s for s in states if self.bit(s)], [s for s in states if not self.bit(s)]
+
+    value = staticmethod(dc_value)      # one figure of one state, or a ReportError naming it
+
+    def check(self, state: str, d: dict, pairs: tuple) -> str:
+        """What is wrong with a DC state ('' if nothing): for each (name,
+        key_p, key_n, bits) of pairs, key_p - key_n must have the sign of the
+        state's bit in bits (an output in the other solution, or a drive that
+        did not arrive, is an error)."""
+        if state not in self.ns[self.bits]:
+            return f"no such state of {self.ns['CELL']} (states {', '.join(self.ns['STATES'])})"
+        out = []
+        for what, key_p, key_n, bits in pairs:
+            want = bits[state]
+            a, b = d.get(key_p), d.get(key_n)
+            if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (a, b)):
+                out.append(f"no {key_p} / {key_n}")
+                continue
+            diff = a - b
+            if diff == 0 or (diff > 0) != bool(want):
+                out.append(f"{what} - {what}N = {diff * 1e3:+.1f} mV, but the state has {what} "
+                           f"{'high' if want else 'low'}")
+        return "; ".join(out)
+
+    def swings(self, res: dict, cname: str) -> dict[str, tuple[float, str]]:
+        """The least DC swing (mV) at one corner, over every pair of states:
+        each leg its lowest high level less its highest low level (the output
+        leg high in the states whose bit is 1, its complement in the others),
+        and the differential the least difference of the high states less the
+        greatest of the low states. {leg or 'diff': (mV, 'high state - low state')}."""
+        g = lambda st, k: self.value(res, cname, st, k)  # noqa: E731
+        ones, zeros = self.split()
+        p, n = (f"v_{leg}" for leg in self.legs)
+        out = {}
+        for leg, fn, hi_states, lo_states in (
+                (self.legs[0], lambda s: g(s, p), ones, zeros),
+                (self.legs[1], lambda s: g(s, n), zeros, ones),
+                ("diff", lambda s: g(s, p) - g(s, n), ones, zeros)):
+            sh = min(hi_states, key=fn)
+            sl = max(lo_states, key=fn)
+            out[leg] = ((fn(sh) - fn(sl)) * 1e3, f"{sh} - {sl}")
+        return out
+
+    def judge_levels(self, results_by_corner: dict[str, dict], stated: dict | None = None) -> Verdict:
+        """Each output leg's DC level in every state, at every corner, within
+        LEVEL_TOL_MV of the stated library level (high where the state has
+        that leg high): the largest |level - stated| (mV)."""
+        stated = stated or self.ns["STATED_LEVELS_V"]
+        tol = self.ns["LEVEL_TOL_MV"]
+        p, n = (f"v_{leg}" for leg in self.legs)
+        worst, where = -1.0, ""
+        for cname, res in results_corners(results_by_corner).items():
+            if cname not in stated:
+                raise ReportError(f"no stated levels for corner {cname}")
+            lo, hi = stated[cname]
+            for state in self.ns["STATES"]:
+                b = self.bit(state)
+                for key, want in ((p, hi if b else lo), (n, lo if b else hi)):
+                    d = abs(self.value(res, cname, state, key) - want) * 1e3
+                    if d > worst:
+                        worst, where = d, f"{cname}/{state}/{key}"
+        return Verdict(worst <= tol, worst, where, tol)
+
+    def judge_dc_swing(self, results_by_corner: dict[str, dict]) -> Verdict:
+        """The least DC swing at any corner (swings), each leg against
+        STATED_SWING_MV and the differential against STATED_SWING_DIFF_MV;
+        judged as the least ratio swing / stated (must be at least 1)."""
+        worst, where, detail = math.inf, "", ""
+        single, diff = self.ns["STATED_SWING_MV"], self.ns["STATED_SWING_DIFF_MV"]
+        for cname, res in results_corners(results_by_corner).items():
+            for k, (v, states) in self.swings(res, cname).items():
+                stated = diff if k == "diff" else single
+                if v / stated < worst:
+                    worst, where = v / stated, f"{cname}/{k}"
+                    detail = f"{v:.1f} mV ({states}) against the stated {stated:g} mV"
+        return Verdict(worst >= 1.0 and single >= float(spec.limit("swing_pad_single_ended_min_mv")),
+                       worst, where, 1.0, detail)
+
+    def _bias(self, corners) -> object:
+        bias = self.ns["BIAS"]
+        bm = load_bench(bias)
+        for c in corners:
+            if c not in bm.STATED_TAIL_MA:
+                raise ReportError(f"{bias} states no tail current for corner {c}")
+        return bm
+
+    def judge_tail(self, results_by_corner: dict[str, dict]) -> Verdict:
+        """The tail current (i_tail) in every state against the bias cell's
+        (BIAS's) stated value, within its tolerance."""
+        bias = self.ns["BIAS"]
+        corners = results_corners(results_by_corner)
+        bm = self._bias(corners)
+        worst, where, detail = -1.0, "", ""
+        for cname, res in corners.items():
+            for state in self.ns["STATES"]:
+                i = self.value(res, cname, state, "i_tail")
+                err = i * 1e3 / bm.STATED_TAIL_MA[cname] - 1
+                if abs(err) > worst:
+                    worst, where = abs(err), f"{cname}/{state}"
+                    detail = (f"{i * 1e3:.4f} mA against {bias}'s stated {bm.STATED_TAIL_MA[cname]:g} mA "
+                              f"({err:+.2%})")
+        return Verdict(worst <= bm.TAIL_TOL_REL, worst, where, bm.TAIL_TOL_REL, detail)
+
+    def judge_vce(self, results_by_corner: dict[str, dict]) -> Verdict:
+        """The VCE of every npn13G2 (NPNS) in every state of STATES at every
+        corner within limits.vce_dc_max_v (judge_vce); a state missing from a
+        corner's results, or from its list of states, is an error."""
+        npns = self.ns["NPNS"]
+        for cname, res in results_corners(results_by_corner).items():
+            listed = res.get("states") if isinstance(res, dict) else None
+            for state in self.ns["STATES"]:
+                if not isinstance(listed, (list, tuple)) or state not in listed:
+                    raise ReportError(f"corner {cname}: state {state} not among its states {listed}")
+                self.value(res, cname, state, f"vce_{npns[0]}")
+        return judge_vce(results_by_corner, tuple(f"vce_{q}" for q in npns))
+
+    def judges(self) -> dict:
+        """The bench's dc_judges(): levels, DC swing, tail current, VCE."""
+        return {
+            "levels": (self.judge_levels,
+                       f"stated library levels, each leg within {self.ns['LEVEL_TOL_MV']:g} mV, every state"),
+            "swing_dc": (self.judge_dc_swing,
+                         "swing / stated swing, each leg and differential, over every pair of states"),
+            "tail_current": (self.judge_tail, f"{self.ns['BIAS']}'s stated tail current, relative, every state"),
+            "vce_dc": (self.judge_vce, "limits.vce_dc_max_v, every npn13G2 in every state"),
+        }
+
+    def table(self, dc: dict, columns: tuple) -> list[str]:
+        """The report's DC tables: one row per corner and state with the
+        columns ((head, keys, scale, format): the figures keys times scale,
+        joined by ' / '), the tail's VCE and current against the bias cell's
+        stated current, and the least swings. Every figure of DC_QUANTITIES
+        must be there, else one error names it."""
+        bm = self._bias(results_corners(dc))
+        states = self.ns["STATES"]
+        for c, res in dc.items():
+            for st in states:
+                for k in self.ns["DC_QUANTITIES"]:
+                    self.value(res, c, st, k)
+        L = ["| corner | state | " + " | ".join(h for h, *_ in columns) + " |", "|---|---|" + "---|" * len(columns)]
+        for c, res in dc.items():
+            for st in states:
+                d = res[st]
+                cells = [" / ".join(f"{d[k] * scale:{fmt}}" for k in keys) for _h, keys, scale, fmt in columns]
+                L.append(f"| {c} | {st} | " + " | ".join(cells) + " |")
+        L += ["", f"| corner | state | tail VCE (V) | tail current (mA) | {self.ns['BIAS']}'s stated (mA) | "
+              "difference |", "|---|---|---|---|---|---|"]
+        for c, res in dc.items():
+            for st in states:
+                d = res[st]
+                stated = bm.STATED_TAIL_MA[c]
+                L.append(f"| {c} | {st} | {d['vce_qt']:.3f} | {d['i_tail'] * 1e3:.4f} | {stated:g} | "
+                         f"{d['i_tail'] * 1e3 / stated - 1:+.2%} |")
+        p, n = (leg.upper() for leg in self.legs)
+        L += ["", f"| corner | least DC swing {p} / {n} (mV) | differential (mV) | stated single-ended / "
+              "differential (mV) |", "|---|---|---|---|"]
+        for c, res in dc.items():
+            s = self.swings(res, c)
+            L.append(f"| {c} | {s[self.legs[0]][0]:.1f} / {s[self.legs[1]][0]:.1f} | {s['diff'][0]:.1f} | "
+                     f"{self.ns['STATED_SWING_MV']:g} / {self.ns['STATED_SWING_DIFF_MV']:g} |")
+        return L
 
 
 # ------------------------------------------------------------------- compare

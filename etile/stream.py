@@ -3,7 +3,8 @@
 The specification's ci.pex_sim asks that ngspice on each logic cell's
 extracted netlist matches the cell's Verilog model at typ and slow. This
 module does it for any logic cell with a differential input and output, and
-for a clocked one (a latch) whose bench names its clock pins; the cell needs
+for a clocked one (a latch, or a 2:1 multiplexer whose select is a clock)
+whose bench names its clock pins; the cell needs
 only its folder (cells/<cell>/), its hand-written schematic, its Verilog
 model cells/<cell>/<cell>.v and a bench whose marked section
 '# --- bit stream (etile/stream.py)' names:
@@ -20,28 +21,41 @@ and, for a clocked cell (a bench without CLOCK is a combinational one):
                        its input is driven by an instance of DATA_DRIVER
   DATA_DRIVER          the library cell that drives INPUT / INPUT_N
   FANOUT_CELL          each output leg drives sdc.max_fanout of its inputs
+and either, for a latch:
   TRANSPARENT          "high" or "low": OUTPUT follows INPUT while CLOCK is
                        above (below) CLOCK_N
+or, for a 2:1 multiplexer (CLOCK, CLOCK_N its select pins):
+  INPUT2, INPUT2_N     its second differential data input (INPUT, INPUT_N
+                       the first), driven by a DATA_DRIVER of its own
+  SELECT_HIGH          "INPUT2" or "INPUT": OUTPUT follows that input while
+                       CLOCK is above CLOCK_N, the other one while below
 A combinational cell is its own driver and its own load. Every other cell
 named (drivers, loads) gives its pins (INPUT, INPUT_N, OUTPUT, OUTPUT_N),
 stated levels and swings through its own bench. Kept in parts so that tests
 can feed each one synthetic data:
 
-  pattern   prbs()          the library's PRBS (PRBS_POLY, PRBS_SEED, PRBS_BITS)
+  pattern   prbs()          the library's PRBS (PRBS_POLY, PRBS_SEED, PRBS_BITS);
+            stream_pattern(), mux_split()   a multiplexer's
   model     model_bits()    iverilog + vvp on a testbench that drives the
                             model's input legs (and clock legs) and samples
                             its outputs; expected_stream() chains the
                             driver's model and the cell's
   running   stream_run()    one ngspice run (the circuit below)
   measuring latency(), output_phase(), sample(), leg_transients(),
-            clock_phases()
-  judging   judge_stream(), judge_legs(), judge_clock()
+            clock_phases(), select_phases()
+  judging   judge_stream(), judge_legs(), judge_clock(), judge_select()
   runner    run_rate(), rate_sweep(), main()   (python -m etile.stream <cell>)
 
 Stated test conditions (the README states them):
   pattern  PRBS7, x^7 + x^6 + 1, a Fibonacci LFSR seeded with all ones, one
            full period (127 bits); the bit out is the feedback bit (the XOR
            of stages 7 and 6), which is then shifted into stage 1.
+           A multiplexer: two periods (254 bits) at its output, split as
+           the serialiser splits its stream, INPUT the even bits and INPUT2
+           the odd ones; each is then a full period of the same PRBS7 at
+           another phase (INPUT from the state 0b0000111, INPUT2 from all
+           ones: MUX_SEEDS), so each input and the output carry every
+           7-bit word.
   source   an ideal differential source at the stated levels of the cell it
            drives (its bench's input_levels), the input held low for
            sim.LEAD_PS, then one bit per UI from the bit boundaries
@@ -65,9 +79,22 @@ Stated test conditions (the README states them):
            the middle of the opaque phase: the sampled output bit i is the
            value held after the data has moved on to bit i+1 (the hold) and
            taken while transparent.
+           multiplexer: rates are the output's; the circuit as a latch's,
+           with a second source and DATA_DRIVER on INPUT2 / INPUT2_N. The
+           select is a clock at half the output rate: INPUT selected in the
+           even output bits (from lead + j UI, the ramps start there) and
+           INPUT2 in the odd ones, through the lead-in and after the last
+           bit. Each input runs at half the output rate, INPUT's bit k from
+           lead + (2k - 1/2) UI and INPUT2's from lead + (2k + 1/2) UI
+           (mux_leads): each input changes in the middle of an output bit
+           in which the other is selected, as the serialiser's latches
+           deliver it (the README: half-rate clocking).
            One bias_mirror (hand-written schematic, its own VCC source) on
            VB for all instances; their tails must not exceed the number one
-           bias_mirror feeds (its bench's TAIL_COUNT).
+           bias_mirror feeds (its bench's TAIL_COUNT). Where they would (a
+           multiplexer's two data drivers), the data drivers sit on a
+           second bias_mirror of their own and the rest on the first, each
+           within the count (bias_plan).
   sampling at the centre of each OUTPUT bit, found from the output's own
            zero crossings: phase = the mean phase of the differential
            output's zero crossings on the UI grid lead + k UI (a circular
@@ -76,7 +103,11 @@ Stated test conditions (the README states them):
            between the source's edges and the output's crossings, paired as
            latency() pairs them); sample i at lead + i UI + phase + UI/2,
            half a bit after the output's mean crossing. The driver's output
-           (the cell's input) the same way from its own crossings.
+           (the cell's input) the same way from its own crossings (a
+           multiplexer's two, each on its own input's grid). The model is
+           sampled in the hold (a latch), at mid-bit (combinational), or a
+           quarter into each output bit (a multiplexer: after the select's
+           change and before the unselected input's).
   verdict  at every sample:
            bits     the sign of OUTPUT - OUTPUT_N equals the model's bit;
            |v|      |OUTPUT - OUTPUT_N| >= STATED_SWING_DIFF_MV / 2 (a
@@ -90,7 +121,7 @@ Stated test conditions (the README states them):
                     L2). A leg symmetric about mid that swings
                     STATED_SWING_MV peak to peak is STATED_SWING_MV / 2 from
                     mid at each sample.
-           clocked  each zero crossing of OUTPUT - OUTPUT_N lies in a
+           latch    each zero crossing of OUTPUT - OUTPUT_N lies in a
                     transparent phase of the clock at the cell's pins
                     (CLOCK - CLOCK_N, from a transparent edge to the next
                     opaque edge; the lead-in counts as transparent): the
@@ -98,10 +129,18 @@ Stated test conditions (the README states them):
                     and, as a condition of the test, each zero crossing of
                     INPUT - INPUT_N at the pins after the first opaque edge
                     lies in an opaque phase.
+           mux      as a condition of the test: each zero crossing of
+                    INPUT - INPUT_N at the pins lies in a phase in which
+                    INPUT2 is selected (CLOCK - CLOCK_N at the pins; the
+                    lead-in selects INPUT2), each of INPUT2 - INPUT2_N's in
+                    one in which INPUT is (judge_select). A multiplexer
+                    changes its output at the select's edges and has no
+                    transparent phase to hold it to.
            For the cell under test against the model of the driver and the
-           cell in series, and for the driver's output against the
-           driver's model on the source's bits, each judged with the
-           stated figures of the cell that drives it. All must pass: a
+           cell in series, and for the driver's output (each of a
+           multiplexer's two) against the driver's model on the source's
+           bits, each judged with the stated figures of the cell that
+           drives it. All must pass: a
            fault of the cell that the driver undoes (an inverted leg in
            every instance) shows in the driver's stream.
   reported each leg's (and the difference's) settled high and low (the mean
@@ -144,6 +183,19 @@ TAIL_UI = 2                   # the waveform runs this many bits past the patter
 # The serialiser is half-rate clocked (README): at sdc.serial_rate_gbps the
 # latches take one bit per clock period at half that rate.
 CLOCKED_RATE_DIVISOR = 2
+# A 2:1 multiplexer (the serialiser's last stage) gives sdc.serial_rate_gbps
+# at its output; its select is a clock at half the output rate (one output
+# bit on each half of its period) and each data input runs at half the
+# output rate.
+MUX_INPUTS = 2
+# The multiplexer's pattern: PRBS_BITS bits on each data input, two periods
+# of the library's PRBS7 at the output, split as the serialiser splits its
+# stream (INPUT the even output bits 0, 2, ..., INPUT2 the odd ones). A
+# PRBS7 taken at every second bit is the same PRBS7 at another phase, so
+# each input carries a full period of PRBS7 of its own: INPUT from the
+# register state 0b0000111 (the library's pattern 63 bits on), INPUT2 from
+# all ones (the library's pattern itself). A test checks both.
+MUX_SEEDS = (0b0000111, 0b1111111)
 SETTLED_FRACTION = 0.2        # the settled level: the mean over this last part of the longest run
 
 
@@ -178,10 +230,32 @@ def pattern() -> str:
     return prbs(PRBS_BITS, PRBS_POLY, PRBS_SEED)
 
 
+def mux_split(bits: str) -> tuple[str, str]:
+    """A multiplexer's output stream split into its data inputs' streams, as
+    the serialiser splits it: INPUT the even output bits (0, 2, ...),
+    INPUT2 the odd ones. An odd number of bits, or a bit not 0/1, is an
+    error."""
+    if not bits or len(bits) % MUX_INPUTS or set(bits) - {"0", "1"}:
+        raise ValueError(f"a multiplexer's stream is an even number of 0/1 bits: {bits!r}")
+    return bits[0::2], bits[1::2]
+
+
+def stream_pattern(cell: str) -> str:
+    """The output bits of a cell's stream: the library's pattern(), or for a
+    multiplexer MUX_INPUTS periods of it (PRBS_BITS bits on each data
+    input, mux_split)."""
+    ck = clocking(sim.load_bench(cell))
+    if ck is not None and ck["kind"] == "mux":
+        return prbs(MUX_INPUTS * PRBS_BITS, PRBS_POLY, PRBS_SEED)
+    return pattern()
+
+
 # ------------------------------------------------------------------ the bench's names
 
 PIN_NAMES = ("INPUT", "INPUT_N", "OUTPUT", "OUTPUT_N")
-CLOCK_NAMES = ("CLOCK", "CLOCK_N", "CLOCK_DRIVER", "DATA_DRIVER", "FANOUT_CELL", "TRANSPARENT")
+CLOCK_NAMES = ("CLOCK", "CLOCK_N", "CLOCK_DRIVER", "DATA_DRIVER", "FANOUT_CELL")
+LATCH_NAMES = ("TRANSPARENT",)
+MUX_NAMES = ("INPUT2", "INPUT2_N", "SELECT_HIGH")
 
 
 def pins(bench) -> tuple[str, str, str, str]:
@@ -196,21 +270,43 @@ def pins(bench) -> tuple[str, str, str, str]:
 def clocking(bench) -> dict | None:
     """The clock of a clocked cell's bench (None for a bench without CLOCK):
     {'clock': (CLOCK, CLOCK_N), 'clock_driver', 'data_driver', 'fanout_cell',
-    'transparent_high'}. A bench that names CLOCK needs every one of
-    CLOCK_NAMES; TRANSPARENT is 'high' or 'low'."""
+    'kind'}. A bench that names CLOCK needs every one of CLOCK_NAMES and is
+    either a latch, kind 'latch', naming TRANSPARENT ('high' or 'low';
+    'transparent_high'), or a 2:1 multiplexer, kind 'mux', naming INPUT2,
+    INPUT2_N (its second data input) and SELECT_HIGH ('INPUT2' or 'INPUT':
+    the data input OUTPUT follows while CLOCK is above CLOCK_N; 'input2',
+    'select_high'); never both. A multiplexer's eight pins are eight
+    different names."""
     if getattr(bench, "CLOCK", None) is None:
-        stray = [n for n in CLOCK_NAMES if getattr(bench, n, None) is not None]
+        stray = [n for n in CLOCK_NAMES + LATCH_NAMES + MUX_NAMES if getattr(bench, n, None) is not None]
         if stray:
             raise EtileError(f"bench of {bench.CELL} names {stray} but no CLOCK")
         return None
     lost = [n for n in CLOCK_NAMES if not isinstance(getattr(bench, n, None), str) or not getattr(bench, n)]
     if lost:
         raise EtileError(f"bench of {bench.CELL} names CLOCK but no {lost}: the clocked bit stream needs them")
-    if bench.TRANSPARENT not in ("high", "low"):
-        raise EtileError(f"bench of {bench.CELL}: TRANSPARENT = {bench.TRANSPARENT!r}, not 'high' or 'low'")
-    return {"clock": (bench.CLOCK, bench.CLOCK_N), "clock_driver": bench.CLOCK_DRIVER,
-            "data_driver": bench.DATA_DRIVER, "fanout_cell": bench.FANOUT_CELL,
-            "transparent_high": bench.TRANSPARENT == "high"}
+    latch = getattr(bench, "TRANSPARENT", None) is not None
+    mux = [n for n in MUX_NAMES if getattr(bench, n, None) is not None]
+    if latch and mux:
+        raise EtileError(f"bench of {bench.CELL} names TRANSPARENT (a latch) and {mux} (a multiplexer): name one")
+    out = {"clock": (bench.CLOCK, bench.CLOCK_N), "clock_driver": bench.CLOCK_DRIVER,
+           "data_driver": bench.DATA_DRIVER, "fanout_cell": bench.FANOUT_CELL}
+    if latch:
+        if bench.TRANSPARENT not in ("high", "low"):
+            raise EtileError(f"bench of {bench.CELL}: TRANSPARENT = {bench.TRANSPARENT!r}, not 'high' or 'low'")
+        return {**out, "kind": "latch", "transparent_high": bench.TRANSPARENT == "high"}
+    if not mux:
+        raise EtileError(f"bench of {bench.CELL} names CLOCK but neither TRANSPARENT (a latch) nor "
+                         f"{list(MUX_NAMES)} (a multiplexer)")
+    lost = [n for n in MUX_NAMES if not isinstance(getattr(bench, n, None), str) or not getattr(bench, n)]
+    if lost:
+        raise EtileError(f"bench of {bench.CELL} names {mux} but no {lost}: the multiplexer's bit stream needs them")
+    if bench.SELECT_HIGH not in ("INPUT", "INPUT2"):
+        raise EtileError(f"bench of {bench.CELL}: SELECT_HIGH = {bench.SELECT_HIGH!r}, not 'INPUT2' or 'INPUT'")
+    names = [getattr(bench, n, None) for n in PIN_NAMES + ("INPUT2", "INPUT2_N", "CLOCK", "CLOCK_N")]
+    if len({str(n).lower() for n in names}) != len(names):
+        raise EtileError(f"bench of {bench.CELL}: the multiplexer's pins {names} name one pin twice")
+    return {**out, "kind": "mux", "input2": (bench.INPUT2, bench.INPUT2_N), "select_high": bench.SELECT_HIGH}
 
 
 def _positive(bench, name: str) -> float:
@@ -328,6 +424,9 @@ def testbench(cell: str, pin: tuple[str, str, str, str], bits: list[int], rate_g
         start = "in_p = 1'b0; in_n = 1'b1;"
         regs = "  reg in_p, in_n;"
         what = "sampled at mid-bit"
+    elif clock.get("kind") != "latch":
+        raise ValueError(f"testbench() is a latch's or a combinational cell's; {cell} is a "
+                         f"{clock.get('kind')} (mux_testbench)")
     else:
         on = 1 if clock["transparent_high"] else 0
         for k, (t_on, t_off) in enumerate(clock_windows(len(bits), rate_gbps, lead_ps)):
@@ -342,24 +441,97 @@ def testbench(cell: str, pin: tuple[str, str, str, str], bits: list[int], rate_g
         regs = "  reg in_p, in_n, ck_p, ck_n;"
         what = (f"clock transparent while {c} is {'high' if on else 'low'}, one bit per clock period, "
                 "sampled in the hold")
-    events.sort()
+    return _tb_text(f"{len(bits)} bits at {rate_gbps:g} Gb/s into {cell}'s model, {what}", regs,
+                    f"  {cell} dut ({ports});", start, events)
+
+
+def _tb_text(title: str, regs: str, dut: str, start: str, events: list[tuple[int, int, str]]) -> str:
+    """A testbench module etile_stream_tb: `start` at 1 ps, then each event
+    (time in fs, order at equal times, statement) in time order, 'END' last."""
     body = ["  initial begin", "    #1.000;", f"    {start}"]
     now = _fs(1.0)
-    for t, _, stmt in events:
+    for t, _, stmt in sorted(events):
         if t < now:
             raise ValueError(f"testbench event at {t / 1000} ps before {now / 1000} ps")
         body.append(f"    #{(t - now) / 1000:.3f}; {stmt}" if t > now else f"    {stmt}")
         now = t
     body += ["    $display(\"END\");", "    $finish(0);", "  end"]
-    return "\n".join([
-        "`timescale 1ps/1fs",
-        f"// etile.stream: {len(bits)} bits at {rate_gbps:g} Gb/s into {cell}'s model, {what}",
-        "module etile_stream_tb;",
-        regs,
-        "  wire out_p, out_n;",
-        f"  {cell} dut ({ports});",
-        *body,
-        "endmodule", ""])
+    return "\n".join(["`timescale 1ps/1fs", f"// etile.stream: {title}", "module etile_stream_tb;", regs,
+                      "  wire out_p, out_n;", dut, *body, "endmodule", ""])
+
+
+def mux_leads(rate_gbps: float, lead_ps: float = sim.LEAD_PS) -> dict[str, float]:
+    """Where a multiplexer's streams start (ps), UI the output's bit: output
+    bit j from lead + j UI (the select's edges); INPUT's bit k from
+    lead + (2k - 1/2) UI and INPUT2's from lead + (2k + 1/2) UI, each a data
+    bit of two output bits, so that each data input changes in the middle of
+    an output bit in which the other input is selected. A rate at which
+    INPUT's first bit would start before 1 ps is an error."""
+    ui = _ui(rate_gbps)
+    first = lead_ps - ui / 2
+    if first < 1.0:
+        raise ValueError(f"rate {rate_gbps:g} Gb/s: the first data bit would start at {first:g} ps, "
+                         f"inside the {lead_ps:g} ps lead-in's first picosecond")
+    return {"output": lead_ps, "input": first, "input2": lead_ps + ui / 2}
+
+
+def select_pattern(n_out: int) -> str:
+    """The select of a multiplexer's stream, one character per output bit:
+    '1' where INPUT is selected (the even output bits), '0' where INPUT2 is
+    (the odd ones); INPUT2 is selected through the lead-in and after the
+    last bit, so that as sim.pwl_pattern reads it (low before the first
+    bit, the last bit held) the characters are the select's whole history."""
+    if n_out < 2 or n_out % MUX_INPUTS:
+        raise ValueError(f"a multiplexer's stream has an even number of output bits, not {n_out}")
+    return "10" * (n_out // 2)
+
+
+def select_pwl(n_out: int, rate_gbps: float, edge_ps: float, v_input: float, v_input2: float,
+               lead_ps: float = sim.LEAD_PS) -> tuple[str, list[tuple[float, int, float]]]:
+    """PWL text of one select leg that is v_input while INPUT is selected
+    and v_input2 while INPUT2 is (select_pattern), with ramps starting at
+    each output bit boundary lead + j UI; and its edges as sim.pwl_pattern
+    gives them (+1 into an INPUT phase, -1 into an INPUT2 phase)."""
+    return sim.pwl_pattern(select_pattern(n_out), rate_gbps, edge_ps, v_input2, v_input, lead_ps)
+
+
+def mux_testbench(cell: str, pin: tuple[str, str, str, str], clock: dict, bits: list[int], bits2: list[int],
+                  rate_gbps: float, lead_ps: float = sim.LEAD_PS) -> str:
+    """A Verilog-2005 testbench (timescale 1ps/1fs) of a 2:1 multiplexer
+    (clock as clocking() gives it): INPUT's legs with bits and INPUT2's with
+    bits2 from the times mux_leads() gives (each held low before its first
+    bit), the select legs as select_pattern() (CLOCK = 1 while INPUT2 is
+    selected for SELECT_HIGH 'INPUT2', 0 for 'INPUT'; CLOCK_N its
+    complement) changing at each output bit boundary lead + j UI; output bit
+    j printed a quarter bit in, at lead + (j + 1/4) UI, as
+    'S <j> <out> <out_n>' (after the select's change, before the unselected
+    input's change at mid-bit: no input changes at a sample); 'END' last.
+    UI the output's: 1000 / rate_gbps ps."""
+    a, an, y, yn = pin
+    b2, b2n = clock["input2"]
+    c, cn = clock["clock"]
+    bits, bits2 = _bits(bits), _bits(bits2)
+    if len(bits) != len(bits2):
+        raise ValueError(f"{len(bits)} bits on {a} and {len(bits2)} on {b2}: a multiplexer's inputs take as many")
+    ui = _ui(rate_gbps)
+    lead = mux_leads(rate_gbps, lead_ps)
+    n_out = MUX_INPUTS * len(bits)
+    k2 = 1 if clock["select_high"] == "INPUT2" else 0          # CLOCK while INPUT2 is selected
+    events: list[tuple[int, int, str]] = []
+    for k, (d0, d1) in enumerate(zip(bits, bits2)):
+        events.append((_fs(lead["input"] + 2 * k * ui), 1, f"in_p = 1'b{d0}; in_n = 1'b{1 - d0};"))
+        events.append((_fs(lead["input2"] + 2 * k * ui), 1, f"in2_p = 1'b{d1}; in2_n = 1'b{1 - d1};"))
+    for j, ch in enumerate(select_pattern(n_out)):
+        v = 1 - k2 if ch == "1" else k2
+        events.append((_fs(lead_ps + j * ui), 0, f"ck_p = 1'b{v}; ck_n = 1'b{1 - v};"))
+        events.append((_fs(lead_ps + (j + 0.25) * ui), 2, f"$display(\"S {j} %b %b\", out_p, out_n);"))
+    ports = (f".{a}(in_p), .{an}(in_n), .{b2}(in2_p), .{b2n}(in2_n), .{c}(ck_p), .{cn}(ck_n), "
+             f".{y}(out_p), .{yn}(out_n)")
+    start = f"in_p = 1'b0; in_n = 1'b1; in2_p = 1'b0; in2_n = 1'b1; ck_p = 1'b{k2}; ck_n = 1'b{1 - k2};"
+    what = (f"{len(bits)} bits on each data input at {rate_gbps / MUX_INPUTS:g} Gb/s, {n_out} output bits at "
+            f"{rate_gbps:g} Gb/s, {b2} selected while {c} is {'high' if k2 else 'low'}, sampled a quarter bit in")
+    return _tb_text(f"{cell}'s model, {what}", "  reg in_p, in_n, in2_p, in2_n, ck_p, ck_n;",
+                    f"  {cell} dut ({ports});", start, events)
 
 
 def _first_line(text: str, word: str) -> str:
@@ -369,11 +541,14 @@ def _first_line(text: str, word: str) -> str:
 
 
 def model_bits(cell: str, bits, rate_gbps: float, model: Path | None = None,
-               run: str | Path = "stream-model") -> list[int]:
+               run: str | Path = "stream-model", bits2=None) -> list[int]:
     """The model's output bit for each input bit: iverilog + vvp on
     testbench() in a run folder of its own (run: a name for
     etile.rundir.run_dir, or a folder). The pins (and the clock, for a
-    clocked cell) are the cell's bench's.
+    clocked cell) are the cell's bench's. For a multiplexer (clocking()
+    kind 'mux') bits are INPUT's and bits2 INPUT2's, rate_gbps is the
+    output's rate, and the result is each output bit (mux_testbench: two
+    per pair of input bits); bits2 for any other cell is an error.
     A model that does not compile, or that iverilog warns on, is an error
     naming the file and iverilog's first error (or warning) line; an output
     that is x or z, or whose two legs are not complements, is an error."""
@@ -381,6 +556,10 @@ def model_bits(cell: str, bits, rate_gbps: float, model: Path | None = None,
     bench = sim.load_bench(cell)
     pin = pins(bench)
     clock = clocking(bench)
+    mux = clock is not None and clock["kind"] == "mux"
+    if mux != (bits2 is not None):
+        raise EtileError(f"model of {cell}: " + ("a multiplexer's model needs the bits of its second input"
+                                                 if mux else "bits of a second input given to a cell with one"))
     model = Path(model) if model else model_path(cell)
     if not model.is_file():
         raise EtileError(f"Verilog model of {cell} missing: {model}")
@@ -389,7 +568,9 @@ def model_bits(cell: str, bits, rate_gbps: float, model: Path | None = None,
             raise EtileError(f"{tool} not on PATH (the bit stream's model runs in Icarus Verilog)")
     d = Path(run) if isinstance(run, Path) else rundir.run_dir(run)
     d.mkdir(parents=True, exist_ok=True)
-    tb = rundir.write_atomic(d / "stream_tb.v", testbench(cell, pin, bits, rate_gbps, clock=clock))
+    tb = rundir.write_atomic(d / "stream_tb.v", mux_testbench(cell, pin, clock, bits, bits2, rate_gbps) if mux
+                             else testbench(cell, pin, bits, rate_gbps, clock=clock))
+    n_out = MUX_INPUTS * len(bits) if mux else len(bits)
     try:
         p = subprocess.run(["iverilog", "-g2005", "-Wall", "-s", "etile_stream_tb", "-o", "stream_tb.vvp",
                             str(tb), str(model.resolve())], cwd=d, env=kit.env(), capture_output=True, text=True,
@@ -423,14 +604,18 @@ def model_bits(cell: str, bits, rate_gbps: float, model: Path | None = None,
         if not m or int(m.group(1)) != len(out):
             raise ReportError(f"vvp on {model}'s testbench: sample line out of order or garbled: {ln!r}")
         i, yv, ynv = int(m.group(1)), m.group(2).lower(), m.group(3).lower()
+        if i >= n_out:
+            raise ReportError(f"model {model}: more output bits than the {n_out} asked for: {ln!r}")
         if yv not in ("0", "1") or ynv not in ("0", "1"):
+            what = (f"select {'INPUT' if i % 2 == 0 else 'INPUT2'}, {pin[0]}={bits[i // 2]} "
+                    f"{clock['input2'][0]}={bits2[i // 2]}" if mux else f"input {pin[0]}={bits[i]}")
             raise ReportError(f"model {model}: output {pin[2]}={yv} {pin[3]}={ynv} at bit {i} "
-                              f"(input {pin[0]}={bits[i]}): x or z is an error")
+                              f"({what}): x or z is an error")
         if yv == ynv:
             raise ReportError(f"model {model}: {pin[2]} and {pin[3]} both {yv} at bit {i}: not a differential output")
         out.append(int(yv))
-    if len(out) != len(bits):
-        raise ReportError(f"model {model}: {len(out)} output bits for {len(bits)} input bits")
+    if len(out) != n_out:
+        raise ReportError(f"model {model}: {len(out)} output bits for {n_out} asked for")
     return out
 
 
@@ -446,8 +631,18 @@ def expected_stream(cell: str, bits, rate_gbps: float, model: Path | None = None
     """(what the driver must give, what the cell under test must give): the
     driver's model on the source's bits, then the cell's model on the
     driver's output: two model runs in series. `model` replaces the cell's
-    model (and the driver's, where the driver is the cell itself)."""
+    model (and the driver's, where the driver is the cell itself).
+    A multiplexer: bits are its output's (stream_pattern), split into its
+    inputs' (mux_split), each through its own driver's model at half the
+    rate; the first item is then (INPUT's driver's bits, INPUT2's), and the
+    cell's model takes both (three model runs)."""
     drv = data_driver(cell)
+    ck = clocking(sim.load_bench(cell))
+    if ck is not None and ck["kind"] == "mux":
+        b1, b2 = mux_split("".join(str(b) for b in _bits(bits)))
+        r1 = model_bits(drv, b1, rate_gbps / MUX_INPUTS, run=f"{run}-driver")
+        r2 = model_bits(drv, b2, rate_gbps / MUX_INPUTS, run=f"{run}-driver2")
+        return (r1, r2), model_bits(cell, r1, rate_gbps, model, run=f"{run}-dut", bits2=r2)
     first = model_bits(drv, bits, rate_gbps, model if drv == cell else None, run=f"{run}-driver")
     return first, model_bits(cell, first, rate_gbps, model, run=f"{run}-dut")
 
@@ -493,6 +688,22 @@ def _lib(cell: str, netlist_file: Path, library: dict | None, other: str) -> Pat
     return p
 
 
+def bias_plan(main: dict[str, int], data: dict[str, int], bias: str) -> list[int]:
+    """The tails of a stream's instances ({cell: how many}) on its bias
+    cells: all on one where their tails fit (count_tails); where they do
+    not, the data drivers (data) on a second bias cell of their own and the
+    rest (main: the cell under test, its clock path and its loads) on the
+    first, each within the bias cell's TAIL_COUNT (else an error). Returns
+    the tails on each: [n], or [n on the first, n on the second]."""
+    both = dict(main)
+    for c, k in data.items():
+        both[c] = both.get(c, 0) + k
+    n = sum(tails(c) * k for c, k in both.items())
+    if n <= int(sim.load_bench(bias).TAIL_COUNT):
+        return [n]
+    return [count_tails(main, bias), count_tails(data, bias)]
+
+
 def stream_run(cell: str, netlist_file: Path, corner_name: str, rate_gbps: float, bits: str,
                fanout: int | None = None, run: str = "stream", driver_netlist: Path | None = None,
                library: dict | None = None) -> dict:
@@ -502,13 +713,17 @@ def stream_run(cell: str, netlist_file: Path, corner_name: str, rate_gbps: float
     another netlist for the driver (a planted bug on the cell under test,
     driven by the library's own cell). For a clocked cell every other cell
     (DATA_DRIVER, CLOCK_DRIVER, FANOUT_CELL) comes from library, {cell:
-    netlist file}. Returns what was measured of the cell under test's
-    output (its differential samples and each leg's, the phase and latency,
-    the transients) and the same of its input (under 'driver'); for a
-    clocked cell the clock's phases at the pins ('clock')."""
+    netlist file}. bits: the output's bits (stream_pattern; a
+    multiplexer's inputs take mux_split of them). Returns what was measured
+    of the cell under test's output (its differential samples and each
+    leg's, the phase and latency, the transients) and the same of its input
+    (under 'driver'; a multiplexer's second input under 'driver2'); for a
+    clocked cell the clock's phases at the pins ('clock': a latch's
+    transparent and opaque phases, a multiplexer's select phases)."""
     bench = sim.load_bench(cell)
     a, an, y, yn = (p.lower() for p in pins(bench))
     ck = clocking(bench)
+    mux = ck is not None and ck["kind"] == "mux"
     sdc = spec.load()["sdc"]
     fanout = int(sdc["max_fanout"]) if fanout is None else int(fanout)
     if fanout < 1:
@@ -518,13 +733,25 @@ def stream_run(cell: str, netlist_file: Path, corner_name: str, rate_gbps: float
     c = sim.corner(corner_name)
     r = sim.rails(c)
     edge_ps = float(sdc["input_transition_ps"])
-    ui = _ui(rate_gbps)
     drv_cell = ck["data_driver"] if ck else cell
     load_cell = ck["fanout_cell"] if ck else cell
     drv_bench = sim.load_bench(drv_cell)
     lo, hi = sim.levels(drv_bench, r, c)              # the source drives the driver's input
-    src, edges = sim.pwl_pattern(bits, rate_gbps, edge_ps, lo, hi)
-    src_n, _ = sim.pwl_pattern(bits, rate_gbps, edge_ps, hi, lo)
+    # each data source: (the suffix of its nets, its bits, their rate, its lead-in)
+    if mux:
+        lead = mux_leads(rate_gbps)
+        feeds = [(sfx, b, rate_gbps / MUX_INPUTS, lead[k])
+                 for sfx, b, k in zip(("", "2"), mux_split(bits), ("input", "input2"))]
+        out_edges = sim.pwl_pattern(bits, rate_gbps, edge_ps, lo, hi)[1]   # the ideal output's: at the select's
+    else:
+        feeds = [("", bits, rate_gbps, sim.LEAD_PS)]
+    sources = []
+    for sfx, b, rt, ld in feeds:
+        src, edges = sim.pwl_pattern(b, rt, edge_ps, lo, hi, ld)
+        src_n, _ = sim.pwl_pattern(b, rt, edge_ps, hi, lo, ld)
+        sources.append({"sfx": sfx, "bits": b, "rate": rt, "lead": ld, "pwl": (src, src_n), "edges": edges})
+    if not mux:
+        out_edges = sources[0]["edges"]
 
     netlist_file = Path(netlist_file)
     subs: dict[str, tuple[str, list[str]]] = {}        # subcircuit name -> (its netlist, its ports)
@@ -558,50 +785,69 @@ def stream_run(cell: str, netlist_file: Path, corner_name: str, rate_gbps: float
     lp = [p.lower() for p in pins(sim.load_bench(load_cell))]
     dp = [p.lower() for p in pins(drv_bench)]
     load = dut if load_cell == cell else sub_of(load_cell, _lib(cell, netlist_file, library, load_cell))
-    inst_lines = inst("XDRV", drv, {dp[0]: "sa", dp[1]: "san", dp[2]: "ia", dp[3]: "ian"}, "data driver")
     nets_dut = {a: "ia", an: "ian", y: "oy", yn: "oyn"}
-    counts: dict[str, int] = {}
-    for who, k in ((drv_cell, 1), (cell, 1), (load_cell, fanout)):
-        counts[who] = counts.get(who, 0) + k
-    clock_src, clock_edges = "", []
+    if mux:
+        a2, an2 = (p.lower() for p in ck["input2"])
+        nets_dut.update({a2: "ia2", an2: "ian2"})
+    main: dict[str, int] = {}                          # the instances on the first bias cell
+    for who, k in ((cell, 1), (load_cell, fanout)):
+        main[who] = main.get(who, 0) + k
+    data = {drv_cell: len(sources)}                    # the data drivers
+    clock_src, clock_edges, clock_lines = "", [], ""
     if ck is not None:
         k, kn = (p.lower() for p in ck["clock"])
         nets_dut.update({k: "ck", kn: "ckn"})
         cd = ck["clock_driver"]
         cdp = [p.lower() for p in pins(sim.load_bench(cd))]
         cdrv = sub_of(cd, _lib(cell, netlist_file, library, cd))
-        inst_lines += inst("XCKB", drv, {dp[0]: "sk", dp[1]: "skn", dp[2]: "kb", dp[3]: "kbn"}, "clock buffer")
-        inst_lines += inst("XCKD", cdrv, {cdp[0]: "kb", cdp[1]: "kbn", cdp[2]: "ck", cdp[3]: "ckn"},
-                           "clock driver")
-        counts[drv_cell] += 1
-        counts[cd] = counts.get(cd, 0) + 1
-        on, off = (hi, lo) if ck["transparent_high"] else (lo, hi)
-        ksrc, clock_edges = clock_pwl(len(bits), rate_gbps, edge_ps, off, on)
-        ksrc_n, _ = clock_pwl(len(bits), rate_gbps, edge_ps, on, off)
-        clock_src = f"VSK sk 0 dc {on:.6g} {ksrc}\nVSKN skn 0 dc {off:.6g} {ksrc_n}\n"
-    inst_lines += inst("XDUT", dut, nets_dut, "cell under test")
-    for j in range(1, fanout + 1):
-        inst_lines += inst(f"XL{j}", load, {lp[0]: "oy", lp[1]: "oyn", lp[2]: f"ly{j}", lp[3]: f"lyn{j}"},
-                           f"load {j}")
-    support, n_tails = "", 0
+        clock_lines = (inst("XCKB", drv, {dp[0]: "sk", dp[1]: "skn", dp[2]: "kb", dp[3]: "kbn"}, "clock buffer")
+                       + inst("XCKD", cdrv, {cdp[0]: "kb", cdp[1]: "kbn", cdp[2]: "ck", cdp[3]: "ckn"},
+                              "clock driver"))
+        main[drv_cell] = main.get(drv_cell, 0) + 1
+        main[cd] = main.get(cd, 0) + 1
+        if mux:
+            # CLOCK's leg at the source: high while INPUT2 is selected for SELECT_HIGH 'INPUT2'
+            v1, v2 = (lo, hi) if ck["select_high"] == "INPUT2" else (hi, lo)
+            ksrc, clock_edges = select_pwl(len(bits), rate_gbps, edge_ps, v1, v2)
+            ksrc_n, _ = select_pwl(len(bits), rate_gbps, edge_ps, v2, v1)
+            k0, k0n = v2, v1                           # the lead-in: INPUT2 selected
+        else:
+            on, off = (hi, lo) if ck["transparent_high"] else (lo, hi)
+            ksrc, clock_edges = clock_pwl(len(bits), rate_gbps, edge_ps, off, on)
+            ksrc_n, _ = clock_pwl(len(bits), rate_gbps, edge_ps, on, off)
+            k0, k0n = on, off
+        clock_src = f"VSK sk 0 dc {k0:.6g} {ksrc}\nVSKN skn 0 dc {k0n:.6g} {ksrc_n}\n"
+    support, bias_tails = "", []
     if any(p.lower() == "vb" for _, ports in subs.values() for p in ports):
         bias = getattr(bench, "BIAS", None)
         if not bias:
             raise EtileError(f"bench of {cell}: the stream has a VB port and the bench names no BIAS cell")
-        n_tails = count_tails(counts, bias)
+        bias_tails = bias_plan(main, data, bias)
         btext, bports = sim.library_subckt(bias, f"lib_{bias}")
-        support = (f"VCCLIB vcc_lib 0 dc {r['vcc']:.6g}\n" + btext
-                   + sim.instance_line("XBIAS", f"lib_{bias}", bports,
-                                       {"vb": "vb", "vcc": "vcc_lib", "vt": "vt", "vee": "0", "sub": "0"},
-                                       f"{cell}'s stream (bias)"))
-    tstop = round(sim.LEAD_PS + (len(bits) + TAIL_UI) * ui, 1)
-    cols = ["v(sa)", "v(san)", "v(ia)", "v(ian)", "v(oy)", "v(oyn)"]
+        support = f"VCCLIB vcc_lib 0 dc {r['vcc']:.6g}\n" + btext
+        for j in range(len(bias_tails)):
+            vb = "vb" if j == 0 else f"vb{j + 1}"
+            support += sim.instance_line(f"XBIAS{'' if j == 0 else j + 1}", f"lib_{bias}", bports,
+                                         {"vb": vb, "vcc": "vcc_lib", "vt": "vt", "vee": "0", "sub": "0"},
+                                         f"{cell}'s stream (bias)")
+    data_vb = {"vb": "vb2"} if len(bias_tails) > 1 else {}
+    inst_lines = "".join(
+        inst(f"XDRV{f['sfx']}", drv, {dp[0]: f"sa{f['sfx']}", dp[1]: f"san{f['sfx']}", dp[2]: f"ia{f['sfx']}",
+                                      dp[3]: f"ian{f['sfx']}", **data_vb}, f"data driver{f['sfx']}")
+        for f in sources)
+    inst_lines += clock_lines + inst("XDUT", dut, nets_dut, "cell under test")
+    for j in range(1, fanout + 1):
+        inst_lines += inst(f"XL{j}", load, {lp[0]: "oy", lp[1]: "oyn", lp[2]: f"ly{j}", lp[3]: f"lyn{j}"},
+                           f"load {j}")
+    tstop = round(sim.LEAD_PS + (len(bits) + TAIL_UI) * _ui(rate_gbps), 1)
+    cols = [f"v({n}{f['sfx']})" for f in sources for n in ("sa", "san", "ia", "ian")] + ["v(oy)", "v(oyn)"]
     if ck is not None:
         cols += ["v(sk)", "v(skn)", "v(ck)", "v(ckn)"]
+    src_lines = "".join(f"VSA{f['sfx']} sa{f['sfx']} 0 dc {lo:.6g} {f['pwl'][0]}\n"
+                        f"VSAN{f['sfx']} san{f['sfx']} 0 dc {hi:.6g} {f['pwl'][1]}\n" for f in sources)
     deck = (sim._header(c, False, cell) + "".join(deck_cells)
             + f"VVCC vcc 0 dc {r['vcc']:.6g}\nVVT vt 0 dc {r['vt']:.6g}\n"
-            + f"VSA sa 0 dc {lo:.6g} {src}\nVSAN san 0 dc {hi:.6g} {src_n}\n"
-            + clock_src + support + inst_lines
+            + src_lines + clock_src + support + inst_lines
             + ".control\nset num_threads=1\n"
             + f"tran {sim.STEP_PS:.1f}p {tstop:.1f}p 0 {sim.STEP_PS * 5:.1f}p\n"
             + "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
@@ -613,28 +859,39 @@ def stream_run(cell: str, netlist_file: Path, corner_name: str, rate_gbps: float
     wall = time.monotonic() - t_start
     w = sim.read_wrdata(d / "stream.txt", cols)
     t_ps = [t * 1e12 for t in w["time"]]
-    # the sources did what was asked: their 50 % crossings at the edges
-    for col, lvl, eds in (("v(sa)", (hi + lo) / 2, edges), ("v(sk)", (hi + lo) / 2, clock_edges)):
+    # the sources did what was asked: their 50 % crossings at the edges (the
+    # clock's edges are +1 into a transparent phase, or into an INPUT phase)
+    clock_sense = 1 if ck is None else (ck["transparent_high"] if not mux else ck["select_high"] == "INPUT")
+    checks = [(f"v(sa{f['sfx']})", f["edges"], 1) for f in sources] + [("v(sk)", clock_edges,
+                                                                         1 if clock_sense else -1)]
+    for col, eds, sense in checks:
         for tx, dirn, _ in eds:
-            dirn = dirn if col == "v(sa)" or ck["transparent_high"] else -dirn
-            got = sim._crossing(t_ps, w[col], lvl, dirn, tx - 10, tx + 10)
+            got = sim._crossing(t_ps, w[col], (hi + lo) / 2, dirn * sense, tx - 10, tx + 10)
             if not abs(got - tx) < 0.5:
                 raise ReportError(f"{d}: source {col} edge expected at {tx} ps, found {got}")
-    out = measure_output(t_ps, w["v(oy)"], w["v(oyn)"], edges, len(bits), rate_gbps, sim.LEAD_PS)
-    drv_m = measure_output(t_ps, w["v(ia)"], w["v(ian)"], edges, len(bits), rate_gbps, sim.LEAD_PS)
+    out = measure_output(t_ps, w["v(oy)"], w["v(oyn)"], out_edges, len(bits), rate_gbps, sim.LEAD_PS)
+    drv_m = [measure_output(t_ps, w[f"v(ia{f['sfx']})"], w[f"v(ian{f['sfx']})"], f["edges"], len(f["bits"]),
+                            f["rate"], f["lead"]) for f in sources]
     res = {"cell": cell, "corner": corner_name, "rate_gbps": float(rate_gbps), "bits": bits,
            "n_bits": len(bits), "netlist": str(netlist_file),
            "driver_cell": drv_cell, "load_cell": load_cell,
            "netlists": {n: p for n, (p, _) in subs.items()},
-           "driver_netlist": subs[drv][0], "fanout": fanout, "tails": n_tails,
+           "driver_netlist": subs[drv][0], "fanout": fanout, "tails": sum(bias_tails), "bias_tails": bias_tails,
            "levels_v": [lo, hi], "edge_10_90_ps": edge_ps, "lead_ps": sim.LEAD_PS, "tstop_ps": tstop,
-           "run": str(d), "ngspice_s": round(wall, 1), **out, "driver": drv_m}
+           "run": str(d), "ngspice_s": round(wall, 1), **out, "driver": drv_m[0]}
+    if mux:
+        res["driver2"] = drv_m[1]
+        res["input_rate_gbps"] = rate_gbps / MUX_INPUTS
+        res["input_leads_ps"] = [f["lead"] for f in sources]
     if ck is not None:
         vk = [p - q for p, q in zip(w["v(ck)"], w["v(ckn)"])]
-        if not ck["transparent_high"]:
-            vk = [-x for x in vk]
-        res["clock"] = clock_phases(t_ps, vk)
-        res["clock"]["transparent_when"] = "high" if ck["transparent_high"] else "low"
+        if mux:
+            # positive while INPUT2 is selected
+            res["clock"] = select_phases(t_ps, vk if ck["select_high"] == "INPUT2" else [-x for x in vk])
+            res["clock"]["input2_when"] = "high" if ck["select_high"] == "INPUT2" else "low"
+        else:
+            res["clock"] = clock_phases(t_ps, vk if ck["transparent_high"] else [-x for x in vk])
+            res["clock"]["transparent_when"] = "high" if ck["transparent_high"] else "low"
     return res
 
 
@@ -936,6 +1193,23 @@ def judge_legs(samples_p_v: list[float], samples_n_v: list[float], model_bits: l
     return out
 
 
+def _placed(crossings: list[float], phases: list[tuple[float, float]]) -> tuple[list[float], list[float],
+                                                                                 list[float]]:
+    """Each crossing's phase among phases [(t0, t1), ...]: a crossing on a
+    phase's start belongs to it, on its end to the next. Returns (the
+    crossings in no phase, each placed one's time after its phase's start,
+    each placed one's time before its phase's end)."""
+    bad, after, before = [], [], []
+    for x in crossings:
+        ph = next(((t0, t1) for t0, t1 in phases if t0 <= x < t1), None)
+        if ph is None:
+            bad.append(x)
+        else:
+            after.append(x - ph[0])
+            before.append(ph[1] - x)
+    return bad, after, before
+
+
 def judge_clock(clock: dict, output_crossings: list[float], input_crossings: list[float]) -> dict:
     """A clocked cell's timing at its pins (clock as clock_phases gives it):
     every output zero crossing must lie in a transparent phase (the output
@@ -952,32 +1226,9 @@ def judge_clock(clock: dict, output_crossings: list[float], input_crossings: lis
         raise ReportError("the clock at the pins has no transparent or no opaque phase")
     if not output_crossings:
         raise ReportError("the output never crosses zero")
-
-    def where(x, phases):
-        for t0, t1 in phases:
-            if t0 <= x < t1:
-                return t0, t1
-        return None
-
-    out_bad, delays, left = [], [], []
-    for x in output_crossings:
-        ph = where(x, tr)
-        if ph is None:
-            out_bad.append(x)
-        else:
-            delays.append(x - ph[0])
-            left.append(ph[1] - x)
+    out_bad, delays, left = _placed(output_crossings, tr)
     first_opaque = min(t0 for t0, _ in op)
-    in_bad, hold, setup = [], [], []
-    for x in input_crossings:
-        if x < first_opaque:
-            continue
-        ph = where(x, op)
-        if ph is None:
-            in_bad.append(x)
-        else:
-            hold.append(x - ph[0])
-            setup.append(ph[1] - x)
+    in_bad, hold, setup = _placed([x for x in input_crossings if x >= first_opaque], op)
     if not hold and not in_bad:
         raise ReportError("the input never crosses zero after the first opaque phase")
     return {"ok_output": not out_bad, "output_outside": len(out_bad), "output_outside_ps": out_bad[:10],
@@ -987,6 +1238,45 @@ def judge_clock(clock: dict, output_crossings: list[float], input_crossings: lis
             "ok_input": not in_bad, "input_outside": len(in_bad), "input_outside_ps": in_bad[:10],
             "hold_min_ps": min(hold) if hold else math.nan, "setup_min_ps": min(setup) if setup else math.nan,
             "ok": not out_bad and not in_bad}
+
+
+def select_phases(t_ps: list[float], v_select: list[float]) -> dict:
+    """A multiplexer's select phases at its pins: v_select is the select's
+    difference, positive while INPUT2 is selected (clock_phases' rules:
+    each phase from one zero crossing to the next, the first the one the
+    select starts in, the last to the end of the waveform). Returns
+    {'input2_selected': [(t0, t1), ...], 'input_selected': [...],
+    'period_ps': the mean time between rising crossings}."""
+    c = clock_phases(t_ps, v_select)
+    return {"input2_selected": c["transparent"], "input_selected": c["opaque"], "period_ps": c["period_ps"],
+            "clock_crossings": c["clock_crossings"]}
+
+
+def judge_select(select: dict, input_crossings: list[float], input2_crossings: list[float]) -> dict:
+    """A multiplexer's data at its pins against its select (as
+    select_phases gives it), the test's condition: every zero crossing of
+    INPUT's difference must lie in a phase in which INPUT2 is selected, and
+    every one of INPUT2's in a phase in which INPUT is (each data input
+    changes only while it is not selected; the lead-in is the phase the
+    select starts in). A crossing on a phase's start belongs to it, on its
+    end to the next. For each input ('input', 'input2'): the crossings
+    outside, the least time from the phase's start (the input's
+    deselection) to a crossing and from a crossing to the phase's end (its
+    selection), and ok; 'ok' for both. An input that never crosses zero, or
+    a select without both phases, is an error."""
+    p1, p2 = select.get("input_selected"), select.get("input2_selected")
+    if not p1 or not p2:
+        raise ReportError("the select at the pins never selects one of the inputs")
+    out = {}
+    for name, xs, phases in (("input", input_crossings, p2), ("input2", input2_crossings, p1)):
+        if not xs:
+            raise ReportError(f"data {name} never crosses zero at the pins")
+        bad, after, before = _placed(xs, phases)
+        out[name] = {"ok": not bad, "outside": len(bad), "outside_ps": bad[:10], "crossings": len(xs),
+                     "after_deselect_min_ps": min(after) if after else math.nan,
+                     "before_select_min_ps": min(before) if before else math.nan}
+    out["ok"] = out["input"]["ok"] and out["input2"]["ok"]
+    return out
 
 
 # ------------------------------------------------------------------ runner
@@ -1016,7 +1306,8 @@ def judge_output(m: dict, want: list[int], cell: str, corner_name: str) -> dict:
 
 # What a row's 'fails' may hold that no listed miss excuses at the function
 # rate (the tests): the function itself and the test's own conditions.
-FUNCTION_FAILS = ("not_evaluated", "bits", "driver_bits", "clock_phase", "data_in_opaque")
+FUNCTION_FAILS = ("not_evaluated", "bits", "driver_bits", "driver2_bits", "clock_phase", "data_in_opaque",
+                  "data_in_unselected")
 
 MEASURED = ("latency_ps", "latency_min_ps", "latency_max_ps", "latency_edges", "source_edges",
             "output_crossings", "latency_how", "phase_ps", "crossing_phase_ps", "spread_ps", "eye_margin_ps",
@@ -1028,17 +1319,22 @@ def run_rate(cell: str, netlist_file: Path, corner_name: str, rate_gbps: float, 
              driver_netlist: Path | None = None, library: dict | None = None) -> dict:
     """One row: the stream at one corner and rate, the cell under test's and
     the driver's outputs each judged against expected_stream() and the
-    stated figures (and, for a clocked cell, judge_clock); the row passes
-    when all do; 'fails' lists what failed ('bits', 'swing_diff',
-    'swing_<pin>', 'clock_phase', 'data_in_opaque', and 'driver_' before
-    the driver's). A run that ngspice or the measurement cannot complete is
-    a FAIL row that says why (never a pass)."""
+    stated figures (and, for a latch, judge_clock; for a multiplexer,
+    judge_select and its second driver's output as the first's); the row
+    passes when all do; 'fails' lists what failed ('bits', 'swing_diff',
+    'swing_<pin>', 'clock_phase', 'data_in_opaque', 'data_in_unselected',
+    and 'driver_' before the driver's, 'driver2_' before a multiplexer's
+    second driver's). bits: the output's (stream_pattern). A run that
+    ngspice or the measurement cannot complete is a FAIL row that says why
+    (never a pass)."""
     bench = sim.load_bench(cell)
     stated_swings(bench)
     ck = clocking(bench)
+    mux = ck is not None and ck["kind"] == "mux"
     want_drv, want = expected_stream(cell, bits, rate_gbps, model, run=f"{tag}-{corner_name}-model-{rate_gbps:g}g")
+    drivers = (("driver", want_drv[0]), ("driver2", want_drv[1])) if mux else (("driver", want_drv),)
     row = {"corner": corner_name, "rate_gbps": float(rate_gbps), "n_bits": len(bits),
-           "clocked": ck is not None}
+           "clocked": ck is not None, "kind": ck["kind"] if ck else "combinational"}
     try:
         s = stream_run(cell, netlist_file, corner_name, rate_gbps, bits, fanout, run=tag,
                        driver_netlist=driver_netlist, library=library)
@@ -1051,12 +1347,19 @@ def run_rate(cell: str, netlist_file: Path, corner_name: str, rate_gbps: float, 
                    not_evaluated=text.splitlines()[0] if text else type(e).__name__)
         return row
     j = judge_output(s, want, cell, corner_name)
-    jd = judge_output(s["driver"], want_drv, s["driver_cell"], corner_name)
-    row["driver"] = {**{k: s["driver"][k] for k in MEASURED}, **jd, "cell": s["driver_cell"]}
-    row.update({k: s[k] for k in MEASURED + ("fanout", "tails", "levels_v", "run", "ngspice_s", "netlists")})
+    row.update({k: s[k] for k in MEASURED + ("fanout", "tails", "bias_tails", "levels_v", "run", "ngspice_s",
+                                              "netlists")})
     row.update(j)
-    fails = list(j["fails"]) + [f"driver_{f}" for f in jd["fails"]]
-    if ck is not None:
+    fails = list(j["fails"])
+    for key, w in drivers:
+        jd = judge_output(s[key], w, s["driver_cell"], corner_name)
+        row[key] = {**{k: s[key][k] for k in MEASURED}, **jd, "cell": s["driver_cell"]}
+        fails += [f"{key}_{f}" for f in jd["fails"]]
+    if mux:
+        js = judge_select(s["clock"], s["driver"]["crossings_ps"], s["driver2"]["crossings_ps"])
+        row["clock"] = {**js, "period_ps": s["clock"]["period_ps"], "input2_when": s["clock"]["input2_when"]}
+        fails += [] if js["ok"] else ["data_in_unselected"]
+    elif ck is not None:
         jc = judge_clock(s["clock"], s["crossings_ps"], s["driver"]["crossings_ps"])
         row["clock"] = {**jc, "period_ps": s["clock"]["period_ps"], "transparent_when": s["clock"]["transparent_when"]}
         fails += ([] if jc["ok_output"] else ["clock_phase"]) + ([] if jc["ok_input"] else ["data_in_opaque"])
@@ -1069,17 +1372,21 @@ def run_rate(cell: str, netlist_file: Path, corner_name: str, rate_gbps: float, 
 
 def top_rate(cell: str) -> float:
     """The highest rate a cell's stream runs at: sdc.serial_rate_gbps, or for
-    a clocked cell that over CLOCKED_RATE_DIVISOR (half-rate clocking)."""
+    a latch that over CLOCKED_RATE_DIVISOR (half-rate clocking). A
+    multiplexer's rate is its output's: sdc.serial_rate_gbps, the
+    serialiser's last stage (its select and inputs at half of it)."""
     serial = float(spec.load()["sdc"]["serial_rate_gbps"])
-    return serial / CLOCKED_RATE_DIVISOR if clocking(sim.load_bench(cell)) else serial
+    ck = clocking(sim.load_bench(cell))
+    return serial / CLOCKED_RATE_DIVISOR if ck and ck["kind"] == "latch" else serial
 
 
 def rate_sweep(cell: str, netlist_file: Path, corners=CORNERS, bits: str | None = None,
                tag: str = "stream", jobs: int = 1, library: dict | None = None) -> dict:
     """At each corner: the stream at top_rate(); where it fails there, at
     FALLBACK_RATES_GBPS below it (fastest first) until one passes; and always
-    at limits.function_rate_min_gbps, which gates."""
-    bits = bits or pattern()
+    at limits.function_rate_min_gbps, which gates. bits: the output's
+    (default stream_pattern())."""
+    bits = bits or stream_pattern(cell)
     serial = float(spec.load()["sdc"]["serial_rate_gbps"])
     top = top_rate(cell)
     floor = float(spec.limit("function_rate_min_gbps"))
@@ -1108,6 +1415,7 @@ def rate_sweep(cell: str, netlist_file: Path, corners=CORNERS, bits: str | None 
             "pattern": bits, "pattern_name": PRBS_NAME,
             "poly": list(PRBS_POLY), "seed": PRBS_SEED, "serial_rate_gbps": serial, "top_rate_gbps": top,
             "clocked": clocking(sim.load_bench(cell)) is not None,
+            "kind": (clocking(sim.load_bench(cell)) or {}).get("kind", "combinational"),
             "function_rate_min_gbps": floor, "fallback_rates_gbps": fallback, "rows": rows,
             "highest_passed_gbps": best, "gate_ok": gate}
 
@@ -1116,13 +1424,16 @@ def figures(row: dict) -> dict:
     """The figures of one stream row that sim.compare takes (the extracted
     row against the schematic's): the least |OUTPUT - OUTPUT_N| at a sampled
     bit, each leg's least swing and the latency, of the cell under test and
-    of the driver's output; the greatest overshoot, undershoot and ringing
+    of the driver's output (and of a multiplexer's second driver's); the greatest overshoot, undershoot and ringing
     of each of the cell under test's legs and of their difference."""
     if "not_evaluated" in row:
         raise ReportError(f"stream {row.get('corner')} {row.get('rate_gbps')} Gb/s not evaluated: "
                           f"{row['not_evaluated']}")
     out = {}
-    for who, r in (("cell", row), ("driver", row.get("driver") or {})):
+    whos = [("cell", row), ("driver", row.get("driver") or {})]
+    if row.get("kind") == "mux":
+        whos.append(("driver2", row.get("driver2") or {}))
+    for who, r in whos:
         vals = [("least_abs_mv", "least_swing_mv", r.get("least_abs_mv")),
                 ("latency_ps", "latency_delay_ps", r.get("latency_ps"))]
         legs = r.get("legs") or {}
@@ -1219,13 +1530,49 @@ def _tr(t: dict) -> str:
             f"{t['undershoot_mv']:.1f} at {t['undershoot_bit']} | {t['ringing_mv']:.1f} at {t['ringing_bit']}")
 
 
+def _drv(d: dict) -> str:
+    return (f"{d['errors']}, {d['least_abs_mv']:.1f}, {d['legs']['p']['least_mv']:.1f} / "
+            f"{d['legs']['n']['least_mv']:.1f}")
+
+
+def _bias_words(res: dict, bias: str) -> str:
+    """How the rows' instances sat on bias cells (bias_plan), in words."""
+    plans = {tuple(r.get("bias_tails") or ()) for r in res["rows"] if "not_evaluated" not in r}
+    if len(plans) == 1 and len(next(iter(plans))) == 2:
+        a, b = next(iter(plans))
+        return (f"two {bias} (schematic): the cell under test, its select path and its loads on one ({a} tails), "
+                f"the data drivers on the second ({b} tails), as one feeds at most "
+                f"{int(sim.load_bench(bias).TAIL_COUNT)} tails")
+    return f"one {bias} (schematic) on VB"
+
+
 def markdown(res: dict, command: str, commit: str) -> str:
     bench = sim.load_bench(res["cell"])
     y, yn = bench.OUTPUT, bench.OUTPUT_N
     st = stated_swings(bench)
     sdc = spec.load()["sdc"]
     ck = clocking(bench)
-    if ck:
+    mux = ck is not None and ck["kind"] == "mux"
+    bias_words = _bias_words(res, getattr(bench, "BIAS", None) or "bias_mirror")
+    pattern_words = (f"Pattern {res['pattern_name']} (x^7 + x^6 + 1, Fibonacci LFSR, seed {res['seed']:#09b}), "
+                     f"{len(res['pattern'])} bits")
+    if mux:
+        i2, i2n = ck["input2"]
+        pattern_words += (f" at {y}/{yn} ({MUX_INPUTS} periods), split as the serialiser splits its stream: "
+                          f"{bench.INPUT} the even bits (PRBS7 from seed {MUX_SEEDS[0]:#09b}), {i2} the odd "
+                          f"(seed {MUX_SEEDS[1]:#09b}), {len(res['pattern']) // MUX_INPUTS} bits each")
+        circuit = (f"Two ideal differential sources at the stated levels with {sdc['input_transition_ps']} ps 10-90 % "
+                   f"edges each drive one {ck['data_driver']}, whose outputs drive {bench.INPUT}/{bench.INPUT_N} "
+                   f"and {i2}/{i2n}, each input at half the output rate; an ideal differential select clock at half "
+                   f"the output rate ({bench.INPUT} selected in the even output bits, {i2} in the odd; "
+                   f"{res['cell']} passes {i2} while {ck['clock'][0]} is "
+                   f"{'above' if ck['select_high'] == 'INPUT2' else 'below'} {ck['clock'][1]}) drives a "
+                   f"{ck['data_driver']}, which drives {ck['clock_driver']}, whose outputs drive "
+                   f"{ck['clock'][0]}/{ck['clock'][1]}; each data input changes in the middle of an output bit in "
+                   f"which the other is selected; {y}/{yn} drive {sdc['max_fanout']} {ck['fanout_cell']} "
+                   f"(sdc.max_fanout); {bias_words}. Rates are the output's; top rate {res['top_rate_gbps']:g} "
+                   f"Gb/s: sdc.serial_rate_gbps, the serialiser's last 2:1 stage under half-rate clocking.")
+    elif ck:
         circuit = (f"An ideal differential source at the stated levels with {sdc['input_transition_ps']} ps 10-90 % "
                    f"edges drives one {ck['data_driver']}, whose outputs drive {bench.INPUT}/{bench.INPUT_N}; an "
                    f"ideal differential clock (one period per bit, transparent from UI/4 to 3 UI/4 after each "
@@ -1233,56 +1580,70 @@ def markdown(res: dict, command: str, commit: str) -> str:
                    f"{ck['data_driver']}, which drives {ck['clock_driver']}, whose outputs drive "
                    f"{ck['clock'][0]}/{ck['clock'][1]} ({res['cell']} transparent while {ck['clock'][0]} is "
                    f"{'above' if ck['transparent_high'] else 'below'} {ck['clock'][1]}); {y}/{yn} drive "
-                   f"{sdc['max_fanout']} {ck['fanout_cell']} (sdc.max_fanout); one bias_mirror (schematic) on VB. "
+                   f"{sdc['max_fanout']} {ck['fanout_cell']} (sdc.max_fanout); {bias_words}. "
                    f"Top rate {res['top_rate_gbps']:g} Gb/s: sdc.serial_rate_gbps {res['serial_rate_gbps']:g} "
                    f"over {CLOCKED_RATE_DIVISOR} (half-rate clocking).")
     else:
         circuit = (f"An ideal differential source at the stated levels with {sdc['input_transition_ps']} ps 10-90 % "
                    f"edges drives one {res['cell']} (the driver), which drives the cell under test; its outputs "
-                   f"drive {sdc['max_fanout']} more (sdc.max_fanout); one bias_mirror (schematic) on VB.")
+                   f"drive {sdc['max_fanout']} more (sdc.max_fanout); {bias_words}.")
+    if mux:
+        timing_words = (", every crossing of each data input at the pins in a phase in which the other input is "
+                        "selected (the test's condition)")
+        driver_words = "and so do the drivers' outputs (the cell's inputs) against the driver's model on the sources' bits"
+    else:
+        timing_words = (", every output crossing in a transparent phase of the clock at the pins, every input "
+                        "crossing in an opaque phase" if ck else "")
+        driver_words = "and so does the driver's output (the cell's input) against the driver's model on the source's bits"
     L = [f"Made by `{command}` from the sources of commit {commit}.", "",
          f"{res['cell']}'s bit stream: netlist {res['netlist']}"
          + (f"; library {', '.join(f'{k} {v}' for k, v in res.get('library', {}).items())}"
             if res.get("library") else "")
-         + f". Pattern {res['pattern_name']} (x^7 + x^6 + 1, Fibonacci LFSR, seed {res['seed']:#09b}), "
-         f"{len(res['pattern'])} bits. " + circuit
+         + f". {pattern_words}. " + circuit
          + f" Sampled at the centre of each output bit (phase: the mean phase of the output's own zero "
          f"crossings on the UI grid, plus UI/2). Pass: every bit equals the Verilog model's (driver and cell in "
          f"series), |{y} - {yn}| >= {st['least_abs_mv']:g} mV (half the stated {st['diff_mv']:g} mV differential) "
          f"and each leg's swing 2 (v - mid) on its side >= the stated {st['leg_mv']:g} mV (mid: the middle of the "
-         f"stated levels) at every sample"
-         + (", every output crossing in a transparent phase of the clock at the pins, every input crossing in "
-            "an opaque phase" if ck else "")
-         + "; and so does the driver's output (the cell's input) against the driver's model on the source's "
-         f"bits. Gate: limits.function_rate_min_gbps ({res['function_rate_min_gbps']:g} Gb/s).", "",
+         f"stated levels) at every sample" + timing_words + f"; {driver_words}. "
+         f"Gate: limits.function_rate_min_gbps ({res['function_rate_min_gbps']:g} Gb/s).", "",
          f"| corner | rate (Gb/s) | bits | errors | least abs({y} - {yn}) (mV) at bit | least swing {y} (mV) at bit "
          f"| least swing {yn} (mV) at bit | phase (ps) | crossing to sample, least (ps) | latency (ps) | "
-         f"driver's output: errors, least abs(v), least swing of each leg (mV) | fails | verdict |",
+         + (f"drivers' outputs ({bench.INPUT}; {ck['input2'][0]}): errors, least abs(v), least swing of each leg (mV)"
+            if mux else "driver's output: errors, least abs(v), least swing of each leg (mV)")
+         + " | fails | verdict |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res["rows"]:
         if "not_evaluated" in r:
             L.append(f"| {r['corner']} | {r['rate_gbps']:g} | {r['n_bits']} | - | - | - | - | - | - | - | - | - | "
                      f"FAIL (not evaluated: {r['not_evaluated'].replace('|', '/')}) |")
             continue
-        d = r["driver"]
-        drv = (f"{d['errors']}, {d['least_abs_mv']:.1f}, {d['legs']['p']['least_mv']:.1f} / "
-               f"{d['legs']['n']['least_mv']:.1f}")
+        drv = _drv(r["driver"]) + (f"; {_drv(r['driver2'])}" if mux else "")
         L.append(f"| {r['corner']} | {r['rate_gbps']:g} | {r['n_bits']} | {_out(r)} | {drv} | "
                  f"{', '.join(r['fails']) or '-'} | {'pass' if r['ok'] else 'FAIL'} |")
+    if mux:
+        a1, a2 = bench.INPUT, ck["input2"][0]
+        title = f"The data at the pins against the select ({ck['clock'][0]} - {ck['clock'][1]}; the test's condition):"
+        head = (f"select period (ps) | {a1} crossings outside {a2}'s phases | {a1}: least after its deselection / "
+                f"before its selection (ps) | {a2} crossings outside {a1}'s phases | {a2}: least after its "
+                "deselection / before its selection (ps)")
+
+        def cells(c):
+            return " | ".join(f"{c[k]['outside']} of {c[k]['crossings']} | {c[k]['after_deselect_min_ps']:.2f} / "
+                              f"{c[k]['before_select_min_ps']:.2f}" for k in ("input", "input2"))
+    elif ck:
+        title = f"Timing at the pins (clock {ck['clock'][0]} - {ck['clock'][1]}):"
+        head = ("clock period (ps) | output crossings outside a transparent phase | clock to output, least / greatest "
+                "(ps) | least left of the transparent phase (ps) | input crossings outside an opaque phase | least "
+                "hold / setup of the input (ps)")
+
+        def cells(c):
+            return (f"{c['output_outside']} | {c['clock_to_output_min_ps']:.2f} / {c['clock_to_output_max_ps']:.2f} | "
+                    f"{c['transparent_left_min_ps']:.2f} | {c['input_outside']} | "
+                    f"{c['hold_min_ps']:.2f} / {c['setup_min_ps']:.2f}")
     if ck:
-        L += ["", f"Timing at the pins (clock {ck['clock'][0]} - {ck['clock'][1]}):", "",
-              "| corner | rate (Gb/s) | clock period (ps) | output crossings outside a transparent phase | "
-              "clock to output, least / greatest (ps) | least left of the transparent phase (ps) | "
-              "input crossings outside an opaque phase | least hold / setup of the input (ps) |",
-              "|---|---|---|---|---|---|---|---|"]
-        for r in res["rows"]:
-            c = r.get("clock")
-            if not c:
-                continue
-            L.append(f"| {r['corner']} | {r['rate_gbps']:g} | {c['period_ps']:.2f} | {c['output_outside']} | "
-                     f"{c['clock_to_output_min_ps']:.2f} / {c['clock_to_output_max_ps']:.2f} | "
-                     f"{c['transparent_left_min_ps']:.2f} | {c['input_outside']} | "
-                     f"{c['hold_min_ps']:.2f} / {c['setup_min_ps']:.2f} |")
+        L += ["", title, "", f"| corner | rate (Gb/s) | {head} |", "|---" * (head.count("|") + 3) + "|"]
+        L += [f"| {r['corner']} | {r['rate_gbps']:g} | {r['clock']['period_ps']:.2f} | {cells(r['clock'])} |"
+              for r in res["rows"] if r.get("clock")]
     L += ["", "Overshoot and ringing of the cell under test's output over the stream (reported, not judged): "
           "settled levels the mean over the last 20 % of the longest run; overshoot above the settled high "
           "after a rising edge, undershoot below the settled low after a falling one, ringing the swing back "
@@ -1319,6 +1680,40 @@ def library_netlists(cell: str, schematic: bool, tag: str) -> dict[str, Path]:
         if not out[other].is_file():
             raise EtileError(f"netlist of {other} for {cell}'s stream not found: {out[other]}")
     return out
+
+
+def fault_verdict(cell: str, netlist_file: Path, corner_name: str, rate_gbps: float,
+                  library: dict | None = None, tag: str | None = None) -> str:
+    """The bit stream of a damaged copy (netlist_file, its extraction)
+    against the cell's Verilog model at one corner and rate (run_rate on
+    stream_pattern()), as a short verdict for the cell's report: 'pass'
+    where the row passes as the gate at limits.function_rate_min_gbps
+    passes one (no fail of FUNCTION_FAILS, every other fail a listed miss of
+    the cell's on the unmet list), else 'FAIL'; then, in brackets, the
+    corner and rate, the bit errors of the output (and of each driver's
+    output that has any), the row's fails and those not on the unmet list,
+    or why the row was not evaluated. A combinational cell: every instance
+    the copy, as the gate runs its stream. A clocked cell: the copy is the
+    cell under test, the other library cells come from library (default:
+    each built from its source in a run folder of its own,
+    library_netlists)."""
+    from . import unmet
+    tag = tag or f"fault-stream-{cell}"
+    if library is None:
+        library = library_netlists(cell, False, tag)
+    r = run_rate(cell, Path(netlist_file), corner_name, rate_gbps, stream_pattern(cell), tag=tag, library=library)
+    where = f"{corner_name}, {rate_gbps:g} Gb/s"
+    if "not_evaluated" in r:
+        return f"FAIL ({where}: not evaluated: {r['not_evaluated']})"
+    listed = unmet.ids()
+    unlisted = [f for f in r["fails"] if f in FUNCTION_FAILS or miss_id(cell, corner_name, rate_gbps, f) not in listed]
+    words = [f"{r['errors']} bit errors of {r['n_bits']}"]
+    words += [f"{key}'s output {r[key]['errors']} of {r[key]['n_bits']}" for key in ("driver", "driver2")
+              if key in r and r[key]["errors"]]
+    words.append(f"fails {', '.join(r['fails'])}" if r["fails"] else "no fail")
+    if unlisted:
+        words.append("none of them a listed miss" if unlisted == r["fails"] else f"not listed: {', '.join(unlisted)}")
+    return f"{'FAIL' if unlisted else 'pass'} ({where}: {'; '.join(words)})"
 
 
 def main(argv=None) -> int:

@@ -1,9 +1,27 @@
-"""Timing of the series-gated D latch ecl_dlatch: `python -m etile.timing ecl_dlatch`.
+"""Timing of the series-gated cells: `python -m etile.timing <cell>`.
 
-The figures a Liberty view of the latch will hold, at typ and slow, on the
-cell's Magic-extracted netlist and on its hand-written schematic (the same
-code path; --netlists schematic runs the schematic alone, before a layout
-exists), and the latch's row of fig.kit_compare.
+ecl_dlatch's experiment is this module's own (below); another cell's is its
+folder's cells/<cell>/<cell>_timing.py (ecl_mux2's: the multiplexer's
+events, function and figure groups), which this module loads
+(experiment()) and runs on the same machinery: the circuit's parts
+(Parts, sources, source_lines, bias_lines, driver_line, own_rails,
+load_lines, deck, run_deck), the measures (input_crossing, edge_timing,
+group_figures, add_edge, check_end, least_signed, main_power,
+main_point, driver_cin), the comparison of extracted with schematic
+figures (etile.sim.compare with leg_order; compare_verdict with the
+cell's listed misses), the kit's Liberty reader (kit_arc, kit_delay,
+kit_power, kit_slew, kit_base), cell_size, the judges (positive,
+group_paths, judge_tail, judge), the report (report, group_cells,
+kit_head) and the runner (run, main). An experiment module defines
+EXPERIMENT_NAMES: CELL, LIB_CELLS, PINS, MISS_PREFIX, one(),
+figures(), compare(), conditions(), kit_compare(), judge_figures(),
+markdown(). `python -m etile.timing ecl_dlatch` and `python -m
+etile.timing ecl_mux2` each run one cell (make timing runs both).
+
+ecl_dlatch: the figures a Liberty view of the latch will hold, at typ and
+slow, on the cell's Magic-extracted netlist and on its hand-written
+schematic (the same code path; --netlists schematic runs the schematic
+alone, before a layout exists), and the latch's row of fig.kit_compare.
 
 Circuit (every run; library cells only, each from the netlist of the run:
 extracted netlists in the extracted run where the cell has a layout, the
@@ -262,11 +280,16 @@ def subckt(cell: str, netlist_file: Path | None, as_name: str) -> tuple[str, lis
     return f"* {cell}'s {what}, as {as_name}\n" + text, list(conv.ports)
 
 
-def check_latch_ports(ports: list[str]) -> None:
+def check_ports(cell: str, ports: list[str], need) -> None:
+    """Every port a timing run of cell connects (need) among the subcircuit's ports."""
     have = {p.upper() for p in ports}
-    lost = [p for p in LATCH_PINS if p not in have]
+    lost = [p for p in need if p not in have]
     if lost:
-        raise EtileError(f"{CELL}: no port {', '.join(lost)} (a timing run needs {' '.join(LATCH_PINS)})")
+        raise EtileError(f"{cell}: no port {', '.join(lost)} (a timing run needs {' '.join(need)})")
+
+
+def check_latch_ports(ports: list[str]) -> None:
+    check_ports(CELL, ports, LATCH_PINS)
 
 
 # ------------------------------------------------------------------ decks
@@ -287,71 +310,120 @@ def pwl(events: list[tuple[float, int]], v0: int, lo: float, hi: float, ramp: fl
     return "pwl(" + " ".join(f"{t:.1f}p {v:.6g}" for t, v in pts) + ")"
 
 
-def copy_cols(k: int) -> list[str]:
-    return [f"v({n}_{k})" for n in ("d", "dn", "clk", "clkn", "q", "qn")]
+LATCH_NODES = ("d", "dn", "clk", "clkn", "q", "qn")
+
+
+def copy_cols(k: int, nodes=LATCH_NODES) -> list[str]:
+    """The waveform columns of copy k: each node's voltage."""
+    return [f"v({n}_{k})" for n in nodes]
 
 
 MAIN_RAIL_COLS = ["i(vccd)", "i(vtd)", "i(veed)", "i(vbd)"]
+LIB_RAILS = {"vcc": "vcc_lib", "vt": "vt_lib", "vee": "0", "sub": "0"}      # every cell but the one timed
 
 
 class Parts:
-    """The subcircuits of one deck (latch, driver, shifter from the run's
-    netlists; bias_mirror's schematic) and their port lists."""
+    """The subcircuits of one deck (the cell timed, the driver and the
+    shifter from the run's netlists; bias_mirror's schematic) and their port
+    lists. cells: ((cell, subcircuit name), ...), the cell timed first; its
+    ports must hold `need`."""
 
-    def __init__(self, netlists: dict[str, Path | None]):
+    def __init__(self, netlists: dict[str, Path | None], cells=None, need=LATCH_PINS):
+        cells = cells or ((CELL, "t_latch"), (DRIVER, "t_buf"), (SHIFT, "t_shift"))
         self.text = ""
         self.ports: dict[str, list[str]] = {}
-        for cell, as_name in ((CELL, "t_latch"), (DRIVER, "t_buf"), (SHIFT, "t_shift")):
+        self.names = dict(cells)
+        for cell, as_name in cells:
             t, p = subckt(cell, netlists.get(cell), as_name)
             self.text += t
             self.ports[cell] = p
-        check_latch_ports(self.ports[CELL])
+        check_ports(cells[0][0], self.ports[cells[0][0]], need)
         t, p = subckt(BIAS, None, "t_bias")
         self.text += t
         self.ports[BIAS] = p
+        self.names[BIAS] = "t_bias"
 
     def inst(self, name: str, cell: str, nets: dict[str, str], what: str) -> str:
-        return sim.instance_line(name, {CELL: "t_latch", DRIVER: "t_buf", SHIFT: "t_shift", BIAS: "t_bias"}[cell],
-                                 self.ports[cell], nets, what)
+        return sim.instance_line(name, self.names[cell], self.ports[cell], nets, what)
+
+
+# ------------------------------------------------------------------ the circuit's parts (every experiment's)
+
+def source_lines(k: int, sources) -> list[str]:
+    """Ideal differential sources of copy k: sources ((tag, node, (true
+    leg's value text, complement's)), ...) -> V<tag>P<k> on src<node>_k and
+    V<tag>N<k> on src<node>n_k."""
+    s = f"_{k}"
+    out = []
+    for tag, node, (p, n) in sources:
+        out += [f"V{tag}P{k} src{node}{s} 0 {p}", f"V{tag}N{k} src{node}n{s} 0 {n}"]
+    return out
+
+
+def bias_lines(parts: Parts, k: int, r: dict, mirrors=("",)) -> tuple[list[str], str]:
+    """A bias_mirror for each name in mirrors, each on a VCC source of its
+    own (VCCB<name><k>), its VB on vb<name>_k: (the sources' lines, the
+    instances' text)."""
+    s = f"_{k}"
+    src, inst = [], ""
+    for m in mirrors:
+        src.append(f"VCCB{m.upper()}{k} vcc_bias{m}{s} 0 dc {r['vcc']:.6g}")
+        inst += parts.inst(f"XBIAS{m.upper()}{k}", BIAS, dict(LIB_RAILS, vb=f"vb{m}{s}", vcc=f"vcc_bias{m}{s}"),
+                           "bias")
+    return src, inst
+
+
+def driver_line(parts: Parts, name: str, cell: str, a: tuple[str, str], y: tuple[str, str], vb: str,
+                what: str) -> str:
+    """A library cell (DRIVER or SHIFT) on the library's rails, its input
+    pair A/AN on the nets a, its output pair Y/YN on the nets y."""
+    return parts.inst(name, cell, dict(LIB_RAILS, a=a[0], an=a[1], y=y[0], yn=y[1], vb=vb), what)
+
+
+def own_rails(r: dict, s: str) -> tuple[str, dict[str, str]]:
+    """The timed cell's own VCC, VT and VEE sources and its VB pin through a
+    0 V source (its power and tail current): (their lines, its rail nets)."""
+    return ((f"VCCD vcc_d 0 dc {r['vcc']:.6g}\nVTD vt_d 0 dc {r['vt']:.6g}\nVEED vee_d 0 dc 0\n"
+             f"VBD vb{s} vb_d dc 0\n"),
+            {"vcc": "vcc_d", "vt": "vt_d", "vee": "vee_d", "sub": "vee_d", "vb": "vb_d"})
+
+
+def load_lines(parts: Parts, k: int, out: tuple[str, str], vb: str) -> str:
+    """sdc.max_fanout DRIVER inputs on the output pair out (their outputs open)."""
+    s = f"_{k}"
+    return "".join(driver_line(parts, f"XL{k}_{j}", DRIVER, out, (f"ly{s}_{j}", f"lyn{s}_{j}"), vb, "load")
+                   for j in range(fanout()))
 
 
 def copy_lines(parts: Parts, k: int, c: sim.Corner, d_src: tuple[str, str], clk_src: tuple[str, str],
-               own_rails: bool) -> str:
-    """One copy of the circuit (module docstring), its nodes suffixed _k:
-    ideal sources (PWL texts for the true legs; the complement legs get the
-    complement), D and CLK buffers, the shifter, the latch, the loads and a
-    bias_mirror. own_rails: the latch on VCCD/VTD/VEED/VBD (the main run)."""
+               own: bool) -> str:
+    """One copy of the latch's circuit (module docstring), its nodes suffixed
+    _k: ideal sources (PWL texts for the true legs; the complement legs get
+    the complement), D and CLK buffers, the shifter, the latch, the loads and
+    a bias_mirror. own: the latch on VCCD/VTD/VEED/VBD (the main run)."""
     r = sim.rails(c)
     s = f"_{k}"
-    lib = {"vcc": "vcc_lib", "vt": "vt_lib", "vee": "0", "sub": "0"}
-    out = [f"* copy {k}",
-           f"VDP{k} srcd{s} 0 {d_src[0]}", f"VDN{k} srcdn{s} 0 {d_src[1]}",
-           f"VCP{k} srcc{s} 0 {clk_src[0]}", f"VCN{k} srccn{s} 0 {clk_src[1]}",
-           f"VCCB{k} vcc_bias{s} 0 dc {r['vcc']:.6g}", ""]
-    lines = "\n".join(out)
-    lines += parts.inst(f"XBIAS{k}", BIAS, {"vb": f"vb{s}", "vcc": f"vcc_bias{s}", "vt": "vt_lib",
-                                           "vee": "0", "sub": "0"}, "bias")
-    lines += parts.inst(f"XDB{k}", DRIVER, dict(lib, a=f"srcd{s}", an=f"srcdn{s}", y=f"d{s}", yn=f"dn{s}",
-                                               vb=f"vb{s}"), "D driver")
-    lines += parts.inst(f"XCB{k}", DRIVER, dict(lib, a=f"srcc{s}", an=f"srccn{s}", y=f"ck2{s}", yn=f"ckn2{s}",
-                                               vb=f"vb{s}"), "CLK driver")
-    lines += parts.inst(f"XCS{k}", SHIFT, dict(lib, a=f"ck2{s}", an=f"ckn2{s}", y=f"clk{s}", yn=f"clkn{s}",
-                                              vb=f"vb{s}"), "CLK shifter")
-    if own_rails:
-        rails = {"vcc": "vcc_d", "vt": "vt_d", "vee": "vee_d", "sub": "vee_d", "vb": "vb_d"}
-        lines += (f"VCCD vcc_d 0 dc {r['vcc']:.6g}\nVTD vt_d 0 dc {r['vt']:.6g}\nVEED vee_d 0 dc 0\n"
-                  f"VBD vb{s} vb_d dc 0\n")
+    src, bias = bias_lines(parts, k, r)
+    lines = "\n".join([f"* copy {k}", *source_lines(k, (("D", "d", d_src), ("C", "c", clk_src))), *src, ""])
+    lines += bias
+    lines += driver_line(parts, f"XDB{k}", DRIVER, (f"srcd{s}", f"srcdn{s}"), (f"d{s}", f"dn{s}"), f"vb{s}",
+                         "D driver")
+    lines += driver_line(parts, f"XCB{k}", DRIVER, (f"srcc{s}", f"srccn{s}"), (f"ck2{s}", f"ckn2{s}"), f"vb{s}",
+                         "CLK driver")
+    lines += driver_line(parts, f"XCS{k}", SHIFT, (f"ck2{s}", f"ckn2{s}"), (f"clk{s}", f"clkn{s}"), f"vb{s}",
+                         "CLK shifter")
+    if own:
+        text, rails = own_rails(r, s)
+        lines += text
     else:
-        rails = dict(lib, vb=f"vb{s}")
+        rails = dict(LIB_RAILS, vb=f"vb{s}")
     lines += parts.inst(f"XLAT{k}", CELL, dict(rails, d=f"d{s}", dn=f"dn{s}", clk=f"clk{s}", clkn=f"clkn{s}",
                                               q=f"q{s}", qn=f"qn{s}"), "latch")
-    for j in range(fanout()):
-        lines += parts.inst(f"XL{k}_{j}", DRIVER, dict(lib, a=f"q{s}", an=f"qn{s}", y=f"ly{s}_{j}",
-                                                      yn=f"lyn{s}_{j}", vb=f"vb{s}"), "load")
-    return lines
+    return lines + load_lines(parts, k, (f"q{s}", f"qn{s}"), f"vb{s}")
 
 
-def _deck(parts: Parts, c: sim.Corner, title: str, copies: list[str], cols: list[str], tstop: float) -> str:
+def deck(parts: Parts, c: sim.Corner, title: str, copies: list[str], cols: list[str], tstop: float) -> str:
+    """A whole transient deck: the subcircuits, the library's rails, the copies, one thread, wrdata cols."""
     r = sim.rails(c)
     return "".join([sim._header(c, False, title), parts.text,
                     f"VCCLIB vcc_lib 0 dc {r['vcc']:.6g}\nVTLIB vt_lib 0 dc {r['vt']:.6g}\n",
@@ -359,7 +431,9 @@ def _deck(parts: Parts, c: sim.Corner, title: str, copies: list[str], cols: list
                     ".endc\n.end\n"])
 
 
-def _sources(c: sim.Corner, events: list[tuple[float, int]], v0: int) -> tuple[str, str]:
+def sources(c: sim.Corner, events: list[tuple[float, int]], v0: int) -> tuple[str, str]:
+    """The value texts of a differential source at the stated L2 levels: logic v0 from the start, then
+    each (ramp start ps, new value) (pwl()); the complement leg the complement."""
     lo, hi = driver_levels(c)
     rp = ramp_ps()
     return (f"dc {hi if v0 else lo:.6g} " + pwl(events, v0, lo, hi, rp),
@@ -369,9 +443,9 @@ def _sources(c: sim.Corner, events: list[tuple[float, int]], v0: int) -> tuple[s
 def main_deck(parts: Parts, c: sim.Corner) -> str:
     d_ev = [(t, v) for t, what, v in MAIN_EVENTS if what == "d"]
     c_ev = [(t, v) for t, what, v in MAIN_EVENTS if what == "clk"]
-    copy = copy_lines(parts, 0, c, _sources(c, d_ev, MAIN_INITIAL["d"]), _sources(c, c_ev, MAIN_INITIAL["clk"]),
-                      own_rails=True)
-    return _deck(parts, c, f"{CELL} timing main run", [copy], copy_cols(0) + MAIN_RAIL_COLS, MAIN_TSTOP_PS)
+    copy = copy_lines(parts, 0, c, sources(c, d_ev, MAIN_INITIAL["d"]), sources(c, c_ev, MAIN_INITIAL["clk"]),
+                      own=True)
+    return deck(parts, c, f"{CELL} timing main run", [copy], copy_cols(0) + MAIN_RAIL_COLS, MAIN_TSTOP_PS)
 
 
 def sh_deck(parts: Parts, c: sim.Corner, trials: list[tuple[str, float]]) -> str:
@@ -383,16 +457,17 @@ def sh_deck(parts: Parts, c: sim.Corner, trials: list[tuple[str, float]]) -> str
         t_d = round(SH_CLOSE_PS + delta, 1)
         if t_d < 1.0:
             raise EtileError(f"D edge at {t_d:g} ps: before the run's start")
-        copies.append(copy_lines(parts, k, c, _sources(c, [(t_d, new)], 1 - new),
-                                 _sources(c, [(SH_CLOSE_PS, 0)], 1), own_rails=False))
+        copies.append(copy_lines(parts, k, c, sources(c, [(t_d, new)], 1 - new),
+                                 sources(c, [(SH_CLOSE_PS, 0)], 1), own=False))
     cols = [x for k in range(len(trials)) for x in copy_cols(k)]
-    return _deck(parts, c, f"{CELL} setup/hold", copies, cols, SH_TSTOP_PS)
+    return deck(parts, c, f"{CELL} setup/hold", copies, cols, SH_TSTOP_PS)
 
 
-def _run(run_name: str, deck: str, cols: list[str]) -> tuple[Path, dict, list[float]]:
+def run_deck(run_name: str, text: str, cols: list[str]) -> tuple[Path, dict, list[float]]:
+    """ngspice on a deck in a fresh run folder: (the folder, the columns, time in ps)."""
     run = rundir.run_dir(run_name)
     try:
-        sim._run_ngspice(run, deck, "timing", timeout=TIMEOUT_S)
+        sim._run_ngspice(run, text, "timing", timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired as e:
         raise ReportError(f"ngspice {run / 'timing.cir'} did not finish within {TIMEOUT_S} s") from e
     w = sim.read_wrdata(run / "wave.txt", cols)
@@ -443,17 +518,26 @@ def _cross(t, v, level, direction, t0, t1, what) -> float:
     return x
 
 
-def edge_timing(t: list[float], w: dict, k: int, inp: str, direction: int, q_dir: int,
-                t_src: float, t_next: float, what: str) -> dict:
-    """One input edge (inp 'd' or 'clk', its difference crossing zero in
-    direction after t_src) to Q - QN crossing zero in q_dir and to each leg's
-    own 50 % crossing (the mean of the leg at t_src and at t_next)."""
+def input_crossing(t: list[float], w: dict, k: int, inp: str, direction: int, t0: float, t1: float,
+                   what: str) -> float:
+    """The time (ps) the input pair inp (nodes inp_k and inpn_k) crosses zero in direction within t0..t1."""
     s = f"_{k}"
-    d_in = _diff(w, f"v({inp}{s})", f"v({inp}n{s})")
-    t_in = _cross(t, d_in, 0.0, direction, t_src, t_next, f"{what}: {inp.upper()} - {inp.upper()}N")
-    d_out = _diff(w, f"v(q{s})", f"v(qn{s})")
-    out = {"t_in_ps": t_in, "diff": _cross(t, d_out, 0.0, q_dir, t_in, t_next, f"{what}: Q - QN") - t_in}
-    for leg, ld in (("q", q_dir), ("qn", -q_dir)):
+    return _cross(t, _diff(w, f"v({inp}{s})", f"v({inp}n{s})"), 0.0, direction, t0, t1,
+                  f"{what}: {inp.upper()} - {inp.upper()}N")
+
+
+def edge_timing(t: list[float], w: dict, k: int, inp: str, direction: int, q_dir: int,
+                t_src: float, t_next: float, what: str, legs: tuple[str, str] = ("q", "qn")) -> dict:
+    """One input edge (inp 'd' or 'clk', its difference crossing zero in
+    direction after t_src) to the output difference legs[0] - legs[1]
+    (Q - QN) crossing zero in q_dir and to each leg's own 50 % crossing (the
+    mean of the leg at t_src and at t_next)."""
+    s = f"_{k}"
+    t_in = input_crossing(t, w, k, inp, direction, t_src, t_next, what)
+    d_out = _diff(w, f"v({legs[0]}{s})", f"v({legs[1]}{s})")
+    out = {"t_in_ps": t_in, "diff": _cross(t, d_out, 0.0, q_dir, t_in, t_next,
+                                           f"{what}: {legs[0].upper()} - {legs[1].upper()}") - t_in}
+    for leg, ld in ((legs[0], q_dir), (legs[1], -q_dir)):
         v = w[f"v({leg}{s})"]
         before, after = sim._interp(t, v, t_src), sim._interp(t, v, t_next)
         if not (after - before) * ld > 0:
@@ -464,21 +548,47 @@ def edge_timing(t: list[float], w: dict, k: int, inp: str, direction: int, q_dir
     return out
 
 
-def group_figures(per: dict[int, dict]) -> dict:
+def group_figures(per: dict[int, dict], legs: tuple[str, str] = ("q", "qn")) -> dict:
     """{q_dir: edge_timing()} of one group -> its figures: the difference's and
     each leg's rise and fall delay, and the greatest and least of the
     difference's two and of the four leg delays. A leg 'rise' is that leg
-    rising: Q rises on the Q-rising edge, QN on the Q-falling one."""
+    rising: Q (legs[0]) rises on the Q-rising edge, QN (legs[1]) on the
+    Q-falling one."""
+    a, b = legs
     if set(per) != {1, -1}:
-        raise ReportError(f"a group needs a Q-rising and a Q-falling edge, has {sorted(per)}")
+        raise ReportError(f"a group needs a {a.upper()}-rising and a {a.upper()}-falling edge, has {sorted(per)}")
     up, dn = per[1], per[-1]
-    legs = [up["q"], dn["q"], dn["qn"], up["qn"]]
+    ds = [up[a], dn[a], dn[b], up[b]]
     return {"diff": {"rise_delay_ps": up["diff"], "fall_delay_ps": dn["diff"]},
-            "q": {"rise_delay_ps": up["q"], "fall_delay_ps": dn["q"]},
-            "qn": {"rise_delay_ps": dn["qn"], "fall_delay_ps": up["qn"]},
+            a: {"rise_delay_ps": up[a], "fall_delay_ps": dn[a]},
+            b: {"rise_delay_ps": dn[b], "fall_delay_ps": up[b]},
             "worst": {"diff_delay_ps_max": max(up["diff"], dn["diff"]),
                       "diff_delay_ps_min": min(up["diff"], dn["diff"]),
-                      "leg_delay_ps_max": max(legs), "leg_delay_ps_min": min(legs)}}
+                      "leg_delay_ps_max": max(ds), "leg_delay_ps_min": min(ds)}}
+
+
+def event_windows(events, tstop: float) -> list[tuple[float, float]]:
+    """(ramp start, the next event's ramp start or tstop) of each event (time first)."""
+    ts = [e[0] for e in events]
+    return [(t0, ts[i + 1] if i + 1 < len(ts) else tstop) for i, t0 in enumerate(ts)]
+
+
+def check_end(t: list[float], dq: list[float], t_next: float, value: int, swing_mv: float, what: str,
+              function: str, out: str = "Q") -> float:
+    """The output difference dq (V) at t_next, signed towards the logic value
+    the cell's function gives (mV): at least swing_mv, else an error."""
+    sign = 1 if value else -1
+    end = sim._interp(t, dq, t_next) * sign * 1e3
+    if not end >= swing_mv:
+        raise ReportError(f"{what}: {out} - {out}N is {end * sign:.1f} mV at {t_next:g} ps; the {function} "
+                          f"gives {out} = {value} with at least {swing_mv:g} mV")
+    return end
+
+
+def least_signed(t: list[float], dq: list[float], value: int, t0: float, t1: float) -> float:
+    """The least of dq (V) over t0..t1, signed towards logic value `value` (mV)."""
+    sign = 1 if value else -1
+    return min(v * sign for ti, v in zip(t, dq) if t0 <= ti <= t1) * 1e3
 
 
 def measure_main(t: list[float], w: dict, r: dict, swing_mv: float, events=MAIN_EVENTS,
@@ -493,32 +603,22 @@ def measure_main(t: list[float], w: dict, r: dict, swing_mv: float, events=MAIN_
     paths: dict[str, list[float]] = {"d": [], "clk_fall": []}
     dips = {"hold": math.inf, "close": math.inf}
     ends = []
-    for i, s in enumerate(states):
-        t_src = s["t"]
-        t_next = states[i + 1]["t"] if i + 1 < len(states) else tstop
+    for s, (t_src, t_next) in zip(states, event_windows(events, tstop)):
         what = f"event at {t_src:g} ps ({s['what']} to {s['value']})"
-        sign = 1 if s["q"] else -1
-        end = sim._interp(t, dq, t_next) * sign * 1e3
-        ends.append(end)
-        if not end >= swing_mv:
-            raise ReportError(f"{what}: Q - QN is {end * sign:.1f} mV at {t_next:g} ps; the latch's function "
-                              f"gives Q = {s['q']} with at least {swing_mv:g} mV")
+        ends.append(check_end(t, dq, t_next, s["q"], swing_mv, what, "latch's function"))
         d_in = "d" if s["what"] == "d" else "clk"
         direction = 1 if s["value"] else -1
-        x = _cross(t, _diff(w, f"v({d_in}_0)", f"v({d_in}n_0)"), 0.0, direction, t_src, t_next,
-                   f"{what}: {d_in.upper()} - {d_in.upper()}N")
+        x = input_crossing(t, w, 0, d_in, direction, t_src, t_next, what)
         if s["what"] == "d":
             paths["d"].append(x - (t_src + ramp / 2))
         elif s["value"] == 0:
             paths["clk_fall"].append(x - (t_src + ramp / 2))
         if s["kind"] in ("d_q", "clk_q"):
             q_dir = 1 if s["q"] else -1
-            if q_dir in groups[s["kind"]]:
-                raise ReportError(f"{what}: a second {s['kind']} edge with Q going {'up' if q_dir > 0 else 'down'}")
-            groups[s["kind"]][q_dir] = edge_timing(t, w, 0, d_in, direction, q_dir, t_src, t_next, what)
+            add_edge(groups[s["kind"]], q_dir, s["kind"], what,
+                     lambda: edge_timing(t, w, 0, d_in, direction, q_dir, t_src, t_next, what))
         elif s["kind"] in ("hold", "close"):
-            least = min(v * sign for ti, v in zip(t, dq) if t_src <= ti <= t_next) * 1e3
-            dips[s["kind"]] = min(dips[s["kind"]], least)
+            dips[s["kind"]] = min(dips[s["kind"]], least_signed(t, dq, s["q"], t_src, t_next))
     for k, v in dips.items():
         if not math.isfinite(v):
             raise ReportError(f"the main run has no {'D edge while the latch is opaque' if k == 'hold' else 'closing CLK edge'}")
@@ -528,14 +628,30 @@ def measure_main(t: list[float], w: dict, r: dict, swing_mv: float, events=MAIN_
            "hold_min_mv": dips["hold"], "close_min_mv": dips["close"], "end_min_mv": min(ends),
            "path_d_ps": sum(paths["d"]) / len(paths["d"]),
            "path_clk_fall_ps": sum(paths["clk_fall"]) / len(paths["clk_fall"]),
-           "edges": {g: {("q_rise" if k > 0 else "q_fall"): v for k, v in per.items()} for g, per in groups.items()}}
+           "edges": edges_by_dir(groups)}
     return out
 
 
-def main_power(t: list[float], w: dict, r: dict) -> dict:
+def add_edge(group: dict[int, dict], out_dir: int, kind: str, what: str, measure, out: str = "Q") -> None:
+    """group[out_dir] = measure(): one edge of a group a direction of the output (a second is an error)."""
+    if out_dir in group:
+        raise ReportError(f"{what}: a second {kind} edge with {out} going {'up' if out_dir > 0 else 'down'}")
+    group[out_dir] = measure()
+
+
+def edges_by_dir(groups: dict[str, dict[int, dict]], leg: str = "q") -> dict:
+    """Each group's edge_timing() dicts by the output's direction (<leg>_rise, <leg>_fall), for the record."""
+    return {g: {(f"{leg}_rise" if k > 0 else f"{leg}_fall"): v for k, v in per.items()} for g, per in groups.items()}
+
+
+def main_power(t: list[float], w: dict, r: dict, window=MAIN_POWER_WINDOW_PS,
+               static=MAIN_STATIC_WINDOW_PS) -> dict:
+    """The timed cell's power (definitions.power) from its own sources over
+    window, its static power over static, the current it sinks into VT and
+    its tail current (its VEE current less its VB pin's)."""
     cols = {"vcc": "i(vccd)", "vt": "i(vtd)", "vee": "i(veed)", "vb": "i(vbd)"}
-    p = stage.rail_figures(t, r, w, cols, *MAIN_POWER_WINDOW_PS)
-    st = stage.rail_figures(t, r, w, cols, *MAIN_STATIC_WINDOW_PS)
+    p = stage.rail_figures(t, r, w, cols, *window)
+    st = stage.rail_figures(t, r, w, cols, *static)
     return {"p_cell_mw": p["p_stage_mw"], "i_vcc_ma": p["i_vcc_ma"], "i_vt_sunk_ma": p["i_vt_sunk_ma"],
             "i_tail_ma": p["i_tail_ma"], "p_static_mw": st["p_stage_mw"]}
 
@@ -706,7 +822,7 @@ def setup_hold(parts: Parts, c: sim.Corner, centre: float, tag: str, counter: li
     def runner(trials):
         name = "bracket" if n[0] == 0 else f"step{n[0]}"
         n[0] += 1
-        run, w, t = _run(f"{tag}-{name}", sh_deck(parts, c, trials),
+        run, w, t = run_deck(f"{tag}-{name}", sh_deck(parts, c, trials),
                          [x for k in range(len(trials)) for x in copy_cols(k)])
         counter.append(run)
         try:
@@ -729,23 +845,36 @@ def sh_figures(sh: dict) -> dict:
 
 # ------------------------------------------------------------------ one netlist, one corner
 
+def main_point(tag: str, corner: str, text: str, cols: list[str], measure, window=MAIN_POWER_WINDOW_PS,
+               static=MAIN_STATIC_WINDOW_PS) -> tuple[dict, Path]:
+    """An experiment's main run at one corner: the deck text, its columns;
+    measure(t, w, rails, level_mv()) its figures, with the timed cell's power
+    (main_power over window and static). Returns (figures, run folder)."""
+    r = sim.rails(sim.corner(corner))
+    run, w, t = run_deck(f"{tag}-main-{corner}", text, cols)
+    try:
+        m = measure(t, w, r, level_mv())
+        m["power"] = main_power(t, w, r, window, static)
+    except ReportError as e:
+        raise ReportError(f"main run, {corner} ({run}): {e}") from e
+    return m, run
+
+
+def driver_cin(netlists: dict[str, Path | None], corner: str, tag: str) -> dict:
+    """One DRIVER input's capacitance at the corner (etile.stage.input_capacitance) on the run's netlist of it."""
+    return stage.input_capacitance(DRIVER, netlists.get(DRIVER) or cells_root() / DRIVER / f"{DRIVER}.spice",
+                                   corner, tag=f"{tag}-cin")
+
+
 def one(netlists: dict[str, Path | None], corner: str, tag: str) -> dict:
     """Main run, setup/hold search and ecl_buf's input capacitance on one set of netlists at one corner."""
     c = sim.corner(corner)
-    r = sim.rails(c)
     parts = Parts(netlists)
-    runs: list = []
-    run, w, t = _run(f"{tag}-main-{corner}", main_deck(parts, c), copy_cols(0) + MAIN_RAIL_COLS)
-    runs.append(run)
-    try:
-        m = measure_main(t, w, r, level_mv())
-        m["power"] = main_power(t, w, r)
-    except ReportError as e:
-        raise ReportError(f"main run, {corner} ({run}): {e}") from e
+    m, run = main_point(tag, corner, main_deck(parts, c), copy_cols(0) + MAIN_RAIL_COLS, measure_main)
+    runs: list = [run]
     centre = round(m["path_clk_fall_ps"] - m["path_d_ps"], 1)
     sh = setup_hold(parts, c, centre, f"{tag}-sh-{corner}", runs)
-    cin = stage.input_capacitance(DRIVER, netlists.get(DRIVER) or cells_root() / DRIVER / f"{DRIVER}.spice",
-                                  corner, tag=f"{tag}-cin")
+    cin = driver_cin(netlists, corner, tag)
     runs.append(cin["run"])
     m.update(sh_figures(sh))
     return {"corner": corner, "main": m, "setup_hold": sh, "cin": cin, "runs": [str(x) for x in runs]}
@@ -761,19 +890,21 @@ def figures(res: dict, which: str) -> dict:
     return out
 
 
-def leg_order(fa: dict, fb: dict) -> list[tuple[str, float, float, bool]]:
-    """Q's delay less QN's, each group and edge, must have the same sign in
-    both sets where both differ by more than the delay floor (a swapped leg)."""
+def leg_order(fa: dict, fb: dict, legs: tuple[str, str] = ("q", "qn")) -> list[tuple[str, float, float, bool]]:
+    """Q's (legs[0]'s) delay less QN's (legs[1]'s), each group and edge,
+    must have the same sign in both sets where both differ by more than the
+    delay floor (a swapped leg)."""
     floor = sim.TOLERANCES["delay"][1]
     a, b = sim.flatten(fa), sim.flatten(fb)
     out = []
     for key in sorted(a):
-        if ".q." in f".{key}" and key.split(".")[-2] == "q":
-            kn = key[: -len(key.split(".")[-1]) - 2] + "qn." + key.split(".")[-1]
+        parts = key.split(".")
+        if len(parts) >= 2 and parts[-2] == legs[0]:
+            kn = ".".join(parts[:-2] + [legs[1], parts[-1]])
             if kn in a and key in b and kn in b:
                 da, db = a[key] - a[kn], b[key] - b[kn]
                 if abs(da) > floor and abs(db) > floor and (da > 0) != (db > 0):
-                    out.append((key.replace(".q.", ".q_minus_qn."), da, db, False))
+                    out.append((".".join(parts[:-2] + [f"{legs[0]}_minus_{legs[1]}", parts[-1]]), da, db, False))
     return out
 
 
@@ -844,9 +975,13 @@ def _pin_energy(lib, pin, cell: str, x: float, to_fj: float) -> tuple[float, flo
     return out[0], out[1]
 
 
-def kit_arc(lib, cell: str, arc: tuple[str, str] = KIT_ARC) -> dict:
-    """The groups of the kit latch's clock arc: {'cell', 'timing', 'power', 'clk_pin', 'out_pin'}
-    (exactly one cell, one timing and one internal_power group of the output related to the clock)."""
+def kit_arc(lib, cell: str, arc: tuple[str, str] = KIT_ARC, power: bool = True) -> dict:
+    """The groups of a kit cell's arc (input pin, output pin): {'cell',
+    'timing', 'power', 'clk_pin', 'out_pin'}: exactly one cell, and exactly
+    one timing and (power: also) one internal_power group of the output
+    related to the input pin without a 'when' (the arc's default group: a
+    cell may add state-dependent groups beside it, as sg13g2_mux2_1's S->X
+    does); 'power' None where not asked for."""
     cells = lib.find("cell", cell)
     if len(cells) != 1:
         raise ReportError(f"Liberty {lib.args}: {'no' if not cells else 'more than one'} cell {cell}")
@@ -854,43 +989,60 @@ def kit_arc(lib, cell: str, arc: tuple[str, str] = KIT_ARC) -> dict:
     clk, q = arc
     qp, cp = _pin(cg, q, cell), _pin(cg, clk, cell)
     what = f"{cell} {clk}->{q}"
-    tim = [g for g in qp.find("timing") if g.attrs.get("related_pin") == clk]
+    tim = [g for g in qp.find("timing") if g.attrs.get("related_pin") == clk and "when" not in g.attrs]
     if len(tim) != 1:
-        raise ReportError(f"Liberty {what}: {len(tim)} timing groups, not one")
-    pw = [g for g in qp.find("internal_power") if g.attrs.get("related_pin") == clk]
-    if len(pw) != 1:
-        raise ReportError(f"Liberty {what}: {len(pw)} internal_power groups, not one")
-    return {"cell": cg, "timing": tim[0], "power": pw[0], "clk_pin": cp, "out_pin": qp}
+        raise ReportError(f"Liberty {what}: {len(tim)} timing groups without 'when', not one")
+    pw = [g for g in qp.find("internal_power") if g.attrs.get("related_pin") == clk and "when" not in g.attrs]
+    if power and len(pw) != 1:
+        raise ReportError(f"Liberty {what}: {len(pw)} internal_power groups without 'when', not one")
+    return {"cell": cg, "timing": tim[0], "power": pw[0] if power else None, "clk_pin": cp, "out_pin": qp}
 
 
 def kit_ranges(lib, cell: str, arc: tuple[str, str] = KIT_ARC) -> dict:
     """The index ranges (ps, fF) of the arc's cell_rise table, for the report and the input transition."""
     u = stage.liberty_units(lib)
-    t = stage._one_table(lib, kit_arc(lib, cell, arc)["timing"], "cell_rise", f"{cell} {arc[0]}->{arc[1]}")
+    t = stage._one_table(lib, kit_arc(lib, cell, arc, power=False)["timing"], "cell_rise", f"{cell} {arc[0]}->{arc[1]}")
     return {"slew_ps": (t.index_1[0] * u["time_s"] * 1e12, t.index_1[-1] * u["time_s"] * 1e12),
             "load_ff": (t.index_2[0] * u["cap_f"] * 1e15, t.index_2[-1] * u["cap_f"] * 1e15)}
 
 
-def kit_latch_figures(lib, cell: str, slew_ps: float, load_ff: float, toggle_ghz: float,
-                      arc: tuple[str, str] = KIT_ARC, data_pin: str = KIT_DATA_PIN) -> dict:
-    """The kit latch's clock-to-Q (mean of cell_rise and cell_fall of the arc),
-    energies and power at toggle_ghz (module docstring), at input transition
-    slew_ps and load load_ff."""
+def _at(lib, slew_ps: float, load_ff: float) -> tuple[dict, float, float]:
+    """(the library's units, slew_ps and load_ff in its units)."""
     u = stage.liberty_units(lib)
-    g = kit_arc(lib, cell, arc)
-    dp = _pin(g["cell"], data_pin, cell)
+    return u, slew_ps * 1e-12 / u["time_s"], load_ff * 1e-15 / u["cap_f"]
+
+
+def kit_delay(lib, cell: str, arc: tuple[str, str], slew_ps: float, load_ff: float) -> dict:
+    """The arc's cell_rise, cell_fall and their mean (ps), bilinear in its
+    tables at input transition slew_ps and load load_ff (outside them an error)."""
+    u, x, y = _at(lib, slew_ps, load_ff)
+    g = kit_arc(lib, cell, arc, power=False)
     what = f"{cell} {arc[0]}->{arc[1]}"
-    x = slew_ps * 1e-12 / u["time_s"]
-    y = load_ff * 1e-15 / u["cap_f"]
-    to_ps, to_fj = u["time_s"] / 1e-12, u["energy_j"] / 1e-15
+    to_ps = u["time_s"] / 1e-12
+    rise, fall = (stage.bilinear(stage._one_table(lib, g["timing"], kind, what), x, y, f"{what} {kind}") * to_ps
+                  for kind in ("cell_rise", "cell_fall"))
+    return {"rise_delay_ps": rise, "fall_delay_ps": fall, "delay_ps": stage.stage_delay(rise, fall)}
 
-    def look(grp, kind, scale):
-        return stage.bilinear(stage._one_table(lib, grp, kind, what), x, y, f"{what} {kind}") * scale
 
-    rise, fall = look(g["timing"], "cell_rise", to_ps), look(g["timing"], "cell_fall", to_ps)
-    e_qr, e_qf = look(g["power"], "rise_power", to_fj), look(g["power"], "fall_power", to_fj)
-    e_gr, e_gf = _pin_energy(lib, g["clk_pin"], cell, x, to_fj)
-    e_dr, e_df = _pin_energy(lib, dp, cell, x, to_fj)
+def kit_power(lib, cell: str, arc: tuple[str, str], slew_ps: float, load_ff: float, toggle_ghz: float,
+              out_role: str, out_edges: int, pins) -> dict:
+    """A kit cell's power at toggle_ghz for a pattern in which, each period,
+    the output makes out_edges edges through arc and each pin of pins
+    ((role, pin, edges a period), ...) makes its edges: per period
+    out_edges / 2 x (rise_power + fall_power) of the arc's internal_power
+    (at slew_ps and load_ff) and, for each pin, edges / 2 x (its own
+    rise_power + fall_power, the group without 'when' or related_pin),
+    times the frequency; plus cell_leakage_power and the load's
+    C x VDD^2 x f x out_edges / 2 (VDD: nom_voltage). Energies as
+    e_<role>_rise_fj / e_<role>_fall_fj."""
+    u, x, y = _at(lib, slew_ps, load_ff)
+    g = kit_arc(lib, cell, arc)
+    what = f"{cell} {arc[0]}->{arc[1]}"
+    to_fj = u["energy_j"] / 1e-15
+    e = {out_role: tuple(stage.bilinear(stage._one_table(lib, g["power"], kind, what), x, y, f"{what} {kind}") * to_fj
+                         for kind in ("rise_power", "fall_power"))}
+    for role, pin, _ in pins:
+        e[role] = _pin_energy(lib, _pin(g["cell"], pin, cell), cell, x, to_fj)
     if "cell_leakage_power" not in g["cell"].attrs:
         raise ReportError(f"Liberty cell {cell}: no cell_leakage_power")
     leak_mw = float(g["cell"].attrs["cell_leakage_power"]) * u["leakage_w"] * 1e3
@@ -898,17 +1050,29 @@ def kit_latch_figures(lib, cell: str, slew_ps: float, load_ff: float, toggle_ghz
         raise ReportError("Liberty library: no nom_voltage")
     vdd = float(lib.attrs["nom_voltage"]) * u["volt_v"]
     f_hz = toggle_ghz * 1e9
-    e_period = (e_qr + e_qf) / 2 + (e_gr + e_gf) + (e_dr + e_df) / 2
+    e_period = 0.0
+    for role, n in ((out_role, out_edges), *((r, k) for r, _, k in pins)):
+        e_period += (e[role][0] + e[role][1]) * n / 2
+    out = {}
+    for role in e:
+        out[f"e_{role}_rise_fj"], out[f"e_{role}_fall_fj"] = e[role]
     p_int = f_hz * e_period * 1e-15 * 1e3
-    p_load = load_ff * 1e-15 * vdd * vdd * f_hz / 2 * 1e3
-    delay = stage.stage_delay(rise, fall)
-    p = p_int + leak_mw + p_load
-    return {"cell": cell, "arc": f"{arc[0]}->{arc[1]}", "slew_ps": slew_ps, "load_ff": load_ff,
-            "rise_delay_ps": rise, "fall_delay_ps": fall, "delay_ps": delay,
-            "e_q_rise_fj": e_qr, "e_q_fall_fj": e_qf, "e_clk_rise_fj": e_gr, "e_clk_fall_fj": e_gf,
-            "e_d_rise_fj": e_dr, "e_d_fall_fj": e_df, "e_period_fj": e_period, "leakage_mw": leak_mw,
-            "vdd_v": vdd, "toggle_ghz": toggle_ghz, "p_internal_mw": p_int, "p_load_mw": p_load,
-            "power_mw": p, "pdp_fj": p * delay}
+    p_load = load_ff * 1e-15 * vdd * vdd * f_hz * out_edges / 2 * 1e3
+    out.update(e_period_fj=e_period, leakage_mw=leak_mw, vdd_v=vdd, toggle_ghz=toggle_ghz, p_internal_mw=p_int,
+               p_load_mw=p_load, power_mw=p_int + leak_mw + p_load)
+    return out
+
+
+def kit_latch_figures(lib, cell: str, slew_ps: float, load_ff: float, toggle_ghz: float,
+                      arc: tuple[str, str] = KIT_ARC, data_pin: str = KIT_DATA_PIN) -> dict:
+    """The kit latch's clock-to-Q (mean of cell_rise and cell_fall of the arc),
+    energies and power at toggle_ghz (module docstring: GATE two edges a
+    period, D one, Q one), at input transition slew_ps and load load_ff."""
+    _pin(kit_arc(lib, cell, arc)["cell"], data_pin, cell)
+    d = kit_delay(lib, cell, arc, slew_ps, load_ff)
+    p = kit_power(lib, cell, arc, slew_ps, load_ff, toggle_ghz, "q", 1, (("clk", arc[0], 2), ("d", data_pin, 1)))
+    return {"cell": cell, "arc": f"{arc[0]}->{arc[1]}", "slew_ps": slew_ps, "load_ff": load_ff, **d, **p,
+            "pdp_fj": p["power_mw"] * d["delay_ps"]}
 
 
 def cell_size(cell: str = CELL, lef: Path | None = None) -> tuple[float, float, str]:
@@ -923,44 +1087,64 @@ def cell_size(cell: str = CELL, lef: Path | None = None) -> tuple[float, float, 
     return float(plan.width), float(plan.height), "layout plan (no LEF yet)"
 
 
-def kit_compare(res: dict, which: str, corner: str, lib_path: Path | None = None, kit_lef: Path | None = None,
-                size: tuple[float, float, str] | None = None) -> dict:
-    """fig.kit_compare's row at one corner: the latch (netlist `which`) beside KIT_CELL."""
+def kit_base(res: dict, which: str, corner: str, cell: str, kit_cell: str, lib_path: Path | None = None,
+             kit_lef: Path | None = None, size: tuple[float, float, str] | None = None) -> tuple[dict, dict]:
+    """What every cell's fig.kit_compare row at one corner holds: (the row so
+    far, the point's figures): the conditions (input transition
+    sdc.input_transition_ps; load sdc.max_fanout times one DRIVER input's
+    capacitance measured at the corner; TOGGLE_GHZ), both areas (the cell's
+    cell_size(), the kit cell's LEF)."""
     if corner not in KIT_LIBERTY:
         raise EtileError(f"no kit Liberty named for corner {corner}")
     root = kit.kit_root()
     lib_path = Path(lib_path or root / KIT_LIBERTY[corner])
     kit_lef = Path(kit_lef or root / KIT_LEF)
     f = res["results"][which][corner]
-    m, cin = f["main"], f["cin"]
+    cin = f["cin"]
     slew = _sdc("input_transition_ps")
     load = fanout() * cin["c_in_ff"]
-    w, h, where = size or cell_size()
-    kw, kh = stage.macro_size(kit_lef, KIT_CELL)
+    w, h, where = size or cell_size(cell)
+    kw, kh = stage.macro_size(kit_lef, kit_cell)
+    out = {"corner": corner, "netlist": which, "kit_cell": kit_cell, "liberty": str(lib_path), "slew_ps": slew,
+           "load_ff": load, "c_in_ff": cin["c_in_ff"], "fanout": fanout(), "toggle_ghz": TOGGLE_GHZ,
+           "cell": cell, "ours": {"area_um2": w * h, "size_um": [w, h], "size_from": where},
+           "kit": {"area_um2": kw * kh, "size_um": [kw, kh]}}
+    return out, f
+
+
+def kit_slew(lib, kit_cell: str, arc: tuple[str, str], slew: float) -> dict:
+    """The input transition at which the kit cell is read: slew, or the least
+    its arc's tables hold where slew lies below them (so stated in slew_note);
+    with the tables' ranges."""
+    rng = kit_ranges(lib, kit_cell, arc)
+    ks = max(slew, rng["slew_ps"][0])
+    out = {"kit_table_ranges": rng, "kit_slew_ps": ks}
+    if ks != slew:
+        out["slew_note"] = (f"{kit_cell} read at {ks:g} ps, the least input transition of its Liberty "
+                            f"tables: the specification's sdc.input_transition_ps ({slew:g} ps) lies below them")
+    return out
+
+
+def kit_compare(res: dict, which: str, corner: str, lib_path: Path | None = None, kit_lef: Path | None = None,
+                size: tuple[float, float, str] | None = None) -> dict:
+    """fig.kit_compare's row at one corner: the latch (netlist `which`) beside KIT_CELL."""
+    out, f = kit_base(res, which, corner, CELL, KIT_CELL, lib_path, kit_lef, size)
+    m, cin, load = f["main"], f["cin"], out["load_ff"]
     cq = m["clk_q"]["diff"]
     delay = stage.stage_delay(cq["rise_delay_ps"], cq["fall_delay_ps"])
     p = m["power"]
-    ours = {"area_um2": w * h, "size_um": [w, h], "size_from": where, "rise_delay_ps": cq["rise_delay_ps"],
-            "fall_delay_ps": cq["fall_delay_ps"], "delay_ps": delay, "power_mw": p["p_cell_mw"],
-            "static_power_mw": p["p_static_mw"], "i_vt_sunk_ma": p["i_vt_sunk_ma"],
-            "pdp_fj": p["p_cell_mw"] * delay}
-    out = {"corner": corner, "netlist": which, "kit_cell": KIT_CELL, "liberty": str(lib_path), "slew_ps": slew,
-           "load_ff": load, "c_in_ff": cin["c_in_ff"], "fanout": fanout(), "toggle_ghz": TOGGLE_GHZ,
-           "cell": CELL, "ours": ours, "kit": {"area_um2": kw * kh, "size_um": [kw, kh]}}
-    lib = stage.read_liberty(lib_path)
-    rng = kit_ranges(lib, KIT_CELL)
-    out["kit_table_ranges"] = rng
-    kit_slew = max(slew, rng["slew_ps"][0])
-    out["kit_slew_ps"] = kit_slew
-    if kit_slew != slew:
-        out["slew_note"] = (f"{KIT_CELL} read at {kit_slew:g} ps, the least input transition of its Liberty "
-                            f"tables: the specification's sdc.input_transition_ps ({slew:g} ps) lies below them")
+    out["ours"].update(rise_delay_ps=cq["rise_delay_ps"], fall_delay_ps=cq["fall_delay_ps"], delay_ps=delay,
+                       power_mw=p["p_cell_mw"], static_power_mw=p["p_static_mw"], i_vt_sunk_ma=p["i_vt_sunk_ma"],
+                       pdp_fj=p["p_cell_mw"] * delay)
+    lib = stage.read_liberty(Path(out["liberty"]))
+    out.update(kit_slew(lib, KIT_CELL, KIT_ARC, out["slew_ps"]))
+    ks = out["kit_slew_ps"]
     try:
-        out["kit"].update(kit_latch_figures(lib, KIT_CELL, kit_slew, load, TOGGLE_GHZ))
-        one_in = kit_latch_figures(lib, KIT_CELL, kit_slew, cin["c_in_ff"], TOGGLE_GHZ)
+        out["kit"].update(kit_latch_figures(lib, KIT_CELL, ks, load, TOGGLE_GHZ))
+        one_in = kit_latch_figures(lib, KIT_CELL, ks, cin["c_in_ff"], TOGGLE_GHZ)
         out["kit_one_input"] = {k: one_in[k] for k in ("load_ff", "rise_delay_ps", "fall_delay_ps", "delay_ps")}
     except ReportError as e:
-        out["error"] = f"{KIT_CELL} at input transition {kit_slew:g} ps, load {load:.3f} fF: {e}"
+        out["error"] = f"{KIT_CELL} at input transition {ks:g} ps, load {load:.3f} fF: {e}"
     return out
 
 
@@ -971,19 +1155,24 @@ def runs_per_point() -> int:
     return 1 + 1 + SH_STEPS + 1
 
 
-def run(netlists: dict[str, dict[str, Path | None]], corners=CORNERS, tag: str = "timing", jobs: int = 2) -> dict:
-    """Every point (netlist set, corner): one() each, `jobs` at once.
+def run(netlists: dict[str, dict[str, Path | None]], corners=CORNERS, tag: str = "timing", jobs: int = 2,
+        exp=None) -> dict:
+    """Every point (netlist set, corner) of the experiment exp (a module as
+    experiment() gives; default this module, the latch): exp.one() each,
+    `jobs` at once; then the comparison (exp.compare of exp.figures) where
+    both netlist sets ran, and each corner's exp.kit_compare row.
     netlists: {'extracted' / 'schematic': {cell: extracted netlist, or None for its schematic}}."""
+    exp = exp or sys.modules[__name__]
     for c in corners:
         sim.corner(c)
     points = [(w, c) for w in netlists for c in corners]
-    res: dict = {"cell": CELL, "corners": list(corners),
+    res: dict = {"cell": exp.CELL, "corners": list(corners),
                  "netlists": {w: {cell: (str(p) if p else "hand-written schematic") for cell, p in
-                                  ((x, n.get(x)) for x in LIB_CELLS)} for w, n in netlists.items()},
+                                  ((x, n.get(x)) for x in exp.LIB_CELLS)} for w, n in netlists.items()},
                  "results": {}, "errors": []}
     t0 = time.monotonic()
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        futs = [((w, c), ex.submit(one, netlists[w], c, f"{tag}-{w}")) for w, c in points]
+        futs = [((w, c), ex.submit(exp.one, netlists[w], c, f"{tag}-{w}")) for w, c in points]
         for (w, c), fut in futs:
             try:
                 res["results"].setdefault(w, {})[c] = fut.result()
@@ -992,16 +1181,16 @@ def run(netlists: dict[str, dict[str, Path | None]], corners=CORNERS, tag: str =
                 res["errors"].append(f"{w} {c}: {text.splitlines()[0] if text else type(e).__name__}")
     res["runs"] = sum(len(r["runs"]) for per in res["results"].values() for r in per.values())
     res["seconds"] = round(time.monotonic() - t0, 1)
-    res["conditions"] = conditions()
+    res["conditions"] = exp.conditions()
     if res["errors"]:
         return res
     if set(WHICH) <= set(netlists):
-        res["compare"] = [list(x) for x in compare(figures(res, "extracted"), figures(res, "schematic"))]
+        res["compare"] = [list(x) for x in exp.compare(exp.figures(res, "extracted"), exp.figures(res, "schematic"))]
     main_w = "extracted" if "extracted" in netlists else next(iter(netlists))
     res["kit_compare"] = {}
     for c in corners:
         try:
-            res["kit_compare"][c] = kit_compare(res, main_w, c)
+            res["kit_compare"][c] = exp.kit_compare(res, main_w, c)
         except EtileError as e:
             res["kit_compare"][c] = {"error": str(e).strip().splitlines()[0]}
     return res
@@ -1027,30 +1216,49 @@ def _num(v) -> bool:
     return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
 
 
+def positive(where: str, m: dict, paths) -> list[str]:
+    """Each figure m[a][b]...[k] of paths ((a, b, ..., k), ...) a finite positive number."""
+    probs = []
+    for path in paths:
+        v = m
+        for k in path:
+            v = v.get(k) if isinstance(v, dict) else None
+        if not (_num(v) and v > 0):
+            probs.append(f"{where}: {'.'.join(path)} is {v!r}, not a finite positive "
+                         f"{'delay' if 'delay' in path[-1] else 'number'}")
+    return probs
+
+
+def group_paths(groups, legs: tuple[str, str] = ("q", "qn")) -> list[tuple[str, ...]]:
+    """The figures group_figures() gives each group: (group, part, key)."""
+    return [(g, part, k) for g in groups
+            for part, keys in (("diff", ("rise_delay_ps", "fall_delay_ps")), (legs[0], ("rise_delay_ps", "fall_delay_ps")),
+                               (legs[1], ("rise_delay_ps", "fall_delay_ps")),
+                               ("worst", ("diff_delay_ps_max", "diff_delay_ps_min", "leg_delay_ps_max",
+                                          "leg_delay_ps_min")))
+            for k in keys]
+
+
+POWER_KEYS = ("p_cell_mw", "i_vcc_ma", "i_vt_sunk_ma", "i_tail_ma", "p_static_mw")
+
+
+def main_figures(f: dict) -> dict | None:
+    m = f.get("main") if isinstance(f, dict) else None
+    return m if isinstance(m, dict) else None
+
+
 def judge_figures(where: str, f: dict) -> list[str]:
     """Every figure of one point there and finite; every delay positive."""
-    probs = []
-    m = f.get("main") if isinstance(f, dict) else None
-    if not isinstance(m, dict):
+    m = main_figures(f)
+    if m is None:
         return [f"{where}: no main-run figures"]
-    for g in POSITIVE_GROUPS:
-        for part, keys in (("diff", ("rise_delay_ps", "fall_delay_ps")), ("q", ("rise_delay_ps", "fall_delay_ps")),
-                           ("qn", ("rise_delay_ps", "fall_delay_ps")),
-                           ("worst", ("diff_delay_ps_max", "diff_delay_ps_min", "leg_delay_ps_max",
-                                      "leg_delay_ps_min"))):
-            for k in keys:
-                v = m.get(g, {}).get(part, {}).get(k)
-                if not (_num(v) and v > 0):
-                    probs.append(f"{where}: {g}.{part}.{k} is {v!r}, not a finite positive delay")
+    probs = positive(where, m, group_paths(POSITIVE_GROUPS))
     for g in ("setup", "hold"):
         for k in ("rise_time_ps", "fall_time_ps", "worst_time_ps", "least_time_ps"):
             v = m.get(g, {}).get(k)
             if not _num(v):
                 probs.append(f"{where}: {g}.{k} is {v!r}, not a finite number")
-    for k in ("p_cell_mw", "i_vcc_ma", "i_vt_sunk_ma", "i_tail_ma", "p_static_mw"):
-        v = m.get("power", {}).get(k)
-        if not (_num(v) and v > 0):
-            probs.append(f"{where}: power.{k} is {v!r}, not a finite positive number")
+    probs += positive(where, m, [("power", k) for k in POWER_KEYS])
     for k in ("hold_min_mv", "close_min_mv"):
         if not _num(m.get(k)):
             probs.append(f"{where}: {k} is {m.get(k)!r}, not a finite number")
@@ -1058,7 +1266,7 @@ def judge_figures(where: str, f: dict) -> list[str]:
 
 
 def judge_tail(where: str, i_tail_ma: float, corner: str) -> list[str]:
-    """The latch's tail current within bias_mirror's stated tolerance of its stated value."""
+    """The timed cell's tail current within bias_mirror's stated tolerance of its stated value."""
     bm = sim.load_bench(BIAS)
     if corner not in bm.STATED_TAIL_MA:
         return [f"{where}: {BIAS} states no tail current for corner {corner}"]
@@ -1073,44 +1281,47 @@ def judge_tail(where: str, i_tail_ma: float, corner: str) -> list[str]:
 MISS_PREFIX = f"miss.timing.{CELL}."
 
 
-def compare_verdict(rows, listed: set[str] | None = None) -> tuple[list[str], list[str]]:
+def compare_verdict(rows, listed: set[str] | None = None, prefix: str = MISS_PREFIX) -> tuple[list[str], list[str]]:
     """(problems, listed misses) of the comparison's rows [(key, extracted,
     schematic, ok)]: a figure that differs is a problem unless the unmet list
-    holds the row MISS_PREFIX + its key (a listed miss, reported); a listed
-    row whose figure agrees, or that names no figure of the comparison, is a
-    problem (the row must go), as etile.flow.compare_step does for a cell's
-    sign-off figures."""
+    holds the row prefix (the cell's MISS_PREFIX) + its key (a listed miss,
+    reported); a listed row whose figure agrees, or that names no figure of
+    the comparison, is a problem (the row must go), as
+    etile.flow.compare_step does for a cell's sign-off figures."""
     from . import unmet
     listed = unmet.ids() if listed is None else listed
-    mine = {i[len(MISS_PREFIX):] for i in listed if i.startswith(MISS_PREFIX)}
+    mine = {i[len(prefix):] for i in listed if i.startswith(prefix)}
     keys = {r[0] for r in rows}
     diffs = [r for r in rows if not r[3]]
     probs = [f"extracted {k} {a:.5g} vs schematic {b:.5g}" for k, a, b, _ in diffs if k not in mine]
-    misses = [f"listed miss {MISS_PREFIX}{k}: extracted {a:.5g} vs schematic {b:.5g}"
+    misses = [f"listed miss {prefix}{k}: extracted {a:.5g} vs schematic {b:.5g}"
               for k, a, b, _ in diffs if k in mine]
-    probs += [f"unmet row {MISS_PREFIX}{k} names a figure that agrees or does not exist: remove the row"
+    probs += [f"unmet row {prefix}{k} names a figure that agrees or does not exist: remove the row"
               for k in sorted(mine) if k not in keys or k not in {r[0] for r in diffs}]
     return probs, misses
 
 
-def judge(res: dict, listed: set[str] | None = None) -> list[str]:
-    """Problems (empty: every gate holds). listed: the unmet list's ids (default: unmet.yaml's)."""
+def judge(res: dict, listed: set[str] | None = None, exp=None) -> list[str]:
+    """Problems (empty: every gate holds) of experiment exp's result (default
+    this module, the latch): every point's figures (exp.judge_figures), the
+    tail current, the comparison with the cell's listed misses
+    (exp.MISS_PREFIX), each corner's kit row. listed: the unmet list's ids
+    (default: unmet.yaml's)."""
+    exp = exp or sys.modules[__name__]
     probs = list(res.get("errors", []))
-    for w in res["netlists"]:
-        for c in res["corners"]:
-            f = res["results"].get(w, {}).get(c)
-            if f is None:
-                probs.append(f"{w} {c}: no result")
-                continue
-            bad = judge_figures(f"{w} {c}", f)
-            probs += bad
-            if bad:
-                continue
-            probs += judge_tail(f"{w} {c}", f["main"]["power"]["i_tail_ma"], c)
+    for w, c, f in points(res):
+        if f is None:
+            probs.append(f"{w} {c}: no result")
+            continue
+        bad = exp.judge_figures(f"{w} {c}", f)
+        probs += bad
+        if bad:
+            continue
+        probs += judge_tail(f"{w} {c}", f["main"]["power"]["i_tail_ma"], c)
     if probs:
         return probs
     if set(WHICH) <= set(res["netlists"]):
-        bad, _ = compare_verdict(res["compare"], listed)
+        bad, _ = compare_verdict(res["compare"], listed, exp.MISS_PREFIX)
         probs += bad
     for c in res["corners"]:
         kc = res.get("kit_compare", {}).get(c)
@@ -1130,92 +1341,167 @@ def _f(v, fmt=".2f"):
 GROUP_NAMES = {"clk_q": "clock-to-Q (CLK rising)", "d_q": "D-to-Q (transparent)"}
 
 
+def points(res: dict):
+    """(netlist set, corner, its result or None) of every point of a result, in the report's order."""
+    for w in res["netlists"]:
+        for c in res["corners"]:
+            yield w, c, res["results"].get(w, {}).get(c)
+
+
+POWER_HEAD = "tail (mA) | I from VCC / sunk into VT (mA) | P = VCC x I(VCC) (mW) | static (mW) | runs |"
+
+
+def power_cells(f: dict) -> str:
+    """A point's cells under POWER_HEAD."""
+    p = f["main"]["power"]
+    return (f"{_f(p['i_tail_ma'], '.4f')} | {_f(p['i_vcc_ma'], '.3f')} / {_f(p['i_vt_sunk_ma'], '.3f')} | "
+            f"{_f(p['p_cell_mw'], '.3f')} | {_f(p['p_static_mw'], '.3f')} | {len(f['runs'])} |")
+
+
+def kit_tables(res: dict, kit_table_fn) -> list[str]:
+    """Each corner's fig.kit_compare table (kit_table_fn), each after an empty line."""
+    L = []
+    for c in res["corners"]:
+        kc = res.get("kit_compare", {}).get(c)
+        if kc:
+            L += ["", kit_table_fn(kc)]
+    return L
+
+
 def tables(res: dict) -> list[str]:
     L = ["| netlist | corner | arc | Q - QN rise / fall (ps) | Q rise / fall (ps) | QN rise / fall (ps) | "
          "worst Q - QN (ps) | worst leg (ps) | least leg (ps) |",
          "|---|---|---|---|---|---|---|---|---|"]
-    for w in res["netlists"]:
-        for c in res["corners"]:
-            f = res["results"].get(w, {}).get(c)
-            if not f:
-                L.append(f"| {w} | {c} | no result |||||||")
-                continue
-            for g, name in GROUP_NAMES.items():
-                x = f["main"][g]
-                L.append(f"| {w} | {c} | {name} | {_f(x['diff']['rise_delay_ps'])} / {_f(x['diff']['fall_delay_ps'])} | "
-                         f"{_f(x['q']['rise_delay_ps'])} / {_f(x['q']['fall_delay_ps'])} | "
-                         f"{_f(x['qn']['rise_delay_ps'])} / {_f(x['qn']['fall_delay_ps'])} | "
-                         f"{_f(x['worst']['diff_delay_ps_max'])} | {_f(x['worst']['leg_delay_ps_max'])} | "
-                         f"{_f(x['worst']['leg_delay_ps_min'])} |")
+    for w, c, f in points(res):
+        if not f:
+            L.append(f"| {w} | {c} | no result |||||||")
+            continue
+        for g, name in GROUP_NAMES.items():
+            L.append(f"| {w} | {c} | {name} | {group_cells(f['main'][g])}")
     L += ["", "| netlist | corner | setup D rise / fall (ps) (first failing) | worst setup (ps) | "
           "hold D rise / fall (ps) (first failing) | worst hold (ps) | least Q - QN held: D moving / after closing (mV) | "
-          "tail (mA) | I from VCC / sunk into VT (mA) | P = VCC x I(VCC) (mW) | static (mW) | runs |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for w in res["netlists"]:
-        for c in res["corners"]:
-            f = res["results"].get(w, {}).get(c)
-            if not f:
-                continue
-            m, sh, p = f["main"], f["setup_hold"], f["main"]["power"]
-            L.append(f"| {w} | {c} | {_f(m['setup']['rise_time_ps'])} ({_f(sh['rise']['setup_fail_ps'])}) / "
-                     f"{_f(m['setup']['fall_time_ps'])} ({_f(sh['fall']['setup_fail_ps'])}) | "
-                     f"{_f(m['setup']['worst_time_ps'])} | {_f(m['hold']['rise_time_ps'])} "
-                     f"({_f(sh['rise']['hold_fail_ps'])}) / {_f(m['hold']['fall_time_ps'])} "
-                     f"({_f(sh['fall']['hold_fail_ps'])}) | {_f(m['hold']['worst_time_ps'])} | "
-                     f"{_f(m['hold_min_mv'], '.1f')} / {_f(m['close_min_mv'], '.1f')} | {_f(p['i_tail_ma'], '.4f')} | {_f(p['i_vcc_ma'], '.3f')} / "
-                     f"{_f(p['i_vt_sunk_ma'], '.3f')} | {_f(p['p_cell_mw'], '.3f')} | {_f(p['p_static_mw'], '.3f')} | "
-                     f"{len(f['runs'])} |")
-    for c in res["corners"]:
-        kc = res.get("kit_compare", {}).get(c)
-        if kc:
-            L += ["", kit_table(kc)]
-    return L
+          + POWER_HEAD, "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for w, c, f in points(res):
+        if not f:
+            continue
+        m, sh = f["main"], f["setup_hold"]
+        L.append(f"| {w} | {c} | {_f(m['setup']['rise_time_ps'])} ({_f(sh['rise']['setup_fail_ps'])}) / "
+                 f"{_f(m['setup']['fall_time_ps'])} ({_f(sh['fall']['setup_fail_ps'])}) | "
+                 f"{_f(m['setup']['worst_time_ps'])} | {_f(m['hold']['rise_time_ps'])} "
+                 f"({_f(sh['rise']['hold_fail_ps'])}) / {_f(m['hold']['fall_time_ps'])} "
+                 f"({_f(sh['fall']['hold_fail_ps'])}) | {_f(m['hold']['worst_time_ps'])} | "
+                 f"{_f(m['hold_min_mv'], '.1f')} / {_f(m['close_min_mv'], '.1f')} | {power_cells(f)}")
+    return L + kit_tables(res, kit_table)
 
 
-def kit_table(kc: dict) -> str:
-    if "ours" not in kc or "kit" not in kc:
-        return f"fig.kit_compare: not made: {kc.get('error')}"
-    o, k = kc["ours"], kc["kit"]
+def group_cells(x: dict, legs: tuple[str, str] = ("q", "qn")) -> str:
+    """A table's cells of one group_figures() group: the difference's, each
+    leg's rise / fall, the greatest difference, the greatest and least leg."""
+    return (f"{_f(x['diff']['rise_delay_ps'])} / {_f(x['diff']['fall_delay_ps'])} | "
+            f"{_f(x[legs[0]]['rise_delay_ps'])} / {_f(x[legs[0]]['fall_delay_ps'])} | "
+            f"{_f(x[legs[1]]['rise_delay_ps'])} / {_f(x[legs[1]]['fall_delay_ps'])} | "
+            f"{_f(x['worst']['diff_delay_ps_max'])} | {_f(x['worst']['leg_delay_ps_max'])} | "
+            f"{_f(x['worst']['leg_delay_ps_min'])} |")
+
+
+def kit_head(kc: dict, note: str) -> list[str]:
+    """The conditions line of a fig.kit_compare table (and its note on the
+    kit's input transition, ending with note)."""
     L = [f"fig.kit_compare at {kc['corner']} ({kc['liberty'].split('/')[-1]}): input transition {kc['slew_ps']:g} ps "
          f"(sdc.input_transition_ps; {kc['kit_cell']} read at {kc.get('kit_slew_ps', kc['slew_ps']):g} ps), load "
          f"{kc['fanout']} ecl_buf inputs ({kc['fanout']} x {kc['c_in_ff']:.3f} = {kc['load_ff']:.3f} fF), power at "
          f"{kc['toggle_ghz']:g} GHz."]
     if kc.get("slew_note"):
-        L.append(kc["slew_note"] + "; the latch's delay is its own, where it sees the library's own clock edges.")
-    L += ["",
-          "| cell | area (um2) | W x H (um) | clock-to-Q rise / fall / mean (ps) | power (mW) | power-delay product (fJ) |",
-          "|---|---|---|---|---|---|",
-          f"| {kc['cell']} ({kc['netlist']}, {o['size_from']}) | {o['area_um2']:.2f} | {o['size_um'][0]:g} x "
-          f"{o['size_um'][1]:g} | {_f(o['rise_delay_ps'])} / {_f(o['fall_delay_ps'])} / {_f(o['delay_ps'])} | "
-          f"{_f(o['power_mw'], '.3f')} (static {_f(o['static_power_mw'], '.3f')}; {_f(o['i_vt_sunk_ma'], '.3f')} mA "
-          f"sunk into VT) | {_f(o['pdp_fj'], '.1f')} |"]
-    if "delay_ps" in k:
-        L.append(f"| {kc['kit_cell']} (Liberty, GATE->Q) | {k['area_um2']:.2f} | {k['size_um'][0]:g} x {k['size_um'][1]:g} | "
-                 f"{_f(k['rise_delay_ps'])} / {_f(k['fall_delay_ps'])} / {_f(k['delay_ps'])} | "
-                 f"{_f(k['power_mw'], '.4f')} (internal {_f(k['p_internal_mw'], '.4f')}, leakage "
-                 f"{_f(k['leakage_mw'], '.2e')}, load {_f(k['p_load_mw'], '.4f')}) | {_f(k['pdp_fj'], '.2f')} |")
-    else:
-        L.append(f"| {kc['kit_cell']} (Liberty) | {k['area_um2']:.2f} | {k['size_um'][0]:g} x {k['size_um'][1]:g} | "
-                 f"not looked up: {kc.get('error', '').replace('|', '/')} | - | - |")
-    one_in = kc.get("kit_one_input")
-    if one_in:
-        L += ["", f"{kc['kit_cell']} at one ecl_buf input ({one_in['load_ff']:.3f} fF): GATE->Q rise / fall / mean "
-              f"{_f(one_in['rise_delay_ps'])} / {_f(one_in['fall_delay_ps'])} / {_f(one_in['delay_ps'])} ps."]
+        L.append(kc["slew_note"] + note)
+    return L
+
+
+def ours_power_cells(o: dict) -> str:
+    """A kit table's power and power-delay cells of our cell."""
+    return (f"{_f(o['power_mw'], '.3f')} (static {_f(o['static_power_mw'], '.3f')}; {_f(o['i_vt_sunk_ma'], '.3f')} mA "
+            f"sunk into VT) | {_f(o['pdp_fj'], '.1f')} |")
+
+
+def kit_power_cells(k: dict) -> str:
+    """A kit table's power and power-delay cells of the kit's cell."""
+    return (f"{_f(k['power_mw'], '.4f')} (internal {_f(k['p_internal_mw'], '.4f')}, leakage "
+            f"{_f(k['leakage_mw'], '.2e')}, load {_f(k['p_load_mw'], '.4f')}) | {_f(k['pdp_fj'], '.2f')} |")
+
+
+def size_cells(o: dict) -> str:
+    return f"{o['area_um2']:.2f} | {o['size_um'][0]:g} x {o['size_um'][1]:g} |"
+
+
+def kit_table_frame(kc: dict, note: str, arc_name: str, rows) -> str:
+    """A fig.kit_compare table: kit_head(kc, note), rows(kc, ours, kit) (the
+    cell's table and notes), and the span of the kit arc arc_name's tables;
+    or why the row was not made."""
+    if "ours" not in kc or "kit" not in kc:
+        return f"fig.kit_compare: not made: {kc.get('error')}"
+    L = kit_head(kc, note) + rows(kc, kc["ours"], kc["kit"])
     r = kc.get("kit_table_ranges")
     if r:
-        L += ["", f"{kc['kit_cell']}'s GATE->Q cell_rise table spans input transitions {r['slew_ps'][0]:g} .. "
+        L += ["", f"{kc['kit_cell']}'s {arc_name} cell_rise table spans input transitions {r['slew_ps'][0]:g} .. "
               f"{r['slew_ps'][1]:g} ps and loads {r['load_ff'][0]:g} .. {r['load_ff'][1]:g} fF."]
     return "\n".join(L)
 
 
-def markdown(res: dict, command: str, commit: str, probs: list[str]) -> str:
-    c = res["conditions"]
+def ours_row_start(kc: dict, o: dict) -> str:
+    """A kit table's first cells of our cell's row: the cell, netlist, where its size is from, area, W x H."""
+    return f"| {kc['cell']} ({kc['netlist']}, {o['size_from']}) | {size_cells(o)} "
+
+
+def not_looked_up_row(kc: dict, k: dict, dashes: int) -> str:
+    """The kit cell's row where its Liberty was not read: why, and dashes empty cells."""
+    return (f"| {kc['kit_cell']} (Liberty) | {size_cells(k)} "
+            f"not looked up: {kc.get('error', '').replace('|', '/')} |" + " - |" * dashes)
+
+
+def _kit_rows(kc: dict, o: dict, k: dict) -> list[str]:
+    L = ["", "| cell | area (um2) | W x H (um) | clock-to-Q rise / fall / mean (ps) | power (mW) | "
+         "power-delay product (fJ) |", "|---|---|---|---|---|---|",
+         ours_row_start(kc, o) + f"{_f(o['rise_delay_ps'])} / {_f(o['fall_delay_ps'])} / {_f(o['delay_ps'])} | "
+         f"{ours_power_cells(o)}"]
+    if "delay_ps" in k:
+        L.append(f"| {kc['kit_cell']} (Liberty, GATE->Q) | {size_cells(k)} "
+                 f"{_f(k['rise_delay_ps'])} / {_f(k['fall_delay_ps'])} / {_f(k['delay_ps'])} | {kit_power_cells(k)}")
+    else:
+        L.append(not_looked_up_row(kc, k, 2))
+    one_in = kc.get("kit_one_input")
+    if one_in:
+        L += ["", f"{kc['kit_cell']} at one ecl_buf input ({one_in['load_ff']:.3f} fF): GATE->Q rise / fall / mean "
+              f"{_f(one_in['rise_delay_ps'])} / {_f(one_in['fall_delay_ps'])} / {_f(one_in['delay_ps'])} ps."]
+    return L
+
+
+def kit_table(kc: dict) -> str:
+    return kit_table_frame(kc, "; the latch's delay is its own, where it sees the library's own clock edges.",
+                           "GATE->Q", _kit_rows)
+
+
+def report(res: dict, command: str, commit: str, probs: list[str], intro: str, body: list[str],
+           prefix: str = MISS_PREFIX) -> str:
+    """A timing report: the run, the netlists, the experiment's intro and
+    tables (body), the gates and the listed misses (prefix: the cell's)."""
     head = [f"Made by `{command}` from the sources of commit {commit}; {res['runs']} ngspice runs, "
             f"{res['seconds']:g} s.", "",
             "Netlists: " + "; ".join(f"{w}: " + ", ".join(f"{cell} {v if v == 'hand-written schematic' else Path(v).name}"
                                                         for cell, v in per.items())
-                                     for w, per in res["netlists"].items()) + ".", "",
-            f"D and CLK from ideal differential sources at the stated L2 levels ({c['edge_10_90_ps']:g} ps 10-90 % "
+                                     for w, per in res["netlists"].items()) + ".", "", intro, ""]
+    tail = ["", "Gates: " + ("every gate holds." if not probs else "FAILED:")] + [f"- {p}" for p in probs]
+    if res.get("compare"):
+        try:
+            misses = compare_verdict(res["compare"], prefix=prefix)[1]
+        except EtileError as e:
+            misses = [f"the unmet list could not be read: {e}"]
+        if misses:
+            tail += ["", "Listed misses (unmet.yaml):"] + [f"- {m}" for m in misses]
+    return "\n".join(head + body + tail) + "\n"
+
+
+def markdown(res: dict, command: str, commit: str, probs: list[str]) -> str:
+    c = res["conditions"]
+    intro = (f"D and CLK from ideal differential sources at the stated L2 levels ({c['edge_10_90_ps']:g} ps 10-90 % "
             f"edges) through an ecl_buf (CLK then through an ecl_shift to L3); Q/QN into {c['fanout']} ecl_buf "
             "inputs; bias_mirror's schematic on VB. Delays at the latch's pins: from the input difference's zero "
             "crossing to Q - QN's zero crossing and to each leg's own 50 % crossing (a leg's 'rise' is that leg "
@@ -1228,22 +1514,42 @@ def markdown(res: dict, command: str, commit: str, probs: list[str]) -> str:
             f"it keeps the old one, found by bisection to {c['sh_step_ps']:g} ps of the D edge's offset "
             f"({c['sh_steps']} rounds in +-{c['sh_half_bracket_ps']:g} ps); the first failing pin offset beside. "
             "Power: VCC x the mean current from the latch's own VCC source over the main run's pattern (the "
-            "specification's definitions.power; the current sunk into VT not credited back). See etile/timing.py.",
-            ""]
-    tail = ["", "Gates: " + ("every gate holds." if not probs else "FAILED:")] + [f"- {p}" for p in probs]
-    if res.get("compare"):
-        try:
-            misses = compare_verdict(res["compare"])[1]
-        except EtileError as e:
-            misses = [f"the unmet list could not be read: {e}"]
-        if misses:
-            tail += ["", "Listed misses (unmet.yaml):"] + [f"- {m}" for m in misses]
-    return "\n".join(head + tables(res) + tail) + "\n"
+            "specification's definitions.power; the current sunk into VT not credited back). See etile/timing.py.")
+    return report(res, command, commit, probs, intro, tables(res))
+
+
+# ------------------------------------------------------------------ the experiments and the command line
+
+# what an experiment module (cells/<cell>/<cell>_timing.py) defines; this module is the latch's
+EXPERIMENT_NAMES = ("CELL", "LIB_CELLS", "PINS", "MISS_PREFIX", "one", "figures", "compare",
+                    "conditions", "kit_compare", "judge_figures", "markdown")
+PINS = LATCH_PINS
+_EXPERIMENTS: dict[Path, object] = {}
+
+
+def experiment(cell: str):
+    """The timing experiment of cell: this module for ecl_dlatch; for another
+    cell its folder's <cell>_timing.py (loaded once a path), which must
+    define EXPERIMENT_NAMES."""
+    if cell == CELL:
+        return sys.modules[__name__]
+    path = (cells_root() / cell / f"{cell}_timing.py").resolve()
+    if not path.is_file():
+        raise EtileError(f"etile.timing times {CELL} and each cell with a cells/<cell>/<cell>_timing.py; "
+                         f"{cell} has none ({path})")
+    if path not in _EXPERIMENTS:
+        from .cell import load_module
+        mod = load_module(path, f"etile_timing_{cell}", EXPERIMENT_NAMES, "timing experiment")
+        if mod.CELL != cell:
+            raise EtileError(f"timing experiment {path} is for {mod.CELL}, not {cell}")
+        _EXPERIMENTS[path] = mod
+    return _EXPERIMENTS[path]
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="timing figures of ecl_dlatch (clock-to-Q, D-to-Q, setup, hold) "
-                                             "and its fig.kit_compare rows")
+    ap = argparse.ArgumentParser(description="timing figures of a series-gated cell (ecl_dlatch: clock-to-Q, D-to-Q, "
+                                             "setup, hold; ecl_mux2: D0-, D1- and S-to-Y) and its fig.kit_compare "
+                                             "rows")
     ap.add_argument("cell")
     ap.add_argument("--netlists", default=",".join(WHICH),
                     help="extracted,schematic (default both); schematic alone needs no layout")
@@ -1254,8 +1560,7 @@ def main(argv=None) -> int:
     from . import cell as cellmod
     from . import flow
     t_start = time.monotonic()
-    if a.cell != CELL:
-        raise EtileError(f"etile.timing times the latch {CELL}, not {a.cell}")
+    exp = experiment(a.cell)
     which = [w.strip() for w in a.netlists.split(",") if w.strip()]
     bad = [w for w in which if w not in WHICH] or ([] if which else ["(none)"])
     if bad:
@@ -1265,10 +1570,10 @@ def main(argv=None) -> int:
         if c not in KIT_LIBERTY:
             raise EtileError(f"--corners {a.corners!r}: {c or '(none)'} is not one of {', '.join(KIT_LIBERTY)}")
     # every tool, kit file and specification key first; the cells' layout sources only where they are built
-    flow.preflight(list(LIB_CELLS) if "extracted" in which else [], sim_runs=True)
-    for x in LIB_CELLS + (BIAS,):
+    flow.preflight(list(exp.LIB_CELLS) if "extracted" in which else [], sim_runs=True)
+    for x in tuple(exp.LIB_CELLS) + (BIAS,):
         flow.schematic(x)
-    check_latch_ports(schematic_ports(CELL))
+    check_ports(exp.CELL, schematic_ports(exp.CELL), exp.PINS)
     for c in corners:
         f = kit.kit_root() / KIT_LIBERTY[c]
         if not f.is_file():
@@ -1278,17 +1583,17 @@ def main(argv=None) -> int:
     nets: dict[str, dict] = {}
     if "extracted" in which:
         ext = {}
-        for x in LIB_CELLS:
+        for x in exp.LIB_CELLS:
             if not (cells_root() / x / f"{x}.py").is_file():
                 raise EtileError(f"cells/{x} has no {x}.py: no layout to extract (run with --netlists schematic)")
             ext[x] = Path(cellmod.build(x, rundir.run_dir(f"timing-{x}-layout"))["ext_spice"])
         nets["extracted"] = ext
     if "schematic" in which:
         nets["schematic"] = {}
-    res = run(nets, corners, tag=f"timing-{CELL}", jobs=a.jobs)
-    probs = judge(res)
-    return stage.write_study(res, probs, "etile.timing", argv, a.out, f"timing-{CELL}-result", "timing", markdown,
-                             t_start)
+    res = run(nets, corners, tag=f"timing-{exp.CELL}", jobs=a.jobs, exp=exp)
+    probs = judge(res, exp=exp)
+    return stage.write_study(res, probs, "etile.timing", argv, a.out, f"timing-{exp.CELL}-result", "timing",
+                             exp.markdown, t_start)
 
 
 if __name__ == "__main__":

@@ -93,7 +93,8 @@ def test_layout_w_or_l_damage_each_tool_at_its_tolerance(name, kind, k_match, n_
 
 
 @pytest.mark.flow
-@pytest.mark.proves("fault.d1_bypassed", "fault.r2_contact_removed", "fault.bias_track_on_vee")
+@pytest.mark.proves("fault.d1_bypassed", "fault.r2_contact_removed", "fault.bias_track_on_vee",
+                    "fault.mux_select_reversed")
 @pytest.mark.parametrize("name, fault", [pytest.param(c, f, marks=pytest.mark.xdist_group(c)) for c, f in FAULTS],
                          ids=[f"{c}-{f}" for c, f in FAULTS])
 def test_planted_fault_fails_lvs_and_its_verdicts_are_reported(name, fault):
@@ -107,6 +108,12 @@ def test_planted_fault_fails_lvs_and_its_verdicts_are_reported(name, fault):
     assert not r["netgen"].match, "\n".join(r["netgen"].details)
     bench = sim.load_bench(name)
     assert set(r["verdicts"]) == set(bench.dc_judges()) | set(sim.tran_judges(bench))
+    # a cell with a bit stream: the copy's extracted stream against the cell's
+    # model is run and reported, and the fault fails it
+    if flow.streamed(name):
+        assert r["stream"].startswith("FAIL"), r["stream"]
+    else:
+        assert "stream" not in r
 
 
 def test_the_specification_faults_are_each_targeted_or_on_the_unmet_list():

@@ -44,7 +44,8 @@ def test_cell_list_is_the_makefile_s():
     assert m and m.group(1).split() == CELLS, "the Makefile's CELLS must list every cell folder, in build order"
 
 
-@pytest.mark.proves("cell.fpd_ef", "cell.rpd_ef", "cell.ecl_buf", "cell.ecl_dlatch", "cell.bias_mirror", "ci.rebuild")
+@pytest.mark.proves("cell.fpd_ef", "cell.rpd_ef", "cell.ecl_buf", "cell.ecl_dlatch", "cell.ecl_mux2", "cell.bias_mirror",
+                    "ci.rebuild")
 def test_rebuilt_from_source_and_every_step_ran(signed):
     name = signed["name"]
     bench = sim.load_bench(name)

@@ -11,21 +11,19 @@ legs while the latch holds. Every planted model patch
 (tests/cases/ecl_dlatch/*.patch that changes ecl_dlatch.v; deliberate test
 bugs applied to copies: the wrong clock phase, and each x rule broken) must
 fail the same testbench, having compiled. A model that is missing or does
-not compile, and a testbench output cut short, are errors.
+not compile, and a testbench output cut short, are errors. The testbench
+runner and the readers' checks: tests/verilog_model.py (shared with
+ecl_mux2's model test).
 """
 from __future__ import annotations
 
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-from etile import REPO, EtileError, flow, kit
+from etile import REPO, EtileError
+
+import verilog_model
 
 MODEL = REPO / "cells" / "ecl_dlatch" / "ecl_dlatch.v"
-CASES = REPO / "tests" / "cases" / "ecl_dlatch"
 
 # (D, DN, CLK, CLKN) at each step, 10 ps apart; '0', '1', 'x', 'z'
 STEPS = [
@@ -78,82 +76,18 @@ def reference(steps=STEPS) -> list[str]:
     return out
 
 
-def _need(tool):
-    if shutil.which(tool) is None:
-        pytest.fail(f"{tool} not on PATH: the check cannot run")
+RUNNER = verilog_model.Runner("ecl_dlatch", ("D", "DN", "CLK", "CLKN"), ("Q", "QN"), STEPS, "etile_dlatch_tb")
+make_testbench = RUNNER.testbench
+run_model = RUNNER.run          # 'QQN' after each step; a missing model, a compile error, a short output: EtileError
+parse_output = RUNNER.parse
 
 
-def make_testbench(steps=STEPS) -> str:
-    lines = ["`timescale 1ps/1fs", "module etile_dlatch_tb;", "  reg d, dn, clk, clkn;", "  wire q, qn;",
-             "  ecl_dlatch dut (.D(d), .DN(dn), .CLK(clk), .CLKN(clkn), .Q(q), .QN(qn));", "  initial begin"]
-    for d, dn, c, cn in steps:
-        lines.append(f"    d = 1'b{d}; dn = 1'b{dn}; clk = 1'b{c}; clkn = 1'b{cn};")
-        lines.append('    #10 $display("%b%b%b%b %b%b", d, dn, clk, clkn, q, qn);')
-    lines += ["    $finish(0);", "  end", "endmodule", ""]
-    return "\n".join(lines)
+# ------------------------------------------------------------------ readers and planted models
 
-
-def run_model(model: Path, run: Path, steps=STEPS) -> list[str]:
-    """iverilog + vvp of the testbench on `model`: 'QQN' after each step. A
-    missing model, a compile error and an output of the wrong length are
-    EtileError."""
-    _need("iverilog")
-    _need("vvp")
-    model = Path(model)
-    if not model.is_file():
-        raise EtileError(f"model missing: {model}")
-    run = Path(run)
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "tb.v").write_text(make_testbench(steps))
-    c = subprocess.run(["iverilog", "-g2005", "-s", "etile_dlatch_tb", "-o", str(run / "tb.vvp"),
-                        str(run / "tb.v"), str(model)], env=kit.env(), capture_output=True, text=True, timeout=60)
-    if c.returncode != 0:
-        raise EtileError(f"model {model} does not compile: {(c.stdout + c.stderr).strip()[:300]}")
-    r = subprocess.run(["vvp", "-n", str(run / "tb.vvp")], env=kit.env(), capture_output=True, text=True,
-                       timeout=60)
-    return parse_output(r.stdout, steps)
-
-
-def parse_output(text: str, steps=STEPS) -> list[str]:
-    rows = [ln.split() for ln in text.splitlines() if re.fullmatch(r"[01xz]{4} [01xz]{2}", ln.strip())]
-    if len(rows) != len(steps):
-        raise EtileError(f"testbench printed {len(rows)} steps, {len(steps)} expected")
-    for (ins, _), s in zip(rows, steps):
-        if ins != "".join(s):
-            raise EtileError(f"testbench printed inputs {ins}, {''.join(s)} expected")
-    return [o for _, o in rows]
-
-
-# ------------------------------------------------------------------ readers
-
-def test_model_read_by_iverilog_without_warnings(tmp_path):
-    _need("iverilog")
-    p = subprocess.run(["iverilog", "-g2005", "-Wall", "-o", str(tmp_path / "m.vvp"), str(MODEL)],
-                       env=kit.env(), capture_output=True, text=True, timeout=120)
-    assert p.returncode == 0 and not (p.stdout + p.stderr).strip(), p.stdout + p.stderr
-
-
-def test_model_read_by_yosys_read_verilog_without_warnings():
-    _need("yosys")
-    p = subprocess.run(["yosys", "-p", f"read_verilog {MODEL}"], env=kit.env(), capture_output=True, text=True,
-                       timeout=120)
-    out = p.stdout + p.stderr
-    assert p.returncode == 0, out[-2000:]
-    assert "warning" not in out.lower() and "error" not in out.lower(), out[-2000:]
-    assert re.search(r"Generating RTLIL representation for module `\\ecl_dlatch'", out), out[-2000:]
-
-
-def test_model_read_by_yosys_read_slang_without_warnings():
-    _need("yosys")
-    p = subprocess.run(["yosys", "-p", f"read_slang {MODEL}"], env=kit.env(), capture_output=True, text=True,
-                       timeout=120)
-    out = p.stdout + p.stderr
-    assert p.returncode == 0, out[-2000:]
-    # slang's summary line names its (zero) warnings; no other line may
-    assert re.search(r"Build succeeded: 0 errors, 0 warnings", out), out[-2000:]
-    others = [ln for ln in out.splitlines() if re.search(r"warning|error", ln, re.I)
-              and not re.search(r"Build succeeded: 0 errors, 0 warnings", ln)]
-    assert not others, others
+(test_model_read_without_warnings, test_own_model_patches_are_there,
+ test_planted_model_fails_the_testbench) = verilog_model.model_tests(RUNNER, "ecl_dlatch", MODEL, reference, (
+     "model.transparent_while_clk_low.patch", "model.equal_data_legs_keep_value.patch",
+     "model.equal_clock_legs_keep_value.patch", "model.equal_data_legs_while_holding_lose_value.patch"))
 
 
 # ------------------------------------------------------------------ the function
@@ -194,31 +128,6 @@ def test_model_held_value_kept_through_equal_data_legs(tmp_path):
     for i, (d, dn, c, cn) in enumerate(STEPS):
         if (c, cn) == ("0", "1") and (d, dn) not in (("1", "0"), ("0", "1")) and got[i - 1] != "xx":
             assert got[i] == got[i - 1] and got[i] in ("10", "01"), (i, got[i - 1], got[i])
-
-
-def _model_patches() -> list[Path]:
-    """Every planted patch of ecl_dlatch that changes its model."""
-    out = []
-    for p in sorted(CASES.glob("*.patch")):
-        if re.search(r"^\+\+\+ b/ecl_dlatch/ecl_dlatch\.v\s*$", p.read_text(), re.M):
-            out.append(p)
-    return out
-
-
-def test_own_model_patches_are_there():
-    names = {p.name for p in _model_patches()}
-    for n in ("model.transparent_while_clk_low.patch", "model.equal_data_legs_keep_value.patch",
-              "model.equal_clock_legs_keep_value.patch", "model.equal_data_legs_while_holding_lose_value.patch"):
-        assert n in names, sorted(names)
-
-
-@pytest.mark.parametrize("patch", _model_patches(), ids=lambda p: p.stem)
-def test_planted_model_fails_the_testbench(patch, tmp_path):
-    first = patch.read_text().splitlines()[0]
-    assert first.startswith("#") and "DELIBERATE TEST BUG" in first
-    root = flow.patched_copy("ecl_dlatch", patch, tmp_path / "copy")
-    got = run_model(root / "ecl_dlatch" / "ecl_dlatch.v", tmp_path / "run")     # it compiles ...
-    assert got != reference(), f"{patch.name}: the planted model passes the testbench"   # ... and fails
 
 
 def test_model_missing_is_an_error(tmp_path):

@@ -6,14 +6,19 @@ clocked), a model that does not compile, the latency, the output's phase,
 the sampler, each leg's transients, the clock's phases and every judge on
 synthetic data (each judged value just past its limit on each side, each
 least or greatest value found in both orders), the bench's stream names,
-the patched copy of a cell folder.
+the patched copy of a cell folder; for the multiplexer (ecl_mux2) its two
+patterns, the select clock's phases, its testbench, the model chain with
+two data inputs, the data-phase condition, the second bias_mirror and
+every part of a row on synthetic measurements.
 Flow tests (ngspice on the Magic-extracted cells, built once per test run):
-each streamed cell (ecl_buf; ecl_dlatch, clocked, with the extracted ecl_buf
-and ecl_shift around it) equals its model at typ and slow at
+each streamed cell (ecl_buf; ecl_dlatch, clocked, and ecl_mux2, its select
+a clock, each with the extracted ecl_buf and ecl_shift around it) equals
+its model at typ and slow at
 limits.function_rate_min_gbps (gates: no bit error, no timing fault; a
 swing that misses passes only as a listed miss on the unmet list) and at its
 top rate (a fail passes only as a listed miss); each planted bug
-(tests/cases/<cell>/stream.*.patch, deliberate test bugs on copies) fails;
+(tests/cases/<cell>/stream.*.patch, deliberate test bugs on copies) fails,
+and so does ecl_mux2's planted fault fault.mux_select_reversed;
 the same stream on the hand-written schematics is the independent
 comparison (a figure past its tolerance passes only as a listed miss).
 """
@@ -90,7 +95,7 @@ def test_every_built_logic_cell_has_a_model_and_stream_pins():
         assert st["least_abs_mv"] == st["diff_mv"] / 2 == stream.stream_swing_mv(bench), c
 
 
-@pytest.mark.parametrize("cell", ["ecl_buf", "ecl_dlatch"])
+@pytest.mark.parametrize("cell", ["ecl_buf", "ecl_dlatch", "ecl_mux2"])
 def test_bench_has_its_marked_stream_section(cell):
     text = (REPO / "cells" / cell / f"{cell}_bench.py").read_text()
     assert "# --- bit stream (etile/stream.py)" in text
@@ -105,7 +110,7 @@ def test_ecl_buf_is_combinational_and_ecl_dlatch_clocked_from_their_benches():
     assert stream.data_driver("ecl_buf") == "ecl_buf" and stream.top_rate("ecl_buf") == SERIAL
     ck = stream.clocking(sim.load_bench("ecl_dlatch"))
     assert ck == {"clock": ("CLK", "CLKN"), "clock_driver": "ecl_shift", "data_driver": "ecl_buf",
-                  "fanout_cell": "ecl_buf", "transparent_high": True}
+                  "fanout_cell": "ecl_buf", "kind": "latch", "transparent_high": True}
     assert stream.pins(sim.load_bench("ecl_dlatch")) == ("D", "DN", "Q", "QN")
     assert stream.top_rate("ecl_dlatch") == SERIAL / 2 == SERIAL / stream.CLOCKED_RATE_DIVISOR
 
@@ -976,6 +981,410 @@ def test_compare_rows_takes_listed_misses_and_finds_stale_rows():
         stream.compare_rows("ecl_buf", ext, _row(corner="slow"), set())
 
 
+# ------------------------------------------------------------------ the multiplexer (ecl_mux2)
+
+MUX = "ecl_mux2"
+
+
+def test_mux_pattern_is_the_serialisers_split_of_two_periods_into_two_stated_prbs7():
+    """The output carries two periods of the library's PRBS7; INPUT takes its
+    even bits and INPUT2 its odd ones, each a full period of PRBS7 from the
+    stated seeds (a PRBS7 taken at every second bit is the same PRBS7 at
+    another phase), and the two differ."""
+    p = stream.stream_pattern(MUX)
+    assert p == stream.pattern() * stream.MUX_INPUTS == stream.prbs(2 * stream.PRBS_BITS)
+    d0, d1 = stream.mux_split(p)
+    assert d0 == stream.prbs(stream.PRBS_BITS, stream.PRBS_POLY, stream.MUX_SEEDS[0])
+    assert d1 == stream.prbs(stream.PRBS_BITS, stream.PRBS_POLY, stream.MUX_SEEDS[1]) == stream.pattern()
+    assert d0 != d1 and d0 == (stream.pattern() * 2)[63:63 + 127]
+    assert "".join(a + b for a, b in zip(d0, d1)) == p
+    assert stream.stream_pattern("ecl_buf") == stream.stream_pattern("ecl_dlatch") == stream.pattern()
+
+
+@pytest.mark.parametrize("bad", ["", "0", "011", "01x1", "0 10"])
+def test_mux_split_of_an_odd_or_garbled_stream_is_an_error(bad):
+    with pytest.raises(ValueError):
+        stream.mux_split(bad)
+
+
+def test_ecl_mux2_is_a_mux_from_its_bench():
+    ck = stream.clocking(sim.load_bench(MUX))
+    assert ck == {"clock": ("S", "SN"), "clock_driver": "ecl_shift", "data_driver": "ecl_buf",
+                  "fanout_cell": "ecl_buf", "kind": "mux", "input2": ("D1", "D1N"), "select_high": "INPUT2"}
+    assert stream.pins(sim.load_bench(MUX)) == ("D0", "D0N", "Y", "YN")
+    # the output at sdc.serial_rate_gbps: the serialiser's last stage, select and inputs at half of it
+    assert stream.top_rate(MUX) == SERIAL and stream.data_driver(MUX) == "ecl_buf"
+
+
+MUX_BENCH = dict(CLOCK="S", CLOCK_N="SN", CLOCK_DRIVER="ecl_shift", DATA_DRIVER="ecl_buf", FANOUT_CELL="ecl_buf",
+                 INPUT2="B", INPUT2_N="BN", SELECT_HIGH="INPUT2")
+
+
+def test_mux_names_missing_or_garbled_are_an_error():
+    ck = stream.clocking(_bench(**MUX_BENCH))
+    assert ck["kind"] == "mux" and ck["input2"] == ("B", "BN") and ck["select_high"] == "INPUT2"
+    assert stream.clocking(_bench(**dict(MUX_BENCH, SELECT_HIGH="INPUT")))["select_high"] == "INPUT"
+    for name in ("INPUT2", "INPUT2_N", "SELECT_HIGH"):
+        for bad in (..., "", 3):
+            with pytest.raises(EtileError, match=name):
+                stream.clocking(_bench(**dict(MUX_BENCH, **{name: bad})))
+    with pytest.raises(EtileError, match="SELECT_HIGH"):
+        stream.clocking(_bench(**dict(MUX_BENCH, SELECT_HIGH="high")))
+    with pytest.raises(EtileError, match="name one"):                  # a latch and a mux at once
+        stream.clocking(_bench(**dict(MUX_BENCH, TRANSPARENT="high")))
+    with pytest.raises(EtileError, match="neither"):                   # neither a latch nor a mux
+        stream.clocking(_bench(**dict(MUX_BENCH, INPUT2=..., INPUT2_N=..., SELECT_HIGH=...)))
+    for twice in (dict(INPUT2="A"), dict(INPUT2_N="yn"), dict(CLOCK="B")):
+        with pytest.raises(EtileError, match="twice"):
+            stream.clocking(_bench(**dict(MUX_BENCH, **twice)))
+    with pytest.raises(EtileError, match="no CLOCK"):                  # a second input without the select
+        stream.clocking(_bench(INPUT2="B"))
+
+
+def test_mux_leads_put_each_input_change_mid_bit_where_the_other_is_selected():
+    """Output bit j from lead + j UI, INPUT selected in the even ones; INPUT's
+    bit k starts (its ramp) half an output bit before output bit 2k, in the
+    middle of output bit 2k-1 (INPUT2 selected), INPUT2's in the middle of
+    output bit 2k (INPUT selected)."""
+    lead = sim.LEAD_PS
+    for rate in (SERIAL, FLOOR):
+        ui = 1000.0 / rate
+        d = stream.mux_leads(rate)
+        assert d == {"output": lead, "input": lead - ui / 2, "input2": lead + ui / 2}
+        sel = stream.select_pattern(8)
+        for k in range(4):
+            for name, first in (("input", "1"), ("input2", "0")):
+                j = (d[name] + 2 * k * ui - lead) / ui          # in output bits from the first
+                assert j % 1 == 0.5
+                if j > 0:                                          # the selected input in that bit is the other one
+                    assert sel[int(j)] != first
+    # just inside and just past: INPUT's first bit may start at 1 ps, not before
+    assert stream.mux_leads(1000.0 / (2 * (lead - 1.0)))["input"] == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        stream.mux_leads(1000.0 / (2 * (lead - 1.0)) * 0.999)
+
+
+def test_select_pattern_and_its_pwl():
+    assert stream.select_pattern(4) == "1010"
+    for bad in (0, 1, 3):
+        with pytest.raises(ValueError):
+            stream.select_pattern(bad)
+    rate, ui, lead = 40.0, 25.0, sim.LEAD_PS
+    txt, edges = stream.select_pwl(6, rate, 10.0, 1.0, 2.0)
+    # INPUT2 (2.0) through the lead-in, INPUT (1.0) from the first bit boundary, then in turn; INPUT2 held at the end
+    assert txt.startswith("pwl(0.0p 2 ") and txt.rstrip(")").endswith("2")
+    assert [e[2] for e in edges] == [lead + j * ui for j in range(6)]
+    assert [e[1] for e in edges] == [1, -1] * 3
+    assert all(e[0] == pytest.approx(e[2] + 6.25) for e in edges)      # 50 % half a 12.5 ps ramp in
+    # the select's period is two output bits: half the output rate
+    rises = [e[0] for e in edges if e[1] > 0]
+    assert all(b - a == pytest.approx(2 * ui) for a, b in zip(rises, rises[1:]))
+
+
+def _mux_ck(select_high="INPUT2"):
+    return dict(stream.clocking(sim.load_bench(MUX)), select_high=select_high)
+
+
+@pytest.mark.parametrize("select_high, s_in2", [("INPUT2", 1), ("INPUT", 0)])
+def test_mux_testbench_select_data_and_samples(select_high, s_in2):
+    rate, lead = 20.0, sim.LEAD_PS
+    ui = 1000.0 / rate
+    tb = stream.mux_testbench(MUX, ("D0", "D0N", "Y", "YN"), _mux_ck(select_high), [1, 0, 1], [0, 1, 1], rate)
+    assert ".D0(in_p), .D0N(in_n), .D1(in2_p), .D1N(in2_n), .S(ck_p), .SN(ck_n), .Y(out_p), .YN(out_n)" in tb
+    ev = _tb_times(tb)
+    # the lead-in: both inputs low, INPUT2 selected
+    assert (1.0, f"in_p = 1'b0; in_n = 1'b1; in2_p = 1'b0; in2_n = 1'b1; ck_p = 1'b{s_in2}; ck_n = 1'b{1 - s_in2};") in ev
+    assert (lead - ui / 2, "in_p = 1'b1; in_n = 1'b0;") in ev and (lead + 1.5 * ui, "in_p = 1'b0; in_n = 1'b1;") in ev
+    # the select: INPUT in the even output bits, INPUT2 in the odd
+    for j in range(6):
+        v = s_in2 if j % 2 else 1 - s_in2
+        assert (lead + j * ui, f"ck_p = 1'b{v}; ck_n = 1'b{1 - v};") in ev
+    # the samples: a quarter into each output bit, where no input changes
+    shows = [t for t, s in ev if s.startswith("$display(\"S")]
+    assert shows == [lead + (j + 0.25) * ui for j in range(6)]
+    changes = {t for t, s in ev if s.startswith(("in_p", "in2_p", "ck_p"))}
+    assert not changes & set(shows)
+
+
+def test_mux_testbench_with_inputs_of_unequal_length_is_an_error():
+    with pytest.raises(ValueError):
+        stream.mux_testbench(MUX, ("D0", "D0N", "Y", "YN"), _mux_ck(), [1, 0], [0], 20.0)
+    with pytest.raises(ValueError):                                      # a latch's testbench is not a mux's
+        stream.testbench(MUX, ("D0", "D0N", "Y", "YN"), [1, 0], 20.0, clock=_mux_ck())
+
+
+def test_mux_model_chain_gives_the_stream_at_every_rate(tmp_path):
+    """The model's chain with two data inputs: each input through the data
+    driver's model (ecl_buf) at half the rate, then ecl_mux2's model with
+    the select: the output stream itself."""
+    p = stream.stream_pattern(MUX)
+    d0, d1 = stream.mux_split(p)
+    for rate in (SERIAL, FLOOR):
+        got = stream.model_bits(MUX, d0, rate, run=tmp_path / f"m-{rate:g}", bits2=d1)
+        assert "".join(map(str, got)) == p
+        drv, out = stream.expected_stream(MUX, p, rate, run=f"ci-stream-mux-chain-{rate:g}")
+        assert ["".join(map(str, x)) for x in drv] == [d0, d1] and "".join(map(str, out)) == p
+
+
+def test_mux_model_with_the_stream_patch_select_reversed_gives_the_previous_bit(tmp_path):
+    """The select's sense reversed: in each output bit the model passes the
+    input the bench does not select, which still holds the bit before (it
+    changes at mid-bit): the output one bit late."""
+    root = flow.patched_copy(MUX, CASES / MUX / "stream.model_select_reversed.patch", tmp_path)
+    p = stream.stream_pattern(MUX)
+    d0, d1 = stream.mux_split(p)
+    got = stream.model_bits(MUX, d0, FLOOR, model=root / MUX / f"{MUX}.v", run=tmp_path / "run", bits2=d1)
+    assert "".join(map(str, got)) == "0" + p[:-1]
+    _, out = stream.expected_stream(MUX, p, FLOOR, model=root / MUX / f"{MUX}.v", run="ci-stream-mux-reversed")
+    assert "".join(map(str, out)) == "0" + p[:-1]
+
+
+def test_mux_model_second_input_missing_or_given_to_a_one_input_cell_is_an_error(tmp_path):
+    with pytest.raises(EtileError, match="second input"):
+        stream.model_bits(MUX, "01", FLOOR, run=tmp_path / "a")
+    with pytest.raises(EtileError, match="second input"):
+        stream.model_bits("ecl_buf", "01", FLOOR, run=tmp_path / "b", bits2="10")
+
+
+def test_mux_model_with_x_output_is_an_error_naming_the_select(tmp_path):
+    m = tmp_path / "ecl_mux2.v"
+    m.write_text("`timescale 1ps/1fs\nmodule ecl_mux2 (input wire D0, input wire D0N, input wire D1, input wire D1N,\n"
+                 "  input wire S, input wire SN, output wire Y, output wire YN);\n"
+                 "  assign Y = S ? D1 : 1'bx;\n  assign YN = ~Y;\nendmodule\n")
+    with pytest.raises(ReportError, match="select INPUT, D0=1 D1=0.*x or z"):
+        stream.model_bits(MUX, "10", FLOOR, model=m, run=tmp_path / "run", bits2="01")
+
+
+def test_mux_tails_need_a_second_bias_mirror_for_the_data_drivers():
+    """ecl_mux2's stream: the mux, its select path (an ecl_buf and an
+    ecl_shift) and sdc.max_fanout ecl_buf loads fit on one bias_mirror; the
+    two data drivers' tails would take it past its TAIL_COUNT, so they sit
+    on a second. The latch's nine fit on one."""
+    most = sim.load_bench("bias_mirror").TAIL_COUNT
+    fan = int(spec.load()["sdc"]["max_fanout"])
+    main = {MUX: 1, "ecl_buf": fan + 1, "ecl_shift": 1}
+    n_main = stream.count_tails(main, "bias_mirror")
+    assert n_main + 2 > most
+    assert stream.bias_plan(main, {"ecl_buf": 2}, "bias_mirror") == [n_main, 2]
+    latch = {"ecl_dlatch": 1, "ecl_buf": fan + 1, "ecl_shift": 1}
+    n_latch = stream.count_tails(latch, "bias_mirror") + 1
+    assert stream.bias_plan(latch, {"ecl_buf": 1}, "bias_mirror") == [n_latch]
+    # just at the count on one: one; one tail past it: two
+    free = most - n_main
+    assert stream.bias_plan(main, {"ecl_buf": free}, "bias_mirror") == [most]
+    assert stream.bias_plan(main, {"ecl_buf": free + 1}, "bias_mirror") == [n_main, free + 1]
+    # either part past the count alone is an error
+    with pytest.raises(EtileError, match="more than"):
+        stream.bias_plan(dict(main, ecl_buf=main["ecl_buf"] + free + 1), {"ecl_buf": 1}, "bias_mirror")
+    with pytest.raises(EtileError, match="more than"):
+        stream.bias_plan(main, {"ecl_buf": most + 1}, "bias_mirror")
+
+
+# the select's phases at the pins (synthetic): INPUT2 selected, then INPUT, in turn
+SEL = {"input2_selected": [(0.0, 100.0), (150.0, 200.0), (250.0, 300.0)],
+       "input_selected": [(100.0, 150.0), (200.0, 250.0), (300.0, 400.0)], "period_ps": 100.0}
+
+
+@pytest.mark.parametrize("x, ok", [(150.0, True), (150.0 - 1e-3, False), (200.0 - 1e-3, True), (200.0, False),
+                                   (250.0 + 1e-3, True), (0.0, True)])
+def test_judge_select_input_crossing_just_inside_and_outside_its_unselected_phase(x, ok):
+    j = stream.judge_select(SEL, [20.0, x], [120.0])
+    assert j["input"]["ok"] is ok and j["ok"] is ok and j["input2"]["ok"]
+    assert j["input"]["outside"] == (0 if ok else 1) and j["input"]["outside_ps"] == ([] if ok else [x])
+
+
+@pytest.mark.parametrize("x, ok", [(200.0, True), (200.0 - 1e-3, False), (250.0 - 1e-3, True), (250.0, False),
+                                   (100.0, True), (100.0 - 1e-3, False), (300.0 + 1e-3, True)])
+def test_judge_select_input2_crossing_just_inside_and_outside_its_unselected_phase(x, ok):
+    j = stream.judge_select(SEL, [20.0], [120.0, x])
+    assert j["input2"]["ok"] is ok and j["ok"] is ok and j["input"]["ok"]
+    assert j["input2"]["outside"] == (0 if ok else 1)
+
+
+@pytest.mark.parametrize("where", [0, 4])
+@pytest.mark.parametrize("name", ["input", "input2"])
+def test_judge_select_one_crossing_outside_among_passing_ones(name, where):
+    good = {"input": [10.0, 60.0, 160.0, 180.0, 260.0], "input2": [110.0, 140.0, 210.0, 240.0, 310.0]}
+    bad = {"input": 120.0, "input2": 20.0}                              # in the phase the input is selected in
+    xs = dict(good)
+    xs[name] = list(good[name])
+    xs[name][where] = bad[name]
+    j = stream.judge_select(SEL, xs["input"], xs["input2"])
+    other = "input2" if name == "input" else "input"
+    assert not j["ok"] and not j[name]["ok"] and j[other]["ok"]
+    assert j[name]["outside"] == 1 and j[name]["outside_ps"] == [bad[name]] and j[name]["crossings"] == 5
+
+
+def test_judge_select_least_margins_found_in_both_orders():
+    for ins, ins2 in (([155.0, 285.0], [105.0, 230.0]), ([285.0, 155.0], [230.0, 105.0])):
+        j = stream.judge_select(SEL, ins, ins2)
+        assert j["input"]["after_deselect_min_ps"] == 5.0 and j["input"]["before_select_min_ps"] == 15.0
+        assert j["input2"]["after_deselect_min_ps"] == 5.0 and j["input2"]["before_select_min_ps"] == 20.0
+    for ins in ([160.0, 290.0], [290.0, 160.0]):                        # least after and least before in different crossings
+        j = stream.judge_select(SEL, ins, [120.0])
+        assert j["input"]["after_deselect_min_ps"] == 10.0 and j["input"]["before_select_min_ps"] == 10.0
+
+
+def test_judge_select_garbled_input_is_an_error():
+    with pytest.raises(ReportError, match="never selects"):
+        stream.judge_select(dict(SEL, input_selected=[]), [20.0], [120.0])
+    with pytest.raises(ReportError, match="never selects"):
+        stream.judge_select({"input_selected": SEL["input_selected"]}, [20.0], [120.0])
+    with pytest.raises(ReportError, match="input never crosses"):
+        stream.judge_select(SEL, [], [120.0])
+    with pytest.raises(ReportError, match="input2 never crosses"):
+        stream.judge_select(SEL, [20.0], [])
+
+
+def test_select_phases_of_a_square_select():
+    t = [i * 0.5 for i in range(1001)]                # 0 .. 500 ps, period 100, INPUT2 selected first
+    v = [0.3 if (x % 100.0) < 50.0 else -0.3 for x in t]
+    c = stream.select_phases(t, v)
+    assert abs(c["period_ps"] - 100.0) < 1e-6
+    assert c["input2_selected"][0][0] == 0.0 and abs(c["input2_selected"][0][1] - 50.0) < 0.5
+    assert abs(c["input_selected"][0][0] - 50.0) < 0.5 and abs(c["input_selected"][0][1] - 100.0) < 0.5
+    with pytest.raises(ReportError):
+        stream.select_phases(t[:200], v[:200])
+
+
+def _measured(bits, mv=380.0, lat=10.0):
+    """What stream_run measures of one output whose samples are clean at mv (synthetic)."""
+    b = [int(x) for x in bits]
+    p, n = _legs(b, mv)
+    tr = {leg: {"v_hi": 2.42, "v_lo": 2.04, "overshoot_mv": 100.0, "overshoot_bit": 1, "undershoot_mv": 90.0,
+                "undershoot_bit": 2, "ringing_mv": 80.0, "ringing_bit": 3} for leg in ("p", "n", "diff")}
+    return {"latency_ps": lat, "latency_min_ps": lat, "latency_max_ps": lat, "latency_edges": 3, "source_edges": 3,
+            "output_crossings": 3, "latency_how": "paired", "phase_ps": lat + 6.25, "crossing_phase_ps": lat + 6.25,
+            "spread_ps": 0.5, "eye_margin_ps": 10.0, "samples_v": _samples(b, mv), "samples_p_v": p,
+            "samples_n_v": n, "transients": tr, "crossings_ps": []}
+
+
+def _fake_mux_run(d0_mv=380.0, d1_flip=False, in_bad=False, out_flip=False):
+    """A stream_run of ecl_mux2 on synthetic measurements: the output and
+    both drivers' outputs clean unless told; the data crossings inside
+    their unselected phases (SEL) unless in_bad."""
+    def fake(cell, net, corner, rate, bits, fanout=None, run="", driver_netlist=None, library=None):
+        d0, d1 = stream.mux_split(bits)
+        out = _measured(("".join("1" if b == "0" else "0" for b in bits) if out_flip else bits))
+        drv2 = _measured("".join("1" if b == "0" else "0" for b in d1) if d1_flip else d1)
+        drv = dict(_measured(d0, d0_mv), crossings_ps=[20.0, 160.0] + ([120.0] if in_bad else []))
+        drv2["crossings_ps"] = [110.0, 210.0]
+        return {**out, "driver": drv, "driver2": drv2, "driver_cell": "ecl_buf", "fanout": 4, "tails": 10,
+                "bias_tails": [8, 2], "levels_v": [2.04, 2.42], "run": "x", "ngspice_s": 1.0, "netlists": {},
+                "clock": dict(SEL, input2_when="high")}
+    return fake
+
+
+@pytest.mark.parametrize("what, kw, fails", [
+    ("clean", {}, []),
+    ("the output inverted", dict(out_flip=True), ["bits", "swing_Y", "swing_YN"]),
+    ("INPUT2's driver inverted", dict(d1_flip=True), ["driver2_bits", "driver2_swing_Y", "driver2_swing_YN"]),
+    ("INPUT's driver below the swing", dict(d0_mv=299.0), ["driver_swing_diff", "driver_swing_Y", "driver_swing_YN"]),
+    ("INPUT changes while selected", dict(in_bad=True), ["data_in_unselected"])])
+def test_mux_row_names_each_part_that_fails(monkeypatch, what, kw, fails):
+    """A row of ecl_mux2 judges its output, both drivers' outputs (each by
+    its own name) and the data's phases; each fails alone."""
+    monkeypatch.setattr(stream, "stream_run", _fake_mux_run(**kw))
+    p = stream.stream_pattern(MUX)
+    r = stream.run_rate(MUX, Path("x.spice"), "typ", FLOOR, p, tag="ci-stream-mux-fake")
+    assert r["fails"] == fails, what
+    assert r["ok"] is (not fails) and r["kind"] == "mux" and r["n_bits"] == 2 * stream.PRBS_BITS
+    assert r["driver"]["n_bits"] == r["driver2"]["n_bits"] == stream.PRBS_BITS
+    assert r["clock"]["input"]["crossings"] == (3 if kw.get("in_bad") else 2)
+    assert r["model_bits"] == p
+    assert set(fails) & set(stream.FUNCTION_FAILS) == {f for f in fails if f.endswith("bits") or f.startswith("data")}
+
+
+def test_mux_miss_ids_name_the_second_driver():
+    row = {"corner": "typ", "rate_gbps": 40.0, "fails": ["driver2_swing_Y", "swing_diff"]}
+    listed = {"miss.stream.ecl_mux2.typ.40.driver2_swing_Y", "miss.stream.ecl_mux2.typ.40.swing_diff"}
+    assert stream.listed_misses(MUX, row, listed) == []
+    bad = stream.listed_misses(MUX, row, {"miss.stream.ecl_mux2.typ.40.swing_diff"})
+    assert len(bad) == 1 and "miss.stream.ecl_mux2.typ.40.driver2_swing_Y is not on the unmet list" in bad[0]
+
+
+def _mux_row(**kw):
+    r = _row(**kw)
+    r["kind"] = "mux"
+    r["driver2"] = {"errors": 0, "least_abs_mv": 372.0, "latency_ps": 4.6,
+                    "legs": {"p": {"least_mv": 350.0, "least_bit": 5}, "n": {"least_mv": 355.0, "least_bit": 6}}}
+    return r
+
+
+def test_mux_figures_take_the_second_driver_and_the_compare_catches_a_factor_of_two_on_it():
+    ext = stream.figures(_mux_row())
+    k = "stream.typ.40"
+    assert len(ext[k]) == 8 + 9 + 4 and ext[k]["driver2_least_swing_mv"] == 372.0
+    for f in ("driver2_least_swing_mv", "driver2_latency_delay_ps", "driver2_least_swing_p_mv",
+              "driver2_least_swing_n_mv"):
+        for factor in (2.0, 0.5):
+            bad = {k: dict(ext[k], **{f: ext[k][f] * factor})}
+            assert any(not r[3] for r in sim.compare(bad, ext)), (f, factor)
+    r = _mux_row()
+    del r["driver2"]
+    with pytest.raises(ReportError, match="driver2"):
+        stream.figures(r)
+
+
+def test_mux_markdown_has_both_drivers_and_the_data_phases():
+    row = dict(_mux_row(), n_bits=254, bias_tails=[8, 2],
+               clock={"period_ps": 50.0, "input": {"outside": 0, "crossings": 63, "after_deselect_min_ps": 11.62,
+                                                   "before_select_min_ps": 13.05},
+                      "input2": {"outside": 1, "crossings": 63, "after_deselect_min_ps": 11.24,
+                                 "before_select_min_ps": 12.49}})
+    res = {"cell": MUX, "netlist": "x.spice", "pattern": stream.stream_pattern(MUX), "pattern_name": "PRBS7",
+           "seed": 0x7F, "function_rate_min_gbps": FLOOR, "serial_rate_gbps": SERIAL, "top_rate_gbps": SERIAL,
+           "highest_passed_gbps": {"typ": SERIAL}, "rows": [row]}
+    md = stream.markdown(res, "python -m etile.stream ecl_mux2", "abc1234")
+    assert "| typ | 40 | 254 | 0 | 356.5 at 3 | 330.0 at 3 | 320.0 at 4 | 16.52 | 11.80 | 10.27 | " \
+           "0, 375.7, 340.0 / 345.0; 0, 372.0, 350.0 / 355.0 | - | pass |" in md
+    assert "| typ | 40 | 50.00 | 0 of 63 | 11.62 / 13.05 | 1 of 63 | 11.24 / 12.49 |" in md
+    assert "seed 0b0000111" in md and "seed 0b1111111" in md and "254 bits" in md
+    assert "two bias_mirror (schematic)" in md and "(8 tails)" in md and "(2 tails)" in md
+
+
+@pytest.mark.parametrize("fails, errors, listed, want", [
+    ([], 0, set(), "pass"),
+    (["bits"], 120, set(), "FAIL"),
+    (["swing_diff"], 0, {"miss.stream.ecl_mux2.typ.10.swing_diff"}, "pass"),
+    (["swing_diff"], 0, set(), "FAIL"),
+    (["bits"], 120, {"miss.stream.ecl_mux2.typ.10.bits"}, "FAIL"),          # a bit error is never a listed miss
+    (["driver2_bits"], 0, set(), "FAIL")])
+def test_fault_verdict_text(monkeypatch, fails, errors, listed, want):
+    from etile import unmet as unmet_mod
+    seen = {}
+
+    def fake(cell, net, corner, rate, bits, fanout=None, tag="", model=None, driver_netlist=None, library=None):
+        seen.update(bits=bits, library=library, corner=corner, rate=rate)
+        return {"corner": corner, "rate_gbps": rate, "n_bits": len(bits), "errors": errors, "fails": fails,
+                "ok": not fails, "driver": {"errors": 0, "n_bits": 127},
+                "driver2": {"errors": 127 if "driver2_bits" in fails else 0, "n_bits": 127}}
+    monkeypatch.setattr(stream, "run_rate", fake)
+    monkeypatch.setattr(unmet_mod, "ids", lambda *a: listed)
+    v = stream.fault_verdict(MUX, Path("x.spice"), "typ", FLOOR, library={"ecl_buf": "b", "ecl_shift": "s"})
+    assert v.startswith(f"{want} (typ, {FLOOR:g} Gb/s: {errors} bit errors of 254"), v
+    assert seen == {"bits": stream.stream_pattern(MUX), "library": {"ecl_buf": "b", "ecl_shift": "s"},
+                    "corner": "typ", "rate": FLOOR}
+    assert ("driver2's output 127 of 127" in v) is ("driver2_bits" in fails)
+
+
+def test_fault_verdict_of_a_row_not_evaluated_is_a_fail_saying_why(monkeypatch):
+    monkeypatch.setattr(stream, "run_rate", lambda *a, **k: {"corner": "typ", "rate_gbps": FLOOR, "n_bits": 254,
+                                                            "ok": False, "fails": ["not_evaluated"],
+                                                            "not_evaluated": "ngspice stopped"})
+    v = stream.fault_verdict(MUX, Path("x.spice"), "typ", FLOOR, library={})
+    assert v == f"FAIL (typ, {FLOOR:g} Gb/s: not evaluated: ngspice stopped)"
+
+
+def test_rate_sweep_of_a_mux_starts_at_the_serial_rate_with_its_two_period_pattern(monkeypatch):
+    seen = []
+    fake = _fake_row(lambda corner, rate: True)
+    monkeypatch.setattr(stream, "run_rate", lambda *a, **k: (seen.append((a[2], a[3], len(a[4]))), fake(*a, **k))[1])
+    res = stream.rate_sweep(MUX, Path("x.spice"), ("typ",), library={"ecl_buf": "b", "ecl_shift": "s"})
+    assert seen == [("typ", SERIAL, 254), ("typ", FLOOR, 254)] and res["top_rate_gbps"] == SERIAL
+    assert res["kind"] == "mux" and res["clocked"]
+
+
 # ------------------------------------------------------------------ flow
 
 def _library(name: str) -> dict:
@@ -997,8 +1406,9 @@ def extracted(request):
 
     def row(corner, rate):
         if (corner, rate) not in rows:
-            rows[(corner, rate)] = stream.run_rate(name, Path(b["ext_spice"]), corner, rate, stream.pattern(),
-                                                   tag=f"ci-stream-{name}", library=library)
+            rows[(corner, rate)] = stream.run_rate(name, Path(b["ext_spice"]), corner, rate,
+                                                   stream.stream_pattern(name), tag=f"ci-stream-{name}",
+                                                   library=library)
         return rows[(corner, rate)]
     return {"name": name, "ext": Path(b["ext_spice"]), "row": row, "library": library, "top": stream.top_rate(name)}
 
@@ -1028,8 +1438,10 @@ def test_extracted_stream_equals_the_model_at_the_function_rate(extracted, corne
     on the unmet list while such a row is listed."""
     r = extracted["row"](corner, FLOOR)
     assert not set(r["fails"]) & set(FUNCTION), f"{extracted['name']} {corner} at {FLOOR:g} Gb/s: {_why(r)}"
-    assert r["n_bits"] == stream.PRBS_BITS and r["fanout"] == int(spec.load()["sdc"]["max_fanout"])
-    assert r["latency_edges"] == r["source_edges"] and r["driver"]["latency_edges"] == r["source_edges"]
+    assert r["n_bits"] == len(stream.stream_pattern(extracted["name"])) and r["fanout"] == int(spec.load()["sdc"]["max_fanout"])
+    assert r["latency_edges"] == r["source_edges"]
+    for key in ("driver", "driver2") if r["kind"] == "mux" else ("driver",):
+        assert r[key]["latency_edges"] == r[key]["source_edges"], key
     bad = stream.listed_misses(extracted["name"], r, unmet.ids())
     assert not bad, f"{bad}: {_why(r)}"
 
@@ -1127,8 +1539,65 @@ def test_extracted_stream_figures_agree_with_the_schematic(extracted, corner, ra
     name = extracted["name"]
     rate = FLOOR if rate == "function_rate" else extracted["top"]
     library = {c: flow.schematic(c) for c in extracted["library"]}
-    sch = stream.run_rate(name, flow.schematic(name), corner, rate, stream.pattern(), tag=f"ci-stream-{name}-sch",
-                          library=library)
+    sch = stream.run_rate(name, flow.schematic(name), corner, rate, stream.stream_pattern(name),
+                          tag=f"ci-stream-{name}-sch", library=library)
     assert not set(sch["fails"]) & set(FUNCTION), _why(sch)
     ok, detail = stream.compare_rows(name, extracted["row"](corner, rate), sch, unmet.ids())
     assert ok, detail
+
+
+@pytest.mark.flow
+@pytest.mark.xdist_group("stream")
+@pytest.mark.parametrize("extracted", ["ecl_mux2"], indirect=True)
+def test_planted_mux_model_select_reversed_fails_the_comparison(extracted, tmp_path):
+    r = extracted["row"]("typ", FLOOR)
+    assert r["bits_ok"] and r["driver"]["bits_ok"] and r["driver2"]["bits_ok"], _why(r)
+    root = flow.patched_copy(MUX, CASES / MUX / "stream.model_select_reversed.patch", tmp_path)
+    drv, dut = stream.expected_stream(MUX, stream.stream_pattern(MUX), FLOOR, model=root / MUX / f"{MUX}.v",
+                                      run="ci-stream-ecl_mux2-model-select-reversed")
+    # the data drivers keep their own model
+    assert ["".join(map(str, x)) for x in drv] == list(stream.mux_split(stream.stream_pattern(MUX)))
+    j = stream.judge_output(r, dut, MUX, "typ")
+    assert not j["ok"] and j["errors"] > 0 and "bits" in j["fails"]
+
+
+def _mux_copy_row(extracted, patch: Path, tag: str, corner: str, rate: float) -> dict:
+    """The stream of a patched, built and extracted copy of ecl_mux2 as the
+    cell under test, between the library's own extracted cells."""
+    run = run_dir(tag)
+    root = flow.patched_copy(MUX, patch, run)
+    ext = Path(cellmod.build(MUX, run, root=root)["ext_spice"])
+    r = stream.run_rate(MUX, ext, corner, rate, stream.stream_pattern(MUX), tag=f"{tag}-stream",
+                        library=extracted["library"])
+    assert "not_evaluated" not in r, r.get("not_evaluated")
+    return r
+
+
+@pytest.mark.flow
+@pytest.mark.xdist_group("stream")
+@pytest.mark.parametrize("extracted", ["ecl_mux2"], indirect=True)
+def test_planted_mux_select_legs_swapped_fails_the_bits(extracted):
+    """The select legs swapped at the pins the select's driver drives: the
+    copy passes, in each output bit, the input that still holds the bit
+    before; the data still change where the bench's select does not take
+    them (the condition holds), and the bits verdict fails."""
+    r = _mux_copy_row(extracted, CASES / MUX / "stream.select_legs_swapped.patch",
+                      "ci-stream-ecl_mux2-select_legs_swapped", "typ", FLOOR)
+    assert not r["ok"] and "bits" in r["fails"] and r["errors"] > 0, _why(r)
+    assert r["clock"]["ok"] and r["driver"]["bits_ok"] and r["driver2"]["bits_ok"], _why(r)
+
+
+@pytest.mark.flow
+@pytest.mark.xdist_group("stream")
+@pytest.mark.proves("fault.mux_select_reversed")
+@pytest.mark.parametrize("extracted", ["ecl_mux2"], indirect=True)
+def test_fault_mux_select_reversed_fails_the_extracted_bits(extracted):
+    """The specification's planted fault (S and SN exchanged at the select
+    pair in a layout copy, tests/cases/ecl_mux2/fault.mux_select_reversed.patch)
+    built and extracted, its stream at flow.FAULT_STREAM_CORNER and
+    limits.function_rate_min_gbps (as the cell's report runs it): the bits
+    verdict fails, the drivers' and the data's phases do not."""
+    r = _mux_copy_row(extracted, CASES / MUX / "fault.mux_select_reversed.patch",
+                      "ci-stream-ecl_mux2-fault-select-reversed", flow.FAULT_STREAM_CORNER, FLOOR)
+    assert not r["ok"] and "bits" in r["fails"] and not r["bits_ok"] and r["errors"] > 0, _why(r)
+    assert r["driver"]["bits_ok"] and r["driver2"]["bits_ok"] and r["clock"]["ok"], _why(r)

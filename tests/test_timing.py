@@ -392,6 +392,31 @@ def _bad(rows):
     return [r[0] for r in rows if not r[3]]
 
 
+def set_key(figs: dict, key: str, value) -> None:
+    """figs at the flattened key 'a.b.c' set to value."""
+    node = figs
+    parts = key.split(".")
+    for p in parts[:-1]:
+        node = node[p]
+    node[parts[-1]] = value
+
+
+def factor_missed(compare, figs: dict, factors=(2.0, 0.5), floor: float = 0.0) -> list:
+    """(key, factor) of each figure that, times factor in one set, compare
+    does not catch in either order of the sets; figures within floor of zero
+    left out (a factor on them stays inside the delay floor)."""
+    missed = []
+    for key, v in sim.flatten(figs).items():
+        if abs(v) <= floor:
+            continue
+        for f in factors:
+            b = copy.deepcopy(figs)
+            set_key(b, key, v * f)
+            if not (_bad(compare(figs, b)) and _bad(compare(b, figs))):
+                missed.append((key, f))
+    return missed
+
+
 def test_compare_passes_equal_and_close_figures():
     a = _figs()
     assert _bad(timing.compare(a, copy.deepcopy(a))) == []
@@ -402,17 +427,7 @@ def test_compare_passes_equal_and_close_figures():
 
 
 def test_compare_catches_a_factor_of_two_on_every_figure():
-    a = _figs()
-    flat = sim.flatten(a)
-    for key in flat:
-        for f in (2.0, 0.5):
-            b = copy.deepcopy(a)
-            node = b
-            parts = key.split(".")
-            for p in parts[:-1]:
-                node = node[p]
-            node[parts[-1]] *= f
-            assert _bad(timing.compare(a, b)) and _bad(timing.compare(b, a)), (key, f)
+    assert factor_missed(timing.compare, _figs()) == []
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -507,12 +522,13 @@ def test_judge_tail_just_each_side_of_the_tolerance(corner):
         assert timing.judge_tail("x", stated * (1 + sign * tol * 1.001), corner) != []
 
 
-def test_judge_figures_refuses_missing_garbled_and_non_positive():
-    assert timing.judge_figures("x", _point()) == []
-    for path, bad in ((("clk_q", "q", "rise_delay_ps"), None), (("d_q", "diff", "fall_delay_ps"), float("nan")),
-                      (("clk_q", "worst", "leg_delay_ps_max"), -1.0), (("setup", "rise_time_ps"), "1.2"),
-                      (("power", "p_cell_mw"), 0.0), (("hold_min_mv",), float("inf"))):
-        p = _point()
+def garbled_judged(exp, point: dict, cases) -> list:
+    """The cases ((path into the point's main figures, bad value or None to
+    delete), ...) that exp.judge_figures lets pass (it must pass none); and
+    a point without figures."""
+    passed = [] if exp.judge_figures("x", {}) else ["no figures"]
+    for path, bad in cases:
+        p = copy.deepcopy(point)
         node = p["main"]
         for k in path[:-1]:
             node = node[k]
@@ -520,23 +536,48 @@ def test_judge_figures_refuses_missing_garbled_and_non_positive():
             del node[path[-1]]
         else:
             node[path[-1]] = bad
-        assert timing.judge_figures("x", p), path
-    assert timing.judge_figures("x", {}) != []
+        if not exp.judge_figures("x", p):
+            passed.append(path)
+    return passed
 
 
-def _res(points=None, kit_ok=True):
-    res = {"cell": timing.CELL, "corners": ["typ", "slow"], "netlists": {"schematic": {}},
-           "results": {"schematic": points or {"typ": _point(), "slow": _point(corner="slow")}}, "errors": []}
+def test_judge_figures_refuses_missing_garbled_and_non_positive():
+    assert timing.judge_figures("x", _point()) == []
+    assert garbled_judged(timing, _point(), (
+        (("clk_q", "q", "rise_delay_ps"), None), (("d_q", "diff", "fall_delay_ps"), float("nan")),
+        (("clk_q", "worst", "leg_delay_ps_max"), -1.0), (("setup", "rise_time_ps"), "1.2"),
+        (("power", "p_cell_mw"), 0.0), (("hold_min_mv",), float("inf")))) == []
+
+
+def result_of(cell: str, points: dict, kit_ok: bool = True) -> dict:
+    """A schematic-only study result of points {corner: point} with its kit rows (or their errors)."""
+    res = {"cell": cell, "corners": ["typ", "slow"], "netlists": {"schematic": {}},
+           "results": {"schematic": points}, "errors": []}
     res["kit_compare"] = {c: ({"ours": {}, "kit": {}} if kit_ok else {"error": "no kit"}) for c in res["corners"]}
     return res
 
 
+def gates_missed(exp, point) -> list[str]:
+    """judge()'s gates (exp's result of point(tail=..., corner=...) points)
+    that a whole good result fails or a failing variant passes: a tail
+    current off its stated value, a point missing, a kit row not made."""
+    def res(points=None, kit_ok=True):
+        return result_of(exp.CELL, points or {"typ": point(), "slow": point(corner="slow")}, kit_ok)
+    out = [] if timing.judge(res(), set(), exp) == [] else ["good result fails"]
+    for name, r, word in (("tail", res({"typ": point(tail=1.0), "slow": point(corner="slow")}), "tail"),
+                          ("missing point", res({"typ": point()}), "no result"),
+                          ("kit row", res(kit_ok=False), "kit_compare")):
+        if not any(word in p for p in timing.judge(r, set(), exp)):
+            out.append(name)
+    return out
+
+
+def _res(points=None, kit_ok=True):
+    return result_of(timing.CELL, points or {"typ": _point(), "slow": _point(corner="slow")}, kit_ok)
+
+
 def test_judge_a_whole_result_and_each_gate():
-    assert timing.judge(_res(), listed=set()) == []
-    assert any("tail" in p for p in timing.judge(_res({"typ": _point(tail=1.0), "slow": _point(corner="slow")}),
-                                                  listed=set()))
-    assert any("no result" in p for p in timing.judge(_res({"typ": _point()}), listed=set()))
-    assert any("kit_compare" in p for p in timing.judge(_res(kit_ok=False), listed=set()))
+    assert gates_missed(timing, _point) == []
     r = _res()
     r["errors"] = ["schematic slow: boom"]
     assert "schematic slow: boom" in timing.judge(r, listed=set())
@@ -553,9 +594,9 @@ def test_judge_fails_a_comparison_that_differs():
 
 # ------------------------------------------------------------------ the kit
 
-LATCH_LIB = """/* a small latch library for the reader's tests */
-library (tiny_latch) {
-  capacitive_load_unit (1,pf);
+# the units and templates of the small libraries of the kit reader's tests
+# (a two-by-three delay and power table, a one-index power table)
+LIB_HEAD = """  capacitive_load_unit (1,pf);
   time_unit : "1ns";
   voltage_unit : "1V";
   leakage_power_unit : "1pW";
@@ -576,7 +617,15 @@ library (tiny_latch) {
     variable_1 : input_transition_time;
     index_1 ("0.01, 0.03");
   }
-  cell (tiny_dl) {
+"""
+
+
+def small_lib(name: str, cell: str) -> str:
+    """A small Liberty library `name` of LIB_HEAD and one cell group's text."""
+    return f"/* a small library for the reader's tests */\nlibrary ({name}) {{\n{LIB_HEAD}{cell}}}\n"
+
+
+LATCH_LIB = small_lib("tiny_latch", """  cell (tiny_dl) {
     area : 30;
     cell_leakage_power : 100;
     pin (Q) {
@@ -624,8 +673,7 @@ library (tiny_latch) {
       }
     }
   }
-}
-"""
+""")
 
 
 def test_kit_latch_figures_on_a_small_library():
@@ -701,10 +749,36 @@ def test_the_slow_liberty_is_the_1p2v_family_s_slow_file_at_the_slow_corner_s_te
     assert float(lib.attrs["nom_voltage"]) < float(typ.attrs["nom_voltage"])
 
 
-def _kit_res(c_in=8.0, corner="typ"):
-    p = _point(corner=corner)
+def kit_res(point: dict, c_in: float = 8.0, corner: str = "typ") -> dict:
+    """A result holding point (one ecl_buf input of c_in fF) as the schematic's at corner, for kit_compare."""
+    p = copy.deepcopy(point)
     p["cin"] = {"c_in_ff": c_in}
     return {"results": {"schematic": {corner: p}}}
+
+
+def _kit_res(c_in=8.0, corner="typ"):
+    return kit_res(_point(corner=corner), c_in, corner)
+
+
+def kit_errors_missed(exp, res, tmp_path) -> list[str]:
+    """exp.kit_compare's errors that do not come: a load outside the kit's
+    tables (a listed error, 'not looked up' in the table), a Liberty or
+    LEF file missing (an error)."""
+    out = []
+    big = copy.deepcopy(res)
+    for f in big["results"]["schematic"].values():
+        f["cin"]["c_in_ff"] = 100.0
+    kc = exp.kit_compare(big, "schematic", "typ", size=(1.0, 1.0, "LEF"))
+    if "outside" not in kc.get("error", "") or "not looked up" not in exp.kit_table(kc):
+        out.append("load outside the tables")
+    for what, kw in (("Liberty", {"lib_path": tmp_path / "none.lib"}), ("LEF", {"kit_lef": tmp_path / "none.lef"})):
+        try:
+            exp.kit_compare(res, "schematic", "typ", size=(1.0, 1.0, "x"), **kw)
+            out.append(f"{what} missing")
+        except ReportError as e:
+            if "missing" not in str(e):
+                out.append(f"{what} missing: {e}")
+    return out
 
 
 def test_kit_compare_reads_the_kit_at_its_least_transition_where_the_sdc_s_is_below(monkeypatch):
@@ -726,17 +800,8 @@ def test_kit_compare_reads_the_kit_at_its_least_transition_where_the_sdc_s_is_be
     assert kc["kit_slew_ps"] == least + 5.0 and "slew_note" not in kc
 
 
-def test_kit_compare_with_a_load_outside_the_tables_is_a_listed_error():
-    kc = timing.kit_compare(_kit_res(c_in=100.0), "schematic", "typ", size=(1.0, 1.0, "LEF"))
-    assert "outside" in kc["error"]
-    assert "not looked up" in timing.kit_table(kc)
-
-
-def test_kit_compare_missing_liberty_or_lef_is_an_error(tmp_path):
-    with pytest.raises(ReportError, match="missing"):
-        timing.kit_compare(_kit_res(), "schematic", "typ", lib_path=tmp_path / "none.lib", size=(1.0, 1.0, "x"))
-    with pytest.raises(ReportError, match="missing"):
-        timing.kit_compare(_kit_res(), "schematic", "typ", kit_lef=tmp_path / "none.lef", size=(1.0, 1.0, "x"))
+def test_kit_compare_with_a_load_outside_the_tables_or_a_file_missing_is_an_error(tmp_path):
+    assert kit_errors_missed(timing, _kit_res(), tmp_path) == []
 
 
 def test_cell_size_from_the_lef_and_a_garbled_lef(tmp_path):
@@ -757,6 +822,8 @@ def test_cell_size_from_the_lef_and_a_garbled_lef(tmp_path):
     (["ecl_dlatch", "--netlists", "layout"], "netlists"),
     (["ecl_dlatch", "--netlists", ""], "netlists"),
     (["ecl_dlatch", "--corners", "fast"], "corners"),
+    (["ecl_mux2", "--netlists", "layout"], "netlists"),
+    (["ecl_mux2", "--corners", "fast"], "corners"),
 ])
 def test_cli_bad_input_is_one_line_and_exit_2(argv, match, tmp_path):
     p = subprocess.run([sys.executable, "-m", "etile.timing", *argv], cwd=REPO, capture_output=True, text=True,
@@ -769,20 +836,77 @@ def test_cli_bad_input_is_one_line_and_exit_2(argv, match, tmp_path):
 
 # ------------------------------------------------------------------ flow: one schematic point per corner
 
-# each corner's tests in an xdist group of their own: the two corners run side by side
-CORNER_GROUPS = [pytest.param(c, marks=pytest.mark.xdist_group(f"timing-{c}")) for c in ("typ", "slow")]
+def corner_groups(prefix: str) -> list:
+    """typ and slow, each corner's tests in an xdist group of their own: the two corners run side by side."""
+    return [pytest.param(c, marks=pytest.mark.xdist_group(f"{prefix}-{c}")) for c in ("typ", "slow")]
 
 
-# the real etile.timing.one, taken before any test patches it: a test that
-# patches timing.one to read these shared points must not have the shared
-# point's own computation call the patched function (it would wait on its own
-# lock, a deadlock whenever the point was not computed before in that worker)
-_ONE = timing.one
+CORNER_GROUPS = corner_groups("timing")
+EXPERIMENTS = {c: timing.experiment(c) for c in ("ecl_dlatch", "ecl_mux2")}
+
+# each experiment's real one(), taken before any test patches it: a test that
+# patches one() to read these shared points must not have the shared point's
+# own computation call the patched function (it would wait on its own lock, a
+# deadlock whenever the point was not computed before in that worker)
+ONES = {c: e.one for c, e in EXPERIMENTS.items()}
+
+
+def schematic_point(exp, corner: str) -> dict:
+    """exp's schematic point at corner, once a test run (etile.shared)."""
+    return shared.once(f"timing-{exp.CELL}-schematic-{corner}",
+                       lambda run: ONES[exp.CELL]({}, corner, f"ci-timing-{exp.CELL}-schematic"))
+
+
+def extracted_point(exp, corner: str) -> dict:
+    """exp's extracted point at corner (the shared builds' extracted netlists), once a test run."""
+    def make(run):
+        nets = {c: Path(shared.built(c)["ext_spice"]) for c in exp.LIB_CELLS}
+        return ONES[exp.CELL](nets, corner, f"ci-timing-{exp.CELL}-extracted")
+    return shared.once(f"timing-{exp.CELL}-extracted-{corner}", make)
+
+
+def extracted_problems(exp, corner: str) -> list[str]:
+    """The extracted point's gates and its comparison with the schematic's at
+    corner: problems left after the unmet list's rows of that corner."""
+    if exp.CELL not in flow.built_cells():
+        return [f"{exp.CELL} has no layout source: the extracted timing cannot run"]
+    e, s = extracted_point(exp, corner), schematic_point(exp, corner)
+    probs = exp.judge_figures(f"extracted {corner}", e)
+    probs += timing.judge_tail(f"extracted {corner}", e["main"]["power"]["i_tail_ma"], corner)
+    res = {"results": {"extracted": {corner: e}, "schematic": {corner: s}}}
+    rows = exp.compare(exp.figures(res, "extracted"), exp.figures(res, "schematic"))
+    if not any("delay" in r[0] for r in rows):
+        probs.append("the comparison has no delay")
+    listed = {i for i in unmet.ids()
+              if not i.startswith(exp.MISS_PREFIX) or i[len(exp.MISS_PREFIX):].startswith(f"{corner}.")}
+    return probs + timing.compare_verdict([r for r in rows if r[0].startswith(f"{corner}.")], listed,
+                                          exp.MISS_PREFIX)[0]
+
+
+def kit_row(exp, corner: str) -> tuple[dict, str]:
+    """exp's kit row at corner on its schematic point, checked made and positive; (the row, its table)."""
+    kc = exp.kit_compare({"results": {"schematic": {corner: schematic_point(exp, corner)}}}, "schematic", corner)
+    assert not kc.get("error"), kc.get("error")
+    for side in ("ours", "kit"):
+        for k in ("area_um2", "delay_ps", "power_mw", "pdp_fj"):
+            assert math.isfinite(kc[side][k]) and kc[side][k] > 0, (side, k)
+    return kc, exp.kit_table(kc)
+
+
+def main_table(exp, monkeypatch, tmp_path) -> tuple[int, str]:
+    """etile.timing.main on exp's shared schematic points: (exit status, the written table)."""
+    monkeypatch.setattr(exp, "one", lambda nets, corner, tag: schematic_point(exp, corner))
+    out = tmp_path / "out"
+    rc = timing.main([exp.CELL, "--netlists", "schematic", "--out", str(out), "--jobs", "1"])
+    md = (out / "timing.md").read_text()
+    assert md.startswith(f"Made by `python -m etile.timing {exp.CELL} --netlists schematic")
+    assert re.search(r"commit [0-9a-f]{7,}", md.splitlines()[0])
+    assert (out / "timing.json").is_file()
+    return rc, md
 
 
 def _schematic(corner):
-    return shared.once(f"timing-schematic-{corner}",
-                       lambda run: _ONE({}, corner, f"ci-timing-schematic"))
+    return schematic_point(timing, corner)
 
 
 @pytest.mark.flow
@@ -810,69 +934,29 @@ def test_schematic_point_every_figure_and_gate(corner):
 @pytest.mark.parametrize("corner", CORNER_GROUPS)
 def test_schematic_point_factor_of_two_caught_on_every_real_figure(corner):
     f = {corner: {g: _schematic(corner)["main"][g] for g in ("clk_q", "d_q", "setup", "hold", "power")}}
-    floor = sim.TOLERANCES["delay"][1]
-    for key, v in sim.flatten(f).items():
-        if abs(v) <= floor:          # a time within the delay floor of zero: doubling stays inside the floor
-            continue
-        b = copy.deepcopy(f)
-        node = b
-        parts = key.split(".")
-        for p in parts[:-1]:
-            node = node[p]
-        node[parts[-1]] = v * 2
-        assert _bad(timing.compare(b, f)), key
+    # a time within the delay floor of zero: doubling stays inside the floor
+    assert factor_missed(timing.compare, f, (2.0,), sim.TOLERANCES["delay"][1]) == []
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("corner", CORNER_GROUPS)
 def test_schematic_point_kit_row(corner):
-    res = {"results": {"schematic": {corner: _schematic(corner)}}}
-    kc = timing.kit_compare(res, "schematic", corner)
-    assert not kc.get("error"), kc.get("error")
-    for side in ("ours", "kit"):
-        for k in ("area_um2", "delay_ps", "power_mw", "pdp_fj"):
-            assert math.isfinite(kc[side][k]) and kc[side][k] > 0, (side, k)
-    md = timing.kit_table(kc)
+    _, md = kit_row(timing, corner)
     assert re.search(rf"\| {timing.KIT_CELL} \(Liberty, GATE->Q\) \| [0-9.]+ \|", md)
 
 
 @pytest.mark.flow
 @pytest.mark.xdist_group("timing-slow")
 def test_main_writes_its_table_from_the_points(monkeypatch, tmp_path):
-    monkeypatch.setattr(timing, "one", lambda nets, corner, tag: _schematic(corner))
-    out = tmp_path / "out"
-    rc = timing.main(["ecl_dlatch", "--netlists", "schematic", "--out", str(out), "--jobs", "1"])
+    rc, md = main_table(timing, monkeypatch, tmp_path)
     assert rc == 0
-    md = (out / "timing.md").read_text()
-    assert md.startswith("Made by `python -m etile.timing ecl_dlatch --netlists schematic")
-    assert re.search(r"commit [0-9a-f]{7,}", md.splitlines()[0])
     assert "| schematic | typ | clock-to-Q (CLK rising) |" in md and "| schematic | slow | D-to-Q (transparent) |" in md
-    assert (out / "timing.json").is_file()
 
 
 # ------------------------------------------------------------------ flow: extracted, once the latch has a layout
 
-HAS_LAYOUT = "ecl_dlatch" in flow.built_cells()
-
-
-def _extracted(corner):
-    def make(run):
-        nets = {c: Path(shared.built(c)["ext_spice"]) for c in timing.LIB_CELLS}
-        return _ONE(nets, corner, "ci-timing-extracted")
-    return shared.once(f"timing-extracted-{corner}", make)
-
-
 @pytest.mark.flow
 @pytest.mark.parametrize("corner", CORNER_GROUPS)
 def test_extracted_agrees_with_schematic_or_is_a_listed_miss(corner):
-    if not HAS_LAYOUT:
-        pytest.fail("ecl_dlatch has no layout source: the extracted timing cannot run")
-    e, s = _extracted(corner), _schematic(corner)
-    assert timing.judge_figures(f"extracted {corner}", e) == []
-    res = {"results": {"extracted": {corner: e}, "schematic": {corner: s}}}
-    rows = timing.compare(timing.figures(res, "extracted"), timing.figures(res, "schematic"))
-    assert any("delay" in r[0] for r in rows)
-    listed = {i for i in unmet.ids()
-              if not i.startswith(timing.MISS_PREFIX) or i[len(timing.MISS_PREFIX):].startswith(f"{corner}.")}
-    probs, misses = timing.compare_verdict([r for r in rows if r[0].startswith(f"{corner}.")], listed)
+    probs = extracted_problems(timing, corner)
     assert not probs, "\n".join(probs)

@@ -35,12 +35,10 @@ STATED_SWING_DIFF_MV, the load LOAD_F; bias_mirror's tail current
 """
 from __future__ import annotations
 
-import math
-
-from etile import ReportError, netlist, spec
-from etile.netlist import Roles, one, same
-from etile.sim import (History, Verdict, differential_tran_judges, fpd_follower_roles, instance_line, judge_vce,
-                       library_subckt, load_bench)
+from etile import netlist
+from etile.netlist import Roles
+from etile.sim import (History, StateTable, data_driver, differential_tran_judges, load_bench, lower_level_support,
+                       pwl_text, quantity_lets, ramp_ps, series_gated_roles, source_alters, stated_input_levels, buffer_figures)
 
 CELL = "ecl_dlatch"
 # INPUT, INPUT_N, OUTPUT, OUTPUT_N, the stated swings, BIAS and the cells
@@ -52,15 +50,20 @@ DC_CURRENT = "i_tail"
 
 _BUF = load_bench("ecl_buf")
 
-# Stated figures: ecl_buf's, the library's (README, "Logic levels").
-# (STATED_SWING_MV, STATED_SWING_DIFF_MV: each leg's and Q - QN's, DC and over
-# the transient, ecl_buf's; in the bit-stream section.)
-STATED_LEVELS_V = _BUF.STATED_LEVELS_V      # (low, high) at each corner, L2
-LEVEL_TOL_MV = _BUF.LEVEL_TOL_MV            # each leg's DC level within this of the stated level
-STATED_SWING_PAD_MV = None                  # ecl_dlatch does not drive a pad
-LOAD_F = _BUF.LOAD_F                        # each output leg to VEE in the transient (stated, ecl_buf's)
+# Stated figures: ecl_buf's, the library's (README, "Logic levels"): the
+# stated levels with their tolerance, the load on each output leg in the
+# transient, the rate; no pad. (STATED_SWING_MV, STATED_SWING_DIFF_MV: each
+# leg's and Q - QN's, DC and over the transient, ecl_buf's; in the bit-stream
+# section.)
+STATED_LEVELS_V, LEVEL_TOL_MV, LOAD_F, RATE_GBPS = buffer_figures()
 LOAD = LOAD_F
-RATE_GBPS = float(spec.load()["sdc"]["serial_rate_gbps"])
+STATED_SWING_PAD_MV = None
+
+
+def input_levels(r: dict, c) -> tuple[float, float]:
+    """(low, high) of the ideal sources: the library's stated L2 levels at corner c (ecl_buf's)."""
+    return stated_input_levels(CELL, STATED_LEVELS_V, c)
+
 
 # The DC states: (Q stored, D) of each, and whether the latch is transparent.
 STATES = ("track_d1", "track_d0", "hold_q1_d1", "hold_q1_d0", "hold_q0_d1", "hold_q0_d0")
@@ -101,13 +104,6 @@ REPORT_NOTES = (
 )
 
 
-def input_levels(r: dict, c) -> tuple[float, float]:
-    """(low, high) of the ideal sources: the library's stated L2 levels at corner c (ecl_buf's)."""
-    if c.name not in STATED_LEVELS_V:
-        raise ReportError(f"{CELL}: no stated logic levels for corner {c.name}")
-    return STATED_LEVELS_V[c.name]
-
-
 # ------------------------------------------------------------------- roles
 
 def roles(sub: netlist.Subckt, pm: dict[str, str]) -> Roles:
@@ -122,48 +118,8 @@ def roles(sub: netlist.Subckt, pm: dict[str, str]) -> Roles:
     emitter; RLA/RLAN: on QCA's / QCAN's collector; R1P/R1N: on Q1P's /
     Q1N's collector; R2P/R2N: on Q2P's / Q2N's base. Where the wiring
     differs from the schematic's (a damaged copy) the notes say so."""
-    npns = [d for d in sub.devices if d.kind == "npn"]
-    ress = [d for d in sub.devices if d.kind == "res"]
-    r = {}
-    for k, port in (("qd", "d"), ("qdn", "dn"), ("qk", "clk"), ("qkn", "clkn"), ("qh", "q"), ("qhn", "qn")):
-        r[k] = one([d for d in npns if same(d.nodes[1], pm[port])], f"npn with base {port.upper()} ({k.upper()})",
-                   sub)
-    r["qt"] = one([d for d in npns if same(d.nodes[0], r["qk"].nodes[2])],
-                  "npn whose collector is QK's emitter (QT)", sub)
-    r["qca"] = one([d for d in npns if same(d.nodes[2], r["qd"].nodes[0])], "npn on QD's collector (QCA)", sub)
-    r["qcan"] = one([d for d in npns if same(d.nodes[2], r["qdn"].nodes[0])], "npn on QDN's collector (QCAN)", sub)
-    fpd_follower_roles(r, npns, ress, pm, sub, (("p", "q"), ("n", "qn")))    # etile/sim.py
-    r["re"] = one([d for d in ress if any(same(n, r["qt"].nodes[2]) for n in d.nodes[:2])],
-                  "resistor on QT's emitter (RE)", sub)
-    r["rla"] = one([d for d in ress if any(same(n, r["qca"].nodes[0]) for n in d.nodes[:2])],
-                   "resistor on QCA's collector (RLA)", sub)
-    r["rlan"] = one([d for d in ress if any(same(n, r["qcan"].nodes[0]) for n in d.nodes[:2])],
-                    "resistor on QCAN's collector (RLAN)", sub)
-    notes = []
-    on, op = r["qca"].nodes[0], r["qcan"].nodes[0]
-    te, td, th = r["qt"].nodes[0], r["qk"].nodes[0], r["qkn"].nodes[0]
-    if not same(r["q1p"].nodes[1], op):
-        notes.append(f"Q1P's base on {r['q1p'].nodes[1]}, not OP={op}")
-    if not same(r["q1n"].nodes[1], on):
-        notes.append(f"Q1N's base on {r['q1n'].nodes[1]}, not ON={on}")
-    if not same(r["qkn"].nodes[2], te):
-        notes.append(f"QKN's emitter on {r['qkn'].nodes[2]}, not QT's collector {te}")
-    for k in ("qd", "qdn"):
-        if not same(r[k].nodes[2], td):
-            notes.append(f"{k.upper()}'s emitter on {r[k].nodes[2]}, not QK's collector {td}")
-    for k in ("qh", "qhn"):
-        if not same(r[k].nodes[2], th):
-            notes.append(f"{k.upper()}'s emitter on {r[k].nodes[2]}, not QKN's collector {th}")
-    for k, twin in (("qh", "qd"), ("qhn", "qdn")):
-        if not same(r[k].nodes[0], r[twin].nodes[0]):
-            notes.append(f"{k.upper()}'s collector on {r[k].nodes[0]}, not {twin.upper()}'s {r[twin].nodes[0]}")
-    if not same(r["qt"].nodes[1], pm["vb"]):
-        notes.append(f"QT's base on {r['qt'].nodes[1]}, not VB")
-    for k in ("qca", "qcan"):
-        if not same(r[k].nodes[1], pm["vcc"]):
-            notes.append(f"{k.upper()}'s base on {r[k].nodes[1]}, not VCC")
-    return Roles({k: d.name for k, d in r.items()},
-                 {"te": te, "td": td, "th": th, "on": on, "op": op}, pm, notes)
+    return series_gated_roles(sub, pm, (("qd", "d"), ("qdn", "dn")), (("qh", "q"), ("qhn", "qn")),
+                              (("qk", "clk"), ("qkn", "clkn")), ("td", "th"), ("q", "qn"))    # etile/sim.py
 
 
 SENSE = {
@@ -177,53 +133,20 @@ DC_QUANTITIES = ("i_tail", "i_ef_p", "i_ef_n", "v_q", "v_qn", "v_d", "v_dn", "v_
 
 
 def dc_lets(p) -> dict[str, str]:
-    out = {
-        "i_tail": p.cur("i_tail"),
-        "i_ef_p": p.cur("i_ef_p"),
-        "i_ef_n": p.cur("i_ef_n"),
-        "v_q": p.v("q"), "v_qn": p.v("qn"), "v_d": p.v("d"), "v_dn": p.v("dn"),
-        "v_clk": p.v("clk"), "v_clkn": p.v("clkn"), "v_op": p.v("op"), "v_on": p.v("on"),
-        "v_te": p.v("te"), "v_td": p.v("td"), "v_th": p.v("th"), "v_vb": p.v("vb"),
-    }
-    out.update({f"vce_{q}": p.vd(f"{q}_c", f"{q}_e") for q in NPNS})
-    return out
+    return quantity_lets(p, DC_QUANTITIES)
 
 
 def dc_state_check(state: str, d: dict, c) -> str:
     """What is wrong with a DC state ('' if nothing): Q - QN must have the
     sign of the Q the state stores, and D - DN the sign of its D (a latch in
     the other solution, or a drive that did not arrive, is an error)."""
-    if state not in STATE_Q:
-        return f"no such state of {CELL} (states {', '.join(STATES)})"
-    out = []
-    for what, key_p, key_n, want in (("Q", "v_q", "v_qn", STATE_Q[state]), ("D", "v_d", "v_dn", STATE_D[state])):
-        a, b = d.get(key_p), d.get(key_n)
-        if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (a, b)):
-            out.append(f"no {key_p} / {key_n}")
-            continue
-        diff = a - b
-        if diff == 0 or (diff > 0) != bool(want):
-            out.append(f"{what} - {what}N = {diff * 1e3:+.1f} mV, but the state has {what} "
-                       f"{'high' if want else 'low'}")
-    return "; ".join(out)
+    return _T.check(state, d, (("Q", "v_q", "v_qn", STATE_Q), ("D", "v_d", "v_dn", STATE_D)))
 
 
 # ------------------------------------------------------- the library around the cell
 
-def _subckt(cell: str) -> tuple[str, str, list[str]]:
-    """(text, subcircuit name, ports) of a library cell's hand-written schematic as lib_<cell>."""
-    name = f"lib_{cell}"
-    text, ports = library_subckt(cell, name)
-    return text, name, ports
-
-
-def _pwl(points: list[tuple[float, float]]) -> str:
-    return " ".join(f"{t:.1f}p {v:.6g}" for t, v in points)
-
-
-def _ramp_ps() -> float:
-    """A ramp whose 10-90 % time is the specification's sdc.input_transition_ps."""
-    return round(float(spec.load()["sdc"]["input_transition_ps"]) / 0.8, 1)
+_pwl = pwl_text          # (the names tests/test_dlatch_bench.py uses)
+_ramp_ps = ramp_ps
 
 
 def support(c, r: dict) -> str:
@@ -235,17 +158,7 @@ def support(c, r: dict) -> str:
     history alters; the transient leaves it as it is). Every library cell
     here and in the DC drive draws from VCC and VT sources of its own
     (vcc_lib, vt_lib), so the cell's rail currents and power are its own."""
-    lo, hi = input_levels(r, c)
-    deck = (f"VCCLIB vcc_lib 0 dc {r['vcc']:.6g}\nVTLIB vt_lib 0 dc {r['vt']:.6g}\n"
-            f"VCKA cka 0 dc {hi:.6g} pwl({_pwl([(0.0, hi), (1.0, hi)])})\n"
-            f"VCKAN ckan 0 dc {lo:.6g} pwl({_pwl([(0.0, lo), (1.0, lo)])})\n")
-    lib = {"vcc": "vcc_lib", "vt": "vt_lib", "vb": "vb", "vee": "0", "sub": "0"}
-    for cell, inst, nets in ((BIAS, "XBIAS", {}),
-                             ("ecl_buf", "XCKB", {"a": "cka", "an": "ckan", "y": "ckb", "yn": "ckbn"}),
-                             (CLOCK_DRIVER, "XCKS", {"a": "ckb", "an": "ckbn", "y": "clk", "yn": "clkn"})):
-        text, name, ports = _subckt(cell)
-        deck += text + instance_line(inst, name, ports, {**lib, **nets}, f"{CELL}'s bench")
-    return deck
+    return lower_level_support(CELL, c, r, input_levels(r, c), BIAS, CLOCK_DRIVER, ("clk", "clkn"))
 
 
 def state_sources(state: str, lo: float, hi: float) -> dict[str, list[tuple[float, float]]]:
@@ -254,7 +167,7 @@ def state_sources(state: str, lo: float, hi: float) -> dict[str, list[tuple[floa
     state transparent with D at the stored Q, opaque from T_OPAQUE_PS, D to
     the state's value from T_DATA_PS."""
     lvl = lambda bit: hi if bit else lo  # noqa: E731
-    ramp = _ramp_ps()
+    ramp = ramp_ps()
     q, d = STATE_Q[state], STATE_D[state]
     if state in TRANSPARENT_STATES:
         data = [(0.0, lvl(d)), (1.0, lvl(d))]
@@ -273,19 +186,10 @@ def dc_drive(r: dict, conv, nets, c) -> tuple[str, dict]:
     (etile.sim.History) where holding. DATA_DRIVER is ecl_buf, whose
     subcircuit support() defines once for the clock's ecl_buf and this one."""
     lo, hi = input_levels(r, c)
-    if DATA_DRIVER != "ecl_buf":
-        raise ReportError(f"{CELL}'s bench: DATA_DRIVER {DATA_DRIVER} is not the ecl_buf support() defines")
-    _text, name, ports = _subckt(DATA_DRIVER)
-    deck = (f"VDA da 0 dc {hi:.6g} pwl({_pwl([(0.0, hi), (1.0, hi)])})\n"
-            f"VDAN dan 0 dc {lo:.6g} pwl({_pwl([(0.0, lo), (1.0, lo)])})\n"
-            + instance_line("XDRV", name, ports, {"a": "da", "an": "dan", "y": nets["d"], "yn": nets["dn"],
-                                                  "vcc": "vcc_lib", "vt": "vt_lib", "vb": "vb", "vee": "0",
-                                                  "sub": "0"}, f"{CELL}'s bench"))
+    deck = data_driver(CELL, DATA_DRIVER, "XDRV", ("VDA", "VDAN"), ("da", "dan"), (nets["d"], nets["dn"]), (lo, hi))
     states = {}
     for st in STATES:
-        lines = []
-        for src, pts in state_sources(st, lo, hi).items():
-            lines += [f"alter {src} dc = {pts[0][1]:.6g}", f"alter @{src}[pwl] = [ {_pwl(pts)} ]"]
+        lines = source_alters(state_sources(st, lo, hi))
         states[st] = lines if st in TRANSPARENT_STATES else \
             History(tuple(lines), HOLD_TSTOP_PS, HOLD_STEP_PS, HOLD_QUIET_PS)
     return deck, states
@@ -293,111 +197,11 @@ def dc_drive(r: dict, conv, nets, c) -> tuple[str, dict]:
 
 # ------------------------------------------------------------------- verdicts
 
-def _get(res: dict, cname: str, state: str, key: str) -> float:
-    if not isinstance(res, dict) or state not in res:
-        raise ReportError(f"corner {cname} has no {state} state")
-    v = res[state].get(key) if isinstance(res[state], dict) else None
-    if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
-        raise ReportError(f"corner {cname} {state}: no {key}")
-    return float(v)
-
-
-def _corners(results_by_corner: dict) -> dict:
-    if not isinstance(results_by_corner, dict) or not results_by_corner:
-        raise ReportError("no corners to judge")
-    return results_by_corner
-
-
-def dc_swings(res: dict, cname: str) -> dict[str, tuple[float, str]]:
-    """The least DC swing (mV) at one corner, over every pair of states: each
-    leg its lowest high level less its highest low level (Q high in the
-    states that store Q high, QN high in those that store it low), and the
-    differential the least (Q - QN) of the Q-high states less the greatest
-    of the Q-low states. {leg: (mV, 'high state - low state')}."""
-    g = lambda st, k: _get(res, cname, st, k)  # noqa: E731
-    ones = [s for s in STATES if STATE_Q[s]]
-    zeros = [s for s in STATES if not STATE_Q[s]]
-    out = {}
-    for leg, fn, hi_states, lo_states in (
-            ("q", lambda s: g(s, "v_q"), ones, zeros),
-            ("qn", lambda s: g(s, "v_qn"), zeros, ones),
-            ("diff", lambda s: g(s, "v_q") - g(s, "v_qn"), ones, zeros)):
-        sh = min(hi_states, key=fn)
-        sl = max(lo_states, key=fn)
-        out[leg] = ((fn(sh) - fn(sl)) * 1e3, f"{sh} - {sl}")
-    return out
-
-
-def judge_levels(results_by_corner: dict[str, dict], stated: dict | None = None) -> Verdict:
-    """Q's and QN's DC level in every state, at every corner, within
-    LEVEL_TOL_MV of the stated library level (high where the state has that
-    leg high): the largest |level - stated| (mV)."""
-    stated = stated or STATED_LEVELS_V
-    worst, where = -1.0, ""
-    for cname, res in _corners(results_by_corner).items():
-        if cname not in stated:
-            raise ReportError(f"no stated levels for corner {cname}")
-        lo, hi = stated[cname]
-        for state in STATES:
-            q = STATE_Q[state]
-            for key, want in (("v_q", hi if q else lo), ("v_qn", lo if q else hi)):
-                d = abs(_get(res, cname, state, key) - want) * 1e3
-                if d > worst:
-                    worst, where = d, f"{cname}/{state}/{key}"
-    return Verdict(worst <= LEVEL_TOL_MV, worst, where, LEVEL_TOL_MV)
-
-
-def judge_dc_swing(results_by_corner: dict[str, dict]) -> Verdict:
-    """The least DC swing at any corner (dc_swings), each leg against
-    STATED_SWING_MV and the differential against STATED_SWING_DIFF_MV;
-    judged as the least ratio swing / stated (must be at least 1)."""
-    worst, where, detail = math.inf, "", ""
-    for cname, res in _corners(results_by_corner).items():
-        for k, (v, states) in dc_swings(res, cname).items():
-            stated = STATED_SWING_DIFF_MV if k == "diff" else STATED_SWING_MV
-            if v / stated < worst:
-                worst, where = v / stated, f"{cname}/{k}"
-                detail = f"{v:.1f} mV ({states}) against the stated {stated:g} mV"
-    return Verdict(worst >= 1.0 and STATED_SWING_MV >= float(spec.limit("swing_pad_single_ended_min_mv")),
-                   worst, where, 1.0, detail)
-
-
-def judge_tail(results_by_corner: dict[str, dict]) -> Verdict:
-    """The tail current in every state against bias_mirror's stated value (its tolerance)."""
-    bm = load_bench(BIAS)
-    worst, where, detail = -1.0, "", ""
-    for cname, res in _corners(results_by_corner).items():
-        if cname not in bm.STATED_TAIL_MA:
-            raise ReportError(f"bias_mirror states no tail current for corner {cname}")
-        for state in STATES:
-            i = _get(res, cname, state, "i_tail")
-            err = i * 1e3 / bm.STATED_TAIL_MA[cname] - 1
-            if abs(err) > worst:
-                worst, where = abs(err), f"{cname}/{state}"
-                detail = f"{i * 1e3:.4f} mA against bias_mirror's stated {bm.STATED_TAIL_MA[cname]:g} mA ({err:+.2%})"
-    return Verdict(worst <= bm.TAIL_TOL_REL, worst, where, bm.TAIL_TOL_REL, detail)
-
-
-def judge_vce_dc(results_by_corner: dict[str, dict]) -> Verdict:
-    """The VCE of every npn13G2 (NPNS) in every state of STATES at every
-    corner within limits.vce_dc_max_v (etile.sim.judge_vce); a state missing
-    from a corner's results, or from its list of states, is an error."""
-    for cname, res in _corners(results_by_corner).items():
-        listed = res.get("states") if isinstance(res, dict) else None
-        for state in STATES:
-            if not isinstance(listed, (list, tuple)) or state not in listed:
-                raise ReportError(f"corner {cname}: state {state} not among its states {listed}")
-            _get(res, cname, state, "vce_qt")
-    return judge_vce(results_by_corner, tuple(f"vce_{q}" for q in NPNS))
-
-
-def dc_judges() -> dict:
-    return {
-        "levels": (judge_levels, f"stated library levels, each leg within {LEVEL_TOL_MV:g} mV, every state"),
-        "swing_dc": (judge_dc_swing, "swing / stated swing, each leg and differential, over every pair of states"),
-        "tail_current": (judge_tail, "bias_mirror's stated tail current, relative, every state"),
-        "vce_dc": (judge_vce_dc, "limits.vce_dc_max_v, every npn13G2 in every state"),
-    }
+# The judges over the state table (etile.sim.StateTable: the output bit of
+# each state is its STATE_Q; the stated figures are read from this module at
+# each call).
+_T = StateTable(globals(), "STATE_Q", ("q", "qn"))
+dc_swings, judge_levels, judge_dc_swing, judge_tail, judge_vce_dc, dc_judges = _T.exported()
 
 
 def tran_judges() -> dict:
@@ -412,42 +216,16 @@ def dc_table(dc: dict) -> list[str]:
     """The report's DC tables: one row per corner and state (levels, tail
     current, follower currents, the VCE of all fifteen npn13G2), the tail's
     VCE and current against the stated tail current, and the least swings."""
-    bm = load_bench(BIAS)
-    for c, res in _corners(dc).items():           # every figure there, or one error naming it
-        if c not in bm.STATED_TAIL_MA:
-            raise ReportError(f"bias_mirror states no tail current for corner {c}")
-        for st in STATES:
-            for k in DC_QUANTITIES:
-                _get(res, c, st, k)
-    L = ["| corner | state | D / DN (V) | CLK / CLKN (V) | Q / QN (V) | OP / ON (V) | TE / TD / TH (V) | VB (V) | "
-         "tail (mA) | I_EF Q / QN (mA) | VCE QT / QK / QKN (V) | VCE QD / QDN / QH / QHN (V) | VCE QCA / QCAN (V) | "
-         "VCE Q1 / Q2 / D1 on Q (V) | VCE Q1 / Q2 / D1 on QN (V) |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for c, res in dc.items():
-        for st in STATES:
-            d = res[st]
-            v = lambda *ks: " / ".join(f"{d['vce_' + k]:.3f}" for k in ks)  # noqa: E731
-            L.append(f"| {c} | {st} | {d['v_d']:.3f} / {d['v_dn']:.3f} | {d['v_clk']:.3f} / {d['v_clkn']:.3f} | "
-                     f"{d['v_q']:.3f} / {d['v_qn']:.3f} | {d['v_op']:.3f} / {d['v_on']:.3f} | "
-                     f"{d['v_te']:.3f} / {d['v_td']:.3f} / {d['v_th']:.3f} | {d['v_vb']:.3f} | "
-                     f"{d['i_tail'] * 1e3:.4f} | {d['i_ef_p'] * 1e3:.4f} / {d['i_ef_n'] * 1e3:.4f} | "
-                     f"{v('qt', 'qk', 'qkn')} | {v('qd', 'qdn', 'qh', 'qhn')} | {v('qca', 'qcan')} | "
-                     f"{v('q1p', 'q2p', 'd1p')} | {v('q1n', 'q2n', 'd1n')} |")
-    L += ["", "| corner | state | tail VCE (V) | tail current (mA) | bias_mirror's stated (mA) | difference |",
-          "|---|---|---|---|---|---|"]
-    for c, res in dc.items():
-        for st in STATES:
-            d = res[st]
-            stated = bm.STATED_TAIL_MA[c]
-            L.append(f"| {c} | {st} | {d['vce_qt']:.3f} | {d['i_tail'] * 1e3:.4f} | {stated:g} | "
-                     f"{d['i_tail'] * 1e3 / stated - 1:+.2%} |")
-    L += ["", "| corner | least DC swing Q / QN (mV) | differential (mV) | stated single-ended / differential (mV) |",
-          "|---|---|---|---|"]
-    for c, res in dc.items():
-        s = dc_swings(res, c)
-        L.append(f"| {c} | {s['q'][0]:.1f} / {s['qn'][0]:.1f} | {s['diff'][0]:.1f} | "
-                 f"{STATED_SWING_MV:g} / {STATED_SWING_DIFF_MV:g} |")
-    return L
+    return _T.table(dc, (
+        ("D / DN (V)", ("v_d", "v_dn"), 1, ".3f"), ("CLK / CLKN (V)", ("v_clk", "v_clkn"), 1, ".3f"),
+        ("Q / QN (V)", ("v_q", "v_qn"), 1, ".3f"), ("OP / ON (V)", ("v_op", "v_on"), 1, ".3f"),
+        ("TE / TD / TH (V)", ("v_te", "v_td", "v_th"), 1, ".3f"), ("VB (V)", ("v_vb",), 1, ".3f"),
+        ("tail (mA)", ("i_tail",), 1e3, ".4f"), ("I_EF Q / QN (mA)", ("i_ef_p", "i_ef_n"), 1e3, ".4f"),
+        ("VCE QT / QK / QKN (V)", ("vce_qt", "vce_qk", "vce_qkn"), 1, ".3f"),
+        ("VCE QD / QDN / QH / QHN (V)", ("vce_qd", "vce_qdn", "vce_qh", "vce_qhn"), 1, ".3f"),
+        ("VCE QCA / QCAN (V)", ("vce_qca", "vce_qcan"), 1, ".3f"),
+        ("VCE Q1 / Q2 / D1 on Q (V)", ("vce_q1p", "vce_q2p", "vce_d1p"), 1, ".3f"),
+        ("VCE Q1 / Q2 / D1 on QN (V)", ("vce_q1n", "vce_q2n", "vce_d1n"), 1, ".3f")))
 
 
 # --- bit stream (etile/stream.py)

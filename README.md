@@ -350,8 +350,8 @@ where they are made:
 | level | where | high | low | at typ (V) | at slow (V) |
 |---|---|---|---|---|---|
 | L1, collector level | the load nodes inside a cell (ecl_buf's OP, ON) | VCC | VCC - the swing | 3.300 / 2.916 | 3.134 / 2.783 |
-| L2, follower level | every logic cell's data inputs and outputs (ecl_buf's A, AN, Y, YN; ecl_dlatch's D, DN, Q, QN) | L1 high - VBE | L1 low - VBE | 2.419 / 2.039 | 2.309 / 1.962 |
-| L3, gate level | ecl_shift's outputs Y, YN, and the clock and select inputs of the series-gated cells (ecl_dlatch's CLK, CLKN) | L2 high - VBE | L2 low - VBE | 1.554 / 1.175 | 1.516 / 1.171 |
+| L2, follower level | every logic cell's data inputs and outputs (ecl_buf's A, AN, Y, YN; ecl_dlatch's D, DN, Q, QN; ecl_mux2's D0, D0N, D1, D1N, Y, YN) | L1 high - VBE | L1 low - VBE | 2.419 / 2.039 | 2.309 / 1.962 |
+| L3, gate level | ecl_shift's outputs Y, YN, and the clock and select inputs of the series-gated cells (ecl_dlatch's CLK, CLKN; ecl_mux2's S, SN) | L2 high - VBE | L2 low - VBE | 1.554 / 1.175 | 1.516 / 1.171 |
 
 (The L1 and L2 figures are ecl_buf's own nodes in the DC test below, driven
 by an ecl_buf; the stated L2 levels the benches drive are 2.42 / 2.03 V at
@@ -361,13 +361,14 @@ of them at both corners: the gate `sim.levels`.)
 
 Which outputs may drive which inputs:
 
-- an L2 output (ecl_buf's Y, YN, ecl_dlatch's Q, QN) drives L2 inputs:
-  ecl_buf's A, AN, ecl_dlatch's D, DN, ecl_shift's A, AN, and the data
+- an L2 output (ecl_buf's Y, YN, ecl_dlatch's Q, QN, ecl_mux2's Y, YN)
+  drives L2 inputs: ecl_buf's A, AN, ecl_dlatch's D, DN, ecl_mux2's D0,
+  D0N, D1, D1N, ecl_shift's A, AN, and the data
   inputs of every later logic cell, which keep the same input stage (a
   cascoded pair on follower-level inputs);
 - an L3 output (ecl_shift's Y, YN, and only those) drives one L3 input: the
-  clock of ecl_dlatch, and the clock and select inputs of the later
-  series-gated cells (ecl_mux2, ecl_dff, ecl_xor2). An L2 output on an L3
+  clock of ecl_dlatch, the select of ecl_mux2, and the clock and select
+  inputs of the later series-gated cells (ecl_dff, ecl_xor2). An L2 output on an L3
   input, or L3 on an L2 input, is not characterised and not part of the
   library (the pair it drives would saturate, or its tail would);
 - L1 appears at no pin of a built cell; fpd_ef's and rpd_ef's X take L1 (a
