@@ -1,6 +1,6 @@
 # bias_mirror: sign-off report
 
-Made by `make bias_mirror` from the sources of commit 1929c1a (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make bias_mirror` from the sources of commit 2c67987 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 The load: 9 tails as ecl_buf's schematic draws its tail, collectors at 1.5 V times the corner's supply scale; state one_tail has tail 1 on and the rest off, state max_tails every tail on (see README, "Bias").
 
@@ -22,6 +22,7 @@ The load: 9 tails as ecl_buf's schematic draws its tail, collectors at 1.5 V tim
 | drc.abut.rpd_ef | pass | 0 errors {} in bias_mirror_rpd_ef_abut (bias_mirror and rpd_ef side by side in both orders, second row mirrored) |
 | drc.abut.ecl_buf | pass | 0 errors {} in bias_mirror_ecl_buf_abut (bias_mirror and ecl_buf side by side in both orders, second row mirrored) |
 | drc.abut.ecl_dlatch | pass | 0 errors {} in bias_mirror_ecl_dlatch_abut (bias_mirror and ecl_dlatch side by side in both orders, second row mirrored) |
+| drc.abut.ecl_mux2 | pass | 0 errors {} in bias_mirror_ecl_mux2_abut (bias_mirror and ecl_mux2 side by side in both orders, second row mirrored) |
 | sim.tail_current | pass | worst 0.02201 at slow/max_tails/i_t1 (limit 0.05: stated: the tail current of each corner, within 5%); 1.6626 mA against the stated 1.7 mA (-2.20%) |
 | sim.vce_dc | pass | worst 1.244 at typ/max_tails/vce_t1 (limit 1.6: limits.vce_dc_max_v); lowest VCE 0.856 V |
 | sim.compare | pass | extracted figures agree with the schematic's |

@@ -1,6 +1,6 @@
 # ecl_buf: sign-off report
 
-Made by `make ecl_buf` from the sources of commit 1929c1a (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_buf` from the sources of commit 2c67987 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the stated levels; VB from bias_mirror's hand-written schematic. Transient: an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
 
@@ -142,8 +142,8 @@ Least and greatest VCE over the transient (fig.vce_transient):
 
 ## Planted faults
 
-Patches tests/cases/ecl_buf/fault.*.patch applied to copies of the cell's source (deliberate test bugs), each built, compared by both LVS tools with the unchanged schematic, and simulated at typ and slow on its extraction.
+Patches tests/cases/ecl_buf/fault.*.patch applied to copies of the cell's source (deliberate test bugs), each built, compared by both LVS tools with the unchanged schematic, and simulated at typ and slow on its extraction; for a cell with a bit stream (etile.stream), the copy's extracted bit stream is run at typ at the specification's limits.function_rate_min_gbps against the cell's Verilog model.
 
-| fault (patch) | KLayout LVS | netgen LVS | DC and transient verdicts on the extracted copy |
-|---|---|---|---|
-| fault.bias_track_on_vee.patch | mismatch | mismatch | levels FAIL (worst 389 at typ/low/v_y); swing_dc FAIL (worst 0 at typ/y); tail_current FAIL (worst 1 at typ/high); vce_dc FAIL (worst 2.102 at slow/high/vce_qt); swing FAIL (worst -1.688e-05 at Y/slow/swing_eye_mv); ringing FAIL (worst -0.1249 at Y-YN/typ); delays FAIL (worst inf at Y/typ/eye closed) |
+| fault (patch) | KLayout LVS | netgen LVS | DC and transient verdicts on the extracted copy | extracted bit stream against the Verilog model |
+|---|---|---|---|---|
+| fault.bias_track_on_vee.patch | mismatch | mismatch | levels FAIL (worst 389 at typ/low/v_y); swing_dc FAIL (worst 0 at typ/y); tail_current FAIL (worst 1 at typ/high); vce_dc FAIL (worst 2.102 at slow/high/vce_qt); swing FAIL (worst -1.688e-05 at Y/slow/swing_eye_mv); ringing FAIL (worst -0.1249 at Y-YN/typ); delays FAIL (worst inf at Y/typ/eye closed) | FAIL (typ, 10 Gb/s: 127 bit errors of 127; driver's output 127 of 127; fails bits, swing_diff, swing_Y, swing_YN, driver_bits, driver_swing_diff, driver_swing_Y, driver_swing_YN; none of them a listed miss) |

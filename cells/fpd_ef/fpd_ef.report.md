@@ -1,6 +1,6 @@
 # fpd_ef: sign-off report
 
-Made by `make fpd_ef` from the sources of commit 1929c1a (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make fpd_ef` from the sources of commit 2c67987 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 R1 and R2 in the formula: the schematic's resistors simulated alone at the corner (see README). I_EF by hand: the formula with the kit's sheet resistances, the drawn W and L, and VBE2 = VD1 = 0.85 V at 27 C changing by -2 mV/K (see README).
 
@@ -79,9 +79,9 @@ Least and greatest VCE over the transient (fig.vce_transient):
 
 ## Planted faults
 
-Patches tests/cases/fpd_ef/fault.*.patch applied to copies of the cell's source (deliberate test bugs), each built, compared by both LVS tools with the unchanged schematic, and simulated at typ and slow on its extraction.
+Patches tests/cases/fpd_ef/fault.*.patch applied to copies of the cell's source (deliberate test bugs), each built, compared by both LVS tools with the unchanged schematic, and simulated at typ and slow on its extraction; for a cell with a bit stream (etile.stream), the copy's extracted bit stream is run at typ at the specification's limits.function_rate_min_gbps against the cell's Verilog model.
 
-| fault (patch) | KLayout LVS | netgen LVS | DC and transient verdicts on the extracted copy |
-|---|---|---|---|
-| fault.d1_bypassed.patch | mismatch | mismatch | i_ef_formula FAIL (worst 0.925 at slow/high); vce_dc FAIL (worst 0.7291 at typ/high/vce_q2); swing_pad FAIL (typ not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx4:npn13g2_nx_vbic-i; slow not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx3:npn13g2_nx_vbic-i); ringing FAIL (typ not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx4:npn13g2_nx_vbic-i; slow not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx3:npn13g2_nx_vbic-i); delays FAIL (typ not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx4:npn13g2_nx_vbic-i; slow not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx3:npn13g2_nx_vbic-i) |
-| fault.r2_contact_removed.patch | mismatch | mismatch | i_ef_formula FAIL (typ not evaluated: resistor current not positive: I_R1=0.002796959, I_R2=-1.3e-12; slow not evaluated: resistor current not positive: I_R1=0.002190903, I_R2=-1.235e-12); vce_dc FAIL (typ not evaluated: resistor current not positive: I_R1=0.002796959, I_R2=-1.3e-12; slow not evaluated: resistor current not positive: I_R1=0.002190903, I_R2=-1.235e-12); swing_pad FAIL (worst 266.5 at slow/swing_eye_mv); ringing pass (worst 122.1 at slow); delays pass (worst 10.86 at slow/rise_delay_ps) |
+| fault (patch) | KLayout LVS | netgen LVS | DC and transient verdicts on the extracted copy | extracted bit stream against the Verilog model |
+|---|---|---|---|---|
+| fault.d1_bypassed.patch | mismatch | mismatch | i_ef_formula FAIL (worst 0.925 at slow/high); vce_dc FAIL (worst 0.7291 at typ/high/vce_q2); swing_pad FAIL (typ not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx4:npn13g2_nx_vbic-i; slow not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx3:npn13g2_nx_vbic-i); ringing FAIL (typ not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx4:npn13g2_nx_vbic-i; slow not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx3:npn13g2_nx_vbic-i); delays FAIL (typ not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx4:npn13g2_nx_vbic-i; slow not evaluated: ngspice tran.cir exit 1: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with x1.xx3:npn13g2_nx_vbic-i) | not run here: the cell has no bit stream (no Verilog model) |
+| fault.r2_contact_removed.patch | mismatch | mismatch | i_ef_formula FAIL (typ not evaluated: resistor current not positive: I_R1=0.002796959, I_R2=-1.3e-12; slow not evaluated: resistor current not positive: I_R1=0.002190903, I_R2=-1.235e-12); vce_dc FAIL (typ not evaluated: resistor current not positive: I_R1=0.002796959, I_R2=-1.3e-12; slow not evaluated: resistor current not positive: I_R1=0.002190903, I_R2=-1.235e-12); swing_pad FAIL (worst 266.5 at slow/swing_eye_mv); ringing pass (worst 122.1 at slow); delays pass (worst 10.86 at slow/rise_delay_ps) | not run here: the cell has no bit stream (no Verilog model) |
