@@ -455,12 +455,19 @@ def report(res: dict, command: str) -> str:
 
 
 def fault_steps(faults: list[dict]) -> list[Step]:
-    """One step per planted fault: caught when both LVS tools fail the copy."""
+    """One step per planted fault: caught when both LVS tools fail the copy
+    and, for a cell with a bit stream, the copy's extracted stream fails
+    against the cell's Verilog model."""
     out = []
     for f in faults:
-        caught = not f["klayout"].match and not f["netgen"].match
-        out.append(Step(f"planted.{Path(f['patch']).stem}", caught,
-                        "fails LVS in both tools" if caught else "NOT caught by LVS"))
+        lvs = not f["klayout"].match and not f["netgen"].match
+        bits = f.get("stream")
+        stream_caught = bits is None or bits.startswith("FAIL")
+        words = ["fails LVS in both tools" if lvs else "NOT caught by LVS"]
+        if bits is not None:
+            words.append("fails the extracted bit stream against the model" if stream_caught
+                         else "NOT caught by the extracted bit stream")
+        out.append(Step(f"planted.{Path(f['patch']).stem}", lvs and stream_caught, "; ".join(words)))
     return out
 
 

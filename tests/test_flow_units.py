@@ -199,3 +199,27 @@ def test_bias_band_check_on_a_missing_or_outline_less_gds_is_an_error(tmp_path):
         cell.bias_band_problems(g, "x", ["VB"])
     with pytest.raises(EtileError, match="no cell"):
         cell.bias_band_problems(g, "y", ["VB"])
+
+
+def _fault(k_match: bool, n_match: bool, stream: str | None) -> dict:
+    from etile.lvs_common import LvsResult
+    out = {"patch": "fault.x.patch", "klayout": LvsResult(k_match), "netgen": LvsResult(n_match)}
+    if stream is not None:
+        out["stream"] = stream
+    return out
+
+
+@pytest.mark.parametrize("k, n, stream, caught", [
+    (False, False, None, True),                      # no bit stream: both LVS tools decide
+    (False, False, "FAIL (typ, 10 Gb/s: 127 bit errors of 254)", True),
+    (False, False, "pass (typ, 10 Gb/s: 0 bit errors of 254)", False),   # the stream misses the fault
+    (True, False, "FAIL (typ, 10 Gb/s: 127 bit errors of 254)", False),  # KLayout misses it
+    (False, True, "FAIL (typ, 10 Gb/s: 127 bit errors of 254)", False),  # netgen misses it
+    (True, True, None, False),
+])
+def test_planted_fault_step_needs_both_lvs_tools_and_the_stream(k, n, stream, caught):
+    (step,) = flow.fault_steps([_fault(k, n, stream)])
+    assert step.name == "planted.fault.x" and step.ok is caught
+    assert ("NOT caught" in step.detail) is (not caught)
+    rows = flow.fault_rows([_fault(k, n, stream)])
+    assert (stream or "not run here") in rows[-1]
