@@ -1,6 +1,6 @@
 # ecl_buf: sign-off report
 
-Made by `make ecl_buf` from the sources of commit 2c67987 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_buf` from the sources of commit c076cbf (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the stated levels; VB from bias_mirror's hand-written schematic. Transient: an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
 
@@ -28,7 +28,7 @@ DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the
 | sim.ringing | pass | worst 146.8 at Y/slow (limit 0: the margin left after ringing, mV, must stay above it); at slow: noise margin 175.6 mV (half the settled swing) - ringing 28.7 mV = 146.8 mV left |
 | sim.delays | pass | worst 8.185 at YN/slow/fall_delay_ps (limit 25: one bit at 40 Gb/s, ps) |
 | sim.compare | pass but for 1 listed miss | listed miss miss.compare.ecl_buf.tran.typ.leg_n.rise_time_ps: 5.537 vs 4.365 |
-| planted.fault.bias_track_on_vee | pass | fails LVS in both tools |
+| planted.fault.bias_track_on_vee | pass | fails LVS in both tools; fails the extracted bit stream against the model |
 
 ## ngspice on the extracted netlist
 
