@@ -353,7 +353,7 @@ def damaged(name: str, patch: Path, run: Path, with_sim: bool = False) -> dict:
     if with_sim:
         out["verdicts"] = fault_verdicts(Path(built["ext_spice"]), name, run.name)
         if streamed(name):
-            out["stream"] = fault_stream(name, Path(built["ext_spice"]))
+            out["stream"], out["stream_row"] = fault_stream(name, Path(built["ext_spice"]))
     return out
 
 
@@ -371,11 +371,12 @@ def streamed(name: str) -> bool:
 FAULT_STREAM_CORNER = "typ"
 
 
-def fault_stream(name: str, netlist_file: Path) -> str:
+def fault_stream(name: str, netlist_file: Path) -> tuple[str, dict]:
     """The extracted bit stream of a damaged copy against the cell's Verilog
-    model (etile.stream.fault_verdict): a short verdict for the report."""
+    model (etile.stream.fault_run): a short verdict for the report, and the
+    stream's row (its figures and fails, for the tests)."""
     from . import stream
-    return stream.fault_verdict(name, netlist_file, FAULT_STREAM_CORNER, float(spec.limit("function_rate_min_gbps")))
+    return stream.fault_run(name, netlist_file, FAULT_STREAM_CORNER, float(spec.limit("function_rate_min_gbps")))
 
 
 def fault_verdicts(netlist_file: Path, name: str, tag: str) -> dict[str, str]:

@@ -1684,9 +1684,16 @@ def library_netlists(cell: str, schematic: bool, tag: str) -> dict[str, Path]:
 
 def fault_verdict(cell: str, netlist_file: Path, corner_name: str, rate_gbps: float,
                   library: dict | None = None, tag: str | None = None) -> str:
+    """fault_run's verdict alone."""
+    return fault_run(cell, netlist_file, corner_name, rate_gbps, library, tag)[0]
+
+
+def fault_run(cell: str, netlist_file: Path, corner_name: str, rate_gbps: float,
+              library: dict | None = None, tag: str | None = None) -> tuple[str, dict]:
     """The bit stream of a damaged copy (netlist_file, its extraction)
     against the cell's Verilog model at one corner and rate (run_rate on
-    stream_pattern()), as a short verdict for the cell's report: 'pass'
+    stream_pattern()): (a short verdict for the cell's report, the row). The
+    verdict: 'pass'
     where the row passes as the gate at limits.function_rate_min_gbps
     passes one (no fail of FUNCTION_FAILS, every other fail a listed miss of
     the cell's on the unmet list), else 'FAIL'; then, in brackets, the
@@ -1704,7 +1711,7 @@ def fault_verdict(cell: str, netlist_file: Path, corner_name: str, rate_gbps: fl
     r = run_rate(cell, Path(netlist_file), corner_name, rate_gbps, stream_pattern(cell), tag=tag, library=library)
     where = f"{corner_name}, {rate_gbps:g} Gb/s"
     if "not_evaluated" in r:
-        return f"FAIL ({where}: not evaluated: {r['not_evaluated']})"
+        return f"FAIL ({where}: not evaluated: {r['not_evaluated']})", r
     listed = unmet.ids()
     unlisted = [f for f in r["fails"] if f in FUNCTION_FAILS or miss_id(cell, corner_name, rate_gbps, f) not in listed]
     words = [f"{r['errors']} bit errors of {r['n_bits']}"]
@@ -1713,7 +1720,7 @@ def fault_verdict(cell: str, netlist_file: Path, corner_name: str, rate_gbps: fl
     words.append(f"fails {', '.join(r['fails'])}" if r["fails"] else "no fail")
     if unlisted:
         words.append("none of them a listed miss" if unlisted == r["fails"] else f"not listed: {', '.join(unlisted)}")
-    return f"{'FAIL' if unlisted else 'pass'} ({where}: {'; '.join(words)})"
+    return f"{'FAIL' if unlisted else 'pass'} ({where}: {'; '.join(words)})", r
 
 
 def main(argv=None) -> int:

@@ -1395,7 +1395,14 @@ def _library(name: str) -> dict:
     return {c: Path(shared.built(c)["ext_spice"]) for c in sorted(need)}
 
 
-@pytest.fixture(scope="module", params=STREAMED)
+def _streamed(cell: str):
+    """A streamed cell as a parameter of the fixture below, in an xdist group
+    of its own: each cell's stream tests run on one worker (the fixture's
+    rows are cached there), the cells' on several at once."""
+    return pytest.param(cell, marks=pytest.mark.xdist_group(f"stream-{cell}"), id=cell)
+
+
+@pytest.fixture(scope="module", params=[_streamed(c) for c in STREAMED])
 def extracted(request):
     """A streamed cell (and the library cells around it) built once from
     source (layout, extraction) and a cache of its stream rows."""
@@ -1429,7 +1436,6 @@ FUNCTION = stream.FUNCTION_FAILS
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("stream")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_extracted_stream_equals_the_model_at_the_function_rate(extracted, corner):
     """Every sampled bit equals the model's (no listed miss excuses a bit
@@ -1447,7 +1453,6 @@ def test_extracted_stream_equals_the_model_at_the_function_rate(extracted, corne
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("stream")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_extracted_stream_at_the_top_rate_passes_or_is_a_listed_miss(extracted, corner):
     r = extracted["row"](corner, extracted["top"])
@@ -1456,8 +1461,7 @@ def test_extracted_stream_at_the_top_rate_passes_or_is_a_listed_miss(extracted, 
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("stream")
-@pytest.mark.parametrize("extracted", ["ecl_buf"], indirect=True)
+@pytest.mark.parametrize("extracted", [_streamed("ecl_buf")], indirect=True)
 def test_planted_inverted_output_leg_fails_the_comparison(extracted):
     run = run_dir("ci-stream-ecl_buf-output_leg_inverted")
     root = flow.patched_copy("ecl_buf", CASES / "ecl_buf" / "stream.output_leg_inverted.patch", run)
@@ -1478,8 +1482,7 @@ def test_planted_inverted_output_leg_fails_the_comparison(extracted):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("stream")
-@pytest.mark.parametrize("extracted", ["ecl_buf"], indirect=True)
+@pytest.mark.parametrize("extracted", [_streamed("ecl_buf")], indirect=True)
 def test_planted_model_delayed_one_bit_fails_the_comparison(extracted, tmp_path):
     r = extracted["row"]("typ", FLOOR)
     assert r["bits_ok"] and r["driver"]["bits_ok"], _why(r)
@@ -1493,8 +1496,7 @@ def test_planted_model_delayed_one_bit_fails_the_comparison(extracted, tmp_path)
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("stream")
-@pytest.mark.parametrize("extracted", ["ecl_dlatch"], indirect=True)
+@pytest.mark.parametrize("extracted", [_streamed("ecl_dlatch")], indirect=True)
 @pytest.mark.parametrize("rate", [FLOOR, SERIAL / stream.CLOCKED_RATE_DIVISOR], ids=["function_rate", "top_rate"])
 def test_planted_clock_legs_swapped_fails_the_clock_phase(extracted, rate):
     """The copy transparent on the other phase gives the same bits at its own
@@ -1511,8 +1513,7 @@ def test_planted_clock_legs_swapped_fails_the_clock_phase(extracted, rate):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("stream")
-@pytest.mark.parametrize("extracted", ["ecl_dlatch"], indirect=True)
+@pytest.mark.parametrize("extracted", [_streamed("ecl_dlatch")], indirect=True)
 def test_planted_model_wrong_phase_fails_the_comparison(extracted, tmp_path):
     r = extracted["row"]("typ", FLOOR)
     assert r["bits_ok"] and r["driver"]["bits_ok"], _why(r)
@@ -1525,7 +1526,6 @@ def test_planted_model_wrong_phase_fails_the_comparison(extracted, tmp_path):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("stream")
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("rate", ["function_rate", "top_rate"])
 def test_extracted_stream_figures_agree_with_the_schematic(extracted, corner, rate):
@@ -1547,8 +1547,7 @@ def test_extracted_stream_figures_agree_with_the_schematic(extracted, corner, ra
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("stream")
-@pytest.mark.parametrize("extracted", ["ecl_mux2"], indirect=True)
+@pytest.mark.parametrize("extracted", [_streamed("ecl_mux2")], indirect=True)
 def test_planted_mux_model_select_reversed_fails_the_comparison(extracted, tmp_path):
     r = extracted["row"]("typ", FLOOR)
     assert r["bits_ok"] and r["driver"]["bits_ok"] and r["driver2"]["bits_ok"], _why(r)
@@ -1574,8 +1573,7 @@ def _mux_copy_row(extracted, patch: Path, tag: str, corner: str, rate: float) ->
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("stream")
-@pytest.mark.parametrize("extracted", ["ecl_mux2"], indirect=True)
+@pytest.mark.parametrize("extracted", [_streamed("ecl_mux2")], indirect=True)
 def test_planted_mux_select_legs_swapped_fails_the_bits(extracted):
     """The select legs swapped at the pins the select's driver drives: the
     copy passes, in each output bit, the input that still holds the bit
@@ -1588,16 +1586,20 @@ def test_planted_mux_select_legs_swapped_fails_the_bits(extracted):
 
 
 @pytest.mark.flow
-@pytest.mark.xdist_group("stream")
+@pytest.mark.xdist_group(MUX)
 @pytest.mark.proves("fault.mux_select_reversed")
-@pytest.mark.parametrize("extracted", ["ecl_mux2"], indirect=True)
-def test_fault_mux_select_reversed_fails_the_extracted_bits(extracted):
+def test_fault_mux_select_reversed_fails_the_extracted_bits():
     """The specification's planted fault (S and SN exchanged at the select
-    pair in a layout copy, tests/cases/ecl_mux2/fault.mux_select_reversed.patch)
-    built and extracted, its stream at flow.FAULT_STREAM_CORNER and
-    limits.function_rate_min_gbps (as the cell's report runs it): the bits
-    verdict fails, the drivers' and the data's phases do not."""
-    r = _mux_copy_row(extracted, CASES / MUX / "fault.mux_select_reversed.patch",
-                      "ci-stream-ecl_mux2-fault-select-reversed", flow.FAULT_STREAM_CORNER, FLOOR)
+    pair in a layout copy, tests/cases/ecl_mux2/fault.mux_select_reversed.patch):
+    the run the cell's report shows (etile.shared.fault, once per test run:
+    the copy built, both LVS tools, and its extracted stream at
+    flow.FAULT_STREAM_CORNER and limits.function_rate_min_gbps). The bits
+    verdict fails, the drivers' and the data's phases do not, and the
+    report's verdict says FAIL."""
+    f = shared.fault(MUX, "fault.mux_select_reversed")
+    r = f["stream_row"]
+    assert "not_evaluated" not in r, r.get("not_evaluated")
+    assert r["corner"] == flow.FAULT_STREAM_CORNER and r["rate_gbps"] == FLOOR, (r["corner"], r["rate_gbps"])
     assert not r["ok"] and "bits" in r["fails"] and not r["bits_ok"] and r["errors"] > 0, _why(r)
     assert r["driver"]["bits_ok"] and r["driver2"]["bits_ok"] and r["clock"]["ok"], _why(r)
+    assert f["stream"].startswith("FAIL") and f"{r['errors']} bit errors" in f["stream"], f["stream"]

@@ -18,7 +18,7 @@ into the project's own virtual environment `.venv` (git-ignored; made by
 `python3 -m venv`, then `pip install -e '.[test]'`: PyYAML, klayout,
 matplotlib, pytest, pytest-xdist):
 
-    make all     # build and sign off every cell (today: fpd_ef, rpd_ef, ecl_buf, ecl_dlatch, bias_mirror, ecl_shift); writes each cell's report
+    make all     # build and sign off every cell (today: fpd_ef, rpd_ef, ecl_buf, ecl_dlatch, ecl_mux2, bias_mirror, ecl_shift); writes each cell's report
     make test    # the tests that gate CI (the command .ci/run calls)
 
 A passing `make all` ends with one line giving the cells built and the steps
@@ -36,10 +36,11 @@ Three studies run on their own (each also runs, and gates, inside `make test`):
 
 and three of the logic cells (each also gates inside `make test`):
 
-    make stream  # the extracted bit streams of ecl_buf and ecl_dlatch against their Verilog models
-                 # (make stream-ecl_buf, make stream-ecl_dlatch): tables, JSON in build/stream-<cell>-result/
+    make stream  # the extracted bit streams of ecl_buf, ecl_dlatch and ecl_mux2 against their Verilog models
+                 # (make stream-ecl_buf, stream-ecl_dlatch, stream-ecl_mux2): tables, JSON in build/stream-<cell>-result/
     make stage   # ecl_buf's stage delay (chain and ring) and its kit comparison: build/stage-ecl_buf-result/
-    make timing  # ecl_dlatch's clock-to-Q, D-to-Q, setup and hold, and its kit comparison: build/timing-ecl_dlatch-result/
+    make timing  # ecl_dlatch's clock-to-Q, D-to-Q, setup and hold, ecl_mux2's D0-, D1- and S-to-Y,
+                 # and their kit comparisons: build/timing-<cell>-result/
 
 The machine must have Python 3.11 or newer as `python3` (or name another
 with `make PYTHON_BASE=...`), Magic, netgen, KLayout, ngspice, Icarus Verilog (iverilog, vvp),
@@ -104,14 +105,14 @@ lef.equal fails, and checks this).
 |---|---|
 | `make all` | `setup`, every cell, then one line (`python -m etile summary`: the cells built and the steps passed, from `build/main-<cell>/signoff.json`) and the unmet list |
 | `make setup` | the `.venv` (from `PYTHON_BASE`, default `python3`, 3.11 or newer) and `pip install -e '.[test]'` into it, only when `.venv/.etile-installed` is missing or older than `pyproject.toml`: once set up, every target runs offline |
-| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder and compared with the committed one (`make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
+| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `ecl_mux2`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder and compared with the committed one (`make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
 | `make lef` | regenerate the committed LEF views (the only command that writes them) |
 | `make study` | `python -m etile.study`: fpd_ef and rpd_ef extracted (and their schematics, for the comparison) into the pad and lumped loads at typ and slow; exits 1 on a gate's miss |
 | `make sweep` | `python -m etile.sweep`: fpd_ef with R2 set per point, extracted and schematic, typ and slow; exits 1 on a gate's miss |
-| `make stream` | `make stream-ecl_buf stream-ecl_dlatch` (`python -m etile.stream <cell>`): the extracted bit stream against the cell's Verilog model, typ and slow; ecl_buf at 40 Gb/s (30 and 20 where it fails) and 10 Gb/s, ecl_dlatch clocked at 20 and 10 Gb/s; exits 1 on a miss that is not listed (`make -k stream` runs both) |
+| `make stream` | `make stream-ecl_buf stream-ecl_dlatch stream-ecl_mux2` (`python -m etile.stream <cell>`): the extracted bit stream against the cell's Verilog model, typ and slow; ecl_buf at 40 Gb/s (30 and 20 where it fails) and 10 Gb/s, ecl_dlatch clocked at 20 and 10 Gb/s, ecl_mux2's output at 40 and 10 Gb/s with S a clock at half the output rate (30 and 20 Gb/s where 40 fails); exits 1 on a miss that is not listed (`make -k stream` runs all three) |
 | `make stage` | `python -m etile.stage ecl_buf`: stage delay (chain at fan-out 1 and 4, ring of five), extracted and schematic, typ and slow; fig.kit_compare; exits 1 on a gate's miss |
 | `make levels` | `python cells/ecl_buf/ecl_buf_levels.py`: ecl_buf's cascode against the pair without cascode and against CML without followers, schematic rings and chains, typ and slow; exits 2 on a run that gives no figure. Then `python cells/ecl_shift/ecl_shift_levels.py`: where L3 is made (ecl_shift's diode, half its sink, an rppd drop, a follower in each cell) into one and sdc.max_fanout ecl_dlatch clock inputs, schematic, typ and slow |
-| `make timing` | `python -m etile.timing ecl_dlatch`: clock-to-Q, D-to-Q, setup and hold (bisection), extracted and schematic, typ and slow; fig.kit_compare beside sg13g2_dlhq_1; exits 1 on a miss that is not listed |
+| `make timing` | `python -m etile.timing ecl_dlatch`: clock-to-Q, D-to-Q, setup and hold (bisection), extracted and schematic, typ and slow; fig.kit_compare beside sg13g2_dlhq_1. Then `python -m etile.timing ecl_mux2` (the experiment in `cells/ecl_mux2/ecl_mux2_timing.py`, the shared parts in `etile/timing.py`): D0-to-Y, D1-to-Y, S-to-Y, each edge and leg, extracted and schematic, typ and slow; fig.kit_compare beside sg13g2_mux2_1. Each exits 1 on a miss that is not listed |
 | `make view` | `python -m etile.view`: each built cell and its abutment arrays to PNG in `build/view/` (KLayout's LayoutView, the kit's `sg13g2.lyp`) |
 | `make test` | `pytest -n $(nproc) --dist loadgroup` over `tests/` |
 | `make unmet` | print the unmet list, grouped under headings |
@@ -517,6 +518,11 @@ typ (below the model's stated least) and 0.411 to 0.439 V at slow (inside);
 clocked at 20 GHz (the study below, schematic) it dips to 0.268 V at typ
 and 0.325 V at slow. The stack adds up to the supply as the notes found:
 the headroom the tail lacks is what L3 being one VBE below L2 costs.
+
+ecl_mux2 is the same stack with S on the lower level: its table, every
+npn13G2 in all eight states of S, D0 and D1 at typ and slow, is under
+"ecl_mux2: the 2:1 multiplexer" (largest 1.259 V; the tail at 0.385 V DC
+at typ and 0.427 V at slow).
 
 **The choice, against the ways the notes measured** (`make levels`, its
 second part `python cells/ecl_shift/ecl_shift_levels.py`, run on
@@ -987,6 +993,116 @@ l each side of netgen's tolerance, the D legs swapped
 (`damage.asymmetric_inputs_swapped_clock`), spacing below rule, a LEF pin
 off its shape, the schematic's first two ports swapped and its W/L just
 past each tool's tolerance; a control copy matches.
+
+## ecl_mux2: the 2:1 multiplexer
+
+Circuit (`cells/ecl_mux2/ecl_mux2.spice`; sizes in the SIZES block of
+`cells/ecl_mux2/ecl_mux2.py`): the serialiser's 2:1 stage, ecl_dlatch's
+circuit with its hold pair made a second data pair. On the upper level the
+D1 pair QB/QBN (D1, D1N at L2, emitters T1) and the D0 pair QA/QAN (D0, D0N
+at L2, emitters T0) share the collectors CA/CAN, the cascodes QCA/QCAN and
+the loads RLA/RLAN; on the lower level the select pair QS (S, collector T1)
+and QSN (SN, collector T0), S/SN at L3; the tail QT on VB with RE; an FPD
+follower on each load node: Y (on OP) and YN (on ON). **Y = D1 while S is
+high (S above SN), Y = D0 while S is low.** Fifteen npn13G2, all Nx = 1,
+seven rppd, each the size of its counterpart in ecl_dlatch. Layout: 70.08 um
+wide (inside the 80 um column), ecl_dlatch's floor plan, drawn by the same
+functions of `etile/cell.py` (`series_gate_*`): the select devices where the
+latch has its clock pair, the D1 pair where it has its data pair, the D0
+pair in the upper row where it has its hold pair, but not crossed (no
+output feeds it: each D0 collector joins its own side's cascode emitter).
+Which select device feeds which pair is one constant, `T1_SIDE`. Pins, all
+Metal2 stripes on tracks, each pair a mirror image about the centre line: S
+left / SN right and D1 / D1N above them under RE (where the latch has CLK
+and D), D0 / D0N near the centre line above the upper row, YN left / Y right
+above the followers; five ptap1 ties. Magic's extraction (kit tech; summed C
+lines of `ecl_mux2_pex.spice`, the layout work's run, 2026-12-18) puts 2.1
+fF on each of Y and YN (the latch's Q and QN, the same sum: 4.0 fF), 4.7 fF
+on T1, 4.2 fF on T0 and 3.9 fF on TE.
+
+Stated tests (`cells/ecl_mux2/ecl_mux2_bench.py`; what it shares with
+ecl_dlatch's bench is in `etile/sim.py`: the library cells around the cell,
+the roles of a series-gated circuit, `StateTable`), at typ and slow on the
+extracted netlist and on the schematic:
+
+- DC in all eight states of (S, D0, D1) (`s1_d0_0_d1_1`: S high, D0 low, D1
+  high), driven by the library's own cells: D0 and D1 each through an
+  ecl_buf, S through an ecl_buf and an ecl_shift (hand-written schematics)
+  from ideal sources at the stated L2 levels, VB from bias_mirror; each
+  state's Y, S, D0 and D1 are checked to be the ones asked for. Gates over
+  every state: the levels of Y and YN within 30 mV of the stated L2 levels
+  (`sim.levels`), the swing of each leg and of Y - YN over every pair of
+  states (`sim.swing_dc`), the tail current against bias_mirror's
+  (`sim.tail_current`), the VCE of all fifteen npn13G2 (`sim.vce_dc`).
+- transient: S held low (D0 selected) through the same ecl_buf and
+  ecl_shift; D0 with the fixed 28-bit pattern at sdc.serial_rate_gbps and
+  D1 with its complement (the unselected pair toggling), each leg into 20 fF;
+  swing, delays, ringing and fig.vce_transient as ecl_buf's.
+
+**DC VCE of every npn13G2, every state of S, D0 and D1, driven by the
+library's own cells** (run: `make all`, 2026-12-18, sources of commit
+c076cbf, extracted netlist; the schematic's table in
+`cells/ecl_mux2/ecl_mux2.report.md`):
+
+| corner | state | Y / YN (V) | TE / T1 / T0 (V) | tail (mA) | VCE QT / QS / QSN (V) | VCE QB / QBN / QA / QAN (V) | VCE QCA / QCAN (V) | VCE Q1 / Q2 / D1 on Y (V) | VCE Q1 / Q2 / D1 on YN (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | s1_d0_0_d1_0 | 2.058 / 2.419 | 0.632 / 1.498 / 1.875 | 1.9323 | 0.385 / 0.866 / 1.243 | 1.259 / 0.876 / 0.882 / 0.499 | 0.543 / 0.561 | 0.916 / 0.758 / 0.795 | 0.552 / 1.119 / 0.795 |
+| typ | s1_d0_0_d1_1 | 2.419 / 2.058 | 0.632 / 1.498 / 1.875 | 1.9323 | 0.385 / 0.866 / 1.243 | 0.876 / 1.240 / 0.499 / 0.863 | 0.561 / 0.562 | 0.552 / 1.119 / 0.795 | 0.916 / 0.758 / 0.795 |
+| typ | s1_d0_1_d1_0 | 2.058 / 2.419 | 0.632 / 1.498 / 1.875 | 1.9323 | 0.385 / 0.866 / 1.243 | 1.240 / 0.876 / 0.863 / 0.499 | 0.562 / 0.561 | 0.916 / 0.758 / 0.795 | 0.552 / 1.119 / 0.795 |
+| typ | s1_d0_1_d1_1 | 2.419 / 2.058 | 0.632 / 1.498 / 1.875 | 1.9323 | 0.385 / 0.866 / 1.243 | 0.876 / 1.259 / 0.499 / 0.882 | 0.561 / 0.543 | 0.552 / 1.119 / 0.795 | 0.916 / 0.758 / 0.795 |
+| typ | s0_d0_0_d1_0 | 2.058 / 2.419 | 0.632 / 1.875 / 1.498 | 1.9323 | 0.385 / 1.243 / 0.866 | 0.882 / 0.499 / 1.259 / 0.876 | 0.543 / 0.561 | 0.916 / 0.758 / 0.795 | 0.552 / 1.119 / 0.795 |
+| typ | s0_d0_0_d1_1 | 2.058 / 2.419 | 0.632 / 1.875 / 1.498 | 1.9323 | 0.385 / 1.243 / 0.866 | 0.863 / 0.499 / 1.240 / 0.876 | 0.562 / 0.561 | 0.916 / 0.758 / 0.795 | 0.552 / 1.119 / 0.795 |
+| typ | s0_d0_1_d1_0 | 2.419 / 2.058 | 0.632 / 1.875 / 1.498 | 1.9323 | 0.385 / 1.243 / 0.866 | 0.499 / 0.863 / 0.876 / 1.240 | 0.561 / 0.562 | 0.552 / 1.119 / 0.795 | 0.916 / 0.758 / 0.795 |
+| typ | s0_d0_1_d1_1 | 2.419 / 2.058 | 0.632 / 1.875 / 1.498 | 1.9323 | 0.385 / 1.243 / 0.866 | 0.499 / 0.882 / 0.876 / 1.259 | 0.561 / 0.543 | 0.552 / 1.119 / 0.795 | 0.916 / 0.758 / 0.795 |
+| slow | s1_d0_0_d1_0 | 1.980 / 2.309 | 0.658 / 1.453 / 1.792 | 1.6439 | 0.427 / 0.794 / 1.134 | 1.168 / 0.823 / 0.829 / 0.483 | 0.513 / 0.526 | 0.779 / 0.745 / 0.702 | 0.448 / 1.074 / 0.702 |
+| slow | s1_d0_0_d1_1 | 2.309 / 1.980 | 0.658 / 1.453 / 1.792 | 1.6439 | 0.427 / 0.794 / 1.134 | 0.823 / 1.143 / 0.483 / 0.803 | 0.526 / 0.539 | 0.448 / 1.074 / 0.702 | 0.779 / 0.745 / 0.702 |
+| slow | s1_d0_1_d1_0 | 1.980 / 2.309 | 0.658 / 1.453 / 1.792 | 1.6439 | 0.427 / 0.794 / 1.134 | 1.143 / 0.823 / 0.803 / 0.483 | 0.539 / 0.526 | 0.779 / 0.745 / 0.702 | 0.448 / 1.074 / 0.702 |
+| slow | s1_d0_1_d1_1 | 2.309 / 1.980 | 0.658 / 1.453 / 1.792 | 1.6439 | 0.427 / 0.794 / 1.134 | 0.823 / 1.168 / 0.483 / 0.829 | 0.526 / 0.513 | 0.448 / 1.074 / 0.702 | 0.779 / 0.745 / 0.702 |
+| slow | s0_d0_0_d1_0 | 1.980 / 2.309 | 0.658 / 1.792 / 1.453 | 1.6439 | 0.427 / 1.134 / 0.794 | 0.829 / 0.483 / 1.168 / 0.823 | 0.513 / 0.526 | 0.779 / 0.745 / 0.702 | 0.448 / 1.074 / 0.702 |
+| slow | s0_d0_0_d1_1 | 1.980 / 2.309 | 0.658 / 1.792 / 1.453 | 1.6439 | 0.427 / 1.134 / 0.794 | 0.803 / 0.483 / 1.143 / 0.823 | 0.539 / 0.526 | 0.779 / 0.745 / 0.702 | 0.448 / 1.074 / 0.702 |
+| slow | s0_d0_1_d1_0 | 2.309 / 1.980 | 0.658 / 1.792 / 1.453 | 1.6439 | 0.427 / 1.134 / 0.794 | 0.483 / 0.803 / 0.823 / 1.143 | 0.526 / 0.539 | 0.448 / 1.074 / 0.702 | 0.779 / 0.745 / 0.702 |
+| slow | s0_d0_1_d1_1 | 2.309 / 1.980 | 0.658 / 1.792 / 1.453 | 1.6439 | 0.427 / 1.134 / 0.794 | 0.483 / 0.829 / 0.823 / 1.168 | 0.526 / 0.513 | 0.448 / 1.074 / 0.702 | 0.779 / 0.745 / 0.702 |
+
+The largest is the off upper device of the selected pair (QB with S high
+and D1 low, QA with S low and D0 low) at 1.259 V (typ), inside
+limits.vce_dc_max_v; the unselected pair's devices sit at 0.48 to 0.88 V.
+The off select device takes 1.243 V (typ). The tail QT sits at 0.385 V DC
+at typ and 0.427 V at slow (the latch's 0.384 / 0.426 V: the same stack),
+below the 0.4 V the npn13G2 model states as its floor at typ, and draws
+1.9323 mA against bias_mirror's stated 2.0 mA (-3.38 %; slow 1.6439 against
+1.7 mA, -3.30 %), inside bias_mirror's 5 %. The least DC swing is 361.3 mV
+per leg at typ and 328.3 mV at slow, and the worst level 27.74 mV from the
+stated level (YN low at typ, 2.058 V against 2.03 V): 2.3 mV inside the 30
+mV gate, as the latch's.
+
+Transient (the same run, extracted; every verdict in the report): each leg
+352.7 mV eye at typ and 333.7 mV at slow; delays 3.95 to 7.05 ps at typ and
+5.47 to 8.32 ps at slow; the ringing leaves 137.8 mV of margin (slow). Power
+(definitions.power): 13.998 mW at typ (4.242 mA from VCC, 2.312 mA sunk
+into VT) and 12.697 mW at slow. The extracted YN rise time at typ, 6.10
+against the schematic's 4.75 ps, is past the comparison's 20 %: a listed
+miss (`miss.compare.ecl_mux2.tran.typ.leg_n.rise_time_ps`); the Y leg's
+(6.15 against 5.00 ps) is just inside. The follower and load wiring is
+drawn as ecl_buf's and ecl_dlatch's, whose rise times miss the same way.
+
+**fault.mux_select_reversed** (`tests/cases/ecl_mux2/fault.mux_select_reversed.patch`,
+a deliberate test bug applied to a copy): `T1_SIDE` flipped, so the select
+device whose base is the S pin feeds the D0 pair and SN's feeds the D1
+pair, pins unchanged (S and SN exchanged at the select pair). Both LVS
+tools fail it, every DC and transient verdict on its extraction fails
+(each DC state's Y is the other input's; in the transient the output
+follows D1, the complement of the pattern), and its extracted bit stream
+at typ, 10 Gb/s against the model has 127 bit errors of 254 (each output
+bit comes from the unselected input, wrong wherever the two inputs
+differ): the report's "Planted faults" table
+(`make ecl_mux2`), and `tests/test_cell_faults.py` (the step
+`planted.fault.mux_select_reversed` passes only when both LVS tools and the
+stream fail it). Damage on copies: one contact removed (the VB stack), the
+inner node TE cut, D0 swapped with D1 (`damage.asymmetric_inputs_swapped`:
+the pins named D0 and D1 exchanged), S swapped with SN
+(`damage.asymmetric_inputs_swapped_clock`), R2P's l each side of netgen's
+tolerance, spacing below rule, a LEF pin off its shape, the schematic's
+ports and W/L; a control copy matches.
 
 ## ecl_shift: the L2-to-L3 shifter
 
