@@ -636,7 +636,8 @@ folder holds, side by side:
   `figures.schematic.json`) that the comparison's tests damage.
 
 A bench may also say (each optional; `cells/ecl_buf/ecl_buf_bench.py`,
-`cells/bias_mirror/bias_mirror_bench.py` and `cells/ecl_dlatch/ecl_dlatch_bench.py` use them):
+`cells/bias_mirror/bias_mirror_bench.py`, `cells/ecl_dlatch/ecl_dlatch_bench.py`
+and `cells/ecl_mux2/ecl_mux2_bench.py` use them):
 
 - `INPUT_N`, `OUTPUT_N`, `LEG_NAMES`: a differential cell. The complement
   input is driven with the complement, the complement output carries the
@@ -658,7 +659,23 @@ A bench may also say (each optional; `cells/ecl_buf/ecl_buf_bench.py`,
   corner)`: a state that lands in another solution is an error;
 - `CLOCK`, `CLOCK_N`, `CLOCK_DRIVER`, `DATA_DRIVER`, `FANOUT_CELL`,
   `TRANSPARENT` in the bench's bit-stream section: a clocked cell's pins
-  and the library cells around it in its stream (ecl_dlatch).
+  and the library cells around it in its stream (ecl_dlatch); with
+  `INPUT2`, `INPUT2_N` and `SELECT_HIGH` in place of `TRANSPARENT`, a 2:1
+  multiplexer whose select is the clock (ecl_mux2);
+- `tran_drive(...)`: more sources in the transient than the input's
+  pattern (ecl_mux2: the unselected data pair).
+
+The series-gated benches (ecl_dlatch, ecl_mux2) share, in `etile/sim.py`:
+the library cells around the cell (`lower_level_support`: the select or
+clock through an ecl_buf and an ecl_shift, bias_mirror on VB, each on
+rails of its own; `data_driver`), the roles of a series-gated circuit
+(`series_gated_roles`), the stated L2 figures (`buffer_figures`,
+`stated_input_levels`), and `StateTable`: the gates and report tables
+over a table of DC states (levels, the least swing over every pair of
+states, the tail current, the VCE of every npn13G2), each bench assigning
+the judges it takes by name. Their layouts share the series gate's drawing
+(`series_gate_*` in `etile/cell.py`); each cell file keeps the lines its
+damage patches reach.
 
 `etile/sim.py` keeps what every bench shares: the corners and rails, the
 ngspice runner, the transient into the pad or a capacitor, the waveform
@@ -1514,6 +1531,187 @@ ecl_dlatch's clock-to-Q is about 29 times shorter than sg13g2_dlhq_1's at
 typ and 35 times at slow, into the same load; the latch is 46 times larger
 and draws about 220 times the power at 1 GHz (its current flows whatever
 the rate); its power-delay product is 7.4 times the kit cell's at typ and
+6.5 times at slow. The kit cell's figures are from its Liberty, not
+simulated here.
+
+## ecl_mux2's model, bit stream and timing
+
+**Verilog model** `cells/ecl_mux2/ecl_mux2.v`: ports D0, D0N, D1, D1N, S,
+SN, Y, YN (both legs of each pair; no supplies); combinational, no delays
+(no Liberty view yet). Y = D1 while S = 1 and SN = 0, Y = D0 while S = 0
+and SN = 1, YN its complement; equal or x/z legs of S give x on both
+outputs, and so do equal or x/z legs of the selected data pair; the
+unselected pair does not matter. Yosys (`read_verilog`, `read_slang`) and
+iverilog (`-g2005 -Wall`) read it without a warning.
+`tests/test_mux2_model.py` drives all 4096 combinations of the six inputs
+in 0, 1, x and z against a Python statement of that function (the model
+runner, shared with ecl_dlatch's test, is `tests/verilog_model.py`); each
+model patch in `tests/cases/ecl_mux2/` compiles and fails: the select's
+sense reversed (`model.select_sense_reversed`), x on the unselected pair
+making Y x, equal select legs picking D0, equal legs of the selected pair
+passing a value, and the stream's reversed model.
+
+**The extracted bit stream against the model** (`make stream-ecl_mux2`,
+`etile/stream.py`; the bench names the second data input `INPUT2`,
+`INPUT2_N` and `SELECT_HIGH`, and the same code runs it). As the
+serialiser's last 2:1 stage runs it: **the output at sdc.serial_rate_gbps
+(40 Gb/s) with S a clock at half the output rate (20 GHz; the README's
+half-rate clocking), and at limits.function_rate_min_gbps (10 Gb/s, S at 5
+GHz)**, typ and slow. The output carries two periods of the library's PRBS7
+(254 bits), split as a serialiser splits its stream: D0 takes the even bits
+(PRBS7 from seed 0b0000111), D1 the odd (seed 0b1111111), 127 bits each at
+half the output rate, each from an ideal L2 source through an extracted
+ecl_buf, each changing in the middle of an output bit in which the other
+input is selected (as the serialiser's latches deliver them; checked at
+the pins as a condition of the test); S from an ideal L2 clock through an
+extracted ecl_buf and an extracted ecl_shift; Y/YN into sdc.max_fanout
+extracted ecl_buf inputs. Ten tails are more than one bias_mirror feeds
+(nine, "Bias"): the mux, its loads, the select's ecl_buf and ecl_shift on
+one bias_mirror (8 tails), the two data drivers on a second (2). Sampled at
+the centre of each output bit against the model under iverilog, with the
+swing verdict of each leg and of Y - YN at every sample; each driver's
+output against its own model. Planted bugs (patches on copies, each failing
+in `tests/test_stream.py`): the select legs swapped at the pins in a
+layout copy (`stream.select_legs_swapped`: bit errors, the data phases
+still as the test asks) and the model's select reversed
+(`stream.model_select_reversed`: bit errors); and the specification's
+fault.mux_select_reversed (above).
+
+Run: `python -m etile.stream ecl_mux2` from the sources of commit 8c96c9e, 2026-12-18 (extracted netlists; 30 and 20 Gb/s are the rates tried below the top rate, reported, not gated):
+
+| corner | rate (Gb/s) | bits | errors | least abs(Y - YN) (mV) at bit | least swing Y (mV) at bit | least swing YN (mV) at bit | phase (ps) | crossing to sample, least (ps) | latency (ps) | drivers' outputs (D0; D1): errors, least abs(v), least swing of each leg (mV) | fails | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 40 | 254 | 0 | 313.1 at 10 | 225.2 at 49 | 213.1 at 63 | 19.48 | 11.99 | 13.23 | 0, 375.8, 374.0 / 369.3; 0, 370.4, 361.2 / 353.2 | swing_Y, swing_YN | FAIL |
+| typ | 30 | 254 | 0 | 261.3 at 12 | 182.1 at 12 | 192.6 at 28 | 19.14 | 15.76 | 12.89 | 0, 358.1, 355.6 / 343.1; 0, 358.5, 349.5 / 360.8 | swing_diff, swing_Y, swing_YN | FAIL |
+| typ | 20 | 254 | 0 | 356.6 at 15 | 350.3 at 15 | 346.6 at 6 | 19.34 | 24.33 | 13.09 | 0, 374.2, 366.5 / 371.6; 0, 373.0, 368.0 / 372.8 | - | pass |
+| typ | 10 | 254 | 0 | 345.4 at 28 | 316.7 at 54 | 318.1 at 60 | 19.48 | 49.40 | 13.23 | 0, 374.5, 361.4 / 364.7; 0, 373.1, 360.1 / 364.7 | - | pass |
+| slow | 40 | 254 | 0 | 329.4 at 9 | 306.5 at 3 | 313.3 at 125 | 23.64 | 11.26 | 17.39 | 0, 353.1, 283.2 / 305.0; 0, 360.7, 303.2 / 305.7 | driver_swing_Y | FAIL |
+| slow | 30 | 254 | 0 | 287.7 at 15 | 230.9 at 15 | 237.1 at 140 | 24.74 | 16.02 | 18.50 | 0, 353.8, 340.4 / 347.2; 0, 352.0, 344.6 / 349.2 | swing_diff, swing_Y, swing_YN | FAIL |
+| slow | 20 | 254 | 0 | 253.3 at 28 | 216.2 at 19 | 223.1 at 223 | 24.56 | 24.34 | 18.31 | 0, 331.5, 320.5 / 324.9; 0, 331.6, 316.7 / 324.7 | swing_diff, swing_Y, swing_YN | FAIL |
+| slow | 10 | 254 | 0 | 310.1 at 28 | 266.6 at 54 | 269.4 at 12 | 24.82 | 49.41 | 18.57 | 0, 343.0, 329.0 / 332.1; 0, 342.0, 327.8 / 332.2 | swing_Y, swing_YN | FAIL |
+
+| corner | rate (Gb/s) | select period (ps) | D0 crossings outside D1's phases | D0: least after its deselection / before its selection (ps) | D1 crossings outside D0's phases | D1: least after its deselection / before its selection (ps) |
+|---|---|---|---|---|---|---|
+| typ | 40 | 50.00 | 0 of 63 | 11.15 / 13.30 | 0 of 63 | 10.84 / 13.00 |
+| typ | 30 | 66.67 | 0 of 63 | 15.39 / 17.51 | 0 of 63 | 15.08 / 16.79 |
+| typ | 20 | 100.00 | 0 of 63 | 23.78 / 25.82 | 0 of 63 | 23.45 / 25.43 |
+| typ | 10 | 200.00 | 0 of 63 | 48.76 / 50.87 | 0 of 63 | 48.46 / 50.47 |
+| slow | 40 | 50.00 | 0 of 63 | 10.77 / 13.80 | 0 of 63 | 10.50 / 13.63 |
+| slow | 30 | 66.67 | 0 of 63 | 14.64 / 18.22 | 0 of 63 | 14.41 / 17.89 |
+| slow | 20 | 100.00 | 0 of 63 | 23.21 / 26.56 | 0 of 63 | 22.97 / 26.09 |
+| slow | 10 | 200.00 | 0 of 63 | 48.17 / 51.60 | 0 of 63 | 47.94 / 51.27 |
+
+**Every bit equals the model's at every rate and corner, and every data
+crossing falls where its input is not selected; the stated swing is not
+reached at every sample.** At typ, 40 Gb/s each leg's least swing at a
+sample is 213 to 225 mV against the stated 300 mV: an output bit lasts
+25 ps, about three select-path stage delays, and the sample falls on a leg
+still settling after the select's edge (overshoot up to 132 mV); the
+hand-written schematic misses it too (144 mV). At slow, 10 Gb/s each leg's
+least swing is 267 to 269 mV: Y's settled low is 1.982 V, 148 mV below the
+2.13 V midpoint of the stated levels, so the settled swing by the stream's
+measure is 296 mV before any ringing. At slow, 40 Gb/s the driving
+ecl_buf's Y leg (283.2 mV) misses as ecl_buf's own stream does. Each is a
+listed miss (`miss.stream.ecl_mux2.*`), with the schematic comparison's
+differences (`miss.stream.ecl_mux2.compare.*`); ci.pex_sim stays on the
+unmet list.
+
+**Timing** (`make timing`, second part: `python -m etile.timing ecl_mux2`;
+the experiment in `cells/ecl_mux2/ecl_mux2_timing.py`, what it shares with
+ecl_dlatch's in `etile/timing.py`): the figures a Liberty view of the mux
+will hold, at typ and slow, extracted and on the hand-written schematics.
+D0 and D1 each through an ecl_buf, S through an ecl_buf and an ecl_shift,
+Y/YN into sdc.max_fanout ecl_buf inputs, two bias_mirror (as in the
+stream). Events: D0 rising and falling while selected, D1 the same, S
+rising and falling with D1 = 1, D0 = 0 (Y with S) and with D1 = 0, D0 = 1
+(Y against S), and each data input moving while unselected. Each delay at
+the mux's own pins, from the input difference's zero crossing to Y - YN's
+and to each leg's own 50 % crossing, each edge and each leg separately,
+the worst (greatest) and least beside; the stage delay (the
+specification's definitions.stage_delay) the mean of the difference's rise
+and fall. Functional checks: at the end of every event Y - YN is on the
+function's side by at least 300 mV (half the stated differential swing);
+while the unselected input moves it stays above 150 mV on that side (the
+least beside; a dip between the two is reported, not gated, as for the
+latch's held value).
+
+Run: `python -m etile.timing ecl_mux2` from the sources of commit 8c96c9e, 2026-12-18:
+
+| netlist | corner | path | Y - YN rise / fall (ps) | Y rise / fall (ps) | YN rise / fall (ps) | worst Y - YN (ps) | worst leg (ps) | least leg (ps) | stage delay (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| extracted | typ | D0-to-Y (S low) | 6.36 / 5.87 | 4.90 / 6.32 | 4.88 / 7.37 | 6.36 | 7.37 | 4.88 | 6.12 |
+| extracted | typ | D1-to-Y (S high) | 5.80 / 5.98 | 5.04 / 6.48 | 4.88 / 6.28 | 5.98 | 6.48 | 4.88 | 5.89 |
+| extracted | typ | S-to-Y, D1 = 1, D0 = 0 (Y with S) | 7.96 / 7.89 | 5.80 / 8.96 | 5.56 / 9.24 | 7.96 | 9.24 | 5.56 | 7.92 |
+| extracted | typ | S-to-Y, D1 = 0, D0 = 1 (Y against S) | 7.69 / 8.56 | 5.57 / 9.90 | 5.86 / 8.95 | 8.56 | 9.90 | 5.57 | 8.12 |
+| extracted | typ | S-to-Y (both; means) | 7.82 / 8.22 | - | - | 8.56 | 9.90 | 5.56 | 8.02 |
+| extracted | slow | D0-to-Y (S low) | 8.57 / 8.10 | 7.27 / 8.19 | 7.47 / 9.10 | 8.57 | 9.10 | 7.27 | 8.33 |
+| extracted | slow | D1-to-Y (S high) | 7.98 / 8.22 | 7.61 / 8.36 | 7.45 / 8.17 | 8.22 | 8.36 | 7.45 | 8.10 |
+| extracted | slow | S-to-Y, D1 = 1, D0 = 0 (Y with S) | 11.33 / 11.13 | 8.57 / 11.82 | 8.33 / 12.29 | 11.33 | 12.29 | 8.33 | 11.23 |
+| extracted | slow | S-to-Y, D1 = 0, D0 = 1 (Y against S) | 10.93 / 11.62 | 8.32 / 12.42 | 8.58 / 11.83 | 11.62 | 12.42 | 8.32 | 11.28 |
+| extracted | slow | S-to-Y (both; means) | 11.13 / 11.38 | - | - | 11.62 | 12.42 | 8.32 | 11.25 |
+| schematic | typ | D0-to-Y (S low) | 5.37 / 5.00 | 4.31 / 5.13 | 4.50 / 5.98 | 5.37 | 5.98 | 4.31 | 5.19 |
+| schematic | typ | D1-to-Y (S high) | 4.90 / 5.11 | 4.59 / 5.25 | 4.58 / 5.10 | 5.11 | 5.25 | 4.58 | 5.00 |
+| schematic | typ | S-to-Y, D1 = 1, D0 = 0 (Y with S) | 6.57 / 6.58 | 4.82 / 7.27 | 4.56 / 7.43 | 6.58 | 7.43 | 4.56 | 6.57 |
+| schematic | typ | S-to-Y, D1 = 0, D0 = 1 (Y against S) | 6.35 / 6.99 | 4.56 / 7.76 | 4.86 / 7.25 | 6.99 | 7.76 | 4.56 | 6.67 |
+| schematic | typ | S-to-Y (both; means) | 6.46 / 6.78 | - | - | 6.99 | 7.76 | 4.56 | 6.62 |
+| schematic | slow | D0-to-Y (S low) | 7.48 / 7.10 | 6.95 / 6.91 | 8.51 / 7.64 | 7.48 | 8.51 | 6.91 | 7.29 |
+| schematic | slow | D1-to-Y (S high) | 6.98 / 7.23 | 8.79 / 7.05 | 8.57 / 6.90 | 7.23 | 8.79 | 6.90 | 7.11 |
+| schematic | slow | S-to-Y, D1 = 1, D0 = 0 (Y with S) | 9.64 / 9.51 | 7.38 / 9.84 | 7.08 / 10.18 | 9.64 | 10.18 | 7.08 | 9.58 |
+| schematic | slow | S-to-Y, D1 = 0, D0 = 1 (Y against S) | 9.30 / 9.82 | 7.05 / 10.14 | 7.50 / 9.83 | 9.82 | 10.14 | 7.05 | 9.56 |
+| schematic | slow | S-to-Y (both; means) | 9.47 / 9.67 | - | - | 9.82 | 10.18 | 7.05 | 9.57 |
+
+| netlist | corner | least Y - YN while the unselected input moves (mV) | tail (mA) | I from VCC / sunk into VT (mA) | P = VCC x I(VCC) (mW) | static (mW) | runs |
+|---|---|---|---|---|---|---|---|
+| extracted | typ | 335.2 | 1.9225 | 4.218 / 2.288 | 13.920 | 13.717 | 2 |
+| extracted | slow | 306.4 | 1.6257 | 4.021 / 2.376 | 12.606 | 12.444 | 2 |
+| schematic | typ | 333.3 | 1.9228 | 4.204 / 2.273 | 13.875 | 13.717 | 2 |
+| schematic | slow | 303.2 | 1.6258 | 4.008 / 2.362 | 12.565 | 12.444 | 2 |
+
+Three extracted S-to-Y leg delays at typ (Y falling against S, 9.90
+against the schematic's 7.76 ps, and the two worst-leg figures that take
+it) are past the comparison's 20 %, and at slow three legs' rise and fall
+come in the other order than on the schematic (D0-to-Y on YN, D1-to-Y on Y
+and YN; on the schematic at slow the rising leg rests about 3 ps on a
+shelf at its own 50 % level, so a leg's own crossing is ill-defined
+there; the difference's figures agree): six listed misses
+(`miss.timing.ecl_mux2.*`). The comparison (`tests/test_mux2_timing.py`)
+catches, on unit figure sets, a factor of 2, a swapped edge, a swapped leg
+and min for max, each in both orders; a copy of the schematic with S and
+SN exchanged (`tests/cases/ecl_mux2/timing.select_legs_exchanged.patch`)
+fails the functional check. For context, the SG13G2 toolchain notes,
+section 8, measured a mux schematic at typ at 4.0 ps data to output and 5.7
+to 6.2 ps select to output at the pins; this cell's schematic gives 5.0 to
+5.2 ps and 6.6 ps (its own circuit, load and measure).
+
+## ecl_mux2 beside the kit (fig.kit_compare)
+
+ecl_mux2 beside the kit's sg13g2_mux2_1, at typ and at slow (the Liberty
+files of ecl_dlatch's comparison), from the same `make timing` run and by
+the same rules: the kit's arcs read at 18.6 ps input transition (the least
+its tables hold) and at the mux's own load, four ecl_buf inputs; D0-to-Y
+beside A0->X, D1-to-Y beside A1->X, S-to-Y beside S->X (its default arc);
+area from each LEF; the mux's power by definitions.power, the kit's at
+1 GHz with S toggling and A0, A1 at different values. Power-delay product
+= power x the greatest stage delay (S-to-Y; the kit's S->X).
+
+At typ:
+
+| cell | area (um2) | W x H (um) | D0-to-Y / A0->X rise / fall / mean (ps) | D1-to-Y / A1->X rise / fall / mean (ps) | S-to-Y / S->X rise / fall / mean (ps) | power (mW) | power-delay product (fJ) |
+|---|---|---|---|---|---|---|---|
+| ecl_mux2 (extracted, LEF ecl_mux2.lef) | 1412.81 | 70.08 x 20.16 | 6.36 / 5.87 / 6.12 | 5.80 / 5.98 / 5.89 | 7.82 / 8.22 / 8.02 | 13.920 (static 13.717; 2.288 mA sunk into VT) | 111.7 |
+| sg13g2_mux2_1 (Liberty) | 18.14 | 4.8 x 3.78 | 173.83 / 194.40 / 184.11 | 173.71 / 194.57 / 184.14 | 176.71 / 196.04 / 186.37 | 0.0743 (internal 0.0269, leakage 2.46e-07, load 0.0474) | 13.84 |
+
+At slow:
+
+| cell | area (um2) | W x H (um) | D0-to-Y / A0->X rise / fall / mean (ps) | D1-to-Y / A1->X rise / fall / mean (ps) | S-to-Y / S->X rise / fall / mean (ps) | power (mW) | power-delay product (fJ) |
+|---|---|---|---|---|---|---|---|
+| ecl_mux2 (extracted, LEF ecl_mux2.lef) | 1412.81 | 70.08 x 20.16 | 8.57 / 8.10 / 8.33 | 7.98 / 8.22 / 8.10 | 11.13 / 11.38 / 11.25 | 12.606 (static 12.444; 2.376 mA sunk into VT) | 141.8 |
+| sg13g2_mux2_1 (Liberty) | 18.14 | 4.8 x 3.78 | 300.58 / 333.24 / 316.91 | 300.46 / 333.76 / 317.11 | 305.31 / 333.11 / 319.21 | 0.0685 (internal 0.0222, leakage 1.06e-06, load 0.0463) | 21.86 |
+
+ecl_mux2's select-to-output is 23 times shorter than sg13g2_mux2_1's S->X
+at typ and 28 times at slow, and its data-to-output 30 and 38 times, into
+the same load; it is 78 times larger and draws about 190 times the power
+at 1 GHz; its power-delay product is 8.1 times the kit cell's at typ and
 6.5 times at slow. The kit cell's figures are from its Liberty, not
 simulated here.
 
