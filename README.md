@@ -191,6 +191,9 @@ the cost of a cell is its simulations, DRC and LVS runs.
 | `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1`, other jobs on cores 2-7 | dde69ee (ecl_dlatch, ecl_shift and their tests) | 2 | 974 passed, 1 failed (the Ctrl-C test: 21.7 s from SIGINT to exit, over its 10 s; a pool thread ran its next tool to the end; fixed at 1929c1a) | 23.4 min |
 | `make test` (`pytest -n 8 --dist loadgroup`), a refactoring's builds on cores 6-7 | 68fdd35 | 8 | 975 passed | 13.4 min wall, 51.5 min user CPU |
 | `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1`, nothing else running | 5cb2596 (the same cells, the Ctrl-C fix) | 2 | 976 passed | 23.0 min |
+| `make test`, nothing else running, the stream tests in one xdist group | a0cee67 (ecl_mux2 and its tests) | 8 | 1268 passed | 25.5 min wall, 77.8 min user CPU |
+| the same, each cell's stream tests in an xdist group of their own | 89c1f0b | 8 | 1268 passed | 16.3 min wall, 73.8 min user CPU |
+| `.ci/run`, fresh clone, empty HOME, `taskset -c 0,1`, nothing else running | 120a3e1 (ecl_mux2; the same code as 89c1f0b) | 2 | 1268 passed | 42.5 min |
 
 (All on 2026-12-18 on this 8-core machine; the limit is the specification's
 limits.ci_minutes_max. The same commit's two-core time varied by about a
@@ -208,11 +211,26 @@ test durations).
 abutting up to five earlier cells, ecl_dlatch's bit stream and timing, the
 L3 study's runs, and the rest of their tests), inside
 limits.ci_minutes_max. The split between the two cells was not measured.
-The tests of both bit streams share one xdist group, so they run one
-after another on one worker: `pytest tests/test_stream.py -n 4` alone took
+The tests of both bit streams then shared one xdist group (each cell's
+has its own since 8c96c9e), so they ran one after another on one worker:
+`pytest tests/test_stream.py -n 4` alone took
 8.6 min (2026-12-18, at d8926e9 with its listed-miss rows not yet
 committed), most of the 8-core run's 13.4 min; on two cores the other
 worker's share is the longer one.
+
+**With ecl_mux2** (issue 14): the two-core run went from 23.0 to 42.5 min,
+inside limits.ci_minutes_max (60 min) with 17.5 min to spare. What the
+cell added: its sign-off with DRC abutting four earlier cells (and
+bias_mirror's and ecl_shift's with it), its damage and planted fault (the
+fault's run now includes the copy's extracted bit stream, as does ecl_buf's
+fault), its bit stream (254 output bits at 40 and 10 Gb/s, typ and slow,
+extracted and schematic, and a planted copy) and its timing; the summed
+user CPU of the 8-core run went from 51.5 to 73.8 min. The split between
+these parts was not measured. The 8-core run had been bounded by the one
+xdist group that held every stream test (25.5 min wall, most of it one
+worker running the three cells' streams one after another); since 8c96c9e
+each cell's stream tests have a group of their own (16.3 min). On two
+cores the bound is the summed work, not one group.
 
 **Per-cell cost** before ecl_dlatch (each cell's share of the summed test durations of the
 8-core run at 1a60195, times the two-core run's 14.6 min; the study split
