@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 # series-gated cells).
 CELLS := fpd_ef rpd_ef ecl_buf ecl_dlatch ecl_mux2 bias_mirror ecl_shift
 
-.PHONY: all setup test cells lef study sweep levels stage stream timing view unmet clean $(CELLS)
+.PHONY: all setup test cells lef study sweep levels stage stream timing case view unmet clean $(CELLS)
 
 # A passing build ends with one line (the cells built, the steps passed), then the unmet list.
 all: setup cells
@@ -108,6 +108,16 @@ $(addprefix stream-,$(STREAM_CELLS)): stream-%: setup
 timing: setup
 	$(PYTHON) -m etile.timing ecl_dlatch
 	$(PYTHON) -m etile.timing ecl_mux2
+
+# The shared case c-dlatch-swing (tests/fixtures/c-dlatch-swing/, copied from
+# ../shared/cases/): ecl_dlatch extracted, clocked as the serialiser's latches
+# from ideal sources at the stated levels, Q/QN into sdc.max_fanout extracted
+# ecl_buf inputs, typ and slow (etile/case.py); then the same on the
+# hand-written schematics. Tables and JSON in build/case-c-dlatch-swing-result/
+# and build/case-c-dlatch-swing-sch-result/.
+case: setup
+	$(PYTHON) -m etile.case ecl_dlatch tests/fixtures/c-dlatch-swing
+	$(PYTHON) -m etile.case ecl_dlatch tests/fixtures/c-dlatch-swing --schematic
 
 # Pictures: each built cell (build/main-<cell>/<cell>.gds) and its abutment
 # arrays, drawn with KLayout's LayoutView and the kit's sg13g2.lyp into

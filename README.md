@@ -34,13 +34,15 @@ Three studies run on their own (each also runs, and gates, inside `make test`):
     make levels  # the library's level scheme (L2) against the two it was chosen over, then where L3 is made
                  # against the ways it was chosen over: tables, JSON in build/levels-result/ and build/l3-result/
 
-and three of the logic cells (each also gates inside `make test`):
+and four on the logic cells (each also gates inside `make test`):
 
     make stream  # the extracted bit streams of ecl_buf, ecl_dlatch and ecl_mux2 against their Verilog models
                  # (make stream-ecl_buf, stream-ecl_dlatch, stream-ecl_mux2): tables, JSON in build/stream-<cell>-result/
     make stage   # ecl_buf's stage delay (chain and ring) and its kit comparison: build/stage-ecl_buf-result/
     make timing  # ecl_dlatch's clock-to-Q, D-to-Q, setup and hold, ecl_mux2's D0-, D1- and S-to-Y,
                  # and their kit comparisons: build/timing-<cell>-result/
+    make case    # the shared case c-dlatch-swing on ecl_dlatch, extracted and then schematic:
+                 # build/case-c-dlatch-swing-result/ and build/case-c-dlatch-swing-sch-result/
 
 The machine must have Python 3.11 or newer as `python3` (or name another
 with `make PYTHON_BASE=...`), Magic, netgen, KLayout, ngspice, Icarus Verilog (iverilog, vvp),
@@ -113,6 +115,7 @@ lef.equal fails, and checks this).
 | `make stage` | `python -m etile.stage ecl_buf`: stage delay (chain at fan-out 1 and 4, ring of five), extracted and schematic, typ and slow; fig.kit_compare; exits 1 on a gate's miss |
 | `make levels` | `python cells/ecl_buf/ecl_buf_levels.py`: ecl_buf's cascode against the pair without cascode and against CML without followers, schematic rings and chains, typ and slow; exits 2 on a run that gives no figure. Then `python cells/ecl_shift/ecl_shift_levels.py`: where L3 is made (ecl_shift's diode, half its sink, an rppd drop, a follower in each cell) into one and sdc.max_fanout ecl_dlatch clock inputs, schematic, typ and slow |
 | `make timing` | `python -m etile.timing ecl_dlatch`: clock-to-Q, D-to-Q, setup and hold (bisection), extracted and schematic, typ and slow; fig.kit_compare beside sg13g2_dlhq_1. Then `python -m etile.timing ecl_mux2` (the experiment in `cells/ecl_mux2/ecl_mux2_timing.py`, the shared parts in `etile/timing.py`): D0-to-Y, D1-to-Y, S-to-Y, each edge and leg, extracted and schematic, typ and slow; fig.kit_compare beside sg13g2_mux2_1. Each exits 1 on a miss that is not listed |
+| `make case` | `python -m etile.case ecl_dlatch tests/fixtures/c-dlatch-swing` (`etile/case.py`): the shared case c-dlatch-swing (copied byte for byte into `tests/fixtures/`) on the extracted ecl_dlatch at typ and slow, Q/QN into sdc.max_fanout extracted ecl_buf inputs; exits 1 on a miss that is not listed. Then the same with `--schematic` (the comparison's reference: its bits and clock phase judged, its swings reported) |
 | `make view` | `python -m etile.view`: each built cell and its abutment arrays to PNG in `build/view/` (KLayout's LayoutView, the kit's `sg13g2.lyp`) |
 | `make test` | `pytest -n $(nproc) --dist loadgroup` over `tests/` |
 | `make unmet` | print the unmet list, grouped under headings |
@@ -274,10 +277,10 @@ limits.ci_minutes_max at the end of every run (`etile/citime.py`).
 
 | path | what |
 |---|---|
-| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model, clocked where its bench names clock pins), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `timing` (a latch's clock-to-Q, D-to-Q, setup and hold, and its fig.kit_compare), `unmet`, `citime` |
+| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model, clocked where its bench names clock pins), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `timing` (a latch's clock-to-Q, D-to-Q, setup and hold, and its fig.kit_compare), `case` (a latch's case from ideal sources and expected bits: the shared case c-dlatch-swing), `unmet`, `citime` |
 | `cells/<cell>/` | side by side: the cell's source `<cell>.py` (sizes and sizing reasoning, placement, wiring), its hand-written schematic `<cell>.spice`, its bench `<cell>_bench.py`, its LEF `<cell>.lef` and its report `<cell>.report.md`, and its Verilog model `<cell>.v` where it has logic; `cells/ecl_buf/ecl_buf_levels.py` is the L2 level study, `cells/ecl_shift/ecl_shift_levels.py` the L3 study |
 | `tech/` | `ihp-sg13g2-magic.patch` (corrections applied to a copy of the kit's Magic tech, each changed line's reason in its header) and `netgen_setup.tcl` (sources the kit's netgen setup, then makes Nx count) |
-| `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere |
+| `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere (`c-dlatch-swing/`, the shared case, byte for byte) |
 | `unmet.yaml` | the one list of what the specification asks for and is not built or met |
 
 ## Template
@@ -400,6 +403,22 @@ Swing: stated **300 mV single-ended on each leg and 600 mV differential**
 settled). ecl_buf delivers 380 mV single-ended, 760 mV differential at typ
 and 346 / 693 mV at slow (DC, extracted). The stated single-ended swing is
 not below the specification's limits.swing_pad_single_ended_min_mv.
+
+**What does not hold.** The DC tests and each cell's own transient bench
+reach the stated swing. Sampled at the centre of each bit in a bit stream
+(the per-leg measure 2 (v - mid), mid the middle of the stated levels), it
+is not reached everywhere, and each such sample is a listed miss
+(`miss.stream.*`, `miss.case.*`):
+- **ecl_dlatch clocked as the serialiser clocks it does not hold it at
+  either corner.** Every leg loses most of its swing after each clock edge.
+  The shared case c-dlatch-swing (ideal sources, 20 Gb/s) leaves each leg
+  64 / 66 mV at typ and 141 / 144 mV at slow. Its own stream leaves each
+  leg 41 to 156 mV. Why, and why it is not mended here: "ecl_dlatch's
+  model, bit stream and timing" below. A serialiser built from this latch
+  does not have the stated swing on its latches' outputs.
+- ecl_buf's own stream misses it at slow, 10 Gb/s (278.2 mV a leg) and at
+  typ, 40 Gb/s (268.0 mV). Its followers ring after an edge.
+- ecl_mux2's stream misses it at typ and slow (its section).
 
 **The way out: a cascode.** A pair driven by followers has its off device
 at VBE(follower) + VBE(pair), above limits.vce_dc_max_v at any supply (the
@@ -1450,13 +1469,104 @@ Q and QN carry a disturbance as the hold pair takes over from the data
 pair: the held leg moves by up to about 150 mV at the clock rate, on the
 hand-written schematic as well (the timing run's least held Q - QN after a
 closing edge, 203.9 mV at typ, is the same dip). This is a weakness of the
-latch as drawn, not of the stream; where the disturbance enters (the hold
-pair's bases are the outputs themselves) was not established here, and it
-is not cured here. Each missed swing is a listed miss
+latch as drawn, not of the stream (the case below finds where it comes
+from, and why it is not mended). Each missed swing is a listed miss
 (`miss.stream.ecl_dlatch.*`), with the schematic comparison's differences
 (`miss.stream.ecl_dlatch.compare.*`), and ci.pex_sim stays on the unmet
 list. The drive of D at slow, 20 Gb/s (the driving ecl_buf's legs 289.2 /
 290.4 mV) misses as ecl_buf's own stream does.
+
+**The shared case c-dlatch-swing** (`make case`, `etile/case.py`, and in
+CI `tests/test_case.py`). The case's files are copied byte for byte into
+`tests/fixtures/c-dlatch-swing/`, and a test checks the copy against the
+shared case. The case:
+- the extracted ecl_dlatch, clocked as the serialiser's latches: 20 Gb/s
+  data, the clock transparent from a quarter to three quarters of each bit;
+- D/DN and CLK/CLKN from ideal sources. Reading the case checks that they
+  sit at the stated L2 and L3 levels (the benches' `STATED_LEVELS_V`), are
+  complements, lie on one bit grid, and that D carries the expected bits;
+- Q/QN each into sdc.max_fanout extracted ecl_buf inputs, VB from
+  bias_mirror's schematic, typ and slow.
+
+It is sampled and judged as the stream is (the same code). Reported beside
+the verdicts, over the run:
+- the tail QT's least VCE and its least and greatest current;
+- the greatest peak-to-peak movement of a held leg over one clock period,
+  the low leg and the high leg.
+
+The same case on the hand-written schematics is the comparison's
+reference.
+
+Run: `python -m etile.case ecl_dlatch tests/fixtures/c-dlatch-swing` (and
+`--schematic`), 2026-12-18, sources of commit 42e2ebe:
+
+| netlist | corner | errors | least abs(Q - QN) (mV) | least swing Q / QN (mV) | sample after the closing edge (ps) | held low / high leg's movement (mV p-p) | tail VCE least / greatest (V) | tail current least / greatest (mA) |
+|---|---|---|---|---|---|---|---|---|
+| extracted | typ | 0 | 268.1 | 64.4 / 66.0 | 8.15 | 304.6 / 73.0 | 0.264 / 0.382 | 1.646 / 2.205 |
+| extracted | slow | 0 | 209.2 | 140.7 / 143.6 | 10.47 | 217.0 / 90.6 | 0.316 / 0.439 | 1.461 / 1.823 |
+| schematic | typ | 0 | 281.4 | 192.1 / 177.3 | 6.63 | 258.0 / 57.6 | 0.263 / 0.389 | 1.594 / 2.216 |
+| schematic | slow | 0 | 230.5 | 79.9 / 79.9 | 9.32 | 244.3 / 70.7 | 0.323 / 0.439 | 1.437 / 1.834 |
+
+Every bit is right, and every output crossing falls while the latch is
+transparent. The stated swing is not reached at either corner, on either
+netlist. The six swing misses of the extracted run are listed
+(`miss.case.c-dlatch-swing.<corner>.*`). So are the nine figures in which
+the extracted run differs from the schematic's past the comparison's
+tolerance (`miss.case.c-dlatch-swing.compare.*`). CI runs the case at typ
+and slow. A bit error, or an output crossing outside a transparent phase,
+fails CI: no listed miss covers it. A listed row whose figure passes also
+fails CI.
+
+**Where the loss comes from.** At each clock crossing, opening and
+closing:
+- the clock pair's common emitter TE follows the crossing down, about half
+  the L3 swing;
+- the tail, already at 0.38 V DC at typ, drops to 0.26 V, below the 0.4 V
+  from which the kit's npn13G2 model states itself valid, and saturates.
+  Its current falls from 1.94 to 1.65 mA, then overshoots to 2.2 mA;
+- the upper pair being switched on must first pull its emitters down. They
+  floated up while its clock device was off: about 0.2 to 0.25 V at
+  20 GHz, 0.38 V at DC. That charge, and TE's, come from the current that
+  should reach the load;
+- the hold pair's bases are the outputs themselves.
+
+The load node of the leg that is low therefore rises for a few ps after
+every clock edge. It rings back and is still moving at the sample, which
+lies one clock-to-Q after the closing edge.
+
+Scratch runs of this session examined the mechanism: ngspice on the
+extracted netlist of 42e2ebe, with elements replaced in the netlist. They
+are not part of the project's runs:
+- QT replaced by an ideal current source: the least leg swing rose only to
+  about 120 to 150 mV at typ and 210 to 230 mV at slow;
+- with, in addition, the hold pair's bases buffered and every extracted
+  capacitance removed: the held leg still moved about 110 to 150 mV p-p;
+- the clock raised 0.2 V, as if L3 were closer to L2: about 100 mV at typ.
+
+**Why it is not mended here.** The disturbance is larger than the margin
+the stated levels leave. At slow the high leg sits 29 mV above the level
+the per-leg measure needs (2.309 against 2.280 V). The levels gate
+(`sim.levels`) lets the low leg sit at most 48 mV lower than it does. Removing the disturbance needs more headroom
+under the tail, or more swing. The stack adds up to the 3.3 V supply with
+nothing to spare (the SG13G2 toolchain notes, section 8):
+- a smaller shift to L3 would be a resistor drop. The L3 study above found
+  that slower, and unable to drive four latches;
+- more swing takes the cascodes' VCE (one VBE less the swing) down to the
+  model's 0.4 V.
+
+Resizing inside the latch (loads, the followers' R1 and R2) was also tried
+in scratch runs. It found sizes that pass this case and 127-bit PRBS7 at
+20 and 10 Gb/s at the centre of each output bit: loads l 1.4u, R1 l 2.5u,
+R2 l 60u, with least leg swings of 314 to 382 mV. They were not adopted:
+- the held leg still moved about 0.25 V p-p;
+- the sample sat on the disturbance's falling side: 2 ps earlier, the least
+  leg swing was 230 mV;
+- R2 of 60 um would be four rppd in series per leg, making the cell about
+  8 um wider. Magic's extraction gives a bent rppd PCell the wrong length
+  (243.5 um for 60 um), so one bent device is not an option.
+
+The latch therefore stays as signed off. The misses stay listed, and
+ci.pex_sim stays on the unmet list.
 
 
 **Timing** (`make timing`, `etile/timing.py`): the figures a Liberty view
