@@ -68,7 +68,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import EtileError, ReportError, cells_root, netlist, rundir, sim, spec, stream
+from . import EtileError, ReportError, cells_root, rundir, sim, spec, stream
 
 CORNERS = stream.CORNERS
 LEVEL_TOL_V = 0.0005          # a stimulus level within this of a stated level
@@ -140,12 +140,8 @@ def read_expected(path: Path) -> list[int]:
 
 def value_at(wave: list[tuple[float, float]], t: float) -> float:
     """A piecewise-linear waveform's value at t (its last value after its last point)."""
-    if t <= wave[0][0]:
-        return wave[0][1]
-    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
-        if t <= t1:
-            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
-    return wave[-1][1]
+    t = min(max(t, wave[0][0]), wave[-1][0])
+    return sim._interp([p[0] for p in wave], [p[1] for p in wave], t)
 
 
 def crossings(wave: list[tuple[float, float]], level: float) -> list[tuple[float, int]]:
@@ -302,7 +298,6 @@ def run(cell: str, netlist_file: Path, case: dict, corner_name: str, fanout_netl
     k, kn = ck["clock"]
     cc = case["corners"][corner_name]
     bits = case["bits"]
-    ui, lead = cc["ui_ps"], cc["lead_ps"]
     row = {"case": case["name"], "cell": cell, "corner": corner_name, "rate_gbps": cc["rate_gbps"],
            "n_bits": len(bits), "netlist": str(netlist_file), "fanout_netlist": str(fanout_netlist)}
     try:
@@ -451,18 +446,7 @@ def compare_rows(extracted: dict, schematic: dict, listed: set[str]) -> tuple[bo
     fe, fs = figures(extracted), figures(schematic)
     if list(fe) != list(fs) or extracted["case"] != schematic["case"]:
         raise ReportError(f"case rows of different cases or corners: {list(fe)} and {list(fs)}")
-    name = extracted["case"]
-    result = sim.compare(fe, fs)
-    prefix = compare_id(name, list(fe)[0] + ".")
-    rows = {i for i in listed if i.startswith(prefix)}
-    diffs = {compare_id(name, kk): (kk, x, y) for kk, x, y, ok in result if not ok}
-    keys = {compare_id(name, kk) for kk, *_ in result}
-    unlisted = [v for i, v in diffs.items() if i not in rows]
-    words = [f"{kk}: {x:.4g} vs {y:.4g} (not listed: {compare_id(name, kk)})" for kk, x, y in unlisted]
-    words += [f"listed miss {i}: {v[1]:.4g} vs {v[2]:.4g}" for i, v in diffs.items() if i in rows]
-    stale = sorted(i for i in rows if i not in keys or i not in diffs)
-    words += [f"unmet row {i} names a figure that agrees or does not exist: remove the row" for i in stale]
-    return not unlisted and not stale, "; ".join(words) or "extracted figures agree with the schematic's"
+    return stream.compare_listed(fe, fs, lambda k: compare_id(extracted["case"], k), listed)
 
 
 # ------------------------------------------------------------------ report and runner

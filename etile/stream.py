@@ -1494,17 +1494,25 @@ def compare_rows(cell: str, extracted: dict, schematic: dict, listed: set[str]) 
     fe, fs = figures(extracted), figures(schematic)
     if list(fe) != list(fs):
         raise ReportError(f"stream rows of different corners or rates: {list(fe)} and {list(fs)}")
+    return compare_listed(fe, fs, lambda k: compare_id(cell, k), listed)
+
+
+def compare_listed(fe: dict, fs: dict, id_of, listed: set[str]) -> tuple[bool, str]:
+    """sim.compare of one group of figures ({group: {figure: value}}, the
+    extracted fe against the schematic fs) read against the unmet list:
+    id_of(key) is the row of a figure key 'group.figure'. A difference
+    passes only as a listed row; a listed row of the group whose figure
+    agrees or does not exist fails (the row must go). (ok, what was found)."""
     result = sim.compare(fe, fs)
-    group = list(fe)[0]
-    prefix = compare_id(cell, group + ".")
+    prefix = id_of(list(fe)[0] + ".")
     rows = {i for i in listed if i.startswith(prefix)}
-    diffs = {compare_id(cell, k): (k, a, b) for k, a, b, ok in result if not ok}
-    keys = {compare_id(cell, k) for k, *_ in result}
+    diffs = {id_of(k): (k, a, b) for k, a, b, ok in result if not ok}
+    keys = {id_of(k) for k, *_ in result}
     unlisted = [v for i, v in diffs.items() if i not in rows]
     missed = [v for i, v in diffs.items() if i in rows]
     stale = sorted(i for i in rows if i not in keys or i not in diffs)
-    words = [f"{k}: {a:.4g} vs {b:.4g} (not listed: {compare_id(cell, k)})" for k, a, b in unlisted]
-    words += [f"listed miss {compare_id(cell, k)}: {a:.4g} vs {b:.4g}" for k, a, b in missed]
+    words = [f"{k}: {a:.4g} vs {b:.4g} (not listed: {id_of(k)})" for k, a, b in unlisted]
+    words += [f"listed miss {id_of(k)}: {a:.4g} vs {b:.4g}" for k, a, b in missed]
     words += [f"unmet row {i} names a figure that agrees or does not exist: remove the row" for i in stale]
     return not unlisted and not stale, "; ".join(words) or "extracted figures agree with the schematic's"
 
