@@ -864,9 +864,35 @@ def add_boundary(src: Path, dst: Path, top: str, width: float, height: float) ->
     return dst
 
 
+def array_rows(top: str, cols: int = 3, rows: int = 2) -> list[list[str]]:
+    """The cells of the cell's abutment array, per row (lowest first), left to right."""
+    return [[top] * cols for _ in range(rows)]
+
+
+def pair_rows(top_a: str, top_b: str) -> list[list[str]]:
+    """The cells of the pair array of a and b, per row (lowest first), left to right."""
+    return [[top_a, top_b, top_a], [top_b, top_a, top_b]]
+
+
+def _place_rows(ly: kdb.Layout, arr: kdb.Cell, rows: list[list[str]], height: float,
+                width: dict[str, float]) -> None:
+    """Insert the rows of cells into arr side by side, each row on the one below
+    it, odd rows mirrored (MX) so that two rows share a rail."""
+    for r, row in enumerate(rows):
+        x = 0.0
+        for name in row:
+            if r % 2 == 0:
+                t = kdb.DCplxTrans(1, 0, False, x, r * height)
+            else:
+                t = kdb.DCplxTrans(1, 0, True, x, (r + 1) * height)
+            arr.insert(kdb.DCellInstArray(ly.cell(name).cell_index(), t))
+            x += width[name]
+
+
 def build_array(gds: Path, top: str, width: float, height: float, out: Path,
                 cols: int = 3, rows: int = 2) -> tuple[Path, str]:
-    """cols cells side by side, rows rows; odd rows mirrored (MX) so rails are shared."""
+    """cols cells side by side, rows rows; odd rows mirrored (MX) so rails are
+    shared (array_rows). etile.abut judges whether they abut."""
     ly = kdb.Layout()
     ly.read(str(gds))
     cell = ly.cell(top)
@@ -874,13 +900,7 @@ def build_array(gds: Path, top: str, width: float, height: float, out: Path,
         raise EtileError(f"{gds} has no cell {top}")
     name = f"{top}_array"
     arr = ly.create_cell(name)
-    for r in range(rows):
-        for c in range(cols):
-            if r % 2 == 0:
-                t = kdb.DCplxTrans(1, 0, False, c * width, r * height)
-            else:
-                t = kdb.DCplxTrans(1, 0, True, c * width, (r + 1) * height)
-            arr.insert(kdb.DCellInstArray(cell.cell_index(), t))
+    _place_rows(ly, arr, array_rows(top, cols, rows), height, {top: width})
     opt = kdb.SaveLayoutOptions()
     opt.write_context_info = False
     ly.write(str(out), opt)
@@ -898,10 +918,11 @@ def outline(ly: kdb.Layout, cell: kdb.Cell) -> kdb.DBox:
 
 def build_pair_array(gds_a: Path, top_a: str, gds_b: Path, top_b: str, out: Path) -> tuple[Path, str]:
     """Two cells abutting in both orders: row 0 holds a b a, row 1 (mirrored,
-    MX, so the rails are shared) b a b. Cell b's GDS is read into a's layout
-    as it is, as a block's merge reads the cells' GDS; a cell name the two
-    share is an error (the read would overlay both cells' contents into one
-    cell: library cells name their sub-cells after themselves)."""
+    MX, so the rails are shared) b a b (pair_rows; etile.abut judges whether
+    they abut). Cell b's GDS is read into a's layout as it is, as a block's
+    merge reads the cells' GDS; a cell name the two share is an error (the
+    read would overlay both cells' contents into one cell: library cells
+    name their sub-cells after themselves)."""
     ly, ca = read_top(gds_a, top_a)
     if top_b == top_a:
         raise EtileError(f"pair array of {top_a} with itself")
@@ -918,13 +939,7 @@ def build_pair_array(gds_a: Path, top_a: str, gds_b: Path, top_b: str, out: Path
         raise EtileError(f"{top_a} and {top_b} differ in height")
     name = f"{top_a}_{top_b}_abut"
     arr = ly.create_cell(name)
-    rows = ((ca, cb, ca), (cb, ca, cb))
-    for r, row in enumerate(rows):
-        x = 0.0
-        for c in row:
-            t = kdb.DCplxTrans(1, 0, False, x, 0) if r == 0 else kdb.DCplxTrans(1, 0, True, x, 2 * h)
-            arr.insert(kdb.DCellInstArray(c.cell_index(), t))
-            x += wa if c is ca else wb
+    _place_rows(ly, arr, pair_rows(top_a, top_b), h, {top_a: wa, top_b: wb})
     opt = kdb.SaveLayoutOptions()
     opt.write_context_info = False
     ly.write(str(out), opt)

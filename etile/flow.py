@@ -10,6 +10,9 @@ independent simulation), the comparison of the two figure sets, the LEF
 regenerated from the GDS and checked against it, and the search for a kit
 cell among ours. A cell that comes later in the specification's build order
 is also checked by DRC abutting each built cell before it, in both orders.
+Each array's placement is judged too (etile.abut: every outline on its
+neighbours' edges, the mirrored row on the rail edge), as a DRC zero on an
+array says nothing about cells that are not side by side.
 What is particular to a cell's simulations is its bench,
 cells/<name>/<name>_bench.py (etile.sim.load_bench). Nothing here decides a
 pass by an exit code alone.
@@ -25,7 +28,7 @@ from pathlib import Path
 
 from . import REPO, EtileError, cells_root
 from . import cell as cellmod
-from . import drc, lef, lvs_klayout, lvs_netgen, nokitcell, sim, spec, template
+from . import abut, drc, lef, lvs_klayout, lvs_netgen, nokitcell, sim, spec, template
 from . import netlist as netmod
 from .rundir import run_dir, write_atomic
 
@@ -226,6 +229,7 @@ def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
 
     steps.append(Step("drc.cell", drc.judge(r_drc.count), f"{r_drc.count} errors {r_drc.by_rule}"))
     steps.append(Step("drc.array", drc.judge(r_arr.count), f"{r_arr.count} errors {r_arr.by_rule}"))
+    steps.append(placement_step("abut.array", built["array_gds"], built["array_top"], cellmod.array_rows(top)))
     steps.append(Step("lvs.klayout", r_klvs.match, "; ".join(r_klvs.details[-3:])))
     steps.append(Step("lvs.netgen", r_nlvs.match, "; ".join(r_nlvs.details[-3:])))
 
@@ -265,6 +269,7 @@ def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
         ob = builder(other)
         pair_gds, pair_top = cellmod.build_pair_array(gds, top, ob["gds"], ob["top"],
                                                       run / f"{top}_{other}_abut.gds")
+        steps.append(placement_step(f"abut.pair.{other}", pair_gds, pair_top, cellmod.pair_rows(top, ob["top"])))
         r = drc.run(pair_gds, pair_top, run)
         steps.append(Step(f"drc.abut.{other}", drc.judge(r.count),
                           f"{r.count} errors {r.by_rule} in {pair_top} ({top} and {other} side by side "
@@ -284,6 +289,16 @@ def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
         figures = {"extracted": ext, "schematic": ref}
     return {"name": name, "run": str(run), "built": built, "steps": steps, "figures": figures,
             "lef": new_lef, "drc": (r_drc, r_arr), "lvs": (r_klvs, r_nlvs)}
+
+
+def placement_step(step: str, gds: Path, top: str, rows: list[list[str]]) -> Step:
+    """Whether the cells of the array `top` abut as `rows` say (etile.abut): a
+    DRC zero on the array says something about the cells side by side only
+    when they are side by side."""
+    probs = abut.problems(gds, top, rows)
+    return Step(step, not probs, "; ".join(probs) or
+                f"{top}: {' / '.join(' '.join(r) for r in rows)}, each outline (prBoundary) on its "
+                "neighbours' edges, row 1 mirrored (MX) on row 0's rail edge")
 
 
 def compare_step(name: str, extracted: dict, schematic: dict, listed: set[str] | None = None) -> Step:

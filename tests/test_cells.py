@@ -2,7 +2,8 @@
 
 For each cell with a folder (etile.flow.built_cells()), the module fixture
 runs etile.flow.sign_off once (layout from cells/<cell>/<cell>.py, DRC on the
-cell, on its abutment array and abutting each cell built before it, LVS with
+cell, on its abutment array and abutting each cell built before it, each
+array's placement (etile.abut), LVS with
 both tools against cells/<cell>/<cell>.spice, extraction, ngspice at typ and
 slow on the extracted netlist and on the schematic through the cell's bench,
 LEF); each test reads one step's verdict. The schematic-side damage runs both
@@ -13,6 +14,7 @@ from __future__ import annotations
 
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -54,6 +56,7 @@ def test_rebuilt_from_source_and_every_step_ran(signed):
             "layout.nx", "layout.names", "lef.check", "lef.equal", "no_kit_cell", "sim.compare"]
     want += [f"sim.{k}" for k in list(bench.dc_judges()) + list(sim.tran_judges(bench))]
     want += [f"drc.abut.{o}" for o in flow.abut_partners(name)]
+    want += ["abut.array"] + [f"abut.pair.{o}" for o in flow.abut_partners(name)]
     if sim.has_tran(bench):
         assert sim.tran_judges(bench), f"{name}: a transient test with no verdict"
     for w in want:
@@ -174,6 +177,22 @@ def test_abuts_every_cell_built_before_it(signed):
     for other in flow.abut_partners(name):
         s = step(signed, f"drc.abut.{other}")
         assert s.ok, s.detail
+
+
+@pytest.mark.proves("ci.drc")
+def test_every_array_the_sign_off_built_abuts(signed):
+    """A DRC zero on an array speaks of the cells side by side only if they
+    are: the sign-off's own placement steps pass, and each array GDS it
+    built, judged again here from its file, abuts as the sign-off builds it."""
+    from etile import abut
+    name, b, run = signed["name"], signed["built"], Path(signed["run"])
+    assert step(signed, "abut.array").ok, step(signed, "abut.array").detail
+    assert abut.problems(b["array_gds"], b["array_top"], cellmod.array_rows(b["top"])) == []
+    for other in flow.abut_partners(name):
+        s = step(signed, f"abut.pair.{other}")
+        assert s.ok, s.detail
+        top = f"{b['top']}_{other}_abut"
+        assert abut.problems(run / f"{top}.gds", top, cellmod.pair_rows(b["top"], other)) == []
 
 
 def test_bias_band_holds_the_vb_track_or_nothing(signed, tmp_path):

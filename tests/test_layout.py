@@ -13,7 +13,7 @@ import pytest
 import yaml
 
 from etile import EtileError, KitError, ReportError
-from etile import cell, drc, extract, magic, rundir, shared, spec
+from etile import abut, cell, drc, extract, magic, rundir, shared, spec
 from etile.template import TEMPLATE
 
 FPD = cell.load_cell("fpd_ef")
@@ -218,6 +218,8 @@ def test_drc_zero_on_cell_and_array(built):
     ly.read(str(b["array_gds"]))
     insts = list(ly.cell(b["array_top"]).each_inst())
     assert len(insts) >= 6 and any(i.dcplx_trans.is_mirror() for i in insts)
+    # and the six abut: each outline on its neighbours' edges, row 1 (MX) on row 0's rail edge
+    assert abut.problems(b["array_gds"], b["array_top"], cell.array_rows(b["top"])) == []
 
 
 @pytest.mark.flow

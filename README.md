@@ -107,7 +107,7 @@ lef.equal fails, and checks this).
 |---|---|
 | `make all` | `setup`, every cell, then one line (`python -m etile summary`: the cells built and the steps passed, from `build/main-<cell>/signoff.json`) and the unmet list |
 | `make setup` | the `.venv` (from `PYTHON_BASE`, default `python3`, 3.11 or newer) and `pip install -e '.[test]'` into it, only when `.venv/.etile-installed` is missing or older than `pyproject.toml`: once set up, every target runs offline |
-| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `ecl_mux2`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder and compared with the committed one (`make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
+| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `ecl_mux2`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, each of those arrays shown to abut (`abut.array`, `abut.pair.<other>`: `etile/abut.py`, see "Abutment" below), the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder and compared with the committed one (`make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
 | `make lef` | regenerate the committed LEF views (the only command that writes them) |
 | `make study` | `python -m etile.study`: fpd_ef and rpd_ef extracted (and their schematics, for the comparison) into the pad and lumped loads at typ and slow; exits 1 on a gate's miss |
 | `make sweep` | `python -m etile.sweep`: fpd_ef with R2 set per point, extracted and schematic, typ and slow; exits 1 on a gate's miss |
@@ -131,7 +131,7 @@ GDS, extraction output and waveforms stay in `build/` (never committed).
 | what | file |
 |---|---|
 | the cell's layout | `<cell>.gds`, top cell `<cell>`, with the template outline on prBoundary 189/0. Not `<cell>_magic.gds` (Magic's raw output, without the outline) and not the arrays below |
-| the abutment array | `<cell>_array.gds`, top `<cell>_array`: the cell 3 wide, 2 rows, the second row mirrored |
+| the abutment array | `<cell>_array.gds`, top `<cell>_array`: the cell 3 wide, 2 rows, the second row mirrored; `python -m etile.abut <gds>` judges whether its cells abut |
 | the cell beside each cell built before it | `<cell>_<other>_abut.gds`, top `<cell>_<other>_abut` (both orders; the other cell's own build is in `abut-<other>/`) |
 | DRC marker database (the kit's deck) | `drc_<top>/<gds name>_<top>_full.lyrdb` for each of the three, with the deck's output in `drc_<top>/run_drc.log`: e.g. `drc_rpd_ef/rpd_ef_rpd_ef_full.lyrdb`, `drc_rpd_ef_array/rpd_ef_array_rpd_ef_array_full.lyrdb`. `klayout build/main-<cell>/<cell>.gds -l <the kit's sg13g2.lyp> -m <the .lyrdb>` opens the layout with the markers |
 | LVS, the kit's KLayout deck | `lvs/klayout/<cell>.lvsdb` and `lvs/klayout/<cell>.log` (the cell alone), `lvs/klayout_ports/<cell>__ports.lvsdb` and `.log` (the port-order wrapper), each with the deck's output in `run_lvs.out`; the wrapper's inputs in `lvs/klayout_ports_in/` |
@@ -277,10 +277,10 @@ limits.ci_minutes_max at the end of every run (`etile/citime.py`).
 
 | path | what |
 |---|---|
-| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model, clocked where its bench names clock pins), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `timing` (a latch's clock-to-Q, D-to-Q, setup and hold, and its fig.kit_compare), `case` (a latch's case from ideal sources and expected bits: the shared case c-dlatch-swing), `unmet`, `citime` |
+| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `abut` (whether an array's cells abut, from their outlines), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model, clocked where its bench names clock pins), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `timing` (a latch's clock-to-Q, D-to-Q, setup and hold, and its fig.kit_compare), `case` (a latch's case from ideal sources and expected bits: the shared case c-dlatch-swing), `unmet`, `citime` |
 | `cells/<cell>/` | side by side: the cell's source `<cell>.py` (sizes and sizing reasoning, placement, wiring), its hand-written schematic `<cell>.spice`, its bench `<cell>_bench.py`, its LEF `<cell>.lef` and its report `<cell>.report.md`, and its Verilog model `<cell>.v` where it has logic; `cells/ecl_buf/ecl_buf_levels.py` is the L2 level study, `cells/ecl_shift/ecl_shift_levels.py` the L3 study |
 | `tech/` | `ihp-sg13g2-magic.patch` (corrections applied to a copy of the kit's Magic tech, each changed line's reason in its header) and `netgen_setup.tcl` (sources the kit's netgen setup, then makes Nx count) |
-| `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere (`c-dlatch-swing/`, the shared case, byte for byte) |
+| `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere (`c-dlatch-swing/`, the shared case, byte for byte; `c-abut-gap/`, the shared case's README byte for byte and the SHA-256 of its three GDS, which are not committed, as the project commits no GDS: the test reads them from `../shared/cases/c-abut-gap/` and fails without them) |
 | `unmet.yaml` | the one list of what the specification asks for and is not built or met |
 
 ## Template
@@ -768,6 +768,44 @@ GDS) keeps each cell as it was built. Magic's extraction flattens
 - the abutment arrays read the second cell's GDS into the first's layout as
   it is (`etile.cell.build_pair_array`, no renaming), and refuse two GDS
   that share a cell name.
+
+### Abutment: what the arrays' DRC zero stands on
+
+A zero from the kit's DRC on an array says something about cells side by
+side only if they are side by side: arrays whose cells stand 20 um apart,
+or overlap by a site, are also clean in the kit's DRC (the shared case
+c-abut-gap). So each array the sign-off builds (the cell's 3 x 2 array and
+each pair array) is also judged from its GDS by `etile/abut.py`, as the
+steps `abut.array` and `abut.pair.<other>` of the cell's report. No tool
+runs: each instance's outline (its cell's prBoundary 189/0, placed) must
+share its left and right edges with its neighbours' in the row; every
+row's instances have one bottom and top; row 0 is placed R0 and row 1 MX,
+magnification 1, each of row 1's outlines with its bottom on the top of the
+row 0 outlines under it (the rail edge); both rows start at one x; the rows
+hold the cells the builders place (`etile.cell.array_rows`, `pair_rows`);
+the array's top cell draws nothing of its own. Coordinates are compared in
+database units: 0.001 um off is a miss, named by instance (`<cell> [row r
+#c]`) and by the gap or overlap in um. A missing or unreadable GDS, a
+missing top cell or a cell with no outline is an error naming it.
+`python -m etile.abut <gds>...` judges any array GDS whose top cell is
+named as the sign-off names its arrays (`<cell>_array`, `<a>_<b>_abut`),
+exiting 1 on a miss.
+
+`tests/test_abut.py` runs the shared case (as built: abuts; gap20: four
+20.000 um gaps, each pair named; overlap048: two 0.480 um overlaps), every
+instance and row moved 0.001 um each way alone, each term of the judgement
+failing alone, bad input, and three deliberate builder bugs
+(`tests/cases/abut/*.patch`, applied to a copy of `etile/cell.py`: 20 um
+gaps, row 0 overlapping by a site, row 1 unmirrored) on two small cells and
+on the test run's builds of rpd_ef and fpd_ef, with a comment-only control
+patch through the same path. `tests/test_cells.py` judges every array each
+sign-off built. What this does not show: that a cell's shapes stay inside
+its outline's left and right edges (the rails are centred on its top and
+bottom edges by the template). No step checks that. The DRC on the arrays
+sees the real shapes side by side, but a shape past the edge that merges
+with a neighbour's on the same layer would be clean there. A read of the
+seven cells built from the sources of 0f3158d (`make -j 7 cells`), with the
+klayout module, found no shape past either edge.
 
 The extracted netlists are the same as with KLayout's names but for the
 order of their capacitor lines (compared line by line, each capacitor's two
