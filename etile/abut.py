@@ -191,14 +191,7 @@ def expected_from_name(gds: Path, top: str) -> list[list[str]]:
 
 def top_name(gds: Path) -> str:
     """The one top cell's name of gds; none or several is an error naming the file."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise EtileError(f"GDS not found: {gds}")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise EtileError(f"{gds} is not a GDS KLayout can read: {str(e).splitlines()[0]}") from e
+    ly = cellmod.read_gds(gds)
     tops = [c.name for c in ly.top_cells()]
     if len(tops) != 1:
         raise EtileError(f"{gds} has {len(tops)} top cells ({', '.join(tops) or 'none'}): give an array's GDS")

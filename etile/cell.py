@@ -837,8 +837,8 @@ def magic_build_tcl(plan: Plan, gds_out: Path) -> str:
 
 # ---------------------------------------------------------------- GDS post steps
 
-def read_top(gds: Path, top: str) -> tuple[kdb.Layout, kdb.Cell]:
-    """The layout of gds and its cell top; a missing, unreadable file or cell is an error naming it."""
+def read_gds(gds: Path) -> kdb.Layout:
+    """The layout of gds; a missing or unreadable file is an error naming it."""
     gds = Path(gds)
     if not gds.is_file():
         raise EtileError(f"GDS not found: {gds}")
@@ -847,6 +847,12 @@ def read_top(gds: Path, top: str) -> tuple[kdb.Layout, kdb.Cell]:
         ly.read(str(gds))
     except RuntimeError as e:
         raise EtileError(f"{gds} is not a GDS KLayout can read: {str(e).splitlines()[0]}") from e
+    return ly
+
+
+def read_top(gds: Path, top: str) -> tuple[kdb.Layout, kdb.Cell]:
+    """The layout of gds and its cell top; a missing, unreadable file or cell is an error naming it."""
+    ly = read_gds(gds)
     cell = ly.cell(top)
     if cell is None:
         raise EtileError(f"{gds} has no cell {top}")

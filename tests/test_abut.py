@@ -189,36 +189,28 @@ def test_the_builders_arrays_of_two_small_cells_abut(tmp_path):
 
 
 @pytest.mark.parametrize("i", range(6))
-@pytest.mark.parametrize("d", (1, -1), ids=("right", "left"))
-def test_one_instance_one_unit_off_in_x_is_refused_naming_it(tmp_path, i, d):
+@pytest.mark.parametrize("axis,d", (("x", 1), ("x", -1), ("y", 1), ("y", -1)),
+                         ids=("right", "left", "up", "down"))
+def test_one_instance_one_unit_off_is_refused_naming_it(tmp_path, i, axis, d):
     places = _good(PAIR)
-    places[i][1] += d
-    probs = abut.problems(_write(tmp_path / "x.gds", places), "ca_cb_abut", PAIR)
+    places[i][1 if axis == "x" else 2] += d
+    probs = abut.problems(_write(tmp_path / "one.gds", places), "ca_cb_abut", PAIR)
     me = _label(places, i)
     assert probs and all(me in p for p in probs), probs
-    c = i % 3
-    if c > 0:       # its left neighbour: a gap when moved right, an overlap when moved left
-        assert any(("0.001 um gap" if d > 0 else "overlap by 0.001 um") in p for p in probs), probs
-    if c < 2:       # its right neighbour: the other way round
-        assert any(("overlap by 0.001 um" if d > 0 else "0.001 um gap") in p for p in probs), probs
-    if c == 0:
-        assert any("starts at x" in p for p in probs), probs
-
-
-@pytest.mark.parametrize("i", range(6))
-@pytest.mark.parametrize("d", (1, -1), ids=("up", "down"))
-def test_one_instance_one_unit_off_in_y_is_refused_naming_it(tmp_path, i, d):
-    places = _good(PAIR)
-    places[i][2] += d
-    probs = abut.problems(_write(tmp_path / "y.gds", places), "ca_cb_abut", PAIR)
-    me = _label(places, i)
-    assert probs and all(me in p for p in probs), probs
-    assert any("are not in one row" in p for p in probs), probs
-    # row 0 moved up, or row 1 moved down, runs into the other row; the other way leaves a gap
-    r = i // 3
-    into = (r == 0 and d > 0) or (r == 1 and d < 0)
-    assert any(("the rows overlap by 0.001 um" if into else "0.001 um gap between the rows") in p
-               for p in probs), probs
+    r, c = divmod(i, 3)
+    if axis == "x":
+        if c > 0:       # its left neighbour: a gap when moved right, an overlap when moved left
+            assert any(("0.001 um gap" if d > 0 else "overlap by 0.001 um") in p for p in probs), probs
+        if c < 2:       # its right neighbour: the other way round
+            assert any(("overlap by 0.001 um" if d > 0 else "0.001 um gap") in p for p in probs), probs
+        if c == 0:
+            assert any("starts at x" in p for p in probs), probs
+    else:
+        assert any("are not in one row" in p for p in probs), probs
+        # row 0 moved up, or row 1 moved down, runs into the other row; the other way leaves a gap
+        into = (r == 0 and d > 0) or (r == 1 and d < 0)
+        assert any(("the rows overlap by 0.001 um" if into else "0.001 um gap between the rows") in p
+                   for p in probs), probs
 
 
 @pytest.mark.parametrize("d", (1, -1), ids=("up", "down"))
@@ -366,6 +358,7 @@ def _patched_etile(patch: Path, root: Path) -> Path:
     r = subprocess.run(["patch", "-p1", "--fuzz=0", "--no-backup-if-mismatch", "-d", str(root)],
                        stdin=patch.open(), capture_output=True, text=True, timeout=60)
     assert r.returncode == 0, f"{patch.name} does not apply to etile/cell.py: {r.stdout}{r.stderr}"
+    assert "offset" not in r.stdout, f"{patch.name} applies at another line than it names: {r.stdout}"
     assert (root / "etile" / "cell.py").read_bytes() != (REPO / "etile" / "cell.py").read_bytes()
     return root
 
