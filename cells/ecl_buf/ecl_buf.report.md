@@ -1,6 +1,6 @@
 # ecl_buf: sign-off report
 
-Made by `make ecl_buf` from the sources of commit 0f3158d (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_buf` from the sources of commit e6be44b (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the stated levels; VB from bias_mirror's hand-written schematic. Transient: an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
 
@@ -8,6 +8,7 @@ DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the
 |---|---|---|
 | drc.cell | pass | 0 errors {} |
 | drc.array | pass | 0 errors {} |
+| abut.array | pass | ecl_buf_array: ecl_buf ecl_buf ecl_buf / ecl_buf ecl_buf ecl_buf, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
 | lvs.netgen | pass | schematic: ecl_buf: tap RT3 (ptap1) folded: SUB joined to VEE; schematic: ecl_buf: tap RT4 (ptap1) folded: SUB joined to VEE; port order compared: layout ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
 | template.column | pass | cell width 54.72 within the tile column 80.00 (process.io_pad_cell's width in process.io_lef) |
@@ -18,7 +19,9 @@ DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the
 | lef.check | pass | pins on their shapes, size on the grid |
 | lef.equal | pass | committed ecl_buf.lef equals the LEF regenerated in the run folder |
 | no_kit_cell | pass | no cell equals a kit cell |
+| abut.pair.fpd_ef | pass | ecl_buf_fpd_ef_abut: ecl_buf fpd_ef ecl_buf / fpd_ef ecl_buf fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.fpd_ef | pass | 0 errors {} in ecl_buf_fpd_ef_abut (ecl_buf and fpd_ef side by side in both orders, second row mirrored) |
+| abut.pair.rpd_ef | pass | ecl_buf_rpd_ef_abut: ecl_buf rpd_ef ecl_buf / rpd_ef ecl_buf rpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.rpd_ef | pass | 0 errors {} in ecl_buf_rpd_ef_abut (ecl_buf and rpd_ef side by side in both orders, second row mirrored) |
 | sim.levels | pass | worst 9.268 at typ/low/v_y (limit 30: stated library levels, each leg within 30 mV) |
 | sim.swing_dc | pass | worst 1.155 at slow/y (limit 1: swing / stated swing, each leg and differential); 346.4 mV against the stated 300 mV |

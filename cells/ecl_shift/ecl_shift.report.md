@@ -1,6 +1,6 @@
 # ecl_shift: sign-off report
 
-Made by `make ecl_shift` from the sources of commit 0f3158d (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_shift` from the sources of commit e6be44b (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: driven through an ecl_buf (hand-written schematic, on VCC and VT sources of its own) from ideal sources at ecl_buf's stated L2 levels; VB from bias_mirror's hand-written schematic. Transient: an ideal differential source at ecl_buf's stated L2 levels, 40 Gb/s, each leg into 10 fF (see README, "Logic levels").
 Power (the specification's definitions.power): no device of ecl_shift is on its VCC, so the cell draws nothing from VCC: the transient's I from VCC and VT, each below 1e-5 mA, are the solver's shunt (rshunt 1e12 ohm) and, on the extracted netlist, the charge its wiring capacitance to the rails takes over the pattern, and P cell rounds to 0; the shift's cost is the two sinks' current, drawn from the driving cell through A and AN: the DC table gives each sink and the driver's VCC current with the cell on its outputs and without it.
@@ -9,6 +9,7 @@ Power (the specification's definitions.power): no device of ecl_shift is on its 
 |---|---|---|
 | drc.cell | pass | 0 errors {} |
 | drc.array | pass | 0 errors {} |
+| abut.array | pass | ecl_shift_array: ecl_shift ecl_shift ecl_shift / ecl_shift ecl_shift ecl_shift, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
 | lvs.netgen | pass | port order: Cell ecl_shift (1) disconnected node: VCC; port order: Cell ecl_shift (1) disconnected node: VT; port order compared: layout ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
 | template.column | pass | cell width 19.20 within the tile column 80.00 (process.io_pad_cell's width in process.io_lef) |
@@ -19,11 +20,17 @@ Power (the specification's definitions.power): no device of ecl_shift is on its 
 | lef.check | pass | pins on their shapes, size on the grid |
 | lef.equal | pass | committed ecl_shift.lef equals the LEF regenerated in the run folder |
 | no_kit_cell | pass | no cell equals a kit cell |
+| abut.pair.fpd_ef | pass | ecl_shift_fpd_ef_abut: ecl_shift fpd_ef ecl_shift / fpd_ef ecl_shift fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.fpd_ef | pass | 0 errors {} in ecl_shift_fpd_ef_abut (ecl_shift and fpd_ef side by side in both orders, second row mirrored) |
+| abut.pair.rpd_ef | pass | ecl_shift_rpd_ef_abut: ecl_shift rpd_ef ecl_shift / rpd_ef ecl_shift rpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.rpd_ef | pass | 0 errors {} in ecl_shift_rpd_ef_abut (ecl_shift and rpd_ef side by side in both orders, second row mirrored) |
+| abut.pair.ecl_buf | pass | ecl_shift_ecl_buf_abut: ecl_shift ecl_buf ecl_shift / ecl_buf ecl_shift ecl_buf, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.ecl_buf | pass | 0 errors {} in ecl_shift_ecl_buf_abut (ecl_shift and ecl_buf side by side in both orders, second row mirrored) |
+| abut.pair.ecl_dlatch | pass | ecl_shift_ecl_dlatch_abut: ecl_shift ecl_dlatch ecl_shift / ecl_dlatch ecl_shift ecl_dlatch, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.ecl_dlatch | pass | 0 errors {} in ecl_shift_ecl_dlatch_abut (ecl_shift and ecl_dlatch side by side in both orders, second row mirrored) |
+| abut.pair.ecl_mux2 | pass | ecl_shift_ecl_mux2_abut: ecl_shift ecl_mux2 ecl_shift / ecl_mux2 ecl_shift ecl_mux2, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.ecl_mux2 | pass | 0 errors {} in ecl_shift_ecl_mux2_abut (ecl_shift and ecl_mux2 side by side in both orders, second row mirrored) |
+| abut.pair.bias_mirror | pass | ecl_shift_bias_mirror_abut: ecl_shift bias_mirror ecl_shift / bias_mirror ecl_shift bias_mirror, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.bias_mirror | pass | 0 errors {} in ecl_shift_bias_mirror_abut (ecl_shift and bias_mirror side by side in both orders, second row mirrored) |
 | sim.levels | pass | worst 5.181 at typ/low/v_y (limit 30: stated L3 levels, each leg within 30 mV) |
 | sim.swing_dc | pass | worst 1.15 at slow/y (limit 1: swing / stated swing, each leg and differential); 344.9 mV against the stated 300 mV |

@@ -1,6 +1,6 @@
 # rpd_ef: sign-off report
 
-Made by `make rpd_ef` from the sources of commit 0f3158d (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make rpd_ef` from the sources of commit e6be44b (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 The current at typ with X high is judged against fpd_ef's I_EF at typ with X high, simulated on fpd_ef's hand-written schematic in the same run.
 
@@ -8,6 +8,7 @@ The current at typ with X high is judged against fpd_ef's I_EF at typ with X hig
 |---|---|---|
 | drc.cell | pass | 0 errors {} |
 | drc.array | pass | 0 errors {} |
+| abut.array | pass | rpd_ef_array: rpd_ef rpd_ef rpd_ef / rpd_ef rpd_ef rpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |
 | lvs.netgen | pass | schematic: rpd_ef: tap RT1 (ptap1) folded: SUB joined to VEE; schematic: rpd_ef: tap RT2 (ptap1) folded: SUB joined to VEE; port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |
 | template.column | pass | cell width 10.08 within the tile column 80.00 (process.io_pad_cell's width in process.io_lef) |
@@ -18,6 +19,7 @@ The current at typ with X high is judged against fpd_ef's I_EF at typ with X hig
 | lef.check | pass | pins on their shapes, size on the grid |
 | lef.equal | pass | committed rpd_ef.lef equals the LEF regenerated in the run folder |
 | no_kit_cell | pass | no cell equals a kit cell |
+| abut.pair.fpd_ef | pass | rpd_ef_fpd_ef_abut: rpd_ef fpd_ef rpd_ef / fpd_ef rpd_ef fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.fpd_ef | pass | 0 errors {} in rpd_ef_fpd_ef_abut (rpd_ef and fpd_ef side by side in both orders, second row mirrored) |
 | sim.current_match | pass | worst 0.000144 at typ/high (limit 0.05: stated: equal to fpd_ef's I_EF at typ/high, relative); I_RPD 1.9715 mA against fpd_ef's I_EF 1.9718 mA (-0.01%) |
 | sim.vce_dc | pass | worst 1.253 at typ/low/vce_q1 (limit 1.6: limits.vce_dc_max_v); lowest VCE 0.806 V |
