@@ -84,8 +84,8 @@ def placed(gds: Path, top: str) -> tuple[float, list[Placed], list[str]]:
             [kdb.ICplxTrans(t) for t in ci.each_trans()]
         for t in trans:
             out.append(Placed(child.name, box.transformed(t), t))
-    own = [f"{i.layer}/{i.datatype}" for li_, i in zip(ly.layer_indexes(), ly.layer_infos())
-           if not cell.shapes(li_).is_empty()]
+    own = [f"{ly.get_info(i).layer}/{ly.get_info(i).datatype}" for i in ly.layer_indexes()
+           if not cell.shapes(i).is_empty()]
     return ly.dbu, out, own
 
 

@@ -461,8 +461,7 @@ def markdown(res: dict, command: str, commit: str) -> str:
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res["rows"]:
         if "not_evaluated" in r:
-            lines.append(f"| {r['corner']} | {r['rate_gbps']:g} | {r['n_bits']} | - | - | - | - | - | - | - | - | "
-                         f"not evaluated: {r['not_evaluated'].replace('|', '/')} | FAIL |")
+            lines.append(stream.not_evaluated_row(r, 9))
             continue
         lg = r["legs"]
         after = r["phase_ps"] - res["ui_ps"][r["corner"]] / 4

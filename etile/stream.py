@@ -1554,6 +1554,13 @@ def _bias_words(res: dict, bias: str) -> str:
     return f"one {bias} (schematic) on VB"
 
 
+def not_evaluated_row(r: dict, blanks: int) -> str:
+    """A results table's row for a run that was not evaluated: its corner,
+    rate and bits, `blanks` empty cells, then the verdict FAIL with the reason."""
+    return (f"| {r['corner']} | {r['rate_gbps']:g} | {r['n_bits']} | " + "- | " * blanks
+            + f"FAIL (not evaluated: {r['not_evaluated'].replace('|', '/')}) |")
+
+
 def markdown(res: dict, command: str, commit: str) -> str:
     bench = sim.load_bench(res["cell"])
     y, yn = bench.OUTPUT, bench.OUTPUT_N
@@ -1622,8 +1629,7 @@ def markdown(res: dict, command: str, commit: str) -> str:
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in res["rows"]:
         if "not_evaluated" in r:
-            L.append(f"| {r['corner']} | {r['rate_gbps']:g} | {r['n_bits']} | - | - | - | - | - | - | - | - | - | "
-                     f"FAIL (not evaluated: {r['not_evaluated'].replace('|', '/')}) |")
+            L.append(not_evaluated_row(r, 9))
             continue
         drv = _drv(r["driver"]) + (f"; {_drv(r['driver2'])}" if mux else "")
         L.append(f"| {r['corner']} | {r['rate_gbps']:g} | {r['n_bits']} | {_out(r)} | {drv} | "

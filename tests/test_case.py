@@ -192,6 +192,17 @@ def test_listed_misses_of_a_row(fails, listed, ok):
     assert (not bad) is ok, bad
 
 
+def test_markdown_row_of_a_run_not_evaluated_has_the_table_s_columns():
+    res = {"case": "c-dlatch-swing", "cell": CELL, "date": "2026-12-18 00:00 UTC", "netlist_kind": "extracted netlists",
+           "pins": ["Q", "QN"], "ui_ps": {"typ": 50.0},
+           "rows": [_row(rate_gbps=20.0, n_bits=19, fails=["not_evaluated"], not_evaluated="ngspice | stopped")]}
+    md = case.markdown(res, "python -m etile.case ecl_dlatch x", "abc1234")
+    head = next(ln for ln in md.splitlines() if ln.startswith("| corner |"))
+    row = next(ln for ln in md.splitlines() if ln.startswith("| typ |"))
+    assert row == "| typ | 20 | 19 | - | - | - | - | - | - | - | - | - | FAIL (not evaluated: ngspice / stopped) |"
+    assert row.count("|") == head.count("|")
+
+
 def test_listed_misses_of_a_row_not_evaluated_or_garbled():
     bad = case.listed_misses(_row(fails=["not_evaluated"], not_evaluated="ngspice stopped"), set())
     assert len(bad) == 1 and "ngspice stopped" in bad[0]
