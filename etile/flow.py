@@ -7,7 +7,9 @@ the hand-written schematic cells/<name>/<name>.spice), the extracted device
 list against the schematic's (type and Nx), ngspice at the specification's
 typ and slow corners on the extracted netlist and on the schematic (the
 independent simulation), the comparison of the two figure sets, the LEF
-regenerated from the GDS and checked against it, and the search for a kit
+regenerated from the GDS and checked against it, its pins' DIRECTION and USE
+judged against the template's rails, the cell's Verilog model and its
+schematic (etile.pins), and the search for a kit
 cell among ours. A cell that comes later in the specification's build order
 is also checked by DRC abutting each built cell before it, in both orders.
 Each array's placement is judged too (etile.abut: every outline on its
@@ -28,7 +30,7 @@ from pathlib import Path
 
 from . import REPO, EtileError, cells_root
 from . import cell as cellmod
-from . import abut, drc, lef, lvs_klayout, lvs_netgen, nokitcell, sim, spec, template
+from . import abut, drc, lef, lvs_klayout, lvs_netgen, nokitcell, pins, sim, spec, template
 from . import netlist as netmod
 from .rundir import run_dir, write_atomic
 
@@ -57,7 +59,7 @@ def built_cells() -> list[str]:
     specification's build order (section cells); a folder the specification
     does not name comes last, by name."""
     have = sorted(p.name for p in cells_root().iterdir() if (p / f"{p.name}.py").is_file())
-    order = [c["id"].split(".", 1)[1] for group in spec.load()["cells"].values() for c in group]
+    order = list(spec.cell_kinds())
     return [c for c in order if c in have] + [c for c in have if c not in order]
 
 
@@ -198,6 +200,8 @@ def preflight(cells: list[str], sim_runs: bool = True) -> None:
         mod = cellmod.load_cell(name)
         mod.devices(mod.SIZES)       # the cell's own code first runs here, before any run folder
         netlist.check_schematic(cell_dir(name) / f"{name}.spice", name, list(mod.PORTS))
+        if (cell_dir(name) / f"{name}.v").is_file():
+            pins.model_directions(cell_dir(name) / f"{name}.v", name)   # a garbled model stops here
         if sim_runs:
             sim.load_bench(name)
 
@@ -253,14 +257,8 @@ def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
     nxp = nx_check(gds, top, built["plan"], sch_dev)
     steps.append(Step("layout.nx", not nxp, "; ".join(nxp) or "emitter windows drawn = Nx labels = schematic Nx"))
 
-    new_lef = lef.write(gds, top, run / f"{top}.lef", getattr(mod, "PIN_DIRECTIONS", None))
-    probs = lef.check(new_lef, gds, top)
-    steps.append(Step("lef.check", not probs, "; ".join(probs) or "pins on their shapes, size on the grid"))
-    committed = cell_dir(name) / f"{name}.lef"
-    same = committed.is_file() and committed.read_text() == new_lef.read_text()
-    steps.append(Step("lef.equal", same, f"committed {committed.name} equals the LEF regenerated in the run folder"
-                      if same else f"committed {committed.name} differs from (or is not) the LEF regenerated in "
-                      f"the run folder: `make lef` writes it"))
+    new_lef, lef_steps_ = lef_steps(name, mod, gds, top, run)
+    steps += lef_steps_
 
     copies = nokitcell.find_copies(gds, [top])
     steps.append(Step("no_kit_cell", not copies, "; ".join(copies) or "no cell equals a kit cell"))
@@ -289,6 +287,41 @@ def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
         figures = {"extracted": ext, "schematic": ref}
     return {"name": name, "run": str(run), "built": built, "steps": steps, "figures": figures,
             "lef": new_lef, "drc": (r_drc, r_arr), "lvs": (r_klvs, r_nlvs)}
+
+
+def lef_steps(name: str, mod, gds: Path, top: str, run: Path) -> tuple[Path, list[Step]]:
+    """The cell's LEF regenerated into the run folder from its GDS and the
+    source's PIN_DIRECTIONS, and its steps: lef.check (pins on their shapes,
+    size on the grid), lef.pins (each pin's DIRECTION and USE against the
+    template's rails, the Verilog model and the schematic: etile/pins.py),
+    lef.equal (the committed view equals it)."""
+    new_lef = lef.write(gds, top, Path(run) / f"{top}.lef", getattr(mod, "PIN_DIRECTIONS", None))
+    steps = []
+    probs = lef.check(new_lef, gds, top)
+    steps.append(Step("lef.check", not probs, "; ".join(probs) or "pins on their shapes, size on the grid"))
+    probs = pins.problems(lef.parse(new_lef)[top], name)
+    steps.append(Step("lef.pins", not probs, "; ".join(probs) or
+                      "every pin's DIRECTION and USE agree with the template's rails, the cell's "
+                      + ("Verilog model and " if (cell_dir(name) / f"{name}.v").is_file() else "")
+                      + "schematic"))
+    committed = cell_dir(name) / f"{name}.lef"
+    same = committed.is_file() and committed.read_text() == new_lef.read_text()
+    steps.append(Step("lef.equal", same, f"committed {committed.name} equals the LEF regenerated in the run folder"
+                      if same else f"committed {committed.name} differs from (or is not) the LEF regenerated in "
+                      f"the run folder: `make lef` writes it"))
+    return new_lef, steps
+
+
+def regenerate_lef(name: str, mod, gds: Path, top: str, run: Path) -> tuple[Path, list[str]]:
+    """`make lef`: the cell's LEF written into the run folder, then checked
+    (lef.check and etile.pins); only a LEF with no problem is written over
+    the committed view. Returns (the committed view, []) or (the LEF in the
+    run folder, its problems), the committed view then left as it was."""
+    new = lef.write(gds, top, Path(run) / f"{top}.lef", getattr(mod, "PIN_DIRECTIONS", None))
+    probs = lef.check(new, gds, top) + pins.problems(lef.parse(new)[top], name)
+    if probs:
+        return new, probs
+    return write_atomic(cell_dir(name) / f"{name}.lef", new.read_text()), []
 
 
 def placement_step(step: str, gds: Path, top: str, rows: list[list[str]]) -> Step:
@@ -376,8 +409,7 @@ def streamed(name: str) -> bool:
     """Whether the cell's extracted bit stream is run against its Verilog model
     (etile.stream): a logic or sequential cell of the specification's list
     whose bench names an OUTPUT."""
-    kinds = {c["id"].split(".", 1)[1]: c.get("kind") for g in spec.load()["cells"].values() for c in g}
-    return kinds.get(name) in ("logic", "sequential") and bool(getattr(sim.load_bench(name), "OUTPUT", None))
+    return spec.cell_kinds().get(name) in spec.LOGIC_KINDS and bool(getattr(sim.load_bench(name), "OUTPUT", None))
 
 
 # A planted fault's bit stream runs at the typ corner at the specification's
@@ -575,12 +607,14 @@ def main(argv: list[str] | None = None) -> int:
     ok = True
     for name in a.cells:
         if a.cmd == "lef":
-            built = cellmod.build(name, run_dir(f"lef-{name}"))
-            mod = cellmod.load_cell(name)
-            new = lef.write(built["gds"], built["top"], Path(built["gds"]).with_suffix(".lef"),
-                            getattr(mod, "PIN_DIRECTIONS", None))
-            out = write_atomic(cell_dir(name) / f"{name}.lef", new.read_text())
-            print(f"wrote {out}")
+            run = run_dir(f"lef-{name}")
+            built = cellmod.build(name, run)
+            out, probs = regenerate_lef(name, cellmod.load_cell(name), built["gds"], built["top"], run)
+            for p in probs:
+                print(f"FAIL {name} LEF {out}: {p}")
+            print(f"etile: {name}: the LEF regenerated in {out} fails; the committed {name}.lef is left "
+                  f"unchanged" if probs else f"wrote {out}")
+            ok &= not probs
             continue
         run = run_dir(f"main-{name}")
         res = sign_off(name, run)

@@ -18,7 +18,7 @@ import klayout.db as kdb
 
 from . import EtileError, ReportError
 from .rundir import write_atomic
-from .template import TEMPLATE
+from .template import RAILS, TEMPLATE
 
 # Kit layer numbers (drawing datatype 0, pin 2, text 25) and LEF names.
 METALS = {
@@ -27,9 +27,10 @@ METALS = {
 }
 PR_BOUNDARY = (189, 0)
 SITE = "etile_row"
-# VB, the bias track, is a secondary power net of the block (its PDN stripe
-# joins the rows), as VT is.
-POWER = {"VCC": "POWER", "VT": "POWER", "VB": "POWER", "VEE": "GROUND"}
+# LEF values the reader takes (LEF 5.8 DIRECTION and USE); the writer writes
+# INPUT, OUTPUT or INOUT, and SIGNAL, POWER or GROUND.
+LEF_DIRECTIONS = {"INPUT", "OUTPUT", "INOUT", "FEEDTHRU"}
+LEF_USES = {"SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK"}
 
 
 def _um(v: float) -> str:
@@ -40,8 +41,8 @@ def _um(v: float) -> str:
 @dataclass
 class Pin:
     name: str
-    direction: str = "INOUT"
-    use: str = "SIGNAL"
+    direction: str | None = "INOUT"     # None: the LEF read back has no DIRECTION line
+    use: str | None = "SIGNAL"          # None: no USE line
     rects: list[tuple[str, tuple[float, float, float, float]]] = field(default_factory=list)
 
 
@@ -121,7 +122,7 @@ def macro_from_gds(gds: Path, top: str, directions: dict[str, str] | None = None
         if under.is_empty():
             raise EtileError(f"{gds}: label {text} on {m} at {pt.x * dbu:.3f},{pt.y * dbu:.3f} is on no {m} shape")
         d = (directions or {}).get(text, "INOUT")
-        p = pins.setdefault(text, Pin(text, d, POWER.get(text, "SIGNAL")))
+        p = pins.setdefault(text, Pin(text, d, RAILS.get(text, "SIGNAL")))
         for r in _rects(under, dbu):
             if (m, r) not in p.rects:
                 p.rects.append((m, r))
@@ -232,8 +233,12 @@ def parse(path: Path) -> dict[str, Macro]:
                     cur.pins[pin.name] = pin
                     pin = None
                 elif k == "DIRECTION":
+                    if len(t) != 2 or t[1] not in LEF_DIRECTIONS or pin.direction is not None:
+                        raise ValueError
                     pin.direction = t[1]
                 elif k == "USE":
+                    if len(t) != 2 or t[1] not in LEF_USES or pin.use is not None:
+                        raise ValueError
                     pin.use = t[1]
                 elif k == "SHAPE":
                     pass
@@ -255,7 +260,9 @@ def parse(path: Path) -> dict[str, Macro]:
                         raise ValueError
                     cur.size = (float(t[1]), float(t[3]))
                 elif k == "PIN":
-                    pin = Pin(t[1])
+                    if len(t) != 2:
+                        raise ValueError
+                    pin = Pin(t[1], None, None)
                 elif k == "OBS":
                     in_obs = True
                 elif k == "END" and len(t) == 2 and t[1] == cur.name:

@@ -108,6 +108,7 @@ NEEDED: dict[str, str] = {
     "sdc.serial_rate_gbps": "number",
     "sdc.input_transition_ps": "number",
     "sdc.max_fanout": "number",
+    "cells": "mapping",
     **{f"corners.{c}.{k}": kind for c in RUN_CORNERS for k, kind in CORNER_KEYS.items()},
 }
 
@@ -133,6 +134,25 @@ def check_needed(keys: dict[str, str] | None = None, data: dict | None = None) -
             node = node[part]
         if not _holds(node, kind):
             raise EtileError(f"specification {spec_path()}: {key} is {node!r}, not a {kind}")
+
+
+LOGIC_KINDS = ("logic", "sequential")    # section cells: the kinds of cell that have a logic function
+
+
+def cell_kinds() -> dict[str, str | None]:
+    """{cell name: kind} of every cell of section cells (each group a list of
+    {id: cell.<name>, kind: ...}); a row without an id cell.<name> is an error."""
+    groups = load().get("cells")
+    if not isinstance(groups, dict) or not groups:
+        raise EtileError(f"specification {spec_path()} has no cells")
+    out: dict[str, str | None] = {}
+    for group, rows in groups.items():
+        for row in rows if isinstance(rows, list) else [rows]:
+            cid = row.get("id") if isinstance(row, dict) else None
+            if not isinstance(cid, str) or not cid.startswith("cell."):
+                raise EtileError(f"specification {spec_path()}: cells.{group} holds {row!r}, not a cell row")
+            out[cid.split(".", 1)[1]] = row.get("kind")
+    return out
 
 
 def kit_devices() -> list[str]:

@@ -1755,9 +1755,7 @@ def main(argv=None) -> int:
     tag = a.tag or f"stream-{a.cell}"
     t0 = time.monotonic()
     spec.check_needed()
-    kinds = {c.get("id"): c.get("kind") for group in (spec.load()["cells"] or {}).values()
-             for c in (group or []) if isinstance(c, dict)}
-    kind = kinds.get(f"cell.{a.cell}")
+    kind = spec.cell_kinds().get(a.cell)
     if kind == "no_logic":
         raise EtileError(f"{a.cell} has no logic (kind no_logic in the specification's section cells): "
                          "no bit stream to compare with a Verilog model")

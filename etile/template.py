@@ -51,3 +51,9 @@ class Template:
 
 
 TEMPLATE = Template()
+
+# The template's rails and tracks, as etile.cell.Plan.rails() and Plan.bias()
+# draw them (see the README, "Template"), with the LEF USE of each: VEE is the
+# 0 V rail; VCC, VT and the bias track VB are supplies above it (VB and VT are
+# secondary supplies of the block, joined by its PDN stripes).
+RAILS = {"VCC": "POWER", "VT": "POWER", "VB": "POWER", "VEE": "GROUND"}

@@ -29,7 +29,6 @@ are checked in tests/test_cells.py.
 from __future__ import annotations
 
 import hashlib
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -39,6 +38,7 @@ import pytest
 
 from etile import REPO, EtileError, abut, cell, flow, shared
 from etile.cli import run as cli_run
+from patching import patched_etile
 
 FIX = REPO / "tests" / "fixtures" / "c-abut-gap"
 SHARED_CASE = REPO.parent / "shared" / "cases" / "c-abut-gap"
@@ -351,18 +351,6 @@ def test_expected_rows_from_the_names_the_sign_off_gives():
 
 # ------------------------------------------------------------------ builder bugs in a copy
 
-def _patched_etile(patch: Path, root: Path) -> Path:
-    """A copy of etile/ under root with patch applied (patch -p1 --fuzz=0);
-    a patch that does not apply, or changes nothing, is a test failure."""
-    shutil.copytree(REPO / "etile", root / "etile", ignore=shutil.ignore_patterns("__pycache__"))
-    r = subprocess.run(["patch", "-p1", "--fuzz=0", "--no-backup-if-mismatch", "-d", str(root)],
-                       stdin=patch.open(), capture_output=True, text=True, timeout=60)
-    assert r.returncode == 0, f"{patch.name} does not apply to etile/cell.py: {r.stdout}{r.stderr}"
-    assert "offset" not in r.stdout, f"{patch.name} applies at another line than it names: {r.stdout}"
-    assert (root / "etile" / "cell.py").read_bytes() != (REPO / "etile" / "cell.py").read_bytes()
-    return root
-
-
 def _build_with_copy(root: Path, out: Path, a: tuple[Path, str], b: tuple[Path, str], w: float, h: float):
     """The copy's build_array of a and build_pair_array of a and b, in a
     Python that imports the copy; returns both (gds, top)."""
@@ -399,7 +387,7 @@ def test_the_patches_are_marked_as_deliberate_bugs_or_the_control():
 @pytest.mark.parametrize("patch", [*BUGS, "control.comment_only.patch"])
 def test_builder_bug_in_a_copy_is_refused(tmp_path, patch):
     a, b = _cell_gds(tmp_path / "ca.gds", "ca"), _cell_gds(tmp_path / "cb.gds", "cb")
-    root = _patched_etile(PATCHES / patch, tmp_path / "copy")
+    root = patched_etile(PATCHES / patch, tmp_path / "copy", "cell.py")
     arr, pair = _build_with_copy(root, tmp_path, (a, "ca"), (b, "cb"), W["ca"] / 1000, H / 1000)
     pa, pp = abut.problems(*arr, ARRAY), abut.problems(*pair, PAIR)
     if patch in BUGS:
@@ -415,7 +403,7 @@ def test_builder_bug_on_the_built_cells_fails_the_sign_off_step(tmp_path, patch)
     """The copy's builders on the test run's builds of rpd_ef and fpd_ef (the
     shared case's cells); the sign-off's step judges the arrays."""
     r, f = shared.built("rpd_ef"), shared.built("fpd_ef")
-    root = _patched_etile(PATCHES / patch, tmp_path / "copy")
+    root = patched_etile(PATCHES / patch, tmp_path / "copy", "cell.py")
     arr, pair = _build_with_copy(root, tmp_path, (Path(r["gds"]), r["top"]), (Path(f["gds"]), f["top"]),
                                  r["width"], r["height"])
     sa = flow.placement_step("abut.array", *arr, cell.array_rows(r["top"]))

@@ -20,7 +20,7 @@ import pytest
 
 from etile import unmet, cell as cellmod
 from etile import damage_sch as dmg
-from etile import flow, lef, lvs_klayout, lvs_netgen, netlist, nokitcell, shared, sim, spec
+from etile import flow, lef, lvs_klayout, lvs_netgen, netlist, nokitcell, pins, shared, sim, spec
 from etile.rundir import run_dir
 
 CELLS = flow.built_cells()
@@ -53,7 +53,7 @@ def test_rebuilt_from_source_and_every_step_ran(signed):
     bench = sim.load_bench(name)
     names = [s.name for s in signed["steps"]]
     want = ["template.column", "template.bias_band", "drc.cell", "drc.array", "lvs.klayout", "lvs.netgen", "extract.devices",
-            "layout.nx", "layout.names", "lef.check", "lef.equal", "no_kit_cell", "sim.compare"]
+            "layout.nx", "layout.names", "lef.check", "lef.pins", "lef.equal", "no_kit_cell", "sim.compare"]
     want += [f"sim.{k}" for k in list(bench.dc_judges()) + list(sim.tran_judges(bench))]
     want += [f"drc.abut.{o}" for o in flow.abut_partners(name)]
     want += ["abut.array"] + [f"abut.pair.{o}" for o in flow.abut_partners(name)]
@@ -232,6 +232,7 @@ def test_committed_lef_equals_regenerated(signed):
     assert committed.is_file(), f"{committed} is not committed"
     assert committed.read_text() == signed["lef"].read_text(), "run `make lef` and commit the LEF"
     assert lef.check(committed, signed["built"]["gds"], name) == []
+    assert pins.problems(lef.parse(committed)[name]) == []      # each pin's DIRECTION and USE (tests/test_pins.py)
 
 
 @pytest.mark.proves("damage.lef_pin_off_shape")

@@ -130,6 +130,19 @@ def check_yosys_read_slang(model: Path) -> None:
     assert not others, others
 
 
+def yosys_port_directions(model: Path, module: str, tmp_path: Path) -> dict[str, str]:
+    """{port: INPUT | OUTPUT | INOUT} of the module as Yosys reads it
+    (read_verilog, proc, then write_json: each port's direction)."""
+    import json
+    need("yosys")
+    out = Path(tmp_path) / f"{module}.json"
+    p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {model}; proc; write_json {out}"], env=kit.env(),
+                       capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0 and out.is_file(), (p.stdout + p.stderr)[-2000:]
+    ports = json.loads(out.read_text())["modules"][module]["ports"]
+    return {name: port["direction"].upper() for name, port in ports.items()}
+
+
 # ------------------------------------------------------------------ planted models
 
 def model_patches(cell: str) -> list[Path]:
