@@ -6,7 +6,9 @@ the metal shape under each label for the pin's PORT rectangles. Every other
 metal shape becomes OBS. The check reads a LEF back and proves: SIZE on the
 template grid and equal to the prBoundary, every PORT rectangle lies on metal
 of its layer, every pin's label lies inside one of its rectangles, and every
-labelled port has a pin.
+labelled port has a pin. Each pin's DIRECTION and USE are judged apart, by
+etile.pins, against the cell's template rails, Verilog model and schematic;
+the reader keeps a pin's missing DIRECTION or USE line as None for it.
 """
 from __future__ import annotations
 

@@ -38,7 +38,7 @@ import pytest
 
 from etile import REPO, EtileError, abut, cell, flow, shared
 from etile.cli import run as cli_run
-from patching import patched_etile
+from copies import patched_etile
 
 FIX = REPO / "tests" / "fixtures" / "c-abut-gap"
 SHARED_CASE = REPO.parent / "shared" / "cases" / "c-abut-gap"

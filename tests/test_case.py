@@ -21,6 +21,7 @@ from pathlib import Path
 import pytest
 
 from etile import REPO, EtileError, ReportError, case, flow, shared, sim, unmet
+from copies import check_fixture_is_shared_case
 
 FIX = REPO / "tests" / "fixtures" / "c-dlatch-swing"
 SHARED_CASE = REPO.parent / "shared" / "cases" / "c-dlatch-swing"
@@ -29,11 +30,7 @@ CORNERS = ("typ", "slow")
 
 
 def test_fixture_is_the_shared_case_byte_for_byte():
-    assert SHARED_CASE.is_dir(), f"the shared case is not beside the repository: {SHARED_CASE}"
-    names = sorted(p.name for p in SHARED_CASE.iterdir())
-    assert names == sorted(p.name for p in FIX.iterdir())
-    for n in names:
-        assert (FIX / n).read_bytes() == (SHARED_CASE / n).read_bytes(), n
+    check_fixture_is_shared_case(FIX, SHARED_CASE)
 
 
 def test_case_reads_as_its_readme_states():

@@ -43,10 +43,10 @@ from pathlib import Path
 
 import pytest
 
-from etile import REPO, ReportError, cell as cellmod, flow, lef, pins, shared, spec
+from etile import REPO, EtileError, ReportError, cell as cellmod, flow, lef, pins, shared, spec
 from etile.cli import run as cli_run
 import verilog_model
-from patching import patched_etile
+from copies import check_fixture_is_shared_case, patched_etile
 
 FIX = REPO / "tests" / "fixtures" / "c-lef-direction"
 SHARED_CASE = REPO.parent / "shared" / "cases" / "c-lef-direction"
@@ -86,11 +86,7 @@ def only_pin(probs: list[str], pin: str) -> bool:
 # ------------------------------------------------------------------ the shared case
 
 def test_fixture_is_the_shared_case_byte_for_byte():
-    assert SHARED_CASE.is_dir(), f"the shared case is not beside the repository: {SHARED_CASE}"
-    names = sorted(p.name for p in SHARED_CASE.iterdir())
-    assert names == sorted(p.name for p in FIX.iterdir())
-    for n in names:
-        assert (FIX / n).read_bytes() == (SHARED_CASE / n).read_bytes(), n
+    check_fixture_is_shared_case(FIX, SHARED_CASE)
 
 
 CASE = {
@@ -363,6 +359,17 @@ def _cells_copy(tmp_path: Path) -> Path:
     root = tmp_path / "cells"
     shutil.copytree(REPO / "cells", root, ignore=shutil.ignore_patterns("__pycache__"))
     return root
+
+
+def test_a_garbled_cells_section_of_the_specification_is_an_error_naming_it(tmp_path, monkeypatch):
+    import yaml
+    data = spec.load()
+    data = {**data, "cells": {**data["cells"], "central": [*data["cells"]["central"], {"kind": "logic"}]}}
+    f = tmp_path / "spec.yaml"
+    f.write_text(yaml.safe_dump(data))
+    monkeypatch.setenv("ETILE_SPEC", str(f))
+    with pytest.raises(EtileError, match=r"cells\.central holds \{'kind': 'logic'\}, not a cell row"):
+        pins.problems(lef.parse(committed("ecl_mux2"))["ecl_mux2"])
 
 
 def test_a_logic_cell_without_its_model_is_an_error_naming_it(tmp_path):

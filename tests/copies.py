@@ -1,8 +1,13 @@
-"""A copy of the project's etile/ package with a deliberate test bug applied,
-shared by the tests that plant a bug in the flow's own code
+"""Copies the tests compare or damage, shared by several test files.
+
+patched_etile: a copy of the project's etile/ package with a deliberate
+test bug applied, for the tests that plant a bug in the flow's own code
 (tests/test_abut.py: etile/cell.py; tests/test_pins.py: etile/template.py).
 The product is never changed; the copy is imported only by a separate
-Python process (PYTHONPATH set to the copy's root)."""
+Python process (PYTHONPATH set to the copy's root).
+
+check_fixture_is_shared_case: a fixture folder under tests/fixtures/ holds
+a shared case byte for byte (tests/test_case.py, tests/test_pins.py)."""
 from __future__ import annotations
 
 import shutil
@@ -23,3 +28,13 @@ def patched_etile(patch: Path, root: Path, changed: str) -> Path:
     assert "offset" not in r.stdout, f"{patch.name} applies at another line than it names: {r.stdout}"
     assert (root / "etile" / changed).read_bytes() != (REPO / "etile" / changed).read_bytes()
     return root
+
+
+def check_fixture_is_shared_case(fixture: Path, shared_case: Path) -> None:
+    """The fixture folder holds the same files as the shared case, byte for
+    byte; a shared case not beside the repository is a test failure."""
+    assert shared_case.is_dir(), f"the shared case is not beside the repository: {shared_case}"
+    names = sorted(p.name for p in shared_case.iterdir())
+    assert names == sorted(p.name for p in fixture.iterdir())
+    for n in names:
+        assert (fixture / n).read_bytes() == (shared_case / n).read_bytes(), n

@@ -107,8 +107,8 @@ lef.equal fails, and checks this).
 |---|---|
 | `make all` | `setup`, every cell, then one line (`python -m etile summary`: the cells built and the steps passed, from `build/main-<cell>/signoff.json`) and the unmet list |
 | `make setup` | the `.venv` (from `PYTHON_BASE`, default `python3`, 3.11 or newer) and `pip install -e '.[test]'` into it, only when `.venv/.etile-installed` is missing or older than `pyproject.toml`: once set up, every target runs offline |
-| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `ecl_mux2`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, each of those arrays shown to abut (`abut.array`, `abut.pair.<other>`: `etile/abut.py`, see "Abutment" below), the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder and compared with the committed one (`make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
-| `make lef` | regenerate the committed LEF views (the only command that writes them) |
+| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `ecl_mux2`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, each of those arrays shown to abut (`abut.array`, `abut.pair.<other>`: `etile/abut.py`, see "Abutment" below), the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder (`lef.check`: pins on their shapes, size on the grid; `lef.pins`: each pin's DIRECTION and USE against the template's rails, the cell's Verilog model and its schematic, `etile/pins.py`, see "LEF pins" below) and compared with the committed one (`lef.equal`; `make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
+| `make lef` | regenerate the committed LEF views (the only command that writes them); a LEF that fails `lef.check` or `lef.pins` is not written: its problems are printed, it stays in `build/lef-<cell>/`, the committed view is left as it was, and the command exits 1 |
 | `make study` | `python -m etile.study`: fpd_ef and rpd_ef extracted (and their schematics, for the comparison) into the pad and lumped loads at typ and slow; exits 1 on a gate's miss |
 | `make sweep` | `python -m etile.sweep`: fpd_ef with R2 set per point, extracted and schematic, typ and slow; exits 1 on a gate's miss |
 | `make stream` | `make stream-ecl_buf stream-ecl_dlatch stream-ecl_mux2` (`python -m etile.stream <cell>`): the extracted bit stream against the cell's Verilog model, typ and slow; ecl_buf at 40 Gb/s (30 and 20 where it fails) and 10 Gb/s, ecl_dlatch clocked at 20 and 10 Gb/s, ecl_mux2's output at 40 and 10 Gb/s with S a clock at half the output rate (30 and 20 Gb/s where 40 fails); exits 1 on a miss that is not listed (`make -k stream` runs all three) |
@@ -137,6 +137,7 @@ GDS, extraction output and waveforms stay in `build/` (never committed).
 | LVS, the kit's KLayout deck | `lvs/klayout/<cell>.lvsdb` and `lvs/klayout/<cell>.log` (the cell alone), `lvs/klayout_ports/<cell>__ports.lvsdb` and `.log` (the port-order wrapper), each with the deck's output in `run_lvs.out`; the wrapper's inputs in `lvs/klayout_ports_in/` |
 | LVS, netgen | `lvs/netgen/cell.report` (Magic's extraction against the schematic) and `lvs/netgen/ports.report` (port order), netgen's output in `cell.out` and `ports.out` |
 | extracted netlists | `<cell>_pex.spice` (with parasitics, simulated) and `<cell>_lvs.spice` (for netgen) |
+| the LEF regenerated | `<cell>.lef` (compared with `cells/<cell>/<cell>.lef`); `python -m etile.pins <lef>...` judges each pin's DIRECTION and USE |
 
 The pictures: `make view` (`python -m etile.view [cells...]`) draws each
 built cell's `<cell>.gds` and every array GDS beside it to
@@ -277,10 +278,10 @@ limits.ci_minutes_max at the end of every run (`etile/citime.py`).
 
 | path | what |
 |---|---|
-| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `abut` (whether an array's cells abut, from their outlines), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model, clocked where its bench names clock pins), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `timing` (a latch's clock-to-Q, D-to-Q, setup and hold, and its fig.kit_compare), `case` (a latch's case from ideal sources and expected bits: the shared case c-dlatch-swing), `unmet`, `citime` |
+| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `abut` (whether an array's cells abut, from their outlines), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `pins` (each LEF pin's DIRECTION and USE against the template's rails, the Verilog model and the schematic), `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model, clocked where its bench names clock pins), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `timing` (a latch's clock-to-Q, D-to-Q, setup and hold, and its fig.kit_compare), `case` (a latch's case from ideal sources and expected bits: the shared case c-dlatch-swing), `unmet`, `citime` |
 | `cells/<cell>/` | side by side: the cell's source `<cell>.py` (sizes and sizing reasoning, placement, wiring), its hand-written schematic `<cell>.spice`, its bench `<cell>_bench.py`, its LEF `<cell>.lef` and its report `<cell>.report.md`, and its Verilog model `<cell>.v` where it has logic; `cells/ecl_buf/ecl_buf_levels.py` is the L2 level study, `cells/ecl_shift/ecl_shift_levels.py` the L3 study |
 | `tech/` | `ihp-sg13g2-magic.patch` (corrections applied to a copy of the kit's Magic tech, each changed line's reason in its header) and `netgen_setup.tcl` (sources the kit's netgen setup, then makes Nx count) |
-| `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere (`c-dlatch-swing/`, the shared case, byte for byte; `c-abut-gap/`, the shared case's README byte for byte and the SHA-256 of its three GDS, which are not committed, as the project commits no GDS: the test reads them from `../shared/cases/c-abut-gap/` and fails without them) |
+| `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere (`c-dlatch-swing/`, the shared case, byte for byte; `c-abut-gap/`, the shared case's README byte for byte and the SHA-256 of its three GDS, which are not committed, as the project commits no GDS: the test reads them from `../shared/cases/c-abut-gap/` and fails without them; `c-lef-direction/`, the shared case, byte for byte) |
 | `unmet.yaml` | the one list of what the specification asks for and is not built or met |
 
 ## Template
@@ -810,6 +811,64 @@ klayout module, found no shape past either edge.
 The extracted netlists are the same as with KLayout's names but for the
 order of their capacitor lines (compared line by line, each capacitor's two
 nets sorted, on the four cells of commit 151130f and of this change).
+
+### LEF pins: what DIRECTION and USE are judged against
+
+A placer and router take a cell's pins from its LEF: an output declared
+INPUT is an input to them. The LEF writer takes the directions from the
+table `PIN_DIRECTIONS` of the cell's source and the USE of the rails from
+`etile.template.RAILS`; the step `lef.pins` (`etile/pins.py`) never reads
+`PIN_DIRECTIONS`. It judges the LEF against the cell's other views, read
+afresh:
+
+- **Rails and tracks** (VCC, VT, VB USE POWER; VEE, the 0 V rail, USE
+  GROUND; each DIRECTION INOUT). The LEF's own geometry is a second witness,
+  as the writer and the check read the same table: a pin with a PORT
+  rectangle over the cell's full width is a rail or track, USE GROUND where
+  that rectangle holds the bottom edge y = 0 (where the template puts VEE),
+  USE POWER elsewhere. A rail of the template with no such rectangle, and a
+  full-width pin that is not a rail, are refused.
+- **Signal pins**: USE SIGNAL, and the DIRECTION of the port in the cell's
+  Verilog model `cells/<cell>/<cell>.v` (`input wire A`: INPUT; `output
+  wire Y`: OUTPUT), which every cell the specification lists as logic or
+  sequential must have (a missing one is an error naming it), and the
+  port's role in the hand-written schematic `cells/<cell>/<cell>.spice`, in
+  every cell. In the schematic, a port on an npn13G2's emitter, or on its
+  collector where that is not also its base, is driven by the cell: OUTPUT.
+  A port on nothing but bases, or on the collector-base node of a
+  diode-connected npn13G2 (ecl_shift's A), is INPUT. Any other port's role
+  (on resistors only, or on another kind of device) is undecided, and an
+  undecided signal pin is refused. Where the model and the schematic
+  disagree with each other, that is refused too.
+- **The pins** are the schematic's ports but the substrate, and the model's
+  ports, no more and no fewer.
+
+Each refusal names the pin, what the LEF says and what it should be, e.g.
+for the shared case c-lef-direction (`tests/fixtures/c-lef-direction/`):
+"pin Y: DIRECTION INPUT; the model ecl_mux2.v declares it output".
+`python -m etile.pins <lef>...` judges any LEF of the library's cells (exit
+1 on a problem, 2 on a LEF, model or schematic that cannot be read).
+`tests/test_pins.py` runs the case; every committed view; on every cell,
+each pin alone given each other DIRECTION and USE or losing either line, a
+pin removed or added, a rail cut short of the width, a signal pin over the
+full width, VCC's and VEE's rectangles exchanged; each term of the
+judgement failing alone on a small cell; the model reader against Yosys's
+reading of every model; and deliberate bugs (`tests/cases/pins/*.patch`,
+applied to copies: ecl_mux2's Y and YN as INPUT and its S as OUTPUT,
+rpd_ef's OUT as INPUT, ecl_dlatch's CLK left out of `PIN_DIRECTIONS`, each
+with the copy's committed LEF regenerated from it so that `lef.equal`
+passes; VT left out of and VEE as POWER in the template's table) through
+the sign-off's own LEF steps and `make lef`'s writer, with a comment-only
+control patch through the same path.
+
+What this does not judge: SHAPE ABUTMENT on the rails (the writer writes it;
+nothing reads it back); USE CLOCK (no pin uses it: the clock and select
+inputs are USE SIGNAL, and the check asks SIGNAL of every pin that is not a
+rail). The model reader knows ANSI port lists of single-bit ports only (a
+vector port or a list of bare names is an error naming the file), and the
+schematic's rule knows npn13G2 terminals only: a cell whose pins sit on MOS
+devices (cmos2ecl, ecl2cmos, not built) will be refused as undecided until
+the rule names their terminals.
 
 ## fpd_ef: the self-biased feedback-controlled pull-down emitter follower
 
