@@ -20,7 +20,9 @@ Unit tests (no kit tool runs; the LEF views are read as text):
   - the Verilog port-list reader against Yosys (read_verilog, proc,
     write_json) on every committed model, and its errors;
   - bad input: a missing or garbled LEF, a missing model of a logic cell, a
-    missing schematic: an error naming it (exit 2 from the command line).
+    missing schematic, a garbled row of the specification's section cells:
+    an error naming it (exit 2 from the command line); a garbled model stops
+    a build in its preflight, before anything runs.
 
 Flow tests (the test run's shared builds): the deliberate bugs of
 tests/cases/pins/ (each applied to a copy, never the product) through the
@@ -514,3 +516,12 @@ def test_a_wrong_rail_table_in_the_writer_and_the_check_is_refused_by_the_geomet
     rail = TEMPLATE_BUGS[patch]
     assert only_pin(probs, rail), probs
     assert "USE" in out.read_text() and lef.parse(out)["ecl_buf"].pins[rail].use != pins.RAILS[rail]
+
+
+def test_a_garbled_model_stops_the_build_before_anything_runs(tmp_path, monkeypatch):
+    root = _cells_copy(tmp_path)
+    v = root / "ecl_mux2" / "ecl_mux2.v"
+    v.write_text(v.read_text().replace("output wire Y,", "output wire [1:0] Y,"))
+    monkeypatch.setenv("ETILE_CELLS", str(root))
+    with pytest.raises(ReportError, match=r"ecl_mux2\.v: port Y of ecl_mux2 is a vector"):
+        flow.preflight(["ecl_mux2"], sim_runs=False)

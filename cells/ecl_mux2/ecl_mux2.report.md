@@ -1,6 +1,6 @@
 # ecl_mux2: sign-off report
 
-Made by `make ecl_mux2` from the sources of commit 58450f1 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_mux2` from the sources of commit f01aebb (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: D0/D0N and D1/D1N each driven through an ecl_buf (hand-written schematic) from ideal sources at ecl_buf's stated L2 levels; S/SN through an ecl_buf and an ecl_shift (hand-written schematics) from ideal sources at the same levels; VB from bias_mirror's hand-written schematic. States: every combination of S, D0 and D1 (Y = D1 where S is high, D0 where S is low), each set by the sources and an operating point; every state's Y, S, D0 and D1 are checked to be the ones asked for.
 Transient: S held low (D0 selected) through the same ecl_buf and ecl_shift; D0 with the pattern and D1 with its complement (the unselected pair toggling), each pair from an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
@@ -18,6 +18,7 @@ Transient: S held low (D0 selected) through the same ecl_buf and ecl_shift; D0 w
 | extract.devices | pass | extracted [('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None)] / schematic [('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('npn13g2', 1), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None), ('rppd', None)] |
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
 | lef.check | pass | pins on their shapes, size on the grid |
+| lef.pins | pass | every pin's DIRECTION and USE agree with the template's rails, the cell's Verilog model and schematic |
 | lef.equal | pass | committed ecl_mux2.lef equals the LEF regenerated in the run folder |
 | no_kit_cell | pass | no cell equals a kit cell |
 | abut.pair.fpd_ef | pass | ecl_mux2_fpd_ef_abut: ecl_mux2 fpd_ef ecl_mux2 / fpd_ef ecl_mux2 fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
