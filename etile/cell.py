@@ -664,10 +664,10 @@ def series_gate_upper_collector(f: SeriesFrame, s: int, y: float, to_side: int):
     p.stack(x_ca, y, 2, 3)
 
 
-def series_gate_output_riser(f: SeriesFrame, s: int) -> float:
+def series_gate_output_stack(f: SeriesFrame, s: int) -> tuple[float, float]:
     """Side s's follower output: Q2's collector bar up on Metal1 (inner side)
-    to a Via1, Metal2 up to Q1's emitter, a stack and Metal3 up to the line
-    height y_x above the upper row. Returns the riser's x."""
+    to a Via1, Metal2 up to Q1's emitter and a stack to Metal3 there.
+    Returns the stack's (x, y)."""
     p, Q1, Q2 = f.p, f.P[s]["q1"], f.P[s]["q2"]
     c_q2 = Q2.pbox("C")
     x_y = f.at(s, f.c[2] - SG_OFF)
@@ -677,7 +677,15 @@ def series_gate_output_riser(f: SeriesFrame, s: int) -> float:
     y_q1e = box_cy(Q1.pbox("E"))
     p.rect("metal2", x_y - SG_M2W / 2, y_v2, x_y + SG_M2W / 2, y_q1e)
     p.stack(x_y, y_q1e, 2, 3)
-    p.rect("metal3", x_y - SG_M3W / 2, y_q1e, x_y + SG_M3W / 2, f.y_x)
+    return x_y, y_q1e
+
+
+def series_gate_output_riser(f: SeriesFrame, s: int) -> float:
+    """Side s's follower output (series_gate_output_stack) and Metal3 up
+    from its stack to the line height y_x above the upper row. Returns the
+    riser's x."""
+    x_y, y_q1e = series_gate_output_stack(f, s)
+    f.p.rect("metal3", x_y - SG_M3W / 2, y_q1e, x_y + SG_M3W / 2, f.y_x)
     return x_y
 
 

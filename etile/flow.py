@@ -9,7 +9,9 @@ typ and slow corners on the extracted netlist and on the schematic (the
 independent simulation), the comparison of the two figure sets, the LEF
 regenerated from the GDS and checked against it, its pins' DIRECTION and USE
 judged against the template's rails, the cell's Verilog model and its
-schematic (etile.pins), and the search for a kit
+schematic (etile.pins), its signal pins' stripes and differential pairs
+judged against the template in the LEF and in the GDS (etile.stripes), and
+the search for a kit
 cell among ours. A cell that comes later in the specification's build order
 is also checked by DRC abutting each built cell before it, in both orders.
 Each array's placement is judged too (etile.abut: every outline on its
@@ -30,7 +32,7 @@ from pathlib import Path
 
 from . import REPO, EtileError, cells_root
 from . import cell as cellmod
-from . import abut, drc, lef, lvs_klayout, lvs_netgen, nokitcell, pins, sim, spec, template
+from . import abut, drc, lef, lvs_klayout, lvs_netgen, nokitcell, pins, sim, spec, stripes, template
 from . import netlist as netmod
 from .rundir import run_dir, write_atomic
 
@@ -294,6 +296,9 @@ def lef_steps(name: str, mod, gds: Path, top: str, run: Path) -> tuple[Path, lis
     source's PIN_DIRECTIONS, and its steps: lef.check (pins on their shapes,
     size on the grid), lef.pins (each pin's DIRECTION and USE against the
     template's rails, the Verilog model and the schematic: etile/pins.py),
+    lef.stripes (each signal pin one Metal2 stripe on a track, each
+    differential pair's stripes side by side and the template's distance
+    apart, in the LEF and in the GDS's pin shapes: etile/stripes.py),
     lef.equal (the committed view equals it)."""
     new_lef = lef.write(gds, top, Path(run) / f"{top}.lef", getattr(mod, "PIN_DIRECTIONS", None))
     steps = []
@@ -304,6 +309,9 @@ def lef_steps(name: str, mod, gds: Path, top: str, run: Path) -> tuple[Path, lis
                       "every pin's DIRECTION and USE agree with the template's rails, the cell's "
                       + ("Verilog model and " if (cell_dir(name) / f"{name}.v").is_file() else "")
                       + "schematic"))
+    probs = stripes.check(new_lef, gds, top)
+    steps.append(Step("lef.stripes", not probs, "; ".join(probs) or
+                      "LEF and GDS: " + stripes.summary(new_lef)))
     committed = cell_dir(name) / f"{name}.lef"
     same = committed.is_file() and committed.read_text() == new_lef.read_text()
     steps.append(Step("lef.equal", same, f"committed {committed.name} equals the LEF regenerated in the run folder"
@@ -314,11 +322,11 @@ def lef_steps(name: str, mod, gds: Path, top: str, run: Path) -> tuple[Path, lis
 
 def regenerate_lef(name: str, mod, gds: Path, top: str, run: Path) -> tuple[Path, list[str]]:
     """`make lef`: the cell's LEF written into the run folder, then checked
-    (lef.check and etile.pins); only a LEF with no problem is written over
+    (lef.check, etile.pins and etile.stripes); only a LEF with no problem is written over
     the committed view. Returns (the committed view, []) or (the LEF in the
     run folder, its problems), the committed view then left as it was."""
     new = lef.write(gds, top, Path(run) / f"{top}.lef", getattr(mod, "PIN_DIRECTIONS", None))
-    probs = lef.check(new, gds, top) + pins.problems(lef.parse(new)[top], name)
+    probs = lef.check(new, gds, top) + pins.problems(lef.parse(new)[top], name) + stripes.check(new, gds, top)
     if probs:
         return new, probs
     return write_atomic(cell_dir(name) / f"{name}.lef", new.read_text()), []

@@ -48,6 +48,9 @@ class Template:
     site_w: float = 0.48          # Metal2/Metal4 track pitch
     row_h: float = 20.16          # 42 x 0.48 = 48 x 0.42: on both track pitches
     grid: float = 0.005           # manufacturing grid
+    pin_w: float = 0.30           # a signal pin's Metal2 stripe, centred on a Metal2 track
+    pin_edge: float = 1.5         # a signal pin's stripe keeps this far from the row edges
+    pair_tracks: int = 3          # a differential pair's two stripes: this many tracks apart
 
 
 TEMPLATE = Template()

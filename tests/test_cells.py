@@ -53,7 +53,7 @@ def test_rebuilt_from_source_and_every_step_ran(signed):
     bench = sim.load_bench(name)
     names = [s.name for s in signed["steps"]]
     want = ["template.column", "template.bias_band", "drc.cell", "drc.array", "lvs.klayout", "lvs.netgen", "extract.devices",
-            "layout.nx", "layout.names", "lef.check", "lef.pins", "lef.equal", "no_kit_cell", "sim.compare"]
+            "layout.nx", "layout.names", "lef.check", "lef.pins", "lef.stripes", "lef.equal", "no_kit_cell", "sim.compare"]
     want += [f"sim.{k}" for k in list(bench.dc_judges()) + list(sim.tran_judges(bench))]
     want += [f"drc.abut.{o}" for o in flow.abut_partners(name)]
     want += ["abut.array"] + [f"abut.pair.{o}" for o in flow.abut_partners(name)]

@@ -110,8 +110,11 @@ CASE = {
 def test_each_view_of_the_case_is_refused_naming_the_pin_and_what_it_should_be(view):
     name = view.split(".")[0]
     assert pins.problems(lef.parse(FIX / view)[name]) == CASE[view]
-    # the view is the committed one but for the pin's lines
-    diff = [(a, b) for a, b in zip(committed(name).read_text().splitlines(), (FIX / view).read_text().splitlines())
+    # the view is the one committed at 8edd83e (the shared case c-pair-tracks
+    # holds that commit's ecl_buf and ecl_mux2 views byte for byte) but for
+    # the pin's lines
+    base = REPO / "tests" / "fixtures" / "c-pair-tracks" / f"{name}.lef"
+    diff = [(a, b) for a, b in zip(base.read_text().splitlines(), (FIX / view).read_text().splitlines())
             if a != b]
     assert len(diff) == (2 if "outputs" in view else 1), diff
 
@@ -400,7 +403,7 @@ def test_a_garbled_lef_is_an_error_naming_it(tmp_path, capsys, how, error):
     text = committed("ecl_mux2").read_text()
     f = tmp_path / "ecl_mux2.lef"
     if how == "truncated":
-        f.write_text(text[: len(text) // 2])
+        f.write_text(text[: text.rindex("\n", 0, len(text) // 2) + 1])   # whole lines: a LEF left unfinished
     elif how == "direction garbled":
         f.write_text(edit_pin(text, "Y", "DIRECTION OUTPUT ;", "DIRECTION OUTPTU ;"))
     elif how == "direction twice":
@@ -478,8 +481,9 @@ def test_a_source_s_wrong_directions_fail_the_sign_off_s_lef_pins_step(tmp_path,
     monkeypatch.setenv("ETILE_CELLS", str(root))
     _, steps = flow.lef_steps(name, mod, Path(b["gds"]), b["top"], tmp_path / "run")
     got = {s.name: s for s in steps}
-    assert list(got) == ["lef.check", "lef.pins", "lef.equal"]
+    assert list(got) == ["lef.check", "lef.pins", "lef.stripes", "lef.equal"]
     assert got["lef.check"].ok and got["lef.equal"].ok, (got["lef.check"].detail, got["lef.equal"].detail)
+    assert got["lef.stripes"].ok, got["lef.stripes"].detail          # the bugs move no pin
     view.write_bytes(before)
     (tmp_path / "lef").mkdir()
     out, probs = flow.regenerate_lef(name, mod, Path(b["gds"]), b["top"], tmp_path / "lef")

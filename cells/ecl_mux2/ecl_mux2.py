@@ -21,21 +21,23 @@ the follower on OP giving Y, the one on ON giving YN.
 
 Ports, in .subckt order: D0 D0N D1 D1N S SN Y YN VCC VT VB VEE SUB.
   D0 .. YN      Metal2 vertical stripes (text and pin on 10/25, 10/2) on
-                Metal2 tracks, each pair a mirror image about the cell's
-                centre line, PIN_EDGE (etile/cell.py's SG_PIN_EDGE, 1.5)
-                or more from the row edges:
-                S left, SN right: on the first track at least
-                SG_PIN_FROM_MID (0.70) either side of the centre line (three tracks
-                apart), under the tail's RE (where ecl_dlatch has CLK/CLKN);
-                D1 left, D1N right: above them on the same tracks, still
-                below RE's top end (where ecl_dlatch has D/DN);
-                D0 left, D0N right: on the same tracks again, above the
-                upper row (where ecl_dlatch has QN/Q), each joined by a
-                Metal3 line to the base bar of its side's upper column-1
-                device;
-                YN left, Y right: above the upper row on the Metal2 track
-                nearest the follower's output riser (column 3, inner side),
-                each joined to it by a short Metal3 line
+                the first Metal2 track at least SG_PIN_FROM_MID (0.70)
+                either side of the cell's centre line, the true leg left
+                and the complement right (but YN left, Y right): each pair
+                side by side, three tracks apart, a mirror image about the
+                centre line (the template's pair: the sign-off's
+                lef.stripes, etile/stripes.py), PIN_EDGE (etile/cell.py's
+                SG_PIN_EDGE, 1.5) or more from the row edges. From the
+                bottom up:
+                S / SN under the tail's RE (where ecl_dlatch has CLK/CLKN);
+                D1 / D1N above them, still below RE's top end (where
+                ecl_dlatch has D/DN);
+                YN / Y in the upper row, under QT's emitter strap (the
+                PCell's Metal2, which spans both tracks), each joined by a
+                Metal3 line to its follower's output (column 3, inner side);
+                D0 / D0N above the upper row (where ecl_dlatch has QN/Q),
+                each joined by a Metal3 line to the base bar of its side's
+                upper column-1 device
   VCC, VEE      TopMetal1 rails on the top and bottom edge (126/25, 126/2)
   VT            Metal3 track at y 17.22 (30/25, 30/2)
   VB            the bias track, Metal3 at y 18.06 (Plan.bias()): QT's base
@@ -85,8 +87,9 @@ Wiring:
         on that Metal2 riser. CAN: its mirror image;
   ON, OP, YCN, NBN, YCP, NBP, VT, VCC as in ecl_dlatch;
   YN    Q2N's collector up on Metal1 to a Via1, Metal2 up to Q1N's emitter,
-        a stack and Metal3 up above the upper row, a short Metal3 line to
-        the YN pin stripe (a stack). Y: its mirror image on the right;
+        a stack and a Metal3 line at that height inward over QCA and QA to
+        the YN pin track, Metal3 down it to a stack at the top of the YN
+        stripe. Y: its mirror image on the right;
   D0    the pin stripe above the upper row near the centre line, a stack
         and a Metal3 line outward to a stack over QA (turned, base on top)
         and Metal1 down to its base bar. D0N: its mirror image (QAN);
@@ -94,17 +97,18 @@ Wiring:
         Metal1 up to QS's base bar (inner side);
   D1    the pin above S's on the same track, a Metal2 line above S's
         (under QS) to a Via1 under QB and Metal1 up to QB's base bar.
-Magic's extraction of this layout (flow.sign_off('ecl_mux2', run,
-with_sim=False), 2026-12-18; each net's capacitance summed over every C
-line of ecl_mux2_pex.spice that names it): Y 2.14 fF, YN 2.14 fF, T1
-4.69 fF, T0 4.22 fF, TE 3.93 fF; by the same sum ecl_dlatch's layout gives
-Q and QN 4.01 fF, TD 4.88 fF, TH 4.64 fF, TE 3.97 fF. The outputs are
-short here because no output line runs to the upper column-1 bases.
+Magic's extraction of this layout (make ecl_mux2, 2026-12-19; each net's
+capacitance summed over every C line of ecl_mux2_pex.spice that names it):
+Y 4.02 fF, YN 4.02 fF, T1 4.68 fF, T0 4.52 fF, TE 4.03 fF; by the same sum
+ecl_dlatch's layout gives Q and QN 4.01 fF, TD 4.88 fF, TH 4.64 fF, TE
+3.97 fF. The outputs' Metal3 lines to the centre tracks (about 21 um each)
+cost about 1.9 fF a leg: with each output above its own follower, 89
+tracks from its complement, the same sum gave 2.14 fF (2026-12-18).
 """
-from etile.cell import BIAS_Y, Plan, rppd_devices, snap, track
-from etile.cell import (SG_M1W as M1W, SG_M2W as M2W, SG_M3W as M3W, SG_M23_GAP as M23_GAP, SG_OFF as OFF,
+from etile.cell import BIAS_Y, Plan, box_cy, rppd_devices, snap
+from etile.cell import (SG_M1W as M1W, SG_M2W as M2W, SG_M3W as M3W, SG_M23_GAP as M23_GAP, SG_OUT_PIN as OUT_PIN,
                         SG_PAD1 as PAD1, SG_PIN_EDGE as PIN_EDGE)
-from etile.cell import (check_pin_edges, series_gate_frame, series_gate_leg, series_gate_output_riser,
+from etile.cell import (check_pin_edges, series_gate_frame, series_gate_leg, series_gate_output_stack,
                         series_gate_steering, series_gate_tail, series_gate_upper_base, series_gate_upper_collector,
                         series_gate_upper_pins)
 
@@ -159,6 +163,8 @@ INST = {-1: {"k": "QS", "h": "QA", "q": "QB", "qc": "QCA", "q1": "Q1N", "q2": "Q
 # whose base is the S pin, so that Y = D1 while S is high.
 T1_SIDE = -1
 
+OUT_LEN = OUT_PIN[0] + OUT_PIN[1]  # the Y/YN stripes: as long as the D0/D0N stripes
+
 
 def devices(sizes=SIZES):
     return rppd_devices(sizes)     # etile/cell.py: Q... npn13G2, R... rppd, TAP ptap1
@@ -192,12 +198,34 @@ def plan(d, sizes=SIZES) -> Plan:
     # (etile/cell.py).
     series_gate_steering(f, T1_SIDE, ("T1", "T0"), {s: LEG[s]["c"] for s in (-1, 1)})
 
-    # The output pin tracks: the Metal2 track nearest the left follower's
-    # output riser, and its mirror image (a track: the width is an even
-    # number of sites).
-    x_riser = f.at(-1, f.c[2] - OFF)
-    x_out = {-1: track(x_riser)}
-    x_out[1] = snap(p.width - x_out[-1])
+    # The output pins Y/YN share the pin tracks x_pins with D0/D0N, below
+    # QT: each pair side by side, three tracks apart, a mirror image about
+    # the centre line. QT's emitter strap (the PCell's Metal2 over its
+    # emitter) spans both pin tracks between the D0 stripes and the Y/YN
+    # stripes. Each output's line runs inward on Metal3 at the height of its
+    # follower's emitter stack (y_out), under the D0 line (y_x), and down its
+    # pin track to a stack at the top of its stripe, which ends M23_GAP
+    # below QT's strap and is OUT_LEN long, clear of the T0 line below it.
+    qt_e = QT.pbox("E")                # QT's emitter strap, Metal2
+    y_qte = box_cy(qt_e)
+    out_box = {}
+    for s in (-1, 1):
+        x_y, y_out = series_gate_output_stack(f, s)
+        x_pin = f.x_pins[s]
+        hi = snap(qt_e[1] - M23_GAP)
+        lo = snap(hi - OUT_LEN)
+        y_st = snap(hi - PAD1 / 2)
+        if lo - M23_GAP < f.y_th + M2W / 2 - 1e-6:
+            raise ValueError(f"{NAME}: the {LEG[s]['out']} stripe (from y {lo}) reaches the T0 line at {f.y_th}")
+        if abs(x_pin - xm) - PAD1 < M23_GAP - 1e-6 or abs(x_pin - xm) - M3W / 2 - PAD1 / 2 < M23_GAP - 1e-6:
+            raise ValueError(f"{NAME}: the {LEG[s]['out']} line on x {x_pin} reaches QT's emitter stack at {y_qte}")
+        if not y_st < y_out < y_x - PAD1 - M23_GAP:
+            raise ValueError(f"{NAME}: the {LEG[s]['out']} line at y {y_out} is not between its stack at {y_st} "
+                             f"and the D0 line at {y_x}")
+        p.rect("metal3", x_y, y_out - M3W / 2, x_pin, y_out + M3W / 2)
+        p.rect("metal3", x_pin - M3W / 2, y_st, x_pin + M3W / 2, y_out + M3W / 2)
+        p.stack(x_pin, y_st, 2, 3)
+        out_box[s] = (x_pin - M2W / 2, lo, x_pin + M2W / 2, hi)
     # The D0 devices' collectors leave on Metal3 just below their bars (y_hc),
     # above the T0 line.
     if f.y_hc - f.y_th < PAD1 + M23_GAP - 1e-6:
@@ -215,22 +243,18 @@ def plan(d, sizes=SIZES) -> Plan:
         p.rect("metal3", x_pin, y_x - M3W / 2, series_gate_upper_base(f, s), y_x + M3W / 2)
         p.stack(x_pin, y_x, 2, 3)
 
-        # Y/YN: Q2's collector up to Q1's emitter and on Metal3 up above the
-        # upper row (etile/cell.py), a short Metal3 line to the pin stripe.
-        x_y = series_gate_output_riser(f, s)
-        p.rect("metal3", min(x_y, x_out[s]) - M3W / 2, y_x - M3W / 2, max(x_y, x_out[s]) + M3W / 2, y_x + M3W / 2)
-        p.stack(x_out[s], y_x, 2, 3)
-
         # ON/OP and the VCC ties; the follower's VT, YC and NB; S/SN (the pin
         # stripe under RE, to the select device's base bar) and D1/D1N (the
         # pin above it on the same track, to the D1 device's base bar):
         # etile/cell.py, as ecl_dlatch's.
         series_gate_leg(f, s, {**INST[s], **L}, L["s"], L["d1"])
 
-    # The pin stripes above the upper row: D0/D0N near the centre line, YN/Y
-    # over the followers' risers; every signal pin PIN_EDGE or more from the
-    # row edges.
-    series_gate_upper_pins(f, [(LEG[s]["d0"], f.x_pins[s]) for s in (-1, 1)]
-                           + [(LEG[s]["out"], x_out[s]) for s in (-1, 1)])
+    # The pin stripes: D0/D0N above the upper row (etile/cell.py), Y/YN
+    # below QT on the same tracks; every signal pin PIN_EDGE or more from
+    # the row edges.
+    series_gate_upper_pins(f, [(LEG[s]["d0"], f.x_pins[s]) for s in (-1, 1)])
+    for s in (-1, 1):
+        p.rect("metal2", *out_box[s])
+        p.port(LEG[s]["out"], "metal2", *out_box[s])
     check_pin_edges(p, PIN_DIRECTIONS, PIN_EDGE)
     return p

@@ -107,8 +107,8 @@ lef.equal fails, and checks this).
 |---|---|
 | `make all` | `setup`, every cell, then one line (`python -m etile summary`: the cells built and the steps passed, from `build/main-<cell>/signoff.json`) and the unmet list |
 | `make setup` | the `.venv` (from `PYTHON_BASE`, default `python3`, 3.11 or newer) and `pip install -e '.[test]'` into it, only when `.venv/.etile-installed` is missing or older than `pyproject.toml`: once set up, every target runs offline |
-| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `ecl_mux2`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, each of those arrays shown to abut (`abut.array`, `abut.pair.<other>`: `etile/abut.py`, see "Abutment" below), the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder (`lef.check`: pins on their shapes, size on the grid; `lef.pins`: each pin's DIRECTION and USE against the template's rails, the cell's Verilog model and its schematic, `etile/pins.py`, see "LEF pins" below) and compared with the committed one (`lef.equal`; `make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
-| `make lef` | regenerate the committed LEF views (the only command that writes them); a LEF that fails `lef.check` or `lef.pins` is not written: its problems are printed, it stays in `build/lef-<cell>/`, the committed view is left as it was, and the command exits 1 |
+| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `ecl_mux2`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, each of those arrays shown to abut (`abut.array`, `abut.pair.<other>`: `etile/abut.py`, see "Abutment" below), the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder (`lef.check`: pins on their shapes, size on the grid; `lef.pins`: each pin's DIRECTION and USE against the template's rails, the cell's Verilog model and its schematic, `etile/pins.py`, see "LEF pins" below; `lef.stripes`: each signal pin's Metal2 stripe and each differential pair against the template, in the LEF and in the GDS's pin shapes, `etile/stripes.py`, see "Signal pin stripes and pairs" below) and compared with the committed one (`lef.equal`; `make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
+| `make lef` | regenerate the committed LEF views (the only command that writes them); a LEF that fails `lef.check`, `lef.pins` or `lef.stripes` is not written: its problems are printed, it stays in `build/lef-<cell>/`, the committed view is left as it was, and the command exits 1 |
 | `make study` | `python -m etile.study`: fpd_ef and rpd_ef extracted (and their schematics, for the comparison) into the pad and lumped loads at typ and slow; exits 1 on a gate's miss |
 | `make sweep` | `python -m etile.sweep`: fpd_ef with R2 set per point, extracted and schematic, typ and slow; exits 1 on a gate's miss |
 | `make stream` | `make stream-ecl_buf stream-ecl_dlatch stream-ecl_mux2` (`python -m etile.stream <cell>`): the extracted bit stream against the cell's Verilog model, typ and slow; ecl_buf at 40 Gb/s (30 and 20 where it fails) and 10 Gb/s, ecl_dlatch clocked at 20 and 10 Gb/s, ecl_mux2's output at 40 and 10 Gb/s with S a clock at half the output rate (30 and 20 Gb/s where 40 fails); exits 1 on a miss that is not listed (`make -k stream` runs all three) |
@@ -137,7 +137,7 @@ GDS, extraction output and waveforms stay in `build/` (never committed).
 | LVS, the kit's KLayout deck | `lvs/klayout/<cell>.lvsdb` and `lvs/klayout/<cell>.log` (the cell alone), `lvs/klayout_ports/<cell>__ports.lvsdb` and `.log` (the port-order wrapper), each with the deck's output in `run_lvs.out`; the wrapper's inputs in `lvs/klayout_ports_in/` |
 | LVS, netgen | `lvs/netgen/cell.report` (Magic's extraction against the schematic) and `lvs/netgen/ports.report` (port order), netgen's output in `cell.out` and `ports.out` |
 | extracted netlists | `<cell>_pex.spice` (with parasitics, simulated) and `<cell>_lvs.spice` (for netgen) |
-| the LEF regenerated | `<cell>.lef` (compared with `cells/<cell>/<cell>.lef`); `python -m etile.pins <lef>...` judges each pin's DIRECTION and USE |
+| the LEF regenerated | `<cell>.lef` (compared with `cells/<cell>/<cell>.lef`); `python -m etile.pins <lef>...` judges each pin's DIRECTION and USE; `python -m etile.stripes <lef>...` each signal pin's stripe and each pair's distance |
 
 The pictures: `make view` (`python -m etile.view [cells...]`) draws each
 built cell's `<cell>.gds` and every array GDS beside it to
@@ -278,10 +278,10 @@ limits.ci_minutes_max at the end of every run (`etile/citime.py`).
 
 | path | what |
 |---|---|
-| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `abut` (whether an array's cells abut, from their outlines), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `pins` (each LEF pin's DIRECTION and USE against the template's rails, the Verilog model and the schematic), `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model, clocked where its bench names clock pins), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `timing` (a latch's clock-to-Q, D-to-Q, setup and hold, and its fig.kit_compare), `case` (a latch's case from ideal sources and expected bits: the shared case c-dlatch-swing), `unmet`, `citime` |
+| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `abut` (whether an array's cells abut, from their outlines), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `pins` (each LEF pin's DIRECTION and USE against the template's rails, the Verilog model and the schematic), `stripes` (each signal pin's Metal2 stripe and each differential pair against the template), `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model, clocked where its bench names clock pins), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `timing` (a latch's clock-to-Q, D-to-Q, setup and hold, and its fig.kit_compare), `case` (a latch's case from ideal sources and expected bits: the shared case c-dlatch-swing), `unmet`, `citime` |
 | `cells/<cell>/` | side by side: the cell's source `<cell>.py` (sizes and sizing reasoning, placement, wiring), its hand-written schematic `<cell>.spice`, its bench `<cell>_bench.py`, its LEF `<cell>.lef` and its report `<cell>.report.md`, and its Verilog model `<cell>.v` where it has logic; `cells/ecl_buf/ecl_buf_levels.py` is the L2 level study, `cells/ecl_shift/ecl_shift_levels.py` the L3 study |
 | `tech/` | `ihp-sg13g2-magic.patch` (corrections applied to a copy of the kit's Magic tech, each changed line's reason in its header) and `netgen_setup.tcl` (sources the kit's netgen setup, then makes Nx count) |
-| `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere (`c-dlatch-swing/`, the shared case, byte for byte; `c-abut-gap/`, the shared case's README byte for byte and the SHA-256 of its three GDS, which are not committed, as the project commits no GDS: the test reads them from `../shared/cases/c-abut-gap/` and fails without them; `c-lef-direction/`, the shared case, byte for byte) |
+| `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere (`c-dlatch-swing/`, the shared case, byte for byte; `c-abut-gap/`, the shared case's README byte for byte and the SHA-256 of its three GDS, which are not committed, as the project commits no GDS: the test reads them from `../shared/cases/c-abut-gap/` and fails without them; `c-lef-direction/` and `c-pair-tracks/`, the shared cases, byte for byte) |
 | `unmet.yaml` | the one list of what the specification asks for and is not built or met |
 
 ## Template
@@ -318,12 +318,19 @@ All numbers in um; each cell's origin is its lower left corner.
   stripe can cross it. The step `template.bias_band` of each sign-off
   checks both (a test plants a Metal3 square in the band of a cell without
   VB, and a cut across the track of a cell with it; each is caught).
-- **Signal pins**: Metal2 vertical stripes 0.30 wide on the Metal2 tracks
-  (x = 0.24 + k x 0.48), kept at least 1.5 from the row edges; a
-  differential signal is a pair of such stripes, three tracks apart (two
-  0.30 stripes on neighbouring tracks would leave 0.18, below rule M2.b's
-  0.21): ecl_buf's A/AN and Y/YN. fpd_ef is single-ended: a differential
-  output is two fpd_ef side by side.
+- **Signal pins**: each signal pin one Metal2 vertical stripe 0.30 wide on a
+  Metal2 track (x = 0.24 + k x 0.48), kept at least 1.5 from the row edges;
+  a differential signal is a pair of such stripes side by side, three tracks
+  apart (two 0.30 stripes on neighbouring tracks would leave 0.18, below
+  rule M2.b's 0.21), so that a router takes the two legs out of the cell
+  together. A pair is named by its true leg P and its complement P + "N"
+  (A/AN, D/DN, CLK/CLKN, D0/D0N, D1/D1N, S/SN, Q/QN, Y/YN). Every pair of
+  every built cell holds it: ecl_buf's and ecl_shift's A/AN and Y/YN,
+  ecl_dlatch's CLK/CLKN, D/DN and Q/QN, ecl_mux2's S/SN, D1/D1N, Y/YN and
+  D0/D0N; the sign-off step `lef.stripes` judges it (see "Signal pin
+  stripes and pairs"). fpd_ef is single-ended: a differential output is two fpd_ef side
+  by side. The numbers are `etile.template.TEMPLATE` (`pin_w`, `pin_edge`,
+  `pair_tracks`).
 - **Substrate ties**: ptap1 0.78 x 0.78 (its pSD box y 0.30 to 1.14) along the VEE edge,
   at both ends of every cell and at most 20 apart between them (rule LU.b),
   each tied to VEE by its via stack. No ntap1 is needed by the cells built so
@@ -870,6 +877,50 @@ schematic's rule knows npn13G2 terminals only: a cell whose pins sit on MOS
 devices (cmos2ecl, ecl2cmos, not built) will be refused as undecided until
 the rule names their terminals.
 
+### Signal pin stripes and pairs
+
+The template's "Signal pins" rule, judged by the step `lef.stripes`
+(`etile/stripes.py`) on the LEF regenerated in the run folder and on the
+GDS's pin shapes, and by `make lef` before it writes a view:
+
+- **The stripe** of a signal pin (a pin that is not a rail of the template).
+  In the LEF, what a router reads: a vertical run over which the pin's
+  Metal2 PORT rectangles cover the full 0.30 band of one x position, and
+  are exactly that band somewhere along it (a via pad on the stripe, or a
+  jog leaving it to one side, does not cut it; a jog, a pad or a wide plate
+  alone is no stripe), longer than it is wide. In the GDS: the pin-purpose
+  box on Metal2 (10/2) that holds the pin's label (10/25). Each signal pin
+  has exactly one, 0.30 wide, centred on a Metal2 track, 1.5 or more from
+  both row edges.
+- **Each pair** (P and P + "N", both signal pins): the two stripes three
+  tracks (1.44) apart and side by side (their y spans share some y).
+
+Each refusal names the pin or the pair, the stripes' x and the distance,
+e.g. for the shared case c-pair-tracks (`tests/fixtures/c-pair-tracks/`,
+ecl_mux2's view of 8edd83e): "pair Y / YN: stripes at x 56.400 and 13.680,
+42.720 um (89 tracks) apart, where the template's pair is 3 tracks (1.44 um)
+apart". `python -m etile.stripes <lef>...` judges any LEF (exit 1 on a
+problem, 2 on a LEF that cannot be read). `tests/test_stripes.py` runs the
+case (ecl_buf's view passes, ecl_mux2's is refused for Y / YN alone); every
+committed view; on every committed view each pair alone with its
+complement one track nearer or farther, or moved until the two stripes
+share no y (touching: refused; sharing one grid step: passes); each term
+one grid step past its limit on small cells (off a track, inside the edge
+distance on either side, a pair one grid step or one track off the
+distance, two stripes, none); the GDS reader on small layouts; that the
+naming rule finds every pair the cells' benches name; and, on the test
+run's builds, that every built cell's GDS pin shapes give the committed
+view's stripes, and a deliberate bug (`tests/cases/stripes/`, applied to a
+copy: ecl_mux2's outputs back above the followers, the copy's view
+regenerated from its layout so that `lef.equal` passes) through the
+sign-off's own LEF steps and `make lef`'s writer, with a comment-only
+control through the same path.
+
+What this does not judge: a pair is found by its names only, so two legs
+named otherwise (say OUTP/OUTM) would be judged as two single-ended pins;
+the benches' pairs are all named P/PN (a test). Nothing judges where along
+a stripe a router can land a via (the Metal3 over it is OBS in the LEF).
+
 ## fpd_ef: the self-biased feedback-controlled pull-down emitter follower
 
 Circuit as in "A Self-Biased Feedback-Controlled Pull-Down Emitter Follower for High-Speed Low-Power Bipolar Logic Circuits", section II: Q1 (follower, C=Y B=X E=OUT), Q2
@@ -1163,13 +1214,18 @@ latch has its clock pair, the D1 pair where it has its data pair, the D0
 pair in the upper row where it has its hold pair, but not crossed (no
 output feeds it: each D0 collector joins its own side's cascode emitter).
 Which select device feeds which pair is one constant, `T1_SIDE`. Pins, all
-Metal2 stripes on tracks, each pair a mirror image about the centre line: S
-left / SN right and D1 / D1N above them under RE (where the latch has CLK
-and D), D0 / D0N near the centre line above the upper row, YN left / Y right
-above the followers; five ptap1 ties. Magic's extraction (kit tech; summed C
-lines of `ecl_mux2_pex.spice`, the layout work's run, 2026-12-18) puts 2.1
-fF on each of Y and YN (the latch's Q and QN, the same sum: 4.0 fF), 4.7 fF
-on T1, 4.2 fF on T0 and 3.9 fF on TE.
+Metal2 stripes on the two tracks either side of the centre line, each pair
+side by side three tracks apart (the template's pair), a mirror image about
+the centre line; from the bottom up: S left / SN right and D1 / D1N above
+them under RE (where the latch has CLK and D), YN left / Y right in the
+upper row under QT's emitter strap (each joined to its follower by a Metal3
+line about 21 um long), D0 / D0N above the upper row; five ptap1 ties.
+Magic's extraction (kit tech; summed C lines of `ecl_mux2_pex.spice`,
+`make ecl_mux2`, 2026-12-19) puts 4.0 fF on each of Y and YN (the latch's Q
+and QN, the same sum: 4.0 fF), 4.7 fF on T1, 4.5 fF on T0 and 4.0 fF on TE.
+The outputs' lines to the centre cost about 1.9 fF a leg: with Y and YN
+each above its own follower (89 tracks apart, as the layout was until the
+pair rule was checked) the same sum was 2.1 fF.
 
 Stated tests (`cells/ecl_mux2/ecl_mux2_bench.py`; what it shares with
 ecl_dlatch's bench is in `etile/sim.py`: the library cells around the cell,
