@@ -229,6 +229,9 @@ def summary(lef: Path) -> str:
     for name, mac in lefmod.parse(lef).items():
         st = lef_stripes(mac)
         prs = [f"{p}/{n} {abs(st[n][0].x - st[p][0].x) / TEMPLATE.site_w:.0f}" for p, n in pairs(st)]
+        if not st:
+            words.append("no signal pin (rails only)")
+            continue
         words.append(f"{len(st)} signal pins, each one {TEMPLATE.pin_w:.2f} {LAYER} stripe on a track "
                      f">= {TEMPLATE.pin_edge} from the row edges; "
                      + (f"pairs (tracks apart): {', '.join(prs)}" if prs else "no differential pair"))
