@@ -156,3 +156,28 @@ def run(main, argv=None, prog: str = "etile") -> int:
     finally:
         if guard is not None and not guard.hit:
             guard.restore()
+
+
+def judge_files(prog: str, argv: list[str] | None, judge) -> int:
+    """A command that judges each file it is given (python -m etile.pins,
+    python -m etile.stripes): judge(path) returns (problems, what a pass
+    saw). One line a problem, led by the file; one line a file that passes.
+    Exit 1 on any problem, 2 on no file or on a file that cannot be read
+    (EtileError: one line naming it)."""
+    args = sys.argv[1:] if argv is None else argv
+    if not args:
+        print(f"usage: python -m {prog} <lef>...", file=sys.stderr)
+        return 2
+    bad = False
+    for a in args:
+        try:
+            probs, said = judge(Path(a))
+        except EtileError as e:
+            print(f"{prog}: {e}", file=sys.stderr)
+            return 2
+        for p in probs:
+            print(f"{a}: {p}")
+        if not probs:
+            print(f"{a}: {said}")
+        bad |= bool(probs)
+    return 1 if bad else 0

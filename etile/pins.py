@@ -219,23 +219,9 @@ def check_file(path: Path, root: Path | None = None) -> list[str]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    args = sys.argv[1:] if argv is None else argv
-    if not args:
-        print("usage: python -m etile.pins <lef>...", file=sys.stderr)
-        return 2
-    bad = False
-    for a in args:
-        try:
-            probs = check_file(Path(a))
-        except EtileError as e:
-            print(f"etile.pins: {e}", file=sys.stderr)
-            return 2
-        for p in probs:
-            print(f"{a}: {p}")
-        if not probs:
-            print(f"{a}: every pin's DIRECTION and USE agree with the cell's template rails, model and schematic")
-        bad |= bool(probs)
-    return 1 if bad else 0
+    from .cli import judge_files
+    return judge_files("etile.pins", argv, lambda f: (check_file(f), "every pin's DIRECTION and USE agree with the "
+                                                      "cell's template rails, model and schematic"))
 
 
 if __name__ == "__main__":

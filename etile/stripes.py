@@ -239,24 +239,12 @@ def summary(lef: Path) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    args = sys.argv[1:] if argv is None else argv
-    if not args:
-        print("usage: python -m etile.stripes <lef>...", file=sys.stderr)
-        return 2
-    bad = False
-    for a in args:
-        try:
-            probs = check(Path(a))
-            said = summary(Path(a)) if not probs else ""
-        except EtileError as e:
-            print(f"etile.stripes: {e}", file=sys.stderr)
-            return 2
-        for p in probs:
-            print(f"{a}: {p}")
-        if not probs:
-            print(f"{a}: {said}")
-        bad |= bool(probs)
-    return 1 if bad else 0
+    from .cli import judge_files
+
+    def judge(f: Path):
+        probs = check(f)
+        return probs, ("" if probs else summary(f))
+    return judge_files("etile.stripes", argv, judge)
 
 
 if __name__ == "__main__":

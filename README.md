@@ -1885,14 +1885,15 @@ Run: `python -m etile.stream ecl_mux2` from the sources of commit 8c96c9e, 2026-
 **Every bit equals the model's at every rate and corner, and every data
 crossing falls where its input is not selected; the stated swing is not
 reached at every sample.** At typ, 40 Gb/s each leg's least swing at a
-sample is 213 to 225 mV against the stated 300 mV: an output bit lasts
+sample is 250 to 264 mV against the stated 300 mV: an output bit lasts
 25 ps, about three select-path stage delays, and the sample falls on a leg
-still settling after the select's edge (overshoot up to 132 mV); the
-hand-written schematic misses it too (144 mV). At slow, 10 Gb/s each leg's
-least swing is 267 to 269 mV: Y's settled low is 1.982 V, 148 mV below the
+still settling after the select's edge (overshoot and undershoot up to
+142.5 mV); the hand-written schematic misses it too (144 mV). At slow,
+10 Gb/s each leg's least swing is 261 to 264 mV: Y's settled low is
+1.982 V, 148 mV below the
 2.13 V midpoint of the stated levels, so the settled swing by the stream's
 measure is 296 mV before any ringing. At slow, 40 Gb/s the driving
-ecl_buf's Y leg (283.2 mV) misses as ecl_buf's own stream does. Each is a
+ecl_buf's Y leg (283.9 mV) misses as ecl_buf's own stream does. Each is a
 listed miss (`miss.stream.ecl_mux2.*`), with the schematic comparison's
 differences (`miss.stream.ecl_mux2.compare.*`); ci.pex_sim stays on the
 unmet list.
@@ -1948,13 +1949,18 @@ Run: `python -m etile.timing ecl_mux2` from the sources of commit 8c96c9e, 2026-
 | schematic | typ | 333.3 | 1.9228 | 4.204 / 2.273 | 13.875 | 13.717 | 2 |
 | schematic | slow | 303.2 | 1.6258 | 4.008 / 2.362 | 12.565 | 12.444 | 2 |
 
-Three extracted S-to-Y leg delays at typ (Y falling against S, 9.90
-against the schematic's 7.76 ps, and the two worst-leg figures that take
-it) are past the comparison's 20 %, and at slow three legs' rise and fall
-come in the other order than on the schematic (D0-to-Y on YN, D1-to-Y on Y
-and YN; on the schematic at slow the rising leg rests about 3 ps on a
-shelf at its own 50 % level, so a leg's own crossing is ill-defined
-there; the difference's figures agree): six listed misses
+Every leg's fall delay at typ, on every path (6.52 to 10.17 ps against
+the schematic's 5.10 to 7.76 ps), and the worst-leg figures that take them,
+thirteen figures, are past the comparison's 20 %: the outputs' Metal3 lines
+to the centre tracks (about 1.9 fF a leg, "ecl_mux2: the 2:1 multiplexer")
+slowed the legs' falls, which the followers' Q2 pull down, by 0.2 to
+0.4 ps against the layout with each output above its own follower (the
+run at 8c96c9e, 2026-12-18, when three of them missed), and changed their
+rises by 0.1 ps or less. At slow three legs' rise and fall come in the
+other order than on the schematic (D0-to-Y on YN, D1-to-Y on Y and YN; on
+the schematic at slow the rising leg rests about 3 ps on a shelf at its
+own 50 % level, so a leg's own crossing is ill-defined there; the
+difference's figures agree): sixteen listed misses
 (`miss.timing.ecl_mux2.*`). The comparison (`tests/test_mux2_timing.py`)
 catches, on unit figure sets, a factor of 2, a swapped edge, a swapped leg
 and min for max, each in both orders; a copy of the schematic with S and
