@@ -1,6 +1,6 @@
 # bias_mirror: sign-off report
 
-Made by `make bias_mirror` from the sources of commit f01aebb (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make bias_mirror` from the sources of commit 1f15d96 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 The load: 9 tails as ecl_buf's schematic draws its tail, collectors at 1.5 V times the corner's supply scale; state one_tail has tail 1 on and the rest off, state max_tails every tail on (see README, "Bias").
 
@@ -18,6 +18,7 @@ The load: 9 tails as ecl_buf's schematic draws its tail, collectors at 1.5 V tim
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
 | lef.check | pass | pins on their shapes, size on the grid |
 | lef.pins | pass | every pin's DIRECTION and USE agree with the template's rails, the cell's schematic |
+| lef.stripes | pass | LEF and GDS: no signal pin (rails only) |
 | lef.equal | pass | committed bias_mirror.lef equals the LEF regenerated in the run folder |
 | no_kit_cell | pass | no cell equals a kit cell |
 | abut.pair.fpd_ef | pass | bias_mirror_fpd_ef_abut: bias_mirror fpd_ef bias_mirror / fpd_ef bias_mirror fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |

@@ -1,6 +1,6 @@
 # ecl_dlatch: sign-off report
 
-Made by `make ecl_dlatch` from the sources of commit f01aebb (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_dlatch` from the sources of commit 1f15d96 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: D/DN driven through an ecl_buf (hand-written schematic) from ideal sources at ecl_buf's stated L2 levels; CLK/CLKN through an ecl_buf and an ecl_shift (hand-written schematics) from ideal sources at the same levels; VB from bias_mirror's hand-written schematic. The hold states are set by their history (a transient of 1000 ns: transparent with D at the stored value, the clock to opaque at 100 ps, D to its value at 300 ps; read at its last point, settled over the last 200 ns), and every state's Q is checked to be the one asked for.
 Transient: the clock held high (transparent) through the same ecl_buf and ecl_shift; D and DN from an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
@@ -19,6 +19,7 @@ Transient: the clock held high (transparent) through the same ecl_buf and ecl_sh
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
 | lef.check | pass | pins on their shapes, size on the grid |
 | lef.pins | pass | every pin's DIRECTION and USE agree with the template's rails, the cell's Verilog model and schematic |
+| lef.stripes | pass | LEF and GDS: 6 signal pins, each one 0.30 Metal2 stripe on a track >= 1.5 from the row edges; pairs (tracks apart): CLK/CLKN 3, D/DN 3, Q/QN 3 |
 | lef.equal | pass | committed ecl_dlatch.lef equals the LEF regenerated in the run folder |
 | no_kit_cell | pass | no cell equals a kit cell |
 | abut.pair.fpd_ef | pass | ecl_dlatch_fpd_ef_abut: ecl_dlatch fpd_ef ecl_dlatch / fpd_ef ecl_dlatch fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |

@@ -1,6 +1,6 @@
 # ecl_mux2: sign-off report
 
-Made by `make ecl_mux2` from the sources of commit f01aebb (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_mux2` from the sources of commit 1f15d96 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: D0/D0N and D1/D1N each driven through an ecl_buf (hand-written schematic) from ideal sources at ecl_buf's stated L2 levels; S/SN through an ecl_buf and an ecl_shift (hand-written schematics) from ideal sources at the same levels; VB from bias_mirror's hand-written schematic. States: every combination of S, D0 and D1 (Y = D1 where S is high, D0 where S is low), each set by the sources and an operating point; every state's Y, S, D0 and D1 are checked to be the ones asked for.
 Transient: S held low (D0 selected) through the same ecl_buf and ecl_shift; D0 with the pattern and D1 with its complement (the unselected pair toggling), each pair from an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
@@ -19,6 +19,7 @@ Transient: S held low (D0 selected) through the same ecl_buf and ecl_shift; D0 w
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
 | lef.check | pass | pins on their shapes, size on the grid |
 | lef.pins | pass | every pin's DIRECTION and USE agree with the template's rails, the cell's Verilog model and schematic |
+| lef.stripes | pass | LEF and GDS: 8 signal pins, each one 0.30 Metal2 stripe on a track >= 1.5 from the row edges; pairs (tracks apart): D0/D0N 3, D1/D1N 3, S/SN 3, Y/YN 3 |
 | lef.equal | pass | committed ecl_mux2.lef equals the LEF regenerated in the run folder |
 | no_kit_cell | pass | no cell equals a kit cell |
 | abut.pair.fpd_ef | pass | ecl_mux2_fpd_ef_abut: ecl_mux2 fpd_ef ecl_mux2 / fpd_ef ecl_mux2 fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
@@ -33,10 +34,10 @@ Transient: S held low (D0 selected) through the same ecl_buf and ecl_shift; D0 w
 | sim.swing_dc | pass | worst 1.094 at slow/y (limit 1: swing / stated swing, each leg and differential, over every pair of states); 328.3 mV (s1_d0_0_d1_1 - s1_d0_1_d1_0) against the stated 300 mV |
 | sim.tail_current | pass | worst 0.03383 at typ/s1_d0_0_d1_0 (limit 0.05: bias_mirror's stated tail current, relative, every state); 1.9323 mA against bias_mirror's stated 2 mA (-3.38%) |
 | sim.vce_dc | pass | worst 1.259 at typ/s1_d0_0_d1_0/vce_qb (limit 1.6: limits.vce_dc_max_v, every npn13G2 in every state); lowest VCE 0.385 V |
-| sim.swing | pass | worst 1.112 at Y/slow/swing_eye_mv (limit 1: swing / stated swing (eye and settled), each leg and differential); 333.7 mV, stated 300 mV |
-| sim.ringing | pass | worst 137.8 at Y/slow (limit 0: the margin left after ringing, mV, must stay above it); at slow: noise margin 167.0 mV (half the settled swing) - ringing 29.2 mV = 137.8 mV left |
-| sim.delays | pass | worst 8.321 at YN/slow/fall_delay_ps (limit 25: one bit at 40 Gb/s, ps) |
-| sim.compare | pass but for 1 listed miss | listed miss miss.compare.ecl_mux2.tran.typ.leg_n.rise_time_ps: 6.101 vs 4.754 |
+| sim.swing | pass | worst 1.113 at Y/slow/swing_settled_mv (limit 1: swing / stated swing (eye and settled), each leg and differential); 333.9 mV, stated 300 mV |
+| sim.ringing | pass | worst 135 at Y/slow (limit 0: the margin left after ringing, mV, must stay above it); at slow: noise margin 167.0 mV (half the settled swing) - ringing 32.0 mV = 135.0 mV left |
+| sim.delays | pass | worst 8.562 at YN/slow/fall_delay_ps (limit 25: one bit at 40 Gb/s, ps) |
+| sim.compare | pass but for 5 listed misses | listed miss miss.compare.ecl_mux2.tran.slow.diff.rise_time_ps: 6.826 vs 5.222; listed miss miss.compare.ecl_mux2.tran.slow.leg_n.fall_time_ps: 4.793 vs 3.831; listed miss miss.compare.ecl_mux2.tran.typ.diff.rise_time_ps: 4.96 vs 3.946; listed miss miss.compare.ecl_mux2.tran.typ.leg_n.rise_time_ps: 6.51 vs 4.754; listed miss miss.compare.ecl_mux2.tran.typ.rise_time_ps: 6.658 vs 4.996 |
 | planted.fault.mux_select_reversed | pass | fails LVS in both tools; fails the extracted bit stream against the model |
 
 ## ngspice on the extracted netlist
@@ -86,49 +87,49 @@ Transient: S held low (D0 selected) through the same ecl_buf and ecl_shift; D0 w
 
 | corner | load | leg | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | overshoot / undershoot (mV) | ringing vs margin (mV) |
 |---|---|---|---|---|---|---|---|
-| typ | 2e-14 | Y | 352.7 / 365.6 | 4.52 / 5.82 | 6.15 / 3.51 | 42.6 / 159.8 | 31.9 vs 182.8 |
-| typ | 2e-14 | YN | 355.1 / 366.5 | 3.95 / 7.05 | 6.10 / 3.52 | 42.0 / 153.6 | 32.4 vs 183.2 |
-| typ | 2e-14 | Y - YN | 708.5 / 732.0 | 5.87 / 5.00 | 4.71 / 4.51 | 194.0 / 200.9 | 60.7 vs 366.0 |
-| slow | 2e-14 | Y | 333.7 / 333.9 | 5.94 / 7.58 | 8.35 / 4.63 | 32.2 / 128.7 | 29.2 vs 167.0 |
-| slow | 2e-14 | YN | 333.9 / 335.1 | 5.47 / 8.32 | 7.89 / 4.57 | 32.0 / 122.3 | 27.9 vs 167.6 |
-| slow | 2e-14 | Y - YN | 667.6 / 669.1 | 7.35 / 6.70 | 6.44 / 6.39 | 151.8 / 158.4 | 52.3 vs 334.5 |
+| typ | 2e-14 | Y | 351.9 / 365.6 | 4.50 / 6.10 | 6.66 / 3.65 | 45.9 / 166.9 | 34.0 vs 182.8 |
+| typ | 2e-14 | YN | 354.6 / 366.4 | 3.92 / 7.30 | 6.51 / 3.66 | 45.6 / 161.6 | 34.5 vs 183.2 |
+| typ | 2e-14 | Y - YN | 706.7 / 732.1 | 5.98 / 5.16 | 4.96 / 4.66 | 206.2 / 211.6 | 65.5 vs 366.0 |
+| slow | 2e-14 | Y | 333.9 / 333.9 | 5.98 / 7.80 | 8.38 / 4.84 | 36.2 / 136.8 | 32.0 vs 167.0 |
+| slow | 2e-14 | YN | 334.1 / 335.1 | 5.50 / 8.56 | 7.86 / 4.79 | 36.1 / 130.4 | 30.7 vs 167.5 |
+| slow | 2e-14 | Y - YN | 668.0 / 669.0 | 7.49 / 6.83 | 6.83 / 6.67 | 164.7 / 171.1 | 56.8 vs 334.5 |
 
 | corner | I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW) |
 |---|---|---|
-| typ | 4.242 / 2.312 | 13.998 |
-| slow | 4.050 / 2.411 | 12.697 |
+| typ | 4.252 / 2.323 | 14.033 |
+| slow | 4.060 / 2.420 | 12.727 |
 
 Least and greatest VCE over the transient (fig.vce_transient):
 
 | corner | device | least VCE (V) | greatest VCE (V) | model's stated range 0.4 to 2 V |
 |---|---|---|---|---|
-| typ | D1N | 0.575 | 0.848 | inside |
-| typ | D1P | 0.571 | 0.846 | inside |
-| typ | Q1N | 0.457 | 1.132 | inside |
-| typ | Q1P | 0.455 | 1.138 | inside |
-| typ | Q2N | 0.599 | 1.161 | inside |
-| typ | Q2P | 0.597 | 1.165 | inside |
-| typ | QA | 0.863 | 1.367 | inside |
-| typ | QAN | 0.859 | 1.241 | inside |
-| typ | QB | 0.464 | 0.867 | inside |
-| typ | QBN | 0.476 | 0.746 | inside |
-| typ | QCA | 0.489 | 0.892 | inside |
-| typ | QCAN | 0.475 | 0.864 | inside |
+| typ | D1N | 0.559 | 0.848 | inside |
+| typ | D1P | 0.555 | 0.846 | inside |
+| typ | Q1N | 0.451 | 1.140 | inside |
+| typ | Q1P | 0.450 | 1.147 | inside |
+| typ | Q2N | 0.591 | 1.165 | inside |
+| typ | Q2P | 0.590 | 1.168 | inside |
+| typ | QA | 0.862 | 1.367 | inside |
+| typ | QAN | 0.858 | 1.241 | inside |
+| typ | QB | 0.462 | 0.867 | inside |
+| typ | QBN | 0.474 | 0.746 | inside |
+| typ | QCA | 0.486 | 0.893 | inside |
+| typ | QCAN | 0.472 | 0.863 | inside |
 | typ | QS | 1.222 | 1.251 | inside |
 | typ | QSN | 0.713 | 0.873 | inside |
 | typ | QT | 0.371 | 0.398 | below its least |
-| slow | D1N | 0.548 | 0.773 | inside |
-| slow | D1P | 0.544 | 0.772 | inside |
-| slow | Q1N | 0.377 | 0.966 | below its least |
-| slow | Q1P | 0.380 | 0.972 | below its least |
-| slow | Q2N | 0.616 | 1.105 | inside |
-| slow | Q2P | 0.613 | 1.108 | inside |
-| slow | QA | 0.810 | 1.234 | inside |
-| slow | QAN | 0.806 | 1.189 | inside |
-| slow | QB | 0.449 | 0.809 | inside |
-| slow | QBN | 0.456 | 0.766 | inside |
-| slow | QCA | 0.471 | 0.812 | inside |
-| slow | QCAN | 0.459 | 0.794 | inside |
+| slow | D1N | 0.535 | 0.774 | inside |
+| slow | D1P | 0.530 | 0.773 | inside |
+| slow | Q1N | 0.370 | 0.974 | below its least |
+| slow | Q1P | 0.373 | 0.981 | below its least |
+| slow | Q2N | 0.608 | 1.110 | inside |
+| slow | Q2P | 0.605 | 1.112 | inside |
+| slow | QA | 0.808 | 1.235 | inside |
+| slow | QAN | 0.805 | 1.189 | inside |
+| slow | QB | 0.448 | 0.809 | inside |
+| slow | QBN | 0.454 | 0.766 | inside |
+| slow | QCA | 0.467 | 0.812 | inside |
+| slow | QCAN | 0.455 | 0.793 | inside |
 | slow | QS | 1.105 | 1.138 | inside |
 | slow | QSN | 0.671 | 0.792 | inside |
 | slow | QT | 0.410 | 0.440 | inside |
@@ -233,4 +234,4 @@ Patches tests/cases/ecl_mux2/fault.*.patch applied to copies of the cell's sourc
 
 | fault (patch) | KLayout LVS | netgen LVS | DC and transient verdicts on the extracted copy | extracted bit stream against the Verilog model |
 |---|---|---|---|---|
-| fault.mux_select_reversed.patch | mismatch | mismatch | levels FAIL (typ not evaluated: ecl_mux2 ecl_mux2_pex.spice corner typ, DC state s1_d0_0_d1_1: Y - YN = -361.3 mV, but the state has Y high; slow not evaluated: ecl_mux2 ecl_mux2_pex.spice corner slow, DC state s1_d0_0_d1_1: Y - YN = -328.3 mV, but the state has Y high); swing_dc FAIL (typ not evaluated: ecl_mux2 ecl_mux2_pex.spice corner typ, DC state s1_d0_0_d1_1: Y - YN = -361.3 mV, but the state has Y high; slow not evaluated: ecl_mux2 ecl_mux2_pex.spice corner slow, DC state s1_d0_0_d1_1: Y - YN = -328.3 mV, but the state has Y high); tail_current FAIL (typ not evaluated: ecl_mux2 ecl_mux2_pex.spice corner typ, DC state s1_d0_0_d1_1: Y - YN = -361.3 mV, but the state has Y high; slow not evaluated: ecl_mux2 ecl_mux2_pex.spice corner slow, DC state s1_d0_0_d1_1: Y - YN = -328.3 mV, but the state has Y high); vce_dc FAIL (typ not evaluated: ecl_mux2 ecl_mux2_pex.spice corner typ, DC state s1_d0_0_d1_1: Y - YN = -361.3 mV, but the state has Y high; slow not evaluated: ecl_mux2 ecl_mux2_pex.spice corner slow, DC state s1_d0_0_d1_1: Y - YN = -328.3 mV, but the state has Y high); swing FAIL (worst -1.254 at Y/typ/swing_eye_mv); ringing FAIL (worst -569.2 at Y-YN/typ); delays FAIL (worst inf at Y/typ/eye closed) | FAIL (typ, 10 Gb/s: 127 bit errors of 254; fails bits, swing_Y, swing_YN; none of them a listed miss) |
+| fault.mux_select_reversed.patch | mismatch | mismatch | levels FAIL (typ not evaluated: ecl_mux2 ecl_mux2_pex.spice corner typ, DC state s1_d0_0_d1_1: Y - YN = -361.3 mV, but the state has Y high; slow not evaluated: ecl_mux2 ecl_mux2_pex.spice corner slow, DC state s1_d0_0_d1_1: Y - YN = -328.3 mV, but the state has Y high); swing_dc FAIL (typ not evaluated: ecl_mux2 ecl_mux2_pex.spice corner typ, DC state s1_d0_0_d1_1: Y - YN = -361.3 mV, but the state has Y high; slow not evaluated: ecl_mux2 ecl_mux2_pex.spice corner slow, DC state s1_d0_0_d1_1: Y - YN = -328.3 mV, but the state has Y high); tail_current FAIL (typ not evaluated: ecl_mux2 ecl_mux2_pex.spice corner typ, DC state s1_d0_0_d1_1: Y - YN = -361.3 mV, but the state has Y high; slow not evaluated: ecl_mux2 ecl_mux2_pex.spice corner slow, DC state s1_d0_0_d1_1: Y - YN = -328.3 mV, but the state has Y high); vce_dc FAIL (typ not evaluated: ecl_mux2 ecl_mux2_pex.spice corner typ, DC state s1_d0_0_d1_1: Y - YN = -361.3 mV, but the state has Y high; slow not evaluated: ecl_mux2 ecl_mux2_pex.spice corner slow, DC state s1_d0_0_d1_1: Y - YN = -328.3 mV, but the state has Y high); swing FAIL (worst -1.272 at YN/typ/swing_eye_mv); ringing FAIL (worst -577.3 at Y-YN/typ); delays FAIL (worst inf at Y/typ/eye closed) | FAIL (typ, 10 Gb/s: 127 bit errors of 254; fails bits, swing_Y, swing_YN; none of them a listed miss) |

@@ -1,6 +1,6 @@
 # fpd_ef: sign-off report
 
-Made by `make fpd_ef` from the sources of commit f01aebb (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make fpd_ef` from the sources of commit 1f15d96 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 R1 and R2 in the formula: the schematic's resistors simulated alone at the corner (see README). I_EF by hand: the formula with the kit's sheet resistances, the drawn W and L, and VBE2 = VD1 = 0.85 V at 27 C changing by -2 mV/K (see README).
 
@@ -18,6 +18,7 @@ R1 and R2 in the formula: the schematic's resistors simulated alone at the corne
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
 | lef.check | pass | pins on their shapes, size on the grid |
 | lef.pins | pass | every pin's DIRECTION and USE agree with the template's rails, the cell's schematic |
+| lef.stripes | pass | LEF and GDS: 2 signal pins, each one 0.30 Metal2 stripe on a track >= 1.5 from the row edges; no differential pair |
 | lef.equal | pass | committed fpd_ef.lef equals the LEF regenerated in the run folder |
 | no_kit_cell | pass | no cell equals a kit cell |
 | sim.i_ef_formula | pass | worst 0.0001752 at slow/high (limit 0.05: limits.i_ef_formula_rel) |

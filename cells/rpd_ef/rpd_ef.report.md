@@ -1,6 +1,6 @@
 # rpd_ef: sign-off report
 
-Made by `make rpd_ef` from the sources of commit f01aebb (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make rpd_ef` from the sources of commit 1f15d96 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 The current at typ with X high is judged against fpd_ef's I_EF at typ with X high, simulated on fpd_ef's hand-written schematic in the same run.
 
@@ -18,6 +18,7 @@ The current at typ with X high is judged against fpd_ef's I_EF at typ with X hig
 | layout.nx | pass | emitter windows drawn = Nx labels = schematic Nx |
 | lef.check | pass | pins on their shapes, size on the grid |
 | lef.pins | pass | every pin's DIRECTION and USE agree with the template's rails, the cell's schematic |
+| lef.stripes | pass | LEF and GDS: 2 signal pins, each one 0.30 Metal2 stripe on a track >= 1.5 from the row edges; no differential pair |
 | lef.equal | pass | committed rpd_ef.lef equals the LEF regenerated in the run folder |
 | no_kit_cell | pass | no cell equals a kit cell |
 | abut.pair.fpd_ef | pass | rpd_ef_fpd_ef_abut: rpd_ef fpd_ef rpd_ef / fpd_ef rpd_ef fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
