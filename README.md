@@ -1282,15 +1282,19 @@ per leg at typ and 328.3 mV at slow, and the worst level 27.74 mV from the
 stated level (YN low at typ, 2.058 V against 2.03 V): 2.3 mV inside the 30
 mV gate, as the latch's.
 
-Transient (the same run, extracted; every verdict in the report): each leg
-352.7 mV eye at typ and 333.7 mV at slow; delays 3.95 to 7.05 ps at typ and
-5.47 to 8.32 ps at slow; the ringing leaves 137.8 mV of margin (slow). Power
-(definitions.power): 13.998 mW at typ (4.242 mA from VCC, 2.312 mA sunk
-into VT) and 12.697 mW at slow. The extracted YN rise time at typ, 6.10
-against the schematic's 4.75 ps, is past the comparison's 20 %: a listed
-miss (`miss.compare.ecl_mux2.tran.typ.leg_n.rise_time_ps`); the Y leg's
-(6.15 against 5.00 ps) is just inside. The follower and load wiring is
-drawn as ecl_buf's and ecl_dlatch's, whose rise times miss the same way.
+Transient (`make ecl_mux2` from the sources of commit 1f15d96, 2026-12-19,
+extracted; every verdict in the report; the DC table above is unchanged in
+that run): each leg's eye at least 351.9 mV at typ and 333.9 mV at slow;
+delays 3.92 to 7.30 ps at typ and 5.50 to 8.56 ps at slow; the ringing
+leaves 135.0 mV of margin (slow). Power (definitions.power): 14.033 mW at
+typ (4.252 mA from VCC, 2.323 mA sunk into VT) and 12.727 mW at slow. Five
+extracted figures are past the comparison's 20 % against the schematic's:
+the Y and YN rise times at typ (6.66 and 6.51 against 5.00 and 4.75 ps),
+Y - YN's rise time at typ and at slow (4.96 against 3.95 ps, 6.83 against
+5.22 ps) and YN's fall time at slow (4.79 against 3.83 ps): listed misses
+(`miss.compare.ecl_mux2.*`). The outputs' Metal3 lines to the centre tracks
+add about 1.9 fF a leg; the follower and load wiring is drawn as ecl_buf's
+and ecl_dlatch's, whose rise times miss the same way.
 
 **fault.mux_select_reversed** (`tests/cases/ecl_mux2/fault.mux_select_reversed.patch`,
 a deliberate test bug applied to a copy): `T1_SIDE` flipped, so the select
@@ -1858,29 +1862,29 @@ still as the test asks) and the model's select reversed
 (`stream.model_select_reversed`: bit errors); and the specification's
 fault.mux_select_reversed (above).
 
-Run: `python -m etile.stream ecl_mux2` from the sources of commit 8c96c9e, 2026-12-18 (extracted netlists; 30 and 20 Gb/s are the rates tried below the top rate, reported, not gated):
+Run: `python -m etile.stream ecl_mux2` from the sources of commit 1f15d96, 2026-12-19 (extracted netlists; 30 and 20 Gb/s are the rates tried below the top rate, reported, not gated):
 
 | corner | rate (Gb/s) | bits | errors | least abs(Y - YN) (mV) at bit | least swing Y (mV) at bit | least swing YN (mV) at bit | phase (ps) | crossing to sample, least (ps) | latency (ps) | drivers' outputs (D0; D1): errors, least abs(v), least swing of each leg (mV) | fails | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 40 | 254 | 0 | 313.1 at 10 | 225.2 at 49 | 213.1 at 63 | 19.48 | 11.99 | 13.23 | 0, 375.8, 374.0 / 369.3; 0, 370.4, 361.2 / 353.2 | swing_Y, swing_YN | FAIL |
-| typ | 30 | 254 | 0 | 261.3 at 12 | 182.1 at 12 | 192.6 at 28 | 19.14 | 15.76 | 12.89 | 0, 358.1, 355.6 / 343.1; 0, 358.5, 349.5 / 360.8 | swing_diff, swing_Y, swing_YN | FAIL |
-| typ | 20 | 254 | 0 | 356.6 at 15 | 350.3 at 15 | 346.6 at 6 | 19.34 | 24.33 | 13.09 | 0, 374.2, 366.5 / 371.6; 0, 373.0, 368.0 / 372.8 | - | pass |
-| typ | 10 | 254 | 0 | 345.4 at 28 | 316.7 at 54 | 318.1 at 60 | 19.48 | 49.40 | 13.23 | 0, 374.5, 361.4 / 364.7; 0, 373.1, 360.1 / 364.7 | - | pass |
-| slow | 40 | 254 | 0 | 329.4 at 9 | 306.5 at 3 | 313.3 at 125 | 23.64 | 11.26 | 17.39 | 0, 353.1, 283.2 / 305.0; 0, 360.7, 303.2 / 305.7 | driver_swing_Y | FAIL |
-| slow | 30 | 254 | 0 | 287.7 at 15 | 230.9 at 15 | 237.1 at 140 | 24.74 | 16.02 | 18.50 | 0, 353.8, 340.4 / 347.2; 0, 352.0, 344.6 / 349.2 | swing_diff, swing_Y, swing_YN | FAIL |
-| slow | 20 | 254 | 0 | 253.3 at 28 | 216.2 at 19 | 223.1 at 223 | 24.56 | 24.34 | 18.31 | 0, 331.5, 320.5 / 324.9; 0, 331.6, 316.7 / 324.7 | swing_diff, swing_Y, swing_YN | FAIL |
-| slow | 10 | 254 | 0 | 310.1 at 28 | 266.6 at 54 | 269.4 at 12 | 24.82 | 49.41 | 18.57 | 0, 343.0, 329.0 / 332.1; 0, 342.0, 327.8 / 332.2 | swing_Y, swing_YN | FAIL |
+| typ | 40 | 254 | 0 | 314.6 at 9 | 263.6 at 49 | 249.6 at 141 | 19.69 | 11.94 | 13.44 | 0, 376.2, 376.7 / 372.3; 0, 370.7, 362.0 / 354.3 | swing_Y, swing_YN | FAIL |
+| typ | 30 | 254 | 0 | 264.0 at 24 | 165.8 at 12 | 172.4 at 28 | 19.20 | 15.69 | 12.95 | 0, 358.8, 356.3 / 345.0; 0, 358.9, 349.7 / 361.0 | swing_diff, swing_Y, swing_YN | FAIL |
+| typ | 20 | 254 | 0 | 364.8 at 15 | 324.1 at 54 | 306.0 at 6 | 19.43 | 24.29 | 13.18 | 0, 374.0, 365.2 / 370.4; 0, 373.1, 367.6 / 372.3 | - | pass |
+| typ | 10 | 254 | 0 | 343.8 at 14 | 313.8 at 19 | 315.4 at 215 | 19.61 | 49.38 | 13.36 | 0, 374.6, 361.3 / 364.6; 0, 373.2, 360.0 / 364.7 | - | pass |
+| slow | 40 | 254 | 0 | 343.2 at 3 | 326.4 at 3 | 332.1 at 125 | 23.66 | 11.21 | 17.41 | 0, 351.5, 283.9 / 304.8; 0, 360.7, 303.3 / 305.8 | driver_swing_Y | FAIL |
+| slow | 30 | 254 | 0 | 285.7 at 15 | 229.4 at 15 | 233.5 at 238 | 24.92 | 16.02 | 18.67 | 0, 354.0, 338.8 / 345.7; 0, 352.1, 344.2 / 348.8 | swing_diff, swing_Y, swing_YN | FAIL |
+| slow | 20 | 254 | 0 | 248.1 at 28 | 224.8 at 19 | 232.8 at 223 | 24.67 | 24.25 | 18.42 | 0, 332.5, 321.4 / 325.9; 0, 331.7, 317.1 / 325.0 | swing_diff, swing_Y, swing_YN | FAIL |
+| slow | 10 | 254 | 0 | 303.9 at 28 | 260.8 at 54 | 263.8 at 237 | 24.99 | 49.39 | 18.74 | 0, 342.9, 328.8 / 331.9; 0, 342.0, 327.7 / 332.1 | swing_Y, swing_YN | FAIL |
 
 | corner | rate (Gb/s) | select period (ps) | D0 crossings outside D1's phases | D0: least after its deselection / before its selection (ps) | D1 crossings outside D0's phases | D1: least after its deselection / before its selection (ps) |
 |---|---|---|---|---|---|---|
-| typ | 40 | 50.00 | 0 of 63 | 11.15 / 13.30 | 0 of 63 | 10.84 / 13.00 |
-| typ | 30 | 66.67 | 0 of 63 | 15.39 / 17.51 | 0 of 63 | 15.08 / 16.79 |
-| typ | 20 | 100.00 | 0 of 63 | 23.78 / 25.82 | 0 of 63 | 23.45 / 25.43 |
-| typ | 10 | 200.00 | 0 of 63 | 48.76 / 50.87 | 0 of 63 | 48.46 / 50.47 |
-| slow | 40 | 50.00 | 0 of 63 | 10.77 / 13.80 | 0 of 63 | 10.50 / 13.63 |
-| slow | 30 | 66.67 | 0 of 63 | 14.64 / 18.22 | 0 of 63 | 14.41 / 17.89 |
-| slow | 20 | 100.00 | 0 of 63 | 23.21 / 26.56 | 0 of 63 | 22.97 / 26.09 |
-| slow | 10 | 200.00 | 0 of 63 | 48.17 / 51.60 | 0 of 63 | 47.94 / 51.27 |
+| typ | 40 | 50.00 | 0 of 63 | 11.16 / 13.30 | 0 of 63 | 10.84 / 13.01 |
+| typ | 30 | 66.67 | 0 of 63 | 15.41 / 17.50 | 0 of 63 | 15.09 / 16.79 |
+| typ | 20 | 100.00 | 0 of 63 | 23.78 / 25.81 | 0 of 63 | 23.45 / 25.42 |
+| typ | 10 | 200.00 | 0 of 63 | 48.77 / 50.86 | 0 of 63 | 48.46 / 50.47 |
+| slow | 40 | 50.00 | 0 of 63 | 10.77 / 13.80 | 0 of 63 | 10.51 / 13.63 |
+| slow | 30 | 66.67 | 0 of 63 | 14.65 / 18.21 | 0 of 63 | 14.41 / 17.89 |
+| slow | 20 | 100.00 | 0 of 63 | 23.22 / 26.55 | 0 of 63 | 22.97 / 26.09 |
+| slow | 10 | 200.00 | 0 of 63 | 48.17 / 51.60 | 0 of 63 | 47.94 / 51.28 |
 
 **Every bit equals the model's at every rate and corner, and every data
 crossing falls where its input is not selected; the stated swing is not
@@ -1917,20 +1921,20 @@ while the unselected input moves it stays above 150 mV on that side (the
 least beside; a dip between the two is reported, not gated, as for the
 latch's held value).
 
-Run: `python -m etile.timing ecl_mux2` from the sources of commit 8c96c9e, 2026-12-18:
+Run: `python -m etile.timing ecl_mux2` from the sources of commit 1f15d96, 2026-12-19:
 
 | netlist | corner | path | Y - YN rise / fall (ps) | Y rise / fall (ps) | YN rise / fall (ps) | worst Y - YN (ps) | worst leg (ps) | least leg (ps) | stage delay (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| extracted | typ | D0-to-Y (S low) | 6.36 / 5.87 | 4.90 / 6.32 | 4.88 / 7.37 | 6.36 | 7.37 | 4.88 | 6.12 |
-| extracted | typ | D1-to-Y (S high) | 5.80 / 5.98 | 5.04 / 6.48 | 4.88 / 6.28 | 5.98 | 6.48 | 4.88 | 5.89 |
-| extracted | typ | S-to-Y, D1 = 1, D0 = 0 (Y with S) | 7.96 / 7.89 | 5.80 / 8.96 | 5.56 / 9.24 | 7.96 | 9.24 | 5.56 | 7.92 |
-| extracted | typ | S-to-Y, D1 = 0, D0 = 1 (Y against S) | 7.69 / 8.56 | 5.57 / 9.90 | 5.86 / 8.95 | 8.56 | 9.90 | 5.57 | 8.12 |
-| extracted | typ | S-to-Y (both; means) | 7.82 / 8.22 | - | - | 8.56 | 9.90 | 5.56 | 8.02 |
-| extracted | slow | D0-to-Y (S low) | 8.57 / 8.10 | 7.27 / 8.19 | 7.47 / 9.10 | 8.57 | 9.10 | 7.27 | 8.33 |
-| extracted | slow | D1-to-Y (S high) | 7.98 / 8.22 | 7.61 / 8.36 | 7.45 / 8.17 | 8.22 | 8.36 | 7.45 | 8.10 |
-| extracted | slow | S-to-Y, D1 = 1, D0 = 0 (Y with S) | 11.33 / 11.13 | 8.57 / 11.82 | 8.33 / 12.29 | 11.33 | 12.29 | 8.33 | 11.23 |
-| extracted | slow | S-to-Y, D1 = 0, D0 = 1 (Y against S) | 10.93 / 11.62 | 8.32 / 12.42 | 8.58 / 11.83 | 11.62 | 12.42 | 8.32 | 11.28 |
-| extracted | slow | S-to-Y (both; means) | 11.13 / 11.38 | - | - | 11.62 | 12.42 | 8.32 | 11.25 |
+| extracted | typ | D0-to-Y (S low) | 6.49 / 6.00 | 4.91 / 6.60 | 4.86 / 7.69 | 6.49 | 7.69 | 4.86 | 6.24 |
+| extracted | typ | D1-to-Y (S high) | 5.92 / 6.10 | 5.07 / 6.74 | 4.91 / 6.52 | 6.10 | 6.74 | 4.91 | 6.01 |
+| extracted | typ | S-to-Y, D1 = 1, D0 = 0 (Y with S) | 8.06 / 8.04 | 5.88 / 9.33 | 5.58 / 9.51 | 8.06 | 9.51 | 5.58 | 8.05 |
+| extracted | typ | S-to-Y, D1 = 0, D0 = 1 (Y against S) | 7.84 / 8.67 | 5.60 / 10.17 | 5.96 / 9.33 | 8.67 | 10.17 | 5.60 | 8.25 |
+| extracted | typ | S-to-Y (both; means) | 7.95 / 8.36 | - | - | 8.67 | 10.17 | 5.58 | 8.15 |
+| extracted | slow | D0-to-Y (S low) | 8.72 / 8.23 | 7.24 / 8.43 | 7.43 / 9.38 | 8.72 | 9.38 | 7.24 | 8.47 |
+| extracted | slow | D1-to-Y (S high) | 8.11 / 8.36 | 7.66 / 8.59 | 7.51 / 8.39 | 8.36 | 8.59 | 7.51 | 8.24 |
+| extracted | slow | S-to-Y, D1 = 1, D0 = 0 (Y with S) | 11.46 / 11.32 | 8.68 / 12.15 | 8.33 / 12.51 | 11.46 | 12.51 | 8.33 | 11.39 |
+| extracted | slow | S-to-Y, D1 = 0, D0 = 1 (Y against S) | 11.11 / 11.77 | 8.33 / 12.62 | 8.71 / 12.16 | 11.77 | 12.62 | 8.33 | 11.44 |
+| extracted | slow | S-to-Y (both; means) | 11.29 / 11.54 | - | - | 11.77 | 12.62 | 8.33 | 11.41 |
 | schematic | typ | D0-to-Y (S low) | 5.37 / 5.00 | 4.31 / 5.13 | 4.50 / 5.98 | 5.37 | 5.98 | 4.31 | 5.19 |
 | schematic | typ | D1-to-Y (S high) | 4.90 / 5.11 | 4.59 / 5.25 | 4.58 / 5.10 | 5.11 | 5.25 | 4.58 | 5.00 |
 | schematic | typ | S-to-Y, D1 = 1, D0 = 0 (Y with S) | 6.57 / 6.58 | 4.82 / 7.27 | 4.56 / 7.43 | 6.58 | 7.43 | 4.56 | 6.57 |
@@ -1944,8 +1948,8 @@ Run: `python -m etile.timing ecl_mux2` from the sources of commit 8c96c9e, 2026-
 
 | netlist | corner | least Y - YN while the unselected input moves (mV) | tail (mA) | I from VCC / sunk into VT (mA) | P = VCC x I(VCC) (mW) | static (mW) | runs |
 |---|---|---|---|---|---|---|---|
-| extracted | typ | 335.2 | 1.9225 | 4.218 / 2.288 | 13.920 | 13.717 | 2 |
-| extracted | slow | 306.4 | 1.6257 | 4.021 / 2.376 | 12.606 | 12.444 | 2 |
+| extracted | typ | 335.6 | 1.9226 | 4.222 / 2.291 | 13.933 | 13.717 | 2 |
+| extracted | slow | 304.7 | 1.6257 | 4.025 / 2.380 | 12.619 | 12.444 | 2 |
 | schematic | typ | 333.3 | 1.9228 | 4.204 / 2.273 | 13.875 | 13.717 | 2 |
 | schematic | slow | 303.2 | 1.6258 | 4.008 / 2.362 | 12.565 | 12.444 | 2 |
 
@@ -1985,21 +1989,21 @@ At typ:
 
 | cell | area (um2) | W x H (um) | D0-to-Y / A0->X rise / fall / mean (ps) | D1-to-Y / A1->X rise / fall / mean (ps) | S-to-Y / S->X rise / fall / mean (ps) | power (mW) | power-delay product (fJ) |
 |---|---|---|---|---|---|---|---|
-| ecl_mux2 (extracted, LEF ecl_mux2.lef) | 1412.81 | 70.08 x 20.16 | 6.36 / 5.87 / 6.12 | 5.80 / 5.98 / 5.89 | 7.82 / 8.22 / 8.02 | 13.920 (static 13.717; 2.288 mA sunk into VT) | 111.7 |
+| ecl_mux2 (extracted, LEF ecl_mux2.lef) | 1412.81 | 70.08 x 20.16 | 6.49 / 6.00 / 6.24 | 5.92 / 6.10 / 6.01 | 7.95 / 8.36 / 8.15 | 13.933 (static 13.717; 2.291 mA sunk into VT) | 113.6 |
 | sg13g2_mux2_1 (Liberty) | 18.14 | 4.8 x 3.78 | 173.83 / 194.40 / 184.11 | 173.71 / 194.57 / 184.14 | 176.71 / 196.04 / 186.37 | 0.0743 (internal 0.0269, leakage 2.46e-07, load 0.0474) | 13.84 |
 
 At slow:
 
 | cell | area (um2) | W x H (um) | D0-to-Y / A0->X rise / fall / mean (ps) | D1-to-Y / A1->X rise / fall / mean (ps) | S-to-Y / S->X rise / fall / mean (ps) | power (mW) | power-delay product (fJ) |
 |---|---|---|---|---|---|---|---|
-| ecl_mux2 (extracted, LEF ecl_mux2.lef) | 1412.81 | 70.08 x 20.16 | 8.57 / 8.10 / 8.33 | 7.98 / 8.22 / 8.10 | 11.13 / 11.38 / 11.25 | 12.606 (static 12.444; 2.376 mA sunk into VT) | 141.8 |
+| ecl_mux2 (extracted, LEF ecl_mux2.lef) | 1412.81 | 70.08 x 20.16 | 8.72 / 8.23 / 8.47 | 8.11 / 8.36 / 8.24 | 11.29 / 11.54 / 11.41 | 12.619 (static 12.444; 2.380 mA sunk into VT) | 144.0 |
 | sg13g2_mux2_1 (Liberty) | 18.14 | 4.8 x 3.78 | 300.58 / 333.24 / 316.91 | 300.46 / 333.76 / 317.11 | 305.31 / 333.11 / 319.21 | 0.0685 (internal 0.0222, leakage 1.06e-06, load 0.0463) | 21.86 |
 
 ecl_mux2's select-to-output is 23 times shorter than sg13g2_mux2_1's S->X
-at typ and 28 times at slow, and its data-to-output 30 and 38 times, into
-the same load; it is 78 times larger and draws about 190 times the power
-at 1 GHz; its power-delay product is 8.1 times the kit cell's at typ and
-6.5 times at slow. The kit cell's figures are from its Liberty, not
+at typ and 28 times at slow, and its data-to-output (D0-to-Y) 30 and 37
+times, into the same load; it is 78 times larger and draws about 190 times
+the power at 1 GHz; its power-delay product is 8.2 times the kit cell's at
+typ and 6.6 times at slow. The kit cell's figures are from its Liberty, not
 simulated here.
 
 ## Transient VCE (fig.vce_transient)
