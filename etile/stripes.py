@@ -17,7 +17,9 @@ Two readers find the stripes; one rule judges them:
                 so a horizontal jog or a via pad on the stripe does not cut
                 it, while a jog, a pad or a wide plate alone is no stripe.
   gds_stripes   the layout's pin shapes: each signal label on Metal2's text
-                layer (10/25) and the pin-purpose box (10/2) that holds it.
+                layer (10/25) and the pin-purpose box (10/2) that holds it;
+                gds_problems also requires the GDS's signal labels to be
+                the LEF's signal pins, neither more nor fewer.
   problems      for each signal pin (a pin that is not one of the template's
                 rails, etile.template.RAILS): exactly one stripe, pin_w wide,
                 centred on a track, pin_edge or more from both row edges.
@@ -219,8 +221,20 @@ def check(lef: Path, gds: Path | None = None, top: str | None = None) -> list[st
         top = top or next(iter(macros))
         if top not in macros:
             raise EtileError(f"LEF {lef} has no MACRO {top}")
-        out += [f"GDS {top}: {p}" for p in problems(gds_stripes(gds, top), macros[top].size[0])]
+        out += [f"GDS {top}: {p}" for p in gds_problems(gds, top, macros[top])]
     return out
+
+
+def gds_problems(gds: Path, top: str, mac: lefmod.Macro) -> list[str]:
+    """problems() of the pin shapes of cell top in a GDS, against the LEF
+    MACRO mac (the cell's width); a signal pin of mac with no label in the
+    GDS, or a signal label that is no pin of mac, is a problem too, so a
+    GDS with fewer labels than the view is never judged on those alone."""
+    st = gds_stripes(gds, top)
+    want = set(signal_pins(mac.pins))
+    probs = [f"pin {n}: a signal pin of the LEF with no label in the GDS" for n in sorted(want - set(st))]
+    probs += [f"pin {n}: a signal label in the GDS that is no pin of the LEF" for n in sorted(set(st) - want)]
+    return probs + problems(st, mac.size[0])
 
 
 def summary(lef: Path) -> str:

@@ -21,7 +21,8 @@ written here):
     grid step nearer and farther than the template's distance;
   - the GDS reader (pin boxes on 10/2 under labels on 10/25): a box one
     grid step too wide or too narrow, a label on another metal, a box moved
-    off its track;
+    off its track; a GDS with a signal label fewer or more than the view,
+    or none, is refused naming each;
   - the naming rule finds every pair that the cells' benches name;
   - bad input: a missing or garbled LEF (exit 2 from the command line), a
     missing GDS.
@@ -321,6 +322,24 @@ def test_the_gds_reader_refuses_a_pair_far_apart(tmp_path):
     g = write_gds(tmp_path / "a.gds", {"Y": (_box(track(20)), 10), "YN": (_box(track(10)), 10)})
     probs = stripes.problems(stripes.gds_stripes(g, "cellx"), 20.16)
     assert len(probs) == 1 and "(10 tracks) apart" in probs[0], probs
+
+
+def test_the_gds_is_judged_on_every_signal_pin_of_the_view(tmp_path):
+    """A GDS with fewer signal labels than the view, or none, is refused
+    naming each missing pin; a label that is no pin of the view is refused
+    naming it; the same labels as the view pass."""
+    view = macro({"Y": [stripe_rect(track(20), 3.0, 6.0)], "YN": [stripe_rect(track(20) + APART, 3.0, 6.0)]})
+    pair = {"Y": (_box(track(20)), 10), "YN": (_box(track(20) + APART), 10)}
+    assert stripes.gds_problems(write_gds(tmp_path / "a.gds", pair), "cellx", view) == []
+    only_y = write_gds(tmp_path / "b.gds", {"Y": pair["Y"]})
+    assert stripes.gds_problems(only_y, "cellx", view) == \
+        ["pin YN: a signal pin of the LEF with no label in the GDS"]
+    none = write_gds(tmp_path / "c.gds", {"VT": ((0, 16.97, 20.16, 17.47), 30)})
+    assert stripes.gds_problems(none, "cellx", view) == \
+        [f"pin {n}: a signal pin of the LEF with no label in the GDS" for n in ("Y", "YN")]
+    more = write_gds(tmp_path / "d.gds", {**pair, "A": (_box(track(10)), 10)})
+    assert stripes.gds_problems(more, "cellx", view) == \
+        ["pin A: a signal label in the GDS that is no pin of the LEF"]
 
 
 # ------------------------------------------------------------------ bad input

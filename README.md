@@ -889,8 +889,9 @@ GDS's pin shapes, and by `make lef` before it writes a view:
   are exactly that band somewhere along it (a via pad on the stripe, or a
   jog leaving it to one side, does not cut it; a jog, a pad or a wide plate
   alone is no stripe), longer than it is wide. In the GDS: the pin-purpose
-  box on Metal2 (10/2) that holds the pin's label (10/25). Each signal pin
-  has exactly one, 0.30 wide, centred on a Metal2 track, 1.5 or more from
+  box on Metal2 (10/2) that holds the pin's label (10/25); the GDS's
+  signal labels must be the LEF's signal pins, none missing and none more.
+  Each signal pin has exactly one, 0.30 wide, centred on a Metal2 track, 1.5 or more from
   both row edges.
 - **Each pair** (P and P + "N", both signal pins): the two stripes three
   tracks (1.44) apart and side by side (their y spans share some y).
@@ -907,7 +908,8 @@ complement one track nearer or farther, or moved until the two stripes
 share no y (touching: refused; sharing one grid step: passes); each term
 one grid step past its limit on small cells (off a track, inside the edge
 distance on either side, a pair one grid step or one track off the
-distance, two stripes, none); the GDS reader on small layouts; that the
+distance, two stripes, none); the GDS reader on small layouts, and a GDS
+with a signal label fewer or more than the view, or none; that the
 naming rule finds every pair the cells' benches name; and, on the test
 run's builds, that every built cell's GDS pin shapes give the committed
 view's stripes, and a deliberate bug (`tests/cases/stripes/`, applied to a
