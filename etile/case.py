@@ -343,7 +343,7 @@ def _simulate(bench, ck, pins, netlist_file, cc, bits, corner_name, fanout_netli
             + sim._rail_sources(r, conv, nets) + f"VCCLIB vcc_lib 0 dc {r['vcc']:.6g}\n"
             + src + sim._instance(conv, nets) + loads
             + ".control\nset num_threads=1\n"
-            + f"tran {sim.STEP_PS:.1f}p {tstop:.1f}p 0 {sim.STEP_PS * 5:.1f}p\n"
+            + sim.tran_line(tstop)
             + "".join(f"let {n} = {e}\n" for n, e in lets.items())
             + "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             + f"wrdata case.txt {' '.join(cols)}\n.endc\n.end\n")

@@ -287,6 +287,14 @@ def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
         fx, fs = sim.figures(ext, bench), sim.figures(ref, bench)
         steps.append(compare_step(name, fx, fs))
         figures = {"extracted": ext, "schematic": ref}
+        if sim.has_tran(bench):
+            # the step check: each netlist's transients again at the refined maximum step
+            with ThreadPoolExecutor(2) as ex:
+                f_x = ex.submit(sim.refined_runs, Path(built["ext_spice"]), bench, tag=f"{run.name}-pex")
+                f_s = ex.submit(sim.refined_runs, sch, bench, tag=f"{run.name}-sch")
+                refined = {"extracted": f_x.result(), "schematic": f_s.result()}
+            steps.append(step_step(name, {w: (figures[w]["tran"], refined[w]) for w in refined}))
+            figures["refined"] = refined
     return {"name": name, "run": str(run), "built": built, "steps": steps, "figures": figures,
             "lef": new_lef, "drc": (r_drc, r_arr), "lvs": (r_klvs, r_nlvs)}
 
@@ -348,22 +356,49 @@ def compare_step(name: str, extracted: dict, schematic: dict, listed: set[str] |
     'miss.compare.<cell>.<figure key>' (a listed miss: it stays in the report
     and does not fail); a listed row whose figure now agrees, or that names a
     figure the comparison does not have, fails the step (the row must go)."""
+    return listed_step("sim.compare", f"miss.compare.{name}.", sim.compare(extracted, schematic), listed,
+                       "extracted figures agree with the schematic's", ("", " vs ", ""))
+
+
+def step_step(name: str, runs: dict[str, tuple[dict, dict]], listed: set[str] | None = None) -> Step:
+    """The step check (sim.step_check) on each netlist: runs {netlist name:
+    (the bench's transients by corner at sim.TMAX_PS, the same at
+    sim.refined_step_ps())}. A figure that moves by more than the
+    comparison's tolerance fails the step unless the unmet list holds its row
+    'miss.step.<cell>.<netlist>.<figure key>'; a listed row whose figure no
+    longer moves, or that names no figure, fails it (the row must go)."""
+    rows = [(f"{which}.{k}", a, b, ok) for which, (coarse, fine) in runs.items()
+            for k, a, b, ok in sim.step_check(coarse, fine)]
+    fine = sim.refined_step_ps()
+    return listed_step("sim.step", f"miss.step.{name}.", rows, listed,
+                       f"every transient figure of the {' and '.join(runs)} netlists agrees at the maximum time "
+                       f"step {fine:g} ps with the benches' {sim.TMAX_PS:g} ps, within the comparison's tolerance",
+                       (f" at {sim.TMAX_PS:g} ps", " vs ", f" at {fine:g} ps"))
+
+
+def listed_step(step: str, prefix: str, result: list[tuple[str, float, float, bool]], listed: set[str] | None,
+                agree: str, words: tuple[str, str, str]) -> Step:
+    """A step over rows (key, a, b, ok) whose misses may be listed on the unmet
+    list as '<prefix><key>': an unlisted miss fails the step, a listed one is
+    counted and shown, a listed row whose key agrees or does not exist fails
+    it. words: the text after a, between a and b, and after b in the detail."""
     from . import unmet
     listed = unmet.ids() if listed is None else listed
-    prefix = f"miss.compare.{name}."
     rows = {i[len(prefix):] for i in listed if i.startswith(prefix)}
-    result = sim.compare(extracted, schematic)
     keys = {k for k, *_ in result}
     diffs = [r for r in result if not r[3]]
     unlisted = [r for r in diffs if r[0] not in rows]
     missed = [r for r in diffs if r[0] in rows]
     stale = sorted(k for k in rows if k not in keys or k not in {r[0] for r in diffs})
-    words = [f"{k}: {a:.4g} vs {b:.4g}" for k, a, b, _ in unlisted]
-    words += [f"listed miss {prefix}{k}: {a:.4g} vs {b:.4g}" for k, a, b, _ in missed]
-    words += [f"unmet row {prefix}{k} names a figure that agrees or does not exist: remove the row"
-              for k in stale]
-    return Step("sim.compare", not unlisted and not stale, "; ".join(words) or
-                "extracted figures agree with the schematic's", listed=len(missed))
+    after_a, between, after_b = words
+
+    def pair(a, b):
+        return f"{a:.4g}{after_a}{between}{b:.4g}{after_b}"
+    out = [f"{k}: {pair(a, b)}" for k, a, b, _ in unlisted]
+    out += [f"listed miss {prefix}{k}: {pair(a, b)}" for k, a, b, _ in missed]
+    out += [f"unmet row {prefix}{k} names a figure that agrees or does not exist: remove the row"
+            for k in stale]
+    return Step(step, not unlisted and not stale, "; ".join(out) or agree, listed=len(missed))
 
 
 def patched_copy(name: str, patch: Path, run: Path) -> Path:
@@ -504,10 +539,27 @@ def report(res: dict, command: str) -> str:
             if not sim.has_tran(bench):
                 L += ["", f"No transient test: {bench.NO_TRAN}"]
                 continue
-            L += [""] + sim.tran_table(r["tran"], getattr(bench, "LEG_NAMES", None))
-            L += ["", "Least and greatest VCE over the transient (fig.vce_transient):", ""] + sim.vce_table(r["tran"])
+            fine = figs.get("refined", {}).get(which)
+            L += [""] + sim.tran_table(r["tran"], getattr(bench, "LEG_NAMES", None), fine)
+            L += ["", "Least and greatest VCE over the transient (fig.vce_transient):", ""] + \
+                sim.vce_table(r["tran"], fine)
+            L += ["", step_words(fine is not None)]
     L.append("")
     return "\n".join(L)
+
+
+def step_words(made: bool) -> str:
+    """The line under a netlist's transient tables that says what the step
+    check (step sim.step) did with them."""
+    fine = sim.refined_step_ps()
+    if not made:
+        return (f"Step check: not run here (no run at the maximum time step {fine:g} ps was made for these "
+                "figures); each figure above rests on the benches' step alone.")
+    return (f"Step check (sim.step): every figure above was simulated again with the maximum time step "
+            f"{fine:g} ps instead of the benches' {sim.TMAX_PS:g} ps (`tran {sim.TSTEP_PS:g}p <stop> 0 {fine:g}p`, "
+            "nothing else changed). A figure with a second value in brackets moved by more than "
+            "the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on "
+            "the unmet list (miss.step); every other figure agreed within that tolerance.")
 
 
 def fault_steps(faults: list[dict]) -> list[Step]:

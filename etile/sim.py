@@ -59,7 +59,18 @@ RATE_GBPS = 10.0
 # one settled run each way (4 UI), isolated single bits, a 1010 stretch
 PATTERN = "0000111100001000011110101100"
 LEAD_PS = 200.0        # the input held low before the pattern starts
-STEP_PS = 0.1          # maximum time step (a multiple of 0.1 ps: SG13G2 toolchain notes, section 6)
+# The transient line every deck of the project writes (tran_line()):
+# `tran <TSTEP_PS>p <tstop>p 0 <TMAX_PS>p`. TSTEP_PS is the print step and
+# first step; TMAX_PS is the maximum time step, the one that bounds the
+# solver. ngspice stopped with "timestep too small" at PWL corners when the
+# maximum step was not a round value ("SG13G2 toolchain notes", section 6);
+# 0.5 and 0.05 ps both run on the benches' PWL sources.
+TSTEP_PS = 0.1
+TMAX_PS = 0.5
+# The step check (step_check()): a transient figure belongs to the circuit,
+# not to the solver, only if the same bench run with the maximum step divided
+# by STEP_REFINE gives it again within the comparison's own tolerance (_tol).
+STEP_REFINE = 10
 SEED = 1
 PAD = "pad"            # the load named by the specification's sdc.output_load_pad
 
@@ -189,6 +200,17 @@ def check_log(text: str) -> str:
         if _FATAL.search(line):
             return line.strip()
     return ""
+
+
+def tran_line(tstop_ps: float, max_step_ps: float = TMAX_PS) -> str:
+    """The `tran` line of every transient deck: print step TSTEP_PS, stop at
+    tstop_ps, maximum time step max_step_ps (default TMAX_PS, the benches';
+    the step check passes TMAX_PS / STEP_REFINE)."""
+    if not (isinstance(max_step_ps, (int, float)) and 0 < max_step_ps <= TMAX_PS):
+        raise EtileError(f"maximum time step {max_step_ps!r} ps: must be above 0 and at most {TMAX_PS:g} ps")
+    if not tstop_ps > 0:
+        raise EtileError(f"transient stop time {tstop_ps!r} ps: must be above 0")
+    return f"tran {TSTEP_PS:g}p {tstop_ps:.1f}p 0 {max_step_ps:g}p\n"
 
 
 def _header(c: Corner, with_pad: bool, cell: str = "cell") -> str:
@@ -539,7 +561,7 @@ def load_line(load, net: str = "pad") -> tuple[str, bool]:
 
 def tran_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-tran",
               pattern: str = PATTERN, rate_gbps: float | None = None, load=None,
-              overrides: dict | None = None) -> dict:
+              overrides: dict | None = None, max_step_ps: float = TMAX_PS) -> dict:
     """The cell's output into `load` (the kit's sg13g2_IOPadAnalog netlist, or a
     capacitor; default the bench's LOAD, else the pad), its input driven by
     pattern at rate_gbps (default the bench's RATE_GBPS, else RATE_GBPS); a
@@ -551,7 +573,9 @@ def tran_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-
     inverted pattern, under 'leg_n') and, for a differential bench, the
     difference of the legs (under 'diff'), the least and greatest VCE of
     every npn13G2 the bench names (NPNS), the mean current from each rail,
-    the current sunk into VT and the cell's power, VCC x I(VCC) (rail_power)."""
+    the current sunk into VT and the cell's power, VCC x I(VCC) (rail_power).
+    max_step_ps: the transient's maximum time step (tran_line(); the step
+    check runs the same bench at TMAX_PS / STEP_REFINE); the result records it."""
     if not has_tran(bench):
         raise EtileError(f"bench {bench.CELL} has no transient test: {bench.NO_TRAN}")
     c = corner(corner_name)
@@ -590,7 +614,7 @@ def tran_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-
     deck = (_header(c, with_pad, bench.CELL) + conv.text + _rail_sources(r, conv, nets) + drive
             + support + pad_rails + _instance(conv, nets) + load_text
             + ".control\nset num_threads=1\n"
-            + f"tran {STEP_PS:.1f}p {tstop:.1f}p 0 {STEP_PS * 5:.1f}p\n"
+            + tran_line(tstop, max_step_ps)
             + "".join(f"let {k} = {e}\n" for k, e in vce.items())
             + "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             + f"wrdata tran.txt {' '.join(cols)}\n"
@@ -599,6 +623,13 @@ def tran_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-
     _run_ngspice(run, deck, "tran")
     w = read_wrdata(run / "tran.txt", cols)
     t_ps = [t * 1e12 for t in w["time"]]
+    # the solver never steps further than the maximum step, so a run at that
+    # step has at least tstop / max_step points: fewer, and the deck did not
+    # run at the step this result would claim (the step check would compare
+    # a run with itself)
+    if len(t_ps) < tstop / max_step_ps:
+        raise ReportError(f"ngspice {run / 'tran.cir'}: {len(t_ps)} time points over {tstop:g} ps, fewer "
+                          f"than a maximum step of {max_step_ps:g} ps gives")
     m = measure_tran(t_ps, w["v(pad)"], edges, pattern, rate_gbps)
     if "leg_n" in legs:
         inv = "".join("1" if b == "0" else "0" for b in pattern)
@@ -616,7 +647,7 @@ def tran_test(netlist_file: Path, corner_name: str, bench, run_name: str = "sim-
     m.update(tran_extremes(t_ps, {k: w[k] for k in vce}, t0))
     m.update(rail_power(t_ps, {k: (r[k], w[f"i(v{k})"]) for k in rail_keys}, t0))
     m.update(corner=corner_name, rails=r, rate_gbps=rate_gbps, pattern=pattern, load=str(load),
-             edge_10_90_ps=edge_ps, dropped=conv.dropped, notes=conv.notes)
+             edge_10_90_ps=edge_ps, max_step_ps=max_step_ps, dropped=conv.dropped, notes=conv.notes)
     return m
 
 
@@ -1712,6 +1743,51 @@ def compare(figures_a: dict, figures_b: dict) -> list[tuple[str, float, float, b
 
 
 
+# ------------------------------------------------------------ the step check
+
+def refined_step_ps() -> float:
+    """The maximum time step of the step check's runs: TMAX_PS / STEP_REFINE."""
+    return TMAX_PS / STEP_REFINE
+
+
+def refined_runs(netlist_file: Path, bench, corners=("typ", "slow"), tag: str = "sim",
+                 overrides: dict | None = None) -> dict:
+    """The bench's transient at each corner again, with the maximum time step
+    refined_step_ps() (tran_test's results by corner; {} for a bench with no
+    transient test)."""
+    if not has_tran(bench):
+        return {}
+    return {c: tran_test(netlist_file, c, bench, run_name=f"{tag}-tran-step", overrides=overrides,
+                         max_step_ps=refined_step_ps()) for c in corners}
+
+
+def step_check(bench_step: dict, refined: dict) -> list[tuple[str, float, float, bool]]:
+    """The step check: each corner's transient figures (tran_figures) at the
+    benches' maximum step against the same bench at refined_step_ps(), figure
+    by figure, within the comparison's own tolerance (compare(): the same
+    tolerances, the rise/fall order, min above max). Both arguments are
+    tran_test results by corner. Returns compare()'s rows, keyed
+    'tran.<corner>.<figure>'; a row not ok is a figure that moved with the
+    solver's step. Two results that do not record those two steps, or
+    corners that differ, are an error: the check never compares a run with
+    itself."""
+    if not bench_step or set(bench_step) != set(refined):
+        raise ReportError(f"step check: corners {sorted(bench_step)} against {sorted(refined)}")
+    for which, res, want in (("bench-step", bench_step, TMAX_PS), ("refined", refined, refined_step_ps())):
+        for c, f in res.items():
+            got = f.get("max_step_ps")
+            if not isinstance(got, (int, float)) or abs(got - want) > 1e-12:
+                raise ReportError(f"step check: the {which} run at {c} records maximum step {got!r} ps, "
+                                  f"not {want:g} ps")
+    return compare({f"tran.{c}": tran_figures(f) for c, f in bench_step.items()},
+                   {f"tran.{c}": tran_figures(f) for c, f in refined.items()})
+
+
+def moved(rows: list[tuple[str, float, float, bool]]) -> dict[str, float]:
+    """The figures a step check found moved: {key: the refined run's value}."""
+    return {k: b for k, _a, b, ok in rows if not ok}
+
+
 # ---------------------------------------------------------------- the runner
 
 def tran_judges(bench) -> dict:
@@ -1818,10 +1894,29 @@ def main(argv=None) -> int:
 
 # ---------------------------------------------------------------- report tables
 
-def tran_table(tran: dict, leg_names: dict[str, str] | None = None) -> list[str]:
+def _stepped(tran: dict, refined: dict | None) -> dict[str, float]:
+    """The figures of `tran` that the step check finds moved at the refined
+    step ({} without a refined run): {'tran.<corner>.[<leg>.]<figure>': the
+    refined value}."""
+    return moved(step_check(tran, refined)) if refined else {}
+
+
+def _shown(value: float, fmt: str, key: str, stepped: dict[str, float]) -> str:
+    """A figure as the tables print it; one that moved with the step carries
+    the refined run's value beside it."""
+    s = format(value, fmt)
+    if key in stepped:
+        s += f" ({format(stepped[key], fmt)} at {refined_step_ps():g} ps)"
+    return s
+
+
+def tran_table(tran: dict, leg_names: dict[str, str] | None = None, refined: dict | None = None) -> list[str]:
     """Markdown rows of the output's transient figures, one row per corner (a
     differential bench: one row per corner and leg, the legs named by
-    leg_names {'out': .., 'leg_n': .., 'diff': ..})."""
+    leg_names {'out': .., 'leg_n': .., 'diff': ..}). refined: the same bench
+    at the step check's step (refined_runs()); a figure that moved by more
+    than the comparison's tolerance shows the refined value beside it."""
+    stepped = _stepped(tran, refined)
     diff = any("leg_n" in f for f in tran.values())
     head = "| corner | load | swing eye / settled (mV) | delay rise / fall (ps) | 20-80 % rise / fall (ps) | " \
         "overshoot / undershoot (mV) | ringing vs margin (mV) |"
@@ -1833,19 +1928,23 @@ def tran_table(tran: dict, leg_names: dict[str, str] | None = None) -> list[str]
     for c, f in tran.items():
         legs = [("out", f)] + ([("leg_n", f["leg_n"]), ("diff", f["diff"])] if diff else [])
         for leg, g in legs:
+            pre = f"tran.{c}." + ("" if leg == "out" else f"{leg}.")
+
+            def s(k, fmt):
+                return _shown(g[k], fmt, pre + k, stepped)
             row = (f"| {c} | {f.get('load', PAD)} |" + (f" {names[leg]} |" if diff else "")
-                   + f" {g['swing_eye_mv']:.1f} / {g['swing_settled_mv']:.1f} | "
-                   f"{g['rise_delay_ps']:.2f} / {g['fall_delay_ps']:.2f} | "
-                   f"{g['rise_time_ps']:.2f} / {g['fall_time_ps']:.2f} | "
-                   f"{g['overshoot_mv']:.1f} / {g['undershoot_mv']:.1f} | "
-                   f"{g['ringing_mv']:.1f} vs {g['noise_margin_mv']:.1f} |")
+                   + f" {s('swing_eye_mv', '.1f')} / {s('swing_settled_mv', '.1f')} | "
+                   f"{s('rise_delay_ps', '.2f')} / {s('fall_delay_ps', '.2f')} | "
+                   f"{s('rise_time_ps', '.2f')} / {s('fall_time_ps', '.2f')} | "
+                   f"{s('overshoot_mv', '.1f')} / {s('undershoot_mv', '.1f')} | "
+                   f"{s('ringing_mv', '.1f')} vs {g['noise_margin_mv']:.1f} |")
             if not diff:
-                row += f" {power_cells(f)} |"
+                row += f" {power_cells(f, stepped=stepped, pre=pre)} |"
             L.append(row)
     if diff:
         L += ["", f"| corner | {POWER_HEAD} |", "|---|---|---|"]
         for c, f in tran.items():
-            L.append(f"| {c} | {power_cells(f)} |")
+            L.append(f"| {c} | {power_cells(f, stepped=stepped, pre=f'tran.{c}.')} |")
     return L
 
 
@@ -1853,29 +1952,45 @@ def tran_table(tran: dict, leg_names: dict[str, str] | None = None) -> list[str]
 POWER_HEAD = "I from VCC / sunk into VT (mA) | P cell = VCC x I(VCC) (mW)"
 
 
-def power_cells(f: dict, i_vcc: str = "i_vcc_mean_ma", i_vt: str = "i_vt_sunk_ma", p: str = "p_cell_mw") -> str:
+def power_cells(f: dict, i_vcc: str = "i_vcc_mean_ma", i_vt: str = "i_vt_sunk_ma", p: str = "p_cell_mw",
+                stepped: dict[str, float] | None = None, pre: str = "") -> str:
     """The two cells under POWER_HEAD: the mean current from VCC and the
     current sunk into VT ('-' for a cell without VT), and the power. A figure
-    that is not there is an error, not a blank."""
+    that is not there is an error, not a blank. stepped, pre: as tran_table's
+    (a figure that moved with the step shows its refined value)."""
     for k in (i_vcc, p):
         if not isinstance(f.get(k), (int, float)):
             raise ReportError(f"power columns: no {k}")
+    st = stepped or {}
     vt = f.get(i_vt)
-    return f"{f[i_vcc]:.3f} / {'-' if vt is None else format(vt, '.3f')} | {f[p]:.3f}"
+    return (f"{_shown(f[i_vcc], '.3f', pre + i_vcc, st)} / "
+            f"{'-' if vt is None else _shown(vt, '.3f', pre + i_vt, st)} | {_shown(f[p], '.3f', pre + p, st)}")
 
 
-def vce_table(tran: dict) -> list[str]:
+def vce_table(tran: dict, refined: dict | None = None) -> list[str]:
     """Markdown rows: least and greatest VCE of each npn13G2 over the transient
-    (fig.vce_transient), beside the range the kit's model states valid."""
+    (fig.vce_transient), beside the range the kit's model states valid.
+    refined: as tran_table's; a least or greatest VCE that moved with the
+    step shows the refined value beside it, and where the two runs place the
+    device differently against the range, both are said."""
     lo, hi = model_vce_range()
+    stepped = _stepped(tran, refined)
+
+    def where(a, b):
+        return "inside" if lo <= a and b <= hi else ("below its least" if a < lo else "") + \
+            (" and " if a < lo and b > hi else "") + ("above its greatest" if b > hi else "")
     L = [f"| corner | device | least VCE (V) | greatest VCE (V) | model's stated range {lo:g} to {hi:g} V |",
          "|---|---|---|---|---|"]
     for c, f in tran.items():
         for k in sorted(k[:-4] for k in f if re.fullmatch(r"vce_\w+_min", k)):
             a, b = f[f"{k}_min"], f[f"{k}_max"]
-            where = "inside" if lo <= a and b <= hi else ("below its least" if a < lo else "") + \
-                (" and " if a < lo and b > hi else "") + ("above its greatest" if b > hi else "")
-            L.append(f"| {c} | {k[4:].upper()} | {a:.3f} | {b:.3f} | {where} |")
+            w = where(a, b)
+            if refined:
+                w2 = where(refined[c][f"{k}_min"], refined[c][f"{k}_max"])
+                if w2 != w:
+                    w = f"{w} at {TMAX_PS:g} ps, {w2} at {refined_step_ps():g} ps"
+            L.append(f"| {c} | {k[4:].upper()} | {_shown(a, '.3f', f'tran.{c}.{k}_min', stepped)} | "
+                     f"{_shown(b, '.3f', f'tran.{c}.{k}_max', stepped)} | {w} |")
     return L
 
 

@@ -230,7 +230,7 @@ def _lib_rails(r: dict) -> str:
 
 
 def _tran(tstop_ps: float) -> str:
-    return f"tran {sim.STEP_PS:.1f}p {tstop_ps:.1f}p 0 {sim.STEP_PS * 5:.1f}p\n"
+    return sim.tran_line(tstop_ps)
 
 
 def _wrdata(cols: list[str]) -> str:
@@ -1130,7 +1130,7 @@ def conditions() -> dict:
             "static_window_ps": list(STATIC_WINDOW_PS), "ring_stages": RING_STAGES,
             "ring_tstop_ps": RING_TSTOP_PS, "ring_from_ps": RING_FROM_PS, "ring_min_periods": RING_MIN_PERIODS,
             "ring_steady_rel": RING_STEADY_REL, "kick": f"IKICK 0 p0 {KICK}", "cin_edges_ps": list(CIN_EDGES_PS),
-            "cin_half_window_ps": CIN_HALF_WINDOW_PS, "step_ps": sim.STEP_PS, "tmax_ps": sim.STEP_PS * 5,
+            "cin_half_window_ps": CIN_HALF_WINDOW_PS, "tstep_ps": sim.TSTEP_PS, "tmax_ps": sim.TMAX_PS,
             "toggle_ghz": TOGGLE_GHZ, "kit_cell": KIT_CELL, "kit_liberty": KIT_LIBERTY}
 
 

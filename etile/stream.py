@@ -849,7 +849,7 @@ def stream_run(cell: str, netlist_file: Path, corner_name: str, rate_gbps: float
             + f"VVCC vcc 0 dc {r['vcc']:.6g}\nVVT vt 0 dc {r['vt']:.6g}\n"
             + src_lines + clock_src + support + inst_lines
             + ".control\nset num_threads=1\n"
-            + f"tran {sim.STEP_PS:.1f}p {tstop:.1f}p 0 {sim.STEP_PS * 5:.1f}p\n"
+            + sim.tran_line(tstop)
             + "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             + f"wrdata stream.txt {' '.join(cols)}\n"
             + ".endc\n.end\n")

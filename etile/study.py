@@ -18,7 +18,13 @@ difference changes sign, or 'below the least load' / 'not within the
 greatest load'.
 
 Gates (judge()): every point yields every figure; each point's extracted
-figures agree with its schematic's (etile.sim.compare), and so do the slopes.
+figures agree with its schematic's (etile.sim.compare), and so do the slopes;
+the step check: each extracted point run again with the maximum time step
+etile.sim.refined_step_ps() gives every figure again within the same
+tolerance (etile.sim.compare), else it fails unless the unmet list holds the
+row 'miss.step.study.<cell>.<corner>.<load>.<figure>' (a listed miss; the
+table then shows the refined value beside the figure). The schematics'
+points are not run at the refined step.
 The first paper's speed ratios are context only. Plots: plot() writes PNG
 files into the run folder under build/ (never committed).
 """
@@ -51,16 +57,22 @@ def load_value(load: str):
 def run(netlists: dict[str, dict[str, Path]], corners=("typ", "slow"), tag: str = "study",
         jobs: int | None = None) -> dict:
     """netlists: {cell: {netlist name: path}}. Returns {'results': {cell: {netlist:
-    {corner: {load: figures or {'miss': reason}}}}}, 'dc': {cell: {netlist: typ/high current}}}."""
+    {corner: {load: figures or {'miss': reason}}}}}, 'refined': the same for the
+    extracted netlists at the step check's maximum step ('max_step_ps' beside
+    it), 'dc': {cell: {netlist: typ/high current}}}."""
     benches = {c: sim.load_bench(c) for c in netlists}
-    jobs_list = [(cell, which, c, load) for cell in netlists for which in netlists[cell]
+    jobs_list = [(cell, which, c, load, sim.TMAX_PS) for cell in netlists for which in netlists[cell]
                  for c in corners for load in LOADS]
+    jobs_list += [(cell, which, c, load, sim.refined_step_ps()) for cell, which, c, load, _ in jobs_list
+                  if which == "extracted"]
 
     def one(j):
-        cell, which, c, load = j
+        cell, which, c, load, step = j
+        tag_step = "" if step == sim.TMAX_PS else "-step"
         try:
-            t = sim.tran_test(netlists[cell][which], c, benches[cell], run_name=f"{tag}-{cell}-{which}-{load}",
-                              load=load_value(load))
+            t = sim.tran_test(netlists[cell][which], c, benches[cell],
+                              run_name=f"{tag}-{cell}-{which}-{load}{tag_step}", load=load_value(load),
+                              max_step_ps=step)
             return sim.tran_figures(t)
         except EtileError as e:
             return {"miss": str(e).strip().splitlines()[0][:200]}
@@ -73,9 +85,11 @@ def run(netlists: dict[str, dict[str, Path]], corners=("typ", "slow"), tag: str 
     with ThreadPoolExecutor(jobs or os.cpu_count() or 2) as ex:
         done = list(ex.map(one, jobs_list))
         dcs = list(ex.map(dc, [(cell, w) for cell in netlists for w in netlists[cell]]))
-    out: dict = {"cells": list(netlists), "corners": list(corners), "loads": list(LOADS), "results": {}, "dc": {}}
-    for (cell, which, c, load), r in zip(jobs_list, done):
-        out["results"].setdefault(cell, {}).setdefault(which, {}).setdefault(c, {})[load] = r
+    out: dict = {"cells": list(netlists), "corners": list(corners), "loads": list(LOADS), "results": {},
+                 "refined": {}, "max_step_ps": sim.TMAX_PS, "refined_step_ps": sim.refined_step_ps(), "dc": {}}
+    for (cell, which, c, load, step), r in zip(jobs_list, done):
+        part = "results" if step == sim.TMAX_PS else "refined"
+        out[part].setdefault(cell, {}).setdefault(which, {}).setdefault(c, {})[load] = r
     for (cell, which), i in zip([(cell, w) for cell in netlists for w in netlists[cell]], dcs):
         out["dc"].setdefault(cell, {})[which] = i
     out["derived"] = derived(out)
@@ -157,10 +171,64 @@ def _ps(v: float) -> str:
     return f"{v:.2f}" if math.isfinite(v) else "over a bit"
 
 
-def judge(res: dict) -> list[str]:
+STEP_ROW = "miss.step.study."
+
+
+def stepped(res: dict) -> dict[str, float]:
+    """The step check on the extracted points: {'<cell>.<corner>.<load>.<figure>':
+    the refined run's value} for each figure that moved by more than the
+    comparison's tolerance (etile.sim.compare) at res['refined_step_ps'].
+    Points that did not simulate in either run are left to judge(); a result
+    whose steps are not the benches' and the step check's is an error."""
+    if res.get("max_step_ps") != sim.TMAX_PS or res.get("refined_step_ps") != sim.refined_step_ps():
+        raise ReportError(f"study result: maximum steps {res.get('max_step_ps')!r} and "
+                          f"{res.get('refined_step_ps')!r} ps, not {sim.TMAX_PS:g} and {sim.refined_step_ps():g}")
+    out = {}
+    for cell in res["cells"]:
+        for c in res["corners"]:
+            for load in res["loads"]:
+                a = res["results"].get(cell, {}).get("extracted", {}).get(c, {}).get(load)
+                b = res.get("refined", {}).get(cell, {}).get("extracted", {}).get(c, {}).get(load)
+                if not a or not b or "miss" in a or "miss" in b:
+                    continue
+                out.update({f"{cell}.{c}.{load}.{k[2:]}": y
+                            for k, x, y, ok in sim.compare({"t": a}, {"t": b}) if not ok})
+    return out
+
+
+def judge(res: dict, listed: set[str] | None = None) -> list[str]:
     """Problems (empty: every gate holds): a point without every figure, and
-    any extracted figure or slope that differs from its schematic's."""
+    any extracted figure or slope that differs from its schematic's; an
+    extracted point without its refined run, and a figure that moved at the
+    refined step and is not listed on the unmet list (listed: its ids,
+    default the project's), or a listed 'miss.step.study.' row whose figure
+    did not move."""
+    from . import unmet
+    listed = unmet.ids() if listed is None else listed
     probs = []
+    for cell in res["cells"]:
+        for c in res["corners"]:
+            for load in res["loads"]:
+                if "extracted" in res["results"].get(cell, {}):
+                    b = res.get("refined", {}).get(cell, {}).get("extracted", {}).get(c, {}).get(load)
+                    if b is None:
+                        probs.append(f"{cell} extracted {c} {load}: no run at the step check's maximum step")
+                    elif "miss" in b:
+                        probs.append(f"{cell} extracted {c} {load}: did not simulate at the step check's "
+                                     f"maximum step ({b['miss']})")
+    try:
+        moved = stepped(res)
+    except EtileError as e:
+        return probs + [str(e)]
+    rows = {i[len(STEP_ROW):] for i in listed if i.startswith(STEP_ROW)}
+    for k, y in moved.items():
+        if k not in rows:
+            cell, c, load, fig = k.split(".", 3)
+            x = sim.flatten(res["results"][cell]["extracted"][c][load])[fig]
+            probs.append(f"{cell} {c} {load}: {fig} moved with the solver's step: {x:.5g} at "
+                         f"{sim.TMAX_PS:g} ps, {y:.5g} at {sim.refined_step_ps():g} ps (step check)")
+    probs += [f"unmet row {STEP_ROW}{k} names a figure that does not move at the refined step: remove the row"
+              for k in sorted(rows - set(moved))]
     for cell in res["cells"]:
         for which, corners in res["results"].get(cell, {}).items():
             for c in res["corners"]:
@@ -201,7 +269,18 @@ def judge(res: dict) -> list[str]:
 
 
 def table(res: dict, which: str = "extracted") -> list[str]:
-    """Markdown: one row per corner, load and cell; then slopes and crossovers."""
+    """Markdown: one row per corner, load and cell; then slopes and crossovers.
+    On the extracted netlists a figure that moved at the step check's step
+    shows the refined value beside it (stepped())."""
+    moved = stepped(res) if which == "extracted" else {}
+
+    def s(cell, c, load, r, k, fmt):
+        v = _ps(r[k]) if fmt == "ps" else format(r[k], fmt)
+        key = f"{cell}.{c}.{load}.{k}"
+        if key in moved:
+            y = moved[key]
+            v += f" ({_ps(y) if fmt == 'ps' else format(y, fmt)} at {sim.refined_step_ps():g} ps)"
+        return v
     L = ["| corner | load | cell | delay rise / fall (ps) | 20-80 % rise / fall (ps) | swing eye (mV) | "
          f"overshoot / undershoot (mV) | {sim.POWER_HEAD} |",
          "|---|---|---|---|---|---|---|---|---|"]
@@ -212,9 +291,11 @@ def table(res: dict, which: str = "extracted") -> list[str]:
                 if "miss" in r:
                     L.append(f"| {c} | {load} | {cell} | did not simulate: {r['miss'].replace('|', '/')} ||||||")
                     continue
-                L.append(f"| {c} | {load} | {cell} | {_ps(r['rise_delay_ps'])} / {_ps(r['fall_delay_ps'])} | "
-                         f"{_ps(r['rise_time_ps'])} / {_ps(r['fall_time_ps'])} | {r['swing_eye_mv']:.1f} | "
-                         f"{r['overshoot_mv']:.1f} / {r['undershoot_mv']:.1f} | {sim.power_cells(r)} |")
+                f = lambda k, fmt: s(cell, c, load, r, k, fmt)  # noqa: E731
+                L.append(f"| {c} | {load} | {cell} | {f('rise_delay_ps', 'ps')} / {f('fall_delay_ps', 'ps')} | "
+                         f"{f('rise_time_ps', 'ps')} / {f('fall_time_ps', 'ps')} | {f('swing_eye_mv', '.1f')} | "
+                         f"{f('overshoot_mv', '.1f')} / {f('undershoot_mv', '.1f')} | "
+                         f"{sim.power_cells(r, stepped={k.split('.', 3)[3]: y for k, y in moved.items() if k.startswith(f'{cell}.{c}.{load}.')})} |")
     d = res["derived"]
     L += ["", "| corner | cell | fall / rise delay against load (ps/pF) |", "|---|---|---|"]
     for c in res["corners"]:

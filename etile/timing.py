@@ -1202,7 +1202,7 @@ def conditions() -> dict:
             "static_window_ps": list(MAIN_STATIC_WINDOW_PS), "edge_10_90_ps": _sdc("input_transition_ps"),
             "ramp_ps": ramp_ps(), "fanout": fanout(), "level_mv": level_mv(), "check_ps": check_ps(),
             "sh_close_ps": SH_CLOSE_PS, "sh_step_ps": SH_STEP_PS, "sh_steps": SH_STEPS,
-            "sh_half_bracket_ps": SH_HALF_BRACKET_PS, "sh_tstop_ps": SH_TSTOP_PS, "step_ps": sim.STEP_PS,
+            "sh_half_bracket_ps": SH_HALF_BRACKET_PS, "sh_tstop_ps": SH_TSTOP_PS, "tstep_ps": sim.TSTEP_PS, "tmax_ps": sim.TMAX_PS,
             "kit_cell": KIT_CELL, "kit_liberty": dict(KIT_LIBERTY), "toggle_ghz": TOGGLE_GHZ,
             "runs_per_point_max": runs_per_point()}
 

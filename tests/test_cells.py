@@ -59,6 +59,7 @@ def test_rebuilt_from_source_and_every_step_ran(signed):
     want += ["abut.array"] + [f"abut.pair.{o}" for o in flow.abut_partners(name)]
     if sim.has_tran(bench):
         assert sim.tran_judges(bench), f"{name}: a transient test with no verdict"
+        want.append("sim.step")     # the step check (tests/test_step.py)
     for w in want:
         assert w in names, f"{name}: step {w} did not run"
     bad = [f"{s.name}: {s.detail}" for s in signed["steps"] if not s.ok]

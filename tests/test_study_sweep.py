@@ -64,12 +64,15 @@ def _study():
                     res["results"].setdefault(cell_, {}).setdefault(which, {}).setdefault(c, {})[load] = \
                         _point(fall=1 + k * x, rise=1 + 0.02 * x)
     res["derived"] = study.derived(res)
+    # the step check's runs of the extracted points: the same figures
+    res["max_step_ps"], res["refined_step_ps"] = sim.TMAX_PS, sim.refined_step_ps()
+    res["refined"] = {c: {"extracted": copy.deepcopy(res["results"][c]["extracted"])} for c in res["cells"]}
     return res
 
 
 def test_study_judge_passes_a_whole_result_and_derives_slopes():
     res = _study()
-    assert study.judge(res) == []
+    assert study.judge(res, set()) == []
     s = res["derived"]["slope"]
     assert s["fpd_ef"]["extracted"]["typ"]["fall_ps_per_pf"] == pytest.approx(20.0)
     assert s["rpd_ef"]["extracted"]["slow"]["fall_ps_per_pf"] == pytest.approx(100.0)
@@ -80,33 +83,40 @@ def test_study_judge_passes_a_whole_result_and_derives_slopes():
 
 @pytest.mark.parametrize("damage", ["missing", "nan", "miss", "factor2", "no_point"])
 def test_study_judge_fails_a_garbled_or_changed_point(damage):
+    """The point is damaged alike in its run and in the step check's run, so
+    that the step check sees no move and the gate under test must find it."""
     res = _study()
-    p = res["results"]["rpd_ef"]["extracted"]["slow"]["100f"]
-    if damage == "missing":
-        del p["fall_delay_ps"]
-    elif damage == "nan":
-        p["overshoot_mv"] = math.nan
-    elif damage == "miss":
-        res["results"]["rpd_ef"]["extracted"]["slow"]["100f"] = {"miss": "ngspice stopped"}
-    elif damage == "factor2":
-        p["p_cell_mw"] *= 2
-    else:
-        del res["results"]["rpd_ef"]["extracted"]["slow"]["100f"]
+    for part in ("results", "refined"):
+        pts = res[part]["rpd_ef"]["extracted"]["slow"]
+        p = pts["100f"]
+        if damage == "missing":
+            del p["fall_delay_ps"]
+        elif damage == "nan":
+            p["overshoot_mv"] = math.nan
+        elif damage == "miss":
+            pts["100f"] = {"miss": "ngspice stopped"}
+        elif damage == "factor2":
+            p["p_cell_mw"] *= 2
+        else:
+            del pts["100f"]
     if damage != "no_point":
         res["derived"] = study.derived(res) if damage not in ("missing",) else res["derived"]
-    probs = study.judge(res)
+    probs = study.judge(res, set())
     assert probs and any("rpd_ef" in p for p in probs), probs
+    # (a NaN is no figure at either step: the step check says so too)
+    assert damage == "nan" or not any("solver's step" in p for p in probs), probs
 
 
 def test_study_edge_over_a_bit_is_a_figure_only_when_both_netlists_agree():
     res = _study()
     for which in ("extracted", "schematic"):
         res["results"]["rpd_ef"][which]["slow"]["500f"]["fall_time_ps"] = math.inf
+    res["refined"]["rpd_ef"]["extracted"]["slow"]["500f"]["fall_time_ps"] = math.inf
     res["derived"] = study.derived(res)
-    assert study.judge(res) == []
+    assert study.judge(res, set()) == []
     assert any("over a bit" in r for r in study.table(res))
     res["results"]["rpd_ef"]["schematic"]["slow"]["500f"]["fall_time_ps"] = 70.0
-    assert study.judge(res)
+    assert study.judge(res, set())
 
 
 def test_study_plot_writes_png(tmp_path):

@@ -94,8 +94,8 @@ ITERATIONS = 4              # settings of the chain's ideal inputs to the first 
 LEVEL_SETTLED_V = 1e-3      # the last setting may move them by no more than this
 
 # ring transient (ps); every time a multiple of 0.1 ps (toolchain notes, section 6)
-STEP_PS = sim.STEP_PS
-TMAX_PS = sim.STEP_PS * 5
+TSTEP_PS = sim.TSTEP_PS
+TMAX_PS = sim.TMAX_PS
 TSTOP_PS = 3000.0
 T_FROM_PS = 1500.0
 MIN_PERIODS = 8
@@ -299,7 +299,7 @@ def chain_deck(c: sim.Corner, variant: str, conv: netlist.Converted, mirror: net
             ctl += [f"let m_{state}_{k} = {e}", f"print m_{state}_{k}"]
             names.append(f"m_{state}_{k}")
     ctl += [f"source {ring_file}",
-            f"tran {STEP_PS:.1f}p {TSTOP_PS:.1f}p 0 {TMAX_PS:.1f}p",
+            sim.tran_line(TSTOP_PS).strip(),
             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             "wrdata ring.txt " + " ".join(RING_COLS)]
     deck = (sim._header(c, False, f"{CELL} levels {variant} chain") + conv.text + mirror.text
@@ -455,7 +455,7 @@ def run(schematic: Path | None = None, mirror_file: Path | None = None, corners=
     return {"schematic": str(schematic), "mirror": str(mirror_file), "corners": list(corners),
             "variants": list(VARIANTS), "labels": LABELS, "results": results,
             "conditions": {"ring_stages": RING_STAGES, "chain_stages": CHAIN_STAGES, "measured_stage": MEASURED,
-                           "tstop_ps": TSTOP_PS, "t_from_ps": T_FROM_PS, "step_ps": STEP_PS, "tmax_ps": TMAX_PS,
+                           "tstop_ps": TSTOP_PS, "t_from_ps": T_FROM_PS, "tstep_ps": TSTEP_PS, "tmax_ps": TMAX_PS,
                            "kick": f"IKICK 0 p0 {KICK_PWL.format(a=KICK_A)}", "steady_rel": STEADY_REL}}
 
 

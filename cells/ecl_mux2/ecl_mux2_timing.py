@@ -324,7 +324,7 @@ def conditions() -> dict:
             "main_tstop_ps": MAIN_TSTOP_PS, "power_window_ps": list(MAIN_POWER_WINDOW_PS),
             "static_window_ps": list(MAIN_STATIC_WINDOW_PS), "edge_10_90_ps": timing._sdc("input_transition_ps"),
             "ramp_ps": timing.ramp_ps(), "fanout": timing.fanout(), "level_mv": timing.level_mv(),
-            "hold_level_mv": hold_level_mv(), "step_ps": sim.STEP_PS, "bias_mirrors": tail_groups(), "kit_cell": KIT_CELL,
+            "hold_level_mv": hold_level_mv(), "tstep_ps": sim.TSTEP_PS, "tmax_ps": sim.TMAX_PS, "bias_mirrors": tail_groups(), "kit_cell": KIT_CELL,
             "kit_arcs": {k: "->".join(a) for k, a in KIT_ARCS.items()}, "kit_liberty": dict(timing.KIT_LIBERTY),
             "toggle_ghz": timing.TOGGLE_GHZ, "runs_per_point_max": RUNS_PER_POINT}
 

@@ -90,7 +90,6 @@ RD = {"w": "1u", "l": "3.5u"}       # the resistor variant's drop (about 0.95 ko
 CLOCKS = 16                         # clock periods in the transient
 LEAD_PS = 300.0                     # CLK high, D high before the first edge
 T_FROM_CLOCKS = 2                   # measure from this many periods after the lead
-STEP_PS = sim.STEP_PS
 
 
 def fanouts() -> tuple[int, ...]:
@@ -309,7 +308,7 @@ def deck(variant: str, c: sim.Corner, n_latch: int) -> tuple[str, list[str]]:
                     "vee": "0", "sub": "0", "0": "0"}.get(n.lower(), f"xsh0.{n}")
         ctl += [f"let m_vce_{dn.lower()} = v({node(cc)})-v({node(e)})", f"print m_vce_{dn.lower()}"]
         names.append(f"m_vce_{dn.lower()}")
-    ctl += [f"tran {STEP_PS:.1f}p {stop:.1f}p 0 {STEP_PS * 5:.1f}p", "set wr_singlescale", "set wr_vecnames",
+    ctl += [sim.tran_line(stop).strip(), "set wr_singlescale", "set wr_vecnames",
             "option numdgt=7", "wrdata tran.txt " + " ".join(cols)]
     text += ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
     return text, names + cols
