@@ -1,6 +1,6 @@
 # ecl_buf: sign-off report
 
-Made by `make ecl_buf` from the sources of commit f603118 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_buf` from the sources of commit 4733767 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the stated levels; VB from bias_mirror's hand-written schematic. Transient: an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
 
@@ -33,6 +33,7 @@ DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the
 | sim.ringing | pass | worst 146.8 at Y/slow (limit 0: the margin left after ringing, mV, must stay above it); at slow: noise margin 175.6 mV (half the settled swing) - ringing 28.7 mV = 146.8 mV left |
 | sim.delays | pass | worst 8.185 at YN/slow/fall_delay_ps (limit 25: one bit at 40 Gb/s, ps) |
 | sim.compare | pass but for 1 listed miss | listed miss miss.compare.ecl_buf.tran.typ.leg_n.rise_time_ps: 5.537 vs 4.365 |
+| sim.step | pass | every transient figure of the extracted and schematic netlists agrees at the maximum time step 0.05 ps with the benches' 0.5 ps, within the comparison's tolerance |
 | planted.fault.bias_track_on_vee | pass | fails LVS in both tools; fails the extracted bit stream against the model |
 
 ## ngspice on the extracted netlist
@@ -90,6 +91,8 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | slow | QCAN | 0.449 | 0.803 | inside |
 | slow | QT | 1.081 | 1.196 | inside |
 
+Step check (sim.step): every figure above was simulated again with the maximum time step 0.05 ps instead of the benches' 0.5 ps (`tran 0.1p <stop> 0 0.05p`, nothing else changed). A figure with a second value in brackets moved by more than the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on the unmet list (miss.step); every other figure agreed within that tolerance.
+
 ## ngspice on the schematic netlist
 
 | corner | A | A / AN in (V) | Y / YN (V) | OP / ON (V) | TE / VB (V) | tail (mA) | I_EF Y / YN (mA) | VCE QT / QA / QAN / QCA / QCAN (V) | VCE Q1 / Q2 / D1 on Y (V) | VCE Q1 / Q2 / D1 on YN (V) |
@@ -144,6 +147,8 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | slow | QCA | 0.453 | 0.816 | inside |
 | slow | QCAN | 0.443 | 0.796 | inside |
 | slow | QT | 1.080 | 1.196 | inside |
+
+Step check (sim.step): every figure above was simulated again with the maximum time step 0.05 ps instead of the benches' 0.5 ps (`tran 0.1p <stop> 0 0.05p`, nothing else changed). A figure with a second value in brackets moved by more than the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on the unmet list (miss.step); every other figure agreed within that tolerance.
 
 ## Planted faults
 

@@ -1,6 +1,6 @@
 # ecl_dlatch: sign-off report
 
-Made by `make ecl_dlatch` from the sources of commit f603118 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_dlatch` from the sources of commit 4733767 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: D/DN driven through an ecl_buf (hand-written schematic) from ideal sources at ecl_buf's stated L2 levels; CLK/CLKN through an ecl_buf and an ecl_shift (hand-written schematics) from ideal sources at the same levels; VB from bias_mirror's hand-written schematic. The hold states are set by their history (a transient of 1000 ns: transparent with D at the stored value, the clock to opaque at 100 ps, D to its value at 300 ps; read at its last point, settled over the last 200 ns), and every state's Q is checked to be the one asked for.
 Transient: the clock held high (transparent) through the same ecl_buf and ecl_shift; D and DN from an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
@@ -36,6 +36,7 @@ Transient: the clock held high (transparent) through the same ecl_buf and ecl_sh
 | sim.ringing | pass | worst 137 at Q/slow (limit 0: the margin left after ringing, mV, must stay above it); at slow: noise margin 166.9 mV (half the settled swing) - ringing 29.9 mV = 137.0 mV left |
 | sim.delays | pass | worst 9.808 at QN/slow/fall_delay_ps (limit 25: one bit at 40 Gb/s, ps) |
 | sim.compare | pass but for 4 listed misses | listed miss miss.compare.ecl_dlatch.tran.slow.leg_n.fall_time_ps: 5.063 vs 3.991; listed miss miss.compare.ecl_dlatch.tran.typ.diff.fall_time_ps: 4.88 vs 3.881; listed miss miss.compare.ecl_dlatch.tran.typ.leg_n.rise_time_ps: 6.64 vs 4.352; listed miss miss.compare.ecl_dlatch.tran.typ.rise_time_ps: 6.57 vs 4.398 |
+| sim.step | pass | every transient figure of the extracted and schematic netlists agrees at the maximum time step 0.05 ps with the benches' 0.5 ps, within the comparison's tolerance |
 
 ## ngspice on the extracted netlist
 
@@ -123,6 +124,8 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | slow | QKN | 1.116 | 1.154 | inside |
 | slow | QT | 0.411 | 0.439 | inside |
 
+Step check (sim.step): every figure above was simulated again with the maximum time step 0.05 ps instead of the benches' 0.5 ps (`tran 0.1p <stop> 0 0.05p`, nothing else changed). A figure with a second value in brackets moved by more than the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on the unmet list (miss.step); every other figure agreed within that tolerance.
+
 ## ngspice on the schematic netlist
 
 | corner | state | D / DN (V) | CLK / CLKN (V) | Q / QN (V) | OP / ON (V) | TE / TD / TH (V) | VB (V) | tail (mA) | I_EF Q / QN (mA) | VCE QT / QK / QKN (V) | VCE QD / QDN / QH / QHN (V) | VCE QCA / QCAN (V) | VCE Q1 / Q2 / D1 on Q (V) | VCE Q1 / Q2 / D1 on QN (V) |
@@ -208,6 +211,8 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | slow | QK | 0.672 | 0.792 | inside |
 | slow | QKN | 1.112 | 1.159 | inside |
 | slow | QT | 0.413 | 0.437 | inside |
+
+Step check (sim.step): every figure above was simulated again with the maximum time step 0.05 ps instead of the benches' 0.5 ps (`tran 0.1p <stop> 0 0.05p`, nothing else changed). A figure with a second value in brackets moved by more than the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on the unmet list (miss.step); every other figure agreed within that tolerance.
 
 ## Planted faults
 

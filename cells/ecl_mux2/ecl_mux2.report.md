@@ -1,6 +1,6 @@
 # ecl_mux2: sign-off report
 
-Made by `make ecl_mux2` from the sources of commit f603118 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_mux2` from the sources of commit 4733767 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: D0/D0N and D1/D1N each driven through an ecl_buf (hand-written schematic) from ideal sources at ecl_buf's stated L2 levels; S/SN through an ecl_buf and an ecl_shift (hand-written schematics) from ideal sources at the same levels; VB from bias_mirror's hand-written schematic. States: every combination of S, D0 and D1 (Y = D1 where S is high, D0 where S is low), each set by the sources and an operating point; every state's Y, S, D0 and D1 are checked to be the ones asked for.
 Transient: S held low (D0 selected) through the same ecl_buf and ecl_shift; D0 with the pattern and D1 with its complement (the unselected pair toggling), each pair from an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
@@ -38,6 +38,7 @@ Transient: S held low (D0 selected) through the same ecl_buf and ecl_shift; D0 w
 | sim.ringing | pass | worst 135 at Y/slow (limit 0: the margin left after ringing, mV, must stay above it); at slow: noise margin 167.0 mV (half the settled swing) - ringing 32.0 mV = 135.0 mV left |
 | sim.delays | pass | worst 8.562 at YN/slow/fall_delay_ps (limit 25: one bit at 40 Gb/s, ps) |
 | sim.compare | pass but for 5 listed misses | listed miss miss.compare.ecl_mux2.tran.slow.diff.rise_time_ps: 6.826 vs 5.222; listed miss miss.compare.ecl_mux2.tran.slow.leg_n.fall_time_ps: 4.793 vs 3.831; listed miss miss.compare.ecl_mux2.tran.typ.diff.rise_time_ps: 4.96 vs 3.946; listed miss miss.compare.ecl_mux2.tran.typ.leg_n.rise_time_ps: 6.51 vs 4.754; listed miss miss.compare.ecl_mux2.tran.typ.rise_time_ps: 6.658 vs 4.996 |
+| sim.step | pass | every transient figure of the extracted and schematic netlists agrees at the maximum time step 0.05 ps with the benches' 0.5 ps, within the comparison's tolerance |
 | planted.fault.mux_select_reversed | pass | fails LVS in both tools; fails the extracted bit stream against the model |
 
 ## ngspice on the extracted netlist
@@ -134,6 +135,8 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | slow | QSN | 0.671 | 0.792 | inside |
 | slow | QT | 0.410 | 0.440 | inside |
 
+Step check (sim.step): every figure above was simulated again with the maximum time step 0.05 ps instead of the benches' 0.5 ps (`tran 0.1p <stop> 0 0.05p`, nothing else changed). A figure with a second value in brackets moved by more than the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on the unmet list (miss.step); every other figure agreed within that tolerance.
+
 ## ngspice on the schematic netlist
 
 | corner | state | D0 / D0N (V) | D1 / D1N (V) | S / SN (V) | Y / YN (V) | OP / ON (V) | TE / T1 / T0 (V) | VB (V) | tail (mA) | I_EF Y / YN (mA) | VCE QT / QS / QSN (V) | VCE QB / QBN / QA / QAN (V) | VCE QCA / QCAN (V) | VCE Q1 / Q2 / D1 on Y (V) | VCE Q1 / Q2 / D1 on YN (V) |
@@ -227,6 +230,8 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | slow | QS | 1.109 | 1.138 | inside |
 | slow | QSN | 0.672 | 0.792 | inside |
 | slow | QT | 0.413 | 0.437 | inside |
+
+Step check (sim.step): every figure above was simulated again with the maximum time step 0.05 ps instead of the benches' 0.5 ps (`tran 0.1p <stop> 0 0.05p`, nothing else changed). A figure with a second value in brackets moved by more than the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on the unmet list (miss.step); every other figure agreed within that tolerance.
 
 ## Planted faults
 

@@ -1,6 +1,6 @@
 # ecl_shift: sign-off report
 
-Made by `make ecl_shift` from the sources of commit f603118 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_shift` from the sources of commit 4733767 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: driven through an ecl_buf (hand-written schematic, on VCC and VT sources of its own) from ideal sources at ecl_buf's stated L2 levels; VB from bias_mirror's hand-written schematic. Transient: an ideal differential source at ecl_buf's stated L2 levels, 40 Gb/s, each leg into 10 fF (see README, "Logic levels").
 Power (the specification's definitions.power): no device of ecl_shift is on its VCC, so the cell draws nothing from VCC: the transient's I from VCC and VT, each below 1e-5 mA, are the solver's shunt (rshunt 1e12 ohm) and, on the extracted netlist, the charge its wiring capacitance to the rails takes over the pattern, and P cell rounds to 0; the shift's cost is the two sinks' current, drawn from the driving cell through A and AN: the DC table gives each sink and the driver's VCC current with the cell on its outputs and without it.
@@ -42,6 +42,7 @@ Power (the specification's definitions.power): no device of ecl_shift is on its 
 | sim.ringing | pass | worst 169.9 at YN/slow (limit 0: the margin left after ringing, mV, must stay above it); at slow: noise margin 170.0 mV (half the settled swing) - ringing 0.1 mV = 169.9 mV left |
 | sim.delays | pass | worst 1.954 at Y/slow/fall_delay_ps (limit 25: one bit at 40 Gb/s, ps) |
 | sim.compare | pass | extracted figures agree with the schematic's |
+| sim.step | pass | every transient figure of the extracted and schematic netlists agrees at the maximum time step 0.05 ps with the benches' 0.5 ps, within the comparison's tolerance |
 
 ## ngspice on the extracted netlist
 
@@ -84,6 +85,8 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | slow | QS | 0.728 | 0.820 | inside |
 | slow | QSN | 0.728 | 0.820 | inside |
 
+Step check (sim.step): every figure above was simulated again with the maximum time step 0.05 ps instead of the benches' 0.5 ps (`tran 0.1p <stop> 0 0.05p`, nothing else changed). A figure with a second value in brackets moved by more than the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on the unmet list (miss.step); every other figure agreed within that tolerance.
+
 ## ngspice on the schematic netlist
 
 | corner | A | A / AN in, L2 (V) | Y / YN out, L3 (V) | ES / ESN / VB (V) | sink Y / YN (mA) | VCE QS / QSN / QI / QIN (V) | driver's follower VCE, Q1 on A / on AN (V) | driver's I from VCC with / without the cell (mA) |
@@ -124,6 +127,8 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | slow | QIN | 0.857 | 1.198 | inside |
 | slow | QS | 0.734 | 0.817 | inside |
 | slow | QSN | 0.735 | 0.818 | inside |
+
+Step check (sim.step): every figure above was simulated again with the maximum time step 0.05 ps instead of the benches' 0.5 ps (`tran 0.1p <stop> 0 0.05p`, nothing else changed). A figure with a second value in brackets moved by more than the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on the unmet list (miss.step); every other figure agreed within that tolerance.
 
 ## Planted faults
 

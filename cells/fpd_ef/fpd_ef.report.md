@@ -1,6 +1,6 @@
 # fpd_ef: sign-off report
 
-Made by `make fpd_ef` from the sources of commit f603118 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make fpd_ef` from the sources of commit 4733767 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 R1 and R2 in the formula: the schematic's resistors simulated alone at the corner (see README). I_EF by hand: the formula with the kit's sheet resistances, the drawn W and L, and VBE2 = VD1 = 0.85 V at 27 C changing by -2 mV/K (see README).
 
@@ -27,6 +27,7 @@ R1 and R2 in the formula: the schematic's resistors simulated alone at the corne
 | sim.ringing | pass | worst 176.8 at slow (limit 0: the margin left after ringing, mV, must stay above it); at slow: noise margin 189.8 mV (half the settled swing) - ringing 12.9 mV = 176.8 mV left |
 | sim.delays | pass | worst 5.914 at slow/fall_delay_ps (limit 100: one bit at the stated rate, ps) |
 | sim.compare | pass | extracted figures agree with the schematic's |
+| sim.step | pass but for 2 listed misses | listed miss miss.step.fpd_ef.extracted.tran.slow.vce_q1_min: 0.2062 at 0.5 ps vs 0.2411 at 0.05 ps; listed miss miss.step.fpd_ef.schematic.tran.slow.vce_q1_min: 0.2079 at 0.5 ps vs 0.2426 at 0.05 ps |
 | planted.fault.d1_bypassed | pass | fails LVS in both tools |
 | planted.fault.r2_contact_removed | pass | fails LVS in both tools |
 
@@ -52,8 +53,10 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | typ | Q1 | 0.294 | 1.105 | below its least |
 | typ | Q2 | 0.670 | 1.152 | inside |
 | slow | D1 | 0.459 | 0.796 | inside |
-| slow | Q1 | 0.206 | 0.970 | below its least |
+| slow | Q1 | 0.206 (0.241 at 0.05 ps) | 0.970 | below its least |
 | slow | Q2 | 0.655 | 1.130 | inside |
+
+Step check (sim.step): every figure above was simulated again with the maximum time step 0.05 ps instead of the benches' 0.5 ps (`tran 0.1p <stop> 0 0.05p`, nothing else changed). A figure with a second value in brackets moved by more than the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on the unmet list (miss.step); every other figure agreed within that tolerance.
 
 ## ngspice on the schematic netlist
 
@@ -77,8 +80,10 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | typ | Q1 | 0.299 | 1.094 | below its least |
 | typ | Q2 | 0.678 | 1.151 | inside |
 | slow | D1 | 0.465 | 0.794 | inside |
-| slow | Q1 | 0.208 | 0.969 | below its least |
+| slow | Q1 | 0.208 (0.243 at 0.05 ps) | 0.969 | below its least |
 | slow | Q2 | 0.659 | 1.129 | inside |
+
+Step check (sim.step): every figure above was simulated again with the maximum time step 0.05 ps instead of the benches' 0.5 ps (`tran 0.1p <stop> 0 0.05p`, nothing else changed). A figure with a second value in brackets moved by more than the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on the unmet list (miss.step); every other figure agreed within that tolerance.
 
 ## Planted faults
 

@@ -1,6 +1,6 @@
 # rpd_ef: sign-off report
 
-Made by `make rpd_ef` from the sources of commit f603118 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make rpd_ef` from the sources of commit 4733767 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 The current at typ with X high is judged against fpd_ef's I_EF at typ with X high, simulated on fpd_ef's hand-written schematic in the same run.
 
@@ -29,6 +29,7 @@ The current at typ with X high is judged against fpd_ef's I_EF at typ with X hig
 | sim.ringing | pass | worst 168.1 at slow (limit 0: the margin left after ringing, mV, must stay above it); at slow: noise margin 176.4 mV (half the settled swing) - ringing 8.3 mV = 168.1 mV left |
 | sim.delays | pass | worst 14.75 at slow/fall_delay_ps (limit 100: one bit at the stated rate, ps) |
 | sim.compare | pass | extracted figures agree with the schematic's |
+| sim.step | pass | every transient figure of the extracted and schematic netlists agrees at the maximum time step 0.05 ps with the benches' 0.5 ps, within the comparison's tolerance |
 
 ## ngspice on the extracted netlist
 
@@ -51,6 +52,8 @@ Least and greatest VCE over the transient (fig.vce_transient):
 | typ | Q1 | 0.877 | 1.253 | inside |
 | slow | Q1 | 0.806 | 1.160 | inside |
 
+Step check (sim.step): every figure above was simulated again with the maximum time step 0.05 ps instead of the benches' 0.5 ps (`tran 0.1p <stop> 0 0.05p`, nothing else changed). A figure with a second value in brackets moved by more than the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on the unmet list (miss.step); every other figure agreed within that tolerance.
+
 ## ngspice on the schematic netlist
 
 | corner | X | I_RPD (mA) | RPD in circuit, V/I (ohm) | VBE Q1 (V) | VCE Q1 (V) | OUT (V) |
@@ -71,6 +74,8 @@ Least and greatest VCE over the transient (fig.vce_transient):
 |---|---|---|---|---|
 | typ | Q1 | 0.877 | 1.253 | inside |
 | slow | Q1 | 0.806 | 1.160 | inside |
+
+Step check (sim.step): every figure above was simulated again with the maximum time step 0.05 ps instead of the benches' 0.5 ps (`tran 0.1p <stop> 0 0.05p`, nothing else changed). A figure with a second value in brackets moved by more than the comparison's tolerance: it rests on the solver's step, not on the circuit, and its row is on the unmet list (miss.step); every other figure agreed within that tolerance.
 
 ## Planted faults
 
