@@ -36,6 +36,9 @@ Test conditions shared by every bench (stated here, and in the README):
            10-90 % time is the specification's sdc.input_transition_ps; the
            output drives the kit's sg13g2_IOPadAnalog netlist at its pad
            terminal, or a lumped capacitor to VEE (the FPD/RPD study).
+  step     every transient deck's tran line is tran_line()'s: maximum time
+           step TMAX_PS; the step check (step_check()) runs the benches
+           again at TMAX_PS / STEP_REFINE and finds the figures that move.
 """
 from __future__ import annotations
 

@@ -363,11 +363,14 @@ def test_case_reads_as_its_readme_states():
 
 def _case_pattern(c: dict) -> str:
     """The bench's pattern that makes the case's X: low from the lead to the
-    edge, high to the end, at the bench's rate."""
+    edge, high to the case's end, at the bench's rate; then two low bits
+    after the case's end, since the bench's measure needs a falling edge
+    too (the run to the case's end is the case's; the least VCE is the
+    rising edge's, which the first test checks against the case's values)."""
     ui = 1000.0 / sim.RATE_GBPS
     lows, highs = (c["x"][1] - sim.LEAD_PS) / ui, (c["end"] - c["x"][1]) / ui
     assert lows == int(lows) and highs == int(highs)
-    return "0" * int(lows) + "1" * int(highs)
+    return "0" * int(lows) + "1" * int(highs) + "00"
 
 
 @pytest.fixture(scope="module")
@@ -456,7 +459,7 @@ def test_a_step_check_bug_in_a_copy_is_refused(tmp_path, patch):
         "    print('REFUSED', e)\n")
     env = dict(os.environ, PYTHONPATH=str(root), ETILE_CELLS=str(REPO / "cells"), ETILE_SPEC=str(spec.spec_path()),
                ETILE_BUILD=str(tmp_path / "build"))
-    r = subprocess.run([sys.executable, "-c", prog], cwd=REPO, env=env, capture_output=True, text=True,
+    r = subprocess.run([sys.executable, "-c", prog], cwd=root, env=env, capture_output=True, text=True,
                        timeout=900)
     assert r.returncode == 0, r.stderr[-2000:]
     out = r.stdout.strip().splitlines()[-1]

@@ -107,9 +107,9 @@ lef.equal fails, and checks this).
 |---|---|
 | `make all` | `setup`, every cell, then one line (`python -m etile summary`: the cells built and the steps passed, from `build/main-<cell>/signoff.json`) and the unmet list |
 | `make setup` | the `.venv` (from `PYTHON_BASE`, default `python3`, 3.11 or newer) and `pip install -e '.[test]'` into it, only when `.venv/.etile-installed` is missing or older than `pyproject.toml`: once set up, every target runs offline |
-| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `ecl_mux2`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, each of those arrays shown to abut (`abut.array`, `abut.pair.<other>`: `etile/abut.py`, see "Abutment" below), the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the LEF regenerated into the run folder (`lef.check`: pins on their shapes, size on the grid; `lef.pins`: each pin's DIRECTION and USE against the template's rails, the cell's Verilog model and its schematic, `etile/pins.py`, see "LEF pins" below; `lef.stripes`: each signal pin's Metal2 stripe and each differential pair against the template, in the LEF and in the GDS's pin shapes, `etile/stripes.py`, see "Signal pin stripes and pairs" below) and compared with the committed one (`lef.equal`; `make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
+| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `ecl_mux2`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, each of those arrays shown to abut (`abut.array`, `abut.pair.<other>`: `etile/abut.py`, see "Abutment" below), the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the step check (`sim.step`: each netlist's transients again at a tenfold finer maximum step, see "The solver's step" below), the LEF regenerated into the run folder (`lef.check`: pins on their shapes, size on the grid; `lef.pins`: each pin's DIRECTION and USE against the template's rails, the cell's Verilog model and its schematic, `etile/pins.py`, see "LEF pins" below; `lef.stripes`: each signal pin's Metal2 stripe and each differential pair against the template, in the LEF and in the GDS's pin shapes, `etile/stripes.py`, see "Signal pin stripes and pairs" below) and compared with the committed one (`lef.equal`; `make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
 | `make lef` | regenerate the committed LEF views (the only command that writes them); a LEF that fails `lef.check`, `lef.pins` or `lef.stripes` is not written: its problems are printed, it stays in `build/lef-<cell>/`, the committed view is left as it was, and the command exits 1 |
-| `make study` | `python -m etile.study`: fpd_ef and rpd_ef extracted (and their schematics, for the comparison) into the pad and lumped loads at typ and slow; exits 1 on a gate's miss |
+| `make study` | `python -m etile.study`: fpd_ef and rpd_ef extracted (and their schematics, for the comparison) into the pad and lumped loads at typ and slow, each extracted point again at the step check's maximum step; exits 1 on a gate's miss |
 | `make sweep` | `python -m etile.sweep`: fpd_ef with R2 set per point, extracted and schematic, typ and slow; exits 1 on a gate's miss |
 | `make stream` | `make stream-ecl_buf stream-ecl_dlatch stream-ecl_mux2` (`python -m etile.stream <cell>`): the extracted bit stream against the cell's Verilog model, typ and slow; ecl_buf at 40 Gb/s (30 and 20 where it fails) and 10 Gb/s, ecl_dlatch clocked at 20 and 10 Gb/s, ecl_mux2's output at 40 and 10 Gb/s with S a clock at half the output rate (30 and 20 Gb/s where 40 fails); exits 1 on a miss that is not listed (`make -k stream` runs all three) |
 | `make stage` | `python -m etile.stage ecl_buf`: stage delay (chain at fan-out 1 and 4, ring of five), extracted and schematic, typ and slow; fig.kit_compare; exits 1 on a gate's miss |
@@ -751,6 +751,36 @@ old accounting computed from the same files fails that comparison. The
 power entries of the figure pairs in `tests/cases/<cell>/figures.*.json`
 were recomputed from each file's own mean VCC and VT currents, not
 simulated again.
+
+**The solver's step.** Every transient deck of the project writes one
+`tran` line, `etile.sim.tran_line`: `tran 0.1p <stop> 0 0.5p`, a print
+step `TSTEP_PS` of 0.1 ps and a maximum time step `TMAX_PS` of 0.5 ps (the
+solver's own step control never cut below 0.5 ps on these benches: a
+3000 ps run holds 6000 points). Until commit 4733767 the constant was
+named `STEP_PS = 0.1  # maximum time step` while the line wrote 5 x it as
+the maximum step. A figure stands for the circuit only if it does not
+rest on that step, so the sign-off runs the step check (`sim.step`,
+`etile.sim.step_check`): each netlist's transients at typ and slow again
+with the maximum step 0.05 ps (`STEP_REFINE` = 10), every transient figure
+(each leg's swing, delays, 20-80 % times, overshoot, ringing, levels, each
+npn13G2's least and greatest VCE, the rail currents and the power) within
+the comparison's own tolerance ("Extracted against schematic"). A figure
+that moves further fails the step unless the unmet list holds its row
+`miss.step.<cell>.<netlist>.<figure>`; the report then prints the refined
+value in brackets beside it. `make study` does the same for each extracted
+point (`miss.step.study.<cell>.<corner>.<load>.<figure>`). A refined run
+that did not run at its step (fewer time points than 0.05 ps gives) or
+that records the benches' step is an error, never a comparison of a run
+with itself. What the check does not cover, said plainly: it compares two
+steps, not a converged limit (a figure inside the tolerance at 0.05 ps is
+not shown to stay there at finer steps); and the runs of `make stage`,
+`make timing`, `make stream`, `make levels`, `make sweep` and `make case`
+are not step-checked: their figures rest on the benches' 0.5 ps step alone.
+At the sign-off's runs of 2026-12-19 (every cell, both netlists) only
+fpd_ef's Q1 least VCE at slow moved past the tolerance; the next largest
+moves were fpd_ef's slow overshoot at the pad (30.7 to 25.3 mV, 59 % of
+its allowance) and its slow ringing (39 %). Why that one figure cannot be
+mended: "Transient VCE (fig.vce_transient)".
 
 ### Sub-cell names
 
@@ -2014,9 +2044,13 @@ The least and greatest VCE of every npn13G2 over the transient into the pad,
 at typ and slow, beside the range in which the kit's npn13G2 model states
 itself valid (read at run time from the header of the kit's
 `sg13g2_hbt_mod.lib`, "Valid range for model": 0.4 to 2.0 V). Both
-netlists are in each cell's report; the extracted one:
+netlists are in each cell's report, each with its step check (see "The
+solver's step"); the extracted one:
 
-From `make fpd_ef`, 2026-12-17 21:06 UTC, commit b5b75ec and `make rpd_ef`, 2026-12-17 21:06 UTC, commit b5b75ec:
+From `make -j 7 cells`, 2026-12-19, sources of commit 4733767 (reports
+committed in de6f2ac); a value in brackets is the step check's run at the
+maximum step 0.05 ps, where the figure moved past the comparison's
+tolerance:
 
 | cell | corner | device | least VCE (V) | greatest VCE (V) | model's stated range 0.4 to 2 V |
 |---|---|---|---|---|---|
@@ -2024,10 +2058,48 @@ From `make fpd_ef`, 2026-12-17 21:06 UTC, commit b5b75ec and `make rpd_ef`, 2026
 | fpd_ef | typ | Q1 | 0.294 | 1.105 | below its least |
 | fpd_ef | typ | Q2 | 0.670 | 1.152 | inside |
 | fpd_ef | slow | D1 | 0.459 | 0.796 | inside |
-| fpd_ef | slow | Q1 | 0.206 | 0.970 | below its least |
+| fpd_ef | slow | Q1 | 0.206 (0.241 at 0.05 ps) | 0.970 | below its least |
 | fpd_ef | slow | Q2 | 0.655 | 1.130 | inside |
 | rpd_ef | typ | Q1 | 0.877 | 1.253 | inside |
 | rpd_ef | slow | Q1 | 0.806 | 1.160 | inside |
+
+**fpd_ef's Q1 least VCE at slow is not a figure of the circuit: it rests on
+the solver's step, and this is not mended.** The shared case c-vce-step
+(committed byte for byte as `tests/fixtures/c-vce-step/`; CI runs it,
+`tests/test_step.py`) is one rising edge of fpd_ef's slow bench, extracted,
+into the pad; the project's bench on the case's input gives 0.2061, 0.2413
+and 0.2654 V at the maximum steps 0.5, 0.05 and 0.02 ps, as the case
+states. Runs on copies of the bench's slow deck made for this look
+(2026-12-19, ngspice 45, only the `tran` line or one `.options` entry
+changed) gave 0.284 V at 0.01 ps; at 0.005 ps and finer the deck stops at
+the input's PWL corner ("timestep too small"), with Q1's VCE already at
+0.33 to 0.37 V there against 0.26 V at 0.5 ps. Gear integration moves the
+same way; reltol 1e-4 or 1e-5, trtol 1 and chgtol 1e-17 to 1e-19 at 0.5 ps
+leave it within 2 mV (the solver's step control never cuts below the
+maximum step here). The same look found where it comes from: one npn13G2
+(Nx 2, hbt_wcs, 125 C) as an emitter follower alone, 200 ohm to 3.135 V on
+its collector, 0.25 pF and a 2 mA sink on its emitter, its base a smooth
+tanh step from 2.755 to 3.135 V, gives a least VCE of 0.213, 0.260, 0.289,
+0.307, 0.323, 0.345 and 0.361 V at the maximum steps 0.5, 0.05, 0.02,
+0.01, 0.005, 0.002 and 0.001 ps: it keeps rising about 17 mV a halving,
+with no settled value. On a copy of the kit's model card with its
+quasi-saturation parameters vo and gamm set to 0 the same follower gives
+0.2512 and 0.2511 V at 0.5 and 0.05 ps; self-heating off, avalanche off,
+the parasitic substrate transistor off, tr 0 or rci 0 each left the move
+in place. So the least VCE the model gives once the base-collector
+junction is forward-biased (VCE below about 0.4 V, outside the range the
+model's header states) depends on the step through the model's
+quasi-saturation terms, not on this cell's netlist, and no step the
+benches can run gives it a settled value. What holds at every step tried:
+the verdict (below the model's stated least), and the time Q1 spends
+below 0.4 V on each rising edge at slow, 26.5, 25.2, 24.9 and 24.8 ps at
+0.5, 0.05, 0.02 and 0.01 ps (from the same runs). The figure stays in the
+tables with the refined value beside it, and its rows stay on the unmet
+list (`miss.step.fpd_ef.<netlist>.tran.slow.vce_q1_min`, and the study's
+`miss.step.study.fpd_ef.*.vce_q1_min` for the pad at slow and 250 and
+500 fF at slow, 500 fF at typ). Every other figure of every cell's
+bench, Q1's least VCE at typ among them (0.294 against 0.299 V at
+0.05 ps), passed the step check.
 
 ecl_buf, from `make ecl_buf`, 2026-12-17, commit ae2b73f (extracted; each leg into 20 fF at
 40 Gb/s):
@@ -2074,10 +2146,11 @@ npn13G2 of ecl_dlatch, and all four of ecl_shift, stay inside the stated
 range.
 
 fpd_ef's Q1 leaves the stated range on every rising edge; the DC check
-(the table under "Supplies and VT") cannot see it. Read from the waveform files of that `make fpd_ef` run
-(`build/main-fpd_ef-pex-tran-<corner>/tran.txt`), Q1's VCE stays below 0.4 V
-for about 10 ps (typ) and 26 ps (slow) after each of the pattern's five
-rising edges, and above it for the rest of the 2.8 ns pattern. The
+(the table under "Supplies and VT") cannot see it. Read from the waveform
+files of the runs at 4733767 (`build/main-fpd_ef-pex-tran-<corner>/tran.txt`,
+sample to sample), Q1's VCE stays below 0.4 V for about 10 ps (typ) and
+26 to 26.5 ps (slow) after each of the pattern's five rising edges, and
+above it for the rest of the 2.8 ns pattern. The
 sizing stays, and the reason is in SIZES: the dip is the feedback that
 makes the pull-down active (section II: Q1's current surge through R1 pulls
 Y down, which turns Q2 off through D1). The paper's cure for Q1 saturating
@@ -2085,7 +2158,8 @@ is the clamp D2, which is not built; no run with D2 or another R1 was made,
 so whether either would help here is not known. What the figures in that
 window rest on is the VBIC model outside the range its header states; the
 extracted and schematic runs agree on them within the comparison's
-tolerance. rpd_ef's Q1 stays inside the range.
+tolerance, but both run at the same step, so that agreement says nothing
+of the step (the step check does). tolerance. rpd_ef's Q1 stays inside the range.
 
 ## fpd_ef against rpd_ef (fig.fpd_vs_rpd)
 
@@ -2127,6 +2201,16 @@ within tolerance; the schematics' table is in the run's `study.json`):
 | slow | 250f | rpd_ef | 6.37 / 23.72 | 11.36 / 39.77 | 322.2 | 0.0 / -0.0 | 1.423 / 1.429 | 4.460 |
 | slow | 500f | fpd_ef | 15.55 / 15.17 | 29.47 / 15.38 | 379.5 | 22.2 / 70.9 | 1.926 / 1.968 | 6.039 |
 | slow | 500f | rpd_ef | 10.45 / 51.58 | 24.27 / over a bit | 233.1 | 0.0 / -0.0 | 1.444 / 1.452 | 4.528 |
+
+The study's step check (each extracted point again at the maximum step
+0.05 ps; `etile.study.run` and `judge` on the extracted netlists of the
+`make -j 7 cells` run at f603118, 2026-12-19, every point, not `make study`
+itself, which was not run again): no figure of the table above moved past
+the comparison's tolerance; the only figure that did is fpd_ef's Q1 least
+VCE, which the table does not show (at slow into the pad 0.206 against
+0.241 V, into 250 fF 0.194 against 0.239 V, into 500 fF 0.193 against
+0.247 V; at typ into 500 fF 0.237 against 0.275 V), for the reason under
+"Transient VCE (fig.vce_transient)"; its four rows are on the unmet list.
 
 | corner | cell | fall / rise delay against load (ps/pF) |
 |---|---|---|
@@ -2228,7 +2312,9 @@ not complete before the next input edge agrees only with the same). A
 figure that differs fails the step `sim.compare` unless the unmet list
 holds its row `miss.compare.<cell>.<figure>` (a listed miss, shown in the
 report); a listed row whose figure agrees again fails the step, so the row
-must go. The VCE
+must go. Both netlists run at the same maximum step, so the comparison
+cannot see a figure that rests on the step; the step check does ("The
+solver's step"). The VCE
 tolerance was set from the study's points, where the largest difference was
 22 mV (fpd_ef's D1 and Q1 least VCE into 500 and 100 fF). `tests/test_sim.py`
 checks on real extracted/schematic figure pairs of both cells
@@ -2259,6 +2345,11 @@ more than the simulations' own spread.
 - Both LVS tools and run_drc.py can exit 0 on a failure: every verdict is
   read from the report, and a missing, truncated or unparsed report is an
   error.
+- ngspice 45 with the kit's npn13G2 model gives, once a device saturates
+  (VCE below about 0.4 V), a VCE that keeps moving as the maximum time
+  step is refined, through the model's quasi-saturation terms (vo, gamm);
+  see "Transient VCE (fig.vce_transient)". The sign-off's step check finds
+  any reported figure that moves so.
 - KLayout sometimes crashes (segmentation fault) in the kit's DRC deck; one
   CI run here lost the abutment array's DRC that way. A crash writes no
   verdict and is never read as a pass: the same check is run again, at most
