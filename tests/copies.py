@@ -7,7 +7,10 @@ The product is never changed; the copy is imported only by a separate
 Python process (PYTHONPATH set to the copy's root).
 
 check_fixture_is_shared_case: a fixture folder under tests/fixtures/ holds
-a shared case byte for byte (tests/test_case.py, tests/test_pins.py)."""
+a shared case byte for byte (tests/test_case.py, tests/test_pins.py).
+
+check_patches_marked: a folder of deliberate test bugs holds exactly the
+named bugs and the control, each marked as such in its first line."""
 from __future__ import annotations
 
 import shutil
@@ -38,3 +41,13 @@ def check_fixture_is_shared_case(fixture: Path, shared_case: Path) -> None:
     assert names == sorted(p.name for p in fixture.iterdir())
     for n in names:
         assert (fixture / n).read_bytes() == (shared_case / n).read_bytes(), n
+
+
+def check_patches_marked(folder: Path, bugs, control: str = "control.comment_only.patch") -> None:
+    """folder holds exactly the patches `bugs` and `control`; each bug's first
+    line says it is a deliberate test bug, the control's that it is not a bug."""
+    names = sorted(p.name for p in Path(folder).glob("*.patch"))
+    assert names == sorted([*bugs, control]), names
+    for n in bugs:
+        assert (Path(folder) / n).read_text().startswith("# DELIBERATE TEST BUG"), n
+    assert (Path(folder) / control).read_text().startswith("# TEST CONTROL, not a bug"), control

@@ -38,7 +38,7 @@ import pytest
 
 from etile import REPO, EtileError, abut, cell, flow, shared
 from etile.cli import run as cli_run
-from copies import patched_etile
+from copies import check_patches_marked, patched_etile
 
 FIX = REPO / "tests" / "fixtures" / "c-abut-gap"
 SHARED_CASE = REPO.parent / "shared" / "cases" / "c-abut-gap"
@@ -377,11 +377,7 @@ BUGS = {
 
 
 def test_the_patches_are_marked_as_deliberate_bugs_or_the_control():
-    names = sorted(p.name for p in PATCHES.glob("*.patch"))
-    assert names == sorted([*BUGS, "control.comment_only.patch"])
-    for n in BUGS:
-        assert (PATCHES / n).read_text().startswith("# DELIBERATE TEST BUG"), n
-    assert (PATCHES / "control.comment_only.patch").read_text().startswith("# TEST CONTROL, not a bug")
+    check_patches_marked(PATCHES, BUGS)
 
 
 @pytest.mark.parametrize("patch", [*BUGS, "control.comment_only.patch"])

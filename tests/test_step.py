@@ -46,7 +46,7 @@ from pathlib import Path
 import pytest
 
 from etile import REPO, EtileError, ReportError, flow, shared, sim, spec, study, unmet
-from copies import check_fixture_is_shared_case, patched_etile
+from copies import check_fixture_is_shared_case, check_patches_marked, patched_etile
 
 FIX = REPO / "tests" / "fixtures" / "c-vce-step"
 SHARED_CASE = REPO.parent / "shared" / "cases" / "c-vce-step"
@@ -430,11 +430,7 @@ def test_the_sign_off_s_step_check_lists_it_and_the_report_and_readme_say_so():
 # ------------------------------------------------------------------ deliberate bugs in a copy
 
 def test_the_bug_patches_are_marked():
-    names = sorted(p.name for p in PATCHES.glob("*.patch"))
-    assert names == sorted([*BUGS, "control.comment_only.patch"])
-    for n in BUGS:
-        assert (PATCHES / n).read_text().startswith("# DELIBERATE TEST BUG"), n
-    assert (PATCHES / "control.comment_only.patch").read_text().startswith("# TEST CONTROL, not a bug")
+    check_patches_marked(PATCHES, BUGS)
 
 
 @pytest.mark.flow
