@@ -755,8 +755,8 @@ simulated again.
 **The solver's step.** Every transient deck of the project writes one
 `tran` line, `etile.sim.tran_line`: `tran 0.1p <stop> 0 0.5p`, a print
 step `TSTEP_PS` of 0.1 ps and a maximum time step `TMAX_PS` of 0.5 ps (the
-solver's own step control never cut below 0.5 ps on these benches: a
-3000 ps run holds 6000 points). Until commit 4733767 the constant was
+solver's own step control did not cut below 0.5 ps in the benches' runs:
+fpd_ef's 3000 ps run holds about 6000 points). Until commit 4733767 the constant was
 named `STEP_PS = 0.1  # maximum time step` while the line wrote 5 x it as
 the maximum step. A figure stands for the circuit only if it does not
 rest on that step, so the sign-off runs the step check (`sim.step`,
@@ -2047,8 +2047,8 @@ itself valid (read at run time from the header of the kit's
 netlists are in each cell's report, each with its step check (see "The
 solver's step"); the extracted one:
 
-From `make -j 7 cells`, 2026-12-19, sources of commit 4733767 (reports
-committed in de6f2ac); a value in brackets is the step check's run at the
+From `make -j 7 cells`, 2026-12-19, sources of commit 1c40b00 (reports
+committed in 348db9c; every figure as in the run at 4733767); a value in brackets is the step check's run at the
 maximum step 0.05 ps, where the figure moved past the comparison's
 tolerance:
 
@@ -2074,9 +2074,11 @@ states. Runs on copies of the bench's slow deck made for this look
 changed) gave 0.284 V at 0.01 ps; at 0.005 ps and finer the deck stops at
 the input's PWL corner ("timestep too small"), with Q1's VCE already at
 0.33 to 0.37 V there against 0.26 V at 0.5 ps. Gear integration moves the
-same way; reltol 1e-4 or 1e-5, trtol 1 and chgtol 1e-17 to 1e-19 at 0.5 ps
-leave it within 2 mV (the solver's step control never cuts below the
-maximum step here). The same look found where it comes from: one npn13G2
+same way. At 0.5 ps, reltol 1e-4 or 1e-5, trtol 1 and chgtol 1e-17 to
+1e-19, each alone, moved it by 2.1 mV at most (the solver's step control
+did not cut below the maximum step); reltol 1e-6 gave 0.225 V (the step
+control then cut steps), and reltol 1e-6 at 0.05 ps, or chgtol 1e-18 with
+trtol 1, stopped at the input's PWL corner. The same look found where it comes from: one npn13G2
 (Nx 2, hbt_wcs, 125 C) as an emitter follower alone, 200 ohm to 3.135 V on
 its collector, 0.25 pF and a 2 mA sink on its emitter, its base a smooth
 tanh step from 2.755 to 3.135 V, gives a least VCE of 0.213, 0.260, 0.289,
@@ -2159,7 +2161,7 @@ so whether either would help here is not known. What the figures in that
 window rest on is the VBIC model outside the range its header states; the
 extracted and schematic runs agree on them within the comparison's
 tolerance, but both run at the same step, so that agreement says nothing
-of the step (the step check does). tolerance. rpd_ef's Q1 stays inside the range.
+of the step (the step check does). rpd_ef's Q1 stays inside the range.
 
 ## fpd_ef against rpd_ef (fig.fpd_vs_rpd)
 
