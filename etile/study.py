@@ -224,7 +224,8 @@ def judge(res: dict, listed: set[str] | None = None) -> list[str]:
     for k, y in moved.items():
         if k not in rows:
             cell, c, load, fig = k.split(".", 3)
-            x = sim.flatten(res["results"][cell]["extracted"][c][load])[fig]
+            # (a figure missing from one of the two runs compares as NaN: a move, never a pass)
+            x = sim.flatten(res["results"][cell]["extracted"][c][load]).get(fig, math.nan)
             probs.append(f"{cell} {c} {load}: {fig} moved with the solver's step: {x:.5g} at "
                          f"{sim.TMAX_PS:g} ps, {y:.5g} at {sim.refined_step_ps():g} ps (step check)")
     probs += [f"unmet row {STEP_ROW}{k} names a figure that does not move at the refined step: remove the row"

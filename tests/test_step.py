@@ -322,17 +322,23 @@ def test_study_step_check_finds_one_point_s_move_and_reads_the_unmet_list():
     assert any("remove the row" in p for p in study.judge(res, {"miss.step.study.fpd_ef.slow.100f.overshoot_mv"}))
 
 
-@pytest.mark.parametrize("damage", ["no_refined", "refined_miss", "same_step"])
+@pytest.mark.parametrize("damage", ["no_refined", "refined_miss", "same_step", "figure_lost", "refined_figure_lost"])
 def test_study_step_check_that_cannot_run_fails(damage):
     res = _study_with_refined()
     if damage == "no_refined":
         del res["refined"]["rpd_ef"]["extracted"]["typ"]["pad"]
     elif damage == "refined_miss":
         res["refined"]["rpd_ef"]["extracted"]["typ"]["pad"] = {"miss": "ngspice stopped"}
-    else:
+    elif damage == "same_step":
         res["refined_step_ps"] = sim.TMAX_PS
+    elif damage == "figure_lost":
+        del res["results"]["rpd_ef"]["extracted"]["typ"]["pad"]["undershoot_mv"]
+    else:
+        del res["refined"]["rpd_ef"]["extracted"]["typ"]["pad"]["undershoot_mv"]
     probs = study.judge(res, set())
     assert probs, damage
+    if damage.endswith("figure_lost"):
+        assert any("rpd_ef typ pad: undershoot_mv moved with the solver's step" in p for p in probs), probs
 
 
 # ------------------------------------------------------------------ the shared case c-vce-step
