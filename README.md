@@ -776,6 +776,15 @@ steps, not a converged limit (a figure inside the tolerance at 0.05 ps is
 not shown to stay there at finer steps); and the runs of `make stage`,
 `make timing`, `make stream`, `make levels`, `make sweep` and `make case`
 are not step-checked: their figures rest on the benches' 0.5 ps step alone.
+A look at two of them, not a gate (2026-12-19, sources of 0645fe2:
+`etile.timing.main` for ecl_mux2 and ecl_dlatch on the schematics at typ
+and slow, once as is and once with `sim.tran_line` wrapped to 0.05 ps,
+build folders outside the project), moved none of ecl_mux2's 182 or
+ecl_dlatch's 94 compared figures by more than a quarter of the comparison's
+allowance, but it turned one of `make timing`'s gates: ecl_dlatch's tail
+current at slow, 1.6178 mA (4.8 % below the stated 1.7 mA) at 0.5 ps, is
+1.6102 mA (5.3 % below, past the 5 % tolerance) at 0.05 ps. That gate's
+pass at the benches' step stands 0.2 points from its limit.
 At the sign-off's runs of 2026-12-19 (every cell, both netlists) only
 fpd_ef's Q1 least VCE at slow moved past the tolerance; the next largest
 moves were fpd_ef's slow overshoot at the pad (30.7 to 25.3 mV, 59 % of
