@@ -787,8 +787,9 @@ current at slow, 1.6178 mA (4.8 % below the stated 1.7 mA) at 0.5 ps, is
 pass at the benches' step stands 0.2 points from its limit.
 At the sign-off's runs of 2026-12-19 (every cell, both netlists) only
 fpd_ef's Q1 least VCE at slow moved past the tolerance; the next largest
-moves were fpd_ef's slow overshoot at the pad (30.7 to 25.3 mV, 59 % of
-its allowance) and its slow ringing (39 %). Why that one figure cannot be
+moves were fpd_ef's slow overshoot at the pad (extracted 30.7 to 25.3 mV,
+59 % of its allowance; schematic 62 %) and its slow ringing (extracted
+39 %). Why that one figure cannot be
 mended: "Transient VCE (fig.vce_transient)".
 
 ### Sub-cell names
