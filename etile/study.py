@@ -58,8 +58,9 @@ def run(netlists: dict[str, dict[str, Path]], corners=("typ", "slow"), tag: str 
         jobs: int | None = None) -> dict:
     """netlists: {cell: {netlist name: path}}. Returns {'results': {cell: {netlist:
     {corner: {load: figures or {'miss': reason}}}}}, 'refined': the same for the
-    extracted netlists at the step check's maximum step ('max_step_ps' beside
-    it), 'dc': {cell: {netlist: typ/high current}}}."""
+    extracted netlists at the step check's maximum step, 'max_step_ps' and
+    'refined_step_ps': the maximum step the runs of each part record (a list
+    where they differ), 'dc': {cell: {netlist: typ/high current}}}."""
     benches = {c: sim.load_bench(c) for c in netlists}
     jobs_list = [(cell, which, c, load, sim.TMAX_PS) for cell in netlists for which in netlists[cell]
                  for c in corners for load in LOADS]
@@ -67,15 +68,16 @@ def run(netlists: dict[str, dict[str, Path]], corners=("typ", "slow"), tag: str 
                   if which == "extracted"]
 
     def one(j):
+        """(figures or {'miss': reason}, the maximum step the run records or None)"""
         cell, which, c, load, step = j
         tag_step = "" if step == sim.TMAX_PS else "-step"
         try:
             t = sim.tran_test(netlists[cell][which], c, benches[cell],
                               run_name=f"{tag}-{cell}-{which}-{load}{tag_step}", load=load_value(load),
                               max_step_ps=step)
-            return sim.tran_figures(t)
+            return sim.tran_figures(t), t["max_step_ps"]
         except EtileError as e:
-            return {"miss": str(e).strip().splitlines()[0][:200]}
+            return {"miss": str(e).strip().splitlines()[0][:200]}, None
 
     def dc(j):
         cell, which = j
@@ -86,10 +88,16 @@ def run(netlists: dict[str, dict[str, Path]], corners=("typ", "slow"), tag: str 
         done = list(ex.map(one, jobs_list))
         dcs = list(ex.map(dc, [(cell, w) for cell in netlists for w in netlists[cell]]))
     out: dict = {"cells": list(netlists), "corners": list(corners), "loads": list(LOADS), "results": {},
-                 "refined": {}, "max_step_ps": sim.TMAX_PS, "refined_step_ps": sim.refined_step_ps(), "dc": {}}
-    for (cell, which, c, load, step), r in zip(jobs_list, done):
+                 "refined": {}, "dc": {}}
+    recorded: dict[str, set] = {"results": set(), "refined": set()}
+    for (cell, which, c, load, step), (r, got) in zip(jobs_list, done):
         part = "results" if step == sim.TMAX_PS else "refined"
         out[part].setdefault(cell, {}).setdefault(which, {}).setdefault(c, {})[load] = r
+        if got is not None:
+            recorded[part].add(got)
+    # the steps the runs themselves record (one each, or the step check refuses the result)
+    for part, key in (("results", "max_step_ps"), ("refined", "refined_step_ps")):
+        out[key] = recorded[part].pop() if len(recorded[part]) == 1 else sorted(recorded[part])
     for (cell, which), i in zip([(cell, w) for cell in netlists for w in netlists[cell]], dcs):
         out["dc"].setdefault(cell, {})[which] = i
     out["derived"] = derived(out)
@@ -174,16 +182,16 @@ def _ps(v: float) -> str:
 STEP_ROW = "miss.step.study."
 
 
-def stepped(res: dict) -> dict[str, float]:
-    """The step check on the extracted points: {'<cell>.<corner>.<load>.<figure>':
-    the refined run's value} for each figure that moved by more than the
-    comparison's tolerance (etile.sim.compare) at res['refined_step_ps'].
-    Points that did not simulate in either run are left to judge(); a result
-    whose steps are not the benches' and the step check's is an error."""
+def step_rows(res: dict) -> list[tuple[str, float, float, bool]]:
+    """The step check on the extracted points: etile.sim.compare's rows of
+    each point at the benches' step against its run at the refined step,
+    keyed '<cell>.<corner>.<load>.<figure>'. Points that did not simulate in
+    either run are left to judge(); a result whose runs do not record the
+    benches' step and the step check's is an error."""
     if res.get("max_step_ps") != sim.TMAX_PS or res.get("refined_step_ps") != sim.refined_step_ps():
-        raise ReportError(f"study result: maximum steps {res.get('max_step_ps')!r} and "
+        raise ReportError(f"study result: its runs record maximum steps {res.get('max_step_ps')!r} and "
                           f"{res.get('refined_step_ps')!r} ps, not {sim.TMAX_PS:g} and {sim.refined_step_ps():g}")
-    out = {}
+    out = []
     for cell in res["cells"]:
         for c in res["corners"]:
             for load in res["loads"]:
@@ -191,20 +199,24 @@ def stepped(res: dict) -> dict[str, float]:
                 b = res.get("refined", {}).get(cell, {}).get("extracted", {}).get(c, {}).get(load)
                 if not a or not b or "miss" in a or "miss" in b:
                     continue
-                out.update({f"{cell}.{c}.{load}.{k[2:]}": y
-                            for k, x, y, ok in sim.compare({"t": a}, {"t": b}) if not ok})
+                out += [(f"{cell}.{c}.{load}.{k[2:]}", x, y, ok) for k, x, y, ok in sim.compare({"t": a}, {"t": b})]
     return out
+
+
+def stepped(res: dict) -> dict[str, float]:
+    """The figures of the extracted points that moved at the refined step:
+    {'<cell>.<corner>.<load>.<figure>': the refined run's value}."""
+    return sim.moved(step_rows(res))
 
 
 def judge(res: dict, listed: set[str] | None = None) -> list[str]:
     """Problems (empty: every gate holds): a point without every figure, and
     any extracted figure or slope that differs from its schematic's; an
-    extracted point without its refined run, and a figure that moved at the
-    refined step and is not listed on the unmet list (listed: its ids,
-    default the project's), or a listed 'miss.step.study.' row whose figure
-    did not move."""
-    from . import unmet
-    listed = unmet.ids() if listed is None else listed
+    extracted point without its refined run, and the step check as the
+    sign-off's (etile.flow.listed_step): a figure that moved at the refined
+    step and is not listed on the unmet list (listed: its ids, default the
+    project's), or a listed 'miss.step.study.' row whose figure did not move."""
+    from .flow import listed_step
     probs = []
     for cell in res["cells"]:
         for c in res["corners"]:
@@ -217,19 +229,12 @@ def judge(res: dict, listed: set[str] | None = None) -> list[str]:
                         probs.append(f"{cell} extracted {c} {load}: did not simulate at the step check's "
                                      f"maximum step ({b['miss']})")
     try:
-        moved = stepped(res)
+        s = listed_step("study.step", STEP_ROW, step_rows(res), listed, "",
+                        (f" at {sim.TMAX_PS:g} ps", " vs ", f" at {sim.refined_step_ps():g} ps"))
+        if not s.ok:
+            probs.append(f"step check (the figure moved with the solver's step): {s.detail}")
     except EtileError as e:
-        return probs + [str(e)]
-    rows = {i[len(STEP_ROW):] for i in listed if i.startswith(STEP_ROW)}
-    for k, y in moved.items():
-        if k not in rows:
-            cell, c, load, fig = k.split(".", 3)
-            # (a figure missing from one of the two runs compares as NaN: a move, never a pass)
-            x = sim.flatten(res["results"][cell]["extracted"][c][load]).get(fig, math.nan)
-            probs.append(f"{cell} {c} {load}: {fig} moved with the solver's step: {x:.5g} at "
-                         f"{sim.TMAX_PS:g} ps, {y:.5g} at {sim.refined_step_ps():g} ps (step check)")
-    probs += [f"unmet row {STEP_ROW}{k} names a figure that does not move at the refined step: remove the row"
-              for k in sorted(rows - set(moved))]
+        probs.append(str(e))
     for cell in res["cells"]:
         for which, corners in res["results"].get(cell, {}).items():
             for c in res["corners"]:
@@ -293,10 +298,10 @@ def table(res: dict, which: str = "extracted") -> list[str]:
                     L.append(f"| {c} | {load} | {cell} | did not simulate: {r['miss'].replace('|', '/')} ||||||")
                     continue
                 f = lambda k, fmt: s(cell, c, load, r, k, fmt)  # noqa: E731
+                power = sim.power_cells(r, stepped=moved, pre=f"{cell}.{c}.{load}.")
                 L.append(f"| {c} | {load} | {cell} | {f('rise_delay_ps', 'ps')} / {f('fall_delay_ps', 'ps')} | "
                          f"{f('rise_time_ps', 'ps')} / {f('fall_time_ps', 'ps')} | {f('swing_eye_mv', '.1f')} | "
-                         f"{f('overshoot_mv', '.1f')} / {f('undershoot_mv', '.1f')} | "
-                         f"{sim.power_cells(r, stepped={k.split('.', 3)[3]: y for k, y in moved.items() if k.startswith(f'{cell}.{c}.{load}.')})} |")
+                         f"{f('overshoot_mv', '.1f')} / {f('undershoot_mv', '.1f')} | {power} |")
     d = res["derived"]
     L += ["", "| corner | cell | fall / rise delay against load (ps/pF) |", "|---|---|---|"]
     for c in res["corners"]:

@@ -72,17 +72,15 @@ def test_tran_line_names_the_maximum_step():
 def test_every_transient_deck_takes_its_tran_line_from_tran_line():
     """No module writes a `tran ... 0 <max>` line of its own (the benches' step
     was once written as 5 x a constant whose comment called it the maximum
-    step). The only other tran line is the DC bench's history (History: a
-    fixed-step settling run, no maximum step)."""
+    step): the one such line in etile/ and cells/ is tran_line()'s. The DC
+    bench's history (History: a fixed-step settling run with no maximum
+    step) is the only other tran line."""
     own = []
     for f in sorted([*(REPO / "etile").glob("*.py"), *(REPO / "cells").glob("*/*.py")]):
-        for n, line in enumerate(f.read_text().splitlines(), 1):
+        for line in f.read_text().splitlines():
             if re.search(r"""["']tran \{""", line) and "{h.step_ps" not in line:
-                own.append(f"{f.relative_to(REPO)}:{n}: {line.strip()}")
-    assert own == [f"etile/sim.py:{own[0].split(':')[1]}: return f\"tran {{TSTEP_PS:g}}p {{tstop_ps:.1f}}p 0 "
-                   f"{{max_step_ps:g}}p\\n\""] if own else False, own
-    src = (REPO / "etile" / "sim.py").read_text()
-    assert 'return f"tran {TSTEP_PS:g}p {tstop_ps:.1f}p 0 {max_step_ps:g}p\\n"' in src
+                own.append((f.relative_to(REPO).as_posix(), line.strip()))
+    assert own == [("etile/sim.py", 'return f"tran {TSTEP_PS:g}p {tstop_ps:.1f}p 0 {max_step_ps:g}p\\n"')], own
 
 
 # ------------------------------------------------------------------ step_check on real figure sets
@@ -313,7 +311,9 @@ def test_study_step_check_finds_one_point_s_move_and_reads_the_unmet_list():
     p = res["refined"]["fpd_ef"]["extracted"]["slow"]["100f"]
     p["overshoot_mv"] = _past("overshoot_mv", p["overshoot_mv"], -1)[0]
     probs = study.judge(res, set())
-    assert len(probs) == 1 and "fpd_ef slow 100f: overshoot_mv moved with the solver's step" in probs[0], probs
+    assert len(probs) == 1 and "moved with the solver's step" in probs[0], probs
+    assert f"fpd_ef.slow.100f.overshoot_mv: 25 at {sim.TMAX_PS:g} ps vs {p['overshoot_mv']:.4g} at {FINE:g} ps" \
+        in probs[0], probs
     assert study.judge(res, {"miss.step.study.fpd_ef.slow.100f.overshoot_mv"}) == []
     row = [r for r in study.table(res) if r.startswith("| slow | 100f | fpd_ef |")][0]
     assert f"({p['overshoot_mv']:.1f} at {FINE:g} ps)" in row
@@ -338,7 +338,8 @@ def test_study_step_check_that_cannot_run_fails(damage):
     probs = study.judge(res, set())
     assert probs, damage
     if damage.endswith("figure_lost"):
-        assert any("rpd_ef typ pad: undershoot_mv moved with the solver's step" in p for p in probs), probs
+        assert any("moved with the solver's step" in p and "rpd_ef.typ.pad.undershoot_mv: " in p and "nan" in p
+                   for p in probs), probs
 
 
 # ------------------------------------------------------------------ the shared case c-vce-step
