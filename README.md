@@ -2057,8 +2057,9 @@ itself valid (read at run time from the header of the kit's
 netlists are in each cell's report, each with its step check (see "The
 solver's step"); the extracted one:
 
-From `make -j 7 cells`, 2026-12-19, sources of commit 0645fe2 (reports
-committed in 5331a06; every figure as in the runs at 4733767 and 1c40b00); a value in brackets is the step check's run at the
+From `make -j 7 cells`, 2026-12-19, sources of commit dbc6a2f (reports
+committed in 79ecc9e; every figure as in the runs at 4733767, 1c40b00 and
+0645fe2); a value in brackets is the step check's run at the
 maximum step 0.05 ps, where the figure moved past the comparison's
 tolerance:
 
