@@ -14,6 +14,7 @@ import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 from . import ReportError
 from . import kit, spec
@@ -198,3 +199,151 @@ def damage_spacing(gds: Path, top: str, out: Path, layer=(8, 0), rule: str = "M1
     return {"gds": Path(out), "top": top, "rule": rule, "rule_um": value, "side": side,
             "box_before": b.to_dtype(dbu), "box_after": nb.to_dtype(dbu),
             "gap_before_um": gap * dbu, "gap_after_um": target_db * dbu}
+
+
+# ---------------------------------------------------------------- one planted error a layer
+
+class Layer(NamedTuple):
+    """A layer the library's cells draw, and the kit deck's rule that a
+    planted error on it must raise (its report category)."""
+    name: str                # the kit's name for the layer
+    kind: str                # "space": its own spacing rule; "grid": the deck's offgrid check; "": none
+    rule: str = ""           # the report category of that rule
+    space: str = ""          # "space": the rule's key in the deck's JSON
+    width: str = ""          # "space": the key of the layer's least width
+    around: tuple = ()       # layers drawn around the plant: a cut's layers below and above, a pin's metal
+    why: str = ""            # kind "": why no rule of the deck is the layer's own
+
+
+# Every layer the cells draw (tests/test_drc_layers.py checks that the built
+# cells draw exactly these). Spacing keys as in the deck's JSON (Mn_b is the
+# spacing of Metal2 to Metal5, Vn_b of Via2 to Via4); the offgrid categories
+# and the layers the offgrid check leaves out are the deck's own (its table
+# 3.1, offgrid). Layers with a spacing rule of their own are planted a spacing
+# error (the damage kind damage.spacing_below_rule), the others an off-grid box.
+LAYERS = {
+    (1, 0): Layer("Activ", "space", "Act.b", "Act_b", "Act_a"),
+    (1, 20): Layer("Activ.mask", "grid", "activ_mask_Offgrid"),
+    (5, 0): Layer("GatPoly", "space", "Gat.b", "Gat_b", "Gat_a"),
+    (6, 0): Layer("Cont", "space", "Cnt.b", "Cnt_b", "Cnt_a", around=((5, 0), (8, 0))),
+    (7, 21): Layer("nSD.block", "space", "nSDB.b", "nSDB_b", "nSDB_a"),
+    (8, 0): Layer("Metal1", "space", "M1.b", "M1_b", "M1_a"),
+    (8, 2): Layer("Metal1.pin", "grid", "metal1_pin_Offgrid", around=((8, 0),)),
+    (10, 0): Layer("Metal2", "space", "M2.b", "Mn_b", "Mn_a"),
+    (10, 2): Layer("Metal2.pin", "grid", "metal2_pin_Offgrid", around=((10, 0),)),
+    (10, 25): Layer("Metal2.text", "", why="labels; the deck reads them in no DRC rule"),
+    (14, 0): Layer("pSD", "space", "pSD.b", "pSD_b", "pSD_a"),
+    (19, 0): Layer("Via1", "space", "V1.b", "V1_b", "V1_a", around=((8, 0), (10, 0))),
+    (24, 0): Layer("RES", "", why="the deck's offgrid check leaves it out; no rule is named after it"),
+    (26, 0): Layer("TRANS", "", why="read inside the deck's npn and filler rules; no rule is named after it"),
+    (28, 0): Layer("SalBlock", "space", "Sal.b", "Sal_b", "Sal_a"),
+    (29, 0): Layer("Via2", "space", "V2.b", "Vn_b", "Vn_a", around=((10, 0), (30, 0))),
+    (30, 0): Layer("Metal3", "space", "M3.b", "Mn_b", "Mn_a"),
+    (30, 2): Layer("Metal3.pin", "grid", "metal3_pin_Offgrid", around=((30, 0),)),
+    (30, 25): Layer("Metal3.text", "", why="labels; the deck reads them in no DRC rule"),
+    (33, 0): Layer("EmWind", "grid", "emwind_drw_Offgrid"),
+    (40, 0): Layer("Substrate", "grid", "substrate_drw_Offgrid"),
+    (49, 0): Layer("Via3", "space", "V3.b", "Vn_b", "Vn_a", around=((30, 0), (50, 0))),
+    (50, 0): Layer("Metal4", "space", "M4.b", "Mn_b", "Mn_a"),
+    (51, 0): Layer("HeatTrans", "", why="the deck's offgrid check leaves it out; no rule reads it"),
+    (52, 0): Layer("HeatRes", "", why="the deck's offgrid check leaves it out; no rule reads it"),
+    (63, 0): Layer("TEXT", "", why="the deck's offgrid check leaves it out; only its antenna table reads it"),
+    (66, 0): Layer("Via4", "space", "V4.b", "Vn_b", "Vn_a", around=((50, 0), (67, 0))),
+    (67, 0): Layer("Metal5", "space", "M5.b", "Mn_b", "Mn_a"),
+    (111, 0): Layer("EXTBlock", "space", "EXTB.b", "EXTB_b", "EXTB_a"),
+    (125, 0): Layer("TopVia1", "space", "TV1.b", "TV1_b", "TV1_a", around=((67, 0), (126, 0))),
+    (126, 0): Layer("TopMetal1", "space", "TM1.b", "TM1_b", "TM1_a"),
+    (126, 2): Layer("TopMetal1.pin", "grid", "topmetal1_pin_Offgrid", around=((126, 0),)),
+    (126, 25): Layer("TopMetal1.text", "", why="labels; the deck reads them in no DRC rule"),
+    (128, 0): Layer("PolyRes", "grid", "polyres_drw_Offgrid"),
+    (189, 0): Layer("prBoundary", "grid", "prboundary_drw_Offgrid"),
+}
+CLEAR_UM = 5.0      # the plant's distance to the right of the cell: above every spacing the deck applies
+AROUND_UM = 1.0     # the layers of Layer.around reach this far past the plant
+
+
+def drawn_layers(gds: Path, top: str) -> set:
+    """The (layer, datatype) pairs that hold a shape in top or below it."""
+    from .cell import read_top
+    ly, cell = read_top(gds, top)
+    out = set()
+    for li in ly.layer_indexes():
+        if not cell.begin_shapes_rec(li).at_end():
+            info = ly.get_info(li)
+            out.add((info.layer, info.datatype))
+    return out
+
+
+def kit_grid_um() -> float:
+    """The kit's drawing grid, as the deck's offgrid table states it (GRID = <n>.nm)."""
+    import re
+    table = kit.kit_file("drc").parent / "rule_decks" / "geometry" / "3_1_offgrid.drc"
+    if not table.is_file():
+        raise ReportError(f"the deck's offgrid table not found: {table}")
+    m = re.findall(r"^\s*GRID\s*=\s*(\d+)\.nm\b", table.read_text(), re.M)
+    if len(m) != 1:
+        raise ReportError(f"{table}: no single 'GRID = <n>.nm' line")
+    return int(m[0]) / 1000
+
+
+def plant(gds: Path, top: str, out: Path, layer: tuple, past: bool = True) -> dict:
+    """Copy gds to out with one planted error on `layer` (a key of LAYERS),
+    CLEAR_UM to the right of top's bounding box; the input is not changed.
+
+    kind "space": two boxes of the layer's least width (square for a cut,
+    else at least 1 um long), apart by the layer's spacing rule less one grid
+    step (past) or by the rule itself (the control, past=False).
+    kind "grid": one 1 um box whose left edge is one database unit off the
+    kit's grid (past), or on it (control).
+    The plant lies inside one box of each layer of Layer.around (a cut's
+    layers below and above, a pin's metal), AROUND_UM beyond it.
+    Returns the layer, the category the planted error must raise, and what
+    was drawn (um)."""
+    import klayout.db as kdb
+    from . import EtileError
+    from .cell import read_top
+    from .rundir import write_through
+
+    if layer not in LAYERS:
+        raise EtileError(f"layer {layer} is not one the cells draw (etile.drc.LAYERS)")
+    spec_ = LAYERS[layer]
+    if not spec_.kind:
+        raise EtileError(f"layer {spec_.name} {layer} has no rule of its own in the kit's deck: {spec_.why}")
+    grid = kit_grid_um()
+    ly, cell = read_top(gds, top)
+    dbu = ly.dbu
+    g = round(grid / dbu)
+
+    def snap(um: float) -> int:             # up to the grid, in database units
+        n = round(um / dbu)
+        return -(-n // g) * g
+
+    bb = cell.bbox()
+    x0, y0 = snap(bb.right * dbu + CLEAR_UM), snap(bb.bottom * dbu)
+    if spec_.kind == "space":
+        value = rule_value(spec_.space)
+        w = snap(rule_value(spec_.width))
+        length = w if spec_.around else max(w, snap(1.0), 4 * w)
+        gap = round(value / dbu) - (g if past else 0)
+        boxes = [kdb.Box(x0, y0, x0 + w, y0 + length), kdb.Box(x0 + w + gap, y0, x0 + 2 * w + gap, y0 + length)]
+        hull = kdb.Box(x0, y0, x0 + 2 * w + gap, y0 + length)
+        what = {"rule_um": value, "gap_um": gap * dbu}
+    else:
+        off = 1 if past else 0
+        hull = kdb.Box(x0, y0, x0 + snap(1.0), y0 + snap(1.0))     # on the grid, as the layers around it
+        boxes = [kdb.Box(x0 + off, y0, hull.right, hull.top)]
+        what = {"grid_um": grid, "off_um": off * dbu}
+    for box in boxes:
+        cell.shapes(ly.layer(*layer)).insert(box)
+    drawn = {spec_.name: [box.to_dtype(dbu) for box in boxes]}
+    for other in spec_.around:
+        around = hull.enlarged(snap(AROUND_UM))
+        cell.shapes(ly.layer(*other)).insert(around)
+        drawn[LAYERS[other].name] = [around.to_dtype(dbu)]
+    opt = kdb.SaveLayoutOptions()
+    opt.write_context_info = False
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    write_through(out, lambda tmp: ly.write(str(tmp), opt), suffix=".gds")
+    return {"gds": out, "top": top, "layer": layer, "name": spec_.name, "kind": spec_.kind,
+            "rule": spec_.rule, "past": past, "drawn": drawn, **what}

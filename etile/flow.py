@@ -208,6 +208,13 @@ def preflight(cells: list[str], sim_runs: bool = True) -> None:
             sim.load_bench(name)
 
 
+def drc_step(label: str, gds: Path, top: str, run: Path, where: str = "") -> tuple[drc.DrcResult, Step]:
+    """The sign-off's DRC step: the kit's deck on top in gds (drc.run, in
+    run/drc_<top>), judged by the report's error count (drc.judge)."""
+    r = drc.run(gds, top, run)
+    return r, Step(label, drc.judge(r.count), f"{r.count} errors {r.by_rule}{where}")
+
+
 def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
     """Every step on cell `name` in run folder `run`. builder(cell) gives a
     cell's build (etile.cell.build's dict) for the cell and the cells it
@@ -225,16 +232,16 @@ def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
     mod = cellmod.load_cell(name)
 
     with ThreadPoolExecutor(4) as ex:
-        f_drc = ex.submit(drc.run, gds, top, run)
-        f_arr = ex.submit(drc.run, built["array_gds"], built["array_top"], run)
+        f_drc = ex.submit(drc_step, "drc.cell", gds, top, run)
+        f_arr = ex.submit(drc_step, "drc.array", built["array_gds"], built["array_top"], run)
         f_klvs = ex.submit(lvs_klayout.run, gds, top, sch, run / "lvs", getattr(mod, "PORTS", None),
                            built["lvs_spice"])
         f_nlvs = ex.submit(lvs_netgen.run, built["lvs_spice"], sch, top, run / "lvs",
                            getattr(mod, "PORTS", None))
-        r_drc, r_arr, r_klvs, r_nlvs = f_drc.result(), f_arr.result(), f_klvs.result(), f_nlvs.result()
+        (r_drc, s_drc), (r_arr, s_arr) = f_drc.result(), f_arr.result()
+        r_klvs, r_nlvs = f_klvs.result(), f_nlvs.result()
 
-    steps.append(Step("drc.cell", drc.judge(r_drc.count), f"{r_drc.count} errors {r_drc.by_rule}"))
-    steps.append(Step("drc.array", drc.judge(r_arr.count), f"{r_arr.count} errors {r_arr.by_rule}"))
+    steps += [s_drc, s_arr]
     steps.append(placement_step("abut.array", built["array_gds"], built["array_top"], cellmod.array_rows(top)))
     steps.append(Step("lvs.klayout", r_klvs.match, "; ".join(r_klvs.details[-3:])))
     steps.append(Step("lvs.netgen", r_nlvs.match, "; ".join(r_nlvs.details[-3:])))
@@ -270,10 +277,9 @@ def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
         pair_gds, pair_top = cellmod.build_pair_array(gds, top, ob["gds"], ob["top"],
                                                       run / f"{top}_{other}_abut.gds")
         steps.append(placement_step(f"abut.pair.{other}", pair_gds, pair_top, cellmod.pair_rows(top, ob["top"])))
-        r = drc.run(pair_gds, pair_top, run)
-        steps.append(Step(f"drc.abut.{other}", drc.judge(r.count),
-                          f"{r.count} errors {r.by_rule} in {pair_top} ({top} and {other} side by side "
-                          "in both orders, second row mirrored)"))
+        steps.append(drc_step(f"drc.abut.{other}", pair_gds, pair_top, run,
+                              f" in {pair_top} ({top} and {other} side by side "
+                              "in both orders, second row mirrored)")[1])
 
     figures = {}
     if with_sim:

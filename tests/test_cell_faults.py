@@ -8,7 +8,8 @@ specification's planted faults that a cell's bench names (FAULTS), the DC
 and transient verdicts on the damaged copy's extraction are reported beside
 the LVS verdicts (printed, and written to the run folder as faults.md). The
 spacing damage cuts one Metal1 gap of each cell's GDS below rule M1.b and
-runs the kit's DRC on that copy.
+runs the sign-off's DRC step on that copy (every other layer the cells draw
+is planted an error of its own in tests/test_drc_layers.py).
 """
 from __future__ import annotations
 
@@ -133,6 +134,6 @@ def test_spacing_damage_is_caught_by_drc(name):
     d = drc.damage_spacing(b["gds"], b["top"], run / f"{name}_damaged_spacing.gds")
     assert Path(b["gds"]).read_bytes() == before
     assert d["gap_before_um"] >= d["rule_um"] > d["gap_after_um"]
-    r = drc.run(d["gds"], b["top"], run / "damaged_spacing")
-    assert r.count >= 1
+    r, s = flow.drc_step("drc.cell", d["gds"], b["top"], run / "damaged_spacing")
+    assert r.count >= 1 and not s.ok, s.detail
     assert "M1.b" in r.by_rule
