@@ -5,6 +5,12 @@ and kit.env(), then reads <run_dir>/<gds stem>_<top>_full.lyrdb. The number
 of errors is the number of <item> elements in the report; the exit code is
 kept but never counted. A missing, empty, truncated or unparseable report
 is a ReportError, never zero.
+
+LAYERS tables every layer the cells draw with the deck's rule that a
+planted error on it must raise; plant(gds, top, out, layer) writes a copy
+with one such error (tests/test_drc_layers.py runs each through the
+sign-off's DRC step). damage_spacing cuts one of a cell's own Metal1 gaps
+below M1.b (the damage kind damage.spacing_below_rule on every cell).
 """
 from __future__ import annotations
 
