@@ -28,7 +28,6 @@ are checked in tests/test_cells.py.
 """
 from __future__ import annotations
 
-import hashlib
 import subprocess
 import sys
 from pathlib import Path
@@ -38,7 +37,7 @@ import pytest
 
 from etile import REPO, EtileError, abut, cell, flow, shared
 from etile.cli import run as cli_run
-from copies import check_patches_marked, patched_etile
+from copies import check_fixture_sums_shared_case, check_patches_marked, patched_etile
 
 FIX = REPO / "tests" / "fixtures" / "c-abut-gap"
 SHARED_CASE = REPO.parent / "shared" / "cases" / "c-abut-gap"
@@ -53,29 +52,13 @@ W = {"ca": 10080, "cb": 32160}
 
 # ------------------------------------------------------------------ the shared case
 
-def _sums() -> dict[str, str]:
-    sums = {}
-    for line in (FIX / "SHA256SUMS").read_text().splitlines():
-        if line.startswith("#") or not line.strip():
-            continue
-        digest, name = line.split()
-        sums[name] = digest
-    return sums
-
-
 def _case(kind: str) -> Path:
     return SHARED_CASE / f"{TOP}.{kind}.gds"
 
 
 def test_fixture_is_the_shared_case():
     """The README byte for byte, and each GDS the shared folder holds with the sum the fixture names."""
-    assert SHARED_CASE.is_dir(), f"the shared case is not beside the repository: {SHARED_CASE}"
-    sums = _sums()
-    assert sorted(sums) == sorted(p.name for p in SHARED_CASE.glob("*.gds")) and len(sums) == 3
-    assert sorted(p.name for p in SHARED_CASE.iterdir()) == sorted(["README.md", *sums])
-    assert (FIX / "README.md").read_bytes() == (SHARED_CASE / "README.md").read_bytes()
-    for name, digest in sums.items():
-        assert hashlib.sha256((SHARED_CASE / name).read_bytes()).hexdigest() == digest, name
+    check_fixture_sums_shared_case(FIX, SHARED_CASE, 3)
 
 
 def test_shared_case_good_abuts():

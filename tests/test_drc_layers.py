@@ -50,7 +50,7 @@ import klayout.db as kdb
 import pytest
 
 from etile import REPO, EtileError, ReportError, drc, flow, kit, rundir, shared, spec
-from copies import check_patches_marked, patched_etile
+from copies import check_fixture_sums_shared_case, check_patches_marked, fixture_sums, patched_etile
 
 FIX = REPO / "tests" / "fixtures" / "c-drc-layers"
 SHARED_CASE = REPO.parent / "shared" / "cases" / "c-drc-layers"
@@ -60,16 +60,6 @@ RULED = sorted(k for k, v in drc.LAYERS.items() if v.kind)
 
 
 # ------------------------------------------------------------------ the shared case
-
-def _sums() -> dict[str, str]:
-    sums = {}
-    for line in (FIX / "SHA256SUMS").read_text().splitlines():
-        if line.startswith("#") or not line.strip():
-            continue
-        digest, name = line.split()
-        sums[name] = digest
-    return sums
-
 
 def case_table(readme: Path) -> dict[str, tuple[str, int]]:
     """{file: (rule, count)} from the shared case's README table: the rule
@@ -93,18 +83,12 @@ def case_table(readme: Path) -> dict[str, tuple[str, int]]:
 
 def test_fixture_is_the_shared_case():
     """The README byte for byte, and each GDS the shared folder holds with the sum the fixture names."""
-    assert SHARED_CASE.is_dir(), f"the shared case is not beside the repository: {SHARED_CASE}"
-    sums = _sums()
-    assert sorted(sums) == sorted(p.name for p in SHARED_CASE.glob("*.gds")) and len(sums) == 6
-    assert sorted(p.name for p in SHARED_CASE.iterdir()) == sorted(["README.md", *sums])
-    assert (FIX / "README.md").read_bytes() == (SHARED_CASE / "README.md").read_bytes()
-    for name, digest in sums.items():
-        assert hashlib.sha256((SHARED_CASE / name).read_bytes()).hexdigest() == digest, name
+    check_fixture_sums_shared_case(FIX, SHARED_CASE, 6)
 
 
 def test_the_case_table_names_each_file_its_rule_and_count():
     rows = case_table(FIX / "README.md")
-    assert sorted(rows) == sorted(_sums())
+    assert sorted(rows) == sorted(fixture_sums(FIX))
     assert {r for r, _ in rows.values()} == {"M1.b", "M2.b", "M3.b", "M4.b", "M5.b", "TM1.b"}
     assert rows["rpd_ef.tm1_space.gds"] == ("TM1.b", 3)
 
@@ -240,7 +224,7 @@ def test_each_file_of_the_shared_case_gives_its_rule_and_count(name):
         assert r.count == 0 and r.by_rule == {} and s.ok, s.detail
         return
     gds = SHARED_CASE / name
-    assert hashlib.sha256(gds.read_bytes()).hexdigest() == _sums()[name], name
+    assert hashlib.sha256(gds.read_bytes()).hexdigest() == fixture_sums(FIX)[name], name
     rule, count = case_table(FIX / "README.md")[name]
     r, s = flow.drc_step("drc.cell", gds, CELL, run)
     assert r.by_rule == {rule: count} and r.count == count, r.by_rule
