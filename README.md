@@ -278,10 +278,10 @@ limits.ci_minutes_max at the end of every run (`etile/citime.py`).
 
 | path | what |
 |---|---|
-| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `abut` (whether an array's cells abut, from their outlines), `drc`, `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `pins` (each LEF pin's DIRECTION and USE against the template's rails, the Verilog model and the schematic), `stripes` (each signal pin's Metal2 stripe and each differential pair against the template), `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model, clocked where its bench names clock pins), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `timing` (a latch's clock-to-Q, D-to-Q, setup and hold, and its fig.kit_compare), `case` (a latch's case from ideal sources and expected bits: the shared case c-dlatch-swing), `unmet`, `citime` |
+| `etile/` | one module per flow step: `spec`, `kit`, `template`, `devices` (PCells through `klayout -zz`), `magic` (tech copy and patch, runner), `cell` (cell driver: Magic Tcl, boundary, abutment arrays), `abut` (whether an array's cells abut, from their outlines), `drc` (the kit's deck run and its report counted; `LAYERS`, every layer the cells draw with the deck's rule that a planted error on it must raise), `extract`, `lvs_klayout`, `lvs_netgen`, `damage_sch`, `netlist` (netlists for ngspice, sense sources) and `sim` (what every bench shares), `lef`, `pins` (each LEF pin's DIRECTION and USE against the template's rails, the Verilog model and the schematic), `stripes` (each signal pin's Metal2 stripe and each differential pair against the template), `nokitcell`, `flow` (every step on one cell, the report, the build's summary line), `shared` (one build, sign-off and planted-fault run of each cell per test run, shared by the tests), `view` (pictures), `study` (fig.fpd_vs_rpd), `sweep` (proof.ir2_ir1_sweep), `stream` (a logic cell's bit stream against its model, clocked where its bench names clock pins), `stage` (stage delay, input capacitance, the kit's Liberty and fig.kit_compare), `timing` (a latch's clock-to-Q, D-to-Q, setup and hold, and its fig.kit_compare), `case` (a latch's case from ideal sources and expected bits: the shared case c-dlatch-swing), `unmet`, `citime` |
 | `cells/<cell>/` | side by side: the cell's source `<cell>.py` (sizes and sizing reasoning, placement, wiring), its hand-written schematic `<cell>.spice`, its bench `<cell>_bench.py`, its LEF `<cell>.lef` and its report `<cell>.report.md`, and its Verilog model `<cell>.v` where it has logic; `cells/ecl_buf/ecl_buf_levels.py` is the L2 level study, `cells/ecl_shift/ecl_shift_levels.py` the L3 study |
 | `tech/` | `ihp-sg13g2-magic.patch` (corrections applied to a copy of the kit's Magic tech, each changed line's reason in its header) and `netgen_setup.tcl` (sources the kit's netgen setup, then makes Nx count) |
-| `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere (`c-dlatch-swing/`, the shared case, byte for byte; `c-abut-gap/`, the shared case's README byte for byte and the SHA-256 of its three GDS, which are not committed, as the project commits no GDS: the test reads them from `../shared/cases/c-abut-gap/` and fails without them; `c-lef-direction/` and `c-pair-tracks/`, the shared cases, byte for byte) |
+| `tests/` | the gates; `tests/cases/` holds inputs the project wrote (fault patches, trimmed and truncated reports), `tests/fixtures/` files taken from elsewhere (`c-dlatch-swing/`, the shared case, byte for byte; `c-abut-gap/`, the shared case's README byte for byte and the SHA-256 of its three GDS, which are not committed, as the project commits no GDS: the test reads them from `../shared/cases/c-abut-gap/` and fails without them; `c-drc-layers/`, the same for the shared case's six GDS, read from `../shared/cases/c-drc-layers/`; `c-lef-direction/` and `c-pair-tracks/`, the shared cases, byte for byte) |
 | `unmet.yaml` | the one list of what the specification asks for and is not built or met |
 
 ## Template
@@ -858,6 +858,59 @@ klayout module, found no shape past either edge.
 The extracted netlists are the same as with KLayout's names but for the
 order of their capacitor lines (compared line by line, each capacitor's two
 nets sorted, on the four cells of commit 151130f and of this change).
+
+### DRC: which layers the count is shown to read
+
+The sign-off's DRC step (`flow.drc_step`: `drc.run`, then `drc.judge`) runs
+the kit's `run_drc.py --no_density` on the cell, on its array and on each
+pair array, and counts the report item by item, whatever the category
+(`drc.parse_lyrdb`); any item fails the step (limits.drc_errors_max). A
+count that left out one layer's rules would still say 0 on a clean cell,
+so `tests/test_drc_layers.py` shows, layer by layer, that it does not:
+
+- the shared case c-drc-layers (rpd_ef with one spacing error on one of
+  Metal1 to Metal5 and TopMetal1): through the step, each file gives
+  exactly the rule and count the case's README names (1 M1.b, 1 M2.b, 1
+  M3.b, 1 M4.b, 1 M5.b, 3 TM1.b) and fails; rpd_ef as built gives 0 and
+  passes;
+- `etile.drc.LAYERS` tables the 35 layers the seven cells draw (the test
+  reads every built cell's GDS and requires exactly these). 18 have a
+  spacing rule of their own: Activ (Act.b), GatPoly (Gat.b), Cont (Cnt.b),
+  nSD.block (nSDB.b), pSD (pSD.b), SalBlock (Sal.b), EXTBlock (EXTB.b),
+  Metal1 to Metal5 (M1.b to M5.b), Via1 to Via4 (V1.b to V4.b), TopVia1
+  (TV1.b), TopMetal1 (TM1.b). 9 have only the deck's offgrid check:
+  Activ.mask, the pin layers of Metal1, Metal2, Metal3 and TopMetal1,
+  EmWind, Substrate, PolyRes, prBoundary. 8 have no rule of their own:
+  RES, HeatTrans, HeatRes and TEXT (the deck's offgrid table leaves them
+  out), TRANS (read only inside the deck's npn and filler rules) and the
+  three label layers Metal2.text, Metal3.text, TopMetal1.text;
+- each of the 27 with a rule is planted one error on a copy of the built
+  rpd_ef (`drc.plant`, 5 um right of the cell; a cut between boxes of the
+  layers it joins, a pin inside its metal): two boxes of the layer's least
+  width one grid step (0.005 um, the deck's `GRID`) closer than the
+  spacing rule, or one box 0.001 um off the grid. The report must hold
+  that rule alone and the step must fail. The same plant at the limit (the
+  gap equal to the rule, the box on the grid) must give 0 errors and pass;
+- the kit's own report of rpd_ef as built declares 862 categories; given
+  one item of each, the count is 862, each category once;
+- three deliberate bugs (`tests/cases/drc/*.patch`, applied to a copy of
+  `etile/drc.py`): a count that skips every `TM1.` category, the deck run
+  with `--no_feol`, a count that skips every `_Offgrid` category. Each
+  loses the plants it should (TopMetal1; Activ, GatPoly and Cont; EmWind)
+  and no other of six; a comment-only control loses none. A skip that
+  leaves a report with items but a count of 0 is refused by `drc.run`
+  (the deck's exit 1 beside an empty count) rather than passed.
+
+What this does not show: the deck's device and latch-up rules (npn13G2,
+npnG2, Rppd, Rsil, LU) have no planted error, and of a layer's rules only
+the planted one is run through the kit (Metal1's width rule M1.a, for one,
+is not); a count that skipped those is caught only by the 862-category
+test, which reads the parser, not a kit run. The 8 layers with no rule of
+their own have nothing to plant. Run here on 2026-12-19 at 23e9080
+(`pytest -n 8 tests/test_drc_layers.py`, with the seven cells built in the
+run): 77 passed in 176 s. Of the kit's runs alone, from scripts run here the
+same day: the six case files side by side, 10 s; the 54 plants (27 past, 27
+at the limit) seven at a time, about 100 s.
 
 ### LEF pins: what DIRECTION and USE are judged against
 
@@ -2057,9 +2110,9 @@ itself valid (read at run time from the header of the kit's
 netlists are in each cell's report, each with its step check (see "The
 solver's step"); the extracted one:
 
-From `make -j 7 cells`, 2026-12-19, sources of commit dbc6a2f (reports
-committed in 79ecc9e; every figure as in the runs at 4733767, 1c40b00 and
-0645fe2); a value in brackets is the step check's run at the
+From `make -j 7 cells`, 2026-12-19, sources of commit 5099129 (reports
+committed in 419abee; every figure as in the runs at 4733767, 1c40b00,
+0645fe2 and dbc6a2f); a value in brackets is the step check's run at the
 maximum step 0.05 ps, where the figure moved past the comparison's
 tolerance:
 
