@@ -264,7 +264,7 @@ LAYERS = {
     (128, 0): Layer("PolyRes", "grid", "polyres_drw_Offgrid"),
     (189, 0): Layer("prBoundary", "grid", "prboundary_drw_Offgrid"),
 }
-CLEAR_UM = 5.0      # the plant's distance to the right of the cell: above every spacing the deck applies
+CLEAR_UM = 5.0      # the plant's distance right of the cell: above every tabled layer's spacing rule (TM1.b, 1.64 um, the largest)
 AROUND_UM = 1.0     # the layers of Layer.around reach this far past the plant
 
 

@@ -125,6 +125,8 @@ def test_each_layer_rule_is_in_the_kits_deck():
             assert layer.why and not layer.rule, key
         assert all(a in drc.LAYERS and drc.LAYERS[a].kind for a in layer.around), key
     assert len({v.rule for v in drc.LAYERS.values() if v.kind}) == len(RULED)
+    # a plant stands apart from the cell's own shapes on every tabled layer
+    assert drc.CLEAR_UM > max(drc.rule_value(v.space) for v in drc.LAYERS.values() if v.kind == "space")
 
 
 def test_kit_grid_is_read_from_the_deck(tmp_path, monkeypatch):
