@@ -2110,9 +2110,9 @@ itself valid (read at run time from the header of the kit's
 netlists are in each cell's report, each with its step check (see "The
 solver's step"); the extracted one:
 
-From `make -j 7 cells`, 2026-12-19, sources of commit 5099129 (reports
-committed in 419abee; every figure as in the runs at 4733767, 1c40b00,
-0645fe2 and dbc6a2f); a value in brackets is the step check's run at the
+From `make -j 7 cells`, 2026-12-19, sources of commit ef953f4 (reports
+committed in 4537059; every figure as in the runs at 4733767, 1c40b00,
+0645fe2, dbc6a2f and 5099129); a value in brackets is the step check's run at the
 maximum step 0.05 ps, where the figure moved past the comparison's
 tolerance:
 
