@@ -280,18 +280,6 @@ def drawn_layers(gds: Path, top: str) -> set:
     return out
 
 
-def kit_grid_um() -> float:
-    """The kit's drawing grid, as the deck's offgrid table states it (GRID = <n>.nm)."""
-    import re
-    table = kit.kit_file("drc").parent / "rule_decks" / "geometry" / "3_1_offgrid.drc"
-    if not table.is_file():
-        raise ReportError(f"the deck's offgrid table not found: {table}")
-    m = re.findall(r"^\s*GRID\s*=\s*(\d+)\.nm\b", table.read_text(), re.M)
-    if len(m) != 1:
-        raise ReportError(f"{table}: no single 'GRID = <n>.nm' line")
-    return int(m[0]) / 1000
-
-
 def plant(gds: Path, top: str, out: Path, layer: tuple, past: bool = True) -> dict:
     """Copy gds to out with one planted error on `layer` (a key of LAYERS),
     CLEAR_UM to the right of top's bounding box; the input is not changed.
@@ -300,14 +288,14 @@ def plant(gds: Path, top: str, out: Path, layer: tuple, past: bool = True) -> di
     else at least 1 um long), apart by the layer's spacing rule less one grid
     step (past) or by the rule itself (the control, past=False).
     kind "grid": one 1 um box whose left edge is one database unit off the
-    kit's grid (past), or on it (control).
+    template's grid (etile.cell.GRID, the deck's own; past), or on it (control).
     The plant lies inside one box of each layer of Layer.around (a cut's
     layers below and above, a pin's metal), AROUND_UM beyond it.
     Returns the layer, the category the planted error must raise, and what
     was drawn (um)."""
     import klayout.db as kdb
     from . import EtileError
-    from .cell import read_top
+    from .cell import GRID, read_top, snap_up
     from .rundir import write_through
 
     if layer not in LAYERS:
@@ -315,14 +303,12 @@ def plant(gds: Path, top: str, out: Path, layer: tuple, past: bool = True) -> di
     spec_ = LAYERS[layer]
     if not spec_.kind:
         raise EtileError(f"layer {spec_.name} {layer} has no rule of its own in the kit's deck: {spec_.why}")
-    grid = kit_grid_um()
     ly, cell = read_top(gds, top)
     dbu = ly.dbu
-    g = round(grid / dbu)
+    g = round(GRID / dbu)
 
     def snap(um: float) -> int:             # up to the grid, in database units
-        n = round(um / dbu)
-        return -(-n // g) * g
+        return round(snap_up(um, GRID) / dbu)
 
     bb = cell.bbox()
     x0, y0 = snap(bb.right * dbu + CLEAR_UM), snap(bb.bottom * dbu)
@@ -338,7 +324,7 @@ def plant(gds: Path, top: str, out: Path, layer: tuple, past: bool = True) -> di
         off = 1 if past else 0
         hull = kdb.Box(x0, y0, x0 + snap(1.0), y0 + snap(1.0))     # on the grid, as the layers around it
         boxes = [kdb.Box(x0 + off, y0, hull.right, hull.top)]
-        what = {"grid_um": grid, "off_um": off * dbu}
+        what = {"grid_um": GRID, "off_um": off * dbu}
     for box in boxes:
         cell.shapes(ly.layer(*layer)).insert(box)
     drawn = {spec_.name: [box.to_dtype(dbu) for box in boxes]}

@@ -14,7 +14,8 @@ Unit tests (no tool runs):
     one grid step, or the rule itself for the control; the off-grid box is
     one database unit off the kit's grid, or on it; the input is unchanged;
     an unknown layer, a layer with no rule, a missing GDS or top cell is an
-    error naming it that leaves no file; a garbled offgrid table is an error.
+    error naming it that leaves no file; the template's grid, by which it
+    steps, is the deck's (its offgrid table's GRID).
 
 Flow tests (the kit's DRC deck, run_drc.py --no_density, through the
 sign-off's own step flow.drc_step):
@@ -49,7 +50,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from etile import REPO, EtileError, ReportError, drc, flow, kit, rundir, shared, spec
+from etile import REPO, EtileError, ReportError, cell, drc, flow, kit, rundir, shared, spec
 from copies import check_fixture_sums_shared_case, check_patches_marked, fixture_sums, patched_etile
 
 FIX = REPO / "tests" / "fixtures" / "c-drc-layers"
@@ -129,18 +130,13 @@ def test_each_layer_rule_is_in_the_kits_deck():
     assert drc.CLEAR_UM > max(drc.rule_value(v.space) for v in drc.LAYERS.values() if v.kind == "space")
 
 
-def test_kit_grid_is_read_from_the_deck(tmp_path, monkeypatch):
-    assert drc.kit_grid_um() == pytest.approx(0.005)
-    deck = tmp_path / "drc" / "run_drc.py"
-    table = deck.parent / "rule_decks" / "geometry" / "3_1_offgrid.drc"
-    table.parent.mkdir(parents=True)
-    deck.write_text("")
-    monkeypatch.setattr(kit, "kit_file", lambda key, name=None: deck)
-    with pytest.raises(ReportError, match="offgrid table not found"):
-        drc.kit_grid_um()
-    table.write_text("    GRID = five.nm\n")
-    with pytest.raises(ReportError, match="GRID"):
-        drc.kit_grid_um()
+def test_the_templates_grid_is_the_decks():
+    """drc.plant steps and moves by the template's grid (etile.cell.GRID); the
+    deck's offgrid table states its own (GRID = <n>.nm): the two must agree."""
+    table = kit.kit_file("drc").parent / "rule_decks" / "geometry" / "3_1_offgrid.drc"
+    m = re.findall(r"^\s*GRID\s*=\s*(\d+)\.nm\b", table.read_text(), re.M)
+    assert len(m) == 1, f"{table}: no single 'GRID = <n>.nm' line"
+    assert cell.GRID == pytest.approx(int(m[0]) / 1000)
 
 
 # ------------------------------------------------------------------ plant, on a small cell
@@ -165,7 +161,7 @@ def _boxes(gds: Path, layer) -> list:
 def test_plant_is_one_grid_step_past_the_limit_and_the_control_at_it(tmp_path, layer):
     src = _small(tmp_path / "t.gds")
     before = src.read_bytes()
-    grid = round(drc.kit_grid_um() / 0.001)
+    grid = round(cell.GRID / 0.001)
     spec_ = drc.LAYERS[layer]
     for past in (True, False):
         d = drc.plant(src, "t", tmp_path / f"{past}.gds", layer, past)

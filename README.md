@@ -887,7 +887,8 @@ so `tests/test_drc_layers.py` shows, layer by layer, that it does not:
 - each of the 27 with a rule is planted one error on a copy of the built
   rpd_ef (`drc.plant`, 5 um right of the cell; a cut between boxes of the
   layers it joins, a pin inside its metal): two boxes of the layer's least
-  width one grid step (0.005 um, the deck's `GRID`) closer than the
+  width one grid step (0.005 um, the template's grid; a test checks it
+  against the deck's `GRID`) closer than the
   spacing rule, or one box 0.001 um off the grid. The report must hold
   that rule alone and the step must fail. The same plant at the limit (the
   gap equal to the rule, the box on the grid) must give 0 errors and pass;
