@@ -909,7 +909,7 @@ is not); a count that skipped those is caught only by the 862-category
 test, which reads the parser, not a kit run. The 8 layers with no rule of
 their own have nothing to plant. Run here on 2026-12-19 at 23e9080
 (`pytest -n 8 tests/test_drc_layers.py`, with the seven cells built in the
-run): 77 passed in 176 s. Of the kit's runs alone, from scripts run here the
+run): 77 passed in 176 s; again at 8b8a033, 77 passed in 134 s. Of the kit's runs alone, from scripts run here the
 same day: the six case files side by side, 10 s; the 54 plants (27 past, 27
 at the limit) seven at a time, about 100 s.
 
@@ -2111,9 +2111,9 @@ itself valid (read at run time from the header of the kit's
 netlists are in each cell's report, each with its step check (see "The
 solver's step"); the extracted one:
 
-From `make -j 7 cells`, 2026-12-19, sources of commit ef953f4 (reports
-committed in 4537059; every figure as in the runs at 4733767, 1c40b00,
-0645fe2, dbc6a2f and 5099129); a value in brackets is the step check's run at the
+From `make -j 7 cells`, 2026-12-19, sources of commit 8b8a033 (reports
+committed in 9559b58; every figure as in the runs at 4733767, 1c40b00,
+0645fe2, dbc6a2f, 5099129 and ef953f4); a value in brackets is the step check's run at the
 maximum step 0.05 ps, where the figure moved past the comparison's
 tolerance:
 
