@@ -44,9 +44,9 @@ Template (numbers in um; origin 0,0 at the lower left of every cell):
   signal pins        Metal2 vertical stripes 0.30 wide centred on Metal2
                      tracks x = 0.24 + k * 0.48, kept >= 1.5 from the row edges
   substrate ties     ptap1 0.78 x 0.78 at y 0.30 .. 1.08 along the VEE edge,
-                     at both ends of the cell and at most 20 um apart between
-                     (LU.b: N+ Activ in PWell within 20 um of a pSD tie),
-                     each tied to the VEE rail by its via stack
+                     at both ends of the cell and evenly between, centres at
+                     most TEMPLATE.tie_pitch (20) apart, each tied to the VEE
+                     rail by its via stack; etile.ties judges the GDS
   device keep-out    device bounding boxes >= 0.60 from the left and right
                      edges and from each other
 """
@@ -225,13 +225,14 @@ class Plan:
         return RAIL_STACK_IN
 
     # Layout pieces that several cells draw alike.
-    def ties_along_vee(self, tap, pitch: float) -> list[float]:
+    def ties_along_vee(self, tap) -> list[float]:
         """Substrate ties (the ptap1 `tap`, placed TAP1, TAP2, ...) along the
         VEE edge: at both ends, EDGE from the edges, and evenly between, at
-        most `pitch` apart; each with a VEE stack and its Metal1 over the
-        tie's terminal. Returns the ties' centres x, left to right."""
+        most TEMPLATE.tie_pitch apart; each with a VEE stack and its Metal1
+        over the tie's terminal. Returns the ties' centres x, left to right.
+        (etile.ties judges the built layout against the same rule.)"""
         span = self.width - 2 * EDGE - tap.width
-        nt = max(2, math.ceil(span / pitch) + 1)
+        nt = max(2, math.ceil(span / TEMPLATE.tie_pitch) + 1)
         tie_x = []
         for i in range(nt):
             tx = EDGE + span * i / (nt - 1)
@@ -460,11 +461,10 @@ class SeriesFrame:
         return self.at(s, self.c[0] + SG_OFF)
 
 
-def series_gate_frame(name: str, d: dict, inst: dict, tap_pitch: float) -> SeriesFrame:
+def series_gate_frame(name: str, d: dict, inst: dict) -> SeriesFrame:
     """Plan, rails, bias track, every device, the ties and the heights of the
     lines of a series-gated cell (ecl_dlatch, ecl_mux2): d the devices'
-    GDS by instance, inst[s] side s's instance names by role (SeriesFrame),
-    tap_pitch the ties' greatest distance (LU.b).
+    GDS by instance, inst[s] side s's instance names by role (SeriesFrame).
     The width is the columns' extent with EDGE at each end, rounded up to an
     even number of sites (the centre line between two Metal2 tracks, each
     pin pair a mirror image about it), read against the tile column; a
@@ -556,8 +556,8 @@ def series_gate_frame(name: str, d: dict, inst: dict, tap_pitch: float) -> Serie
     # Keep-outs: every device box SG_GAP from the others and EDGE from the edges.
     p.check_keepouts(SG_GAP)
     # Substrate ties along the VEE edge: both ends and evenly between, at most
-    # tap_pitch apart; each with a VEE stack.
-    p.ties_along_vee(tap, tap_pitch)
+    # the template's tie pitch apart; each with a VEE stack.
+    p.ties_along_vee(tap)
 
     # The heights of the lines between and above the rows, and what each must clear.
     y_te = snap(yl + SG_TE_UP)

@@ -16,7 +16,9 @@ cell among ours. A cell that comes later in the specification's build order
 is also checked by DRC abutting each built cell before it, in both orders.
 Each array's placement is judged too (etile.abut: every outline on its
 neighbours' edges, the mirrored row on the rail edge), as a DRC zero on an
-array says nothing about cells that are not side by side.
+array says nothing about cells that are not side by side. The substrate ties
+of the cell and of each array are judged against the template's tie pitch
+(etile.ties), which the kit's deck does not check in these cells.
 What is particular to a cell's simulations is its bench,
 cells/<name>/<name>_bench.py (etile.sim.load_bench). Nothing here decides a
 pass by an exit code alone.
@@ -32,7 +34,7 @@ from pathlib import Path
 
 from . import REPO, EtileError, cells_root
 from . import cell as cellmod
-from . import abut, drc, lef, lvs_klayout, lvs_netgen, nokitcell, pins, sim, spec, stripes, template
+from . import abut, drc, lef, lvs_klayout, lvs_netgen, nokitcell, pins, sim, spec, stripes, template, ties
 from . import netlist as netmod
 from .rundir import run_dir, write_atomic
 
@@ -215,6 +217,14 @@ def drc_step(label: str, gds: Path, top: str, run: Path, where: str = "") -> tup
     return r, Step(label, drc.judge(r.count), f"{r.count} errors {r.by_rule}{where}")
 
 
+def ties_step(label: str, gds: Path, top: str) -> Step:
+    """The sign-off's tie step: the substrate ties of top in gds against the
+    template's tie pitch (etile.ties.check); the detail names each miss, or
+    each row's greatest gap and longest end stretch."""
+    misses, rows = ties.check(gds, top)
+    return Step(label, not misses, f"{top}: " + "; ".join(misses or rows))
+
+
 def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
     """Every step on cell `name` in run folder `run`. builder(cell) gives a
     cell's build (etile.cell.build's dict) for the cell and the cells it
@@ -242,6 +252,7 @@ def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
         r_klvs, r_nlvs = f_klvs.result(), f_nlvs.result()
 
     steps += [s_drc, s_arr]
+    steps += [ties_step("ties.cell", gds, top), ties_step("ties.array", built["array_gds"], built["array_top"])]
     steps.append(placement_step("abut.array", built["array_gds"], built["array_top"], cellmod.array_rows(top)))
     steps.append(Step("lvs.klayout", r_klvs.match, "; ".join(r_klvs.details[-3:])))
     steps.append(Step("lvs.netgen", r_nlvs.match, "; ".join(r_nlvs.details[-3:])))
@@ -280,6 +291,7 @@ def sign_off(name: str, run: Path, with_sim: bool = True, builder=None) -> dict:
         steps.append(drc_step(f"drc.abut.{other}", pair_gds, pair_top, run,
                               f" in {pair_top} ({top} and {other} side by side "
                               "in both orders, second row mirrored)")[1])
+        steps.append(ties_step(f"ties.abut.{other}", pair_gds, pair_top))
 
     figures = {}
     if with_sim:

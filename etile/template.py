@@ -51,6 +51,8 @@ class Template:
     pin_w: float = 0.30           # a signal pin's Metal2 stripe, centred on a Metal2 track
     pin_edge: float = 1.5         # a signal pin's stripe keeps this far from the row edges
     pair_tracks: int = 3          # a differential pair's two stripes: this many tracks apart
+    tie_pitch: float = 20.0       # ptap1 ties' centres along a VEE rail at most this far apart,
+                                  # a row's end ties at most half of it from its ends (etile.ties)
 
 
 TEMPLATE = Template()

@@ -57,6 +57,7 @@ def test_rebuilt_from_source_and_every_step_ran(signed):
     want += [f"sim.{k}" for k in list(bench.dc_judges()) + list(sim.tran_judges(bench))]
     want += [f"drc.abut.{o}" for o in flow.abut_partners(name)]
     want += ["abut.array"] + [f"abut.pair.{o}" for o in flow.abut_partners(name)]
+    want += ["ties.cell", "ties.array"] + [f"ties.abut.{o}" for o in flow.abut_partners(name)]
     if sim.has_tran(bench):
         assert sim.tran_judges(bench), f"{name}: a transient test with no verdict"
         want.append("sim.step")     # the step check (tests/test_step.py)

@@ -78,8 +78,8 @@ SIZES = {
 #   upright (4.40 um wide) beside RREF would not. RREF's top then reaches
 #   y 18.57, under the VT and VB tracks (Metal3), which only Metal1 (RREF's
 #   B end to VCC) and Metal2 (the VB riser) cross.
-#   Two ptap1 ties (one at each end): 8.16 um is less than the 20 um LU.b
-#   allows between ties.
+#   Two ptap1 ties (one at each end): the cell, 8.16 um wide, is narrower
+#   than the template's tie pitch (20 um; etile.ties judges the GDS).
 
 GAP = 0.60       # device bounding box to device bounding box
 M1W = 0.40
@@ -89,7 +89,6 @@ M3W = 0.40
 # PCell's emitter Metal2 reaches 0.03 above its pin shape and 0.18 right of
 # it, where the riser stands, and Metal2 spacing (M2.b) is 0.21.
 ER_CLEAR = 0.40
-TAP_PITCH = 20.0  # LU.b: ties at most this far apart
 
 
 def npn(nx):
@@ -123,9 +122,9 @@ def plan(d, sizes=SIZES) -> Plan:
     p.bias()
 
     # Substrate ties along the VEE edge: both ends and, if the cell is wider
-    # than TAP_PITCH, evenly between; each with a VEE stack.
+    # than the template's tie pitch, evenly between; each with a VEE stack.
     # (Plan.ties_along_vee, etile/cell.py)
-    tie_x = p.ties_along_vee(tap, TAP_PITCH)
+    tie_x = p.ties_along_vee(tap)
     tie_top = max(pl.bbox[3] for pl in p.places)
 
     # QR at the left edge, its box a GAP above the ties' boxes.

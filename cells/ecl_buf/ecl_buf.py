@@ -142,7 +142,6 @@ M2W = 0.30
 M3W = 0.40
 M1_GAP = 0.30    # Metal1 to other Metal1 of another net (rule M1.b asks 0.18)
 PIN_EDGE = 1.5   # signal pin stripes keep this far from the row edges
-TAP_PITCH = 20.0  # LU.b: ties at most this far apart
 
 # Pin names of each side (-1 left, +1 right of the centre line).
 LEG = {-1: {"in": "A", "out": "YN", "c": "CA", "l": "ON", "yc": "YCN", "nb": "NBN"},
@@ -239,8 +238,8 @@ def plan(d, sizes=SIZES) -> Plan:
     p.check_keepouts(GAP)
 
     # Substrate ties along the VEE edge: both ends and evenly between, at most
-    # TAP_PITCH apart; each with a VEE stack (Plan.ties_along_vee).
-    p.ties_along_vee(tap, TAP_PITCH)
+    # the template's tie pitch apart; each with a VEE stack (Plan.ties_along_vee).
+    p.ties_along_vee(tap)
 
     # ---------------------------------------------------------------- centre column
     # RE's lower end to VEE.

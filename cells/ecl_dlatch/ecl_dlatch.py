@@ -161,7 +161,6 @@ SIZES = {
 # Dimensions (um) shared with ecl_mux2 are etile/cell.py's SG_* (imported
 # above under their short names); the latch's own:
 CA_DOWN = 2.00   # the lower of the two CA/CAN lines (Metal3) this far below the upper one
-TAP_PITCH = 20.0  # LU.b: ties at most this far apart
 
 # Pin names of each side (-1 left, +1 right of the centre line).
 LEG = {-1: {"d": "D", "clk": "CLK", "out": "QN", "c": "CA", "l": "ON", "yc": "YCN", "nb": "NBN"},
@@ -185,7 +184,7 @@ def plan(d, sizes=SIZES) -> Plan:
     # The rails, the bias track, every device in its column, the ties, the
     # pin tracks and the heights of the lines between and above the rows
     # (etile/cell.py's series_gate_frame, as ecl_mux2's).
-    f = series_gate_frame(NAME, d, INST, TAP_PITCH)
+    f = series_gate_frame(NAME, d, INST)
     p, xm, at, QT, P = f.p, f.xm, f.at, f.QT, f.P
     c1 = f.c[0]
     y_te, y_th, y_x = f.y_te, f.y_th, f.y_x

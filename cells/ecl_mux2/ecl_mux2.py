@@ -146,7 +146,6 @@ SIZES = {
 # levels, the swing and the VCE of every npn13G2 at each corner are the
 # cell's bench's (cells/ecl_mux2/ecl_mux2_bench.py), not stated here.
 
-TAP_PITCH = 20.0  # LU.b: ties at most this far apart
 
 # Pin names of each side (-1 left, +1 right of the centre line).
 LEG = {-1: {"d1": "D1", "d0": "D0", "s": "S", "out": "YN", "c": "CA", "l": "ON", "yc": "YCN", "nb": "NBN"},
@@ -174,7 +173,7 @@ def plan(d, sizes=SIZES) -> Plan:
     # The rails, the bias track, every device in its column, the ties, the
     # pin tracks and the heights of the lines between and above the rows
     # (etile/cell.py's series_gate_frame, as ecl_dlatch's).
-    f = series_gate_frame(NAME, d, INST, TAP_PITCH)
+    f = series_gate_frame(NAME, d, INST)
     p, xm, QT = f.p, f.xm, f.QT
     y_te, y_x = f.y_te, f.y_x
     # RE's lower end to VEE; ET up the centre line on Metal4 (etile/cell.py).

@@ -105,8 +105,8 @@ SIZES = {
 #   The npn13G2 box (6.70 um) sets the columns; each resistor (1.40 um box,
 #   upright) beside its column: 0.60 + 1.40 + 0.60 + 6.70, twice, plus the
 #   0.60 between the columns, is 19.20 um, 40 sites.
-#   Two ptap1 ties (one at each end): their boxes are 17.16 um apart, less
-#   than the 20 um LU.b allows between ties.
+#   Two ptap1 ties (one at each end): their centres are 17.16 um apart,
+#   within the template's tie pitch (20 um; etile.ties judges the GDS).
 
 GAP = 0.60       # device bounding box to device bounding box
 Y_LOW = 1.70     # bottom of the lower row's bounding boxes
@@ -122,7 +122,6 @@ M2W = 0.30
 M3W = 0.40
 M1_GAP = 0.30    # Metal1 to other Metal1 of another net (rule M1.b asks 0.18)
 PIN_EDGE = 1.5   # signal pin stripes keep this far from the row edges
-TAP_PITCH = 20.0  # LU.b: ties at most this far apart
 
 # Pin names of each side (-1 left, +1 right of the centre line).
 LEG = {-1: {"in": "A", "out": "Y", "es": "ES"},
@@ -173,8 +172,8 @@ def plan(d, sizes=SIZES) -> Plan:
         raise ValueError(f"{NAME}: the left pin x {x_pins[-1]} is off the Metal2 tracks")
 
     # Substrate ties along the VEE edge: both ends and evenly between, at most
-    # TAP_PITCH apart; each with a VEE stack (Plan.ties_along_vee, etile/cell.py).
-    tie_x = p.ties_along_vee(tap, TAP_PITCH)
+    # the template's tie pitch apart; each with a VEE stack (Plan.ties_along_vee, etile/cell.py).
+    tie_x = p.ties_along_vee(tap)
 
     # The resistors stand on the lower row's line, or a GAP above the ties'
     # boxes where those reach higher (the resistors are above the end ties).

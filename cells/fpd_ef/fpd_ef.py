@@ -25,7 +25,7 @@ R1 left-aligned; the VT track above R1; VCC stack at the right end of R1.
 NB runs on Metal3 below the npn row, Y on Metal1 above the collector bars.
 All positions follow from the PCells' bounding boxes and terminal shapes.
 """
-from etile.cell import EDGE, TAP_Y, VT_Y, Plan, footprint, snap, snap_up, track
+from etile.cell import EDGE, VT_Y, Plan, footprint, snap, snap_up, track
 from etile.devices import Device
 from etile.template import TEMPLATE
 
@@ -129,13 +129,10 @@ def plan(d, sizes=SIZES) -> Plan:
     if R1.bbox[3] > VT_Y - 0.6:
         raise ValueError(f"{NAME}: R1 row top {R1.bbox[3]} reaches the VT track at {VT_Y}")
 
-    # Substrate ties along the VEE edge: both ends and the middle, each with a VEE stack.
-    for i, tx in enumerate((EDGE, (W - tap.width) / 2, W - EDGE - tap.width), 1):
-        t = p.place(f"TAP{i}", tap, snap(tx - tap.bbox[0]), TAP_Y - tap.bbox[1])
-        tb = t.pbox("T")
-        cx = snap((tb[0] + tb[2]) / 2)
-        p.vee(cx)
-        p.rect("metal1", tb[0], tb[1], tb[2], tb[3])
+    # Substrate ties along the VEE edge: both ends and evenly between, at most
+    # the template's tie pitch apart (three at this width); each with a VEE
+    # stack (Plan.ties_along_vee, etile/cell.py).
+    p.ties_along_vee(tap)
 
     # Y: Metal1 line above the collector bars, from R1's A end to Q1's collector.
     yy = snap(yc + Y_LINE)

@@ -84,7 +84,6 @@ M1W = 0.40
 M3W = 0.40
 M1_GAP = 0.30   # Metal1 to other Metal1 of another net (rule M1.b asks 0.18)
 PIN_EDGE = 1.5  # signal pin stripes keep this far from the row edges
-TAP_PITCH = 20.0  # LU.b: ties at most this far apart
 
 
 def npn(nx):
@@ -135,9 +134,9 @@ def plan(d, sizes=SIZES) -> Plan:
         raise ValueError(f"{NAME}: RPD overlaps Q1")
 
     # Substrate ties along the VEE edge: both ends and, if the cell is wider
-    # than TAP_PITCH, evenly between; each with a VEE stack.
+    # than the template's tie pitch, evenly between; each with a VEE stack.
     # (Plan.ties_along_vee, etile/cell.py)
-    p.ties_along_vee(tap, TAP_PITCH)
+    p.ties_along_vee(tap)
 
     # VCC: Q1's collector bar up on Metal1, at its left end (left of RPD), to the VCC rail.
     c_q1 = Q1.pbox("C")

@@ -107,7 +107,7 @@ lef.equal fails, and checks this).
 |---|---|
 | `make all` | `setup`, every cell, then one line (`python -m etile summary`: the cells built and the steps passed, from `build/main-<cell>/signoff.json`) and the unmet list |
 | `make setup` | the `.venv` (from `PYTHON_BASE`, default `python3`, 3.11 or newer) and `pip install -e '.[test]'` into it, only when `.venv/.etile-installed` is missing or older than `pyproject.toml`: once set up, every target runs offline |
-| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `ecl_mux2`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, each of those arrays shown to abut (`abut.array`, `abut.pair.<other>`: `etile/abut.py`, see "Abutment" below), the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the step check (`sim.step`: each netlist's transients again at a tenfold finer maximum step, see "The solver's step" below), the LEF regenerated into the run folder (`lef.check`: pins on their shapes, size on the grid; `lef.pins`: each pin's DIRECTION and USE against the template's rails, the cell's Verilog model and its schematic, `etile/pins.py`, see "LEF pins" below; `lef.stripes`: each signal pin's Metal2 stripe and each differential pair against the template, in the LEF and in the GDS's pin shapes, `etile/stripes.py`, see "Signal pin stripes and pairs" below) and compared with the committed one (`lef.equal`; `make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
+| `make <cell>` (`fpd_ef`, `rpd_ef`, `ecl_buf`, `ecl_dlatch`, `ecl_mux2`, `bias_mirror`, `ecl_shift`) | `python -m etile build <cell>`: layout from `cells/<cell>/<cell>.py` into `build/main-<cell>/`, DRC on the cell, on its abutment array and on an array abutting each cell built before it in both orders, each of those arrays shown to abut (`abut.array`, `abut.pair.<other>`: `etile/abut.py`, see "Abutment" below), the substrate ties of the cell and of each array against the template's tie pitch (`ties.cell`, `ties.array`, `ties.abut.<other>`: `etile/ties.py`, see "Substrate ties" below), the bias band (template), LVS (KLayout deck on the GDS, netgen on Magic's extraction) against `cells/<cell>/<cell>.spice`, extracted devices and Nx against the schematic, ngspice through the cell's bench at typ and slow on the extracted netlist and on the schematic, their comparison, the step check (`sim.step`: each netlist's transients again at a tenfold finer maximum step, see "The solver's step" below), the LEF regenerated into the run folder (`lef.check`: pins on their shapes, size on the grid; `lef.pins`: each pin's DIRECTION and USE against the template's rails, the cell's Verilog model and its schematic, `etile/pins.py`, see "LEF pins" below; `lef.stripes`: each signal pin's Metal2 stripe and each differential pair against the template, in the LEF and in the GDS's pin shapes, `etile/stripes.py`, see "Signal pin stripes and pairs" below) and compared with the committed one (`lef.equal`; `make lef` writes the committed view), every sub-cell named after the cell (`layout.names`); report into `cells/<cell>/<cell>.report.md` (or `--views <folder>`) when every step passes, else into `build/main-<cell>/<cell>.report.md` only, named in the last line; exits 1 on any miss |
 | `make lef` | regenerate the committed LEF views (the only command that writes them); a LEF that fails `lef.check`, `lef.pins` or `lef.stripes` is not written: its problems are printed, it stays in `build/lef-<cell>/`, the committed view is left as it was, and the command exits 1 |
 | `make study` | `python -m etile.study`: fpd_ef and rpd_ef extracted (and their schematics, for the comparison) into the pad and lumped loads at typ and slow, each extracted point again at the step check's maximum step; exits 1 on a gate's miss |
 | `make sweep` | `python -m etile.sweep`: fpd_ef with R2 set per point, extracted and schematic, typ and slow; exits 1 on a gate's miss |
@@ -131,7 +131,7 @@ GDS, extraction output and waveforms stay in `build/` (never committed).
 | what | file |
 |---|---|
 | the cell's layout | `<cell>.gds`, top cell `<cell>`, with the template outline on prBoundary 189/0. Not `<cell>_magic.gds` (Magic's raw output, without the outline) and not the arrays below |
-| the abutment array | `<cell>_array.gds`, top `<cell>_array`: the cell 3 wide, 2 rows, the second row mirrored; `python -m etile.abut <gds>` judges whether its cells abut |
+| the abutment array | `<cell>_array.gds`, top `<cell>_array`: the cell 3 wide, 2 rows, the second row mirrored; `python -m etile.abut <gds>` judges whether its cells abut; `python -m etile.ties <gds>...` judges the substrate ties of this or any GDS |
 | the cell beside each cell built before it | `<cell>_<other>_abut.gds`, top `<cell>_<other>_abut` (both orders; the other cell's own build is in `abut-<other>/`) |
 | DRC marker database (the kit's deck) | `drc_<top>/<gds name>_<top>_full.lyrdb` for each of the three, with the deck's output in `drc_<top>/run_drc.log`: e.g. `drc_rpd_ef/rpd_ef_rpd_ef_full.lyrdb`, `drc_rpd_ef_array/rpd_ef_array_rpd_ef_array_full.lyrdb`. `klayout build/main-<cell>/<cell>.gds -l <the kit's sg13g2.lyp> -m <the .lyrdb>` opens the layout with the markers |
 | LVS, the kit's KLayout deck | `lvs/klayout/<cell>.lvsdb` and `lvs/klayout/<cell>.log` (the cell alone), `lvs/klayout_ports/<cell>__ports.lvsdb` and `.log` (the port-order wrapper), each with the deck's output in `run_lvs.out`; the wrapper's inputs in `lvs/klayout_ports_in/` |
@@ -331,10 +331,16 @@ All numbers in um; each cell's origin is its lower left corner.
   stripes and pairs"). fpd_ef is single-ended: a differential output is two fpd_ef side
   by side. The numbers are `etile.template.TEMPLATE` (`pin_w`, `pin_edge`,
   `pair_tracks`).
-- **Substrate ties**: ptap1 0.78 x 0.78 (its pSD box y 0.30 to 1.14) along the VEE edge,
-  at both ends of every cell and at most 20 apart between them (rule LU.b),
-  each tied to VEE by its via stack. No ntap1 is needed by the cells built so
-  far (the npn13G2 collector wells are the PCell's own).
+- **Substrate ties**: ptap1 0.78 x 0.78 (its pSD box y 0.30 to 1.14) under
+  the VEE rail, at both ends of every cell and evenly between, each tied to
+  VEE by its via stack. The tie pitch is 20 (`TEMPLATE.tie_pitch`, the value
+  of the kit's LU.b): neighbouring ties' centres at most 20 apart, and a
+  cell's first and last tie at most 10 from its edges, so that cells
+  abutted in any order keep the pitch across the seam. The kit's deck does
+  not check this in these cells (its LU.b measures from the N+ Activ of
+  FETs); the sign-off's tie steps do (see "Substrate ties: the pitch the
+  kit's deck does not check"). No ntap1 is needed by the cells built so far
+  (the npn13G2 collector wells are the PCell's own).
 - **Seal to the pad edge**: a tile column's edges are the pad cell's edges
   (no gap: columns abut as the pads do). Inside it, every device keeps 0.60
   from its cell's left and right edges, so no device lies closer than 0.60
@@ -858,6 +864,54 @@ klayout module, found no shape past either edge.
 The extracted netlists are the same as with KLayout's names but for the
 order of their capacitor lines (compared line by line, each capacitor's two
 nets sorted, on the four cells of commit 151130f and of this change).
+
+### Substrate ties: the pitch the kit's deck does not check
+
+The kit's deck has a tie-distance rule, LU.b ("Max. space from any portion
+of N+Activ inside PWell to an pSD-PWell tie is 20.00 um"), but it measures
+from the N+ Activ of FETs only (`nact_fet` in its latch-up table), and these
+cells hold npn13G2 and resistors: it reports nothing on ecl_dlatch with its
+ties 34 or 68 um apart (the shared case c-tie-gap). So the template's rule
+is read from each layout by `etile/ties.py` (no tool runs, no cell source is
+read), as the steps `ties.cell`, `ties.array` and `ties.abut.<other>` of the
+cell's report:
+
+- a tie is the deck's ptap (Activ and pSD, outside NWell and PWell:block)
+  whose net reaches a VEE label on TopMetal1 through Cont, the metals and
+  vias. A p+ tap with no Cont (the npn13G2 PCell's ring) is no tie; a
+  contacted one on another net is a miss;
+- a row is the outlines (prBoundary 189/0) with one bottom and top, from the
+  leftmost to the rightmost; its VEE edge is the one a VEE rail
+  (TopMetal1 on the VEE net) covers over the row's length;
+- every tie must lie in a row's outline, under that row's VEE rail; in each
+  row neighbouring ties' centres are at most `TEMPLATE.tie_pitch` (20)
+  apart, and the first and last at most half of it from the row's ends.
+
+Each miss names the row, the two ties (centre x) or the end, and the
+distance; a passing step names each row's greatest gap and longest end
+stretch. The builder places the ties by the same pitch
+(`Plan.ties_along_vee`); the cells keep no pitch of their own.
+`python -m etile.ties <gds>...` judges any GDS's top cell, exiting 1 on a
+miss and 2 on bad input.
+
+`tests/test_ties.py` runs the shared case (as built passes; the other two
+are refused, naming ties 18.030 and 52.050, and 1.020 and 69.060); a gap,
+a left end and a right end each at its limit and 0.005 um past it, in
+either row of a two-row layout while the other passes; the greatest gap and
+the longest end in both orders; p+ taps without Cont or in NWell, a tap off
+the VEE net, a tie off the rail, a tie outside every outline, a row with no
+tie or no VEE rail; bad input; on each built cell, each ptap1 instance
+removed in turn, against what the remaining instances' placements give
+(worked out at this change: a removal fails in the five wider cells and
+passes in rpd_ef and bias_mirror, whose remaining end tie stays within 10
+of both edges); a deliberate bug (`tests/cases/ties/`, applied to
+a copy of ecl_dlatch's source) that leaves its middle tie out, whose build
+fails both tie steps, with a comment-only control that passes; and the
+kit's DRC on the case's middle_tie_removed, which gives 0. What this does
+not check: a placed block (the check measures across gaps between a row's
+outlines, but no block is built yet, so none is judged), and LU.b itself
+for cells with FETs (cmos2ecl and ecl2cmos, not built), where the kit's
+deck runs it.
 
 ### DRC: which layers the count is shown to read
 
@@ -2435,7 +2489,8 @@ more than the simulations' own spread.
   VT" for both circuits and pairs the two by name. The LEF check finds the
   VT pin on its shape. The kit's deck also merges the ptap1 ties of a cell
   into one device (areas summed), so it checks the total tie area, not the
-  number of ties.
+  number of ties; their places are judged by the tie steps (see "Substrate
+  ties: the pitch the kit's deck does not check").
 - KLayout names PCell variant cells alike in every layout (`npn13G2`,
   `npn13G2$1`, `rppd`, ...), so the same name meant a different device in
   each cell's GDS, and reading two cells' GDS into one layout with KLayout's
