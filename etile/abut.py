@@ -198,21 +198,29 @@ def top_name(gds: Path) -> str:
     return tops[0]
 
 
-def main(argv=None) -> int:
+def judge_main(argv, prog: str, description: str, judge, passed: str) -> int:
+    """The command line of a judge of GDS files (python -m etile.abut,
+    python -m etile.ties): judge(gds, top) -> (misses, lines) on each GDS
+    given, top its one top cell; prints '<gds>: <top>: ' and `passed` or the
+    number of misses, then each miss and line; exits 1 on any miss."""
     import argparse
-    ap = argparse.ArgumentParser(prog="python -m etile.abut",
-                                 description="judge whether the cells of an abutment array's GDS abut")
-    ap.add_argument("gds", nargs="+", help="an array's GDS (its one top cell is judged)")
+    ap = argparse.ArgumentParser(prog=prog, description=description)
+    ap.add_argument("gds", nargs="+", help="a GDS (its one top cell is judged)")
     a = ap.parse_args(argv)
     bad = 0
     for g in map(Path, a.gds):
         top = top_name(g)
-        probs = problems(g, top, expected_from_name(g, top))
-        print(f"{g}: {top}: " + ("abuts" if not probs else f"{len(probs)} misses"))
-        for p in probs:
-            print(f"  {p}")
-        bad += bool(probs)
+        misses, lines = judge(g, top)
+        print(f"{g}: {top}: " + (passed if not misses else f"{len(misses)} misses"))
+        for m in misses + lines:
+            print(f"  {m}")
+        bad += bool(misses)
     return 1 if bad else 0
+
+
+def main(argv=None) -> int:
+    return judge_main(argv, "python -m etile.abut", "judge whether the cells of an abutment array's GDS abut",
+                      lambda g, top: (problems(g, top, expected_from_name(g, top)), []), "abuts")
 
 
 if __name__ == "__main__":

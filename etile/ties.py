@@ -238,21 +238,9 @@ def check(gds: Path, top: str) -> tuple[list[str], list[str]]:
 
 
 def main(argv=None) -> int:
-    import argparse
-    from .abut import top_name
-    ap = argparse.ArgumentParser(prog="python -m etile.ties",
-                                 description="judge the substrate ties of a GDS against the template's tie pitch")
-    ap.add_argument("gds", nargs="+", help="a cell's or an array's GDS (its one top cell is judged)")
-    a = ap.parse_args(argv)
-    bad = 0
-    for g in map(Path, a.gds):
-        top = top_name(g)
-        misses, lines = check(g, top)
-        print(f"{g}: {top}: " + ("ties within the pitch" if not misses else f"{len(misses)} misses"))
-        for m in misses + lines:
-            print(f"  {m}")
-        bad += bool(misses)
-    return 1 if bad else 0
+    from .abut import judge_main
+    return judge_main(argv, "python -m etile.ties", "judge the substrate ties of a GDS against the template's "
+                      "tie pitch", check, "ties within the pitch")
 
 
 if __name__ == "__main__":
