@@ -1,6 +1,6 @@
 # ecl_buf: sign-off report
 
-Made by `make ecl_buf` from the sources of commit 8b8a033 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_buf` from the sources of commit 7aa4140 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the stated levels; VB from bias_mirror's hand-written schematic. Transient: an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
 
@@ -8,6 +8,8 @@ DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the
 |---|---|---|
 | drc.cell | pass | 0 errors {} |
 | drc.array | pass | 0 errors {} |
+| ties.cell | pass | ecl_buf: row y 0.000..20.160: 4 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.580 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
+| ties.array | pass | ecl_buf_array: row y 0.000..20.160: 12 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.580 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 12 ties under the VEE rail at y 40.320; greatest gap: the ties at x 1.020 and 18.580 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.array | pass | ecl_buf_array: ecl_buf ecl_buf ecl_buf / ecl_buf ecl_buf ecl_buf, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
 | lvs.netgen | pass | schematic: ecl_buf: tap RT3 (ptap1) folded: SUB joined to VEE; schematic: ecl_buf: tap RT4 (ptap1) folded: SUB joined to VEE; port order compared: layout ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
@@ -23,8 +25,10 @@ DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the
 | no_kit_cell | pass | no cell equals a kit cell |
 | abut.pair.fpd_ef | pass | ecl_buf_fpd_ef_abut: ecl_buf fpd_ef ecl_buf / fpd_ef ecl_buf fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.fpd_ef | pass | 0 errors {} in ecl_buf_fpd_ef_abut (ecl_buf and fpd_ef side by side in both orders, second row mirrored) |
+| ties.abut.fpd_ef | pass | ecl_buf_fpd_ef_abut: row y 0.000..20.160: 11 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.580 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 10 ties under the VEE rail at y 40.320; greatest gap: the ties at x 33.180 and 50.740 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.pair.rpd_ef | pass | ecl_buf_rpd_ef_abut: ecl_buf rpd_ef ecl_buf / rpd_ef ecl_buf rpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.rpd_ef | pass | 0 errors {} in ecl_buf_rpd_ef_abut (ecl_buf and rpd_ef side by side in both orders, second row mirrored) |
+| ties.abut.rpd_ef | pass | ecl_buf_rpd_ef_abut: row y 0.000..20.160: 10 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.580 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 8 ties under the VEE rail at y 40.320; greatest gap: the ties at x 11.100 and 28.660 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | sim.levels | pass | worst 9.268 at typ/low/v_y (limit 30: stated library levels, each leg within 30 mV) |
 | sim.swing_dc | pass | worst 1.155 at slow/y (limit 1: swing / stated swing, each leg and differential); 346.4 mV against the stated 300 mV |
 | sim.tail_current | pass | worst 0.01387 at slow/high (limit 0.05: bias_mirror's stated tail current, relative); 1.7236 mA against bias_mirror's stated 1.7 mA (+1.39%) |

@@ -1,6 +1,6 @@
 # ecl_dlatch: sign-off report
 
-Made by `make ecl_dlatch` from the sources of commit 8b8a033 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_dlatch` from the sources of commit 7aa4140 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: D/DN driven through an ecl_buf (hand-written schematic) from ideal sources at ecl_buf's stated L2 levels; CLK/CLKN through an ecl_buf and an ecl_shift (hand-written schematics) from ideal sources at the same levels; VB from bias_mirror's hand-written schematic. The hold states are set by their history (a transient of 1000 ns: transparent with D at the stored value, the clock to opaque at 100 ps, D to its value at 300 ps; read at its last point, settled over the last 200 ns), and every state's Q is checked to be the one asked for.
 Transient: the clock held high (transparent) through the same ecl_buf and ecl_shift; D and DN from an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
@@ -9,6 +9,8 @@ Transient: the clock held high (transparent) through the same ecl_buf and ecl_sh
 |---|---|---|
 | drc.cell | pass | 0 errors {} |
 | drc.array | pass | 0 errors {} |
+| ties.cell | pass | ecl_dlatch: row y 0.000..20.160: 5 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.030 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
+| ties.array | pass | ecl_dlatch_array: row y 0.000..20.160: 15 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.030 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 15 ties under the VEE rail at y 40.320; greatest gap: the ties at x 1.020 and 18.030 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.array | pass | ecl_dlatch_array: ecl_dlatch ecl_dlatch ecl_dlatch / ecl_dlatch ecl_dlatch ecl_dlatch, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['D', 'DN', 'CLK', 'CLKN', 'Q', 'QN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['D', 'DN', 'CLK', 'CLKN', 'Q', 'QN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
 | lvs.netgen | pass | schematic: ecl_dlatch: tap RT4 (ptap1) folded: SUB joined to VEE; schematic: ecl_dlatch: tap RT5 (ptap1) folded: SUB joined to VEE; port order compared: layout ['D', 'DN', 'CLK', 'CLKN', 'Q', 'QN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['D', 'DN', 'CLK', 'CLKN', 'Q', 'QN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
@@ -24,10 +26,13 @@ Transient: the clock held high (transparent) through the same ecl_buf and ecl_sh
 | no_kit_cell | pass | no cell equals a kit cell |
 | abut.pair.fpd_ef | pass | ecl_dlatch_fpd_ef_abut: ecl_dlatch fpd_ef ecl_dlatch / fpd_ef ecl_dlatch fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.fpd_ef | pass | 0 errors {} in ecl_dlatch_fpd_ef_abut (ecl_dlatch and fpd_ef side by side in both orders, second row mirrored) |
+| ties.abut.fpd_ef | pass | ecl_dlatch_fpd_ef_abut: row y 0.000..20.160: 13 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.030 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 11 ties under the VEE rail at y 40.320; greatest gap: the ties at x 33.180 and 50.190 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.pair.rpd_ef | pass | ecl_dlatch_rpd_ef_abut: ecl_dlatch rpd_ef ecl_dlatch / rpd_ef ecl_dlatch rpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.rpd_ef | pass | 0 errors {} in ecl_dlatch_rpd_ef_abut (ecl_dlatch and rpd_ef side by side in both orders, second row mirrored) |
+| ties.abut.rpd_ef | pass | ecl_dlatch_rpd_ef_abut: row y 0.000..20.160: 12 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.030 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 9 ties under the VEE rail at y 40.320; greatest gap: the ties at x 11.100 and 28.110 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.pair.ecl_buf | pass | ecl_dlatch_ecl_buf_abut: ecl_dlatch ecl_buf ecl_dlatch / ecl_buf ecl_dlatch ecl_buf, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.ecl_buf | pass | 0 errors {} in ecl_dlatch_ecl_buf_abut (ecl_dlatch and ecl_buf side by side in both orders, second row mirrored) |
+| ties.abut.ecl_buf | pass | ecl_dlatch_ecl_buf_abut: row y 0.000..20.160: 14 ties under the VEE rail at y 0.000; greatest gap: the ties at x 71.100 and 88.660 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 13 ties under the VEE rail at y 40.320; greatest gap: the ties at x 1.020 and 18.580 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | sim.levels | pass | worst 27.08 at typ/hold_q1_d0/v_qn (limit 30: stated library levels, each leg within 30 mV, every state) |
 | sim.swing_dc | pass | worst 1.099 at slow/q (limit 1: swing / stated swing, each leg and differential, over every pair of states); 329.7 mV (hold_q1_d0 - hold_q0_d1) against the stated 300 mV |
 | sim.tail_current | pass | worst 0.03206 at typ/track_d1 (limit 0.05: bias_mirror's stated tail current, relative, every state); 1.9359 mA against bias_mirror's stated 2 mA (-3.21%) |

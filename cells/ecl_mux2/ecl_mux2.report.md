@@ -1,6 +1,6 @@
 # ecl_mux2: sign-off report
 
-Made by `make ecl_mux2` from the sources of commit 8b8a033 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_mux2` from the sources of commit 7aa4140 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: D0/D0N and D1/D1N each driven through an ecl_buf (hand-written schematic) from ideal sources at ecl_buf's stated L2 levels; S/SN through an ecl_buf and an ecl_shift (hand-written schematics) from ideal sources at the same levels; VB from bias_mirror's hand-written schematic. States: every combination of S, D0 and D1 (Y = D1 where S is high, D0 where S is low), each set by the sources and an operating point; every state's Y, S, D0 and D1 are checked to be the ones asked for.
 Transient: S held low (D0 selected) through the same ecl_buf and ecl_shift; D0 with the pattern and D1 with its complement (the unselected pair toggling), each pair from an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
@@ -9,6 +9,8 @@ Transient: S held low (D0 selected) through the same ecl_buf and ecl_shift; D0 w
 |---|---|---|
 | drc.cell | pass | 0 errors {} |
 | drc.array | pass | 0 errors {} |
+| ties.cell | pass | ecl_mux2: row y 0.000..20.160: 5 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.030 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
+| ties.array | pass | ecl_mux2_array: row y 0.000..20.160: 15 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.030 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 15 ties under the VEE rail at y 40.320; greatest gap: the ties at x 1.020 and 18.030 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.array | pass | ecl_mux2_array: ecl_mux2 ecl_mux2 ecl_mux2 / ecl_mux2 ecl_mux2 ecl_mux2, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['D0', 'D0N', 'D1', 'D1N', 'S', 'SN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['D0', 'D0N', 'D1', 'D1N', 'S', 'SN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
 | lvs.netgen | pass | schematic: ecl_mux2: tap RT4 (ptap1) folded: SUB joined to VEE; schematic: ecl_mux2: tap RT5 (ptap1) folded: SUB joined to VEE; port order compared: layout ['D0', 'D0N', 'D1', 'D1N', 'S', 'SN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['D0', 'D0N', 'D1', 'D1N', 'S', 'SN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
@@ -24,12 +26,16 @@ Transient: S held low (D0 selected) through the same ecl_buf and ecl_shift; D0 w
 | no_kit_cell | pass | no cell equals a kit cell |
 | abut.pair.fpd_ef | pass | ecl_mux2_fpd_ef_abut: ecl_mux2 fpd_ef ecl_mux2 / fpd_ef ecl_mux2 fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.fpd_ef | pass | 0 errors {} in ecl_mux2_fpd_ef_abut (ecl_mux2 and fpd_ef side by side in both orders, second row mirrored) |
+| ties.abut.fpd_ef | pass | ecl_mux2_fpd_ef_abut: row y 0.000..20.160: 13 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.030 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 11 ties under the VEE rail at y 40.320; greatest gap: the ties at x 33.180 and 50.190 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.pair.rpd_ef | pass | ecl_mux2_rpd_ef_abut: ecl_mux2 rpd_ef ecl_mux2 / rpd_ef ecl_mux2 rpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.rpd_ef | pass | 0 errors {} in ecl_mux2_rpd_ef_abut (ecl_mux2 and rpd_ef side by side in both orders, second row mirrored) |
+| ties.abut.rpd_ef | pass | ecl_mux2_rpd_ef_abut: row y 0.000..20.160: 12 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.030 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 9 ties under the VEE rail at y 40.320; greatest gap: the ties at x 11.100 and 28.110 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.pair.ecl_buf | pass | ecl_mux2_ecl_buf_abut: ecl_mux2 ecl_buf ecl_mux2 / ecl_buf ecl_mux2 ecl_buf, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.ecl_buf | pass | 0 errors {} in ecl_mux2_ecl_buf_abut (ecl_mux2 and ecl_buf side by side in both orders, second row mirrored) |
+| ties.abut.ecl_buf | pass | ecl_mux2_ecl_buf_abut: row y 0.000..20.160: 14 ties under the VEE rail at y 0.000; greatest gap: the ties at x 71.100 and 88.660 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 13 ties under the VEE rail at y 40.320; greatest gap: the ties at x 1.020 and 18.580 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.pair.ecl_dlatch | pass | ecl_mux2_ecl_dlatch_abut: ecl_mux2 ecl_dlatch ecl_mux2 / ecl_dlatch ecl_mux2 ecl_dlatch, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.ecl_dlatch | pass | 0 errors {} in ecl_mux2_ecl_dlatch_abut (ecl_mux2 and ecl_dlatch side by side in both orders, second row mirrored) |
+| ties.abut.ecl_dlatch | pass | ecl_mux2_ecl_dlatch_abut: row y 0.000..20.160: 15 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.030 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 15 ties under the VEE rail at y 40.320; greatest gap: the ties at x 1.020 and 18.030 are 17.010 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | sim.levels | pass | worst 27.74 at typ/s1_d0_0_d1_1/v_yn (limit 30: stated library levels, each leg within 30 mV, every state) |
 | sim.swing_dc | pass | worst 1.094 at slow/y (limit 1: swing / stated swing, each leg and differential, over every pair of states); 328.3 mV (s1_d0_0_d1_1 - s1_d0_1_d1_0) against the stated 300 mV |
 | sim.tail_current | pass | worst 0.03383 at typ/s1_d0_0_d1_0 (limit 0.05: bias_mirror's stated tail current, relative, every state); 1.9323 mA against bias_mirror's stated 2 mA (-3.38%) |

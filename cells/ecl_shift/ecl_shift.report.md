@@ -1,6 +1,6 @@
 # ecl_shift: sign-off report
 
-Made by `make ecl_shift` from the sources of commit 8b8a033 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_shift` from the sources of commit 7aa4140 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: driven through an ecl_buf (hand-written schematic, on VCC and VT sources of its own) from ideal sources at ecl_buf's stated L2 levels; VB from bias_mirror's hand-written schematic. Transient: an ideal differential source at ecl_buf's stated L2 levels, 40 Gb/s, each leg into 10 fF (see README, "Logic levels").
 Power (the specification's definitions.power): no device of ecl_shift is on its VCC, so the cell draws nothing from VCC: the transient's I from VCC and VT, each below 1e-5 mA, are the solver's shunt (rshunt 1e12 ohm) and, on the extracted netlist, the charge its wiring capacitance to the rails takes over the pattern, and P cell rounds to 0; the shift's cost is the two sinks' current, drawn from the driving cell through A and AN: the DC table gives each sink and the driver's VCC current with the cell on its outputs and without it.
@@ -9,6 +9,8 @@ Power (the specification's definitions.power): no device of ecl_shift is on its 
 |---|---|---|
 | drc.cell | pass | 0 errors {} |
 | drc.array | pass | 0 errors {} |
+| ties.cell | pass | ecl_shift: row y 0.000..20.160: 2 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.180 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
+| ties.array | pass | ecl_shift_array: row y 0.000..20.160: 6 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.180 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 6 ties under the VEE rail at y 40.320; greatest gap: the ties at x 1.020 and 18.180 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.array | pass | ecl_shift_array: ecl_shift ecl_shift ecl_shift / ecl_shift ecl_shift ecl_shift, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
 | lvs.netgen | pass | port order: Cell ecl_shift (1) disconnected node: VCC; port order: Cell ecl_shift (1) disconnected node: VT; port order compared: layout ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] / schematic ['A', 'AN', 'Y', 'YN', 'VCC', 'VT', 'VB', 'VEE', 'SUB'] |
@@ -24,16 +26,22 @@ Power (the specification's definitions.power): no device of ecl_shift is on its 
 | no_kit_cell | pass | no cell equals a kit cell |
 | abut.pair.fpd_ef | pass | ecl_shift_fpd_ef_abut: ecl_shift fpd_ef ecl_shift / fpd_ef ecl_shift fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.fpd_ef | pass | 0 errors {} in ecl_shift_fpd_ef_abut (ecl_shift and fpd_ef side by side in both orders, second row mirrored) |
+| ties.abut.fpd_ef | pass | ecl_shift_fpd_ef_abut: row y 0.000..20.160: 7 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.180 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 8 ties under the VEE rail at y 40.320; greatest gap: the ties at x 33.180 and 50.340 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.pair.rpd_ef | pass | ecl_shift_rpd_ef_abut: ecl_shift rpd_ef ecl_shift / rpd_ef ecl_shift rpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.rpd_ef | pass | 0 errors {} in ecl_shift_rpd_ef_abut (ecl_shift and rpd_ef side by side in both orders, second row mirrored) |
+| ties.abut.rpd_ef | pass | ecl_shift_rpd_ef_abut: row y 0.000..20.160: 6 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.180 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 6 ties under the VEE rail at y 40.320; greatest gap: the ties at x 11.100 and 28.260 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.pair.ecl_buf | pass | ecl_shift_ecl_buf_abut: ecl_shift ecl_buf ecl_shift / ecl_buf ecl_shift ecl_buf, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.ecl_buf | pass | 0 errors {} in ecl_shift_ecl_buf_abut (ecl_shift and ecl_buf side by side in both orders, second row mirrored) |
+| ties.abut.ecl_buf | pass | ecl_shift_ecl_buf_abut: row y 0.000..20.160: 8 ties under the VEE rail at y 0.000; greatest gap: the ties at x 20.220 and 37.780 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 10 ties under the VEE rail at y 40.320; greatest gap: the ties at x 1.020 and 18.580 are 17.560 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.pair.ecl_dlatch | pass | ecl_shift_ecl_dlatch_abut: ecl_shift ecl_dlatch ecl_shift / ecl_dlatch ecl_shift ecl_dlatch, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.ecl_dlatch | pass | 0 errors {} in ecl_shift_ecl_dlatch_abut (ecl_shift and ecl_dlatch side by side in both orders, second row mirrored) |
+| ties.abut.ecl_dlatch | pass | ecl_shift_ecl_dlatch_abut: row y 0.000..20.160: 9 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.180 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 12 ties under the VEE rail at y 40.320; greatest gap: the ties at x 71.100 and 88.260 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.pair.ecl_mux2 | pass | ecl_shift_ecl_mux2_abut: ecl_shift ecl_mux2 ecl_shift / ecl_mux2 ecl_shift ecl_mux2, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.ecl_mux2 | pass | 0 errors {} in ecl_shift_ecl_mux2_abut (ecl_shift and ecl_mux2 side by side in both orders, second row mirrored) |
+| ties.abut.ecl_mux2 | pass | ecl_shift_ecl_mux2_abut: row y 0.000..20.160: 9 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.180 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 12 ties under the VEE rail at y 40.320; greatest gap: the ties at x 71.100 and 88.260 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.pair.bias_mirror | pass | ecl_shift_bias_mirror_abut: ecl_shift bias_mirror ecl_shift / bias_mirror ecl_shift bias_mirror, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.bias_mirror | pass | 0 errors {} in ecl_shift_bias_mirror_abut (ecl_shift and bias_mirror side by side in both orders, second row mirrored) |
+| ties.abut.bias_mirror | pass | ecl_shift_bias_mirror_abut: row y 0.000..20.160: 6 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 18.180 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 6 ties under the VEE rail at y 40.320; greatest gap: the ties at x 9.180 and 26.340 are 17.160 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | sim.levels | pass | worst 5.181 at typ/low/v_y (limit 30: stated L3 levels, each leg within 30 mV) |
 | sim.swing_dc | pass | worst 1.15 at slow/y (limit 1: swing / stated swing, each leg and differential); 344.9 mV against the stated 300 mV |
 | sim.sink_current | pass | worst 0.007007 at slow/high/i_sink_n (limit 0.05: stated sink current, relative, within 5%); 0.5958 mA against the stated 0.6 mA (-0.70%) |

@@ -1,6 +1,6 @@
 # fpd_ef: sign-off report
 
-Made by `make fpd_ef` from the sources of commit 8b8a033 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make fpd_ef` from the sources of commit 7aa4140 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 R1 and R2 in the formula: the schematic's resistors simulated alone at the corner (see README). I_EF by hand: the formula with the kit's sheet resistances, the drawn W and L, and VBE2 = VD1 = 0.85 V at 27 C changing by -2 mV/K (see README).
 
@@ -8,6 +8,8 @@ R1 and R2 in the formula: the schematic's resistors simulated alone at the corne
 |---|---|---|
 | drc.cell | pass | 0 errors {} |
 | drc.array | pass | 0 errors {} |
+| ties.cell | pass | fpd_ef: row y 0.000..20.160: 3 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 16.080 are 15.060 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
+| ties.array | pass | fpd_ef_array: row y 0.000..20.160: 9 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 16.080 are 15.060 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 9 ties under the VEE rail at y 40.320; greatest gap: the ties at x 1.020 and 16.080 are 15.060 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.array | pass | fpd_ef_array: fpd_ef fpd_ef fpd_ef / fpd_ef fpd_ef fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |
 | lvs.netgen | pass | schematic: fpd_ef: tap RT2 (ptap1) folded: SUB joined to VEE; schematic: fpd_ef: tap RT3 (ptap1) folded: SUB joined to VEE; port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |

@@ -1,6 +1,6 @@
 # rpd_ef: sign-off report
 
-Made by `make rpd_ef` from the sources of commit 8b8a033 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make rpd_ef` from the sources of commit 7aa4140 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 The current at typ with X high is judged against fpd_ef's I_EF at typ with X high, simulated on fpd_ef's hand-written schematic in the same run.
 
@@ -8,6 +8,8 @@ The current at typ with X high is judged against fpd_ef's I_EF at typ with X hig
 |---|---|---|
 | drc.cell | pass | 0 errors {} |
 | drc.array | pass | 0 errors {} |
+| ties.cell | pass | rpd_ef: row y 0.000..20.160: 2 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 9.060 are 8.040 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
+| ties.array | pass | rpd_ef_array: row y 0.000..20.160: 6 ties under the VEE rail at y 0.000; greatest gap: the ties at x 1.020 and 9.060 are 8.040 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 6 ties under the VEE rail at y 40.320; greatest gap: the ties at x 1.020 and 9.060 are 8.040 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | abut.array | pass | rpd_ef_array: rpd_ef rpd_ef rpd_ef / rpd_ef rpd_ef rpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | lvs.klayout | pass | cell: substrate port(s) ['SUB'] made internal for the cell-alone run (no layout label can name the substrate); port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |
 | lvs.netgen | pass | schematic: rpd_ef: tap RT1 (ptap1) folded: SUB joined to VEE; schematic: rpd_ef: tap RT2 (ptap1) folded: SUB joined to VEE; port order compared: layout ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] / schematic ['X', 'OUT', 'VCC', 'VT', 'VEE', 'SUB'] |
@@ -23,6 +25,7 @@ The current at typ with X high is judged against fpd_ef's I_EF at typ with X hig
 | no_kit_cell | pass | no cell equals a kit cell |
 | abut.pair.fpd_ef | pass | rpd_ef_fpd_ef_abut: rpd_ef fpd_ef rpd_ef / fpd_ef rpd_ef fpd_ef, each outline (prBoundary) on its neighbours' edges, row 1 mirrored (MX) on row 0's rail edge |
 | drc.abut.fpd_ef | pass | 0 errors {} in rpd_ef_fpd_ef_abut (rpd_ef and fpd_ef side by side in both orders, second row mirrored) |
+| ties.abut.fpd_ef | pass | rpd_ef_fpd_ef_abut: row y 0.000..20.160: 7 ties under the VEE rail at y 0.000; greatest gap: the ties at x 11.100 and 26.160 are 15.060 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000); row y 20.160..40.320: 8 ties under the VEE rail at y 40.320; greatest gap: the ties at x 1.020 and 16.080 are 15.060 apart (limit 20.000); longest end stretch: the row's left end (x 0.000) and the tie at x 1.020 are 1.020 apart (limit 10.000) |
 | sim.current_match | pass | worst 0.000144 at typ/high (limit 0.05: stated: equal to fpd_ef's I_EF at typ/high, relative); I_RPD 1.9715 mA against fpd_ef's I_EF 1.9718 mA (-0.01%) |
 | sim.vce_dc | pass | worst 1.253 at typ/low/vce_q1 (limit 1.6: limits.vce_dc_max_v); lowest VCE 0.806 V |
 | sim.swing_pad | pass | worst 324.9 at slow/swing_eye_mv (limit 300: the stated swing, mV); stated 300.0 mV, specification minimum 200.0 mV |
