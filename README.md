@@ -867,9 +867,8 @@ nets sorted, on the four cells of commit 151130f and of this change).
 
 ### Substrate ties: the pitch the kit's deck does not check
 
-The kit's deck has a tie-distance rule, LU.b ("Max. space from any portion
-of N+Activ inside PWell to an pSD-PWell tie is 20.00 um"), but it measures
-from the N+ Activ of FETs only (`nact_fet` in its latch-up table), and these
+The kit's deck has a tie-distance rule, LU.b (no N+ Activ in PWell farther
+than 20 um from a pSD tie), but it measures from the N+ Activ of FETs only (`nact_fet` in its latch-up table), and these
 cells hold npn13G2 and resistors: it reports nothing on ecl_dlatch with its
 ties 34 or 68 um apart (the shared case c-tie-gap). So the template's rule
 is read from each layout by `etile/ties.py` (no tool runs, no cell source is
@@ -2165,9 +2164,9 @@ itself valid (read at run time from the header of the kit's
 netlists are in each cell's report, each with its step check (see "The
 solver's step"); the extracted one:
 
-From `make -j 7 cells`, 2026-12-19, sources of commit 8b8a033 (reports
-committed in 9559b58; every figure as in the runs at 4733767, 1c40b00,
-0645fe2, dbc6a2f, 5099129 and ef953f4); a value in brackets is the step check's run at the
+From `make -j 7 cells`, 2026-12-20, sources of commit 7aa4140 (reports
+committed in 09a5aa9; every figure as in the runs at 4733767, 1c40b00,
+0645fe2, dbc6a2f, 5099129, ef953f4 and 8b8a033); a value in brackets is the step check's run at the
 maximum step 0.05 ps, where the figure moved past the comparison's
 tolerance:
 
