@@ -244,10 +244,10 @@ def _limit_row(kind: str, step: float) -> tuple[list[float], list[float]]:
     """(widths, tie centres) of a row whose `kind` stretch ("gap", "left",
     "right") is at its limit plus step, every other stretch well inside."""
     if kind == "gap":
-        return [32.0 + step], [1.0, 11.0, 11.0 + PITCH + step]
+        return [PITCH + 12.0 + step], [1.0, 11.0, 11.0 + PITCH + step]
     if kind == "left":
-        return [30.0 + step], [PITCH / 2 + step, PITCH / 2 + step + 9.0, 29.0 + step]
-    return [30.0 + step], [1.0, 10.0, 30.0 + step - PITCH / 2 - step]
+        return [PITCH / 2 + 10.0 + step], [PITCH / 2 + step, PITCH / 2 + step + 9.0]
+    return [PITCH / 2 + 10.0 + step], [1.0, 10.0]
 
 
 @pytest.mark.parametrize("r", [0, 1])

@@ -901,7 +901,8 @@ the longest end in both orders; p+ taps without Cont or in NWell, a tap off
 the VEE net, a tie off the rail, a tie outside every outline, a row with no
 tie or no VEE rail; bad input; on each built cell, each ptap1 instance
 removed in turn, against what the remaining instances' placements give
-(worked out at this change: a removal fails in the five wider cells and
+(on the cells of `make -j 7 cells` at de09c1c, 2026-12-20, read with the
+test's own helpers: any one removal fails in the five wider cells and
 passes in rpd_ef and bias_mirror, whose remaining end tie stays within 10
 of both edges); a deliberate bug (`tests/cases/ties/`, applied to
 a copy of ecl_dlatch's source) that leaves its middle tie out, whose build
