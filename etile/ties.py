@@ -207,11 +207,7 @@ def stretches(row: Row, dbu: float) -> list[Stretch]:
 
 def greatest(items: list[Stretch]) -> Stretch | None:
     """The longest of items (the first of equals), or None."""
-    best = None
-    for s in items:
-        if best is None or s.b - s.a > best.b - best.a:
-            best = s
-    return best
+    return max(items, key=lambda s: s.b - s.a, default=None)
 
 
 def check(gds: Path, top: str) -> tuple[list[str], list[str]]:
