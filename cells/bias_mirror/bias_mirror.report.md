@@ -1,6 +1,6 @@
 # bias_mirror: sign-off report
 
-Made by `make bias_mirror` from the sources of commit de09c1c (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make bias_mirror` from the sources of commit ed46e05 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 The load: 9 tails as ecl_buf's schematic draws its tail, collectors at 1.5 V times the corner's supply scale; state one_tail has tail 1 on and the rest off, state max_tails every tail on (see README, "Bias").
 

@@ -1,6 +1,6 @@
 # ecl_buf: sign-off report
 
-Made by `make ecl_buf` from the sources of commit de09c1c (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_buf` from the sources of commit ed46e05 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: driven through an ecl_buf (hand-written schematic) from ideal sources at the stated levels; VB from bias_mirror's hand-written schematic. Transient: an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").
 

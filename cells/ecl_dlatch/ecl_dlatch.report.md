@@ -1,6 +1,6 @@
 # ecl_dlatch: sign-off report
 
-Made by `make ecl_dlatch` from the sources of commit de09c1c (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_dlatch` from the sources of commit ed46e05 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: D/DN driven through an ecl_buf (hand-written schematic) from ideal sources at ecl_buf's stated L2 levels; CLK/CLKN through an ecl_buf and an ecl_shift (hand-written schematics) from ideal sources at the same levels; VB from bias_mirror's hand-written schematic. The hold states are set by their history (a transient of 1000 ns: transparent with D at the stored value, the clock to opaque at 100 ps, D to its value at 300 ps; read at its last point, settled over the last 200 ns), and every state's Q is checked to be the one asked for.
 Transient: the clock held high (transparent) through the same ecl_buf and ecl_shift; D and DN from an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").

@@ -1,6 +1,6 @@
 # ecl_mux2: sign-off report
 
-Made by `make ecl_mux2` from the sources of commit de09c1c (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_mux2` from the sources of commit ed46e05 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: D0/D0N and D1/D1N each driven through an ecl_buf (hand-written schematic) from ideal sources at ecl_buf's stated L2 levels; S/SN through an ecl_buf and an ecl_shift (hand-written schematics) from ideal sources at the same levels; VB from bias_mirror's hand-written schematic. States: every combination of S, D0 and D1 (Y = D1 where S is high, D0 where S is low), each set by the sources and an operating point; every state's Y, S, D0 and D1 are checked to be the ones asked for.
 Transient: S held low (D0 selected) through the same ecl_buf and ecl_shift; D0 with the pattern and D1 with its complement (the unselected pair toggling), each pair from an ideal differential source at the stated levels, 40 Gb/s, each leg into 20 fF (see README, "Logic levels").

@@ -1,6 +1,6 @@
 # ecl_shift: sign-off report
 
-Made by `make ecl_shift` from the sources of commit de09c1c (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
+Made by `make ecl_shift` from the sources of commit ed46e05 (the last commit that touched cells/ other than reports and LEF views, tests/cases/, tech/ or etile/).
 Corners: the specification's typ and slow (section corners); every figure below comes from that run.
 DC: driven through an ecl_buf (hand-written schematic, on VCC and VT sources of its own) from ideal sources at ecl_buf's stated L2 levels; VB from bias_mirror's hand-written schematic. Transient: an ideal differential source at ecl_buf's stated L2 levels, 40 Gb/s, each leg into 10 fF (see README, "Logic levels").
 Power (the specification's definitions.power): no device of ecl_shift is on its VCC, so the cell draws nothing from VCC: the transient's I from VCC and VT, each below 1e-5 mA, are the solver's shunt (rshunt 1e12 ohm) and, on the extracted netlist, the charge its wiring capacitance to the rails takes over the pattern, and P cell rounds to 0; the shift's cost is the two sinks' current, drawn from the driving cell through A and AN: the DC table gives each sink and the driver's VCC current with the cell on its outputs and without it.
