@@ -2165,9 +2165,9 @@ itself valid (read at run time from the header of the kit's
 netlists are in each cell's report, each with its step check (see "The
 solver's step"); the extracted one:
 
-From `make -j 7 cells`, 2026-12-20, sources of commit de09c1c (reports
-committed in e82f9e3; every figure as in the runs at 4733767, 1c40b00,
-0645fe2, dbc6a2f, 5099129, ef953f4, 8b8a033 and 7aa4140); a value in brackets is the step check's run at the
+From `make -j 7 cells`, 2026-12-20, sources of commit ed46e05 (reports
+committed in 55be85e; every figure as in the runs at 4733767, 1c40b00,
+0645fe2, dbc6a2f, 5099129, ef953f4, 8b8a033, 7aa4140 and de09c1c); a value in brackets is the step check's run at the
 maximum step 0.05 ps, where the figure moved past the comparison's
 tolerance:
 
